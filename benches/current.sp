@@ -1,0 +1,34 @@
+* cesloadbuffer supply current
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../cells/cesloadbuffer.spice
+.include ../build/tm_ctrl_gates.spice
+.param vdd=1.8
+
+* supply and input
+vdd vdd 0 {vdd}
+vin vin 0 0.4
+rin vin inp 50
+
+* Controller held in reset, which is normal mode
+rrst rst_n 0 1k
+rclk tm_clk 0 1k
+rdin tm_din 0 1k
+rlat tm_latch 0 1k
+vtp tp 0 0.9
+rtp tp ibias_tp 1k
+
+xdut vdd 0 inp out out tm_clk tm_din tm_latch rst_n ibias_tp cesloadbuffer
+cl out 0 1n
+rl out 0 25k
+
+* supply current after settling
+.tran 20n 40u
+
+.control
+run
+meas tran idd_a avg i(vdd) from=30u to=40u
+let idd_ma = -idd_a * 1e3
+let iq_ma = @m.xdut.xcore.xff.xmf.msky130_fd_pr__nfet_01v8[id] * 1e3
+print idd_ma iq_ma
+.endc
+.end

@@ -1,0 +1,33 @@
+* cesloadbuffer input noise
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../cells/cesloadbuffer.spice
+.include ../build/tm_ctrl_gates.spice
+.param vdd=1.8
+
+* supply and input at mid range
+vdd vdd 0 {vdd}
+vin vin 0 dc 0.4 ac 1
+rin vin inp 50
+
+* Controller held in reset, which is normal mode
+rrst rst_n 0 1k
+rclk tm_clk 0 1k
+rdin tm_din 0 1k
+rlat tm_latch 0 1k
+vtp tp 0 0.9
+rtp tp ibias_tp 1k
+
+xdut vdd 0 inp out out tm_clk tm_din tm_latch rst_n ibias_tp cesloadbuffer
+cl out 0 1n
+rl out 0 25k
+
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+noise v(out) vin dec 20 1 1e6
+setplot noise1
+let vn = inoise_spectrum
+wrdata noise.txt vn
+.endc
+.end

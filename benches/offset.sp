@@ -1,0 +1,38 @@
+* cesloadbuffer input offset
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../cells/cesloadbuffer.spice
+.include ../build/tm_ctrl_gates.spice
+.param vdd=1.8 vcm=0.4
+
+* supply and input
+vdd vdd 0 {vdd}
+vin vin 0 {vcm}
+rin vin inp 50
+
+* Controller held in reset, which is normal mode
+rrst rst_n 0 1k
+rclk tm_clk 0 1k
+rdin tm_din 0 1k
+rlat tm_latch 0 1k
+vtp tp 0 0.9
+rtp tp ibias_tp 1k
+
+xdut vdd 0 inp out out tm_clk tm_din tm_latch rst_n ibias_tp cesloadbuffer
+cl out 0 1n
+rl out 0 25k
+
+* settled output against the input
+.tran 20n 40u
+
+.control
+run
+let diff = v(out) - v(inp)
+meas tran offset_v avg diff from=30u to=40u
+meas tran out_drift_v pp v(out) from=30u to=40u
+let offset_mv = offset_v * 1e3
+print offset_mv
+let m11_margin_v = abs(@m.xdut.xcore.xin.xm11.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xcore.xin.xm11.msky130_fd_pr__pfet_01v8[vdsat])
+let m12_margin_v = abs(@m.xdut.xcore.xin.xm12.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xcore.xin.xm12.msky130_fd_pr__pfet_01v8[vdsat])
+print m11_margin_v m12_margin_v
+.endc
+.end

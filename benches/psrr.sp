@@ -1,0 +1,30 @@
+* cesloadbuffer supply rejection
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../cells/cesloadbuffer.spice
+.include ../build/tm_ctrl_gates.spice
+.param vdd=1.8
+
+* supply ripple and a quiet input
+vdd vdd 0 dc {vdd} ac 1
+vin vin 0 0.4
+rin vin inp 50
+
+* Controller held in reset, which is normal mode
+rrst rst_n 0 1k
+rclk tm_clk 0 1k
+rdin tm_din 0 1k
+rlat tm_latch 0 1k
+vtp tp 0 0.9
+rtp tp ibias_tp 1k
+
+xdut vdd 0 inp out out tm_clk tm_din tm_latch rst_n ibias_tp cesloadbuffer
+cl out 0 1n
+rl out 0 25k
+
+.control
+ac dec 20 100 1e6
+meas ac supply_gain_db find vdb(out) at=10k
+let psrr_10k_db = -supply_gain_db
+print psrr_10k_db
+.endc
+.end

@@ -1,0 +1,69 @@
+* cesloadbuffer bias start-up
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../cells/cesloadbuffer.spice
+.include ../build/tm_ctrl_gates.spice
+.param vdd=1.8 ramp=1u
+
+* supply ramp from zero
+vdd vdd 0 pwl(0 0 {ramp} {vdd})
+
+* input at 0.4 V through 50 Ohm
+vin vin 0 0.4
+rin vin inp 50
+
+* controller pins held low, rst_n too
+rrst rst_n 0 1k
+rclk tm_clk 0 1k
+rdin tm_din 0 1k
+rlat tm_latch 0 1k
+rtp ibias_tp 0 1k
+
+xdut vdd 0 inp out out tm_clk tm_din tm_latch rst_n ibias_tp cesloadbuffer
+cl out 0 1n
+rl out 0 25k
+
+* Read the master current as the voltage across R1, whose other end is vss.
+* Each ramp is its own cold start, with reset between them. The controller is
+* its gate netlist because an Icarus co-simulation cannot be restarted.
+.control
+set num_threads=1
+save v(vdd) v(xdut.xbias.degeneration)
+
+* ramp the supply in 1 us
+tran 20n 41u 0 100n
+meas tran vdd_end find v(vdd) at=40u
+let vdd_90 = 0.9 * vdd_end
+meas tran supply_up when v(vdd)=$&vdd_90 rise=1
+meas tran bias_end avg v(xdut.xbias.degeneration) from=36u to=41u
+let bias_90 = 0.9 * bias_end
+* Hold the target at 15 mV (about 1 uA) or more, so a dead bias gives no crossing.
+if bias_90 < 15m
+  let bias_90 = 15m
+end
+meas tran bias_up when v(xdut.xbias.degeneration)=$&bias_90 rise=last
+let start_us = (bias_up - supply_up) * 1e6
+if start_us < 0
+  let start_us = 0
+end
+print start_us
+
+* ramp the supply in 1 ms
+alterparam ramp=1m
+reset
+tran 1u 1.04m 0 2u
+meas tran vdd_end find v(vdd) at=1.035m
+let vdd_90 = 0.9 * vdd_end
+meas tran supply_up when v(vdd)=$&vdd_90 rise=1
+meas tran bias_end avg v(xdut.xbias.degeneration) from=1.035m to=1.04m
+let bias_90 = 0.9 * bias_end
+if bias_90 < 15m
+  let bias_90 = 15m
+end
+meas tran bias_up when v(xdut.xbias.degeneration)=$&bias_90 rise=last
+let start_us = (bias_up - supply_up) * 1e6
+if start_us < 0
+  let start_us = 0
+end
+print start_us
+.endc
+.end

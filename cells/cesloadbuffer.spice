@@ -1,0 +1,17 @@
+* cesloadbuffer
+.include bias.spice
+.include core.spice
+.include testmode.spice
+
+.subckt cesloadbuffer vdd vss inp inn out tm_clk tm_din tm_latch rst_n ibias_tp
+xbias vdd vss pd pd_b pbias nbias bias
+xcore vdd vss inp inn out pbias nbias pd pd_b core
+xtest vdd vss pd bias_en pd_b ibias_tp pbias testmode
+
+* Each deck supplies tm_ctrl: its gate netlist, or the RTL under co-simulation.
+xctrl vdd vss tm_clk tm_din tm_latch rst_n pd bias_en tm_ctrl
+
+* wire loads until drawn
+Cwpb pbias vdd 100f
+Cwnb nbias vss 100f
+.ends cesloadbuffer

@@ -1,0 +1,17 @@
+* damping-factor control
+.subckt dfc vdd vss v2
+
+* common-source PMOS
+XM41 d4 v2 vdd vdd sky130_fd_pr__pfet_01v8 W=30 L=0.35 nf=2 ad=4.35 as=8.7 pd=30.58 ps=61.16 $ M3 / 33, about 20 uA, gm4 about 0.28 mS
+
+* NMOS load with filtered gate
+XM42 d4 g42 vss vss sky130_fd_pr__nfet_01v8 W=12 L=2 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ long L for a gain above 20 once the filter holds its gate
+XR41 d4 g42 vss sky130_fd_pr__res_high_po W=0.35 L=2150 $ about 2 MOhm, sets the DC level of d4 through a low-pass filter
+XC41 g42 vss sky130_fd_pr__cap_mim_m3_1 W=44 L=44 $ about 4 pF, filter corner near 20 kHz
+
+* Cm2
+XCm2 d4 v2 sky130_fd_pr__cap_mim_m3_1 W=70 L=70 $ about 10 pF, well above Cp2
+
+* wire load until drawn
+Cwd d4 vss 50f
+.ends dfc

@@ -1,0 +1,1 @@
+"""cesloadbuffer measurement and test code"""

@@ -1,0 +1,197 @@
+"""Bench post-processing
+
+Run as ``python3 -m cesloadbuffer.post BENCH [FOLDER]`` after a deck has
+written its data into FOLDER ($SIGNOFF_DIR when FOLDER is left out). Each
+figure is printed as ``name = number``. Any failure prints one line on stderr
+and exits with status 1 (status 2 for a wrong command line).
+
+Data files are written by ngspice's wrdata with wr_singlescale and wr_vecnames
+set, so each has one header line of vector names and one scale column, and a
+complex vector takes two columns (real, imaginary) under one name.
+
+| Bench | Files | Vectors | Prints |
+|---|---|---|---|
+| stability | loopgain.txt | frequency, loopgain (complex) | ugb_hz pm_deg gm_db |
+| settling | step.txt, step.meta | time, v(inp), v(out) | settle_us settle_rise_us settle_fall_us slew_rise_vus slew_fall_vus |
+| noise | noise.txt | frequency and one density vector in V/rtHz, referred to inp | vn_10k_nv vn_int_uv |
+
+loopgain is the loop gain T with the sign that makes the closed loop
+T / (1 + T), so its phase is near 0 degrees at low frequency for a loop with
+finite DC gain. gm_db is printed as 999 when the phase of T stays above -180
+degrees over the whole sweep, and a note on stderr says so. The sweep must
+then reach ten times the unity-gain frequency, or the post fails, because a
+loop-gain file cut short would otherwise pass.
+
+step.meta holds one ``key = value`` line for each of rise_at and fall_at (the
+times in seconds where the input step starts to rise and to fall) and step_v
+(the step's size in volts), for example ``rise_at = 2e-6``. Blank lines and
+lines that begin with # are ignored. The record of each step runs from its
+start to the other step's start or to the end of the file, so either step may
+come first. The record must run on after the second step for at least as long
+as the time between the steps, which catches a file cut short on a row
+boundary. v(inp) must move by step_v within 10% in each step, to catch a
+step.meta that does not match the deck.
+
+Settling is to 1% of step_v about the final value, which is the mean of the
+last 10% of the step's record. The output must stay inside the band over that
+last 10%, or the post fails. Slew is taken between 20% and 80% of the swing.
+settle_us is the larger of the two settling times.
+
+A file with fewer than 10 rows of data (100 for step.txt) is refused.
+"""
+
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from cesloadbuffer import measure
+from cesloadbuffer.measure import MeasurementError
+
+GAIN_MARGIN_UNREACHED_DB = 999
+META_KEYS = ("rise_at", "fall_at", "step_v")
+
+
+def read_meta(path):
+    try:
+        lines = Path(path).read_text().splitlines()
+    except FileNotFoundError:
+        raise MeasurementError(f"{path}: no such file") from None
+    except (OSError, UnicodeDecodeError) as error:
+        raise MeasurementError(f"{path}: cannot be read ({error})") from None
+
+    meta = {}
+    for number, line in enumerate(lines, start=1):
+        line = line.strip()
+        if not line or line.startswith("#"):
+            continue
+        key, equals, value = (part.strip() for part in line.partition("="))
+        if not equals or key not in META_KEYS:
+            raise MeasurementError(f"{path}: line {number} is not one of {', '.join(META_KEYS)} = number")
+        try:
+            meta[key] = float(value)
+        except ValueError:
+            raise MeasurementError(f"{path}: line {number}: '{value}' is not a number") from None
+        if not math.isfinite(meta[key]):
+            raise MeasurementError(f"{path}: line {number}: {key} is not finite")
+
+    # Check the set of keys
+    missing = [key for key in META_KEYS if key not in meta]
+    if missing:
+        raise MeasurementError(f"{path}: no {', '.join(missing)}")
+    if meta["step_v"] <= 0:
+        raise MeasurementError(f"{path}: step_v must be positive")
+    if meta["rise_at"] == meta["fall_at"]:
+        raise MeasurementError(f"{path}: rise_at and fall_at are equal")
+    return meta
+
+
+def stability(folder):
+    columns = measure.read_wrdata(folder / "loopgain.txt", ["loopgain"], min_rows=10)
+    loopgain = columns["loopgain"]
+    if not np.iscomplexobj(loopgain):
+        raise MeasurementError(f"{folder / 'loopgain.txt'}: loopgain must be complex (two columns)")
+
+    margins = measure.loop_margins(columns.scale, loopgain)
+    gain_margin = margins.gm_db
+    # Refuse an unreached phase crossover on a short sweep
+    if math.isinf(gain_margin) and columns.scale[-1] < 10 * margins.ugb_hz:
+        raise MeasurementError(
+            f"loop-gain sweep ends at {columns.scale[-1]:.4g} Hz, below ten times the unity-gain frequency, "
+            "with the phase still above -180 degrees"
+        )
+    if math.isinf(gain_margin):
+        print(
+            f"note: the loop-gain phase stays above -180 degrees up to {columns.scale[-1]:.4g} Hz, "
+            f"gm_db printed as {GAIN_MARGIN_UNREACHED_DB}",
+            file=sys.stderr,
+        )
+        gain_margin = GAIN_MARGIN_UNREACHED_DB
+    return {"ugb_hz": margins.ugb_hz, "pm_deg": margins.pm_deg, "gm_db": gain_margin}
+
+
+def settling(folder):
+    columns = measure.read_wrdata(folder / "step.txt", ["v(inp)", "v(out)"], min_rows=100)
+    meta = read_meta(folder / "step.meta")
+    time = columns.scale
+    steps = {"rise": (meta["rise_at"], meta["step_v"]), "fall": (meta["fall_at"], -meta["step_v"])}
+
+    # Refuse a record cut on a row boundary
+    earlier, later = sorted([meta["rise_at"], meta["fall_at"]])
+    if time[-1] - later < later - earlier:
+        raise MeasurementError(
+            f"{folder / 'step.txt'}: record ends {time[-1] - later:.4g} s after the second step, "
+            f"less than the {later - earlier:.4g} s between the steps"
+        )
+
+    settle = {}
+    slew = {}
+    for name, (start, step) in steps.items():
+        other_start = meta["fall_at"] if name == "rise" else meta["rise_at"]
+        stop = other_start if other_start > start else time[-1]
+
+        # Check that the input makes the step that step.meta states
+        moved = measure.step_swing(time, columns["v(inp)"], start, stop)
+        if abs(moved - step) > 0.1 * abs(step):
+            raise MeasurementError(f"v(inp) moves by {moved:.4g} V after {start:.4g} s, step.meta says {step:.4g} V")
+
+        settle[name] = measure.settling_time(time, columns["v(out)"], start, stop, step) * 1e6
+        slew[name] = measure.slew_rate(time, columns["v(out)"], start, stop) * 1e-6
+
+    return {
+        "settle_us": max(settle.values()),
+        "settle_rise_us": settle["rise"],
+        "settle_fall_us": settle["fall"],
+        "slew_rise_vus": slew["rise"],
+        "slew_fall_vus": slew["fall"],
+    }
+
+
+def noise(folder):
+    path = folder / "noise.txt"
+    columns = measure.read_wrdata(path, min_rows=10)
+    if len(columns) != 2:
+        raise MeasurementError(f"{path}: expected one density vector, found {len(columns) - 1}")
+    frequency, density = columns.values()
+    if np.iscomplexobj(density):
+        raise MeasurementError(f"{path}: the noise density must be real")
+    return {
+        "vn_10k_nv": measure.noise_density_at(frequency, density, 10e3) * 1e9,
+        "vn_int_uv": measure.integrated_noise(frequency, density, 10.0, 100e3) * 1e6,
+    }
+
+
+BENCHES = {"stability": stability, "settling": settling, "noise": noise}
+
+
+def main(arguments):
+    if len(arguments) not in (1, 2) or arguments[0] not in BENCHES:
+        print(f"usage: python3 -m cesloadbuffer.post {{{','.join(BENCHES)}}} [FOLDER]", file=sys.stderr)
+        return 2
+    if len(arguments) == 2:
+        folder = Path(arguments[1])
+    elif os.environ.get("SIGNOFF_DIR"):
+        folder = Path(os.environ["SIGNOFF_DIR"])
+    else:
+        print("post: no FOLDER given and SIGNOFF_DIR is not set", file=sys.stderr)
+        return 2
+
+    # Report any failure on one line
+    try:
+        figures = BENCHES[arguments[0]](folder)
+    except MeasurementError as error:
+        print(f"post {arguments[0]}: {' '.join(str(error).split())}", file=sys.stderr)
+        return 1
+    except Exception as error:
+        print(f"post {arguments[0]}: {type(error).__name__}: {' '.join(str(error).split())}", file=sys.stderr)
+        return 1
+
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
