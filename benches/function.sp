@@ -54,17 +54,16 @@ meas tran tp_normal_a avg i(vtp) from=159u to=160u
 let iddq_out_mv = iddq_out_v * 1e3
 let iddq_function_ua = -iddq_idd_a * 1e6
 let ibias_bias_ua = tp_bias_a * 1e6
-let ibias_normal_ua = tp_normal_a * 1e6
+let ibias_normal_ua = abs(tp_normal_a) * 1e6
 print iddq_out_mv iddq_function_ua ibias_bias_ua ibias_normal_ua
 
 * Track error counts only where every mode did its job.
-let tp_off_ua = abs(ibias_normal_ua)
 let modes_ok = 0
 if iddq_out_mv lt 100
   if iddq_function_ua lt 5
     if ibias_bias_ua gt 3
       if ibias_bias_ua lt 8
-        if tp_off_ua lt 0.1
+        if ibias_normal_ua lt 0.1
           let modes_ok = 1
         end
       end

@@ -34,5 +34,9 @@ print offset_mv
 let m11_margin_v = abs(@m.xdut.xcore.xin.xm11.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xcore.xin.xm11.msky130_fd_pr__pfet_01v8[vdsat])
 let m12_margin_v = abs(@m.xdut.xcore.xin.xm12.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xcore.xin.xm12.msky130_fd_pr__pfet_01v8[vdsat])
 print m11_margin_v m12_margin_v
+let pair_margin_v = m11_margin_v
+print pair_margin_v
+let pair_margin_v = m12_margin_v
+print pair_margin_v
 .endc
 .end

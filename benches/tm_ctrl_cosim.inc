@@ -8,7 +8,8 @@ asense [%vd(tm_clk vss) %vd(tm_din vss) %vd(tm_latch vss) %vd(rst_n vss)]
 + [clk_d din_d latch_d rst_n_d] tm_ctrl_sense
 
 * Register logic
-* The model must stay on one line, because $ROOT is substituted line by line.
+* Keep this model on one line so that $ROOT can be replaced with the project's
+* root. ngspice lower-cases the file name, so that path must be lower case.
 .model tmctrl d_cosim(simulation="ivlng" sim_args=["$ROOT/build/tm_ctrl.vvp"])
 alogic [clk_d din_d latch_d rst_n_d] [pd_d bias_en_d] tmctrl
 

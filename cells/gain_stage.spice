@@ -2,7 +2,7 @@
 .subckt gain_stage vdd vss v1 v2 nbias pd pd_b
 
 * NMOS input, mirror unit of the first stage
-XM21 n22 v1 vss vss sky130_fd_pr__nfet_01v8 W=20 L=1 nf=8 ad=2.9 as=3.625 pd=22.32 ps=27.9 $ eight 2.5/1 units at 40 uA, same density as M14
+XM21 n22 v1 vss vss sky130_fd_pr__nfet_01v8 W=21 L=1 nf=8 ad=3.045 as=3.806 pd=23.32 ps=29.15 $ eight 2.625/1 fingers at 40 uA; W 21 centres the systematic offset over the corners
 
 * PMOS mirror 1:2
 XM22 n22 n22 vdd vdd sky130_fd_pr__pfet_01v8 W=20 L=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 40 uA diode, L 0.5 for matching with M23

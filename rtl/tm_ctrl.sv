@@ -15,13 +15,14 @@ module tm_ctrl (
     localparam logic [1:0] CODE_IDDQ = 2'b01;
     localparam logic [1:0] CODE_BIAS = 2'b10;
 
-    logic [7:0] shift;
+    logic [6:0] shift;
     logic [7:0] frame;
     logic       key_ok;
 
     // The frame is taken after this edge's shift, with the key's MSB sent
     // first, so the edge that has tm_latch high also clocks in code[0].
-    assign frame  = {shift[6:0], tm_din};
+    // Seven flip-flops hold the older bits and tm_din supplies the eighth.
+    assign frame  = {shift, tm_din};
     assign key_ok = frame[7:2] == KEY;
 
     // Shift serial data
@@ -29,7 +30,7 @@ module tm_ctrl (
         if (!rst_n)
             shift <= '0;
         else
-            shift <= frame;
+            shift <= frame[6:0];
     end
 
     // Load mode on latch

@@ -217,7 +217,8 @@ def parse_module(parser):
             connections = {}
             while parser.peek()[1] != ")":
                 if parser.peek()[1] != ".":
-                    raise NetlistError(f"{instance}: positional connections are not supported")
+                    found = parser.peek()[1]
+                    raise NetlistError(f"{instance}: expected a named connection, found {found!r}")
                 parser.take(".")
                 pin = parser.take_name()
                 parser.take("(")

@@ -1,0 +1,53 @@
+# cesloadbuffer
+
+CORNER ?= tt
+TEMP ?= 27
+VDD ?= 1.8
+PYTHON ?= python3
+SIGNOFF_CONFIGS := $(wildcard signoff/*.toml)
+SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(SIGNOFF_CONFIGS))
+
+.PHONY: all sim noise plots pytest test signoff tools clean
+
+all: logic
+
+include mk/logic.mk
+
+# Check that a tool is on PATH
+need = @command -v $(1) >/dev/null 2>&1 || { echo "make: $(1) is not on PATH; install $(2)"; exit 1; }
+
+tools:
+	$(call need,$(PYTHON),Python 3.11 or later)
+	$(call need,ngspice,ngspice 45 with XSPICE and d_cosim)
+	$(call need,iverilog,Icarus Verilog 12 or later)
+	$(call need,vvp,Icarus Verilog 12 or later)
+	$(call need,yosys,Yosys with read_slang)
+	$(call need,signoff,the project's sign-off command)
+
+# Unity-gain buffer at one corner
+sim: tools logic
+	@$(PYTHON) -m cesloadbuffer.sim sim --corner $(CORNER) --temp $(TEMP) --vdd $(VDD)
+
+# Closed-loop noise and its plot
+noise: tools logic
+	@$(PYTHON) -m cesloadbuffer.sim noise --corner $(CORNER) --temp $(TEMP) --vdd $(VDD) --plot build/noise_$(CORNER)_$(TEMP)C.png
+
+# Plots for the documents, at the typical corner
+plots: tools logic
+	@$(PYTHON) -m cesloadbuffer.sim sim --plot doc/plots/tt
+	@$(PYTHON) -m cesloadbuffer.sim noise --plot doc/plots/tt_noise.png
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+# Everything from source, the tests, then sign-off on each configuration
+test: tools logic pytest logic-check signoff
+
+signoff: logic
+	@for config in $(SIGNOFF_CONFIGS); do \
+	  echo "signoff run $$config"; \
+	  signoff run $$config || exit 1; \
+	done
+
+clean:
+	rm -rf build spec

@@ -1,0 +1,224 @@
+"""Buffer simulation at one corner
+
+Run as ``python3 -m cesloadbuffer.sim sim --corner ss --temp -40 [--vdd 1.62]``
+or ``python3 -m cesloadbuffer.sim noise [--corner tt --temp 27] [--plot FILE]``. With
+``--plot STEM``, sim also writes STEM_loop.png and STEM_step.png
+from the repository root, after ``make logic`` has written the controller's
+gate netlist. Each run takes the project's own benches, loads the kit's models
+for the corner, and prints its figures as ``name = number``.
+"""
+
+import argparse
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+from cesloadbuffer import measure, post
+from cesloadbuffer.measure import MeasurementError
+
+ROOT = Path(__file__).resolve().parent.parent
+PROCESSES = ("tt", "ss", "ff", "sf", "fs")
+SUPPLY_RANGE = (1.62, 1.98)
+SPICEINIT = ["set ngbehavior=hsa", "set ng_nomodcheck", "set num_threads=1"]
+
+
+class SimulationError(Exception):
+    """A run that could not be made, said in one line."""
+
+
+def number(text, what, allowed):
+    try:
+        value = float(text)
+    except ValueError:
+        raise SimulationError(f"{what} {text!r} is not a number; allowed: {allowed}") from None
+    if value != value or value in (float("inf"), float("-inf")):
+        raise SimulationError(f"{what} {text!r} is not a finite number; allowed: {allowed}")
+    return value
+
+
+def check_arguments(corner, temp, vdd):
+    if corner not in PROCESSES:
+        raise SimulationError(f"unknown corner {corner!r}; allowed: {', '.join(PROCESSES)}")
+    temperature = number(temp, "TEMP", "a number of degrees Celsius, from -40 to 125")
+    if not -40 <= temperature <= 125:
+        raise SimulationError(f"TEMP {temp} is outside the specification's range; allowed: -40 to 125")
+    supply = number(vdd, "VDD", "a number of volts, from 1.62 to 1.98")
+    if not SUPPLY_RANGE[0] <= supply <= SUPPLY_RANGE[1]:
+        raise SimulationError(f"VDD {vdd} is outside the specification's range; allowed: 1.62 to 1.98")
+    return temperature, supply
+
+
+def need_tools():
+    if not shutil.which("ngspice"):
+        raise SimulationError("ngspice is not on PATH; install ngspice 45 with XSPICE")
+    if "PDK_ROOT" not in os.environ:
+        raise SimulationError("PDK_ROOT is not set; it must hold sky130A")
+    models = Path(os.environ["PDK_ROOT"], "sky130A/libs.tech/combined/sky130.lib.spice")
+    if not models.exists():
+        raise SimulationError(f"{models} is missing; PDK_ROOT must hold sky130A")
+    gates = ROOT / "build/tm_ctrl_gates.spice"
+    if not gates.exists():
+        raise SimulationError(f"{gates.relative_to(ROOT)} is missing; run make logic first")
+
+
+def deck_for(bench, corner, temperature, supply):
+    """The bench with absolute includes, the corner's models, its temperature and supply."""
+    source = ROOT / "benches" / f"{bench}.sp"
+    lines = []
+    for line in source.read_text().splitlines():
+        include = re.match(r"\.include\s+(\S+)", line, re.I)
+        if include:
+            line = f".include {(source.parent / include[1]).resolve()}"
+        elif re.match(r"\.lib\s", line, re.I):
+            line = f".lib {os.environ['PDK_ROOT']}/sky130A/libs.tech/combined/sky130.lib.spice {corner}"
+        lines.append(line)
+
+    # The last .param wins, so the corner's supply goes just before .end.
+    end = max(index for index, line in enumerate(lines) if line.strip().lower() == ".end")
+    lines[end:end] = [f".temp {temperature:g}", f".param vdd={supply:g}"]
+    return "\n".join(lines) + "\n"
+
+
+def run_bench(bench, folder, corner, temperature, supply):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text("\n".join(SPICEINIT) + "\n")
+    (folder / f"{bench}.sp").write_text(deck_for(bench, corner, temperature, supply))
+    print(f"running {bench} at {corner}, {temperature:g} C, {supply:g} V", file=sys.stderr, flush=True)
+    done = subprocess.run(["ngspice", "-b", f"{bench}.sp"], cwd=folder, capture_output=True, text=True,
+                          env=os.environ | {"SPICE_USERINIT_DIR": str(folder)})
+    (folder / f"{bench}.log").write_text(done.stdout + done.stderr)
+    errors = [line for line in done.stdout.splitlines() if re.match(r"\s*(Error|ERROR|Fatal)\b", line)]
+    if done.returncode or errors:
+        raise SimulationError(f"ngspice failed on {bench}: {(errors or ['exit code ' + str(done.returncode)])[0]}; "
+                              f"see {folder / (bench + '.log')}")
+    return done.stdout
+
+
+def printed(text, names):
+    """The last value printed under each name, as ngspice's print writes it."""
+    found = {}
+    for name, value in re.findall(r"(?m)^(\w+)\s*=\s*([-+0-9.eE]+)", text):
+        found[name] = float(value)
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise SimulationError(f"the run printed no {', '.join(missing)}")
+    return {name: found[name] for name in names}
+
+
+def simulate(corner, temperature, supply, plot=""):
+    folder = ROOT / "build" / "sim" / f"{corner}_{temperature:g}C_{supply:g}V"
+    figures = {}
+
+    # Loop gain at mid range and 1 nF
+    text = run_bench("stability", folder, corner, temperature, supply)
+    figures |= printed(text, ["iq_ma", "gm3_ms", "gmf2_ms", "gm_out_ms"])
+    figures |= post.stability(folder)
+
+    # Step response
+    run_bench("settling", folder, corner, temperature, supply)
+    figures |= post.settling(folder)
+
+    # Supply current
+    text = run_bench("current", folder, corner, temperature, supply)
+    figures |= printed(text, ["idd_ma"])
+
+    if plot:
+        condition = f"{corner}, {temperature:g} C, {supply:g} V"
+        plot_loop(folder, Path(f"{plot}_loop.png"), condition)
+        plot_step(folder, Path(f"{plot}_step.png"), condition)
+    return figures
+
+
+def noise(corner, temperature, supply, plot):
+    folder = ROOT / "build" / "sim" / f"noise_{corner}_{temperature:g}C_{supply:g}V"
+    run_bench("noise", folder, corner, temperature, supply)
+    figures = post.noise(folder)
+    if plot:
+        frequency, density = measure.read_wrdata(folder / "noise.txt", min_rows=10).values()
+        plot_noise(frequency, density, Path(plot), f"{corner}, {temperature:g} C, {supply:g} V")
+    return figures
+
+
+def pyplot():
+    import matplotlib
+    matplotlib.use("Agg")
+    from matplotlib import pyplot as plots
+    return plots
+
+
+def save(figure, path):
+    figure.tight_layout()
+    path.parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(path)
+    print(f"wrote {path}", file=sys.stderr)
+
+
+def plot_loop(folder, path, condition):
+    columns = measure.read_wrdata(folder / "loopgain.txt", ["loopgain"], min_rows=10)
+    frequency, loopgain = columns.scale, columns["loopgain"]
+    figure, (gain, phase) = pyplot().subplots(2, 1, sharex=True, figsize=(6, 4.4), dpi=100)
+    gain.semilogx(frequency, measure.magnitude_db(loopgain))
+    gain.axhline(0, color="gray", linewidth=0.8)
+    gain.set_ylabel("Loop gain (dB)")
+    gain.set_title(f"cesloadbuffer loop gain, schematic, 1 nF, {condition}", fontsize=9)
+    phase.semilogx(frequency, measure.unwrapped_phase_deg(loopgain))
+    phase.axhline(-180, color="gray", linewidth=0.8)
+    phase.set_ylabel("Phase (deg)")
+    phase.set_xlabel("Frequency (Hz)")
+    for axes in (gain, phase):
+        axes.grid(True, which="both", linewidth=0.3)
+    save(figure, path)
+
+
+def plot_step(folder, path, condition):
+    columns = measure.read_wrdata(folder / "step.txt", ["v(inp)", "v(out)"], min_rows=100)
+    figure, axes = pyplot().subplots(figsize=(6, 3.4), dpi=100)
+    axes.plot(columns.scale * 1e6, columns["v(inp)"], label="inp", linewidth=0.8)
+    axes.plot(columns.scale * 1e6, columns["v(out)"], label="out")
+    axes.set_xlabel("Time (us)")
+    axes.set_ylabel("Voltage (V)")
+    axes.set_title(f"cesloadbuffer 0.4 V steps into 1 nF, schematic, {condition}", fontsize=9)
+    axes.legend()
+    axes.grid(True, linewidth=0.3)
+    save(figure, path)
+
+
+def plot_noise(frequency, density, path, condition):
+    figure, axes = pyplot().subplots(figsize=(6, 3.6), dpi=100)
+    axes.loglog(frequency, density * 1e9)
+    axes.axhline(20, color="gray", linestyle="--", linewidth=0.8)
+    axes.set_xlabel("Frequency (Hz)")
+    axes.set_ylabel("Input noise (nV/rtHz)")
+    axes.set_title(f"cesloadbuffer input-referred noise, schematic, {condition}", fontsize=9)
+    axes.grid(True, which="both", linewidth=0.3)
+    save(figure, path)
+
+
+def main(arguments):
+    parser = argparse.ArgumentParser(prog="python3 -m cesloadbuffer.sim")
+    parser.add_argument("job", choices=("sim", "noise"))
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--temp", default="27")
+    parser.add_argument("--vdd", default="1.8")
+    parser.add_argument("--plot", default="")
+    options = parser.parse_args(arguments)
+    try:
+        temperature, supply = check_arguments(options.corner, options.temp, options.vdd)
+        need_tools()
+        if options.job == "sim":
+            figures = simulate(options.corner, temperature, supply, options.plot)
+        else:
+            figures = noise(options.corner, temperature, supply, options.plot)
+    except (SimulationError, MeasurementError) as error:
+        print(f"cesloadbuffer.sim: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

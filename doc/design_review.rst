@@ -1,0 +1,69 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had only the specification and the plan, and a second review of the plan later added two cases (R2-1 and R2-2). Each finding below is stated in the project's own terms. "Covered by" names the row of ``signoff/cesloadbuffer.toml`` or the run that shows the case; rows run at the four locked corners unless the row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - DR-1
+     - A diode-loaded DFC block (gain 3) has its transition gm42/(2π·Cm2) at or above the crossover, so it acts as a Miller capacitor on v2. Phase margin at 1.3 nF falls to 31 to 47 degrees and gain margin to 8 dB.
+     - serious
+     - M42's gate is fed from its drain through a 2 MOhm, 3.9 pF low-pass filter, so the block has a gain of 57 above 20 kHz and its transition sits at 94 kHz at tt.
+     - rows pm and gain_margin at 0.7, 1 and 1.3 nF and both input levels, all corners; row settling for a slow tail of the filter
+   * - DR-2
+     - A strong-inversion stage-1 mirror leaves v1 0.3 to 0.5 V from the mirror gate, which is 3 to 6 mV of systematic offset, and leaves the inn-side pair device 0.05 V at 0.2 V input and 125 C.
+     - serious
+     - The mirror runs in moderate inversion. It is now a long device (90/8) for flicker noise, so M21's width centres the remaining gap; the systematic offset is -0.32 to +0.40 mV.
+     - rows offset_systematic (no mismatch, 0.2 and 0.6 V) and pair_headroom (VSD minus VDS,sat at 0.2 V, 0.10 V at ss_hot); doc/design_notes.md
+   * - DR-3
+     - The stage-1 mirror's pole and zero were missing from the phase budget, about 6 to 8 degrees at the fast corner.
+     - serious
+     - The loop gain is simulated with the mirror in place. The larger mirror lowers its doublet, and the smallest margin is still 62.8 degrees.
+     - row pm at ff_cold and 1.3 nF; extracted core still open (extracted_rows in signoff/pending)
+   * - DR-4
+     - The unity-gain bandwidth at ss_hot comes to about 1 MHz, because R·C rises by a third there and the crossover sits below gm1/Cm1.
+     - serious
+     - The crossover is aimed at 1.7 MHz at tt. The slowest corner turned out to be ss_cold (1.17 MHz), where the master current is lowest.
+     - row ugb at both input levels, all corners
+   * - DR-5
+     - I_Q of 0.5 mA gives no margin on gm3 + gmf2 at ss_hot, and DIBL in Mf at 0.2 V output takes another 16%.
+     - serious
+     - Mf has 156 fingers, I_Q is 0.73 mA at ss_hot and 0.2 V, and gm3 + gmf2 is 16.8 mS.
+     - rows output_gm (ss_hot, 0.2 and 0.6 V), gm2_over_gm4 and supply_current
+   * - DR-6
+     - pd and bias_en are undefined until the first reset, so a supply ramp with rst_n high can wake the part in IDDQ mode.
+     - serious
+     - rst_n must be low while vdd rises. The start-up bench ramps the supply with rst_n low, and the reset test holds rst_n low from time zero.
+     - rows startup (1 us and 1 ms ramps) and logic_reset
+   * - DR-7
+     - An IDDQ deck with the controller in co-simulation draws nothing from vdd for the logic, so the logic's leakage at 125 C is never measured.
+     - serious
+     - The iddq deck runs tm_ctrl as its Yosys gate netlist on the kit's cell SPICE, with the frame clocked in from the pins.
+     - row iddq at 125 C, every process corner
+   * - DR-8
+     - M21 and M24 at L = 0.15 um leak 2 to 3 uA in power-down at ff and 125 C, and gain_stage had no pd_b.
+     - minor
+     - Every device that holds vdd off in power-down has L of 0.35 um or more, and gain_stage has pd_b for its v2 clamp.
+     - row iddq
+   * - DR-9
+     - A fault aimed at the offset row would rerun 90 samples at every corner.
+     - minor
+     - The circuit fault aims at the start-up row and the logic fault at the logic bench.
+     - CI run time
+   * - R2-1
+     - Bandwidth, phase margin and noise can pass on the schematic while the drawn core, with wiring on v1, v2 and the 6 mm pair, loses the last few degrees.
+     - serious
+     - Not built yet: the core is not drawn. The three rows stay open until their benches run on the extracted core at every corner, load and input level.
+     - extracted_rows and core_layout in signoff/pending
+   * - R2-2
+     - No sign-off bench enters bias mode, so swapped controls of the transmission gate pass every row.
+     - serious
+     - The function bench loads the bias frame, reads the tester pin into a 0.9 V load in bias mode and again after the normal frame, and prints no tracking error unless both are right.
+     - rows tester_current (3 to 8 uA) and tester_current_off (under 0.1 uA), and function
