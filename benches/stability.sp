@@ -9,13 +9,7 @@ vdd vdd 0 {vdd}
 vin vin 0 {vcm}
 rin vin inp 50
 
-* Controller held in reset, which is normal mode
-rrst rst_n 0 1k
-rclk tm_clk 0 1k
-rdin tm_din 0 1k
-rlat tm_latch 0 1k
-vtp tp 0 0.9
-rtp tp ibias_tp 1k
+.include idle_pins.inc
 
 xdut vdd 0 inp inn out tm_clk tm_din tm_latch rst_n ibias_tp cesloadbuffer
 

@@ -31,7 +31,7 @@ The sizing follows Section III.C of "Three-Stage Large Capacitive Load Amplifier
 
 ## Results at the four corners
 
-From the sign-off run `signoff run signoff/cesloadbuffer.toml` of 2026-12-24 on this machine, on the tree of the commit that adds this table, with schematic netlists:
+From `.ci/run` on a clean clone of the tree that adds this table (its `signoff run signoff/cesloadbuffer.toml`), 2026-12-24, this machine, with schematic netlists:
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | Plan's budget |
 |---|---|---|---|---|---|
@@ -84,7 +84,7 @@ With 130 Mf fingers I_Q was 0.64 mA at ss_hot with the output at 0.2 V, and gm3 
 With the mirror at L = 8 and M21 at L = 1, v1 no longer equals the mirror gate, and the systematic offset spread from -0.14 mV to +0.52 mV over the corners. M21 at W = 21 instead of 20 centres it to -0.32 to +0.40 mV, inside the plan's 0.5 mV, with Mf widened with it to hold I_Q.
 
 ### IDDQ mode not entered at 1.8 and 1.98 V
-The iddq deck first clocked its frame with 5 ns edges. At tt and ff_cold (125 C) the shift register lost every bit that fell, and pd never rose, while the co-simulated RTL and the 1.62 V corners were correct. The same deck with a 50 ps time step limit entered IDDQ mode at ff, 1.98 V, 125 C, so the error was the integrator's. The kit's cell netlists have no parasitic capacitance, and ngspice stepped across the flip-flops' internal switching in one step. A clock buffer inserted by Yosys's clkbufmap did not help and was taken out. The fix is a tester edge of 1 ns in benches/tm_frame.inc, which passes at every corner. Note that a result of this deck that depends on edge rate needs the 50 ps check again.
+The iddq deck first clocked its frame with 5 ns edges. At tt and ff_cold (125 C) the shift register lost every bit that fell, and pd never rose, while the co-simulated RTL and the 1.62 V corners were correct. The same deck with a 50 ps time step limit entered IDDQ mode at ff, 1.98 V, 125 C, so the error was the integrator's. The kit's cell netlists have no parasitic capacitance, and ngspice stepped across the flip-flops' internal switching in one step. A clock buffer inserted by Yosys's clkbufmap did not help and was taken out. The fix is a tester edge of 1 ns in benches/tm_frame.inc, which passes at every corner. A change to this deck's edges or time step needs the 50 ps check again, because the margin against the artifact is not known.
 
 ### Slow start-up at ss_cold
 The first start-up injector ran from pbias to nbias. At ss, 1.62 V, -40 C the 1 ms ramp gave 77.6 us against the 20 us limit, because in the running state pbias sits 0.25 V below nbias and the injector clamped them together. The injector now feeds nbias from vdd, and start-up takes 2.6 us at ss_cold.
