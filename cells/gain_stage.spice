@@ -1,7 +1,7 @@
 * gain stage
 .subckt gain_stage vdd vss v1 v2 nbias pd pd_b
 
-* NMOS input, mirror unit of the first stage
+* NMOS input, the finger of Mf
 XM21 n22 v1 vss vss sky130_fd_pr__nfet_01v8 W=21 L=1 nf=8 ad=3.045 as=3.806 pd=23.32 ps=29.15 $ eight 2.625/1 fingers at 40 uA; W 21 centres the systematic offset over the corners
 
 * PMOS mirror 1:2
