@@ -166,6 +166,12 @@ def noise(folder):
 BENCHES = {"stability": stability, "settling": settling, "noise": noise}
 
 
+def print_figures(figures):
+    """Print each figure as the sign-off benches read it."""
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
 def main(arguments):
     if len(arguments) not in (1, 2) or arguments[0] not in BENCHES:
         print(f"usage: python3 -m cesloadbuffer.post {{{','.join(BENCHES)}}} [FOLDER]", file=sys.stderr)
@@ -188,8 +194,7 @@ def main(arguments):
         print(f"post {arguments[0]}: {type(error).__name__}: {' '.join(str(error).split())}", file=sys.stderr)
         return 1
 
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    print_figures(figures)
     return 0
 
 

@@ -215,8 +215,7 @@ def main(arguments):
     except (SimulationError, MeasurementError) as error:
         print(f"cesloadbuffer.sim: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    post.print_figures(figures)
     return 0
 
 

@@ -16,7 +16,7 @@ cesloadbuffer is a low-noise unity-gain reference buffer for SKY130 at 1.8 V. It
 
 ## Results
 
-The table is build/signoff/cesloadbuffer/spec/table.md of `.ci/run` on a clean clone of the tree that adds it, run on 2026-12-24 on this machine (SIGNOFF OPEN, 147 s wall time). Every figure comes from the schematic netlists (with junction areas and estimated wire loads), because the core is not drawn yet. Rows that the specification binds on the extracted layout are therefore open, and the model and flow rows are not measured. signoff/pending lists each of them with its reason.
+The table is build/signoff/cesloadbuffer/spec/table.md of `.ci/run` on a clean clone of the tree that holds it, run on 2026-12-24 on this machine (SIGNOFF OPEN). Every figure comes from the schematic netlists (with junction areas and estimated wire loads), because the core is not drawn yet. Rows that the specification binds on the extracted layout are therefore open, and the model and flow rows are not measured. signoff/pending lists each of them with its reason.
 
 | Row | Limit | Worst | Unit | Where | Source |
 |---|---|---|---|---|---|

@@ -11,27 +11,27 @@ The master current is 5 uA from a beta multiplier with K = 8 and 16.6 kOhm of re
 | bias, start-up | 10.2 uA | beta multiplier, start-up idle 0.27 uA |
 | input pair tail | 90 uA | 18 pbias units |
 | stage 2 | 120 uA | M24, 16 nbias units; M21 takes 40 uA |
-| DFC | 20 uA | M41 = M3 / 33 |
+| DFC | about I_Q / 33 | M41 = M3 / 33 |
 | output, I_Q | 0.73 mA | Mf, 156 fingers of 2.5/1 |
 | supply, measured | 0.99 mA | current bench, tt |
 
-The balance of M23 against M24 pins v1 at the gate voltage that gives M21 its 40 uA, and Mf then carries I_Q by the ratio of widths. M21 and Mf are built from fingers of about 2.5/1 at one current density. The stage-1 mirror no longer is, as the noise note below explains, so v1 and the mirror gate differ by a few tens of mV, and M21's width (21 um rather than 20 um) centres the resulting systematic offset over the corners.
+The balance of M23 against M24 pins v1 at the gate voltage that gives M21 its 40 uA, and Mf then carries I_Q by the ratio of widths. M21 and Mf are built from fingers of about 2.5/1 at one current density. The stage-1 mirror no longer is, as the noise note below explains, so v1 no longer equals the mirror gate by construction, and M21's width (21 um rather than 20 um) centres the resulting systematic offset over the corners.
 
 ## DFCFC sizing
 
-The sizing follows Section III.C of "Three-Stage Large Capacitive Load Amplifier with Damping-Factor-Control Frequency Compensation". Small-signal values are the operating point of the stability bench at tt, 1 nF, 0.4 V input (`make sim` prints them).
+The sizing follows Section III.C of "Three-Stage Large Capacitive Load Amplifier with Damping-Factor-Control Frequency Compensation". The stability bench prints every value used here at each corner, load and input level. The numbers below are its figures at tt, 1 nF and 0.2 V input in the `.ci/run` named under the results.
 
-1. Measure the output stage. gm3 = 11.0 mS (M3, 1000/0.35, 0.73 mA) and gmf2 = 10.1 mS (Mf). Their sum at ss_hot and 0.2 V input is 16.8 mS, above the specification's 2·2π·1 MHz·1.3 nF = 16.3 mS.
-2. Measure Cp2 at v2. The gate of M3 gives 1.66 pF (cgg), M41 0.05 pF, the drains of M23 and M24 with the wire load about 0.3 pF, so Cp2 is about 2.0 pF.
-3. Take gm2 = 2·gm21 = 1.11 mS, because M23 mirrors M22 at 1:2, and gm1 = 0.84 mS (one device of the pair at 45 uA).
-4. Equation 18 with CL = 1 nF gives gm4 = gmf2·(Cp2/CL)·[1 + sqrt(1 + 2·(CL/Cp2)·gm2·gm3/gmf2²)] = 10.1 mS · 0.002 · 12.1 = 0.24 mS. M41 at M3/33 gives 0.33 mS at tt and 0.25 mS at ss_hot, so the damping is at or above the Butterworth value at every corner.
-5. Equation 20 gives the Butterworth Cm1 = 4/12.1 · (gm1/gmf2) · CL = 27.6 pF, which would put the crossover near 4.8 MHz. The specification needs 1 MHz with margin at the slowest corner, and a larger Cm1 buys phase margin, so Cm1 is set by the bandwidth instead: Cm1 = gm1/(2π·1.8 MHz) = 74 pF (four 96 x 96 um MIM units). The measured crossover is 1.69 MHz at tt.
-6. Check the conditions of the transfer function. Cm2 = 9.8 pF is five times Cp2. The DFC block's gain is gm41/(gds41 + gds42) = 327 uS / 5.8 uS = 57 above its filter corner, and its transition gload/(2π·Cm2) is 94 kHz at tt, under a tenth of the crossover. The DC filter of M42's gate (2 MOhm of res_high_po, 3.9 pF) has its corner near 20 kHz.
+1. Measure the output stage. gm3 = 10.4 mS (M3, 1000/0.35) and gmf2 = 9.5 mS (Mf) at I_Q = 0.69 mA. Their sum at ss_hot and 0.2 V input is 16.8 mS, above the specification's 2·2π·1 MHz·1.3 nF = 16.3 mS.
+2. Measure Cp2 at v2 (cp2_pf). It is the gate capacitance of M3 and M41 plus the drain junctions of M23 and M24 from the device models, and the 0.1 pF wire load of the netlist: 1.82 pF.
+3. Take gm2 = 2·gm21 = 1.13 mS, because M23 mirrors M22 at 1:2, and gm1 = 0.84 mS (one device of the pair at 45 uA).
+4. Equation 18 gives gm4 = gmf2·(Cp2/CL)·[1 + sqrt(1 + 2·(CL/Cp2)·gm2·gm3/gmf2²)] = 0.22 mS (gm4_eq18_ms), 0.20 to 0.29 mS over 0.7 to 1.3 nF. M41 at M3/33 gives 0.30 mS (gm4_ms), so the damping is at or above the Butterworth value.
+5. Equation 20 gives the Butterworth Cm1 = 27 pF (cm1_eq20_pf), which would put the crossover near 5 MHz. The specification needs 1 MHz with margin at the slowest corner, and a larger Cm1 buys phase margin, so Cm1 is set by the bandwidth instead: Cm1 = gm1/(2π·1.8 MHz) = 74 pF (four 96 x 96 um MIM units). The crossover is 1.66 MHz at tt.
+6. Check the conditions of the transfer function. Cm2 = 9.8 pF is five times Cp2. The DFC block's gain is gm41/(gds41 + gds42) = 56 (dfc_gain) above its filter corner. Its transition gload/(2π·Cm2) is 5.3 uS/(2π·9.8 pF) = 86 kHz at tt, under a tenth of the crossover. The DC filter of M42's gate (2 MOhm of res_high_po, 3.9 pF) has its corner near 20 kHz by those values.
 7. Check the phase budget with the whole loop. The DFC block's finite admittance and the stage-1 mirror's pole and zero are inside the simulated loop gain, so the stability bench's margin carries them. The smallest phase margin is 62.8 degrees (ss_hot, 1.3 nF, 0.6 V) and the smallest gain margin 16.1 dB (ff_cold, 1.3 nF, 0.2 V).
 
 ## Results at the four corners
 
-From `.ci/run` on a clean clone of the tree that adds this table (its `signoff run signoff/cesloadbuffer.toml`), 2026-12-24, this machine, with schematic netlists:
+From `.ci/run` on a clean clone of the tree that holds this table (its `signoff run signoff/cesloadbuffer.toml`, build/signoff/cesloadbuffer/spec/values.csv and the stability run logs), 2026-12-24, this machine, with schematic netlists:
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | Plan's budget |
 |---|---|---|---|---|---|
@@ -52,7 +52,7 @@ The supply current is 0.99 mA at tt (budget 0.86 mA, limit 1.2 mA), higher than 
 
 ## Offset without mismatch and pair headroom
 
-The offset bench was run without mismatch at every corner (`--samples 0 --at vcm=...`); the row offset_systematic now runs it in every sign-off. VSD minus VDS,sat of each pair device comes from the same runs.
+The rows offset_systematic and pair_headroom run the offset bench without mismatch at every corner. The table holds their figures from the same `.ci/run`.
 
 | Corner | Offset at 0.2 V (mV) | Offset at 0.6 V (mV) | Pair margin at 0.2 V (V) |
 |---|---|---|---|
@@ -61,12 +61,12 @@ The offset bench was run without mismatch at every corner (`--samples 0 --at vcm
 | ss_cold | 0.40 | 0.39 | 0.38 |
 | ff_cold | 0.04 | 0.07 | 0.40 |
 
-The tightest pair margin is 0.10 V at ss_hot with the input at 0.2 V, where the pair's sources sit near 0.81 V and the mirror gate near 0.59 V.
+The tightest pair margin is 0.10 V at ss_hot with the input at 0.2 V.
 
 ## Design failures
 
 ### Input noise five times the limit
-The first cut built the stage-1 mirror from three 2.5/1 fingers, the unit of M21 and Mf. The noise bench gave 117 nV/rtHz at 10 kHz at tt. The mirror's flicker noise was the cause: making the mirror 16 times larger in area alone brought the figure to 34 nV/rtHz. Once the mirror was quiet, the pair's and the mirror's thermal noise at 15 uA a side left about 17 nV/rtHz, too close to the 20 nV/rtHz limit at the cold corner. The fix has two parts. The mirror is now 90/8 on each side (720 um²), and the tail runs at 90 uA, so gm1 is three times larger and Cm1 grew from 24 pF to 74 pF to keep the crossover. The steps, each a scratch run over the four corners (worst noise first):
+The first cut built the stage-1 mirror from three 2.5/1 fingers, the unit of M21 and Mf. The noise bench gave 117 nV/rtHz at 10 kHz at tt. The mirror's flicker noise was the cause: making the mirror 16 times larger in area alone brought the figure to 34 nV/rtHz. Once the mirror was quiet, the pair's and the mirror's thermal noise at 15 uA a side left about 17 nV/rtHz, too close to the 20 nV/rtHz limit at the cold corner. The fix has two parts. The mirror is now 90/8 on each side (720 um²), and the tail runs at 90 uA, so gm1 is three times larger and Cm1 grew from 24 pF to 74 pF to keep the crossover. The steps below were each a run of the noise and stability decks at the four corners on a scratch copy of the netlist with the change made:
 
 | Attempt | Change | Noise at 10 kHz, worst corner |
 |---|---|---|
@@ -75,10 +75,10 @@ The first cut built the stage-1 mirror from three 2.5/1 fingers, the unit of M21
 | 3 | mirror 60/8, tail 60 uA, Cm1 49 pF | 20.1 nV/rtHz (ss_cold) |
 | 4 | mirror 90/8, tail 90 uA, Cm1 74 pF | 17.2 nV/rtHz (ss_cold) |
 
-A larger mirror lowers its pole and zero. With 90/8 the smallest phase margin is still 62.8 degrees, so the doublet costs less than the plan's 6 to 8 degrees. A 12 mm pair gave 1 to 2 nV/rtHz less, at four degrees of phase margin, and was not taken.
+A larger mirror lowers its pole and zero. With 90/8 the smallest phase margin is still 62.8 degrees, so the doublet costs less than the plan's 6 to 8 degrees. In the same scratch runs a 12 mm pair gave 1 to 2 nV/rtHz less at about five degrees of phase margin, and was not taken.
 
 ### Output-stage transconductance below 16.3 mS at ss_hot
-With 130 Mf fingers I_Q was 0.64 mA at ss_hot with the output at 0.2 V, and gm3 + gmf2 came to 14.8 mS. DIBL in Mf at VDS = 0.2 V lowers I_Q by about 9% against the 0.6 V input. Mf now has 156 fingers, which gives 16.8 mS there and 0.99 mA of supply current at tt.
+With 130 Mf fingers the stability bench gave I_Q of 0.64 mA at ss_hot with the output at 0.2 V, and gm3 + gmf2 came to 14.8 mS. DIBL in Mf at VDS = 0.2 V lowers I_Q by about 9% against the 0.6 V input. Mf now has 156 fingers, which gives 16.8 mS there and 0.99 mA of supply current at tt.
 
 ### Systematic offset after the mirror change
 With the mirror at L = 8 and M21 at L = 1, v1 no longer equals the mirror gate, and the systematic offset spread from -0.14 mV to +0.52 mV over the corners. M21 at W = 21 instead of 20 centres it to -0.32 to +0.40 mV, inside the plan's 0.5 mV, with Mf widened with it to hold I_Q.
@@ -90,7 +90,7 @@ The iddq deck first clocked its frame with 5 ns edges. At tt and ff_cold (125 C)
 The first start-up injector ran from pbias to nbias. At ss, 1.62 V, -40 C the 1 ms ramp gave 77.6 us against the 20 us limit, because in the running state pbias sits 0.25 V below nbias and the injector clamped them together. The injector now feeds nbias from vdd, and start-up takes 2.6 us at ss_cold.
 
 ### Transmission gate drop and bias resistor
-The first transmission gate (W = 2/4 um, L = 0.5 um) dropped 202 mV at 5 uA with the pin at 1.0 V, because both devices are weak near mid-rail. It is now 10/20 at L = 0.35 (52 mV at tt). The master resistor of 15.0 kOhm gave 5.75 uA, since the nbias unit runs in moderate inversion; it is now 16.6 kOhm.
+These figures come from benches/bias_check.sp, run outside the configuration. The first transmission gate (W = 2/4 um, L = 0.5 um) dropped 202 mV at 5 uA with the pin at 1.0 V, because both devices are weak near mid-rail. It is now 10/20 at L = 0.35 (52 mV at tt). The master resistor of 15.0 kOhm gave 5.75 uA, since the nbias unit runs in moderate inversion; it is now 16.6 kOhm.
 
 ### Co-simulation restarts and the start-up bench
 The co-simulated controller cannot be restarted inside one ngspice process ("This VVP simulation has already run and can not be reused"), so the start-up bench, which runs two supply ramps with alterparam and reset, uses the controller's gate netlist. Only the function bench uses the co-simulation.
