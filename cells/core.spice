@@ -18,8 +18,4 @@ XCm1b v1 out sky130_fd_pr__cap_mim_m3_1 W=96 L=96
 XCm1c v1 out sky130_fd_pr__cap_mim_m3_1 W=96 L=96
 XCm1d v1 out sky130_fd_pr__cap_mim_m3_1 W=96 L=96
 
-* wire loads until drawn
-Cwv1 v1 vss 150f
-Cwv2 v2 vss 100f
-Cwo out vss 300f
 .ends core

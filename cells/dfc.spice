@@ -12,6 +12,4 @@ XC41 g42 vss sky130_fd_pr__cap_mim_m3_1 W=44 L=44 $ about 4 pF, filter corner ne
 * Cm2
 XCm2 d4 v2 sky130_fd_pr__cap_mim_m3_1 W=70 L=70 $ about 10 pF, well above Cp2
 
-* wire load until drawn
-Cwd d4 vss 50f
 .ends dfc

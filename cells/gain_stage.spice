@@ -14,6 +14,4 @@ XM24 v2 nbias vss vss sky130_fd_pr__nfet_01v8 W=80 L=1 nf=16 ad=11.6 as=13.05 pd
 * power-down clamp
 XM25 v2 pd_b vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds v2 at vdd so M3 and M41 turn off
 
-* wire load until drawn
-Cw22 n22 vss 30f
 .ends gain_stage
