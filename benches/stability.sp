@@ -29,7 +29,7 @@ let gmf2_ms = @m.xdut.xcore.xff.xmf.msky130_fd_pr__nfet_01v8[gm] * 1e3
 let gm_out_ms = gm3_ms + gmf2_ms
 let gm2_ms = 2 * @m.xdut.xcore.xgain.xm21.msky130_fd_pr__nfet_01v8[gm] * 1e3
 let gm4_ms = @m.xdut.xcore.xdfc.xm41.msky130_fd_pr__pfet_01v8[gm] * 1e3
-let gm1_ms = @m.xdut.xcore.xin.xm11.msky130_fd_pr__pfet_01v8[gm] * 1e3
+let gm1_ms = 4 * @m.xdut.xcore.xin.xm11a.msky130_fd_pr__pfet_01v8[gm] * 1e3
 let gm2_over_gm4 = gm2_ms / gm4_ms
 print iq_ma gm3_ms gmf2_ms gm_out_ms gm2_ms gm4_ms gm1_ms gm2_over_gm4
 
