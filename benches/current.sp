@@ -22,7 +22,6 @@ rl out 0 25k
 run
 meas tran idd_a avg i(vdd) from=30u to=40u
 let idd_ma = -idd_a * 1e3
-let iq_ma = @m.xdut.xcore.xff.xmf.msky130_fd_pr__nfet_01v8[id] * 1e3
-print idd_ma iq_ma
+print idd_ma
 .endc
 .end

@@ -25,12 +25,5 @@ meas tran offset_v avg diff from=30u to=40u
 meas tran out_drift_v pp v(out) from=30u to=40u
 let offset_mv = offset_v * 1e3
 print offset_mv
-let m11_margin_v = abs(@m.xdut.xcore.xin.xm11a.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xcore.xin.xm11a.msky130_fd_pr__pfet_01v8[vdsat])
-let m12_margin_v = abs(@m.xdut.xcore.xin.xm12a.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xcore.xin.xm12a.msky130_fd_pr__pfet_01v8[vdsat])
-print m11_margin_v m12_margin_v
-let pair_margin_v = m11_margin_v
-print pair_margin_v
-let pair_margin_v = m12_margin_v
-print pair_margin_v
 .endc
 .end

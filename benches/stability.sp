@@ -22,30 +22,6 @@ rl out 0 25k
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-op
-let iq_ma = @m.xdut.xcore.xff.xmf.msky130_fd_pr__nfet_01v8[id] * 1e3
-let gm3_ms = @m.xdut.xcore.xout.xm3.msky130_fd_pr__pfet_01v8[gm] * 1e3
-let gmf2_ms = @m.xdut.xcore.xff.xmf.msky130_fd_pr__nfet_01v8[gm] * 1e3
-let gm_out_ms = gm3_ms + gmf2_ms
-let gm2_ms = 2 * @m.xdut.xcore.xgain.xm21.msky130_fd_pr__nfet_01v8[gm] * 1e3
-let gm4_ms = @m.xdut.xcore.xdfc.xm41.msky130_fd_pr__pfet_01v8[gm] * 1e3
-let gm1_ms = 4 * @m.xdut.xcore.xin.xm11a.msky130_fd_pr__pfet_01v8[gm] * 1e3
-let gm2_over_gm4 = gm2_ms / gm4_ms
-print iq_ma gm3_ms gmf2_ms gm_out_ms gm2_ms gm4_ms gm1_ms gm2_over_gm4
-
-* Cp2 at v2: gates of M3 and M41, drain junctions of M23 and M24, 0.1 pF wire load
-let cp2_pf = 1e12 * (@m.xdut.xcore.xout.xm3.msky130_fd_pr__pfet_01v8[cgg] + @m.xdut.xcore.xdfc.xm41.msky130_fd_pr__pfet_01v8[cgg] + @m.xdut.xcore.xgain.xm23.msky130_fd_pr__pfet_01v8[capbd] + @m.xdut.xcore.xgain.xm24.msky130_fd_pr__nfet_01v8[capbd]) + 0.1
-
-* DFC block gain and output conductance
-let dfc_gload_us = 1e6 * (@m.xdut.xcore.xdfc.xm41.msky130_fd_pr__pfet_01v8[gds] + @m.xdut.xcore.xdfc.xm42.msky130_fd_pr__nfet_01v8[gds])
-let dfc_gain = 1e3 * gm4_ms / dfc_gload_us
-
-* gm4 and Cm1 from equations 18 and 20 of the DFCFC paper, at this load
-let cl_pf = 1e12 * @cl[capacitance]
-let dfcfc_root = 1 + sqrt(1 + 2 * (cl_pf / cp2_pf) * gm2_ms * gm3_ms / (gmf2_ms * gmf2_ms))
-let gm4_eq18_ms = gmf2_ms * (cp2_pf / cl_pf) * dfcfc_root
-let cm1_eq20_pf = 4 / dfcfc_root * (gm1_ms / gmf2_ms) * cl_pf
-print cp2_pf dfc_gload_us dfc_gain gm4_eq18_ms cm1_eq20_pf
 ac dec 40 10 1e9
 let loopgain = -v(out) / v(inn)
 wrdata loopgain.txt loopgain
