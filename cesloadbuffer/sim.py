@@ -1,12 +1,4 @@
-"""Buffer simulation at one corner
-
-Run as ``python3 -m cesloadbuffer.sim sim --corner ss --temp -40 [--vdd 1.62]``
-or ``python3 -m cesloadbuffer.sim noise [--corner tt --temp 27] [--plot FILE]``. With
-``--plot STEM``, sim also writes STEM_loop.png and STEM_step.png
-from the repository root, after ``make logic`` has written the controller's
-gate netlist. Each run takes the project's own benches, loads the kit's models
-for the corner, and prints its figures as ``name = number``.
-"""
+"""Buffer simulation at one corner"""
 
 import argparse
 import os
@@ -112,9 +104,12 @@ def simulate(corner, temperature, supply, plot=""):
     folder = ROOT / "build" / "sim" / f"{corner}_{temperature:g}C_{supply:g}V"
     figures = {}
 
-    # Loop gain at mid range and 1 nF
-    text = run_bench("stability", folder, corner, temperature, supply)
+    # Operating point of the output stage
+    text = run_bench("operating_point", folder, corner, temperature, supply)
     figures |= printed(text, ["iq_ma", "gm3_ms", "gmf2_ms", "gm_out_ms"])
+
+    # Loop gain at mid range and 1 nF
+    run_bench("stability", folder, corner, temperature, supply)
     figures |= post.stability(folder)
 
     # Step response
