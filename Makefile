@@ -4,10 +4,11 @@ CORNER ?= tt
 TEMP ?= 27
 VDD ?= 1.8
 PYTHON ?= python3
+CROSSINGS_JOBS ?= 3
 SIGNOFF_CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(SIGNOFF_CONFIGS))
 
-.PHONY: all sim noise plots pytest test signoff tools clean
+.PHONY: all sim noise plots crossings pytest test signoff tools clean
 
 all: logic
 
@@ -36,6 +37,10 @@ noise: tools logic
 plots: tools logic
 	@$(PYTHON) -m cesloadbuffer.sim sim --plot doc/plots/tt
 	@$(PYTHON) -m cesloadbuffer.sim noise --plot doc/plots/tt_noise.png
+
+# Block benches at the crossings of the ranges, outside CI
+crossings: tools logic
+	@$(PYTHON) -m cesloadbuffer.crossings --jobs $(CROSSINGS_JOBS)
 
 pytest:
 	$(PYTHON) -m pytest -q tests

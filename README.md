@@ -70,6 +70,10 @@ Run the buffer at one corner, and the noise with its plot:
     make sim CORNER=ss TEMP=-40 VDD=1.62
     make noise
 
+Run each block's shortest bench at the crossings of the specification's ranges (slow and cold, fast and hot at the low supply, passives against transistors). The target writes doc/crossings.md and exits with an error when a row is missed there. It takes about three minutes on three cores and is not part of CI:
+
+    make crossings
+
 Run the tests and sign-off as CI does:
 
     make test
@@ -83,7 +87,7 @@ Run the tests and sign-off as CI does:
 | cells/ | one hand-written SPICE subcircuit a block, and the levels core and cesloadbuffer |
 | rtl/, tb/, synth/ | tm_ctrl in SystemVerilog, its benches and its Yosys script |
 | benches/ | ngspice decks of the sign-off benches |
-| cesloadbuffer/ | measurement code (measure, post) and the simulation driver (sim) |
+| cesloadbuffer/ | measurement code (measure, post), the simulation driver (sim) and the crossings driver (crossings) |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | pytest tests, test inputs in tests/cases, planted faults in tests/faults |
 | doc/ | design notes, design review and plots |
