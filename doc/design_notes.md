@@ -83,6 +83,19 @@ With 130 Mf fingers the stability bench gave I_Q of 0.64 mA at ss_hot with the o
 ### Systematic offset after the mirror change
 With the mirror at L = 8 and M21 at L = 1, v1 no longer equals the mirror gate, and the systematic offset spread from -0.14 mV to +0.52 mV over the corners. M21 at W = 21 instead of 20 centres it to -0.32 to +0.40 mV, inside the plan's 0.5 mV, with Mf widened with it to hold I_Q.
 
+### Systematic offset at the hot crossings
+`make crossings` (doc/crossings.md) found the project's own offset_systematic row missed at two crossings with the input at 0.2 V: -1.06 mV at ff, 1.62 V, 125 C and -0.86 mV at ss, 1.62 V, 125 C with R and C low. Every other block row held there. An operating-point run at each crossing (a scratch copy of benches/operating_point.sp that also prints v1, the mirror gate and the stage-1 conductances, through `signoff sim` on the crossing corners) gave the cause:
+
+| Corner, 0.2 V input | v1 minus mirror gate (mV) | Pair margin (V) | Pair gds, one side (uS) | Offset (mV) |
+|---|---|---|---|---|
+| tt | -2.8 | 0.27 | 34 | -0.12 |
+| ss_hot | -7.9 | 0.10 | 34 | -0.33 |
+| ss, 1.62 V, -40 C, R and C low | +6.4 | 0.37 | 31 | +0.23 |
+| ff, 1.62 V, 125 C | -16.3 | 0.07 | 57 | -1.06 |
+| ss, 1.62 V, 125 C, R and C low | -17.8 | 0.07 | 51 | -0.86 |
+
+Two effects add up. The gap between v1 and the mirror gate grows with temperature, because the 90/8 mirror and M21 (1 um) have different threshold and mobility drifts, and M21's width only centres the gap over the locked corners. At the hot, low-supply crossings the pair is left with 0.07 V above saturation at 0.2 V input, so its output conductance rises by two thirds and the first stage's gain falls. The offset is the gap divided by that gain. Both remedies change matched devices that are now drawn (a wider mirror with less gate voltage for the pair's headroom, or M21 at the mirror's length, which breaks its match to Mf), so the case is listed in signoff/pending. The specification's offset row, 6 mV at 3 sigma, still holds with this systematic part added to the random one.
+
 ### IDDQ mode not entered at 1.8 and 1.98 V
 The iddq deck first clocked its frame with 5 ns edges. At tt and ff_cold (125 C) the shift register lost every bit that fell, and pd never rose, while the co-simulated RTL and the 1.62 V corners were correct. The same deck with a 50 ps time step limit entered IDDQ mode at ff, 1.98 V, 125 C, so the error was the integrator's. The kit's cell netlists have no parasitic capacitance, and ngspice stepped across the flip-flops' internal switching in one step. A clock buffer inserted by Yosys's clkbufmap did not help and was taken out. The fix is a tester edge of 1 ns in benches/tm_frame.inc, which passes at every corner. A change to this deck's edges or time step needs the 50 ps check again, because the margin against the artifact is not known.
 
