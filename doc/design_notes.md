@@ -94,7 +94,7 @@ With the mirror at L = 8 and M21 at L = 1, v1 no longer equals the mirror gate, 
 | ff, 1.62 V, 125 C | -16.3 | 0.07 | 57 | -1.06 |
 | ss, 1.62 V, 125 C, R and C low | -17.8 | 0.07 | 51 | -0.86 |
 
-Two effects add up. The gap between v1 and the mirror gate grows with temperature, because the 90/8 mirror and M21 (1 um) have different threshold and mobility drifts, and M21's width only centres the gap over the locked corners. At the hot, low-supply crossings the pair is left with 0.07 V above saturation at 0.2 V input, so its output conductance rises by two thirds and the first stage's gain falls. The offset is the gap divided by that gain. Both remedies change matched devices that are now drawn (a wider mirror with less gate voltage for the pair's headroom, or M21 at the mirror's length, which breaks its match to Mf), so the case is listed in signoff/pending. The specification's offset row, 6 mV at 3 sigma, still holds with this systematic part added to the random one.
+Two effects add up. The gap between v1 and the mirror gate grows with temperature, because the 90/8 mirror and M21 (1 um) have different threshold and mobility drifts, and M21's width only centres the gap over the locked corners. At the hot, low-supply crossings the pair is left with 0.07 V above saturation at 0.2 V input, so its output conductance rises by two thirds and the first stage's gain falls. The offset is the gap divided by that gain. Both remedies change matched devices that are now drawn (a wider mirror with less gate voltage for the pair's headroom, or M21 at the mirror's length, which breaks its match to Mf), so the case is listed in signoff/pending. Mismatch was not run at the crossings. The random part is 0.95 mV at 3 sigma at tt, so with this systematic part the sum is still far under the specification's 6 mV.
 
 ### IDDQ mode not entered at 1.8 and 1.98 V
 The iddq deck first clocked its frame with 5 ns edges. At tt and ff_cold (125 C) the shift register lost every bit that fell, and pd never rose, while the co-simulated RTL and the 1.62 V corners were correct. The same deck with a 50 ps time step limit entered IDDQ mode at ff, 1.98 V, 125 C, so the error was the integrator's. The kit's cell netlists have no parasitic capacitance, and ngspice stepped across the flip-flops' internal switching in one step. A clock buffer inserted by Yosys's clkbufmap did not help and was taken out. The fix is a tester edge of 1 ns in benches/tm_frame.inc, which passes at every corner. A change to this deck's edges or time step needs the 50 ps check again, because the margin against the artifact is not known.
