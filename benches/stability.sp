@@ -11,6 +11,11 @@ rin vin inp 50
 
 .include idle_pins.inc
 
+* Shunt every node with 1 TOhm to ground. At 125 C the controller's flip-flops,
+* held in reset, leave nodes that only leakage defines, and without the shunt the
+* operating point can fall back to a 10 us transient that leaves the DFC filter unsettled.
+.option gshunt=1e-12
+
 xdut vdd 0 inp inn out tm_clk tm_din tm_latch rst_n ibias_tp cesloadbuffer
 
 * Break the loop at the sense pin, where the impedance is high

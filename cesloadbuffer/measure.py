@@ -308,6 +308,25 @@ def settling_time(time, wave, start, stop, step, tolerance=0.01, tail=FINAL_TAIL
     return float(settled - start)
 
 
+def overshoot(time, wave, start, stop, step, tail=FINAL_TAIL):
+    """Largest excursion beyond the final value in the direction of step, as a share of |step|.
+
+    The record and its final value are taken as in settling_time, and step is
+    signed (-0.4 for a falling 0.4 V step). A wave that never passes its final
+    value gives 0. MeasurementError is raised when the wave moves by less than
+    half of step in its direction, which catches a step given with the wrong sign.
+    """
+    window_time, window_wave = _window(time, wave, start, stop)
+    final = final_value(window_time, window_wave, tail)
+    initial = window_wave[0]
+    if (final - initial) * step < 0.5 * step * step:
+        raise MeasurementError(
+            f"wave moves by {final - initial:.4g} V after {start:.4g} s, not by about {step:.4g} V"
+        )
+    beyond = math.copysign(1, step) * (window_wave - final)
+    return float(max(np.max(beyond), 0.0) / abs(step))
+
+
 def _first_crossing(time, wave, level, rising):
     above = wave >= level if rising else wave <= level
     crossings = np.flatnonzero(~above[:-1] & above[1:])

@@ -12,7 +12,7 @@ complex vector takes two columns (real, imaginary) under one name.
 | Bench | Files | Vectors | Prints |
 |---|---|---|---|
 | stability | loopgain.txt | frequency, loopgain (complex) | ugb_hz pm_deg gm_db |
-| settling | step.txt, step.meta | time, v(inp), v(out) | settle_us settle_rise_us settle_fall_us slew_rise_vus slew_fall_vus |
+| settling | step.txt, step.meta | time, v(inp), v(out) | settle_us settle_rise_us settle_fall_us slew_rise_vus slew_fall_vus overshoot_pct overshoot_rise_pct overshoot_fall_pct |
 | noise | noise.txt | frequency and one density vector in V/rtHz, referred to inp | vn_10k_nv vn_int_uv |
 
 loopgain is the loop gain T with the sign that makes the closed loop
@@ -35,7 +35,10 @@ step.meta that does not match the deck.
 Settling is to 1% of step_v about the final value, which is the mean of the
 last 10% of the step's record. The output must stay inside the band over that
 last 10%, or the post fails. Slew is taken between 20% and 80% of the swing.
-settle_us is the larger of the two settling times.
+settle_us is the larger of the two settling times. Overshoot is the largest
+excursion past the final value in the direction of the step, in percent of
+step_v, and 0 for a step that never passes its final value. overshoot_pct is
+the larger of the two.
 
 A file with fewer than 10 rows of data (100 for step.txt) is refused.
 """
@@ -128,6 +131,7 @@ def settling(folder):
 
     settle = {}
     slew = {}
+    over = {}
     for name, (start, step) in steps.items():
         other_start = meta["fall_at"] if name == "rise" else meta["rise_at"]
         stop = other_start if other_start > start else time[-1]
@@ -139,6 +143,7 @@ def settling(folder):
 
         settle[name] = measure.settling_time(time, columns["v(out)"], start, stop, step) * 1e6
         slew[name] = measure.slew_rate(time, columns["v(out)"], start, stop) * 1e-6
+        over[name] = measure.overshoot(time, columns["v(out)"], start, stop, step) * 100
 
     return {
         "settle_us": max(settle.values()),
@@ -146,6 +151,9 @@ def settling(folder):
         "settle_fall_us": settle["fall"],
         "slew_rise_vus": slew["rise"],
         "slew_fall_vus": slew["fall"],
+        "overshoot_pct": max(over.values()),
+        "overshoot_rise_pct": over["rise"],
+        "overshoot_fall_pct": over["fall"],
     }
 
 

@@ -211,7 +211,16 @@ def test_post_takes_the_slower_step(tmp_path, capsys, rising_first, rise, fall):
     write_step_folder(tmp_path, time, inp, out, rise_at, fall_at)
 
     figures = run_settling(tmp_path, capsys)
-    assert list(figures) == ["settle_us", "settle_rise_us", "settle_fall_us", "slew_rise_vus", "slew_fall_vus"]
+    assert list(figures) == [
+        "settle_us",
+        "settle_rise_us",
+        "settle_fall_us",
+        "slew_rise_vus",
+        "slew_fall_vus",
+        "overshoot_pct",
+        "overshoot_rise_pct",
+        "overshoot_fall_pct",
+    ]
     assert figures["settle_rise_us"] == pytest.approx(exact_settling(*rise) * 1e6, abs=3e-3)
     assert figures["settle_fall_us"] == pytest.approx(exact_settling(*fall) * 1e6, abs=3e-3)
     assert figures["settle_us"] == max(figures["settle_rise_us"], figures["settle_fall_us"])
@@ -268,3 +277,89 @@ def test_post_fails_without_meta(tmp_path, capsys):
 
     assert post.main(["settling", str(tmp_path)]) == 1
     assert "step.meta: no such file" in capsys.readouterr().err
+
+
+def exact_overshoot(damping):
+    """Peak overshoot of the second-order step response, as a share of the step."""
+    if damping >= 1:
+        return 0.0
+    return math.exp(-math.pi * damping / math.sqrt(1 - damping**2))
+
+
+@pytest.mark.parametrize("damping", [0.3, 0.5, 0.7, 1.0])
+def test_overshoot_of_second_order_matches_exact(damping):
+    natural = 2 * np.pi * 1e6
+    time, wave = step_record(1e-6, 21e-6, 21e-6, (natural, damping), FAST, count=20_000)
+    assert measure.overshoot(time, wave, 1e-6, 21e-6, STEP) == pytest.approx(exact_overshoot(damping), abs=2e-4)
+
+
+def test_falling_overshoot_is_measured_below_the_final_value():
+    time, wave = step_record(1e-6, 21e-6, 21e-6, SLOW, FAST, rising_first=False, count=20_000)
+    assert measure.overshoot(time, wave, 1e-6, 21e-6, -STEP) == pytest.approx(exact_overshoot(SLOW[1]), abs=2e-4)
+
+
+def test_overshoot_ignores_excursions_against_the_step():
+    time = np.linspace(0, 10e-6, 10_001)
+    wave = LOW + STEP * (1 - np.exp(-np.maximum(time - 1e-6, 0) / 0.3e-6))
+    dip = (time > 4e-6) & (time < 4.1e-6)
+    wave[dip] -= 0.05
+    assert measure.overshoot(time, wave, 1e-6, 10e-6, STEP) == pytest.approx(0, abs=1e-9)
+
+    # The same excursion in the direction of the step counts in full
+    wave[dip] += 0.1
+    assert measure.overshoot(time, wave, 1e-6, 10e-6, STEP) == pytest.approx(0.05 / STEP, abs=1e-4)
+
+
+def test_overshoot_with_the_wrong_sign_of_step_raises():
+    time, wave = step_record(1e-6, 21e-6, 21e-6, SLOW, FAST, count=20_000)
+    with pytest.raises(MeasurementError, match="moves by"):
+        measure.overshoot(time, wave, 1e-6, 21e-6, -STEP)
+
+
+def test_overshoot_of_unequal_records_raises():
+    time = np.linspace(0, 10e-6, 10_001)
+    with pytest.raises(MeasurementError, match="one length"):
+        measure.overshoot(time, np.full(time.size - 1, LOW), 1e-6, 10e-6, STEP)
+    with pytest.raises(MeasurementError, match="outside the record"):
+        measure.overshoot(time, np.full_like(time, LOW), 1e-6, 12e-6, STEP)
+
+
+@pytest.mark.parametrize(
+    "rising_first, rise, fall",
+    [(True, SLOW, FAST), (True, FAST, SLOW), (False, SLOW, FAST), (False, FAST, SLOW)],
+)
+def test_post_prints_the_overshoot_of_each_step(tmp_path, capsys, rising_first, rise, fall):
+    first, second = (rise, fall) if rising_first else (fall, rise)
+    time, out = step_record(1e-6, 11e-6, 21e-6, first, second, rising_first)
+    rise_at, fall_at = (1e-6, 11e-6) if rising_first else (11e-6, 1e-6)
+    write_step_folder(tmp_path, time, input_record(time, 1e-6, 11e-6, rising_first), out, rise_at, fall_at)
+
+    figures = run_settling(tmp_path, capsys)
+    assert figures["overshoot_rise_pct"] == pytest.approx(100 * exact_overshoot(rise[1]), abs=0.05)
+    assert figures["overshoot_fall_pct"] == pytest.approx(100 * exact_overshoot(fall[1]), abs=0.05)
+    assert figures["overshoot_pct"] == max(figures["overshoot_rise_pct"], figures["overshoot_fall_pct"])
+    assert figures["overshoot_pct"] == pytest.approx(100 * exact_overshoot(SLOW[1]), abs=0.05)
+
+
+def test_post_fails_without_the_output(tmp_path, capsys):
+    time, out = step_record(1e-6, 11e-6, 21e-6, FAST, FAST)
+    write_step_folder(tmp_path, time, input_record(time, 1e-6, 11e-6), out, 1e-6, 11e-6)
+    measure.write_wrdata(tmp_path / "step.txt", "time", time, {"v(inp)": input_record(time, 1e-6, 11e-6)})
+
+    assert post.main(["settling", str(tmp_path)]) == 1
+    error = capsys.readouterr().err
+    assert len(error.splitlines()) == 1
+    assert "no vector v(out)" in error
+
+
+def test_post_fails_on_a_garbled_record(tmp_path, capsys):
+    time, out = step_record(1e-6, 11e-6, 21e-6, FAST, FAST)
+    write_step_folder(tmp_path, time, input_record(time, 1e-6, 11e-6), out, 1e-6, 11e-6)
+    lines = (tmp_path / "step.txt").read_text().splitlines(keepends=True)
+    lines[500] = lines[500].replace("e-", "x-", 1)
+    (tmp_path / "step.txt").write_text("".join(lines))
+
+    assert post.main(["settling", str(tmp_path)]) == 1
+    error = capsys.readouterr().err
+    assert len(error.splitlines()) == 1
+    assert "is not a number" in error

@@ -26,7 +26,7 @@ The sizing follows Section III.C of "Three-Stage Large Capacitive Load Amplifier
 3. Take gm2 = 2·gm21 = 1.13 mS, because M23 mirrors M22 at 1:2, and gm1 = 0.84 mS (one device of the pair at 45 uA).
 4. Equation 18 gives gm4 = gmf2·(Cp2/CL)·[1 + sqrt(1 + 2·(CL/Cp2)·gm2·gm3/gmf2²)] = 0.22 mS (gm4_eq18_ms), 0.20 to 0.29 mS over 0.7 to 1.3 nF. M41 at M3/33 gives 0.30 mS (gm4_ms), so the damping is at or above the Butterworth value.
 5. Equation 20 gives the Butterworth Cm1 = 27 pF (cm1_eq20_pf), which would put the crossover near 5 MHz. The specification needs 1 MHz with margin at the slowest corner, and a larger Cm1 buys phase margin, so Cm1 is set by the bandwidth instead: Cm1 = gm1/(2π·1.8 MHz) = 74 pF (four 96 x 96 um MIM units). The crossover is 1.66 MHz at tt.
-6. Check the conditions of the transfer function. Cm2 = 9.8 pF is five times Cp2. The DFC block's gain is gm41/(gds41 + gds42) = 56 (dfc_gain) above its filter corner. Its transition gload/(2π·Cm2) is 5.3 uS/(2π·9.8 pF) = 86 kHz at tt, under a tenth of the crossover. The DC filter of M42's gate (2 MOhm of res_high_po, 3.9 pF) has its corner near 20 kHz by those values.
+6. Check the conditions of the transfer function. Cm2 = 20 pF is ten times Cp2, twice the first cut's value, for the falling step described below. The DFC block's gain is gm41/(gds41 + gds42) = 56 (dfc_gain) above its filter corner. Its transition gload/(2π·Cm2) is 5.3 uS/(2π·20 pF) = 43 kHz at tt, under a tenth of the crossover. The DC filter of M42's gate (2 MOhm of res_high_po, 3.9 pF) has its corner near 20 kHz by those values.
 7. Check the phase budget with the whole loop. The DFC block's finite admittance and the stage-1 mirror's pole and zero are inside the simulated loop gain, so the stability bench's margin carries them. The smallest phase margin is 62.8 degrees (ss_hot, 1.3 nF, 0.6 V) and the smallest gain margin 16.1 dB (ff_cold, 1.3 nF, 0.2 V).
 
 ## Results at the four corners
@@ -108,13 +108,39 @@ These figures come from benches/bias_check.sp, run outside the configuration. Th
 ### Co-simulation restarts and the start-up bench
 The co-simulated controller cannot be restarted inside one ngspice process ("This VVP simulation has already run and can not be reused"), so the start-up bench, which runs two supply ramps with alterparam and reset, uses the controller's gate netlist. Only the function bench uses the co-simulation.
 
+### Undershoot after the falling step
+With Cm2 = 9.8 pF the falling 0.4 V step undershot by 8.5% of the step at tt and 10.6% at ff_cold and rang once, while the rising step stayed under 0.5%. During the fall, Mf slews the load and v2 rises to about 1.5 V, so M3 is off. v2 settles 10 to 17 mV above its level before the step, because M3 carries less current at the lower output. The DFC block multiplies that shift by its gain of 56 above the filter corner, so d4 is driven into its lower rail (-0.07 V at ff_cold) just as M3 takes the load back from Mf. M42 is then in triode, the block stops damping, and the output runs past 0.2 V. The filter node g42 moves by less than 0.1 V and recovers with the filter's time constant, so it sets the slow tail and not the undershoot. After the rising step d4 swings upwards, where it has more room, so that step stays clean.
+
+A larger Cm2 holds d4 off its rail. Above the block's transition d4 integrates the swing of v2 on Cm2, so with twice the capacitance it moves about half as far during the hand-back. Each change below was first run on the settling deck at ff_cold, the worst corner, on a scratch copy of the netlist:
+
+| Change | Overshoot of the falling step at ff_cold | Lowest d4 |
+|---|---|---|
+| none (Cm2 9.8 pF) | 10.6% | -0.07 V |
+| R41 a quarter as long, filter four times faster | 11.7% | -0.10 V |
+| M42 at L = 1, DFC gain about halved | 11.2% | -0.06 V |
+| Cm2 7.4 pF (50 x 50 um) | 12.8% | -0.10 V |
+| Cm2 14.5 pF (85 x 85 um) | 5.6% | 0.00 V |
+| Cm2 20 pF (100 x 100 um) | 3.4% | 0.14 V |
+
+Cm2 is now 20 pF. Its figures from the stability, settling, noise and current benches at the four corners are in the table below (before, after).
+
+| Figure | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| overshoot, falling step (%) | 8.5, 1.2 | 4.4, 0.7 | 0.2, 0.3 | 10.6, 3.4 |
+| overshoot, rising step (%) | 0.4, 0.4 | 0.4, 0.4 | 0.2, 0.3 | 0.5, 0.4 |
+| settling to 1% (us) | 0.71, 0.47 | 0.75, 0.51 | 0.75, 0.75 | 0.63, 0.42 |
+| ugb at 1 nF, worst input (MHz) | 1.66, 1.65 | 1.48, 1.48 | 1.17, 1.16 | 2.09, 2.08 |
+| phase margin, worst (deg) | 64.0, 64.4 | 63.1, 63.5 | 69.8, 70.2 | 63.3, 63.8 |
+| gain margin, worst (dB) | 17.2, 17.3 | 17.1, 17.2 | 18.9, 19.0 | 16.6, 16.7 |
+| noise at 10 kHz (nV/rtHz) | 15.9, 15.9 | 15.9, 15.7 | 17.1, 17.1 | 15.6, 15.6 |
+
+The noise at ss_hot moves because its earlier figure rested on a wrong operating point, as the next note explains. The supply current at tt stays at 1.03 mA. The MIM area grows by 5,100 um².
+
+### Operating point of the AC and noise benches
+The noise bench at ss_hot reached its operating point only through ngspice's transient fallback. That point is not a DC solution, because the fallback runs for 10 us and the DFC filter (2 MOhm, 3.9 pF) has not settled by then. d4 was left at 0.43 V against 0.71 V at DC, and the noise at 10 kHz read 15.88 nV/rtHz against 15.66 at the DC point. A single flip-flop of the controller, held in reset at ss and 125 C, fails in the same way under `.noise` on its own, while `op` on the same deck converges directly. The last step of gmin stepping, with the diagonal gmin removed, fails on nodes inside the cells that only leakage defines. Nodesets, even on every node of the controller at the converged solution, do not help. The stability, noise and PSRR decks therefore set gshunt to 1e-12 S (1 TOhm from every node to ground), which is 1 uV of error at the 2 MOhm filter node. Every AC and noise run then converges in DC at the four corners, and the point matches a 1 ms transient to within 0.1 mV on every analog node.
+
 ### Bench mechanics
 - ngspice read `let x = (a < b)` in a control block as an output redirect. Comparisons now use `lt` and `gt` inside `if`.
 - Measures written as `.meas` cards above a `.control` block that calls `run` left no vectors for `let`. The measures now sit in the control block after `run`.
 - The settling post script refuses a record that ends less than one step interval after the second step, so the settling transient runs to 25 us.
 - A `.vvp` file from /usr/bin/iverilog (version 12) is refused by ngspice's libvvp 13. The build uses the iverilog on PATH (/usr/local/bin, version 13).
-
-## Open observations
-
-- The falling 0.4 V step undershoots by about 40 mV before it settles (doc/plots/tt_step.png), while the class-AB stage hands the load back from Mf to M3. It settles within 0.73 us at tt.
-- In a few AC runs (noise at ss_hot) ngspice's gmin and source stepping fail and the operating point comes from its transient fallback. The controller is held in reset there, so its state is defined, and nodesets and larger iteration limits did not remove the fallback.
