@@ -1,47 +1,4 @@
-"""Bench post-processing
-
-Run as ``python3 -m cesloadbuffer.post BENCH [FOLDER]`` after a deck has
-written its data into FOLDER ($SIGNOFF_DIR when FOLDER is left out). Each
-figure is printed as ``name = number``. Any failure prints one line on stderr
-and exits with status 1 (status 2 for a wrong command line).
-
-Data files are written by ngspice's wrdata with wr_singlescale and wr_vecnames
-set, so each has one header line of vector names and one scale column, and a
-complex vector takes two columns (real, imaginary) under one name.
-
-| Bench | Files | Vectors | Prints |
-|---|---|---|---|
-| stability | loopgain.txt | frequency, loopgain (complex) | ugb_hz pm_deg gm_db |
-| settling | step.txt, step.meta | time, v(inp), v(out) | settle_us settle_rise_us settle_fall_us slew_rise_vus slew_fall_vus overshoot_pct overshoot_rise_pct overshoot_fall_pct |
-| noise | noise.txt | frequency and one density vector in V/rtHz, referred to inp | vn_10k_nv vn_int_uv |
-
-loopgain is the loop gain T with the sign that makes the closed loop
-T / (1 + T), so its phase is near 0 degrees at low frequency for a loop with
-finite DC gain. gm_db is printed as 999 when the phase of T stays above -180
-degrees over the whole sweep, and a note on stderr says so. The sweep must
-then reach ten times the unity-gain frequency, or the post fails, because a
-loop-gain file cut short would otherwise pass.
-
-step.meta holds one ``key = value`` line for each of rise_at and fall_at (the
-times in seconds where the input step starts to rise and to fall) and step_v
-(the step's size in volts), for example ``rise_at = 2e-6``. Blank lines and
-lines that begin with # are ignored. The record of each step runs from its
-start to the other step's start or to the end of the file, so either step may
-come first. The record must run on after the second step for at least as long
-as the time between the steps, which catches a file cut short on a row
-boundary. v(inp) must move by step_v within 10% in each step, to catch a
-step.meta that does not match the deck.
-
-Settling is to 1% of step_v about the final value, which is the mean of the
-last 10% of the step's record. The output must stay inside the band over that
-last 10%, or the post fails. Slew is taken between 20% and 80% of the swing.
-settle_us is the larger of the two settling times. Overshoot is the largest
-excursion past the final value in the direction of the step, in percent of
-step_v, and 0 for a step that never passes its final value. overshoot_pct is
-the larger of the two.
-
-A file with fewer than 10 rows of data (100 for step.txt) is refused.
-"""
+"""Bench post-processing"""
 
 import math
 import os

@@ -80,6 +80,31 @@ Run the tests and sign-off as CI does:
 
 `make test` builds everything from source, runs the measurement tests (pytest) and the logic checks, and runs `signoff run` on each configuration in signoff/. `.ci/run` installs what it needs, calls `make test` and prints signoff/pending.
 
+## Measurement code
+
+The benches' post scripts, the simulation driver and the plots share the measurement code in cesloadbuffer.measure. You can run a post script by hand on a run folder:
+
+    python3 -m cesloadbuffer.post stability|settling|noise [FOLDER]
+
+FOLDER defaults to $SIGNOFF_DIR. Each figure is printed as `name = number`. Any failure prints one line on stderr and exits with status 1, and a wrong command line exits with status 2.
+
+| Bench | Files | Prints |
+|---|---|---|
+| stability | loopgain.txt (frequency, complex loopgain) | ugb_hz pm_deg gm_db |
+| settling | step.txt (time, v(inp), v(out)) and step.meta | settle_us, settle_rise_us, settle_fall_us, slew_rise_vus, slew_fall_vus, overshoot_pct, overshoot_rise_pct, overshoot_fall_pct |
+| noise | noise.txt (frequency, one input-referred density in V/rtHz) | vn_10k_nv vn_int_uv |
+
+The data files are written by ngspice's wrdata with wr_singlescale and wr_vecnames set. loopgain is the loop gain T with the sign that makes the closed loop T/(1 + T), so its phase is near 0 degrees at low frequency. When the phase never reaches -180 degrees, gm_db is printed as 999 with a note on stderr, and the sweep must then reach ten times the unity-gain frequency.
+
+step.meta holds `rise_at`, `fall_at` (seconds) and `step_v` (volts), one `key = value` a line. The record must run on after the second step for at least the time between the steps, and v(inp) must move by step_v within 10%. Settling is to 1% of step_v about the final value, which is the mean of the last 10% of each step's record, and the output must stay in that band over those 10%. Slew is taken between 20% and 80% of the swing. Overshoot is the largest excursion past the final value in the direction of the step, in percent of step_v. settle_us and overshoot_pct are the worse of the two steps. A file with fewer than 10 rows (100 for step.txt) is refused.
+
+The simulation driver behind `make sim` and `make noise` runs the project's benches on the schematic netlists with the corner's models:
+
+    python3 -m cesloadbuffer.sim sim --corner ss --temp -40 --vdd 1.62 [--plot STEM]
+    python3 -m cesloadbuffer.sim noise [--corner tt --temp 27 --vdd 1.8] [--plot FILE]
+
+With --plot STEM, sim also writes STEM_loop.png and STEM_step.png. It needs the controller's gate netlist from `make logic`.
+
 ## Layout of the repository
 
 | Folder | Contents |
