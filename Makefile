@@ -13,6 +13,7 @@ SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(SIGNOFF_CONFIGS))
 all: logic
 
 include mk/logic.mk
+include mk/layout.mk
 
 # Check that a tool is on PATH
 need = @command -v $(1) >/dev/null 2>&1 || { echo "make: $(1) is not on PATH; install $(2)"; exit 1; }
@@ -24,6 +25,9 @@ tools:
 	$(call need,vvp,Icarus Verilog 12 or later)
 	$(call need,yosys,Yosys with read_slang)
 	$(call need,signoff,the project's sign-off command)
+	$(call need,magic,Magic 8.3 with the sky130A technology)
+	$(call need,klayout,KLayout 0.30)
+	$(call need,$(PYTHON_EXE),a Python with the klayout module (PYTHON_EXE))
 
 # Unity-gain buffer at one corner
 sim: tools logic
@@ -48,7 +52,7 @@ pytest:
 # Everything from source, the tests, then sign-off on each configuration
 test: tools logic pytest logic-check signoff
 
-signoff: logic
+signoff: logic layout
 	@for config in $(SIGNOFF_CONFIGS); do \
 	  echo "signoff run $$config"; \
 	  signoff run $$config || exit 1; \
