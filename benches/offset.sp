@@ -16,7 +16,7 @@ cl out 0 1n
 rl out 0 25k
 
 * settled output against the input
-.tran 20n 40u
+.tran 0.5u 40u
 
 .control
 run

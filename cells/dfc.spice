@@ -10,6 +10,6 @@ XR41 d4 g42 vss sky130_fd_pr__res_high_po W=0.35 L=2150 $ about 2 MOhm, sets the
 XC41 g42 vss sky130_fd_pr__cap_mim_m3_1 W=44 L=44 $ about 4 pF, filter corner near 20 kHz
 
 * Cm2
-XCm2 v2 d4 sky130_fd_pr__cap_mim_m3_1 W=100 L=100 $ about 20 pF, holds d4 off its lower rail while M3 takes the load back from Mf after a falling step; bottom plate on d4, away from Cp2
+XCm2 v2 d4 sky130_fd_pr__cap_mim_m3_1 W=78 L=128 $ about 20 pF, holds d4 off its lower rail while M3 takes the load back from Mf after a falling step; bottom plate on d4, away from Cp2, drawn 78 x 128 to fit the core's middle column
 
 .ends dfc

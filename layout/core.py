@@ -324,7 +324,7 @@ m24 = device(40.0, 150.0, 5.0, 1.0, 16, "n", 1, {"v2": 2.3, "nbias": 3.4}, "nbia
 m16 = device(72.0, 150.0, 1.0, 0.5, 1, "n", 1, {"v1": 2.3, "pd": 3.4}, "pd", "v1")
 bus("met2", 3.6, 99.0, m13.bus["ns"], 0.8)
 bus("met2", 0.6, m13.x2 + 1.4, m13.bus["pbias"], 0.8)
-bus("met2", 0.6, 111.0, m24.bus["v2"], 0.8)
+bus("met2", 0.6, 161.3, m24.bus["v2"], 0.8)
 bus("met2", 0.6, m24.x2 + 1.4, m24.bus["nbias"], 0.8)
 bus("met2", 70.6, 106.8, m16.bus["v1"], 0.8)
 bus("met2", 0.6, m16.x2 + 1.4, m16.bus["pd"], 0.8)
@@ -354,10 +354,10 @@ bus("met2", 118.0, 161.3, TOP + GAIN["v2"], 0.8)
 bus("met2", 109.6, m41.x2 + 1.0, TOP + GAIN["d4"], 0.8)
 bus("met2", 128.0, m25.x2 + 1.0, TOP + GAIN["pd_b"], 0.8)
 
-# Place M42 under C41 and R41 under Cm2, with d4 on a met1 riser at the column's edge
+# Place M42 and R41 under Cm2, with d4 on a met1 riser at the column's edge
 m42 = device(120.0, 75.0, 6.0, 2.0, 2, "n", 1, {"d4": 2.3, "g42": 3.4}, "g42", "d4")
 bus("met2", 109.6, m42.x2 + 1.0, m42.bus["d4"], 0.8)
-bus("met2", m42.x - 1.0, 159.0, m42.bus["g42"], 0.8)
+bus("met2", m42.x - 1.0, 150.5, m42.bus["g42"], 0.8)
 r41 = resistor(114.0, 121.0, 53.75, 40)
 m1v(110.0, TOP + GAIN["d4"] - 0.4, 191.5, 0.4)
 for y in (TOP + GAIN["d4"], m42.bus["d4"]):
@@ -368,22 +368,27 @@ land(r41[1][0], m42.bus["g42"], 0.29)
 m1v(119.0, 65.6, m42.sbus, 0.6)
 land(119.0, 66.0)
 bus("met2", -2.5, 119.3, 66.0, 0.8)
-mim(112.0, 68.0, 44.0, 44.0)
-box("met3", 112.0, 65.5, 116.0, 68.0)
-via2(113.6, 65.6, 114.4, 66.4)
-stack(158.5, m42.bus["g42"], "met4", 1.0, 0.8)
-box("met4", 154.0, m42.bus["g42"] - 0.5, 159.0, m42.bus["g42"] + 0.5)
-mim(112.0, 118.0, 70.0, 70.0)
-stack(110.0, 191.0, "met4", 1.0, 1.0)
-box("met4", 109.5, 186.0, 113.0, 191.5)
 
-# Take v2 up to Cm2's bottom plate
-m1v(161.0, TOP + GAIN["v2"] - 0.4, 115.4, 0.6)
+# Draw Cm2 over the middle column clear of the mirror, d4 on the bottom plate
+# Keep its capm 1.5 um short of Cm1's met3, because Magic asks 1.34 um from a MIM to unrelated met3 (capm.11).
+mim(108.0, 60.0, 78.0, 128.0)
+stack(110.0, 191.0, "met3", 1.0, 1.0)
+box("met3", 109.5, 185.0, 110.5, 191.5)
+
+# Draw C41 below the v1 crossing, its bottom plate tapped onto the quiet rail
+mim(140.0, 2.0, 44.0, 44.0)
+box("met3", 140.0, 0.0, 142.0, 2.0)
+m1v(150.0, 51.0, m42.bus["g42"], 0.6)
+land(150.0, m42.bus["g42"])
+stack(150.0, 51.0, "met4")
+box("met4", 149.5, 45.5, 150.5, 51.4)
+
+# Join v2 on a met1 spine and reach Cm2's top plate from below
+m1v(161.0, TOP + GAIN["v2"] - 0.4, m24.bus["v2"] + 0.4, 0.6)
 land(161.0, TOP + GAIN["v2"])
-box("met3", 159.0, 114.0, 163.0, 118.0)
-stack(161.0, 115.0)
-via2(110.1, m24.bus["v2"] - 0.4, 110.9, m24.bus["v2"] + 0.4)
-box("met3", 110.1, m24.bus["v2"] - 0.4, 112.0, m24.bus["v2"] + 0.4)
+land(161.0, m24.bus["v2"])
+stack(161.0, 52.0, "met4")
+box("met4", 160.5, 51.6, 161.5, 60.5)
 
 # Place the Mf rows under Cm1, M21 inside the first row with its own source
 MF_X, ROWS = 195.41, (19.175, 30.0, 40.8, 51.6)
@@ -413,7 +418,6 @@ bus("met2", 198.0, 287.0, m3.bus["out"], 0.8)
 land(286.0, m3.bus["out"], 2.0)
 bus("met2", 160.7, m3.x2, m3.bus["v2"], 0.8)
 land(161.0, m3.bus["v2"])
-m1v(161.0, 115.0, m3.bus["v2"], 0.6)
 box("met1", m3.x - 1.41, m3.sbus, m3.x2 + 1.41, 196.5)
 via1(m3.x - 1.41, m3.sbus, m3.x2 + 1.41, 196.5)
 box("met1", 184.0, 192.5, m3.x, 196.5)

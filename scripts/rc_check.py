@@ -1,0 +1,116 @@
+"""RC extraction check of the drawn core"""
+
+import re
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+WORK = ROOT / "build" / "rc"
+EXTRACTED = ROOT / "build" / "extracted" / "core.spice"
+CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold"]
+MOS = re.compile(r"^(X\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sky130_fd_pr__[np]fet_01v8)\b", re.I | re.M)
+
+
+def net(name):
+    return name.lower().split("__")[0]
+
+
+def config_text(parasitics):
+    locked = tomllib.loads((ROOT / "signoff/cesloadbuffer.limits.toml").read_text())
+    lines = [f"# Written by scripts/rc_check.py: the drawn core with parasitics = {parasitics!r}",
+             'kind = "models"', 'kit = "sky130"', "",
+             "[models]", 'no_liberty = "a check of the extracted core, outside sign-off"', ""]
+    for corner in locked["corner"]:
+        lines.append("[[corner]]")
+        lines += [f"{key} = {value!r}".replace("'", '"') for key, value in corner.items()]
+        lines.append("")
+    lines += ["[library]", 'cells = ["bias", "testmode"]', 'schematic = "cells/{cell}.spice"', "",
+              "[[cell]]", 'name = "core"', 'layout = "build/gds/core.gds"', f'parasitics = "{parasitics}"', "",
+              "[spice]", 'options = "reltol=1e-4"', "",
+              "[[bench]]", 'name = "offset"', 'deck = "benches/offset.sp"', "",
+              "[[bench]]", 'name = "output"', f'deck = "build/rc/output_{parasitics}.sp"', ""]
+    return "\n".join(lines)
+
+
+def output_deck(netlist):
+    """The operating-point bench with gm3 and gmf2 summed over the extracted fingers."""
+    gm3, gmf2, iq = [], [], []
+    for name, drain, gate, source, _, model in MOS.findall(netlist):
+        probe = f"@m.xdut.xcore.{name.lower()}.m{model.lower()}"
+        ends = {net(drain), net(source)}
+        if model.lower().endswith("pfet_01v8") and net(gate) == "v2" and ends == {"out", "vdd"}:
+            gm3.append(f"{probe}[gm]")
+        if model.lower().endswith("nfet_01v8") and net(gate) == "v1" and ends == {"out", "vss"}:
+            gmf2.append(f"{probe}[gm]")
+            iq.append(f"abs({probe}[id])")
+    if len(gm3) != 20 or len(gmf2) != 156:
+        raise SystemExit(f"rc_check: found {len(gm3)} M3 and {len(gmf2)} Mf fingers, expected 20 and 156")
+
+    # Sum in chunks, since ngspice limits the length of one line
+    lines = []
+    for total, terms in (("gm3_ms", gm3), ("gmf2_ms", gmf2), ("iq_ma", iq)):
+        lines.append(f"let {total} = 0")
+        for start in range(0, len(terms), 10):
+            lines.append(f"let {total} = {total} + " + " + ".join(terms[start:start + 10]))
+        lines.append(f"let {total} = {total} * 1e3")
+
+    bench = (ROOT / "benches/operating_point.sp").read_text()
+    head = bench[:bench.index(".control")].replace("../", "../../")
+    head = head.replace(".include idle_pins.inc", ".include ../../benches/idle_pins.inc")
+    return (head + ".control\nop\n" + "\n".join(lines)
+            + "\nlet gm_out_ms = gm3_ms + gmf2_ms\nprint iq_ma gm3_ms gmf2_ms gm_out_ms\n.endc\n.end\n")
+
+
+def run(command):
+    print("rc_check: " + " ".join(command), flush=True)
+    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    if done.returncode:
+        sys.stdout.write(done.stdout + done.stderr)
+        raise SystemExit(f"rc_check: {command[0]} {command[1]} exited with {done.returncode}")
+    return done.stdout
+
+
+def figures(text, bench):
+    found = {}
+    for line in text.splitlines():
+        match = re.match(rf"{bench} (\S+)( [^:]*)?: (.*)$", line)
+        if match:
+            values = dict(item.split("=", 1) for item in match[3].split(", "))
+            found[(match[1] + (match[2] or "")).strip()] = values
+    if not found:
+        raise SystemExit(f"rc_check: no figures of {bench} in the output")
+    return found
+
+
+def main():
+    WORK.mkdir(parents=True, exist_ok=True)
+    results = {}
+    for parasitics in ("c", "rc"):
+        config = WORK / f"{parasitics}.toml"
+        config.write_text(config_text(parasitics))
+
+        # Extract, then write the output-stage deck for this netlist's device names
+        run(["signoff", "extract", str(config.relative_to(ROOT)), "core"])
+        (WORK / f"output_{parasitics}.sp").write_text(output_deck(EXTRACTED.read_text()))
+
+        offset = run(["signoff", "sim", str(config.relative_to(ROOT)), "offset", "--samples", "0",
+                      "--corner", ",".join(CORNERS), "--at", "vcm=0.2,0.6", "--out", f"build/rc/{parasitics}"])
+        output = run(["signoff", "sim", str(config.relative_to(ROOT)), "output", "--corner", "ss_hot",
+                      "--at", "vcm=0.2,0.6", "--out", f"build/rc/{parasitics}_output"])
+        results[parasitics] = figures(offset, "offset") | figures(output, "output")
+
+    # Put the capacitance-only netlist back for the benches
+    run(["signoff", "extract", "signoff/core.toml", "core"])
+
+    print("\n| Run | Figure | C only | RC |\n|---|---|---|---|")
+    for where in sorted(results["c"]):
+        for name in ("offset_mv", "iq_ma", "gm_out_ms"):
+            if name in results["c"][where]:
+                print(f"| {where} | {name} | {results['c'][where][name]} | {results['rc'].get(where, {}).get(name)} |")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
