@@ -8,7 +8,7 @@ CROSSINGS_JOBS ?= 3
 SIGNOFF_CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(SIGNOFF_CONFIGS))
 
-.PHONY: all sim noise plots crossings pytest test signoff tools clean
+.PHONY: all sim noise plots crossings rc-check pytest test signoff tools clean
 
 all: logic
 
@@ -41,6 +41,10 @@ noise: tools logic
 plots: tools logic
 	@$(PYTHON) -m cesloadbuffer.sim sim --plot doc/plots/tt
 	@$(PYTHON) -m cesloadbuffer.sim noise --plot doc/plots/tt_noise.png
+
+# Offset and output transconductance with the core's RC extraction, outside CI
+rc-check: tools logic layout
+	@$(PYTHON) scripts/rc_check.py
 
 # Block benches at the crossings of the ranges, outside CI
 crossings: tools logic

@@ -78,7 +78,7 @@ def figures(text, bench):
         match = re.match(rf"{bench} (\S+)( [^:]*)?: (.*)$", line)
         if match:
             values = dict(item.split("=", 1) for item in match[3].split(", "))
-            found[(match[1] + (match[2] or "")).strip()] = values
+            found[bench, (match[1] + (match[2] or "")).strip()] = values
     if not found:
         raise SystemExit(f"rc_check: no figures of {bench} in the output")
     return found
@@ -105,10 +105,11 @@ def main():
     run(["signoff", "extract", "signoff/core.toml", "core"])
 
     print("\n| Run | Figure | C only | RC |\n|---|---|---|---|")
-    for where in sorted(results["c"]):
+    for bench, where in sorted(results["c"]):
         for name in ("offset_mv", "iq_ma", "gm_out_ms"):
-            if name in results["c"][where]:
-                print(f"| {where} | {name} | {results['c'][where][name]} | {results['rc'].get(where, {}).get(name)} |")
+            if name in results["c"][bench, where]:
+                rc = results["rc"].get((bench, where), {}).get(name)
+                print(f"| {bench}, {where} | {name} | {results['c'][bench, where][name]} | {rc} |")
     return 0
 
 
