@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the specification and the plan, and a second review of the plan later added two cases (R2-1 and R2-2). Each finding below is stated in the project's own terms. "Covered by" names the row of ``signoff/cesloadbuffer.toml`` or the run that shows the case; rows run at the four locked corners unless the row says otherwise.
+The plan was reviewed before design work by reviewers who had only the specification and the plan, a second review of the plan later added two cases (R2-1 and R2-2), and a review of the first landing and of the layout plan added L-1 to L-5, F-1 and F-2. Each finding below is stated in the project's own terms. "Covered by" names the row of ``signoff/cesloadbuffer.toml`` or the run that shows the case; rows run at the four locked corners unless the row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -60,10 +60,45 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - R2-1
      - Bandwidth, phase margin and noise can pass on the schematic while the drawn core, with wiring on v1, v2 and the 6 mm pair, loses the last few degrees.
      - serious
-     - Not built yet: the core is not drawn. The three rows stay open until their benches run on the extracted core at every corner, load and input level.
-     - extracted_rows and core_layout in signoff/pending
+     - The core is drawn, and every bench of ``signoff/cesloadbuffer.toml`` simulates its extraction at every corner, load and input level.
+     - rows ugb, pm and noise on the extracted core; row core_pm in ``signoff/core.toml``
    * - R2-2
      - No sign-off bench enters bias mode, so swapped controls of the transmission gate pass every row.
      - serious
      - The function bench loads the bias frame, reads the tester pin into a 0.9 V load in bias mode and again after the normal frame, and prints no tracking error unless both are right.
      - rows tester_current (3 to 8 uA) and tester_current_off (under 0.1 uA), and function
+   * - L-1
+     - The extracted core renumbers its devices, so a bench that probes a device inside the core voids every run of its rows once the core is drawn.
+     - serious
+     - The stability, offset and current benches read only node voltages and source currents. The device figures (I_Q, gm3, gmf2, gm2 against gm4, Cp2, the pair's margin) come from benches/operating_point.sp in ``signoff/budgets.toml``, which keeps the core's schematic.
+     - every locked row run on the extracted core in CI; rows output_gm, gm2_over_gm4 and pair_headroom in ``signoff/budgets.toml``
+   * - L-2
+     - M21 (2.625/1 fingers) and Mf (2.5/1) cannot be drawn from one unit within the match's 1%, the mirror's nine fingers cannot be split into equal cross-coupled halves, and M22 and M23 cannot share one diffusion.
+     - serious
+     - Mf is 156 fingers of M21's 2.625/1 unit, which raises I_Q by about 5%. The mirror has ten 9/8 fingers a side. M22 and M23 are drawn on diffusions of their own.
+     - lvs in ``signoff/core.toml``; rows offset_systematic and output_gm at every corner
+   * - L-3
+     - A return shared between Mf's 0.7 mA and the stage-1 mirror or M21 moves the offset and takes gm3 + gmf2 at ss_hot below 16.3 mS, and a capacitance-only extraction cannot show it.
+     - serious
+     - Mf and M3 have their own returns to the pins, and the mirror and M21 meet on a quiet rail. An RC extraction moves the offset by 0.02 mV at most and leaves gm3 + gmf2 at 17.04 mS at ss_hot.
+     - ``make rc-check``, recorded in doc/design_notes.md (Drawn core)
+   * - L-4
+     - A ring of dummy MIM units around Cm1 would double the core's area, and the capacitors are matched to nothing.
+     - minor
+     - No dummy ring. The core is 78,772 um².
+     - core.area_um2, printed by sign-off
+   * - L-5
+     - A folded R41 with many hand-drawn bends can read more than 1% long in the match.
+     - minor
+     - R41 is forty straight 53.75 um bars joined in li1, which the match merges in series.
+     - lvs in ``signoff/core.toml``
+   * - F-1
+     - The noise bench at ss_hot reached its operating point only through the transient fallback, which left the DFC filter unsettled (d4 at 0.43 V against 0.71 V) and read the noise on a wrong point.
+     - minor
+     - The stability, noise and PSRR benches set gshunt to 1e-12 S. Every AC and noise run converges in DC, and the point matches a 1 ms transient on every analog node.
+     - the sign-off log, which prints no transient-fallback note
+   * - F-2
+     - The falling 0.4 V step undershot by 8.5% at tt and 10.6% at ff_cold and rang once, because the DFC block drove d4 into its lower rail while M3 took the load back from Mf.
+     - minor
+     - Cm2 is 20 pF, which holds d4 off the rail. The settling bench prints each step's overshoot.
+     - row overshoot (at most 10%) on the extracted core at every corner

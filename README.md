@@ -16,32 +16,42 @@ cesloadbuffer is a low-noise unity-gain reference buffer for SKY130 at 1.8 V. It
 
 ## Results
 
-The table is build/signoff/cesloadbuffer/spec/table.md of `.ci/run` on a clean clone of the tree that holds it, run on 2026-12-24 on this machine (SIGNOFF OPEN). Every figure comes from the schematic netlists (with junction areas and estimated wire loads), because the core is not drawn yet. Rows that the specification binds on the extracted layout are therefore open, and the model and flow rows are not measured. signoff/pending lists each of them with its reason.
+The table holds the worst figures of `.ci/run` on a clean clone of the tree that holds it, run on 2026-12-24 on this machine in 919 s (build/signoff/NAME/spec/table.md of each configuration). signoff/cesloadbuffer.toml ended SIGNOFF OPEN, because the model and flow rows are not measured yet, and signoff/core.toml and signoff/budgets.toml ended SIGNOFF PASS. signoff/pending lists each open item with its reason.
+
+"Extracted" means that the run simulated the drawn core's capacitance-only extraction, with bias, testmode and the controller as schematic. signoff's own table marks those rows "met on the schematic", because two blocks stay schematic; each run's cells.spice holds the core as extracted by Magic. "Schematic" means the netlists of every block, with junction areas.
 
 | Row | Limit | Worst | Unit | Where | Source |
 |---|---|---|---|---|---|
-| unity-gain bandwidth, 1 nF | at least 1e6 | 1.166e6 | Hz | ss_cold, 0.6 V | schematic; extracted open |
-| phase margin, 0.7 to 1.3 nF | at least 45 | 62.8 | deg | ss_hot, 1.3 nF, 0.6 V | schematic; extracted open |
-| gain margin, 0.7 to 1.3 nF | at least 10 | 16.1 | dB | ff_cold, 1.3 nF, 0.2 V | schematic |
-| settling to 1% of 0.4 V | at most 5 | 0.83 | us | ss_cold | schematic |
-| input noise at 10 kHz | at most 20 | 17.1 | nV/rtHz | ss_cold | schematic; extracted open |
-| offset, 3 sigma of 30 samples | within 6 | 0.95 | mV | tt, 0.2 V | schematic |
-| supply current | at most 1.2 | 0.99 | mA | tt | schematic |
-| IDDQ at 125 C | at most 5 | 0.046 | uA | ff_cold | schematic |
-| start-up after 90% of supply | at most 20 | 2.56 | us | ss_cold | schematic |
-| tracking error, whole IP with controller | at most 4 | 0.135 (tt), 0.47 | mV | ss_cold | schematic |
+| unity-gain bandwidth, 1 nF | at least 1e6 | 1.114e6 | Hz | ss_cold, 0.6 V | extracted |
+| phase margin, 0.7 to 1.3 nF | at least 45 | 62.9 | deg | ss_hot, 1.3 nF, 0.6 V | extracted |
+| phase margin of the drawn core (core_pm), 1.3 nF | at least 45 | 62.9 | deg | ss_hot, 0.6 V | extracted, signoff/core.toml |
+| gain margin, 0.7 to 1.3 nF | at least 10 | 15.9 | dB | ff_cold, 1.3 nF, 0.2 V | extracted |
+| settling to 1% of 0.4 V | at most 5 | 0.82 | us | ss_cold | extracted |
+| overshoot of either step (own row) | at most 10 | 3.9 | % | ff_cold | extracted |
+| input noise at 10 kHz | at most 20 | 17.2 | nV/rtHz | ss_cold | extracted |
+| offset, 3 sigma of 30 samples | within 6 | 1.17 | mV | tt, 0.2 V | extracted |
+| offset without mismatch (own row) | within 0.5 | 0.41 | mV | ss_cold, 0.2 V | extracted |
+| supply current | at most 1.2 | 1.03 | mA | tt | extracted |
+| IDDQ at 125 C | at most 5 | 0.15 | uA | ff_cold | extracted |
+| start-up after 90% of supply | at most 20 | 2.64 | us | ss_cold | extracted |
+| tracking error, whole IP with controller | at most 4 | 0.12 (tt), 0.51 | mV | ss_hot | extracted |
+| tester-pin current in bias mode (own row) | 3 to 8 | 3.54 | uA | ss_cold | extracted |
 | logic bench mismatches, reset test unknowns | 0, 0 | 0, 0 | | tt | RTL and gate netlist |
+| gm3 + gmf2 (own row) | at least 16.3 | 17.6 | mS | ss_hot, 0.2 V | schematic, signoff/budgets.toml |
+| gm2 against gm4 (own row) | at least 1 | 3.00 | | ss_cold, 0.6 V | schematic, signoff/budgets.toml |
+| pair headroom at 0.2 V (own row) | at least 0.05 | 0.097 | V | ss_hot | schematic, signoff/budgets.toml |
 | model against transistors | at most 15 | unmet | % | | model not built |
 | flow violations and slack | 0, at least 0 | unmet | ns | | flow not built |
-| PSRR at 10 kHz (stretch) | at least 60 | 72.4 | dB | ss_cold | schematic |
-| noise 10 Hz to 100 kHz (stretch) | at most 15 | 5.3 | uVrms | ss_cold | schematic |
+| PSRR at 10 kHz (stretch) | at least 60 | 72.0 | dB | ss_cold | extracted |
+| noise 10 Hz to 100 kHz (stretch) | at most 15 | 5.4 | uVrms | ss_cold | extracted |
 
-doc/design_notes.md gives the figures at each corner against the plan's budgets, and the sizing.
+The drawn core is 389.0 x 202.5 um (core.area_um2 = 78,772) and passes KLayout's DRC deck, Magic's full rules and the layout-versus-schematic match. doc/design_notes.md gives the figures at each corner against the plan's budgets, the sizing, the layout and an RC extraction of the core, and doc/crossings.md the crossings of the ranges.
 
+![Drawn core](doc/plots/core_layout.png)
 ![Loop gain at tt](doc/plots/tt_loop.png)
 ![Input noise at tt](doc/plots/tt_noise.png)
 
-The plots are written by `make plots` (cesloadbuffer/sim.py) at tt.
+`make layout-plot` writes the layout picture. The loop-gain and noise plots are written by `make plots` (cesloadbuffer/sim.py) at tt on the schematic netlists.
 
 ## Pins
 
@@ -59,7 +69,7 @@ A test-mode frame is eight bits, MSB first: the key 101100 and a two-bit code (0
 
 ## Using it
 
-You need the tools of this machine kind on PATH: ngspice 45 with XSPICE and d_cosim, Icarus Verilog 13, Yosys, and sky130A under PDK_ROOT. The project also needs `signoff`, the project's sign-off command, which judges every bench; only its last line SIGNOFF PASS means signed off (SIGNOFF OPEN means that all that failed is on the pending list).
+You need the tools of this machine kind on PATH: ngspice 45 with XSPICE and d_cosim, Icarus Verilog 13, Yosys, Magic, KLayout, a Python with the klayout module in PYTHON_EXE, and sky130A under PDK_ROOT. The project also needs `signoff`, the project's sign-off command, which judges every bench; only its last line SIGNOFF PASS means signed off (SIGNOFF OPEN means that all that failed is on the pending list).
 
 Set up the Python package and build the controller:
 
@@ -70,6 +80,15 @@ Run the buffer at one corner, and the noise with its plot:
     make sim CORNER=ss TEMP=-40 VDD=1.62
     make noise
 
+Draw the core into build/gds/core.gds and its picture, and check the layout against the schematic in seconds:
+
+    make layout layout-plot
+    signoff extract signoff/core.toml core
+
+Run the offset and the output stage's transconductance on an RC extraction of the core (about 18 minutes on 8 cores, not part of CI):
+
+    make rc-check
+
 Run each block's shortest bench at the crossings of the specification's ranges (slow and cold, fast and hot at the low supply, passives against transistors). The target writes doc/crossings.md and exits with an error when a row is missed there. It takes about three minutes on three cores and is not part of CI:
 
     make crossings
@@ -78,7 +97,7 @@ Run the tests and sign-off as CI does:
 
     make test
 
-`make test` builds everything from source, runs the measurement tests (pytest) and the logic checks, and runs `signoff run` on each configuration in signoff/. `.ci/run` installs what it needs, calls `make test` and prints signoff/pending.
+`make test` builds everything from source, the core's layout included, runs the measurement tests (pytest) and the logic checks, and runs `signoff run` on each configuration in signoff/: cesloadbuffer.toml (every locked row on the whole IP with the extracted core), core.toml (the drawn core alone, with DRC, the match and core_pm) and budgets.toml (device figures on the core's schematic). `.ci/run` installs what it needs, calls `make test` and prints signoff/pending.
 
 ## Measurement code
 
@@ -111,8 +130,10 @@ With --plot STEM, sim also writes STEM_loop.png and STEM_step.png. It needs the 
 |---|---|
 | cells/ | one hand-written SPICE subcircuit a block, and the levels core and cesloadbuffer |
 | rtl/, tb/, synth/ | tm_ctrl in SystemVerilog, its benches and its Yosys script |
+| layout/ | the klayout.db script that draws the core, and its picture script |
 | benches/ | ngspice decks of the sign-off benches |
 | cesloadbuffer/ | measurement code (measure, post), the simulation driver (sim) and the crossings driver (crossings) |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| signoff/ | the sign-off configurations, the locked limits and the pending list |
+| scripts/ | the controller's netlist converter, its bench script and the RC extraction check |
 | tests/ | pytest tests, test inputs in tests/cases, planted faults in tests/faults |
 | doc/ | design notes, design review and plots |

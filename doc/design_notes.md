@@ -1,6 +1,6 @@
 # Design notes
 
-These notes record how the first cut of cesloadbuffer was sized and what went wrong on the way. Figures come from ngspice 45 on the sky130A combined models, schematic netlists with junction areas and estimated wire loads, through `signoff sim signoff/cesloadbuffer.toml BENCH --corner CORNER` unless a note names another command. The corners are the locked ones: tt (1.8 V, 27 C), ss_hot (1.62 V, 125 C, R and C high), ss_cold (1.62 V, -40 C, R and C high) and ff_cold (1.98 V, -40 C, R and C low).
+These notes record how cesloadbuffer was sized and drawn and what went wrong on the way. Figures come from ngspice 45 on the sky130A combined models. Where a figure names "the CI run", it is the `.ci/run` of 2026-12-24 on a clean clone of the tree that holds these notes, on this machine (8 cores, 919 s). In that run signoff/cesloadbuffer.toml simulates the drawn core's capacitance-only extraction with bias and testmode as schematic, and signoff/budgets.toml reads the device figures from the core's schematic. Other figures come from `signoff sim CONFIG BENCH --corner CORNER` or from the command that a note names. The corners are the locked ones: tt (1.8 V, 27 C), ss_hot (1.62 V, 125 C, R and C high), ss_cold (1.62 V, -40 C, R and C high) and ff_cold (1.98 V, -40 C, R and C low).
 
 ## Operating point
 
@@ -12,54 +12,96 @@ The master current is 5 uA from a beta multiplier with K = 8 and 16.6 kOhm of re
 | input pair tail | 90 uA | 18 pbias units |
 | stage 2 | 120 uA | M24, 16 nbias units; M21 takes 40 uA |
 | DFC | about I_Q / 33 | M41 = M3 / 33 |
-| output, I_Q | 0.73 mA | Mf, 156 fingers of 2.5/1 |
-| supply, measured | 0.99 mA | current bench, tt |
+| output, I_Q | 0.73 mA | Mf, 156 fingers of M21's 2.625/1 unit |
+| supply, measured | 1.03 mA | current bench, tt, the CI run |
 
-The balance of M23 against M24 pins v1 at the gate voltage that gives M21 its 40 uA, and Mf then carries I_Q by the ratio of widths. M21 and Mf are built from fingers of about 2.5/1 at one current density. The stage-1 mirror no longer is, as the noise note below explains, so v1 no longer equals the mirror gate by construction, and M21's width (21 um rather than 20 um) centres the resulting systematic offset over the corners.
+The balance of M23 against M24 pins v1 at the gate voltage that gives M21 its 40 uA, and Mf then carries I_Q by the ratio of widths. M21 and Mf are one 2.625/1 unit at one current density, so they can be drawn as one row and the ratio holds within the match's 1%. Mf had 156 fingers of 2.5/1 before the core was drawn; taking M21's unit raised I_Q by about 5% and gm3 + gmf2 at ss_hot from 16.8 to 17.6 mS. The stage-1 mirror is not built from that unit, as the noise note below explains, so v1 does not equal the mirror gate by construction, and M21's width (21 um rather than 20 um) centres the resulting systematic offset over the corners.
 
 ## DFCFC sizing
 
-The sizing follows Section III.C of "Three-Stage Large Capacitive Load Amplifier with Damping-Factor-Control Frequency Compensation". The stability bench prints every value used here at each corner, load and input level. The numbers below are its figures at tt, 1 nF and 0.2 V input in the `.ci/run` named under the results.
+The sizing follows Section III.C of "Three-Stage Large Capacitive Load Amplifier with Damping-Factor-Control Frequency Compensation". benches/operating_point.sp prints every device value used here at each corner, load and input level, on the core's schematic. The numbers below are its figures at tt, 1 nF and 0.2 V input in the CI run.
 
-1. Measure the output stage. gm3 = 10.4 mS (M3, 1000/0.35) and gmf2 = 9.5 mS (Mf) at I_Q = 0.69 mA. Their sum at ss_hot and 0.2 V input is 16.8 mS, above the specification's 2·2π·1 MHz·1.3 nF = 16.3 mS.
-2. Measure Cp2 at v2 (cp2_pf). It is the gate capacitance of M3 and M41 plus the drain junctions of M23 and M24 from the device models, and the 0.1 pF wire load of the netlist: 1.82 pF.
-3. Take gm2 = 2·gm21 = 1.13 mS, because M23 mirrors M22 at 1:2, and gm1 = 0.84 mS (one device of the pair at 45 uA).
-4. Equation 18 gives gm4 = gmf2·(Cp2/CL)·[1 + sqrt(1 + 2·(CL/Cp2)·gm2·gm3/gmf2²)] = 0.22 mS (gm4_eq18_ms), 0.20 to 0.29 mS over 0.7 to 1.3 nF. M41 at M3/33 gives 0.30 mS (gm4_ms), so the damping is at or above the Butterworth value.
-5. Equation 20 gives the Butterworth Cm1 = 27 pF (cm1_eq20_pf), which would put the crossover near 5 MHz. The specification needs 1 MHz with margin at the slowest corner, and a larger Cm1 buys phase margin, so Cm1 is set by the bandwidth instead: Cm1 = gm1/(2π·1.8 MHz) = 74 pF (four 96 x 96 um MIM units). The crossover is 1.66 MHz at tt.
-6. Check the conditions of the transfer function. Cm2 = 20 pF is ten times Cp2, twice the first cut's value, for the falling step described below. The DFC block's gain is gm41/(gds41 + gds42) = 56 (dfc_gain) above its filter corner. Its transition gload/(2π·Cm2) is 5.3 uS/(2π·20 pF) = 43 kHz at tt, under a tenth of the crossover. The DC filter of M42's gate (2 MOhm of res_high_po, 3.9 pF) has its corner near 20 kHz by those values.
-7. Check the phase budget with the whole loop. The DFC block's finite admittance and the stage-1 mirror's pole and zero are inside the simulated loop gain, so the stability bench's margin carries them. The smallest phase margin is 62.8 degrees (ss_hot, 1.3 nF, 0.6 V) and the smallest gain margin 16.1 dB (ff_cold, 1.3 nF, 0.2 V).
+1. Measure the output stage. gm3 = 10.8 mS (M3, 1000/0.35) and gmf2 = 10.0 mS (Mf) at I_Q = 0.73 mA. Their sum at ss_hot and 0.2 V input is 17.6 mS, above the specification's 2·2π·1 MHz·1.3 nF = 16.3 mS.
+2. Measure Cp2 at v2 (cp2_pf). It is the gate capacitance of M3 and M41 plus the drain junctions of M23 and M24 from the device models: 1.73 pF, without the wiring that the extraction adds.
+3. Take gm2 = 2·gm21 = 1.13 mS, because M23 mirrors M22 at 1:2, and gm1 = 0.84 mS (one side of the pair at 45 uA).
+4. Equation 18 gives gm4 = gmf2·(Cp2/CL)·[1 + sqrt(1 + 2·(CL/Cp2)·gm2·gm3/gmf2²)] = 0.22 mS (gm4_eq18_ms). M41 at M3/33 gives 0.31 mS (gm4_ms), so the damping is at or above the Butterworth value at every corner.
+5. Equation 20 gives the Butterworth Cm1 = 26 pF (cm1_eq20_pf), which would put the crossover near 5 MHz. The specification needs 1 MHz with margin at the slowest corner, and a larger Cm1 buys phase margin, so Cm1 is set by the bandwidth instead: Cm1 = gm1/(2π·1.8 MHz) = 74 pF (four 96 x 96 um MIM units). The crossover of the extracted core is 1.58 MHz at tt.
+6. Check the conditions of the transfer function. Cm2 = 20 pF is twelve times Cp2, twice the first cut's value, for the falling step described below. The DFC block's gain is gm41/(gds41 + gds42) = 56 (dfc_gain) above its filter corner. Its transition gload/(2π·Cm2) is 5.5 uS/(2π·20 pF) = 44 kHz at tt, under a tenth of the crossover. The DC filter of M42's gate (2 MOhm of res_high_po, 3.9 pF) has its corner near 20 kHz by those values.
+7. Check the phase budget with the whole loop. The DFC block's finite admittance and the stage-1 mirror's pole and zero are inside the simulated loop gain, so the stability bench's margin carries them. On the extracted core the smallest phase margin is 62.9 degrees (ss_hot, 1.3 nF, 0.6 V) and the smallest gain margin 15.9 dB (ff_cold, 1.3 nF, 0.2 V).
+
+## Drawn core
+
+layout/core.py draws input_stage, gain_stage, output_stage, feedforward, dfc and Cm1 from the kit's layers in one klayout.db script (`make layout`, about 3 s). The core is 389.0 x 202.5 um, 78,772 um² against the plan's 0.08 mm², and `make layout-plot` writes doc/plots/core_layout.png. signoff/core.toml checks it alone (KLayout's deck and Magic's full rules, the match against cells/core.spice, and the row core_pm), and signoff/cesloadbuffer.toml simulates its capacitance-only extraction in every bench, with bias and testmode as schematic.
+
+![Drawn core](plots/core_layout.png)
+
+| Group | How it is drawn |
+|---|---|
+| pair M11, M12 | two rows of four 30-finger units, ABBA over BAAB, a dummy at each row end with its gate on ns, the source bus between the rows, one n-well with an n-tap ring |
+| mirror M14, M15 | two rows of ten 9/8 fingers, five of each side a row, the rows swapped for a common centroid, dummies with their gates on the drain at their end, a p-tap ring |
+| M21 and Mf | one 2.625/1 unit; M21's eight fingers sit in Mf's first row on their own diffusion, tap ring and source metal |
+| M22, M23, M41, M25 | each on its own diffusion, side by side in one n-well |
+| M13 and M24 | unit rows at one orientation, beside each other |
+| Cm1 | four 96 x 96 um units, bottom plate (met3) on out, top plate on v1, over Mf and M3 |
+| Cm2, C41 | one 78 x 128 um unit (top plate v2, bottom plate d4) over R41 and M42; one 44 x 44 um unit beside it |
+| R41 | forty straight 0.35 x 53.75 um bars joined in li1 |
+
+Layout choices that differ from the plan:
+- With 50 um fingers a continuous pair row breaks Magic's rule that p-diffusion lies within 15 um of an n-tap (LU.3), so each row is four diffusions with n-tap columns between them.
+- The sign-off match drops a dummy only when its drain, gate and source are on one net, which is why the dummy gates sit on ns or on the drain at their end.
+- Cm2's bottom plate adds its substrate capacitance to the node it sits on. With an estimated 67 fF on v2 or on d4 (the first 70 x 70 um unit), the stability bench at 1.3 nF gave 63.39 against 63.48 degrees at ff_cold and 63.35 against 63.42 at ss_hot, so the bottom plate is on d4 and Cp2 stays smaller.
+- Cm2 grew to 20 pF after the step response below, so it is one 78 x 128 um unit that fills the middle column. C41 moved below the v1 crossing, where no device lies under it.
+
+Mf returns to the vss pin on a met1 strap of its own, and M3 takes its own met1 and met2 riser from the vdd pin. The mirror, M24, M16, M42 and C41 return on a quiet met3 rail that carries about 0.19 mA, and M21's source joins it about 9 um from the pin.
+
+### RC extraction
+
+A capacitance-only extraction cannot see a drop on the returns, so `make rc-check` (scripts/rc_check.py, outside CI) extracts the core both ways and runs the offset bench without mismatch and an operating-point deck that sums gm and I_D over the extracted fingers of M3 and Mf. Its run on this layout gave:
+
+| Figure | C only | RC |
+|---|---|---|
+| offset at tt, 0.2 V / 0.6 V (mV) | -0.117 / -0.051 | -0.141 / -0.069 |
+| offset at ss_hot, 0.2 V / 0.6 V (mV) | -0.322 / -0.172 | -0.341 / -0.185 |
+| offset at ss_cold, 0.2 V / 0.6 V (mV) | 0.407 / 0.399 | 0.392 / 0.387 |
+| offset at ff_cold, 0.2 V / 0.6 V (mV) | 0.012 / 0.050 | -0.010 / 0.033 |
+| I_Q at ss_hot, 0.2 V / 0.6 V (mA) | 0.754 / 0.827 | 0.732 / 0.804 |
+| gm3 + gmf2 at ss_hot, 0.2 V / 0.6 V (mS) | 17.45 / 19.47 | 17.04 / 19.07 |
+
+The wiring resistance moves the offset by 0.02 mV at most, which by the plan's 0.044 mV for each mV puts the sources of M21 and the mirror within about 0.5 mV of each other. It lowers I_Q by 2.9% and gm3 + gmf2 by 0.41 mS at ss_hot, so the row's margin at 0.2 V falls from 7.0% to 4.5% (17.04 mS against 16.3 mS). The RC netlist has about 28,000 resistors, and the whole check took 18 minutes on 8 cores, which is why it stays out of CI.
 
 ## Results at the four corners
 
-From `.ci/run` on a clean clone of the tree that holds this table (its `signoff run signoff/cesloadbuffer.toml`, build/signoff/cesloadbuffer/spec/values.csv and the stability run logs), 2026-12-24, this machine, with schematic netlists:
+From the CI run. Rows marked "extracted" simulate the drawn core's capacitance-only extraction with bias and testmode as schematic. signoff's table marks them "met on the schematic" because two blocks of the netlist are schematics; every run's cells.spice holds the core "extracted by Magic", and core_pm in signoff/core.toml, which sign-off marks as on the layout, gives the same 62.88 degrees as pm at that point. Device figures come from the schematic in signoff/budgets.toml.
 
-| Figure | tt | ss_hot | ss_cold | ff_cold | Plan's budget |
-|---|---|---|---|---|---|
-| ugb, 1 nF (MHz), worst input | 1.66 | 1.48 | 1.17 | 2.09 | 1.65 tt, 1.2 ss_hot, 2.2 ff_cold |
-| pm, 0.7 to 1.3 nF (deg), worst | 63.7 | 62.8 | 69.6 | 62.9 | 55 tt, 47 ff_cold at 1.3 nF |
-| gain margin (dB), worst | 16.7 | 16.6 | 18.4 | 16.1 | at least 10 |
-| settling to 1% (us) | 0.73 | 0.77 | 0.83 | 0.64 | about 1.5 at ss_cold |
-| noise at 10 kHz (nV/rtHz) | 15.9 | 15.9 | 17.1 | 15.6 | about 15 at 125 C |
-| noise, 10 Hz to 100 kHz (uVrms) | 4.8 | 5.0 | 5.3 | 4.5 | about 5 |
-| I_Q (mA), 0.2 V input | 0.69 | 0.73 | 0.51 | 0.70 | 0.65 tt, 0.72 ss_hot |
-| gm3 + gmf2 (mS), 0.2 V input | | 16.8 | | | 18.5 ss_hot |
-| start-up, 1 us ramp (us) | 1.26 | 1.52 | 2.56 | 0.98 | |
-| tracking error, function bench (mV) | 0.14 | 0.28 | 0.47 | 0.08 | |
-| IDDQ at 125 C (uA) | 0.021 | 0.019 | 0.019 | 0.046 | 1.5 plus 1 to 2 |
-| PSRR at 10 kHz (dB) | 76.8 | 75.9 | 72.4 | 77.7 | stretch, 60 |
+| Figure | Source | tt | ss_hot | ss_cold | ff_cold | Plan's budget |
+|---|---|---|---|---|---|---|
+| ugb, 1 nF (MHz), worst input | extracted | 1.58 | 1.42 | 1.11 | 1.99 | 1.65 tt, 1.2 ss_hot, 2.2 ff_cold |
+| pm, 0.7 to 1.3 nF (deg), worst | extracted | 64.1 | 62.9 | 69.7 | 63.7 | 55 tt, 47 ff_cold at 1.3 nF |
+| gain margin (dB), worst | extracted | 16.3 | 16.1 | 17.9 | 15.9 | at least 10 |
+| settling to 1% (us) | extracted | 0.51 | 0.55 | 0.82 | 0.44 | about 1.5 at ss_cold |
+| overshoot, worse step (%) | extracted | 1.6 | 0.8 | 0.3 | 3.9 | under 10 |
+| noise at 10 kHz (nV/rtHz) | extracted | 15.9 | 15.7 | 17.2 | 15.6 | about 15 at 125 C |
+| noise, 10 Hz to 100 kHz (uVrms) | extracted | 4.8 | 5.0 | 5.4 | 4.5 | about 5 |
+| start-up, worse ramp (us) | extracted | 1.30 | 1.55 | 2.64 | 1.01 | |
+| tracking error, function bench (mV) | extracted | 0.12 | 0.51 | 0.39 | 0.09 | |
+| IDDQ at 125 C (uA) | extracted | 0.13 | 0.13 | 0.13 | 0.15 | 1.5 plus 1 to 2 |
+| PSRR at 10 kHz (dB) | extracted | 76.2 | 75.3 | 72.0 | 77.4 | stretch, 60 |
+| I_Q (mA), 0.2 V input | schematic | 0.73 | 0.76 | 0.54 | 0.74 | 0.65 tt, 0.72 ss_hot |
+| gm3 + gmf2 (mS), 0.2 V input | schematic | 20.8 | 17.6 | 19.7 | 25.4 | 18.5 ss_hot |
+| gm2 / gm4, worst input | schematic | 3.15 | 3.17 | 3.00 | 3.08 | at least 1 |
 
-The supply current is 0.99 mA at tt (budget 0.86 mA, limit 1.2 mA), higher than planned because the input pair runs at 90 uA and I_Q at 0.73 mA. The offset is 0.95 mV at 3 sigma over 30 mismatch samples at each of 0.2, 0.4 and 0.6 V (budget 2.5 mV). IDDQ at 125 C is 0.02 to 0.05 uA over the four process corners, far under the plan's 1.5 uA plus 1 to 2 uA. The kit's cell netlists carry no junction areas and leak several times less than the cells' Liberty states, so this figure is low against silicon and is rechecked once the controller is placed.
+The supply current is 1.03 mA at tt (budget 0.86 mA, limit 1.2 mA), higher than planned because the input pair runs at 90 uA and I_Q at 0.73 mA. The offset is 1.17 mV at 3 sigma over 30 mismatch samples at each of 0.2, 0.4 and 0.6 V on the extracted core (budget 2.5 mV, limit 6 mV). IDDQ at 125 C is 0.13 to 0.15 uA over the four process corners, far under the plan's 1.5 uA plus 1 to 2 uA. It was 0.02 to 0.05 uA with the core's schematic, and the extraction's larger drain and tap areas leak more. The kit's cell netlists carry no junction areas and leak several times less than the cells' Liberty states, so the logic's part of this figure is low against silicon and is rechecked once the controller is placed.
 
 ## Offset without mismatch and pair headroom
 
-The rows offset_systematic and pair_headroom run the offset bench without mismatch at every corner. The table holds their figures from the same `.ci/run`.
+The row offset_systematic runs the offset bench without mismatch at every corner on the extracted core, and pair_headroom reads the pair's margin on the schematic. The table holds their figures from the CI run.
 
 | Corner | Offset at 0.2 V (mV) | Offset at 0.6 V (mV) | Pair margin at 0.2 V (V) |
 |---|---|---|---|
-| tt | -0.11 | -0.05 | 0.27 |
+| tt | -0.12 | -0.05 | 0.27 |
 | ss_hot (125 C) | -0.32 | -0.17 | 0.10 |
-| ss_cold | 0.40 | 0.39 | 0.38 |
-| ff_cold | 0.04 | 0.07 | 0.40 |
+| ss_cold | 0.41 | 0.40 | 0.38 |
+| ff_cold | 0.01 | 0.05 | 0.40 |
 
 The tightest pair margin is 0.10 V at ss_hot with the input at 0.2 V.
 
@@ -134,7 +176,7 @@ Cm2 is now 20 pF. Its figures from the stability, settling, noise and current be
 | gain margin, worst (dB) | 17.2, 17.3 | 17.1, 17.2 | 18.9, 19.0 | 16.6, 16.7 |
 | noise at 10 kHz (nV/rtHz) | 15.9, 15.9 | 15.9, 15.7 | 17.1, 17.1 | 15.6, 15.6 |
 
-The noise at ss_hot moves because its earlier figure rested on a wrong operating point, as the next note explains. The supply current at tt stays at 1.03 mA. The MIM area grows by 5,100 um².
+The noise at ss_hot moves because its earlier figure rested on a wrong operating point, as the next note explains. The supply current at tt stays at 1.03 mA. The MIM area grows by 5,100 um². On the extracted core the worst overshoot in the CI run is 3.9% (ff_cold, falling step), and the project's row overshoot holds it under 10% at every corner.
 
 ### Operating point of the AC and noise benches
 The noise bench at ss_hot reached its operating point only through ngspice's transient fallback. That point is not a DC solution, because the fallback runs for 10 us and the DFC filter (2 MOhm, 3.9 pF) has not settled by then. d4 was left at 0.43 V against 0.71 V at DC, and the noise at 10 kHz read 15.88 nV/rtHz against 15.66 at the DC point. A single flip-flop of the controller, held in reset at ss and 125 C, fails in the same way under `.noise` on its own, while `op` on the same deck converges directly. The last step of gmin stepping, with the diagonal gmin removed, fails on nodes inside the cells that only leakage defines. Nodesets, even on every node of the controller at the converged solution, do not help. The stability, noise and PSRR decks therefore set gshunt to 1e-12 S (1 TOhm from every node to ground), which is 1 uV of error at the 2 MOhm filter node. Every AC and noise run then converges in DC at the four corners, and the point matches a 1 ms transient to within 0.1 mV on every analog node.
@@ -144,3 +186,4 @@ The noise bench at ss_hot reached its operating point only through ngspice's tra
 - Measures written as `.meas` cards above a `.control` block that calls `run` left no vectors for `let`. The measures now sit in the control block after `run`.
 - The settling post script refuses a record that ends less than one step interval after the second step, so the settling transient runs to 25 us.
 - A `.vvp` file from /usr/bin/iverilog (version 12) is refused by ngspice's libvvp 13. The build uses the iverilog on PATH (/usr/local/bin, version 13).
+- The extracted core has 541 devices where its schematic has 28, and ngspice takes about 19 s only to read such a deck with the kit's models. The offset transient, run 98 times in CI, therefore takes a time step ceiling of 0.5 us instead of 20 ns. On one extracted run at tt, ceilings of 20 ns, 200 ns and 1 us gave the same offset to 0.1 nV in 45, 31 and 24 s.
