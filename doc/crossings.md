@@ -16,32 +16,32 @@ The locked corners pair slow transistors with high resistors and capacitors and 
 | Crossing | Block | Bench | Row | Source | Limit | Worst | Unit | Where | Result |
 |---|---|---|---|---|---|---|---|---|---|
 | ss_cold_rc_low | bias | startup | startup | specification | at most 20 | 2.37 | us | - | pass |
-| ss_cold_rc_low | core | stability | pm | specification | at least 45 | 62.82 | deg | cload=1.3n vcm=0.2 | pass |
-| ss_cold_rc_low | core | stability | gain_margin | specification | at least 10 | 16.41 | dB | cload=1.3n vcm=0.2 | pass |
-| ss_cold_rc_low | core | stability | ugb | specification | at least 1e+06 | 1.963e+06 | Hz | cload=1n vcm=0.6 | pass |
+| ss_cold_rc_low | core | stability | pm | specification | at least 45 | 63.33 | deg | cload=1.3n vcm=0.2 | pass |
+| ss_cold_rc_low | core | stability | gain_margin | specification | at least 10 | 16.5 | dB | cload=1.3n vcm=0.2 | pass |
+| ss_cold_rc_low | core | stability | ugb | specification | at least 1e+06 | 1.951e+06 | Hz | cload=1n vcm=0.6 | pass |
 | ss_cold_rc_low | core | offset | offset_systematic | project | -0.5 to 0.5 | 0.2778 | mV | vcm=0.6 | pass |
-| ss_cold_rc_low | testmode | iddq | iddq | specification | at most 5 | 0.02407 | uA | temp=125 | pass |
+| ss_cold_rc_low | testmode | iddq | iddq | specification | at most 5 | 0.02375 | uA | temp=125 | pass |
 | ss_cold_rc_low | testmode | function | tester_current | project | 3 to 8 | 4.943 | uA | - | pass |
-| ff_hot_1v62 | bias | startup | startup | specification | at most 20 | 1.158 | us | - | pass |
-| ff_hot_1v62 | core | stability | pm | specification | at least 45 | 60.38 | deg | cload=1.3n vcm=0.6 | pass |
-| ff_hot_1v62 | core | stability | gain_margin | specification | at least 10 | 16.39 | dB | cload=1.3n vcm=0.6 | pass |
-| ff_hot_1v62 | core | stability | ugb | specification | at least 1e+06 | 1.745e+06 | Hz | cload=1n vcm=0.2 | pass |
+| ff_hot_1v62 | bias | startup | startup | specification | at most 20 | 1.154 | us | - | pass |
+| ff_hot_1v62 | core | stability | pm | specification | at least 45 | 60.88 | deg | cload=1.3n vcm=0.6 | pass |
+| ff_hot_1v62 | core | stability | gain_margin | specification | at least 10 | 16.5 | dB | cload=1.3n vcm=0.6 | pass |
+| ff_hot_1v62 | core | stability | ugb | specification | at least 1e+06 | 1.736e+06 | Hz | cload=1n vcm=0.2 | pass |
 | ff_hot_1v62 | core | offset | offset_systematic | project | -0.5 to 0.5 | -1.056 | mV | vcm=0.2 | FAIL |
-| ff_hot_1v62 | testmode | iddq | iddq | specification | at most 5 | 0.04231 | uA | temp=125 | pass |
+| ff_hot_1v62 | testmode | iddq | iddq | specification | at most 5 | 0.04157 | uA | temp=125 | pass |
 | ff_hot_1v62 | testmode | function | tester_current | project | 3 to 8 | 5.715 | uA | - | pass |
-| ss_hot_rc_low | bias | startup | startup | specification | at most 20 | 1.418 | us | - | pass |
-| ss_hot_rc_low | core | stability | pm | specification | at least 45 | 54.68 | deg | cload=1.3n vcm=0.6 | pass |
-| ss_hot_rc_low | core | stability | gain_margin | specification | at least 10 | 14.74 | dB | cload=1.3n vcm=0.6 | pass |
-| ss_hot_rc_low | core | stability | ugb | specification | at least 1e+06 | 2.368e+06 | Hz | cload=1n vcm=0.2 | pass |
+| ss_hot_rc_low | bias | startup | startup | specification | at most 20 | 1.412 | us | - | pass |
+| ss_hot_rc_low | core | stability | pm | specification | at least 45 | 55.28 | deg | cload=1.3n vcm=0.6 | pass |
+| ss_hot_rc_low | core | stability | gain_margin | specification | at least 10 | 14.87 | dB | cload=1.3n vcm=0.6 | pass |
+| ss_hot_rc_low | core | stability | ugb | specification | at least 1e+06 | 2.355e+06 | Hz | cload=1n vcm=0.2 | pass |
 | ss_hot_rc_low | core | offset | offset_systematic | project | -0.5 to 0.5 | -0.8625 | mV | vcm=0.2 | FAIL |
-| ss_hot_rc_low | testmode | iddq | iddq | specification | at most 5 | 0.02407 | uA | temp=125 | pass |
+| ss_hot_rc_low | testmode | iddq | iddq | specification | at most 5 | 0.02375 | uA | temp=125 | pass |
 | ss_hot_rc_low | testmode | function | tester_current | project | 3 to 8 | 7.12 | uA | - | pass |
-| ff_cold_rc_high | bias | startup | startup | specification | at most 20 | 1.116 | us | - | pass |
-| ff_cold_rc_high | core | stability | pm | specification | at least 45 | 69.88 | deg | cload=1.3n vcm=0.6 | pass |
-| ff_cold_rc_high | core | stability | gain_margin | specification | at least 10 | 19.08 | dB | cload=1.3n vcm=0.2 | pass |
-| ff_cold_rc_high | core | stability | ugb | specification | at least 1e+06 | 1.234e+06 | Hz | cload=1n vcm=0.6 | pass |
+| ff_cold_rc_high | bias | startup | startup | specification | at most 20 | 1.117 | us | - | pass |
+| ff_cold_rc_high | core | stability | pm | specification | at least 45 | 70.26 | deg | cload=1.3n vcm=0.6 | pass |
+| ff_cold_rc_high | core | stability | gain_margin | specification | at least 10 | 19.15 | dB | cload=1.3n vcm=0.2 | pass |
+| ff_cold_rc_high | core | stability | ugb | specification | at least 1e+06 | 1.228e+06 | Hz | cload=1n vcm=0.6 | pass |
 | ff_cold_rc_high | core | offset | offset_systematic | project | -0.5 to 0.5 | 0.2828 | mV | vcm=0.2 | pass |
-| ff_cold_rc_high | testmode | iddq | iddq | specification | at most 5 | 0.04886 | uA | temp=125 | pass |
+| ff_cold_rc_high | testmode | iddq | iddq | specification | at most 5 | 0.04746 | uA | temp=125 | pass |
 | ff_cold_rc_high | testmode | function | tester_current | project | 3 to 8 | 3.683 | uA | - | pass |
 
 ## Failures
@@ -55,25 +55,25 @@ The iddq bench is run at 125 C, as its row requires, with the process, supply an
 
 | Crossing | Bench | Points | Status | Time (s) | Log |
 |---|---|---|---|---|---|
-| ss_cold_rc_low | startup | - | 0 | 16 | build/crossings/logs/ss_cold_rc_low.startup.log |
-| ss_cold_rc_low | stability | cload 1n, 1.3n; vcm 0.2, 0.6 | 0 | 20 | build/crossings/logs/ss_cold_rc_low.stability.log |
-| ss_cold_rc_low | offset | vcm 0.2, 0.6 | 0 | 31 | build/crossings/logs/ss_cold_rc_low.offset.log |
-| ss_cold_rc_low | iddq | temp 125 | 0 | 33 | build/crossings/logs/ss_cold_rc_low.iddq.log |
-| ss_cold_rc_low | function | - | 0 | 7 | build/crossings/logs/ss_cold_rc_low.function.log |
-| ff_hot_1v62 | startup | - | 0 | 15 | build/crossings/logs/ff_hot_1v62.startup.log |
-| ff_hot_1v62 | stability | cload 1n, 1.3n; vcm 0.2, 0.6 | 0 | 22 | build/crossings/logs/ff_hot_1v62.stability.log |
-| ff_hot_1v62 | offset | vcm 0.2, 0.6 | 0 | 31 | build/crossings/logs/ff_hot_1v62.offset.log |
-| ff_hot_1v62 | iddq | temp 125 | 0 | 31 | build/crossings/logs/ff_hot_1v62.iddq.log |
-| ff_hot_1v62 | function | - | 0 | 9 | build/crossings/logs/ff_hot_1v62.function.log |
-| ss_hot_rc_low | startup | - | 0 | 15 | build/crossings/logs/ss_hot_rc_low.startup.log |
-| ss_hot_rc_low | stability | cload 1n, 1.3n; vcm 0.2, 0.6 | 0 | 19 | build/crossings/logs/ss_hot_rc_low.stability.log |
-| ss_hot_rc_low | offset | vcm 0.2, 0.6 | 0 | 30 | build/crossings/logs/ss_hot_rc_low.offset.log |
-| ss_hot_rc_low | iddq | temp 125 | 0 | 33 | build/crossings/logs/ss_hot_rc_low.iddq.log |
-| ss_hot_rc_low | function | - | 0 | 9 | build/crossings/logs/ss_hot_rc_low.function.log |
-| ff_cold_rc_high | startup | - | 0 | 15 | build/crossings/logs/ff_cold_rc_high.startup.log |
-| ff_cold_rc_high | stability | cload 1n, 1.3n; vcm 0.2, 0.6 | 0 | 25 | build/crossings/logs/ff_cold_rc_high.stability.log |
-| ff_cold_rc_high | offset | vcm 0.2, 0.6 | 0 | 34 | build/crossings/logs/ff_cold_rc_high.offset.log |
-| ff_cold_rc_high | iddq | temp 125 | 0 | 40 | build/crossings/logs/ff_cold_rc_high.iddq.log |
-| ff_cold_rc_high | function | - | 0 | 9 | build/crossings/logs/ff_cold_rc_high.function.log |
+| ss_cold_rc_low | startup | - | 0 | 12 | build/crossings/logs/ss_cold_rc_low.startup.log |
+| ss_cold_rc_low | stability | cload 1n, 1.3n; vcm 0.2, 0.6 | 0 | 12 | build/crossings/logs/ss_cold_rc_low.stability.log |
+| ss_cold_rc_low | offset | vcm 0.2, 0.6 | 0 | 7 | build/crossings/logs/ss_cold_rc_low.offset.log |
+| ss_cold_rc_low | iddq | temp 125 | 0 | 29 | build/crossings/logs/ss_cold_rc_low.iddq.log |
+| ss_cold_rc_low | function | - | 0 | 8 | build/crossings/logs/ss_cold_rc_low.function.log |
+| ff_hot_1v62 | startup | - | 0 | 14 | build/crossings/logs/ff_hot_1v62.startup.log |
+| ff_hot_1v62 | stability | cload 1n, 1.3n; vcm 0.2, 0.6 | 0 | 11 | build/crossings/logs/ff_hot_1v62.stability.log |
+| ff_hot_1v62 | offset | vcm 0.2, 0.6 | 0 | 6 | build/crossings/logs/ff_hot_1v62.offset.log |
+| ff_hot_1v62 | iddq | temp 125 | 0 | 22 | build/crossings/logs/ff_hot_1v62.iddq.log |
+| ff_hot_1v62 | function | - | 0 | 6 | build/crossings/logs/ff_hot_1v62.function.log |
+| ss_hot_rc_low | startup | - | 0 | 9 | build/crossings/logs/ss_hot_rc_low.startup.log |
+| ss_hot_rc_low | stability | cload 1n, 1.3n; vcm 0.2, 0.6 | 0 | 13 | build/crossings/logs/ss_hot_rc_low.stability.log |
+| ss_hot_rc_low | offset | vcm 0.2, 0.6 | 0 | 8 | build/crossings/logs/ss_hot_rc_low.offset.log |
+| ss_hot_rc_low | iddq | temp 125 | 0 | 26 | build/crossings/logs/ss_hot_rc_low.iddq.log |
+| ss_hot_rc_low | function | - | 0 | 5 | build/crossings/logs/ss_hot_rc_low.function.log |
+| ff_cold_rc_high | startup | - | 0 | 11 | build/crossings/logs/ff_cold_rc_high.startup.log |
+| ff_cold_rc_high | stability | cload 1n, 1.3n; vcm 0.2, 0.6 | 0 | 12 | build/crossings/logs/ff_cold_rc_high.stability.log |
+| ff_cold_rc_high | offset | vcm 0.2, 0.6 | 0 | 8 | build/crossings/logs/ff_cold_rc_high.offset.log |
+| ff_cold_rc_high | iddq | temp 125 | 0 | 21 | build/crossings/logs/ff_cold_rc_high.iddq.log |
+| ff_cold_rc_high | function | - | 0 | 7 | build/crossings/logs/ff_cold_rc_high.function.log |
 
-The whole run took 155 s of wall time.
+The whole run took 91 s of wall time.
