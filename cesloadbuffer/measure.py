@@ -273,6 +273,18 @@ def step_swing(time, wave, start, stop, tail=FINAL_TAIL):
     return final_value(window_time, window_wave, tail) - float(window_wave[0])
 
 
+def _step_record(time, wave, start, stop, step, tail):
+    """The step's record and final value, refusing a wave that does not make the step."""
+    window_time, window_wave = _window(time, wave, start, stop)
+    final = final_value(window_time, window_wave, tail)
+    initial = window_wave[0]
+    if (final - initial) * step < 0.5 * step * step:
+        raise MeasurementError(
+            f"wave moves by {final - initial:.4g} V after {start:.4g} s, not by about {step:.4g} V"
+        )
+    return window_time, window_wave, final
+
+
 def settling_time(time, wave, start, stop, step, tolerance=0.01, tail=FINAL_TAIL):
     """Time from start after which the wave stays within tolerance * |step| of its final value.
 
@@ -283,13 +295,7 @@ def settling_time(time, wave, start, stop, step, tolerance=0.01, tail=FINAL_TAIL
     than half of step in its direction, or leaves the band within the tail, in
     which case it has not settled inside the record.
     """
-    window_time, window_wave = _window(time, wave, start, stop)
-    final = final_value(window_time, window_wave, tail)
-    initial = window_wave[0]
-    if (final - initial) * step < 0.5 * step * step:
-        raise MeasurementError(
-            f"wave moves by {final - initial:.4g} V after {start:.4g} s, not by about {step:.4g} V"
-        )
+    window_time, window_wave, final = _step_record(time, wave, start, stop, step, tail)
 
     band = tolerance * abs(step)
     deviation = window_wave - final
@@ -316,13 +322,7 @@ def overshoot(time, wave, start, stop, step, tail=FINAL_TAIL):
     value gives 0. MeasurementError is raised when the wave moves by less than
     half of step in its direction, which catches a step given with the wrong sign.
     """
-    window_time, window_wave = _window(time, wave, start, stop)
-    final = final_value(window_time, window_wave, tail)
-    initial = window_wave[0]
-    if (final - initial) * step < 0.5 * step * step:
-        raise MeasurementError(
-            f"wave moves by {final - initial:.4g} V after {start:.4g} s, not by about {step:.4g} V"
-        )
+    window_time, window_wave, final = _step_record(time, wave, start, stop, step, tail)
     beyond = math.copysign(1, step) * (window_wave - final)
     return float(max(np.max(beyond), 0.0) / abs(step))
 
