@@ -2,7 +2,7 @@
 .subckt dfc vdd vss v2
 
 * common-source PMOS
-XM41 d4 v2 vdd vdd sky130_fd_pr__pfet_01v8 W=30 L=0.35 nf=2 ad=4.35 as=8.7 pd=30.58 ps=61.16 $ M3 / 33, gm4 0.30 mS at tt against 0.22 mS from equation 18
+XM41 d4 v2 vdd vdd sky130_fd_pr__pfet_01v8 W=30 L=0.35 nf=2 ad=4.35 as=8.7 pd=30.58 ps=61.16 $ M3 / 33, gm4 0.31 mS at tt against 0.22 mS from equation 18
 
 * NMOS load with filtered gate
 XM42 d4 g42 vss vss sky130_fd_pr__nfet_01v8 W=12 L=2 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ long L for a gain above 20 once the filter holds its gate

@@ -199,18 +199,21 @@ def run_settling(folder, capsys):
     return {name: float(value) for name, value in (line.split(" = ") for line in capsys.readouterr().out.splitlines())}
 
 
+def run_two_steps(folder, capsys, rising_first, rise, fall):
+    """Post figures of a rising and a falling step each given as its (w0, zeta)."""
+    first, second = (rise, fall) if rising_first else (fall, rise)
+    time, out = step_record(1e-6, 11e-6, 21e-6, first, second, rising_first)
+    rise_at, fall_at = (1e-6, 11e-6) if rising_first else (11e-6, 1e-6)
+    write_step_folder(folder, time, input_record(time, 1e-6, 11e-6, rising_first), out, rise_at, fall_at)
+    return run_settling(folder, capsys)
+
+
 @pytest.mark.parametrize(
     "rising_first, rise, fall",
     [(True, SLOW, FAST), (True, FAST, SLOW), (False, SLOW, FAST), (False, FAST, SLOW)],
 )
 def test_post_takes_the_slower_step(tmp_path, capsys, rising_first, rise, fall):
-    first, second = (rise, fall) if rising_first else (fall, rise)
-    time, out = step_record(1e-6, 11e-6, 21e-6, first, second, rising_first)
-    inp = input_record(time, 1e-6, 11e-6, rising_first)
-    rise_at, fall_at = (1e-6, 11e-6) if rising_first else (11e-6, 1e-6)
-    write_step_folder(tmp_path, time, inp, out, rise_at, fall_at)
-
-    figures = run_settling(tmp_path, capsys)
+    figures = run_two_steps(tmp_path, capsys, rising_first, rise, fall)
     assert list(figures) == [
         "settle_us",
         "settle_rise_us",
@@ -329,12 +332,7 @@ def test_overshoot_of_unequal_records_raises():
     [(True, SLOW, FAST), (True, FAST, SLOW), (False, SLOW, FAST), (False, FAST, SLOW)],
 )
 def test_post_prints_the_overshoot_of_each_step(tmp_path, capsys, rising_first, rise, fall):
-    first, second = (rise, fall) if rising_first else (fall, rise)
-    time, out = step_record(1e-6, 11e-6, 21e-6, first, second, rising_first)
-    rise_at, fall_at = (1e-6, 11e-6) if rising_first else (11e-6, 1e-6)
-    write_step_folder(tmp_path, time, input_record(time, 1e-6, 11e-6, rising_first), out, rise_at, fall_at)
-
-    figures = run_settling(tmp_path, capsys)
+    figures = run_two_steps(tmp_path, capsys, rising_first, rise, fall)
     assert figures["overshoot_rise_pct"] == pytest.approx(100 * exact_overshoot(rise[1]), abs=0.05)
     assert figures["overshoot_fall_pct"] == pytest.approx(100 * exact_overshoot(fall[1]), abs=0.05)
     assert figures["overshoot_pct"] == max(figures["overshoot_rise_pct"], figures["overshoot_fall_pct"])

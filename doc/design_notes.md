@@ -49,10 +49,10 @@ layout/core.py draws input_stage, gain_stage, output_stage, feedforward, dfc and
 Layout choices that differ from the plan:
 - With 50 um fingers a continuous pair row breaks Magic's rule that p-diffusion lies within 15 um of an n-tap (LU.3), so each row is four diffusions with n-tap columns between them.
 - The sign-off match drops a dummy only when its drain, gate and source are on one net, which is why the dummy gates sit on ns or on the drain at their end.
-- Cm2's bottom plate adds its substrate capacitance to the node it sits on. With an estimated 67 fF on v2 or on d4 (the first 70 x 70 um unit), the stability bench at 1.3 nF gave 63.39 against 63.48 degrees at ff_cold and 63.35 against 63.42 at ss_hot, so the bottom plate is on d4 and Cp2 stays smaller.
+- Cm2's bottom plate adds its substrate capacitance to the node it sits on. A capacitor of 67 fF, the bottom plate's substrate capacitance of the first 70 x 70 um unit scaled from the plan's 0.5 pF under Cm1, was added to v2 or to d4 in scratch copies of the schematic, and the stability bench at 1.3 nF (`signoff sim` on those copies) gave 63.39 against 63.48 degrees at ff_cold and 63.35 against 63.42 at ss_hot, so the bottom plate is on d4 and Cp2 stays smaller.
 - Cm2 grew to 20 pF after the step response below, so it is one 78 x 128 um unit that fills the middle column. C41 moved below the v1 crossing, where no device lies under it.
 
-Mf returns to the vss pin on a met1 strap of its own, and M3 takes its own met1 and met2 riser from the vdd pin. The mirror, M24, M16, M42 and C41 return on a quiet met3 rail that carries about 0.19 mA, and M21's source joins it about 9 um from the pin.
+Mf returns to the vss pin on a met1 strap of its own, and M3 takes its own met1 and met2 riser from the vdd pin. The mirror, M24, M16, M42 and C41 return on a quiet met3 rail, which by their bias currents carries about 0.19 mA, and M21's source joins it about 9 um from the pin as drawn.
 
 ### RC extraction
 
@@ -67,7 +67,7 @@ A capacitance-only extraction cannot see a drop on the returns, so `make rc-chec
 | I_Q at ss_hot, 0.2 V / 0.6 V (mA) | 0.754 / 0.827 | 0.732 / 0.804 |
 | gm3 + gmf2 at ss_hot, 0.2 V / 0.6 V (mS) | 17.45 / 19.47 | 17.04 / 19.07 |
 
-The wiring resistance moves the offset by 0.02 mV at most, which by the plan's 0.044 mV for each mV puts the sources of M21 and the mirror within about 0.5 mV of each other. It lowers I_Q by 2.9% and gm3 + gmf2 by 0.41 mS at ss_hot, so the row's margin at 0.2 V falls from 7.0% to 4.5% (17.04 mS against 16.3 mS). The RC netlist has about 28,000 resistors, and the whole check took 18 minutes on 8 cores, which is why it stays out of CI.
+The wiring resistance moves the offset by 0.02 mV at most, which by the plan's 0.044 mV of offset for each mV between the sources of M21 and the mirror suggests about 0.5 mV between them. That drop was not probed, because the deck reads no inner node of the RC netlist. It lowers I_Q by 2.9% and gm3 + gmf2 by 0.41 mS at ss_hot, so the row's margin at 0.2 V falls from 7.0% to 4.5% (17.04 mS against 16.3 mS). The RC netlist has about 28,000 resistors, and the whole check took 18 minutes on 8 cores, which is why it stays out of CI.
 
 ## Results at the four corners
 
@@ -120,7 +120,7 @@ The first cut built the stage-1 mirror from three 2.5/1 fingers, the unit of M21
 A larger mirror lowers its pole and zero. With 90/8 the smallest phase margin is still 62.8 degrees, so the doublet costs less than the plan's 6 to 8 degrees. In the same scratch runs a 12 mm pair gave 1 to 2 nV/rtHz less at about five degrees of phase margin, and was not taken.
 
 ### Output-stage transconductance below 16.3 mS at ss_hot
-With 130 Mf fingers the stability bench gave I_Q of 0.64 mA at ss_hot with the output at 0.2 V, and gm3 + gmf2 came to 14.8 mS. DIBL in Mf at VDS = 0.2 V lowers I_Q by about 9% against the 0.6 V input. Mf now has 156 fingers, which gives 16.8 mS there and 0.99 mA of supply current at tt.
+With 130 Mf fingers the stability bench gave I_Q of 0.64 mA at ss_hot with the output at 0.2 V, and gm3 + gmf2 came to 14.8 mS. DIBL in Mf at VDS = 0.2 V lowers I_Q by about 9% against the 0.6 V input. Mf then got 156 fingers of 2.5/1, which gave 16.8 mS there and 0.99 mA of supply current at tt. Before the core was drawn, Mf took M21's 2.625/1 unit (L-2), and the CI run gives 17.6 mS there and 1.03 mA at tt.
 
 ### Systematic offset after the mirror change
 With the mirror at L = 8 and M21 at L = 1, v1 no longer equals the mirror gate, and the systematic offset spread from -0.14 mV to +0.52 mV over the corners. M21 at W = 21 instead of 20 centres it to -0.32 to +0.40 mV, inside the plan's 0.5 mV, with Mf widened with it to hold I_Q.
