@@ -16,7 +16,7 @@ cesloadbuffer is a low-noise unity-gain reference buffer for SKY130 at 1.8 V. It
 
 ## Results
 
-The table holds the worst figures of `.ci/run` on a clean clone of the tree that holds it, run on 2026-12-24 on this machine in 824 s (build/signoff/NAME/spec/table.md of each configuration). signoff/cesloadbuffer.toml ended SIGNOFF OPEN, because the model and flow rows are not measured yet, and signoff/core.toml and signoff/budgets.toml ended SIGNOFF PASS. signoff/pending lists each open item with its reason.
+The table holds the worst figures of `.ci/run` on a clean clone of the tree that holds it, run on 2026-12-24 on this machine in 833 s (build/signoff/NAME/spec/table.md of each configuration). signoff/cesloadbuffer.toml ended SIGNOFF OPEN, because the model and flow rows are not measured yet, and signoff/core.toml and signoff/budgets.toml ended SIGNOFF PASS. signoff/pending lists each open item with its reason.
 
 "Extracted" means that the run simulated the drawn core's capacitance-only extraction, with bias, testmode and the controller as schematic. signoff's own table marks those rows "met on the schematic", because two blocks stay schematic; each run's cells.spice holds the core as extracted by Magic. "Schematic" means the netlists of every block, with junction areas.
 
