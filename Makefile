@@ -14,6 +14,7 @@ all: logic
 
 include mk/logic.mk
 include mk/layout.mk
+include mk/model.mk
 
 # Check that a tool is on PATH
 need = @command -v $(1) >/dev/null 2>&1 || { echo "make: $(1) is not on PATH; install $(2)"; exit 1; }
@@ -27,6 +28,7 @@ tools:
 	$(call need,signoff,the project's sign-off command)
 	$(call need,magic,Magic 8.3 with the sky130A technology)
 	$(call need,klayout,KLayout 0.30)
+	$(call need,openvaf,OpenVAF for the Verilog-A model)
 	$(call need,$(PYTHON_EXE),a Python with the klayout module (PYTHON_EXE))
 
 # Unity-gain buffer at one corner
@@ -54,7 +56,7 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 # Everything from source, the tests, then sign-off on each configuration
-test: tools logic pytest logic-check signoff
+test: tools logic model pytest logic-check signoff
 
 signoff: logic layout
 	@for config in $(SIGNOFF_CONFIGS); do \

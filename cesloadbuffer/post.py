@@ -49,10 +49,14 @@ def read_meta(path):
 
 
 def stability(folder):
-    columns = measure.read_wrdata(folder / "loopgain.txt", ["loopgain"], min_rows=10)
+    return loop_figures(folder / "loopgain.txt")
+
+
+def loop_figures(path):
+    columns = measure.read_wrdata(path, ["loopgain"], min_rows=10)
     loopgain = columns["loopgain"]
     if not np.iscomplexobj(loopgain):
-        raise MeasurementError(f"{folder / 'loopgain.txt'}: loopgain must be complex (two columns)")
+        raise MeasurementError(f"{path}: loopgain must be complex (two columns)")
 
     margins = measure.loop_margins(columns.scale, loopgain)
     gain_margin = margins.gm_db

@@ -15,6 +15,7 @@ ROOT = Path(__file__).resolve().parent.parent
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 SUPPLY_RANGE = (1.62, 1.98)
 SPICEINIT = ["set ngbehavior=hsa", "set ng_nomodcheck", "set num_threads=1"]
+PLOT_LOADS = ("0.7n", "1n", "1.3n")
 
 
 class SimulationError(Exception):
@@ -56,7 +57,7 @@ def need_tools():
         raise SimulationError(f"{gates.relative_to(ROOT)} is missing; run make logic first")
 
 
-def deck_for(bench, corner, temperature, supply):
+def deck_for(bench, corner, temperature, supply, parameters=None):
     """The bench with absolute includes, the corner's models, its temperature and supply."""
     source = ROOT / "benches" / f"{bench}.sp"
     lines = []
@@ -71,13 +72,14 @@ def deck_for(bench, corner, temperature, supply):
     # The last .param wins, so the corner's supply goes just before .end.
     end = max(index for index, line in enumerate(lines) if line.strip().lower() == ".end")
     lines[end:end] = [f".temp {temperature:g}", f".param vdd={supply:g}"]
+    lines[end:end] = [f".param {name}={value}" for name, value in (parameters or {}).items()]
     return "\n".join(lines) + "\n"
 
 
-def run_bench(bench, folder, corner, temperature, supply):
+def run_bench(bench, folder, corner, temperature, supply, parameters=None):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text("\n".join(SPICEINIT) + "\n")
-    (folder / f"{bench}.sp").write_text(deck_for(bench, corner, temperature, supply))
+    (folder / f"{bench}.sp").write_text(deck_for(bench, corner, temperature, supply, parameters))
     print(f"running {bench} at {corner}, {temperature:g} C, {supply:g} V", file=sys.stderr, flush=True)
     done = subprocess.run(["ngspice", "-b", f"{bench}.sp"], cwd=folder, capture_output=True, text=True,
                           env=os.environ | {"SPICE_USERINIT_DIR": str(folder)})
@@ -122,7 +124,12 @@ def simulate(corner, temperature, supply, plot=""):
 
     if plot:
         condition = f"{corner}, {temperature:g} C, {supply:g} V"
-        plot_loop(folder, Path(f"{plot}_loop.png"), condition)
+        loops = {}
+        for load in PLOT_LOADS:
+            load_folder = folder / f"loop_{load}"
+            run_bench("stability", load_folder, corner, temperature, supply, {"cload": load})
+            loops[load] = load_folder / "loopgain.txt"
+        plot_loop(loops, Path(f"{plot}_loop.png"), condition)
         plot_step(folder, Path(f"{plot}_step.png"), condition)
     return figures
 
@@ -151,15 +158,17 @@ def save(figure, path):
     print(f"wrote {path}", file=sys.stderr)
 
 
-def plot_loop(folder, path, condition):
-    columns = measure.read_wrdata(folder / "loopgain.txt", ["loopgain"], min_rows=10)
-    frequency, loopgain = columns.scale, columns["loopgain"]
+def plot_loop(loops, path, condition):
     figure, (gain, phase) = pyplot().subplots(2, 1, sharex=True, figsize=(6, 4.4), dpi=100)
-    gain.semilogx(frequency, measure.magnitude_db(loopgain))
+    for load, record in loops.items():
+        columns = measure.read_wrdata(record, ["loopgain"], min_rows=10)
+        frequency, loopgain = columns.scale, columns["loopgain"]
+        gain.semilogx(frequency, measure.magnitude_db(loopgain), label=load.replace("n", " nF"))
+        phase.semilogx(frequency, measure.unwrapped_phase_deg(loopgain))
     gain.axhline(0, color="gray", linewidth=0.8)
     gain.set_ylabel("Loop gain (dB)")
-    gain.set_title(f"cesloadbuffer loop gain, schematic, 1 nF, {condition}", fontsize=9)
-    phase.semilogx(frequency, measure.unwrapped_phase_deg(loopgain))
+    gain.set_title(f"cesloadbuffer loop gain, schematic, {condition}", fontsize=9)
+    gain.legend(fontsize=8)
     phase.axhline(-180, color="gray", linewidth=0.8)
     phase.set_ylabel("Phase (deg)")
     phase.set_xlabel("Frequency (Hz)")

@@ -1,0 +1,17 @@
+# Behavioural model
+
+MODEL_OSDI := build/model/cesloadbuffer.osdi
+SWEEP_JOBS ?= 4
+
+.PHONY: model sweeps
+
+# Compile the Verilog-A model
+model: $(MODEL_OSDI)
+
+$(MODEL_OSDI): models/cesloadbuffer.va
+	@mkdir -p $(@D)
+	openvaf $< -o $@
+
+# Load, step and noise sweeps on the model at every corner, outside CI
+sweeps: tools model layout
+	@$(PYTHON) -m cesloadbuffer.sweeps --jobs $(SWEEP_JOBS)
