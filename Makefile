@@ -8,13 +8,14 @@ CROSSINGS_JOBS ?= 3
 SIGNOFF_CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(SIGNOFF_CONFIGS))
 
-.PHONY: all sim noise plots crossings rc-check pytest test signoff tools clean
+.PHONY: all sim noise plots tester crossings rc-check pytest test signoff tools clean
 
 all: logic
 
 include mk/logic.mk
 include mk/layout.mk
 include mk/model.mk
+include mk/flow.mk
 
 # Check that a tool is on PATH
 need = @command -v $(1) >/dev/null 2>&1 || { echo "make: $(1) is not on PATH; install $(2)"; exit 1; }
@@ -30,6 +31,8 @@ tools:
 	$(call need,klayout,KLayout 0.30)
 	$(call need,openvaf,OpenVAF for the Verilog-A model)
 	$(call need,$(PYTHON_EXE),a Python with the klayout module (PYTHON_EXE))
+	$(call need,openroad,OpenROAD)
+	@test -f "$(FLOW_HOME)/Makefile" || { echo "make: FLOW_HOME ($(FLOW_HOME)) holds no OpenROAD-flow-scripts"; exit 1; }
 
 # Unity-gain buffer at one corner
 sim: tools logic
@@ -44,6 +47,15 @@ plots: tools logic
 	@$(PYTHON) -m cesloadbuffer.sim sim --plot doc/plots/tt
 	@$(PYTHON) -m cesloadbuffer.sim noise --plot doc/plots/tt_noise.png
 
+# Test program in each mode at one corner
+# Run every mode even after a failure, so that the log holds all three tables.
+tester: tools logic
+	@status=0; \
+	for mode in normal iddq bias; do \
+	  $(PYTHON) -m cesloadbuffer.tester --mode $$mode --corner $(CORNER) --temp $(TEMP) --vdd $(VDD) || status=1; \
+	done; \
+	exit $$status
+
 # Offset and output transconductance with the core's RC extraction, outside CI
 rc-check: tools logic layout
 	@$(PYTHON) scripts/rc_check.py
@@ -55,8 +67,8 @@ crossings: tools logic
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# Everything from source, the tests, then sign-off on each configuration
-test: tools logic model pytest logic-check signoff
+# Everything from source, the tests and the test program, then sign-off on each configuration
+test: tools logic model pytest logic-check tester signoff
 
 signoff: logic layout
 	@for config in $(SIGNOFF_CONFIGS); do \

@@ -1,0 +1,322 @@
+"""Production test program"""
+
+import argparse
+import math
+import os
+import re
+import subprocess
+import sys
+import time
+from pathlib import Path
+from typing import NamedTuple
+
+from cesloadbuffer.sim import ROOT, SPICEINIT, SimulationError, check_arguments, need_tools
+
+MODES = ("normal", "iddq", "bias")
+PROGRAM = "cesloadbuffer.tester"
+END_MARK = "tester: figures complete"
+
+# Exit status
+PASSED, FAILED, USAGE, BROKEN = 0, 1, 2, 3
+
+
+class Limit(NamedTuple):
+    mode: str
+    name: str
+    figure: str
+    unit: str
+    low: float | None
+    high: float | None
+    decimals: int
+    typical_only: bool = False
+
+    def holds(self, value):
+        return (self.low is None or value >= self.low) and (self.high is None or value <= self.high)
+
+    def text(self):
+        if self.low is None:
+            words = f"at most {self.high:g}"
+        elif self.high is None:
+            words = f"at least {self.low:g}"
+        else:
+            words = f"{self.low:g} to {self.high:g}"
+        return words + (" at typical" if self.typical_only else "")
+
+
+# Datasheet limits of the test program
+# The supply current's limit holds at the typical condition alone, so it is
+# printed but not judged at any other corner, temperature or supply.
+TYPICAL = ("tt", 27.0, 1.8)
+LIMITS = (
+    Limit("normal", "track_0v4_mv", "tracking error at 0.4 V", "mV", None, 4, 3),
+    Limit("normal", "track_0v2_mv", "tracking error at 0.2 V", "mV", None, 4, 3),
+    Limit("normal", "track_0v6_mv", "tracking error at 0.6 V", "mV", None, 4, 3),
+    Limit("normal", "supply_ma", "supply current", "mA", None, 1.2, 3, typical_only=True),
+    Limit("normal", "pin_ua", "tester-pin current", "uA", None, 0.1, 4),
+    Limit("iddq", "iddq_ua", "supply current (IDDQ)", "uA", None, 5, 3),
+    Limit("iddq", "out_mv", "output voltage", "mV", None, 100, 1),
+    Limit("bias", "pin_ua", "tester-pin current", "uA", 3, 8, 3),
+    Limit("bias", "track_0v4_mv", "tracking error at 0.4 V", "mV", None, 4, 3),
+)
+
+
+class TesterError(Exception):
+    """A test that could not be run or read, said in one line."""
+
+
+class OneLineParser(argparse.ArgumentParser):
+    def error(self, message):
+        print(f"{PROGRAM}: {message}", file=sys.stderr)
+        sys.exit(USAGE)
+
+
+def limits_of(mode):
+    return [limit for limit in LIMITS if limit.mode == mode]
+
+
+# Deck
+
+# Each mode sets its frame code, its input and its stop time in us. The
+# controller is released at 2 us and the frame starts at 2.5 us, so the mode
+# is loaded at 10 us by the frame's last clock edge.
+PLANS = {
+    "normal": {
+        "code": (0, 0),
+        "input": "pwl(0 0.4 26u 0.4 26.001u 0.2 34u 0.2 34.001u 0.6)",
+        "stop": 42,
+    },
+    "iddq": {"code": (0, 1), "input": "0.4", "stop": 50},
+    "bias": {"code": (1, 0), "input": "0.4", "stop": 26},
+}
+
+MEASURES = {
+    # The DFC filter rings with a period of about 6 us after the bias starts
+    # and after each input step. Each reading averages over one period, from
+    # 2 us after a step, so that the ring cancels.
+    "normal": """\
+let tracking = v(out) - v(inp)
+meas tran tracking_0v4 avg tracking from=20u to=26u
+meas tran tracking_0v2 avg tracking from=28u to=34u
+meas tran tracking_0v6 avg tracking from=36u to=42u
+meas tran supply_a avg vdd#branch from=20u to=26u
+meas tran pin_a avg vtp#branch from=20u to=26u
+let track_0v4_mv = abs(tracking_0v4) * 1e3
+let track_0v2_mv = abs(tracking_0v2) * 1e3
+let track_0v6_mv = abs(tracking_0v6) * 1e3
+let supply_ma = -supply_a * 1e3
+let pin_ua = abs(pin_a) * 1e6
+print track_0v4_mv track_0v2_mv track_0v6_mv supply_ma pin_ua
+""",
+    # Only the load discharges the output (25 us), so 0.4 V falls under
+    # 100 mV about 35 us after power-down.
+    # The supply's branch current alternates by about 1 uA from one time step
+    # to the next while the output discharges, so IDDQ is averaged over 2 us.
+    "iddq": """\
+meas tran supply_a avg vdd#branch from=48u to=50u
+meas tran out_v avg v(out) from=48u to=50u
+let iddq_ua = -supply_a * 1e6
+let out_mv = out_v * 1e3
+print iddq_ua out_mv
+""",
+    "bias": """\
+let tracking = v(out) - v(inp)
+meas tran tracking_0v4 avg tracking from=20u to=26u
+meas tran pin_a avg vtp#branch from=20u to=26u
+let track_0v4_mv = abs(tracking_0v4) * 1e3
+let pin_ua = pin_a * 1e6
+print pin_ua track_0v4_mv
+""",
+}
+
+
+def deck(mode, corner, temperature, supply):
+    plan = PLANS[mode]
+    code1, code0 = plan["code"]
+    models = f"{os.environ['PDK_ROOT']}/sky130A/libs.tech/combined/sky130.lib.spice"
+    return f"""\
+* cesloadbuffer tester, {mode} mode
+.lib {models} {corner}
+.include {ROOT}/cells/cesloadbuffer.spice
+.include {ROOT}/build/tm_ctrl_gates.spice
+.include {ROOT}/benches/tm_frame.inc
+.param vdd={supply:g}
+.temp {temperature:g}
+
+* Supply ramp with reset low
+vdd vdd 0 pwl(0 0 1u {{vdd}})
+vrst rst_src 0 pwl(0 0 2u 0 2.001u {{vdd}})
+rrst rst_src rst_n 1k
+
+* Mode frame
+xframe clk_src din_src latch_src 0 0 0 tm_frame start=2.5u code1={code1} code0={code0}
+rclk clk_src tm_clk 1k
+rdin din_src tm_din 1k
+rlat latch_src tm_latch 1k
+
+* Reference input
+vin vin 0 {plan["input"]}
+rin vin inp 50
+
+* Tester pin at 0.9 V
+* Ramp the pin with the supply so that it never forward-biases the
+* transmission gate's n-well at power-up.
+vtp tp 0 pwl(0 0 1u 0.9)
+rtp ibias_tp tp 1k
+
+xdut vdd 0 inp out out tm_clk tm_din tm_latch rst_n ibias_tp cesloadbuffer
+cl out 0 1n
+rl out 0 25k
+
+.control
+set num_threads=1
+save out inp vdd#branch vtp#branch
+tran 20n {plan["stop"]}u
+
+* Take the figures
+{MEASURES[mode]}
+* Check the run's length
+* A window past the end of the run averages to zero without an error.
+let run_end_us = time[length(time) - 1] * 1e6
+print run_end_us
+echo "{END_MARK}"
+.endc
+.end
+"""
+
+
+# Run
+
+def run_folder(mode, corner, temperature, supply):
+    return ROOT / "build" / "tester" / f"{mode}_{corner}_{temperature:g}C_{supply:g}V"
+
+
+def run_ngspice(folder, text):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text("\n".join(SPICEINIT) + "\n")
+    (folder / "tester.sp").write_text(text)
+    log = folder / "tester.log"
+    try:
+        done = subprocess.run(["ngspice", "-b", "tester.sp"], cwd=folder, stdout=subprocess.PIPE,
+                              stderr=subprocess.STDOUT, text=True,
+                              env=os.environ | {"SPICE_USERINIT_DIR": str(folder)})
+    except OSError as error:
+        raise TesterError(f"ngspice could not be started ({error.strerror})") from None
+    log.write_text(done.stdout)
+    if done.returncode:
+        raise TesterError(f"ngspice exited with status {done.returncode}; see {log}")
+    return done.stdout
+
+
+# Log
+
+ERROR_LINE = re.compile(r"\s*(error|fatal)\b|.*\b(timestep too small|simulation\(s\) aborted)", re.I)
+FIGURE_LINE = re.compile(r"(\w+)\s*=\s*(.*)")
+NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?")
+
+
+def parse_log(text, mode):
+    """Every figure of the mode from an ngspice log, or TesterError."""
+    lines = text.splitlines()
+
+    # Check that the log is of this mode and ran through
+    title = f"Circuit: * cesloadbuffer tester, {mode} mode"
+    if not any(line.strip() == title for line in lines):
+        raise TesterError(f"the log is not of a {mode} run (no line '{title}')")
+    errors = [line.strip() for line in lines if ERROR_LINE.match(line)]
+    if errors:
+        raise TesterError(f"ngspice reported '{errors[0]}'")
+    if END_MARK not in (line.strip() for line in lines):
+        raise TesterError("the log is cut short (no end mark after the figures)")
+
+    # Read each figure once
+    wanted = [limit.name for limit in limits_of(mode)] + ["run_end_us"]
+    figures = {}
+    for line in lines:
+        match = FIGURE_LINE.fullmatch(line.strip())
+        if not match or match[1] not in wanted:
+            continue
+        name, value = match[1], match[2].strip()
+        if name in figures:
+            raise TesterError(f"{name} is printed more than once")
+        if not NUMBER.fullmatch(value):
+            raise TesterError(f"{name} = '{value}' is not a number")
+        figures[name] = float(value)
+        if not math.isfinite(figures[name]):
+            raise TesterError(f"{name} = '{value}' is not finite")
+    missing = [name for name in wanted if name not in figures]
+    if missing:
+        raise TesterError(f"the log holds no {', '.join(missing)}")
+
+    # Check the length of the transient
+    stop = PLANS[mode]["stop"]
+    if not math.isclose(figures.pop("run_end_us"), stop, rel_tol=1e-6):
+        raise TesterError(f"the transient did not reach {stop} us")
+    return figures
+
+
+# Table
+
+def judge(mode, figures, typical=True):
+    """Each limit with its figure and True or False, or None where the limit does not apply."""
+    return [(limit, figures[limit.name],
+             None if limit.typical_only and not typical else limit.holds(figures[limit.name]))
+            for limit in limits_of(mode)]
+
+
+def table(mode, condition, results):
+    rows = [("Figure", "Value", "Unit", "Limit", "Result")]
+    for limit, value, passed in results:
+        result = {True: "PASS", False: "FAIL", None: "not judged"}[passed]
+        rows.append((limit.figure, f"{value:.{limit.decimals}f}", limit.unit, limit.text(), result))
+    widths = [max(len(row[column]) for row in rows) for column in range(5)]
+    lines = [f"cesloadbuffer tester, {mode} mode, {condition}"]
+    for row in rows:
+        cells = [row[0].ljust(widths[0]), row[1].rjust(widths[1]), row[2].ljust(widths[2]),
+                 row[3].ljust(widths[3]), row[4]]
+        lines.append("  ".join(cells))
+    failures = sum(passed is False for _, _, passed in results)
+    verdict = "PASS" if not failures else f"FAIL ({failures} of {len(results)} figures)"
+    lines.append(f"{mode} mode: {verdict}")
+    return "\n".join(lines)
+
+
+def main(arguments):
+    parser = OneLineParser(prog=f"python3 -m {PROGRAM}")
+    parser.add_argument("--mode", required=True)
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--temp", default="27")
+    parser.add_argument("--vdd", default="1.8")
+    options = parser.parse_args(arguments)
+
+    # Check the command line
+    try:
+        if options.mode not in MODES:
+            raise SimulationError(f"unknown mode {options.mode!r}; allowed: {', '.join(MODES)}")
+        temperature, supply = check_arguments(options.corner, options.temp, options.vdd)
+    except SimulationError as error:
+        print(f"{PROGRAM}: {error}", file=sys.stderr)
+        return USAGE
+
+    # Run the deck and read the figures
+    condition = f"{options.corner}, {temperature:g} C, {supply:g} V"
+    started = time.monotonic()
+    try:
+        need_tools()
+        folder = run_folder(options.mode, options.corner, temperature, supply)
+        print(f"{PROGRAM}: running {options.mode} mode at {condition} in {folder.relative_to(ROOT)}",
+              file=sys.stderr, flush=True)
+        text = run_ngspice(folder, deck(options.mode, options.corner, temperature, supply))
+        figures = parse_log(text, options.mode)
+    except (SimulationError, TesterError) as error:
+        print(f"{PROGRAM}: {error}", file=sys.stderr)
+        return BROKEN
+    print(f"{PROGRAM}: {options.mode} mode ran in {time.monotonic() - started:.0f} s", file=sys.stderr)
+
+    typical = (options.corner, temperature, supply) == TYPICAL
+    results = judge(options.mode, figures, typical)
+    print(table(options.mode, condition, results))
+    return FAILED if any(passed is False for _, _, passed in results) else PASSED
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

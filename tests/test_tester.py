@@ -1,0 +1,208 @@
+"""Test program: logs, limits and exit status"""
+
+import math
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from cesloadbuffer import sim, tester
+
+ROOT = Path(__file__).parent.parent
+CASES = ROOT / "tests" / "cases"
+SUPPLY_LINE = "supply_ma = 1.027875e+00"
+
+
+def case(name):
+    return (CASES / name).read_text()
+
+
+def run_on_log(monkeypatch, capsys, tmp_path, arguments, log):
+    """Run the program with ngspice replaced by a stored log."""
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    monkeypatch.setattr(tester, "need_tools", lambda: None)
+    monkeypatch.setattr(tester, "run_ngspice", lambda folder, text: log)
+    capsys.readouterr()
+    status = tester.main(arguments)
+    out, err = capsys.readouterr()
+    return status, out, err
+
+
+def fake_ngspice(folder, script):
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / "ngspice"
+    path.write_text("#!/bin/sh\n" + script)
+    path.chmod(0o755)
+    return folder
+
+
+@pytest.mark.parametrize("mode", tester.MODES)
+def test_every_figure_of_a_stored_run_is_read(mode):
+    print(f"reading the {mode} log")
+    figures = tester.parse_log(case(f"tester_{mode}.log"), mode)
+    assert set(figures) == {limit.name for limit in tester.limits_of(mode)}
+    assert all(math.isfinite(value) for value in figures.values())
+
+
+def test_limits_table_bounds_every_figure():
+    print("checking the limits table")
+    for mode in tester.MODES:
+        limits = tester.limits_of(mode)
+        assert limits and len({limit.name for limit in limits}) == len(limits)
+        assert all(limit.low is not None or limit.high is not None for limit in limits)
+    assert tester.limits_of("bias")[0].text() == "3 to 8"
+
+
+@pytest.mark.parametrize("mode", tester.MODES)
+def test_good_log_passes(monkeypatch, capsys, tmp_path, mode):
+    print(f"judging the {mode} log")
+    status, out, err = run_on_log(monkeypatch, capsys, tmp_path, ["--mode", mode], case(f"tester_{mode}.log"))
+    assert status == tester.PASSED, err
+    lines = out.splitlines()
+    assert lines[0] == f"cesloadbuffer tester, {mode} mode, tt, 27 C, 1.8 V"
+    assert len(lines) == len(tester.limits_of(mode)) + 3
+    assert all(line.endswith("PASS") for line in lines[2:])
+    assert "FAIL" not in out
+
+
+def test_figure_outside_its_limit_fails(monkeypatch, capsys, tmp_path):
+    print("judging a supply current of 1.25 mA")
+    log = case("tester_normal.log").replace(SUPPLY_LINE, "supply_ma = 1.250000e+00")
+    status, out, _ = run_on_log(monkeypatch, capsys, tmp_path, ["--mode", "normal"], log)
+    assert status == tester.FAILED
+    row = next(line for line in out.splitlines() if line.startswith("supply current"))
+    assert row.split()[2:] == ["1.250", "mA", "at", "most", "1.2", "at", "typical", "FAIL"]
+    assert out.splitlines()[-1] == "normal mode: FAIL (1 of 5 figures)"
+
+
+def test_supply_current_is_judged_at_typical_alone(monkeypatch, capsys, tmp_path):
+    print("judging a supply current of 1.25 mA at 125 C")
+    log = case("tester_normal.log").replace(SUPPLY_LINE, "supply_ma = 1.250000e+00")
+    status, out, _ = run_on_log(monkeypatch, capsys, tmp_path, ["--mode", "normal", "--temp", "125"], log)
+    assert status == tester.PASSED
+    row = next(line for line in out.splitlines() if line.startswith("supply current"))
+    assert row.endswith("at typical  not judged")
+    assert out.splitlines()[-1] == "normal mode: PASS"
+
+    # The tracking limit still holds away from typical
+    track = next(line for line in log.splitlines() if line.startswith("track_0v4_mv = "))
+    status, out, _ = run_on_log(monkeypatch, capsys, tmp_path, ["--mode", "normal", "--temp", "125"],
+                                log.replace(track, "track_0v4_mv = 5.0"))
+    assert status == tester.FAILED
+
+
+def test_tester_pin_current_below_its_range_fails(monkeypatch, capsys, tmp_path):
+    print("judging a tester-pin current of 2.5 uA")
+    log = case("tester_bias.log")
+    line = next(line for line in log.splitlines() if line.startswith("pin_ua = "))
+    status, out, _ = run_on_log(monkeypatch, capsys, tmp_path, ["--mode", "bias"],
+                                log.replace(line, "pin_ua = 2.500000e+00"))
+    assert status == tester.FAILED
+    assert "bias mode: FAIL (1 of 2 figures)" in out
+
+
+@pytest.mark.parametrize("name, words", [
+    ("tester_garbled.log", "supply_ma = '1.02 Reference value :  4.19316e-05' is not a number"),
+    ("tester_truncated.log", "cut short"),
+])
+def test_damaged_log_is_never_a_pass(monkeypatch, capsys, tmp_path, name, words):
+    print(f"reading {name}")
+    with pytest.raises(tester.TesterError, match=words):
+        tester.parse_log(case(name), "normal")
+    status, out, err = run_on_log(monkeypatch, capsys, tmp_path, ["--mode", "normal"], case(name))
+    assert status == tester.BROKEN
+    assert out == ""
+    progress, error = err.splitlines()
+    assert progress.startswith("cesloadbuffer.tester: running normal mode")
+    assert error.startswith("cesloadbuffer.tester: ") and words in error
+
+
+@pytest.mark.parametrize("old, new, words", [
+    (SUPPLY_LINE, "supply_ma = nan", "is not a number"),
+    (SUPPLY_LINE, "supply_ma = 1e999", "is not finite"),
+    (SUPPLY_LINE, "", "holds no supply_ma"),
+    (SUPPLY_LINE, SUPPLY_LINE + "\n" + SUPPLY_LINE, "more than once"),
+    ("run_end_us = 4.200000e+01", "run_end_us = 3.100000e+01", "did not reach 42 us"),
+    (SUPPLY_LINE, "doAnalyses: TRAN:  Timestep too small; time = 3.1e-05", "Timestep too small"),
+    (SUPPLY_LINE, "Error: no such vector supply_a", "no such vector"),
+    ("tester, normal mode", "tester, bias mode", "not of a normal run"),
+])
+def test_faulty_log_names_its_fault(old, new, words):
+    print(f"reading a log with '{new[:40]}'")
+    log = case("tester_normal.log")
+    assert old in log
+    with pytest.raises(tester.TesterError, match=words):
+        tester.parse_log(log.replace(old, new, 1), "normal")
+
+
+@pytest.mark.parametrize("arguments, words", [
+    (["--mode", "scan"], "unknown mode 'scan'; allowed: normal, iddq, bias"),
+    (["--mode", "iddq", "--corner", "nokit"], "unknown corner 'nokit'"),
+    (["--mode", "iddq", "--temp", "150"], "allowed: -40 to 125"),
+    (["--mode", "bias", "--vdd", "2.5"], "allowed: 1.62 to 1.98"),
+])
+def test_wrong_command_line_fails_with_one_line(capsys, arguments, words):
+    print(f"running with {' '.join(arguments)}")
+    capsys.readouterr()
+    assert tester.main(arguments) == tester.USAGE
+    out, err = capsys.readouterr()
+    assert out == ""
+    assert err.count("\n") == 1 and words in err
+
+
+def test_missing_mode_fails_with_one_line(capsys):
+    print("running without --mode")
+    capsys.readouterr()
+    with pytest.raises(SystemExit) as exit:
+        tester.main([])
+    assert exit.value.code == tester.USAGE
+    assert capsys.readouterr().err.count("\n") == 1
+
+
+def test_missing_ngspice_fails_with_one_line():
+    print("running with PATH emptied")
+    run = subprocess.run([sys.executable, "-m", "cesloadbuffer.tester", "--mode", "normal"], cwd=ROOT,
+                         env=dict(os.environ, PATH="", PYTHONPATH=str(ROOT)), capture_output=True, text=True)
+    assert run.returncode == tester.BROKEN
+    assert run.stdout == ""
+    assert run.stderr == "cesloadbuffer.tester: ngspice is not on PATH; install ngspice 45 with XSPICE\n"
+
+
+def test_missing_models_and_gate_netlist_fail(monkeypatch, capsys, tmp_path):
+    print("running without the models, then without the gate netlist")
+    monkeypatch.setenv("PATH", str(fake_ngspice(tmp_path / "bin", "exit 0\n")))
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    assert tester.main(["--mode", "iddq"]) == tester.BROKEN
+    assert "sky130.lib.spice is missing" in capsys.readouterr().err
+
+    models = tmp_path / "sky130A/libs.tech/combined/sky130.lib.spice"
+    models.parent.mkdir(parents=True)
+    models.write_text("")
+    monkeypatch.setattr(sim, "ROOT", tmp_path)
+    assert tester.main(["--mode", "iddq"]) == tester.BROKEN
+    assert capsys.readouterr().err == (
+        "cesloadbuffer.tester: build/tm_ctrl_gates.spice is missing; run make logic first\n")
+
+
+def test_failing_ngspice_run_is_refused(monkeypatch, tmp_path):
+    print("running an ngspice that exits with status 1")
+    monkeypatch.setenv("PATH", str(fake_ngspice(tmp_path / "bin", "echo 'Error: fatal'\nexit 1\n")))
+    folder = tmp_path / "run"
+    with pytest.raises(tester.TesterError, match="ngspice exited with status 1"):
+        tester.run_ngspice(folder, "* deck\n.end\n")
+    assert (folder / "tester.log").read_text() == "Error: fatal\n"
+    assert "set num_threads=1" in (folder / ".spiceinit").read_text()
+
+
+def test_deck_takes_mode_corner_temperature_and_supply(monkeypatch, tmp_path):
+    print("writing a bias deck at ss, -40 C, 1.62 V")
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    lines = tester.deck("bias", "ss", -40, 1.62).splitlines()
+    assert lines[0] == "* cesloadbuffer tester, bias mode"
+    assert f".lib {tmp_path}/sky130A/libs.tech/combined/sky130.lib.spice ss" in lines
+    assert {".temp -40", ".param vdd=1.62", "set num_threads=1", "tran 20n 26u"} <= set(lines)
+    assert any(line.startswith("xframe ") and line.endswith("code1=1 code0=0") for line in lines)
+    assert any(line.endswith("/build/tm_ctrl_gates.spice") for line in lines)
+    assert not any("d_cosim" in line or "tm_ctrl_cosim" in line for line in lines)

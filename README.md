@@ -69,7 +69,7 @@ A test-mode frame is eight bits, MSB first: the key 101100 and a two-bit code (0
 
 ## Using it
 
-You need the tools of this machine kind on PATH: ngspice 45 with XSPICE and d_cosim, Icarus Verilog 13, Yosys, Magic, KLayout, a Python with the klayout module in PYTHON_EXE, and sky130A under PDK_ROOT. The project also needs `signoff`, the project's sign-off command, which judges every bench; only its last line SIGNOFF PASS means signed off (SIGNOFF OPEN means that all that failed is on the pending list).
+You need the tools of this machine kind on PATH: ngspice 45 with XSPICE and d_cosim, Icarus Verilog 13, Yosys, Magic, KLayout, OpenROAD with OpenROAD-flow-scripts under FLOW_HOME, a Python with the klayout module in PYTHON_EXE, and sky130A under PDK_ROOT. The project also needs `signoff`, the project's sign-off command, which judges every bench; only its last line SIGNOFF PASS means signed off (SIGNOFF OPEN means that all that failed is on the pending list).
 
 Set up the Python package and build the controller:
 
@@ -93,11 +93,64 @@ Run each block's shortest bench at the crossings of the specification's ranges (
 
     make crossings
 
+Place and route the controller with the stock OpenROAD flow (about 80 s on 2 cores, results in build/flow). `make flow` prints the routing, antenna and unrouted-net violations and the worst derated slack at the slow and fast Liberty corners, which the sign-off bench flow judges:
+
+    make flow
+
 Run the tests and sign-off as CI does:
 
     make test
 
-`make test` builds everything from source, the core's layout included, runs the measurement tests (pytest) and the logic checks, and runs `signoff run` on each configuration in signoff/: cesloadbuffer.toml (every locked row on the whole IP with the extracted core), core.toml (the drawn core alone, with DRC, the match and core_pm) and budgets.toml (device figures on the core's schematic). `.ci/run` installs what it needs, calls `make test` and prints signoff/pending.
+`make test` builds everything from source, the core's layout included, runs the measurement tests (pytest), the logic checks and the test program in its three modes at tt, and runs `signoff run` on each configuration in signoff/: cesloadbuffer.toml (every locked row on the whole IP with the extracted core), core.toml (the drawn core alone, with DRC, the match and core_pm) and budgets.toml (device figures on the core's schematic). `.ci/run` installs what it needs, calls `make test` and prints signoff/pending.
+
+## Test program
+
+The test program runs the whole IP on transistors as a production tester drives it, and judges each figure against its datasheet limit. Its deck holds the schematic netlists of the core, bias and testmode, the controller as its gate netlist (build/tm_ctrl_gates.spice from `make logic`) and the kit's models at the chosen corner. Run one mode, or all three in turn:
+
+    python3 -m cesloadbuffer.tester --mode normal|iddq|bias [--corner tt] [--temp 27] [--vdd 1.8]
+    make tester CORNER=ss TEMP=-40 VDD=1.62
+
+--corner takes tt, ss, ff, sf or fs, --temp takes -40 to 125 C and --vdd 1.62 to 1.98 V. Each run writes its deck (tester.sp), .spiceinit and ngspice log (tester.log) into its own folder, build/tester/MODE_CORNER_TEMPC_VDDV (for example build/tester/iddq_tt_27C_1.8V). `make test` runs the three modes at tt.
+
+The deck ramps vdd in 1 us with rst_n low and releases rst_n at 2 us. The mode's frame (benches/tm_frame.inc) starts at 2.5 us, so the mode is loaded at 10 us. Every digital pin is driven through 1 kOhm with 1 ns edges, the input through 50 Ohm, and ibias_tp is held at 0.9 V through 1 kOhm. The output drives 1 nF in parallel with 25 kOhm. Each figure is the average over a window of the transient:
+
+| Mode | Figure | Window (us) | Limit | Unit |
+|---|---|---|---|---|
+| normal | tracking error, abs(out - inp), input at 0.4 V | 20 to 26 | at most 4 | mV |
+| normal | tracking error, input at 0.2 V | 28 to 34 | at most 4 | mV |
+| normal | tracking error, input at 0.6 V | 36 to 42 | at most 4 | mV |
+| normal | supply current, input at 0.4 V | 20 to 26 | at most 1.2 | mA |
+| normal | tester-pin current | 20 to 26 | at most 0.1 | uA |
+| iddq | supply current | 48 to 50 | at most 5 | uA |
+| iddq | output voltage | 48 to 50 | at most 100 | mV |
+| bias | tester-pin current | 20 to 26 | 3 to 8 | uA |
+| bias | tracking error, input at 0.4 V | 20 to 26 | at most 4 | mV |
+
+The limits are kept in one table, LIMITS in cesloadbuffer/tester.py. After the bias starts and after each input step, the DFC filter rings with a period of about 6 us, so each window of the normal and bias modes spans one period and starts at least 2 us after a step. In power-down only the load discharges the output, with a time constant of 25 us, which is why the IDDQ mode runs to 50 us.
+
+The supply current's limit holds at the typical condition (tt, 27 C, 1.8 V), as in the specification, so at any other condition the program prints that figure as not judged. It reaches 1.25 mA at 125 C, as doc/design_notes.md explains. Every other limit is judged at every condition.
+
+The table at tt, 27 C and 1.8 V for the normal mode reads:
+
+    cesloadbuffer tester, normal mode, tt, 27 C, 1.8 V
+    Figure                    Value  Unit  Limit        Result
+    tracking error at 0.4 V   0.089  mV    at most 4    PASS
+    tracking error at 0.2 V   0.082  mV    at most 4    PASS
+    tracking error at 0.6 V   0.130  mV    at most 4    PASS
+    supply current            1.028  mA    at most 1.2  PASS
+    tester-pin current       0.0000  uA    at most 0.1  PASS
+    normal mode: PASS
+
+The table goes to stdout, and progress and errors go to stderr. Any status other than 0 and 1 comes with one line on stderr that names the fault.
+
+| Exit status | Meaning |
+|---|---|
+| 0 | every figure was read and passes |
+| 1 | every figure was read, and at least one is outside its limit (FAIL) |
+| 2 | wrong command line: unknown mode or corner, temperature or supply out of range |
+| 3 | the test could not be run or read: ngspice, the PDK or the gate netlist is missing, ngspice exited with an error, or the log lacks a figure, holds a garbled or non-finite one, reports an error or stops before the end of the transient |
+
+At tt a mode takes 17 to 24 s on one core, of which about 12 s go to loading the kit's models.
 
 ## Measurement code
 
@@ -130,9 +183,10 @@ With --plot STEM, sim also writes STEM_loop.png and STEM_step.png. It needs the 
 |---|---|
 | cells/ | one hand-written SPICE subcircuit a block, and the levels core and cesloadbuffer |
 | rtl/, tb/, synth/ | tm_ctrl in SystemVerilog, its benches and its Yosys script |
+| flow/ | the controller's OpenROAD flow settings, constraints, driver script and final report |
 | layout/ | the klayout.db script that draws the core, and its picture script |
 | benches/ | ngspice decks of the sign-off benches |
-| cesloadbuffer/ | measurement code (measure, post), the simulation driver (sim) and the crossings driver (crossings) |
+| cesloadbuffer/ | measurement code (measure, post), the simulation driver (sim), the crossings driver (crossings) and the test program (tester) |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
 | scripts/ | the controller's netlist converter, its bench script and the RC extraction check |
 | tests/ | pytest tests, test inputs in tests/cases, planted faults in tests/faults |

@@ -105,6 +105,24 @@ The row offset_systematic runs the offset bench without mismatch at every corner
 
 The tightest pair margin is 0.10 V at ss_hot with the input at 0.2 V.
 
+## Test program
+
+cesloadbuffer/tester.py runs the normal, IDDQ and bias modes on the schematic netlists with the controller's gate netlist, as README.md describes. Every mode was entered and every figure read at tt at 27 and 125 C, at ss with 1.62 V and at ff with 1.98 V, each at -40 and 125 C. Over these runs the tracking error stays under 1 mV (0.93 mV at ff, 125 C, 0.2 V input), IDDQ under 0.06 uA and the tester-pin current in bias mode between 4.1 and 6.0 uA.
+
+The supply current in normal mode is above the 1.2 mA limit at 125 C. The kit's process corners leave res_high_po at its nominal value, so the master current, which is PTAT over R, rises by 20% from 27 to 125 C, and I_Q and every other branch follow it. The table holds the current, operating_point and bias_check benches on the schematic with the input at 0.4 V. The test program reads the same supply current to within 0.01 mA.
+
+| Condition | Master current (uA) | I_Q (mA) | Supply current (mA) |
+|---|---|---|---|
+| tt, 27 C, 1.8 V | 4.97 | 0.77 | 1.03 |
+| ff, -40 C, 1.98 V | 4.28 | 0.65 | 0.87 |
+| ff, 27 C, 1.98 V | 4.96 | 0.76 | 1.02 |
+| ff, 125 C, 1.62 V | 5.76 | 0.89 | 1.19 |
+| ff, 125 C, 1.98 V | 5.93 | 0.92 | 1.24 |
+| tt, 125 C, 1.8 V | 5.96 | 0.93 | 1.24 |
+| ss, 125 C, 1.62 V | 5.98 | 0.94 | 1.25 |
+
+The specification binds the supply current at the typical corner only, and the supply_current row of signoff/cesloadbuffer.limits.toml is judged at tt, so no cell was changed. The test program therefore judges the supply current against 1.2 mA at tt, 27 C and 1.8 V alone, and prints it as not judged at any other condition. For the datasheet to give 1.2 mA over temperature, the master current needs a smaller rise with temperature, or I_Q must fall by about 6%. gm3 + gmf2 at ss_hot has about 8% of margin for that (17.6 mS against 16.3 mS).
+
 ## Design failures
 
 ### Input noise five times the limit
@@ -180,6 +198,9 @@ The noise at ss_hot moves because its earlier figure rested on a wrong operating
 
 ### Operating point of the AC and noise benches
 The noise bench at ss_hot reached its operating point only through ngspice's transient fallback. That point is not a DC solution, because the fallback runs for 10 us and the DFC filter (2 MOhm, 3.9 pF) has not settled by then. d4 was left at 0.43 V against 0.71 V at DC, and the noise at 10 kHz read 15.88 nV/rtHz against 15.66 at the DC point. A single flip-flop of the controller, held in reset at ss and 125 C, fails in the same way under `.noise` on its own, while `op` on the same deck converges directly. The last step of gmin stepping, with the diagonal gmin removed, fails on nodes inside the cells that only leakage defines. Nodesets, even on every node of the controller at the converged solution, do not help. The stability, noise and PSRR decks therefore set gshunt to 1e-12 S (1 TOhm from every node to ground), which is 1 uV of error at the 2 MOhm filter node. Every AC and noise run then converges in DC at the four corners, and the point matches a 1 ms transient to within 0.1 mV on every analog node.
+
+### Synthesis target in the stock flow
+The first run of the stock flow synthesised the controller without a timing target for ABC. OpenROAD-flow-scripts takes the clock period from the SDC's text with sed, and flow/tm_ctrl.sdc gives the period as a Tcl variable, so clock_period.txt was empty and ABC was called without -D. flow/config.mk now sets ABC_CLOCK_PERIOD_IN_PS to 100000 (100 ns). The routed result and both slacks were the same before and after, because the controller has about 67 ns of setup slack at that period.
 
 ### Bench mechanics
 - ngspice read `let x = (a < b)` in a control block as an output redirect. Comparisons now use `lt` and `gt` inside `if`.
