@@ -8,7 +8,7 @@ CROSSINGS_JOBS ?= 3
 SIGNOFF_CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(SIGNOFF_CONFIGS))
 
-.PHONY: all sim noise plots tester crossings rc-check pytest test signoff tools clean
+.PHONY: all sim noise plots tester datasheet crossings rc-check pytest test signoff tools clean
 
 all: logic
 
@@ -55,6 +55,12 @@ tester: tools logic
 	  $(PYTHON) -m cesloadbuffer.tester --mode $$mode --corner $(CORNER) --temp $(TEMP) --vdd $(VDD) || status=1; \
 	done; \
 	exit $$status
+
+# Datasheet and README tables from the last sign-off run in build/signoff
+# RUN names that run, for example RUN="the .ci/run of 2026-12-24 at abc1234".
+datasheet:
+	@test -n "$(RUN)" || { echo "make: give RUN, the words that name the sign-off run"; exit 1; }
+	@$(PYTHON) -m cesloadbuffer.datasheet --run "$(RUN)"
 
 # Offset and output transconductance with the core's RC extraction, outside CI
 rc-check: tools logic layout

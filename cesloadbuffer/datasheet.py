@@ -1,0 +1,183 @@
+"""Datasheet and README tables from a sign-off run"""
+
+import argparse
+import csv
+import math
+import re
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+CONFIGS = ("cesloadbuffer", "core", "budgets")
+DATASHEET = ROOT / "doc" / "datasheet.md"
+README = ROOT / "README.md"
+CORNER_ORDER = ("tt", "ss_hot", "ss_cold", "ff_cold")
+
+# Rows in print order, with a short name and the source of their figures
+ROWS = {
+    "ugb": ("unity-gain bandwidth, 1 nF", "extracted"),
+    "pm": ("phase margin, 0.7 to 1.3 nF", "extracted"),
+    "core_pm": ("phase margin of the drawn core alone, 1.3 nF", "extracted, core.toml"),
+    "gain_margin": ("gain margin, 0.7 to 1.3 nF", "extracted"),
+    "settling": ("settling to 1% of a 0.4 V step", "extracted"),
+    "overshoot": ("overshoot of either step (own row)", "extracted"),
+    "noise": ("input noise at 10 kHz", "extracted"),
+    "noise_integrated": ("input noise, 10 Hz to 100 kHz (stretch)", "extracted"),
+    "offset": ("offset, 3 sigma of 30 samples", "extracted"),
+    "offset_systematic": ("offset without mismatch (own row)", "extracted"),
+    "psrr": ("supply rejection at 10 kHz (stretch)", "extracted"),
+    "supply_current": ("supply current, normal mode", "extracted"),
+    "iddq": ("supply current, IDDQ mode, 125 C", "extracted"),
+    "startup": ("start-up after 90% of the supply", "extracted"),
+    "function_typical": ("tracking error, whole IP with controller", "extracted"),
+    "function": ("tracking error, whole IP with controller", "extracted"),
+    "tester_current": ("tester-pin current, bias mode (own row)", "extracted"),
+    "tester_current_off": ("tester-pin current after bias mode (own row)", "extracted"),
+    "model_agreement": ("model against transistors, unity-gain bandwidth", "model and extracted"),
+    "model_gain_margin": ("gain margin of the model, 1 nF (own row)", "model"),
+    "output_gm": ("gm3 + gmf2 at ss_hot (own row)", "schematic, budgets.toml"),
+    "gm2_over_gm4": ("gm2 against gm4 (own row)", "schematic, budgets.toml"),
+    "pair_headroom": ("input pair headroom at 0.2 V (own row)", "schematic, budgets.toml"),
+    "logic_bench": ("controller bench mismatches", "RTL and gate netlist"),
+    "logic_reset": ("controller reset test, unknown outputs", "RTL and gate netlist"),
+    "flow_routed": ("controller routing, antenna and open violations", "routed controller"),
+    "flow_slack_slow": ("controller slack, slow corner, 5% derate", "routed controller"),
+    "flow_slack_fast": ("controller slack, fast corner, 5% derate", "routed controller"),
+}
+
+# Units shown in a larger step than the bench prints
+SCALE = {"Hz": (1e-6, "MHz")}
+
+
+class DatasheetError(Exception):
+    """A run whose tables cannot be written, said in one line."""
+
+
+def load_rows(config):
+    """Every [[spec]] row of a configuration and of the files that it includes."""
+    path = ROOT / "signoff" / f"{config}.toml"
+    data = tomllib.loads(path.read_text())
+    rows = list(data.get("spec", []))
+    for name in [data["include"]] if "include" in data else []:
+        rows += tomllib.loads((ROOT / name).read_text()).get("spec", [])
+    return {row["name"]: row for row in rows}
+
+
+def load_values(folder):
+    """Values of each row from signoff's values.csv, as (corner, where, value, unit)."""
+    path = folder / "spec" / "values.csv"
+    if not path.exists():
+        raise DatasheetError(f"{path}: no such file; run signoff on this configuration first")
+    values = {}
+    with open(path, newline="") as table:
+        for record in csv.DictReader(table):
+            try:
+                value = float(record["value"])
+            except (KeyError, ValueError):
+                raise DatasheetError(f"{path}: row {record} has no number") from None
+            corner = re.split(r"[ ,]", record["where"], maxsplit=1)[0]
+            values.setdefault(record["row"], []).append((corner, record["where"], value, record["unit"]))
+    return values
+
+
+def number(value):
+    if value == 0:
+        return "0"
+    digits = max(3 - int(math.floor(math.log10(abs(value)))) - 1, 0)
+    return f"{value:.{min(digits, 4)}f}"
+
+
+def limit_text(row, scale):
+    low, high = (f"{row[key] * scale:g}" if key in row else None for key in ("min", "max"))
+    if low and high:
+        return f"within {high}" if row["min"] == -row["max"] else f"{low} to {high}"
+    return f"at least {low}" if low else f"at most {high}"
+
+
+def worst(row, values):
+    """The value nearest its limit, and where it was taken."""
+    if "min" in row and "max" in row:
+        return max(values, key=lambda item: max(row["min"] - item[2], item[2] - row["max"]))
+    if "min" in row:
+        return min(values, key=lambda item: item[2])
+    return max(values, key=lambda item: item[2])
+
+
+def gather(signoff):
+    rows = []
+    for config in CONFIGS:
+        specs = load_rows(config)
+        values = load_values(signoff / config)
+        for name, spec in specs.items():
+            if name not in ROWS:
+                raise DatasheetError(f"signoff/{config}.toml: row {name} has no datasheet entry")
+            if name not in values:
+                raise DatasheetError(f"{signoff / config}: row {name} has no value")
+            rows.append((name, spec, values[name]))
+    rows.sort(key=lambda item: list(ROWS).index(item[0]))
+    return rows
+
+
+def characteristics(rows):
+    lines = ["| Parameter | Min | Typ (tt) | Max | Unit | Limit | Source |", "|---|---|---|---|---|---|---|"]
+    for name, spec, values in rows:
+        if name == "function_typical":
+            continue
+        unit = values[0][3]
+        scale, unit = SCALE.get(unit, (1.0, unit))
+        numbers = [value * scale for _, _, value, _ in values]
+        typical = [value * scale for corner, _, value, _ in values if corner == "tt"]
+        if name == "offset":
+            numbers = [abs(value) for value in numbers]
+            typical = [abs(value) for value in typical]
+        if typical and min(typical) != max(typical):
+            typical_text = f"{number(min(typical))} to {number(max(typical))}"
+        else:
+            typical_text = number(typical[0]) if typical else ""
+        lines.append(f"| {ROWS[name][0]} | {number(min(numbers))} | {typical_text} | {number(max(numbers))} | "
+                     f"{unit} | {limit_text(spec, scale)} | {ROWS[name][1]} |")
+    return lines
+
+
+def worst_table(rows):
+    lines = ["| Row | Limit | Worst | Unit | Where | Source |", "|---|---|---|---|---|---|"]
+    for name, spec, values in rows:
+        corner_where, value, unit = worst(spec, values)[1:]
+        scale, unit = SCALE.get(unit, (1.0, unit))
+        lines.append(f"| {ROWS[name][0]} | {limit_text(spec, scale)} | {number(value * scale)} | {unit} | "
+                     f"{corner_where} | {ROWS[name][1]} |")
+    return lines
+
+
+def replace_block(path, marker, lines, run):
+    text = path.read_text()
+    start, end = f"<!-- {marker} begin -->", f"<!-- {marker} end -->"
+    if start not in text or end not in text:
+        raise DatasheetError(f"{path}: no {marker} markers")
+    head, rest = text.split(start, 1)
+    tail = rest.split(end, 1)[1]
+    note = (f"The table below is written by `make datasheet` (cesloadbuffer/datasheet.py) from the sign-off "
+            f"values of {run}.")
+    path.write_text(f"{head}{start}\n{note}\n\n" + "\n".join(lines) + f"\n{end}{tail}")
+    print(f"datasheet: wrote the {marker} table in {path}", file=sys.stderr)
+
+
+def main(arguments):
+    parser = argparse.ArgumentParser(prog="python3 -m cesloadbuffer.datasheet")
+    parser.add_argument("--signoff", default=str(ROOT / "build" / "signoff"),
+                        help="folder holding each configuration's sign-off results")
+    parser.add_argument("--run", required=True, help="words that name the run, for the tables' notes")
+    options = parser.parse_args(arguments)
+    try:
+        rows = gather(Path(options.signoff))
+        replace_block(DATASHEET, "characteristics", characteristics(rows), options.run)
+        replace_block(README, "results", worst_table(rows), options.run)
+    except DatasheetError as error:
+        print(f"datasheet: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -20,30 +20,8 @@ The table holds the worst figures of `.ci/run` on a clean clone of the tree that
 
 "Extracted" means that the run simulated the drawn core's capacitance-only extraction, with bias, testmode and the controller as schematic. signoff's own table marks those rows "met on the schematic", because two blocks stay schematic; each run's cells.spice holds the core as extracted by Magic. "Schematic" means the netlists of every block, with junction areas.
 
-| Row | Limit | Worst | Unit | Where | Source |
-|---|---|---|---|---|---|
-| unity-gain bandwidth, 1 nF | at least 1e6 | 1.114e6 | Hz | ss_cold, 0.6 V | extracted |
-| phase margin, 0.7 to 1.3 nF | at least 45 | 62.9 | deg | ss_hot, 1.3 nF, 0.6 V | extracted |
-| phase margin of the drawn core (core_pm), 1.3 nF | at least 45 | 62.9 | deg | ss_hot, 0.6 V | extracted, signoff/core.toml |
-| gain margin, 0.7 to 1.3 nF | at least 10 | 15.9 | dB | ff_cold, 1.3 nF, 0.2 V | extracted |
-| settling to 1% of 0.4 V | at most 5 | 0.82 | us | ss_cold | extracted |
-| overshoot of either step (own row) | at most 10 | 3.9 | % | ff_cold | extracted |
-| input noise at 10 kHz | at most 20 | 17.2 | nV/rtHz | ss_cold | extracted |
-| offset, 3 sigma of 30 samples | within 6 | 1.17 | mV | tt, 0.2 V | extracted |
-| offset without mismatch (own row) | within 0.5 | 0.41 | mV | ss_cold, 0.2 V | extracted |
-| supply current | at most 1.2 | 1.03 | mA | tt | extracted |
-| IDDQ at 125 C | at most 5 | 0.15 | uA | ff_cold | extracted |
-| start-up after 90% of supply | at most 20 | 2.64 | us | ss_cold | extracted |
-| tracking error, whole IP with controller | at most 4 | 0.12 (tt), 0.51 | mV | ss_hot | extracted |
-| tester-pin current in bias mode (own row) | 3 to 8 | 3.54 | uA | ss_cold | extracted |
-| logic bench mismatches, reset test unknowns | 0, 0 | 0, 0 | | tt | RTL and gate netlist |
-| gm3 + gmf2 (own row) | at least 16.3 | 17.6 | mS | ss_hot, 0.2 V | schematic, signoff/budgets.toml |
-| gm2 against gm4 (own row) | at least 1 | 3.00 | | ss_cold, 0.6 V | schematic, signoff/budgets.toml |
-| pair headroom at 0.2 V (own row) | at least 0.05 | 0.097 | V | ss_hot | schematic, signoff/budgets.toml |
-| model against transistors | at most 15 | unmet | % | | model not built |
-| flow violations and slack | 0, at least 0 | unmet | ns | | flow not built |
-| PSRR at 10 kHz (stretch) | at least 60 | 72.0 | dB | ss_cold | extracted |
-| noise 10 Hz to 100 kHz (stretch) | at most 15 | 5.4 | uVrms | ss_cold | extracted |
+<!-- results begin -->
+<!-- results end -->
 
 The drawn core is 389.0 x 202.5 um (core.area_um2 = 78,772) and passes KLayout's DRC deck, Magic's full rules and the layout-versus-schematic match. doc/design_notes.md gives the figures at each corner against the plan's budgets, the sizing, the layout and an RC extraction of the core, and doc/crossings.md the crossings of the ranges.
 
@@ -69,7 +47,7 @@ A test-mode frame is eight bits, MSB first: the key 101100 and a two-bit code (0
 
 ## Using it
 
-You need the tools of this machine kind on PATH: ngspice 45 with XSPICE and d_cosim, Icarus Verilog 13, Yosys, Magic, KLayout, OpenROAD with OpenROAD-flow-scripts under FLOW_HOME, a Python with the klayout module in PYTHON_EXE, and sky130A under PDK_ROOT. The project also needs `signoff`, the project's sign-off command, which judges every bench; only its last line SIGNOFF PASS means signed off (SIGNOFF OPEN means that all that failed is on the pending list).
+You need the tools of this machine kind on PATH: ngspice 45 with XSPICE and d_cosim, Icarus Verilog 13, Yosys, Magic, KLayout, OpenVAF, OpenROAD with OpenROAD-flow-scripts under FLOW_HOME, a Python with the klayout module in PYTHON_EXE, and sky130A under PDK_ROOT. The project also needs `signoff`, the project's sign-off command, which judges every bench; only its last line SIGNOFF PASS means signed off (SIGNOFF OPEN means that all that failed is on the pending list).
 
 Set up the Python package and build the controller:
 
@@ -152,6 +130,27 @@ The table goes to stdout, and progress and errors go to stderr. Any status other
 
 At tt a mode takes 17 to 24 s on one core, of which about 12 s go to loading the kit's models.
 
+## Behavioural model
+
+models/cesloadbuffer.va is the DFCFC equivalent circuit in Verilog-A for OpenVAF, and doc/datasheet.md describes it. `make model` compiles it to build/model/cesloadbuffer.osdi.
+
+The sign-off bench model (`python3 -m cesloadbuffer.model bench`, a command bench of signoff/cesloadbuffer.toml) runs at each corner in its own $SIGNOFF_DIR. benches/model_core.sp characterises the extracted core with bias and testmode: the operating point, the admittances between inp, v1, v2, d4 and out at 1 kHz, 1 MHz and 10 MHz with every other node held through 1 F, the tail current with v1 held and the input 0.3 V off balance, the loop gain broken at inn, and the closed-loop input noise. The script turns these into the model's parameters (model_params.sp and model_params.json), compiles the model, and runs benches/model_loop.sp for the model's loop gain and noise. It prints, among others:
+
+| Figure | Meaning | Row |
+|---|---|---|
+| ugb_error_pct | model's unity-gain frequency against the transistors', 1 nF, 0.4 V input | model_agreement, at most 15 |
+| gm_db | model's gain margin | model_gain_margin (own row), at least 10 |
+| pm_deg, transistor_pm_deg | phase margins of the model and the transistors | |
+| vn_10k_nv, transistor_vn_10k_nv | input noise at 10 kHz of both | |
+
+The planted fault tests/faults/dfc_cm2_to_vss.patch returns Cm2 to vss in the schematic and the layout alike, and must fail model_gain_margin.
+
+`make sweeps` runs the model bench at the four corners through `signoff sim`, then the model alone with loads from 0.1 to 1.5 nF (loop gain, 0.4 V steps) and the noise from 1 Hz to 1 MHz. It writes doc/sweeps.md and doc/plots/sweep_*.png, failed points included, and takes about 80 s on 4 cores. CI does not run it.
+
+## Datasheet
+
+doc/datasheet.md is the user guide. Its table of electrical characteristics, and the Results table above, are written by `make datasheet RUN="..."` (cesloadbuffer/datasheet.py) from build/signoff/*/spec/values.csv of the last sign-off run, and RUN names that run in both notes.
+
 ## Measurement code
 
 The benches' post scripts, the simulation driver and the plots share the measurement code in cesloadbuffer.measure. You can run a post script by hand on a run folder:
@@ -175,7 +174,7 @@ The simulation driver behind `make sim` and `make noise` runs the project's benc
     python3 -m cesloadbuffer.sim sim --corner ss --temp -40 --vdd 1.62 [--plot STEM]
     python3 -m cesloadbuffer.sim noise [--corner tt --temp 27 --vdd 1.8] [--plot FILE]
 
-With --plot STEM, sim also writes STEM_loop.png and STEM_step.png. It needs the controller's gate netlist from `make logic`.
+With --plot STEM, sim also writes STEM_loop.png (0.7, 1 and 1.3 nF) and STEM_step.png. It needs the controller's gate netlist from `make logic`.
 
 ## Layout of the repository
 
@@ -185,9 +184,10 @@ With --plot STEM, sim also writes STEM_loop.png and STEM_step.png. It needs the 
 | rtl/, tb/, synth/ | tm_ctrl in SystemVerilog, its benches and its Yosys script |
 | flow/ | the controller's OpenROAD flow settings, constraints, driver script and final report |
 | layout/ | the klayout.db script that draws the core, and its picture script |
+| models/ | the Verilog-A model |
 | benches/ | ngspice decks of the sign-off benches |
-| cesloadbuffer/ | measurement code (measure, post), the simulation driver (sim), the crossings driver (crossings) and the test program (tester) |
+| cesloadbuffer/ | measurement code (measure, post), the simulation driver (sim), the crossings driver (crossings), the test program (tester), the model bench and sweeps (model, sweeps) and the datasheet tables (datasheet) |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
 | scripts/ | the controller's netlist converter, its bench script and the RC extraction check |
 | tests/ | pytest tests, test inputs in tests/cases, planted faults in tests/faults |
-| doc/ | design notes, design review and plots |
+| doc/ | datasheet, design notes, design review, model sweeps, crossings and plots |

@@ -123,6 +123,21 @@ The supply current in normal mode is above the 1.2 mA limit at 125 C. The kit's 
 
 The specification binds the supply current at the typical corner only, and the supply_current row of signoff/cesloadbuffer.limits.toml is judged at tt, so no cell was changed. The test program therefore judges the supply current against 1.2 mA at tt, 27 C and 1.8 V alone, and prints it as not judged at any other condition. For the datasheet to give 1.2 mA over temperature, the master current needs a smaller rise with temperature, or I_Q must fall by about 6%. gm3 + gmf2 at ss_hot has about 8% of margin for that (17.6 mS against 16.3 mS).
 
+## Behavioural model
+
+The model is the equivalent circuit of Fig. 4(b) of the DFCFC paper with one addition, the stage-1 mirror's pole. The model bench takes every element from admittances measured on the extracted core at its closed-loop operating point, so the model follows the drawn circuit at each corner without fitted constants. In the run of `make sweeps` on 2026-12-24 (the model bench at the four corners through `signoff sim`, doc/sweeps.md) the model's figures against the transistors' at 1 nF and 0.4 V input were:
+
+| Corner | UGB, model / transistors (MHz) | Error (%) | PM, model / transistors (deg) | GM, model / transistors (dB) | Noise at 10 kHz, model / transistors (nV/rtHz) |
+|---|---|---|---|---|---|
+| tt | 1.601 / 1.611 | 0.62 | 68.4 / 68.1 | 19.6 / 17.1 | 15.9 / 15.9 |
+| ss_hot | 1.448 / 1.457 | 0.66 | 67.2 / 66.8 | 19.1 / 16.8 | 15.7 / 15.7 |
+| ss_cold | 1.142 / 1.146 | 0.36 | 72.9 / 72.6 | 21.6 / 18.8 | 17.2 / 17.2 |
+| ff_cold | 1.996 / 2.011 | 0.75 | 67.9 / 67.4 | 19.4 / 16.8 | 15.4 / 15.6 |
+
+The model's gain margin reads 2 to 3 dB high, because the higher poles of the output stage and the DFC filter above 10 MHz are not in the equivalent circuit. The noise column is from the least-squares fit described below, run at tt and re-read at the other corners from the same transistor records.
+
+Removing the DFC block's coupling shows what it does here. With Cm2 returned to vss in the schematic and the layout alike, the transistors' phase margin at tt rose from 68 to 81 degrees, but the gain margin fell from 17.1 to 7.8 dB (model: 3.5 dB), because the second stage's complex pole lost its damping and peaked above the crossover. The planted model fault (tests/faults/dfc_cm2_to_vss.patch) is therefore caught by the model's gain margin (the row model_gain_margin, at least 10 dB), not by its phase margin.
+
 ## Design failures
 
 ### Input noise five times the limit
@@ -155,6 +170,29 @@ With the mirror at L = 8 and M21 at L = 1, v1 no longer equals the mirror gate, 
 | ss, 1.62 V, 125 C, R and C low | -17.8 | 0.07 | 51 | -0.86 |
 
 Two effects add up. The gap between v1 and the mirror gate grows with temperature, because the 90/8 mirror and M21 (1 um) have different threshold and mobility drifts, and M21's width only centres the gap over the locked corners. At the hot, low-supply crossings the pair is left with 0.07 V above saturation at 0.2 V input, so its output conductance rises by two thirds and the first stage's gain falls. The offset is the gap divided by that gain. Both remedies change matched devices that are now drawn (a wider mirror with less gate voltage for the pair's headroom, or M21 at the mirror's length, which breaks its match to Mf), so the case is listed in signoff/pending. Mismatch was not run at the crossings. The random part is 0.95 mV at 3 sigma at tt, so with this systematic part the sum is still far under the specification's 6 mV.
+
+Three changes to the schematic were then tried against this cause. Each was run with `signoff sim build/attempts/offset.toml offset --schematic --samples 0 -j 3`, a scratch configuration with the core as schematic (the library of signoff/budgets.toml), the four locked corners, the two crossings, the offset bench and the offset_systematic row at 0.2 and 0.6 V. That run also shows that ff, 1.62 V, 125 C misses at 0.6 V input (-0.60 mV), which doc/crossings.md does not list because it prints only the worst point. The first-stage gain explains every baseline figure. The offset is the gap times (gds11 + gds15) / gm11, which gives -16.3 mV x 57.9 uS / 937 uS = -1.01 mV against -1.06 mV at ff, 1.62 V, 125 C, and -0.12 mV at tt. The other figures come from `signoff sim signoff/budgets.toml operating_point --corner ss_hot` (gm3 + gmf2 and the pair margin), `signoff sim signoff/cesloadbuffer.toml noise --schematic --corner ss_cold,ss_hot`, `signoff sim signoff/cesloadbuffer.toml current --schematic --corner tt` and `signoff sim signoff/cesloadbuffer.toml stability --schematic --corner ff_cold --at cload=1.3n --at vcm=0.2,0.6`, all on the schematic.
+
+| Figure | Baseline | 1: M21 as mirror unit | 2: wider mirror | 3: longer pair |
+|---|---|---|---|---|
+| offset at ff, 1.62 V, 125 C, 0.2 / 0.6 V (mV) | -1.056 / -0.599 | +0.152 / +0.144 | -0.275 / -0.158 | -0.187 / -0.116 |
+| offset at ss, 1.62 V, 125 C, R and C low, 0.2 / 0.6 V (mV) | -0.862 / -0.463 | +0.206 / +0.162 | -0.184 / -0.100 | -0.263 / -0.143 |
+| worst offset at the locked corners (mV) | +0.393 (ss_cold) | +0.170 (ss_hot) | +0.496 (ss_cold) | +0.139 (ss_cold) |
+| gm3 + gmf2 at ss_hot, 0.2 V (mS) | 17.62 | 18.02 | 20.19 | 17.62 |
+| gm2 / gm4 at ss_hot, worst | 3.17 | 2.30 | 3.92 | 3.17 |
+| pair margin at ss_hot, 0.2 V (V) | 0.097 | 0.094 | 0.163 | 0.178 |
+| noise at 10 kHz, ss_cold / ss_hot (nV/rtHz) | 17.13 / 15.67 | 17.76 / 17.01 | 15.88 / 14.96 | 15.24 / 13.63 |
+| supply current at tt (mA) | 1.029 | 1.030 | 1.029 | 1.029 |
+| pm at ff_cold, 1.3 nF, worst (deg) | 63.78 | 59.14 | 64.15 | 57.67 |
+| gain margin at ff_cold, 1.3 nF, worst (dB) | 16.72 | 14.79 | 17.09 | 13.42 |
+
+In attempt 1, M21 became nine of the mirror's own 9/8 fingers (W = 81, L = 8). At 40.9 uA in nine fingers against 44.3 uA in ten, M21 runs within 3% of the mirror's current density, so v1 was expected within about 1 mV of the mirror gate at every temperature, and the offset under 0.2 mV. The drift then moves into I_Q, because Mf at L = 1 now copies a gate voltage set by an L = 8 device. With gmf2 / I_Q of about 14 per volt, the old gap predicted I_Q 4% high at tt, about 25% high at the hot crossings and 15% low at ss_cold. With Mf unchanged I_Q read 0.785 mA at tt, so Mf drops from 156 to 145 fingers. The gap now lies between +1.5 and +5.6 mV at all six corners, and the worst offset is +0.206 mV (ss, 1.62 V, 125 C, R and C low). I_Q is 0.73 mA at tt, 0.42 mA at ss_cold and 1.18 mA at the hot crossing with low R and C. gm2 falls by a quarter, because M21 at L = 8 runs nearer strong inversion, and that costs 4.6 degrees of margin at ff_cold. The whole stability bench at the four locked corners (`signoff sim signoff/cesloadbuffer.toml stability --schematic -j 3`) gives ugb of at least 1.15 MHz (ss_cold, 1 nF), pm of at least 59.1 degrees and gain margin of at least 14.8 dB. The settling bench at ff_cold and ss_cold gives 0.73 us and 4.6% overshoot. This attempt meets every figure in the table, but it is not taken. Mf's current is then no longer a ratio of matched units, against the plan's match of M21 and Mf, and I_Q spreads from 0.42 to 1.18 mA over the ranges, so the supply current at 125 C, already above 1.2 mA, rises further. In the drawn core M21 would leave Mf's first row, Mf would lose 11 fingers, and M21 would need a block of nine 9/8 fingers near the mirror.
+
+In attempt 2, the mirror became twenty 9/8 fingers on each side (180/8). At half its current density the mirror gate falls by about 30 mV, which was expected to raise the pair margin at the hot crossings from 0.07 to about 0.13 V and to make the mirror's gate voltage drift more like M21's. M21 and Mf were doubled to keep v1 at the lower gate voltage. A first run with M21 at 16 fingers and Mf at 312 fixed both crossings but gave +0.60 mV at ss_cold, so M21 took 17 fingers, 4.4 mV lower by its gm / I_D of 13.8 per volt, and Mf 332 fingers to hold the ratio of 19.5. The crossings then read -0.275 and -0.184 mV, but ss_cold reads +0.496 mV, which leaves no margin. Noise and margins improve, but the mirror and Mf double in area. This attempt is not taken.
+
+In attempt 3, each pair device went from W = 1500, L = 0.25 to W = 3000, L = 0.5, at the same W / L. The gap does not change, but at L = 0.25 the pair's output conductance dominates the first-stage load, so longer devices were expected to cut gds11 to a third or less and the offset with it. gds11 at ff, 1.62 V, 125 C and 0.2 V fell from 56.7 to 10.3 uS, and the worst offset is -0.263 mV. The pair's gate area grows fourfold and its source rises, so the tail's margin at ss_cold with 0.6 V input falls from 0.079 to 0.016 V and the gain margin at ff_cold falls by 3.3 dB. A pair of W = 2100, L = 0.35 reached only -0.455 mV at the hot crossing with low R and C. This attempt is not taken, because the tail is then at the edge of saturation and the pair, the largest block, would need a new floorplan.
+
+Each of the three attempts meets the offset at the crossings only by giving up another budget that the drawn design holds: the match of M21 and Mf and a steady I_Q (attempt 1), the offset's margin at ss_cold (attempt 2), or the tail's saturation (attempt 3). The drawn core therefore keeps its devices, the crossings stay at -1.06 and -0.86 mV, and the case stays in signoff/pending with these records. Attempt 1 is the nearest to a product change, and it would need M21 redrawn near the mirror and the supply current's temperature rise taken up first.
 
 ### IDDQ mode not entered at 1.8 and 1.98 V
 The iddq deck first clocked its frame with 5 ns edges. At tt and ff_cold (125 C) the shift register lost every bit that fell, and pd never rose, while the co-simulated RTL and the 1.62 V corners were correct. The same deck with a 50 ps time step limit entered IDDQ mode at ff, 1.98 V, 125 C, so the error was the integrator's. The kit's cell netlists have no parasitic capacitance, and ngspice stepped across the flip-flops' internal switching in one step. A clock buffer inserted by Yosys's clkbufmap did not help and was taken out. The fix is a tester edge of 1 ns in benches/tm_frame.inc, which passes at every corner. A change to this deck's edges or time step needs the 50 ps check again, because the margin against the artifact is not known.
@@ -201,6 +239,12 @@ The noise bench at ss_hot reached its operating point only through ngspice's tra
 
 ### Synthesis target in the stock flow
 The first run of the stock flow synthesised the controller without a timing target for ABC. OpenROAD-flow-scripts takes the clock period from the SDC's text with sed, and flow/tm_ctrl.sdc gives the period as a Tcl variable, so clock_period.txt was empty and ABC was called without -D. flow/config.mk now sets ABC_CLOCK_PERIOD_IN_PS to 100000 (100 ns). The routed result and both slacks were the same before and after, because the controller has about 67 ns of setup slack at that period.
+
+### Model phase margin without the mirror pole
+The first model followed Fig. 4(b) alone. Its unity-gain frequency agreed within 1.7% at tt, but its phase margin read 75.2 degrees against the transistors' 68.1, and its gain margin 21.4 dB against 17.1. The first stage's admittance from inp to v1 lagged by 4.5 degrees at 1 MHz, which is the pole and zero of the 90/8 mirror near 6 MHz, carrying half of the pair's current. The model now delays half of the first stage's current by that pole, taken from the measured phase at 1 MHz, and the phase margin agrees within 0.5 degrees at every corner.
+
+### Model noise at the hot corner
+The noise source was first fitted through the transistors' input noise at 100 Hz and 100 kHz. At ss_hot the model read 18.0 against 15.7 nV/rtHz at 10 kHz (15% high), because above 30 kHz the input-referred noise rises again as the loop gain falls, and the 100 kHz point is not white. The fit is now a least-squares fit of white plus 1/f from 10 Hz to 30 kHz, each point weighted by its own density, and it agrees within 2% at 10 kHz and 100 Hz at the four corners.
 
 ### Bench mechanics
 - ngspice read `let x = (a < b)` in a control block as an output redirect. Comparisons now use `lt` and `gt` inside `if`.

@@ -1,0 +1,105 @@
+# cesloadbuffer datasheet
+
+cesloadbuffer is a low-noise unity-gain reference buffer for SKY130 at 1.8 V. It copies a reference voltage of 0.2 to 0.6 V onto the reference node of a linear regulator, a 1 nF decoupling capacitor with 25 kOhm in parallel, with a unity-gain bandwidth of at least 1 MHz and at least 45 degrees of phase margin. The amplifier has three gain stages and is compensated by damping-factor control (DFCFC), after "Three-Stage Large Capacitive Load Amplifier with Damping-Factor-Control Frequency Compensation", Section III. A serial test-mode controller selects normal operation, power-down for an IDDQ screen, or the master bias current on a tester pin.
+
+The IP is a hard macro for the analog core (389.0 x 202.5 um, drawn in layout/core.py) plus the bias and test-mode cells as schematics and the controller tm_ctrl as synthesised logic on sky130_fd_sc_hd. There is no trim.
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| vdd | supply | 1.62 to 1.98 V |
+| vss | ground | the core's only ground, also its substrate tap |
+| inp | input | reference input, 0.2 to 0.6 V |
+| inn | input | sense input, tied to out at the load capacitor |
+| out | output | buffered reference into 0.7 to 1.3 nF with 25 kOhm |
+| tm_clk | input | test-mode clock, data taken on its rising edge |
+| tm_din | input | test-mode serial data, MSB first |
+| tm_latch | input | loads the mode when high at the edge that takes the last bit |
+| rst_n | input | asynchronous reset to normal mode, active low |
+| ibias_tp | output | master bias current in bias mode, open in the other modes |
+
+## Normal operation
+
+Connect the reference to inp and the regulator's reference node to out, and tie inn to out at the load capacitor. The buffer then holds out at inp to within the offset. Hold rst_n low while vdd rises, and release it once vdd is within its range. The controller then sits in normal mode and needs no clock, so tm_clk, tm_din and tm_latch can rest low.
+
+The master bias starts by itself once the supply crosses 90% of its final value, within the start-up time given below, for supply ramps of 1 us and 1 ms. The output follows the input within the settling time of a 0.4 V step.
+
+## Test modes
+
+A frame is eight bits, sent MSB first on tm_din and taken on the rising edges of tm_clk: the key 101100 followed by a two-bit code. tm_latch must be high at the rising edge that takes the eighth bit, and the mode changes at that edge. A frame whose key is wrong loads normal mode. rst_n low returns the controller to normal mode at any time.
+
+| Code | Mode | What changes |
+|---|---|---|
+| 00 | normal | the buffer runs, ibias_tp is open |
+| 01 | IDDQ | every branch is off (pd high), out is pulled toward vss by its load, and the supply current falls to leakage |
+| 10 | bias | the buffer runs, and a 1:1 copy of the master current (about 5 uA) leaves ibias_tp |
+| 11 | normal | as 00 |
+
+The production test program drives each pin through 1 kOhm with 1 ns edges at one bit a microsecond, with the clock's rising edge in the middle of each bit. The controller's timing is closed at a 100 ns clock period in its stock flow. In bias mode, hold ibias_tp at 0.9 V or below. The transmission gate conducts through its NMOS there, and near 1 V both of its devices are weak (a 52 mV drop at tt).
+
+## Electrical characteristics
+
+Every figure below is simulated in ngspice 45 on the sky130A models at the four locked corners: tt (1.8 V, 27 C), ss_hot (1.62 V, 125 C, resistors and capacitors high), ss_cold (1.62 V, -40 C, high) and ff_cold (1.98 V, -40 C, low). The load is 1 nF with 25 kOhm and the input is at 0.2 and 0.6 V, unless the parameter names other conditions. Min and max are taken over every corner and condition, and the typical column gives the tt values.
+
+The source column says what was simulated:
+- "extracted" means the whole IP with the drawn core's capacitance-only extraction by Magic, and bias, testmode and the controller as schematic. signoff's own table marks these rows "met on the schematic", because two blocks stay schematic.
+- "schematic" means the hand-written netlists of every block, with junction areas.
+- "model" means the Verilog-A model with the parameters that the same run characterised on the extracted core.
+- "routed controller" means tm_ctrl after the stock OpenROAD flow, timed at the slow and fast Liberty corners.
+
+<!-- characteristics begin -->
+<!-- characteristics end -->
+
+The supply current's limit is given at the typical corner, as the specification gives it. It rises with temperature, because the master current is PTAT over the resistor. The schematic draws 1.24 mA at tt and 125 C and 1.25 mA at ss, 1.62 V and 125 C (doc/design_notes.md, "Test program").
+
+The offset without mismatch is held under 0.5 mV by a row of the project's own at the locked corners. At two crossings of the ranges outside them it reaches -1.06 mV (ff, 1.62 V, 125 C, 0.2 V input), as doc/crossings.md gives. With the random part (1.17 mV at 3 sigma) it stays far under the 6 mV limit.
+
+## Production test
+
+`python3 -m cesloadbuffer.tester --mode normal|iddq|bias` runs the whole IP on transistors, with the controller as its gate netlist, and prints each figure with its limit and PASS or FAIL. README.md gives its options, its windows and its exit status. These are its limits, from LIMITS in cesloadbuffer/tester.py:
+
+| Mode | Figure | Limit | Unit |
+|---|---|---|---|
+| normal | tracking error at 0.4 V | at most 4 | mV |
+| normal | tracking error at 0.2 V | at most 4 | mV |
+| normal | tracking error at 0.6 V | at most 4 | mV |
+| normal | supply current | at most 1.2 at typical | mA |
+| normal | tester-pin current | at most 0.1 | uA |
+| iddq | supply current (IDDQ) | at most 5 | uA |
+| iddq | output voltage | at most 100 | mV |
+| bias | tester-pin current | 3 to 8 | uA |
+| bias | tracking error at 0.4 V | at most 4 | mV |
+
+The supply current's limit holds at tt, 27 C and 1.8 V alone, so the program prints that figure as not judged at any other condition. The IDDQ limit is the specification's at 125 C, and the program judges it at every condition.
+
+## Typical curves
+
+The loop gain, the step and the noise density are from `make plots` on the schematic netlists at tt, 27 C and 1.8 V. At tt and 0.4 V input the schematic crosses unity gain at 1.68 MHz (from `make plots`) and the extracted core at 1.61 MHz (from the model bench), so these curves read about 4% fast.
+
+![Loop gain at 0.7, 1 and 1.3 nF](plots/tt_loop.png)
+
+![Steps of 0.4 V into 1 nF](plots/tt_step.png)
+
+![Input noise density](plots/tt_noise.png)
+
+The drawn core, from `make layout-plot`:
+
+![Drawn core](plots/core_layout.png)
+
+## Behavioural model
+
+models/cesloadbuffer.va is a Verilog-A model for OpenVAF, with the pins inp, inn, out and ref. It is the small-signal equivalent circuit of Fig. 4(b) of the DFCFC paper: gm1, gm2, gm3 and gmf2 with each stage's output resistance and capacitance, Cm1, the DFC stage (gm4, its output resistance and capacitance, and Cm2), the first stage's slew limit at the tail current, and an input noise source with a white and a flicker part. It adds the stage-1 mirror's pole, which Fig. 4(b) leaves out and which costs about 7 degrees of phase margin. `make model` compiles it, and ngspice loads it with `pre_osdi`.
+
+The model bench (`python3 -m cesloadbuffer.model bench`, run by sign-off at every corner) characterises the extracted core at its operating point. It measures the core's admittances between its nodes with AC sources held through 1 F, the tail current with v1 held and the input steered, and the closed-loop input noise. Those figures become the model's parameters, and the bench compares the model's loop gain and noise with the transistors'. doc/sweeps.md lists each corner's parameters.
+
+The model leaves out the output stage's large-signal behaviour, so its settling times read shorter than the transistors'. Use it for loop gain, margins and noise, and for long sweeps. `make sweeps` runs it from 0.1 to 1.5 nF and from 1 Hz to 1 MHz at every corner (doc/sweeps.md).
+
+![Model margins against load](plots/sweep_margins.png)
+
+## Application notes
+
+- **Load.** The specification's load is 0.7 to 1.3 nF with 25 kOhm, and every row holds over it. The model keeps more than 60 degrees of phase margin from 0.1 to 1.5 nF at every corner (doc/sweeps.md), but only 0.7 to 1.3 nF is simulated on transistors. Loads toward 100 pF need a switchable Cm1, which is not built.
+- **Sense pin.** Tie inn to out at the load capacitor, not at the macro. The loop then regulates the voltage at the capacitor, and the wire's drop carries no error.
+- **Power-up.** Hold rst_n low while vdd rises. The controller's flip-flops come up in an unknown state, and rst_n low holds them in normal mode until the supply is valid.
+- **IDDQ.** In IDDQ mode the output is not driven, and the load's 25 kOhm discharges the 1 nF with a 25 us time constant. After the screen, pulse rst_n low or send a normal frame. The whole-IP bench (benches/function.sp) pulses rst_n for 1 us and reads the tracking error within its limit 28 us after the pulse.
