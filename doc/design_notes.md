@@ -129,12 +129,12 @@ The model is the equivalent circuit of Fig. 4(b) of the DFCFC paper with one add
 
 | Corner | UGB, model / transistors (MHz) | Error (%) | PM, model / transistors (deg) | GM, model / transistors (dB) | Noise at 10 kHz, model / transistors (nV/rtHz) |
 |---|---|---|---|---|---|
-| tt | 1.601 / 1.611 | 0.62 | 68.4 / 68.1 | 19.6 / 17.1 | 15.9 / 15.9 |
-| ss_hot | 1.448 / 1.457 | 0.66 | 67.2 / 66.8 | 19.1 / 16.8 | 15.7 / 15.7 |
-| ss_cold | 1.142 / 1.146 | 0.36 | 72.9 / 72.6 | 21.6 / 18.8 | 17.2 / 17.2 |
-| ff_cold | 1.996 / 2.011 | 0.75 | 67.9 / 67.4 | 19.4 / 16.8 | 15.4 / 15.6 |
+| tt | 1.601 / 1.611 | 0.62 | 68.4 / 68.1 | 19.6 / 17.1 | 15.90 / 15.93 |
+| ss_hot | 1.448 / 1.457 | 0.66 | 67.2 / 66.8 | 19.1 / 16.8 | 15.91 / 15.68 |
+| ss_cold | 1.142 / 1.146 | 0.36 | 72.9 / 72.6 | 21.6 / 18.8 | 17.19 / 17.16 |
+| ff_cold | 1.996 / 2.011 | 0.75 | 67.9 / 67.4 | 19.4 / 16.8 | 15.38 / 15.65 |
 
-The model's gain margin reads 2 to 3 dB high, because the higher poles of the output stage and the DFC filter above 10 MHz are not in the equivalent circuit. The noise column is from the least-squares fit described below, run at tt and re-read at the other corners from the same transistor records.
+The model's gain margin reads 2 to 3 dB high, because the higher poles of the output stage and the DFC filter above 10 MHz are not in the equivalent circuit.
 
 Removing the DFC block's coupling shows what it does here. With Cm2 returned to vss in the schematic and the layout alike, the transistors' phase margin at tt rose from 68 to 81 degrees, but the gain margin fell from 17.1 to 7.8 dB (model: 3.5 dB), because the second stage's complex pole lost its damping and peaked above the crossover. The planted model fault (tests/faults/dfc_cm2_to_vss.patch) is therefore caught by the model's gain margin (the row model_gain_margin, at least 10 dB), not by its phase margin.
 
@@ -244,7 +244,7 @@ The first run of the stock flow synthesised the controller without a timing targ
 The first model followed Fig. 4(b) alone. Its unity-gain frequency agreed within 1.7% at tt, but its phase margin read 75.2 degrees against the transistors' 68.1, and its gain margin 21.4 dB against 17.1. The first stage's admittance from inp to v1 lagged by 4.5 degrees at 1 MHz, which is the pole and zero of the 90/8 mirror near 6 MHz, carrying half of the pair's current. The model now delays half of the first stage's current by that pole, taken from the measured phase at 1 MHz, and the phase margin agrees within 0.5 degrees at every corner.
 
 ### Model noise at the hot corner
-The noise source was first fitted through the transistors' input noise at 100 Hz and 100 kHz. At ss_hot the model read 18.0 against 15.7 nV/rtHz at 10 kHz (15% high), because above 30 kHz the input-referred noise rises again as the loop gain falls, and the 100 kHz point is not white. The fit is now a least-squares fit of white plus 1/f from 10 Hz to 30 kHz, each point weighted by its own density, and it agrees within 2% at 10 kHz and 100 Hz at the four corners.
+The noise source was first fitted through the transistors' input noise at 100 Hz and 100 kHz. At ss_hot the model read 18.0 against 15.7 nV/rtHz at 10 kHz (15% high), because above 30 kHz the input-referred noise rises again as the loop gain falls, and the 100 kHz point is not white. The fit is now a least-squares fit of white plus 1/f from 10 Hz to 30 kHz, each point weighted by its own density, and it agrees within 2% at 10 kHz at the four corners.
 
 ### Bench mechanics
 - ngspice read `let x = (a < b)` in a control block as an output redirect. Comparisons now use `lt` and `gt` inside `if`.

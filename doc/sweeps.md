@@ -1,6 +1,6 @@
 # Model sweeps
 
-This file and the sweep plots in doc/plots are written by `make sweeps` (cesloadbuffer/sweeps.py). The run that wrote them was made on 2026-12-24 07:59 UTC at bb9e1be-dirty. Each corner's parameters come from the model bench, which characterises the extracted core at that corner, and every figure below is the Verilog-A model's.
+This file and the sweep plots in doc/plots are written by `make sweeps` (cesloadbuffer/sweeps.py). The run that wrote them was made on 2026-12-24 10:24 UTC at 7811d26. Each corner's parameters come from the model bench, which characterises the extracted core at that corner, and every figure below is the Verilog-A model's.
 
 The model is the small-signal equivalent circuit with the first stage's slew limit, so its step response leaves out the output stage's large-signal behaviour, and its settling times read shorter than the transistors'.
 
@@ -45,19 +45,19 @@ The model is the small-signal equivalent circuit with the first stage's slew lim
 
 | Corner | 10 kHz (nV/rtHz) | 10 Hz to 100 kHz (uVrms) | Misses |
 |---|---|---|---|
-| tt | 16.3 | 5.07 | none |
-| ss_hot | 18.0 | 5.64 | none |
-| ss_cold | 19.3 | 6.03 | none |
-| ff_cold | 14.4 | 4.48 | none |
+| tt | 15.9 | 4.96 | none |
+| ss_hot | 15.9 | 4.97 | none |
+| ss_cold | 17.2 | 5.36 | none |
+| ff_cold | 15.4 | 4.78 | none |
 
 ## Parameters
 
 | Corner | gm1 | r1 | cp1 | itail | f_mirror | gm2 | r2 | cp2 | gm3 | gmf2 | r3 | cp3 | cm1 | gm4 | r4 | cp4 | cm2 | sv_white | sv_flicker |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 0.000814 | 3.376e+04 | 5.587e-12 | 8.806e-05 | 6.209e+06 | 0.001096 | 6.755e+04 | 2.832e-12 | 0.01142 | 0.01063 | 3698 | 1.3e-12 | 7.738e-11 | 0.0003363 | 1.299e+05 | 2.089e-13 | 2.09e-11 | 1.716e-16 | 9.171e-13 |
-| ss_hot | 0.0008226 | 3.857e+04 | 5.719e-12 | 9.179e-05 | 5.34e+06 | 0.0009329 | 7.085e+04 | 2.699e-12 | 0.009763 | 0.00912 | 3730 | 1.351e-12 | 8.605e-11 | 0.0002864 | 1.381e+05 | 2.116e-13 | 2.324e-11 | 2.493e-16 | 7.426e-13 |
-| ss_cold | 0.000635 | 4.86e+04 | 5.883e-12 | 6.338e-05 | 5.647e+06 | 0.0009759 | 7.596e+04 | 2.863e-12 | 0.0106 | 0.00977 | 4596 | 1.328e-12 | 8.605e-11 | 0.0003091 | 1.428e+05 | 2.122e-13 | 2.324e-11 | 2.644e-16 | 1.07e-12 |
-| ff_cold | 0.0009094 | 2.56e+04 | 5.438e-12 | 9.106e-05 | 7.405e+06 | 0.00134 | 5.833e+04 | 2.973e-12 | 0.01424 | 0.01284 | 3291 | 1.223e-12 | 6.912e-11 | 0.0004205 | 1.143e+05 | 2.036e-13 | 1.866e-11 | 1.078e-16 | 9.989e-13 |
+| tt | 0.000814 | 3.376e+04 | 5.587e-12 | 8.806e-05 | 6.209e+06 | 0.001096 | 6.755e+04 | 2.832e-12 | 0.01142 | 0.01063 | 3698 | 1.3e-12 | 7.738e-11 | 0.0003363 | 1.299e+05 | 2.089e-13 | 2.09e-11 | 1.62e-16 | 9.006e-13 |
+| ss_hot | 0.0008226 | 3.857e+04 | 5.719e-12 | 9.179e-05 | 5.34e+06 | 0.0009329 | 7.085e+04 | 2.699e-12 | 0.009763 | 0.00912 | 3730 | 1.351e-12 | 8.605e-11 | 0.0002864 | 1.381e+05 | 2.116e-13 | 2.324e-11 | 1.791e-16 | 7.298e-13 |
+| ss_cold | 0.000635 | 4.86e+04 | 5.883e-12 | 6.338e-05 | 5.647e+06 | 0.0009759 | 7.596e+04 | 2.863e-12 | 0.0106 | 0.00977 | 4596 | 1.328e-12 | 8.605e-11 | 0.0003091 | 1.428e+05 | 2.122e-13 | 2.324e-11 | 1.894e-16 | 1.053e-12 |
+| ff_cold | 0.0009094 | 2.56e+04 | 5.438e-12 | 9.106e-05 | 7.405e+06 | 0.00134 | 5.833e+04 | 2.973e-12 | 0.01424 | 0.01284 | 3291 | 1.223e-12 | 6.912e-11 | 0.0004205 | 1.143e+05 | 2.036e-13 | 1.866e-11 | 1.374e-16 | 9.825e-13 |
 
 ## Failed runs
 
