@@ -30,7 +30,7 @@ ROWS = {
     "supply_current": ("supply current, normal mode", "extracted"),
     "iddq": ("supply current, IDDQ mode, 125 C", "extracted"),
     "startup": ("start-up after 90% of the supply", "extracted"),
-    "function_typical": ("tracking error, whole IP with controller", "extracted"),
+    "function_typical": ("tracking error, whole IP with controller, tt row", "extracted"),
     "function": ("tracking error, whole IP with controller", "extracted"),
     "tester_current": ("tester-pin current, bias mode (own row)", "extracted"),
     "tester_current_off": ("tester-pin current after bias mode (own row)", "extracted"),
@@ -84,6 +84,8 @@ def load_values(folder):
 def number(value):
     if value == 0:
         return "0"
+    if abs(value) < 1e-3:
+        return f"{value:.2g}"
     digits = max(3 - int(math.floor(math.log10(abs(value)))) - 1, 0)
     return f"{value:.{min(digits, 4)}f}"
 
@@ -129,8 +131,10 @@ def characteristics(rows):
         numbers = [value * scale for _, _, value, _ in values]
         typical = [value * scale for corner, _, value, _ in values if corner == "tt"]
         if name == "offset":
-            numbers = [abs(value) for value in numbers]
-            typical = [abs(value) for value in typical]
+            # The row's bounds are the mean plus and minus 3 sigma, so only the larger one is given.
+            lines.append(f"| {ROWS[name][0]} | | | {number(max(abs(value) for value in numbers))} | "
+                         f"{unit} | {limit_text(spec, scale)} | {ROWS[name][1]} |")
+            continue
         if typical and min(typical) != max(typical):
             typical_text = f"{number(min(typical))} to {number(max(typical))}"
         else:

@@ -16,11 +16,43 @@ cesloadbuffer is a low-noise unity-gain reference buffer for SKY130 at 1.8 V. It
 
 ## Results
 
-The table holds the worst figures of `.ci/run` on a clean clone of the tree that holds it, run on 2026-12-24 on this machine in 833 s (build/signoff/NAME/spec/table.md of each configuration). signoff/cesloadbuffer.toml ended SIGNOFF OPEN, because the model and flow rows are not measured yet, and signoff/core.toml and signoff/budgets.toml ended SIGNOFF PASS. signoff/pending lists each open item with its reason.
+The table holds the worst figures of `.ci/run` on a clean clone at commit f836b1d, run on 2026-12-24 on this machine in 1068 s with exit status 0 (build/signoff/NAME/spec/values.csv of each configuration). The tree that holds this README differs from that commit only in its documents and in the table generator's number format. signoff/cesloadbuffer.toml, signoff/core.toml and signoff/budgets.toml each ended SIGNOFF PASS, and the four planted faults were caught. signoff/pending lists the two open items with their reasons: the switchable Cm1, which is later work, and the offset without mismatch at two crossings outside the locked corners.
 
 "Extracted" means that the run simulated the drawn core's capacitance-only extraction, with bias, testmode and the controller as schematic. signoff's own table marks those rows "met on the schematic", because two blocks stay schematic; each run's cells.spice holds the core as extracted by Magic. "Schematic" means the netlists of every block, with junction areas.
 
 <!-- results begin -->
+The table below is written by `make datasheet` (cesloadbuffer/datasheet.py) from the sign-off values of the .ci/run of 2026-12-24 at f836b1d on a clean clone with an empty HOME (1068 s, exit 0).
+
+| Row | Limit | Worst | Unit | Where | Source |
+|---|---|---|---|---|---|
+| unity-gain bandwidth, 1 nF | at least 1 | 1.11 | MHz | ss_cold cload=1n vcm=0.6 | extracted |
+| phase margin, 0.7 to 1.3 nF | at least 45 | 62.9 | deg | ss_hot cload=1.3n vcm=0.6 | extracted |
+| phase margin of the drawn core alone, 1.3 nF | at least 45 | 62.9 | deg | ss_hot cload=1.3n vcm=0.6 | extracted, core.toml |
+| gain margin, 0.7 to 1.3 nF | at least 10 | 15.9 | dB | ff_cold cload=1.3n vcm=0.2 | extracted |
+| settling to 1% of a 0.4 V step | at most 5 | 0.820 | us | ss_cold | extracted |
+| overshoot of either step (own row) | at most 10 | 3.88 | % | ff_cold | extracted |
+| input noise at 10 kHz | at most 20 | 17.2 | nV/rtHz | ss_cold | extracted |
+| input noise, 10 Hz to 100 kHz (stretch) | at most 15 | 5.39 | uVrms | ss_cold | extracted |
+| offset, 3 sigma of 30 samples | within 6 | -1.17 | mV | tt vcm=0.2, 3sigma of 30 samples | extracted |
+| offset without mismatch (own row) | within 0.5 | 0.407 | mV | ss_cold vcm=0.2 | extracted |
+| supply rejection at 10 kHz (stretch) | at least 60 | 72.0 | dB | ss_cold | extracted |
+| supply current, normal mode | at most 1.2 | 1.03 | mA | tt | extracted |
+| supply current, IDDQ mode, 125 C | at most 5 | 0.154 | uA | ff_cold temp=125 | extracted |
+| start-up after 90% of the supply | at most 20 | 2.64 | us | ss_cold | extracted |
+| tracking error, whole IP with controller, tt row | at most 4 | 0.120 | mV | tt | extracted |
+| tracking error, whole IP with controller | at most 4 | 0.508 | mV | ss_hot | extracted |
+| tester-pin current, bias mode (own row) | 3 to 8 | 3.54 | uA | ss_cold | extracted |
+| tester-pin current after bias mode (own row) | at most 0.1 | 4.4e-05 | uA | ss_hot | extracted |
+| model against transistors, unity-gain bandwidth | at most 15 | 0.748 | % | ff_cold | model and extracted |
+| gain margin of the model, 1 nF (own row) | at least 10 | 19.1 | dB | ss_hot | model |
+| gm3 + gmf2 at ss_hot (own row) | at least 16.3 | 17.6 | mS | ss_hot cload=1n vcm=0.2 | schematic, budgets.toml |
+| gm2 against gm4 (own row) | at least 1 | 3.00 |  | ss_cold cload=1n vcm=0.6 | schematic, budgets.toml |
+| input pair headroom at 0.2 V (own row) | at least 0.05 | 0.0975 | V | ss_hot cload=1n vcm=0.2 | schematic, budgets.toml |
+| controller bench mismatches | at most 0 | 0 |  | tt | RTL and gate netlist |
+| controller reset test, unknown outputs | at most 0 | 0 |  | tt | RTL and gate netlist |
+| controller routing, antenna and open violations | at most 0 | 0 |  | tt | routed controller |
+| controller slack, slow corner, 5% derate | at least 0 | 0.230 | ns | tt | routed controller |
+| controller slack, fast corner, 5% derate | at least 0 | 0.117 | ns | tt | routed controller |
 <!-- results end -->
 
 The drawn core is 389.0 x 202.5 um (core.area_um2 = 78,772) and passes KLayout's DRC deck, Magic's full rules and the layout-versus-schematic match. doc/design_notes.md gives the figures at each corner against the plan's budgets, the sizing, the layout and an RC extraction of the core, and doc/crossings.md the crossings of the ranges.

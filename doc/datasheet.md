@@ -49,7 +49,40 @@ The source column says what was simulated:
 - "routed controller" means tm_ctrl after the stock OpenROAD flow, timed at the slow and fast Liberty corners.
 
 <!-- characteristics begin -->
+The table below is written by `make datasheet` (cesloadbuffer/datasheet.py) from the sign-off values of the .ci/run of 2026-12-24 at f836b1d on a clean clone with an empty HOME (1068 s, exit 0).
+
+| Parameter | Min | Typ (tt) | Max | Unit | Limit | Source |
+|---|---|---|---|---|---|---|
+| unity-gain bandwidth, 1 nF | 1.11 | 1.58 to 1.62 | 2.02 | MHz | at least 1 | extracted |
+| phase margin, 0.7 to 1.3 nF | 62.9 | 64.1 to 72.3 | 75.9 | deg | at least 45 | extracted |
+| phase margin of the drawn core alone, 1.3 nF | 62.9 | 64.1 to 65.1 | 69.9 | deg | at least 45 | extracted, core.toml |
+| gain margin, 0.7 to 1.3 nF | 15.9 | 16.3 to 18.0 | 20.5 | dB | at least 10 | extracted |
+| settling to 1% of a 0.4 V step | 0.439 | 0.513 | 0.820 | us | at most 5 | extracted |
+| overshoot of either step (own row) | 0.325 | 1.56 | 3.88 | % | at most 10 | extracted |
+| input noise at 10 kHz | 15.6 | 15.9 | 17.2 | nV/rtHz | at most 20 | extracted |
+| input noise, 10 Hz to 100 kHz (stretch) | 4.53 | 4.82 | 5.39 | uVrms | at most 15 | extracted |
+| offset, 3 sigma of 30 samples | | | 1.17 | mV | within 6 | extracted |
+| offset without mismatch (own row) | -0.322 | -0.117 to -0.0511 | 0.407 | mV | within 0.5 | extracted |
+| supply rejection at 10 kHz (stretch) | 72.0 | 76.2 | 77.4 | dB | at least 60 | extracted |
+| supply current, normal mode | 1.03 | 1.03 | 1.03 | mA | at most 1.2 | extracted |
+| supply current, IDDQ mode, 125 C | 0.127 | 0.129 | 0.154 | uA | at most 5 | extracted |
+| start-up after 90% of the supply | 0 | 0 to 1.30 | 2.64 | us | at most 20 | extracted |
+| tracking error, whole IP with controller | 0.0268 | 0.0268 to 0.120 | 0.508 | mV | at most 4 | extracted |
+| tester-pin current, bias mode (own row) | 3.54 | 4.94 | 5.13 | uA | 3 to 8 | extracted |
+| tester-pin current after bias mode (own row) | 1.8e-09 | 1.8e-09 | 4.4e-05 | uA | at most 0.1 | extracted |
+| model against transistors, unity-gain bandwidth | 0.358 | 0.623 | 0.748 | % | at most 15 | model and extracted |
+| gain margin of the model, 1 nF (own row) | 19.1 | 19.6 | 21.6 | dB | at least 10 | model |
+| gm3 + gmf2 at ss_hot (own row) | 17.6 |  | 19.7 | mS | at least 16.3 | schematic, budgets.toml |
+| gm2 against gm4 (own row) | 3.00 | 3.15 to 3.64 | 3.66 |  | at least 1 | schematic, budgets.toml |
+| input pair headroom at 0.2 V (own row) | 0.0975 | 0.272 to 0.275 | 0.403 | V | at least 0.05 | schematic, budgets.toml |
+| controller bench mismatches | 0 | 0 | 0 |  | at most 0 | RTL and gate netlist |
+| controller reset test, unknown outputs | 0 | 0 | 0 |  | at most 0 | RTL and gate netlist |
+| controller routing, antenna and open violations | 0 | 0 | 0 |  | at most 0 | routed controller |
+| controller slack, slow corner, 5% derate | 0.230 | 0.230 | 0.230 | ns | at least 0 | routed controller |
+| controller slack, fast corner, 5% derate | 0.117 | 0.117 | 0.117 | ns | at least 0 | routed controller |
 <!-- characteristics end -->
+
+A start-up time of 0 means that the master bias was up before the supply reached 90% of its value, which is the case on the 1 ms ramp.
 
 The supply current's limit is given at the typical corner, as the specification gives it. It rises with temperature, because the master current is PTAT over the resistor. The schematic draws 1.24 mA at tt and 125 C and 1.25 mA at ss, 1.62 V and 125 C (doc/design_notes.md, "Test program").
 
@@ -72,6 +105,18 @@ The offset without mismatch is held under 0.5 mV by a row of the project's own a
 | bias | tracking error at 0.4 V | at most 4 | mV |
 
 The supply current's limit holds at tt, 27 C and 1.8 V alone, so the program prints that figure as not judged at any other condition. The IDDQ limit is the specification's at 125 C, and the program judges it at every condition.
+
+In the same CI run as the characteristics, `make tester` ran the three modes at tt, 27 C and 1.8 V on the schematic netlists with the controller's gate netlist, and every figure passed:
+
+| Mode | Figure | Value | Unit | Result |
+|---|---|---|---|---|
+| normal | tracking error at 0.4 / 0.2 / 0.6 V | 0.089 / 0.082 / 0.130 | mV | PASS |
+| normal | supply current | 1.028 | mA | PASS |
+| normal | tester-pin current | under 0.0001 | uA | PASS |
+| iddq | supply current (IDDQ) | 0.017 | uA | PASS |
+| iddq | output voltage | 79.9 | mV | PASS |
+| bias | tester-pin current | 4.939 | uA | PASS |
+| bias | tracking error at 0.4 V | 0.089 | mV | PASS |
 
 ## Typical curves
 

@@ -1,6 +1,6 @@
 # Design notes
 
-These notes record how cesloadbuffer was sized and drawn and what went wrong on the way. Figures come from ngspice 45 on the sky130A combined models. Where a figure names "the CI run", it is the `.ci/run` of 2026-12-24 on a clean clone of the tree that holds these notes, on this machine (8 cores, 833 s). In that run signoff/cesloadbuffer.toml simulates the drawn core's capacitance-only extraction with bias and testmode as schematic, and signoff/budgets.toml reads the device figures from the core's schematic. Other figures come from `signoff sim CONFIG BENCH --corner CORNER` or from the command that a note names. The corners are the locked ones: tt (1.8 V, 27 C), ss_hot (1.62 V, 125 C, R and C high), ss_cold (1.62 V, -40 C, R and C high) and ff_cold (1.98 V, -40 C, R and C low).
+These notes record how cesloadbuffer was sized and drawn and what went wrong on the way. Figures come from ngspice 45 on the sky130A combined models. Where a figure names "the CI run", it is the `.ci/run` of 2026-12-24 at commit f836b1d on a clean clone, on this machine (8 cores, 1068 s). Its circuit figures are those of the earlier CI run of the same circuit (833 s), which the notes quoted before the model, the flow and the test program were added. In that run signoff/cesloadbuffer.toml simulates the drawn core's capacitance-only extraction with bias and testmode as schematic, and signoff/budgets.toml reads the device figures from the core's schematic. Other figures come from `signoff sim CONFIG BENCH --corner CORNER` or from the command that a note names. The corners are the locked ones: tt (1.8 V, 27 C), ss_hot (1.62 V, 125 C, R and C high), ss_cold (1.62 V, -40 C, R and C high) and ff_cold (1.98 V, -40 C, R and C low).
 
 ## Operating point
 
