@@ -15,8 +15,8 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - DR-1
      - A diode-loaded DFC block (gain 3) has its transition gm42/(2π·Cm2) at or above the crossover, so it acts as a Miller capacitor on v2. Phase margin at 1.3 nF falls to 31 to 47 degrees and gain margin to 8 dB.
      - serious
-     - M42's gate is fed from its drain through a 2 MOhm, 3.9 pF low-pass filter, so the block has a gain of 56 above 20 kHz and, with Cm2 = 20 pF, its transition sits at 43 kHz at tt.
-     - rows pm and gain_margin at 0.7, 1 and 1.3 nF and both input levels, all corners; row settling for a slow tail of the filter
+     - M42's gate is fed from its drain through a 2 MOhm, 3.9 pF low-pass filter, so the block has a gain of 56 above 20 kHz and, with Cm2 = 20 pF, its transition sits at 43 kHz at tt. The model takes the block's gm4, output conductance, output capacitance and Cm2 from the extracted core's admittances above the filter's corner.
+     - rows pm and gain_margin at 0.7, 1 and 1.3 nF and both input levels, all corners; row settling for a slow tail of the filter; rows model_agreement and model_gain_margin, and the fault dfc_cm2_to_vss
    * - DR-2
      - A strong-inversion stage-1 mirror leaves v1 0.3 to 0.5 V from the mirror gate, which is 3 to 6 mV of systematic offset, and leaves the inn-side pair device 0.05 V at 0.2 V input and 125 C.
      - serious

@@ -120,7 +120,7 @@ In the same CI run as the characteristics, `make tester` ran the three modes at 
 
 ## Typical curves
 
-The loop gain, the step and the noise density are from `make plots` on the schematic netlists at tt, 27 C and 1.8 V. At tt and 0.4 V input the schematic crosses unity gain at 1.68 MHz (from `make plots`) and the extracted core at 1.61 MHz (from the model bench), so these curves read about 4% fast.
+The loop gain, the step and the noise density are from `make plots` on the schematic netlists at tt, 27 C and 1.8 V. At tt and 0.4 V input the schematic crosses unity gain at 1.68 MHz (from `make plots`) and the extracted core at 1.61 MHz (from the model bench in the CI run above), so these curves read about 4% fast.
 
 ![Loop gain at 0.7, 1 and 1.3 nF](plots/tt_loop.png)
 

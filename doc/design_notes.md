@@ -136,7 +136,7 @@ The model is the equivalent circuit of Fig. 4(b) of the DFCFC paper with one add
 
 The model's gain margin reads 2 to 3 dB high, because the higher poles of the output stage and the DFC filter above 10 MHz are not in the equivalent circuit.
 
-Removing the DFC block's coupling shows what it does here. With Cm2 returned to vss in the schematic and the layout alike, the transistors' phase margin at tt rose from 68 to 81 degrees, but the gain margin fell from 17.1 to 7.8 dB (model: 3.5 dB), because the second stage's complex pole lost its damping and peaked above the crossover. The planted model fault (tests/faults/dfc_cm2_to_vss.patch) is therefore caught by the model's gain margin (the row model_gain_margin, at least 10 dB), not by its phase margin.
+Removing the DFC block's coupling shows what it does here. With Cm2 returned to vss in the schematic and the layout alike (the fault's run in the CI run), the transistors' phase margin at tt rose from 68.1 to 81.3 degrees, but their gain margin fell from 17.1 to 7.8 dB and the model's from 19.6 to 6.1 dB, because the second stage's complex pole lost its damping and peaked above the crossover. Over the four corners the model's gain margin read 5.7 to 8.3 dB and the transistors' 7.3 to 9.5 dB. The planted model fault (tests/faults/dfc_cm2_to_vss.patch) is therefore caught by the model's gain margin (the row model_gain_margin, at least 10 dB), not by its phase margin.
 
 ## Design failures
 
