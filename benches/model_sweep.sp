@@ -1,13 +1,8 @@
 * cesloadbuffer model at one load
-* Run from a sweep folder, which holds the compiled model and one corner's
-* parameters.
+* Run from a sweep folder, which holds the compiled model and the model card
+* (buffer) of one corner.
 .include model_params.sp
 .param vcm=0.4 cload=1n
-
-.model buffer cesloadbuffer gm1={gm1} r1={r1} cp1={cp1} itail={itail} f_mirror={f_mirror}
-+ gm2={gm2} r2={r2} cp2={cp2} gm3={gm3} gmf2={gmf2} r3={r3} cp3={cp3}
-+ cm1={cm1} gm4={gm4} r4={r4} cp4={cp4} cm2={cm2}
-+ sv_white={sv_white} sv_flicker={sv_flicker}
 
 * Loop broken at the sense pin
 vloop loop_in 0 dc {vcm} ac 0

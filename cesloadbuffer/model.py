@@ -228,8 +228,8 @@ def characterise(folder, header, netlist, vcm):
 # Model runs
 
 def write_parameters(folder, params, origin):
-    lines = [f"* model parameters, written by cesloadbuffer/model.py from {origin}"]
-    lines += [f".param {name}={params[name]:.7g}" for name in PARAMETERS]
+    lines = [f"* model card, written by cesloadbuffer/model.py from {origin}", ".model buffer cesloadbuffer"]
+    lines += [f"+ {name}={params[name]:.7g}" for name in PARAMETERS]
     (folder / "model_params.sp").write_text("\n".join(lines) + "\n")
     (folder / "model_params.json").write_text(json.dumps(params, indent=1) + "\n")
 

@@ -166,7 +166,7 @@ At tt a mode takes 17 to 24 s on one core, of which about 12 s go to loading the
 
 models/cesloadbuffer.va is the DFCFC equivalent circuit in Verilog-A for OpenVAF, and doc/datasheet.md describes it. `make model` compiles it to build/model/cesloadbuffer.osdi.
 
-The sign-off bench model (`python3 -m cesloadbuffer.model bench`, a command bench of signoff/cesloadbuffer.toml) runs at each corner in its own $SIGNOFF_DIR. benches/model_core.sp characterises the extracted core with bias and testmode: the operating point, the admittances between inp, v1, v2, d4 and out at 1 kHz, 1 MHz and 10 MHz with every other node held through 1 F, the tail current with v1 held and the input 0.3 V off balance, the loop gain broken at inn, and the closed-loop input noise. The script turns these into the model's parameters (model_params.sp and model_params.json), compiles the model, and runs benches/model_loop.sp for the model's loop gain and noise. It prints, among others:
+The sign-off bench model (`python3 -m cesloadbuffer.model bench`, a command bench of signoff/cesloadbuffer.toml) runs at each corner in its own $SIGNOFF_DIR. benches/model_core.sp characterises the extracted core with bias and testmode: the operating point, the admittances between inp, v1, v2, d4 and out at 1 kHz, 1 MHz and 10 MHz with every other node held through 1 F, the tail current with v1 held and the input 0.3 V off balance, the loop gain broken at inn, and the closed-loop input noise. The script turns these into the model's parameters (the model card model_params.sp, and model_params.json), compiles the model, and runs benches/model_loop.sp for the model's loop gain and noise. It prints, among others:
 
 | Figure | Meaning | Row |
 |---|---|---|
