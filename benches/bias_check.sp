@@ -14,7 +14,7 @@ vpd pd 0 0
 ven bias_en 0 {vdd}
 vtp ibias_tp 0 0.9
 
-xbias vdd_bias 0 pd pd_b pbias nbias bias
+xbias vdd_bias 0 pd pd_b pbias nbias ncore bias_ok bias_ok_b bias
 xtest vdd_test 0 pd bias_en pd_b ibias_tp pbias testmode
 
 * input-stage tail, six pbias units into an NMOS diode

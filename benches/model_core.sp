@@ -13,11 +13,11 @@ rin vin inp 50
 * to ground here and the gate netlist is left out.
 vpd pd 0 0
 vbias_en bias_en 0 0
-xbias vdd 0 pd pd_b pbias nbias bias
-xcore vdd 0 inp inn out pbias nbias pd pd_b core
+xbias vdd 0 pd pd_b pbias nbias ncore bias_ok bias_ok_b bias
+xcore vdd 0 inp inn out pbias ncore bias_ok bias_ok_b core
 xtest vdd 0 pd bias_en pd_b ibias_tp pbias testmode
 cwpb pbias vdd 100f
-cwnb nbias 0 100f
+cwnb ncore 0 100f
 vtp tp 0 0.9
 rtp tp ibias_tp 1k
 

@@ -2,13 +2,13 @@
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cells/cesloadbuffer.spice
 .include ../build/tm_ctrl_gates.spice
-.param vdd=1.8 ramp=1u
+.param vdd=1.8 ramp=1u level=0.2
 
 * supply ramp from zero
 vdd vdd 0 pwl(0 0 {ramp} {vdd})
 
-* input at 0.4 V through 50 Ohm
-vin vin 0 0.4
+* input through 50 Ohm, at each end of its range in turn
+vin vin 0 {level}
 rin vin inp 50
 
 * controller pins held low, rst_n too
@@ -27,43 +27,70 @@ rl out 0 25k
 * its gate netlist because an Icarus co-simulation cannot be restarted.
 .control
 set num_threads=1
-save v(vdd) v(xdut.xbias.degeneration)
+save v(vdd) v(xdut.xbias.degeneration) v(inp) v(out)
 
-* ramp the supply in 1 us
-tran 20n 41u 0 100n
-meas tran vdd_end find v(vdd) at=40u
-let vdd_90 = 0.9 * vdd_end
-meas tran supply_up when v(vdd)=$&vdd_90 rise=1
-meas tran bias_end avg v(xdut.xbias.degeneration) from=36u to=41u
-let bias_90 = 0.9 * bias_end
-* Hold the target at 15 mV (about 1 uA) or more, so a dead bias gives no crossing.
-if bias_90 < 15m
-  let bias_90 = 15m
-end
-meas tran bias_up when v(xdut.xbias.degeneration)=$&bias_90 rise=last
-let start_us = (bias_up - supply_up) * 1e6
-if start_us < 0
-  let start_us = 0
-end
-print start_us
+foreach level 0.2 0.6
+  alterparam level=$level
 
-* ramp the supply in 1 ms
-alterparam ramp=1m
-reset
-tran 1u 1.04m 0 2u
-meas tran vdd_end find v(vdd) at=1.035m
-let vdd_90 = 0.9 * vdd_end
-meas tran supply_up when v(vdd)=$&vdd_90 rise=1
-meas tran bias_end avg v(xdut.xbias.degeneration) from=1.035m to=1.04m
-let bias_90 = 0.9 * bias_end
-if bias_90 < 15m
-  let bias_90 = 15m
+  * ramp the supply in 1 us
+  alterparam ramp=1u
+  reset
+  tran 20n 41u 0 100n
+  meas tran vdd_end find v(vdd) at=40u
+  let vdd_90 = 0.9 * vdd_end
+  meas tran supply_up when v(vdd)=$&vdd_90 rise=1
+  meas tran bias_end avg v(xdut.xbias.degeneration) from=36u to=41u
+  let bias_90 = 0.9 * bias_end
+  * Hold the target at 15 mV (about 1 uA) or more, so a dead bias gives no crossing.
+  if bias_90 < 15m
+    let bias_90 = 15m
+  end
+  meas tran bias_up when v(xdut.xbias.degeneration)=$&bias_90 rise=last
+  let start_us = (bias_up - supply_up) * 1e6
+  if start_us < 0
+    let start_us = 0
+  end
+  print start_us
+
+  * Give the peak of out above inp only once out has come to inp.
+  let above = v(out) - v(inp)
+  meas tran peak_above max above from=0 to=41u
+  meas tran error_end avg above from=36u to=41u
+  if abs(error_end) < 4m
+    let ramp_overshoot_mv = 1e3 * peak_above
+    print ramp_overshoot_mv
+  else
+    echo startup: out does not reach inp by the end of the 1 us ramp, so no peak is given
+  end
+
+  * ramp the supply in 1 ms
+  alterparam ramp=1m
+  reset
+  tran 1u 1.04m 0 2u
+  meas tran vdd_end find v(vdd) at=1.035m
+  let vdd_90 = 0.9 * vdd_end
+  meas tran supply_up when v(vdd)=$&vdd_90 rise=1
+  meas tran bias_end avg v(xdut.xbias.degeneration) from=1.035m to=1.04m
+  let bias_90 = 0.9 * bias_end
+  if bias_90 < 15m
+    let bias_90 = 15m
+  end
+  meas tran bias_up when v(xdut.xbias.degeneration)=$&bias_90 rise=last
+  let start_us = (bias_up - supply_up) * 1e6
+  if start_us < 0
+    let start_us = 0
+  end
+  print start_us
+
+  let above = v(out) - v(inp)
+  meas tran peak_above max above from=0 to=1.04m
+  meas tran error_end avg above from=1.035m to=1.04m
+  if abs(error_end) < 4m
+    let ramp_overshoot_mv = 1e3 * peak_above
+    print ramp_overshoot_mv
+  else
+    echo startup: out does not reach inp by the end of the 1 ms ramp, so no peak is given
+  end
 end
-meas tran bias_up when v(xdut.xbias.degeneration)=$&bias_90 rise=last
-let start_us = (bias_up - supply_up) * 1e6
-if start_us < 0
-  let start_us = 0
-end
-print start_us
 .endc
 .end

@@ -1,5 +1,5 @@
 * master bias
-.subckt bias vdd vss pd pd_b pbias nbias
+.subckt bias vdd vss pd pd_b pbias nbias ncore bias_ok bias_ok_b
 
 * beta multiplier, K = 8
 XM1 nbias nbias vss vss sky130_fd_pr__nfet_01v8 W=5 L=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ nbias unit, the 1 of 1:K
@@ -28,4 +28,41 @@ XM8 kick pd vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.12 as=0.12 pd
 * power-down clamps
 XM9 pbias pd_b vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ L 0.5 for low leakage into pbias in normal mode
 XM10 nbias pd vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ L 0.5 for low leakage out of nbias in normal mode
+
+* ready detector
+* A copy of the tail feeds a copy of an input device at the highest input and
+* a copy of the core's v1 switch, so the copy's current stays low until the
+* supply carries the pair at 0.6 V input and closes that switch. The bias's own
+* branches run about 0.3 V of supply earlier than that, so their currents
+* alone cannot tell.
+XM11 rtail pbias vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ half a pbias unit, 2.5 uA at the tail's density
+XM12 rpair nbias rtail vdd sky130_fd_pr__pfet_01v8 W=400 L=0.25 nf=8 ad=58 as=65.25 pd=408.64 ps=459.72 $ input copy at the pair's density, bulk at vdd; its gate at nbias (0.63 to 0.70 V) stands for the highest input
+XM25 rpair vdd rswitch vss sky130_fd_pr__nfet_01v8 W=1 L=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of the core's v1 switch at 5.6 times its density, so the copy's current also waits for the supply that closes that switch
+XM13 rswitch rswitch vss vss sky130_fd_pr__nfet_01v8 W=5 L=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ nbias unit as the mirror's diode, so the switch copy's source sits near v1
+XM14 ready_b rswitch vss vss sky130_fd_pr__nfet_01v8 W=5 L=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 2.5 uA out of ready_b once the copy carries its current
+XM15 ready_b pbias vdd vdd sky130_fd_pr__pfet_01v8 W=5 L=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 1.25 uA reference, so ready needs half of the copy's current
+XM16A pullmid vss vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak pull-up, holds ready_b high before the bias runs and in power-down
+XM16B ready_b vss pullmid vdd sky130_fd_pr__pfet_01v8 W=0.42 L=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ second half, under 0.5 uA in normal mode
+XC1 ready_b vdd sky130_fd_pr__cap_mim_m3_1 W=22 L=22 $ about 1 pF to vdd, so ready_b rises with the supply and falls about 1 us after the copy's current
+
+* ready outputs in two steps
+* ready_b falls over about 1 us. bias_up turns on the core's sink M24
+* while v2 is still clamped, and bias_ok releases the clamps once ready_b is near vss.
+XM17 bias_up ready_b vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak NMOS puts the threshold high, so bias_up leads
+XM18 bias_up ready_b vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ strong PMOS
+XM19 bias_up_b bias_up vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ L 0.35 for low leakage at 125 C
+XM20 bias_up_b bias_up vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the NMOS width for the weaker PMOS
+XM21 bias_ok ready_b vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ strong NMOS puts the threshold low, so bias_ok follows
+XM22 bias_ok ready_b vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak PMOS
+XM23 bias_ok_b bias_ok vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM24 bias_ok_b bias_ok vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* core sink bias
+* Below about 1.4 V at ss and -40 C no PMOS of sensible size holds v2 against
+* M24, so M24 takes its gate from a diode of its own, off until bias_up. A
+* switch from nbias would share M24's gate charge with the master bias and
+* dip its current when it closes.
+XM26 ncore pbias vdd vdd sky130_fd_pr__pfet_01v8 W=20 L=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ pbias unit, 5 uA, so ncore equals nbias
+XM27 ncore ncore vss vss sky130_fd_pr__nfet_01v8 W=5 L=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ nbias unit diode, M24 is sixteen of these
+XM28 ncore bias_up_b vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds ncore at vss until bias_up, against the 5 uA of XM26
 .ends bias

@@ -4,8 +4,8 @@
 .include testmode.spice
 
 .subckt cesloadbuffer vdd vss inp inn out tm_clk tm_din tm_latch rst_n ibias_tp
-xbias vdd vss pd pd_b pbias nbias bias
-xcore vdd vss inp inn out pbias nbias pd pd_b core
+xbias vdd vss pd pd_b pbias nbias ncore bias_ok bias_ok_b bias
+xcore vdd vss inp inn out pbias ncore bias_ok bias_ok_b core
 xtest vdd vss pd bias_en pd_b ibias_tp pbias testmode
 
 * Each deck supplies tm_ctrl: its gate netlist, or the RTL under co-simulation.
@@ -13,5 +13,5 @@ xctrl vdd vss tm_clk tm_din tm_latch rst_n pd bias_en tm_ctrl
 
 * wire loads until drawn
 Cwpb pbias vdd 100f
-Cwnb nbias vss 100f
+Cwnb ncore vss 100f
 .ends cesloadbuffer

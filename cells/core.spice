@@ -5,12 +5,12 @@
 .include feedforward.spice
 .include dfc.spice
 
-.subckt core vdd vss inp inn out pbias nbias pd pd_b
-xin vdd vss inp inn v1 pbias pd input_stage
-xgain vdd vss v1 v2 nbias pd pd_b gain_stage
+.subckt core vdd vss inp inn out pbias nbias bias_ok bias_ok_b
+xin vdd vss inp inn v1 pbias bias_ok bias_ok_b input_stage
+xgain vdd vss v1 v2 nbias bias_ok gain_stage
 xout vdd v2 out output_stage
 xff vss v1 out feedforward
-xdfc vdd vss v2 dfc
+xdfc vdd vss v2 v1 bias_ok bias_ok_b dfc
 
 * Cm1, out to v1
 XCm1a v1 out sky130_fd_pr__cap_mim_m3_1 W=96 L=96 $ four units of 18.4 pF, 74 pF in all for 1.7 MHz at tt with the 90 uA pair

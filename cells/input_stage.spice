@@ -1,5 +1,5 @@
 * input stage
-.subckt input_stage vdd vss inp inn v1 pbias pd
+.subckt input_stage vdd vss inp inn v1 pbias bias_ok bias_ok_b
 
 * PMOS pair, bulk at vdd
 * Each side is four 30-finger devices, placed as a 2 x 4 common-centroid array.
@@ -19,7 +19,11 @@ XM13 ns pbias vdd vdd sky130_fd_pr__pfet_01v8 W=360 L=1 nf=18 ad=52.2 as=58 pd=3
 XM14 nm nm vss vss sky130_fd_pr__nfet_01v8 W=90 L=8 nf=10 ad=13.05 as=15.66 pd=92.9 ps=111.48 $ 720 um2 against flicker noise; ten 9/8 fingers split evenly for the cross-coupled layout
 XM15 v1 nm vss vss sky130_fd_pr__nfet_01v8 W=90 L=8 nf=10 ad=13.05 as=15.66 pd=92.9 ps=111.48 $ same as M14
 
-* power-down clamp
-XM16 v1 pd vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pulls v1 low so Mf and M21 turn off
+* v1 hold until the bias is ready
+* Join v1 to the mirror's gate while the clamps are held: the tail's current then
+* sets v1 at the mirror's gate voltage, which is M21's operating point, so the
+* stages start where they will settle.
+XM16 v1 bias_ok_b nm vss sky130_fd_pr__nfet_01v8 W=100 L=0.35 nf=4 ad=14.5 as=21.75 pd=102.32 ps=153.48 $ carries half the tail, 45 uA, with tens of mV across it where the supply just carries the pair; L 0.35 keeps its leakage at 125 C from loading v1
+XM17 v1 bias_ok nm vdd sky130_fd_pr__pfet_01v8 W=100 L=0.35 nf=4 ad=14.5 as=21.75 pd=102.32 ps=153.48 $ PMOS half of the gate for the hot, fast corners
 
 .ends input_stage
