@@ -152,6 +152,21 @@ class Margins(NamedTuple):
     ugb_hz: float
     pm_deg: float
     gm_db: float
+    pm_hz: float
+    crossings: int
+
+
+class Crossing(NamedTuple):
+    frequency_hz: float
+    pm_deg: float
+
+
+# Phase window of a loop of the right sign at its lowest frequency
+# Such a loop starts between 0 degrees (finite gain) and -90 degrees (an
+# integrator), less the lag of its higher poles, and the wrong sign adds 180
+# degrees. The window is centred on -45 degrees, because an integrator sits
+# just below -90 degrees and its inverse just below +90.
+SIGN_WINDOW_DEG = (-135.0, 45.0)
 
 
 def _loop(frequency, loopgain):
@@ -164,6 +179,16 @@ def _loop(frequency, loopgain):
     if np.any(loopgain == 0):
         raise MeasurementError("loop gain is zero at some frequency")
     return frequency, loopgain
+
+
+def _check_sign(frequency, loopgain):
+    start = math.degrees(np.angle(loopgain[0]))
+    low, high = SIGN_WINDOW_DEG
+    if not low <= start <= high:
+        raise MeasurementError(
+            f"loop gain starts at {start:.1f} degrees at {frequency[0]:.4g} Hz, outside {low:g} to {high:g} degrees, "
+            "which is a loop of the wrong sign (inp and inn swapped)"
+        )
 
 
 def magnitude_db(loopgain):
@@ -198,11 +223,35 @@ def unity_gain_frequency(frequency, loopgain):
     return _at_log_frequency(frequency, gain, crossings[0], 0.0)
 
 
-def phase_margin(frequency, loopgain):
-    """180 degrees plus the unwrapped phase of T at the unity-gain frequency."""
+def unity_crossings(frequency, loopgain):
+    """Every frequency where |T| crosses 1, falling or rising, with 180 degrees plus the phase there.
+
+    The phase is unwrapped from the lowest frequency, and a loop of the wrong
+    sign is refused.
+    """
     frequency, loopgain = _loop(frequency, loopgain)
-    crossover = unity_gain_frequency(frequency, loopgain)
-    return 180.0 + _interpolate_log(frequency, unwrapped_phase_deg(loopgain), crossover)
+    _check_sign(frequency, loopgain)
+    gain = magnitude_db(loopgain)
+    phase = unwrapped_phase_deg(loopgain)
+    above = gain >= 0
+    crossings = []
+    for index in np.flatnonzero(above[:-1] != above[1:]):
+        at = _at_log_frequency(frequency, gain, index, 0.0)
+        crossings.append(Crossing(at, 180.0 + _interpolate_log(frequency, phase, at)))
+    return crossings
+
+
+def _worst_crossing(frequency, loopgain):
+    crossings = unity_crossings(frequency, loopgain)
+
+    # Refuse a loop that never falls through unity
+    unity_gain_frequency(frequency, loopgain)
+    return min(crossings, key=lambda crossing: crossing.pm_deg), len(crossings)
+
+
+def phase_margin(frequency, loopgain):
+    """The least of 180 degrees plus the unwrapped phase of T over every unity crossing of |T|."""
+    return _worst_crossing(frequency, loopgain)[0].pm_deg
 
 
 def gain_margin(frequency, loopgain):
@@ -213,6 +262,7 @@ def gain_margin(frequency, loopgain):
     the margin there is returned, which is normally large and negative.
     """
     frequency, loopgain = _loop(frequency, loopgain)
+    _check_sign(frequency, loopgain)
     phase = unwrapped_phase_deg(loopgain)
     gain = magnitude_db(loopgain)
     reached = np.flatnonzero(phase <= -180.0)
@@ -226,10 +276,14 @@ def gain_margin(frequency, loopgain):
 
 
 def loop_margins(frequency, loopgain):
+    """Unity-gain frequency (first fall of |T| through 1), worst phase margin and gain margin."""
+    worst, count = _worst_crossing(frequency, loopgain)
     return Margins(
         unity_gain_frequency(frequency, loopgain),
-        phase_margin(frequency, loopgain),
+        worst.pm_deg,
         gain_margin(frequency, loopgain),
+        worst.frequency_hz,
+        count,
     )
 
 

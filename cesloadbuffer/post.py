@@ -59,6 +59,12 @@ def loop_figures(path):
         raise MeasurementError(f"{path}: loopgain must be complex (two columns)")
 
     margins = measure.loop_margins(columns.scale, loopgain)
+    if margins.crossings > 1:
+        print(
+            f"note: |T| crosses 1 {margins.crossings} times, pm_deg is the worst (at {margins.pm_hz:.4g} Hz) "
+            "and ugb_hz the first fall",
+            file=sys.stderr,
+        )
     gain_margin = margins.gm_db
     # Refuse an unreached phase crossover on a short sweep
     if math.isinf(gain_margin) and columns.scale[-1] < 10 * margins.ugb_hz:

@@ -193,11 +193,11 @@ FOLDER defaults to $SIGNOFF_DIR. Each figure is printed as `name = number`. Any 
 
 | Bench | Files | Prints |
 |---|---|---|
-| stability | loopgain.txt (frequency, complex loopgain) | ugb_hz pm_deg gm_db |
+| stability | loopgain.txt (frequency, complex loopgain) | ugb_hz (first fall of \|T\| through 1), pm_deg (worst unity crossing), gm_db |
 | settling | step.txt (time, v(inp), v(out)) and step.meta | settle_us, settle_rise_us, settle_fall_us, slew_rise_vus, slew_fall_vus, overshoot_pct, overshoot_rise_pct, overshoot_fall_pct |
 | noise | noise.txt (frequency, one input-referred density in V/rtHz) | vn_10k_nv vn_int_uv |
 
-The data files are written by ngspice's wrdata with wr_singlescale and wr_vecnames set. loopgain is the loop gain T with the sign that makes the closed loop T/(1 + T), so its phase is near 0 degrees at low frequency. When the phase never reaches -180 degrees, gm_db is printed as 999 with a note on stderr, and the sweep must then reach ten times the unity-gain frequency.
+The data files are written by ngspice's wrdata with wr_singlescale and wr_vecnames set. loopgain is the loop gain T with the sign that makes the closed loop T/(1 + T), so its phase is near 0 degrees at low frequency. A loop of the right sign starts between 0 degrees (finite gain) and -90 degrees (an integrator), less the lag of its higher poles. A loop whose phase at the lowest frequency lies outside -135 to +45 degrees has the wrong sign (inp and inn swapped) and is refused. The window is centred on -45 degrees rather than 0, because an integrator of either sign sits on the edge of ±90 degrees. When |T| crosses 1 more than once, pm_deg is the least of 180 degrees plus the phase over every crossing, falling or rising, and a note on stderr gives its frequency. ugb_hz is then the first frequency where |T| falls through 1, which is the conservative reading against the specification's minimum bandwidth. When the phase never reaches -180 degrees, gm_db is printed as 999 with a note on stderr, and the sweep must then reach ten times the unity-gain frequency.
 
 step.meta holds `rise_at`, `fall_at` (seconds) and `step_v` (volts), one `key = value` a line. The record must run on after the second step for at least the time between the steps, and v(inp) must move by step_v within 10%. Settling is to 1% of step_v about the final value, which is the mean of the last 10% of each step's record, and the output must stay in that band over those 10%. Slew is taken between 20% and 80% of the swing. Overshoot is the largest excursion past the final value in the direction of the step, in percent of step_v. settle_us and overshoot_pct are the worse of the two steps. A file with fewer than 10 rows (100 for step.txt) is refused.
 
