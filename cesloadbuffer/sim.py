@@ -76,10 +76,25 @@ def deck_for(bench, corner, temperature, supply, parameters=None):
     return "\n".join(lines) + "\n"
 
 
+def outputs_of(deck):
+    """Files that a deck writes, by wrdata or by an echo into a file."""
+    names = re.findall(r"(?im)^\s*wrdata\s+(\S+)", deck)
+    names += re.findall(r"(?im)^\s*echo\b.*?>>?\s*(\S+)\s*$", deck)
+    return names
+
+
 def run_bench(bench, folder, corner, temperature, supply, parameters=None):
     folder.mkdir(parents=True, exist_ok=True)
+    deck = deck_for(bench, corner, temperature, supply, parameters)
+
+    # Clear the last run's outputs
+    # A run whose ngspice writes nothing must then fail on a missing file
+    # instead of printing the figures of the run before.
+    for name in {*outputs_of(deck), f"{bench}.log"}:
+        (folder / name).unlink(missing_ok=True)
+
     (folder / ".spiceinit").write_text("\n".join(SPICEINIT) + "\n")
-    (folder / f"{bench}.sp").write_text(deck_for(bench, corner, temperature, supply, parameters))
+    (folder / f"{bench}.sp").write_text(deck)
     print(f"running {bench} at {corner}, {temperature:g} C, {supply:g} V", file=sys.stderr, flush=True)
     done = subprocess.run(["ngspice", "-b", f"{bench}.sp"], cwd=folder, capture_output=True, text=True,
                           env=os.environ | {"SPICE_USERINIT_DIR": str(folder)})
@@ -102,8 +117,13 @@ def printed(text, names):
     return {name: found[name] for name in names}
 
 
+def run_folder(job, corner, temperature, supply):
+    stem = f"{corner}_{temperature:g}C_{supply:g}V"
+    return ROOT / "build" / "sim" / (stem if job == "sim" else f"{job}_{stem}")
+
+
 def simulate(corner, temperature, supply, plot=""):
-    folder = ROOT / "build" / "sim" / f"{corner}_{temperature:g}C_{supply:g}V"
+    folder = run_folder("sim", corner, temperature, supply)
     figures = {}
 
     # Operating point of the output stage
@@ -135,7 +155,7 @@ def simulate(corner, temperature, supply, plot=""):
 
 
 def noise(corner, temperature, supply, plot):
-    folder = ROOT / "build" / "sim" / f"noise_{corner}_{temperature:g}C_{supply:g}V"
+    folder = run_folder("noise", corner, temperature, supply)
     run_bench("noise", folder, corner, temperature, supply)
     figures = post.noise(folder)
     if plot:
