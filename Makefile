@@ -1,8 +1,6 @@
 # cesloadbuffer
 
 CORNER ?= tt
-TEMP ?= 27
-VDD ?= 1.8
 PYTHON ?= python3
 CROSSINGS_JOBS ?= 3
 SIGNOFF_CONFIGS := $(wildcard signoff/*.toml)
@@ -16,6 +14,12 @@ include mk/logic.mk
 include mk/layout.mk
 include mk/model.mk
 include mk/flow.mk
+
+# Condition of a run
+# TEMP, VDD and RC are passed only when given, so a locked corner such as
+# ss_cold keeps its own temperature, supply and R and C.
+CONDITION = --corner $(CORNER)$(if $(TEMP), --temp $(TEMP))$(if $(VDD), --vdd $(VDD))$(if $(RC), --rc $(RC))
+NOISE_PLOT = build/noise_$(CORNER)$(if $(TEMP),_$(TEMP)C)$(if $(VDD),_$(VDD)V)$(if $(RC),_rc$(RC)).png
 
 # Check that a tool is on PATH
 need = @command -v $(1) >/dev/null 2>&1 || { echo "make: $(1) is not on PATH; install $(2)"; exit 1; }
@@ -36,11 +40,11 @@ tools:
 
 # Unity-gain buffer at one corner
 sim: tools logic
-	@$(PYTHON) -m cesloadbuffer.sim sim --corner $(CORNER) --temp $(TEMP) --vdd $(VDD)
+	@$(PYTHON) -m cesloadbuffer.sim sim $(CONDITION)
 
 # Closed-loop noise and its plot
 noise: tools logic
-	@$(PYTHON) -m cesloadbuffer.sim noise --corner $(CORNER) --temp $(TEMP) --vdd $(VDD) --plot build/noise_$(CORNER)_$(TEMP)C.png
+	@$(PYTHON) -m cesloadbuffer.sim noise $(CONDITION) --plot $(NOISE_PLOT)
 
 # Plots for the documents, at the typical corner
 plots: tools logic
@@ -52,7 +56,7 @@ plots: tools logic
 tester: tools logic
 	@status=0; \
 	for mode in normal iddq bias; do \
-	  $(PYTHON) -m cesloadbuffer.tester --mode $$mode --corner $(CORNER) --temp $(TEMP) --vdd $(VDD) || status=1; \
+	  $(PYTHON) -m cesloadbuffer.tester --mode $$mode $(CONDITION) || status=1; \
 	done; \
 	exit $$status
 

@@ -7,19 +7,64 @@ import shutil
 import subprocess
 import sys
 from pathlib import Path
+from typing import NamedTuple
 
 from cesloadbuffer import measure, post
 from cesloadbuffer.measure import MeasurementError
 
 ROOT = Path(__file__).resolve().parent.parent
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
+PASSIVES = ("typical", "high", "low")
 SUPPLY_RANGE = (1.62, 1.98)
 SPICEINIT = ["set ngbehavior=hsa", "set ng_nomodcheck", "set num_threads=1"]
 PLOT_LOADS = ("0.7n", "1n", "1.3n")
 
 
+class Corner(NamedTuple):
+    process: str
+    temperature: float
+    supply: float
+    passives: str
+
+
+# Locked corners
+CORNERS = {
+    "tt": Corner("tt", 27.0, 1.8, "typical"),
+    "ss_hot": Corner("ss", 125.0, 1.62, "high"),
+    "ss_cold": Corner("ss", -40.0, 1.62, "high"),
+    "ff_cold": Corner("ff", -40.0, 1.98, "low"),
+}
+
+# R and C that go with a bare process letter
+# Slow transistors take high R and C and fast ones low, as in the locked
+# corners, because that pairing sets the slowest and fastest loop.
+PROCESS_PASSIVES = {"ss": "high", "ff": "low"}
+TYPICAL_TEMPERATURE = 27.0
+TYPICAL_SUPPLY = 1.8
+
+
 class SimulationError(Exception):
     """A run that could not be made, said in one line."""
+
+
+class Condition(NamedTuple):
+    corner: str
+    process: str
+    passives: str
+    temperature: float
+    supply: float
+
+    def text(self):
+        models = f"{self.process}, R and C {self.passives}"
+        if self.corner != self.process:
+            models = f"{self.corner} ({models})"
+        return f"{models}, {self.temperature:g} C, {self.supply:g} V"
+
+    def stem(self):
+        return f"{self.process}_rc{self.passives}_{self.temperature:g}C_{self.supply:g}V"
+
+    def typical(self):
+        return self[1:] == ("tt", "typical", TYPICAL_TEMPERATURE, TYPICAL_SUPPLY)
 
 
 def number(text, what, allowed):
@@ -32,16 +77,52 @@ def number(text, what, allowed):
     return value
 
 
-def check_arguments(corner, temp, vdd):
-    if corner not in PROCESSES:
-        raise SimulationError(f"unknown corner {corner!r}; allowed: {', '.join(PROCESSES)}")
-    temperature = number(temp, "TEMP", "a number of degrees Celsius, from -40 to 125")
-    if not -40 <= temperature <= 125:
-        raise SimulationError(f"TEMP {temp} is outside the specification's range; allowed: -40 to 125")
-    supply = number(vdd, "VDD", "a number of volts, from 1.62 to 1.98")
-    if not SUPPLY_RANGE[0] <= supply <= SUPPLY_RANGE[1]:
-        raise SimulationError(f"VDD {vdd} is outside the specification's range; allowed: 1.62 to 1.98")
-    return temperature, supply
+def resolve(corner, temp=None, vdd=None, rc=None):
+    """The condition of a locked corner or a process letter, with any temperature, supply or R and C given."""
+    if corner in CORNERS:
+        process, temperature, supply, passives = CORNERS[corner]
+    elif corner in PROCESSES:
+        process, temperature, supply = corner, TYPICAL_TEMPERATURE, TYPICAL_SUPPLY
+        passives = PROCESS_PASSIVES.get(corner, "typical")
+    else:
+        raise SimulationError(
+            f"unknown corner {corner!r}; allowed: {', '.join(CORNERS)}, or a process {', '.join(PROCESSES)}"
+        )
+
+    if temp is not None:
+        temperature = number(temp, "TEMP", "a number of degrees Celsius, from -40 to 125")
+        if not -40 <= temperature <= 125:
+            raise SimulationError(f"TEMP {temp} is outside the specification's range; allowed: -40 to 125")
+    if vdd is not None:
+        supply = number(vdd, "VDD", "a number of volts, from 1.62 to 1.98")
+        if not SUPPLY_RANGE[0] <= supply <= SUPPLY_RANGE[1]:
+            raise SimulationError(f"VDD {vdd} is outside the specification's range; allowed: 1.62 to 1.98")
+    if rc is not None:
+        if rc not in PASSIVES:
+            raise SimulationError(f"unknown R and C {rc!r}; allowed: {', '.join(PASSIVES)}")
+        passives = rc
+    return Condition(corner, process, passives, temperature, supply)
+
+
+def model_lines(process, passives):
+    """The kit's model includes for one process and R and C, as sign-off's run decks hold them.
+
+    The kit's .lib sections load nominal R and C at every process, so the
+    parameter and rescap files are included one by one.
+    """
+    kit = f"{os.environ['PDK_ROOT']}/sky130A/libs.tech/combined"
+    parameters = {"typical": "nom", "high": "high", "low": "low"}[passives]
+    rescap = f"res_{passives}__cap_{passives}"
+    lines = [f".param {name}={value}" for name, value in
+             (("MC_MM_SWITCH", 0), ("MC_PR_SWITCH", 0), ("corner_factor", 1), ("process_mc_factor", 1),
+              ("mismatch_factor", 1))]
+    files = [f"continuous/parameters_fet_{process}.spice", f"continuous/parameters_res_{parameters}.spice",
+             f"continuous/parameters_cap_{parameters}.spice"]
+    files += [f"continuous/models_{kind}.spice"
+              for kind in ("global", "fet", "bjt", "diodes", "resistors", "capacitors")]
+    files += [f"corners/{process}.spice", f"corners/{process}/specialized_cells.spice",
+              f"rescap/{rescap}.spice", f"rescap/{rescap}__lin.spice"]
+    return lines + [f".include {kit}/{name}" for name in files]
 
 
 def need_tools():
@@ -57,8 +138,8 @@ def need_tools():
         raise SimulationError(f"{gates.relative_to(ROOT)} is missing; run make logic first")
 
 
-def deck_for(bench, corner, temperature, supply, parameters=None):
-    """The bench with absolute includes, the corner's models, its temperature and supply."""
+def deck_for(bench, condition, parameters=None):
+    """The bench with absolute includes, the condition's models, its temperature and supply."""
     source = ROOT / "benches" / f"{bench}.sp"
     lines = []
     for line in source.read_text().splitlines():
@@ -66,12 +147,13 @@ def deck_for(bench, corner, temperature, supply, parameters=None):
         if include:
             line = f".include {(source.parent / include[1]).resolve()}"
         elif re.match(r"\.lib\s", line, re.I):
-            line = f".lib {os.environ['PDK_ROOT']}/sky130A/libs.tech/combined/sky130.lib.spice {corner}"
+            lines += model_lines(condition.process, condition.passives)
+            continue
         lines.append(line)
 
-    # The last .param wins, so the corner's supply goes just before .end.
+    # The last .param wins, so the condition's supply goes just before .end.
     end = max(index for index, line in enumerate(lines) if line.strip().lower() == ".end")
-    lines[end:end] = [f".temp {temperature:g}", f".param vdd={supply:g}"]
+    lines[end:end] = [f".temp {condition.temperature:g}", f".param vdd={condition.supply:g}"]
     lines[end:end] = [f".param {name}={value}" for name, value in (parameters or {}).items()]
     return "\n".join(lines) + "\n"
 
@@ -83,9 +165,9 @@ def outputs_of(deck):
     return names
 
 
-def run_bench(bench, folder, corner, temperature, supply, parameters=None):
+def run_bench(bench, folder, condition, parameters=None):
     folder.mkdir(parents=True, exist_ok=True)
-    deck = deck_for(bench, corner, temperature, supply, parameters)
+    deck = deck_for(bench, condition, parameters)
 
     # Clear the last run's outputs
     # A run whose ngspice writes nothing must then fail on a missing file
@@ -95,7 +177,7 @@ def run_bench(bench, folder, corner, temperature, supply, parameters=None):
 
     (folder / ".spiceinit").write_text("\n".join(SPICEINIT) + "\n")
     (folder / f"{bench}.sp").write_text(deck)
-    print(f"running {bench} at {corner}, {temperature:g} C, {supply:g} V", file=sys.stderr, flush=True)
+    print(f"running {bench} at {condition.text()}", file=sys.stderr, flush=True)
     done = subprocess.run(["ngspice", "-b", f"{bench}.sp"], cwd=folder, capture_output=True, text=True,
                           env=os.environ | {"SPICE_USERINIT_DIR": str(folder)})
     (folder / f"{bench}.log").write_text(done.stdout + done.stderr)
@@ -117,50 +199,49 @@ def printed(text, names):
     return {name: found[name] for name in names}
 
 
-def run_folder(job, corner, temperature, supply):
-    stem = f"{corner}_{temperature:g}C_{supply:g}V"
+def run_folder(job, condition):
+    stem = condition.stem()
     return ROOT / "build" / "sim" / (stem if job == "sim" else f"{job}_{stem}")
 
 
-def simulate(corner, temperature, supply, plot=""):
-    folder = run_folder("sim", corner, temperature, supply)
+def simulate(condition, plot=""):
+    folder = run_folder("sim", condition)
     figures = {}
 
     # Operating point of the output stage
-    text = run_bench("operating_point", folder, corner, temperature, supply)
+    text = run_bench("operating_point", folder, condition)
     figures |= printed(text, ["iq_ma", "gm3_ms", "gmf2_ms", "gm_out_ms"])
 
     # Loop gain at mid range and 1 nF
-    run_bench("stability", folder, corner, temperature, supply)
+    run_bench("stability", folder, condition)
     figures |= post.stability(folder)
 
     # Step response
-    run_bench("settling", folder, corner, temperature, supply)
+    run_bench("settling", folder, condition)
     figures |= post.settling(folder)
 
     # Supply current
-    text = run_bench("current", folder, corner, temperature, supply)
+    text = run_bench("current", folder, condition)
     figures |= printed(text, ["idd_ma"])
 
     if plot:
-        condition = f"{corner}, {temperature:g} C, {supply:g} V"
         loops = {}
         for load in PLOT_LOADS:
             load_folder = folder / f"loop_{load}"
-            run_bench("stability", load_folder, corner, temperature, supply, {"cload": load})
+            run_bench("stability", load_folder, condition, {"cload": load})
             loops[load] = load_folder / "loopgain.txt"
-        plot_loop(loops, Path(f"{plot}_loop.png"), condition)
-        plot_step(folder, Path(f"{plot}_step.png"), condition)
+        plot_loop(loops, Path(f"{plot}_loop.png"), condition.text())
+        plot_step(folder, Path(f"{plot}_step.png"), condition.text())
     return figures
 
 
-def noise(corner, temperature, supply, plot):
-    folder = run_folder("noise", corner, temperature, supply)
-    run_bench("noise", folder, corner, temperature, supply)
+def noise(condition, plot):
+    folder = run_folder("noise", condition)
+    run_bench("noise", folder, condition)
     figures = post.noise(folder)
     if plot:
         frequency, density = measure.read_wrdata(folder / "noise.txt", min_rows=10).values()
-        plot_noise(frequency, density, Path(plot), f"{corner}, {temperature:g} C, {supply:g} V")
+        plot_noise(frequency, density, Path(plot), condition.text())
     return figures
 
 
@@ -221,21 +302,36 @@ def plot_noise(frequency, density, path, condition):
     save(figure, path)
 
 
+class OneLineParser(argparse.ArgumentParser):
+    def error(self, message):
+        print(f"{self.prog}: {message}", file=sys.stderr)
+        sys.exit(2)
+
+
 def main(arguments):
-    parser = argparse.ArgumentParser(prog="python3 -m cesloadbuffer.sim")
+    parser = OneLineParser(prog="python3 -m cesloadbuffer.sim")
     parser.add_argument("job", choices=("sim", "noise"))
     parser.add_argument("--corner", default="tt")
-    parser.add_argument("--temp", default="27")
-    parser.add_argument("--vdd", default="1.8")
+    parser.add_argument("--temp")
+    parser.add_argument("--vdd")
+    parser.add_argument("--rc")
     parser.add_argument("--plot", default="")
     options = parser.parse_args(arguments)
+
+    # Check the command line
     try:
-        temperature, supply = check_arguments(options.corner, options.temp, options.vdd)
+        condition = resolve(options.corner, options.temp, options.vdd, options.rc)
+    except SimulationError as error:
+        print(f"cesloadbuffer.sim: {error}", file=sys.stderr)
+        return 2
+    print(f"cesloadbuffer.sim: {options.job} at {condition.text()}", file=sys.stderr, flush=True)
+
+    try:
         need_tools()
         if options.job == "sim":
-            figures = simulate(options.corner, temperature, supply, options.plot)
+            figures = simulate(condition, options.plot)
         else:
-            figures = noise(options.corner, temperature, supply, options.plot)
+            figures = noise(condition, options.plot)
     except (SimulationError, MeasurementError) as error:
         print(f"cesloadbuffer.sim: {error}", file=sys.stderr)
         return 1

@@ -10,7 +10,7 @@ import time
 from pathlib import Path
 from typing import NamedTuple
 
-from cesloadbuffer.sim import ROOT, SPICEINIT, SimulationError, check_arguments, need_tools
+from cesloadbuffer.sim import ROOT, SPICEINIT, SimulationError, model_lines, need_tools, resolve
 
 MODES = ("normal", "iddq", "bias")
 PROGRAM = "cesloadbuffer.tester"
@@ -44,9 +44,8 @@ class Limit(NamedTuple):
 
 
 # Datasheet limits of the test program
-# The supply current's limit holds at the typical condition alone, so it is
-# printed but not judged at any other corner, temperature or supply.
-TYPICAL = ("tt", 27.0, 1.8)
+# The supply current's limit holds at the typical condition alone (tt, R and C
+# typical, 27 C, 1.8 V), so it is printed but not judged anywhere else.
 LIMITS = (
     Limit("normal", "track_0v4_mv", "tracking error at 0.4 V", "mV", None, 4, 3),
     Limit("normal", "track_0v2_mv", "tracking error at 0.2 V", "mV", None, 4, 3),
@@ -129,18 +128,18 @@ print pin_ua track_0v4_mv
 }
 
 
-def deck(mode, corner, temperature, supply):
+def deck(mode, condition):
     plan = PLANS[mode]
     code1, code0 = plan["code"]
-    models = f"{os.environ['PDK_ROOT']}/sky130A/libs.tech/combined/sky130.lib.spice"
+    models = "\n".join(model_lines(condition.process, condition.passives))
     return f"""\
 * cesloadbuffer tester, {mode} mode
-.lib {models} {corner}
+{models}
 .include {ROOT}/cells/cesloadbuffer.spice
 .include {ROOT}/build/tm_ctrl_gates.spice
 .include {ROOT}/benches/tm_frame.inc
-.param vdd={supply:g}
-.temp {temperature:g}
+.param vdd={condition.supply:g}
+.temp {condition.temperature:g}
 
 * Supply ramp with reset low
 vdd vdd 0 pwl(0 0 1u {{vdd}})
@@ -186,8 +185,8 @@ echo "{END_MARK}"
 
 # Run
 
-def run_folder(mode, corner, temperature, supply):
-    return ROOT / "build" / "tester" / f"{mode}_{corner}_{temperature:g}C_{supply:g}V"
+def run_folder(mode, condition):
+    return ROOT / "build" / "tester" / f"{mode}_{condition.stem()}"
 
 
 def run_ngspice(folder, text):
@@ -284,37 +283,36 @@ def main(arguments):
     parser = OneLineParser(prog=f"python3 -m {PROGRAM}")
     parser.add_argument("--mode", required=True)
     parser.add_argument("--corner", default="tt")
-    parser.add_argument("--temp", default="27")
-    parser.add_argument("--vdd", default="1.8")
+    parser.add_argument("--temp")
+    parser.add_argument("--vdd")
+    parser.add_argument("--rc")
     options = parser.parse_args(arguments)
 
     # Check the command line
     try:
         if options.mode not in MODES:
             raise SimulationError(f"unknown mode {options.mode!r}; allowed: {', '.join(MODES)}")
-        temperature, supply = check_arguments(options.corner, options.temp, options.vdd)
+        condition = resolve(options.corner, options.temp, options.vdd, options.rc)
     except SimulationError as error:
         print(f"{PROGRAM}: {error}", file=sys.stderr)
         return USAGE
 
     # Run the deck and read the figures
-    condition = f"{options.corner}, {temperature:g} C, {supply:g} V"
     started = time.monotonic()
     try:
         need_tools()
-        folder = run_folder(options.mode, options.corner, temperature, supply)
-        print(f"{PROGRAM}: running {options.mode} mode at {condition} in {folder.relative_to(ROOT)}",
+        folder = run_folder(options.mode, condition)
+        print(f"{PROGRAM}: running {options.mode} mode at {condition.text()} in {folder.relative_to(ROOT)}",
               file=sys.stderr, flush=True)
-        text = run_ngspice(folder, deck(options.mode, options.corner, temperature, supply))
+        text = run_ngspice(folder, deck(options.mode, condition))
         figures = parse_log(text, options.mode)
     except (SimulationError, TesterError) as error:
         print(f"{PROGRAM}: {error}", file=sys.stderr)
         return BROKEN
     print(f"{PROGRAM}: {options.mode} mode ran in {time.monotonic() - started:.0f} s", file=sys.stderr)
 
-    typical = (options.corner, temperature, supply) == TYPICAL
-    results = judge(options.mode, figures, typical)
-    print(table(options.mode, condition, results))
+    results = judge(options.mode, figures, condition.typical())
+    print(table(options.mode, condition.text(), results))
     return FAILED if any(passed is False for _, _, passed in results) else PASSED
 
 

@@ -61,7 +61,7 @@ def test_good_log_passes(monkeypatch, capsys, tmp_path, mode):
     status, out, err = run_on_log(monkeypatch, capsys, tmp_path, ["--mode", mode], case(f"tester_{mode}.log"))
     assert status == tester.PASSED, err
     lines = out.splitlines()
-    assert lines[0] == f"cesloadbuffer tester, {mode} mode, tt, 27 C, 1.8 V"
+    assert lines[0] == f"cesloadbuffer tester, {mode} mode, tt, R and C typical, 27 C, 1.8 V"
     assert len(lines) == len(tester.limits_of(mode)) + 3
     assert all(line.endswith("PASS") for line in lines[2:])
     assert "FAIL" not in out
@@ -139,7 +139,9 @@ def test_faulty_log_names_its_fault(old, new, words):
 
 @pytest.mark.parametrize("arguments, words", [
     (["--mode", "scan"], "unknown mode 'scan'; allowed: normal, iddq, bias"),
-    (["--mode", "iddq", "--corner", "nokit"], "unknown corner 'nokit'"),
+    (["--mode", "iddq", "--corner", "nokit"], "unknown corner 'nokit'; allowed: tt, ss_hot, ss_cold, ff_cold, or a process"),
+    (["--mode", "iddq", "--corner", "ss_cold", "--rc", "nom"], "unknown R and C 'nom'; allowed: typical, high, low"),
+    (["--mode", "normal", "--corner", "ss_hot", "--temp", "130"], "allowed: -40 to 125"),
     (["--mode", "iddq", "--temp", "150"], "allowed: -40 to 125"),
     (["--mode", "bias", "--vdd", "2.5"], "allowed: 1.62 to 1.98"),
 ])
@@ -197,12 +199,52 @@ def test_failing_ngspice_run_is_refused(monkeypatch, tmp_path):
 
 
 def test_deck_takes_mode_corner_temperature_and_supply(monkeypatch, tmp_path):
-    print("writing a bias deck at ss, -40 C, 1.62 V")
+    print("writing a bias deck at ss, R and C high, -40 C, 1.62 V")
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
-    lines = tester.deck("bias", "ss", -40, 1.62).splitlines()
+    kit = f"{tmp_path}/sky130A/libs.tech/combined"
+    lines = tester.deck("bias", sim.resolve("ss", "-40", "1.62")).splitlines()
     assert lines[0] == "* cesloadbuffer tester, bias mode"
-    assert f".lib {tmp_path}/sky130A/libs.tech/combined/sky130.lib.spice ss" in lines
+    assert not any(line.startswith(".lib") for line in lines)
+    assert {f".include {kit}/continuous/parameters_fet_ss.spice", f".include {kit}/corners/ss.spice",
+            f".include {kit}/continuous/parameters_res_high.spice",
+            f".include {kit}/rescap/res_high__cap_high.spice"} <= set(lines)
     assert {".temp -40", ".param vdd=1.62", "set num_threads=1", "tran 20n 26u"} <= set(lines)
     assert any(line.startswith("xframe ") and line.endswith("code1=1 code0=0") for line in lines)
     assert any(line.endswith("/build/tm_ctrl_gates.spice") for line in lines)
     assert not any("d_cosim" in line or "tm_ctrl_cosim" in line for line in lines)
+
+
+@pytest.mark.parametrize("arguments, title, folder, passives, temperature", [
+    (["--corner", "ss_hot"], "ss_hot (ss, R and C high), 125 C, 1.62 V", "bias_ss_rchigh_125C_1.62V", "high", "125"),
+    (["--corner", "ss", "--temp", "125"], "ss, R and C high, 125 C, 1.8 V", "bias_ss_rchigh_125C_1.8V", "high", "125"),
+    (["--corner", "ss", "--temp", "125", "--rc", "typical"], "ss, R and C typical, 125 C, 1.8 V",
+     "bias_ss_rctypical_125C_1.8V", "typical", "125"),
+    (["--corner", "ff_cold", "--vdd", "1.62"], "ff_cold (ff, R and C low), -40 C, 1.62 V", "bias_ff_rclow_-40C_1.62V",
+     "low", "-40"),
+])
+def test_corner_sets_the_title_deck_and_folder(monkeypatch, capsys, tmp_path, arguments, title, folder, passives,
+                                               temperature):
+    print(f"running bias mode with {' '.join(arguments)}")
+    decks = []
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    monkeypatch.setattr(tester, "need_tools", lambda: None)
+    monkeypatch.setattr(tester, "run_ngspice",
+                        lambda where, text: decks.append((where, text)) or case("tester_bias.log"))
+    capsys.readouterr()
+    assert tester.main(["--mode", "bias", *arguments]) == tester.PASSED
+    out, err = capsys.readouterr()
+    assert out.splitlines()[0] == f"cesloadbuffer tester, bias mode, {title}"
+    assert err.startswith(f"cesloadbuffer.tester: running bias mode at {title} in build/tester/{folder}\n")
+
+    where, text = decks[0]
+    assert where == tester.ROOT / "build" / "tester" / folder
+    assert f"/rescap/res_{passives}__cap_{passives}.spice\n" in text
+    assert f"\n.temp {temperature}\n" in text
+
+
+def test_supply_current_is_not_judged_away_from_typical_passives(monkeypatch, capsys, tmp_path):
+    print("judging a supply current of 1.25 mA at tt with R and C high")
+    log = case("tester_normal.log").replace(SUPPLY_LINE, "supply_ma = 1.250000e+00")
+    status, out, _ = run_on_log(monkeypatch, capsys, tmp_path, ["--mode", "normal", "--rc", "high"], log)
+    assert status == tester.PASSED
+    assert next(line for line in out.splitlines() if line.startswith("supply current")).endswith("not judged")

@@ -87,8 +87,24 @@ Set up the Python package and build the controller:
 
 Run the buffer at one corner, and the noise with its plot:
 
+    make sim CORNER=ss_cold
+    make noise CORNER=ss_cold
+
+CORNER names one of the locked corners, which sets the process, R and C, temperature and supply:
+
+| Corner | Process | R and C | Temperature (C) | Supply (V) |
+|---|---|---|---|---|
+| tt | tt | typical | 27 | 1.8 |
+| ss_hot | ss | high | 125 | 1.62 |
+| ss_cold | ss | high | -40 | 1.62 |
+| ff_cold | ff | low | -40 | 1.98 |
+
+CORNER can also be a process (tt, ss, ff, sf or fs), which runs at 27 C and 1.8 V with R and C high for ss, low for ff and typical for sf and fs, as the locked corners pair them. TEMP (-40 to 125 C), VDD (1.62 to 1.98 V) and RC (typical, high or low) override what the corner sets, and make passes them on only when you give them:
+
     make sim CORNER=ss TEMP=-40 VDD=1.62
-    make noise
+    make sim CORNER=ss_hot RC=typical
+
+Each run first prints its condition with the R and C that it used on stderr (for example `cesloadbuffer.sim: sim at ss, R and C high, -40 C, 1.62 V`). The decks include the kit's parameter, corner and rescap files for that process and R and C, as the sign-off run decks do, because the kit's .lib sections load nominal R and C at every process.
 
 Draw the core into build/gds/core.gds and its picture, and check the layout against the schematic in seconds:
 
@@ -117,10 +133,10 @@ Run the tests and sign-off as CI does:
 
 The test program runs the whole IP on transistors as a production tester drives it, and judges each figure against its datasheet limit. Its deck holds the schematic netlists of the core, bias and testmode, the controller as its gate netlist (build/tm_ctrl_gates.spice from `make logic`) and the kit's models at the chosen corner. Run one mode, or all three in turn:
 
-    python3 -m cesloadbuffer.tester --mode normal|iddq|bias [--corner tt] [--temp 27] [--vdd 1.8]
-    make tester CORNER=ss TEMP=-40 VDD=1.62
+    python3 -m cesloadbuffer.tester --mode normal|iddq|bias [--corner tt] [--temp 27] [--vdd 1.8] [--rc typical]
+    make tester CORNER=ss_hot
 
---corner takes tt, ss, ff, sf or fs, --temp takes -40 to 125 C and --vdd 1.62 to 1.98 V. Each run writes its deck (tester.sp), .spiceinit and ngspice log (tester.log) into its own folder, build/tester/MODE_CORNER_TEMPC_VDDV (for example build/tester/iddq_tt_27C_1.8V). `make test` runs the three modes at tt.
+--corner, --temp, --vdd and --rc take the corners and values of `make sim` (CORNER, TEMP, VDD and RC above). Each run writes its deck (tester.sp), .spiceinit and ngspice log (tester.log) into its own folder, build/tester/MODE_PROCESS_rcRC_TEMPC_VDDV (for example build/tester/iddq_tt_rctypical_27C_1.8V), so a locked corner and the same condition given as a process share one folder. `make test` runs the three modes at tt.
 
 The deck ramps vdd in 1 us with rst_n low and releases rst_n at 2 us. The mode's frame (benches/tm_frame.inc) starts at 2.5 us, so the mode is loaded at 10 us. Every digital pin is driven through 1 kOhm with 1 ns edges, the input through 50 Ohm, and ibias_tp is held at 0.9 V through 1 kOhm. The output drives 1 nF in parallel with 25 kOhm. Each figure is the average over a window of the transient:
 
@@ -138,11 +154,11 @@ The deck ramps vdd in 1 us with rst_n low and releases rst_n at 2 us. The mode's
 
 The limits are kept in one table, LIMITS in cesloadbuffer/tester.py. After the bias starts and after each input step, the DFC filter rings with a period of about 6 us, so each window of the normal and bias modes spans one period and starts at least 2 us after a step. In power-down only the load discharges the output, with a time constant of 25 us, which is why the IDDQ mode runs to 50 us.
 
-The supply current's limit holds at the typical condition (tt, 27 C, 1.8 V), as in the specification, so at any other condition the program prints that figure as not judged. It reaches 1.25 mA at 125 C, as doc/design_notes.md explains. Every other limit is judged at every condition.
+The supply current's limit holds at the typical condition (tt, R and C typical, 27 C, 1.8 V), as in the specification, so at any other condition the program prints that figure as not judged. It reaches 1.25 mA at 125 C, as doc/design_notes.md explains. Every other limit is judged at every condition.
 
 The table at tt, 27 C and 1.8 V for the normal mode reads:
 
-    cesloadbuffer tester, normal mode, tt, 27 C, 1.8 V
+    cesloadbuffer tester, normal mode, tt, R and C typical, 27 C, 1.8 V
     Figure                    Value  Unit  Limit        Result
     tracking error at 0.4 V   0.089  mV    at most 4    PASS
     tracking error at 0.2 V   0.082  mV    at most 4    PASS
@@ -157,7 +173,7 @@ The table goes to stdout, and progress and errors go to stderr. Any status other
 |---|---|
 | 0 | every figure was read and passes |
 | 1 | every figure was read, and at least one is outside its limit (FAIL) |
-| 2 | wrong command line: unknown mode or corner, temperature or supply out of range |
+| 2 | wrong command line: unknown mode, corner or R and C, temperature or supply out of range |
 | 3 | the test could not be run or read: ngspice, the PDK or the gate netlist is missing, ngspice exited with an error, or the log lacks a figure, holds a garbled or non-finite one, reports an error or stops before the end of the transient |
 
 At tt a mode takes 17 to 24 s on one core, of which about 12 s go to loading the kit's models.
@@ -203,10 +219,12 @@ step.meta holds `rise_at`, `fall_at` (seconds) and `step_v` (volts), one `key = 
 
 The simulation driver behind `make sim` and `make noise` runs the project's benches on the schematic netlists with the corner's models:
 
-    python3 -m cesloadbuffer.sim sim --corner ss --temp -40 --vdd 1.62 [--plot STEM]
-    python3 -m cesloadbuffer.sim noise [--corner tt --temp 27 --vdd 1.8] [--plot FILE]
+    python3 -m cesloadbuffer.sim sim [--corner ss_cold] [--temp -40] [--vdd 1.62] [--rc high] [--plot STEM]
+    python3 -m cesloadbuffer.sim noise [--corner tt] [--temp 27] [--vdd 1.8] [--rc typical] [--plot FILE]
 
-With --plot STEM, sim also writes STEM_loop.png (0.7, 1 and 1.3 nF) and STEM_step.png. It needs the controller's gate netlist from `make logic`.
+The options take the corners and values of `make sim`, and the runs go to build/sim/PROCESS_rcRC_TEMPC_VDDV. With --plot STEM, sim also writes STEM_loop.png (0.7, 1 and 1.3 nF) and STEM_step.png. It needs the controller's gate netlist from `make logic`.
+
+Before each ngspice run the driver removes the files that the bench writes (loopgain.txt, step.txt, step.meta or noise.txt) and its log. A run whose ngspice writes nothing therefore fails with one line on stderr and status 1, rather than printing the figures of the run before. A wrong command line exits with status 2.
 
 ## Layout of the repository
 
