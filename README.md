@@ -159,12 +159,12 @@ The supply current's limit holds at the typical condition (tt, R and C typical, 
 The table at tt, 27 C and 1.8 V for the normal mode reads:
 
     cesloadbuffer tester, normal mode, tt, R and C typical, 27 C, 1.8 V
-    Figure                    Value  Unit  Limit        Result
-    tracking error at 0.4 V   0.089  mV    at most 4    PASS
-    tracking error at 0.2 V   0.082  mV    at most 4    PASS
-    tracking error at 0.6 V   0.130  mV    at most 4    PASS
-    supply current            1.028  mA    at most 1.2  PASS
-    tester-pin current       0.0000  uA    at most 0.1  PASS
+    Figure                    Value  Unit  Limit                   Result
+    tracking error at 0.4 V   0.089  mV    at most 4               PASS
+    tracking error at 0.2 V   0.082  mV    at most 4               PASS
+    tracking error at 0.6 V   0.130  mV    at most 4               PASS
+    supply current            1.028  mA    at most 1.2 at typical  PASS
+    tester-pin current       0.0000  uA    at most 0.1             PASS
     normal mode: PASS
 
 The table goes to stdout, and progress and errors go to stderr. Any status other than 0 and 1 comes with one line on stderr that names the fault.
@@ -176,7 +176,7 @@ The table goes to stdout, and progress and errors go to stderr. Any status other
 | 2 | wrong command line: unknown mode, corner or R and C, temperature or supply out of range |
 | 3 | the test could not be run or read: ngspice, the PDK or the gate netlist is missing, ngspice exited with an error, or the log lacks a figure, holds a garbled or non-finite one, reports an error or stops before the end of the transient |
 
-At tt a mode takes 17 to 24 s on one core, of which about 12 s go to loading the kit's models.
+At tt a mode takes 5 to 6 s on one core.
 
 ## Behavioural model
 
