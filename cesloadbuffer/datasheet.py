@@ -17,10 +17,15 @@ CORNER_ORDER = ("tt", "ss_hot", "ss_cold", "ff_cold")
 # Rows in print order, with a short name and the source of their figures
 ROWS = {
     "ugb": ("unity-gain bandwidth, 1 nF", "extracted"),
+    "ugb_light": ("unity-gain bandwidth, light load, 0.1 and 0.3 nF", "extracted"),
     "pm": ("phase margin, 0.7 to 1.3 nF", "extracted"),
+    "pm_mid": ("phase margin, 0.3 and 0.5 nF", "extracted"),
+    "pm_light": ("phase margin, light load, 0.1 and 0.3 nF", "extracted"),
     "core_pm": ("phase margin of the drawn core alone, 1.3 nF", "extracted, core.toml"),
     "gain_margin": ("gain margin, 0.7 to 1.3 nF", "extracted"),
+    "gain_margin_light": ("gain margin, light load, 0.1 and 0.3 nF", "extracted"),
     "settling": ("settling to 1% of a 0.4 V step", "extracted"),
+    "settling_light": ("settling to 1% of a 0.4 V step, light load, 0.1 nF", "extracted"),
     "overshoot": ("overshoot of either step (own row)", "extracted"),
     "noise": ("input noise at 10 kHz", "extracted"),
     "noise_integrated": ("input noise, 10 Hz to 100 kHz (stretch)", "extracted"),
