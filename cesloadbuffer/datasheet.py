@@ -33,6 +33,7 @@ ROWS = {
     "offset_systematic": ("offset without mismatch (own row)", "extracted"),
     "psrr": ("supply rejection at 10 kHz (stretch)", "extracted"),
     "supply_current": ("supply current, normal mode", "extracted"),
+    "supply_current_corners": ("supply current, normal mode, every locked corner (stretch)", "extracted"),
     "iddq": ("supply current, IDDQ mode, 125 C", "extracted"),
     "startup": ("start-up after 90% of the supply", "extracted"),
     "function_typical": ("tracking error, whole IP with controller, tt row", "extracted"),
