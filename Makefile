@@ -67,7 +67,7 @@ rc-check: tools logic layout
 	@$(PYTHON) scripts/rc_check.py
 
 # Block benches at the crossings of the ranges, outside CI
-crossings: tools logic
+crossings: tools logic layout
 	@$(PYTHON) -m cesloadbuffer.crossings --jobs $(CROSSINGS_JOBS)
 
 pytest:

@@ -1,6 +1,7 @@
 """Block benches at the crossings of the ranges"""
 
 import argparse
+import csv
 import json
 import math
 import re
@@ -15,15 +16,22 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 PROJECT_CONFIG = "signoff/cesloadbuffer.toml"
 CONFIG = "build/crossings.toml"
+EXTRACTED_CONFIG = "build/crossings_extracted.toml"
 RUNS_FOLDER = "build/crossings"
 REPORT = "doc/crossings.md"
+TABLE = "doc/crossings.csv"
+TABLE_FIELDS = ["crossing", "process", "vdd", "temp", "res", "cap", "block", "bench", "row", "source",
+                "stretch", "netlist", "limit", "worst", "unit", "where", "result", "run"]
 
-# Slow and cold, fast and hot at the low supply, and passives against transistors
+# Slow and cold, fast and hot, and passives against transistors
+# The supply current peaks at ff_hot_rc_low, because the master current is PTAT over R.
 CROSSINGS = [
     {"name": "ss_cold_rc_low", "process": "ss", "vdd": 1.62, "temp": -40, "res": "low", "cap": "low"},
     {"name": "ff_hot_1v62", "process": "ff", "vdd": 1.62, "temp": 125},
+    {"name": "ff_hot_1v62_rc_low", "process": "ff", "vdd": 1.62, "temp": 125, "res": "low", "cap": "low"},
     {"name": "ss_hot_rc_low", "process": "ss", "vdd": 1.62, "temp": 125, "res": "low", "cap": "low"},
     {"name": "ff_cold_rc_high", "process": "ff", "vdd": 1.98, "temp": -40, "res": "high", "cap": "high"},
+    {"name": "ff_hot_rc_low", "process": "ff", "vdd": 1.98, "temp": 125, "res": "low", "cap": "low"},
 ]
 
 
@@ -40,6 +48,7 @@ class Run:
     at: dict
     checks: list
     options: list = field(default_factory=list)
+    extracted: bool = False
 
     def points(self):
         points = [{}]
@@ -55,6 +64,7 @@ RUNS = [
     Run("core", "offset", {"vcm": ["0.2", "0.6"]}, [Check("offset_systematic")], ["--samples", "0"]),
     Run("testmode", "iddq", {"temp": ["125"]}, [Check("iddq")]),
     Run("testmode", "function", {}, [Check("tester_current")]),
+    Run("cesloadbuffer", "current", {}, [Check("supply_current_corners")], extracted=True),
 ]
 
 
@@ -81,6 +91,19 @@ class Verdict:
     where: str
     passed: bool
     note: str
+    stretch: bool = False
+    netlist: str = "schematic"
+
+    @property
+    def failed(self):
+        """A stretch row over its limit is shown but fails nothing, unlike one that could not be read."""
+        return not self.passed and (not self.stretch or bool(self.note))
+
+    @property
+    def result(self):
+        if self.passed:
+            return "pass"
+        return "FAIL" if self.failed else "over (stretch)"
 
 
 def condition_key(text):
@@ -200,7 +223,8 @@ def judge(corner, run, check, row, points, garbled, status):
         problems.append("no point of the run applies to the row")
     passed = not problems and margin(worst, row) >= 0
     return Verdict(corner, run.block, run.bench, check.row, row["source"], limit_text(row),
-                   row.get("unit", ""), worst, worst_where, passed, ", ".join(problems))
+                   row.get("unit", ""), worst, worst_where, passed, ", ".join(problems), row.get("stretch", False),
+                   "extracted" if run.extracted else "schematic")
 
 
 # Configuration for the crossings
@@ -246,12 +270,14 @@ def table_text(header, table):
     return "\n".join(lines) + "\n"
 
 
-def config_text(project, locked, corners):
+def config_text(project, locked, corners, extracted=False):
     text = [f"# Crossing corners, written by python3 -m cesloadbuffer.crossings from {PROJECT_CONFIG}\n"]
     text.append(f"kind = {toml_value(locked['kind'])}\nkit = {toml_value(locked['kit'])}\n")
     text.append(table_text("[models]", locked["models"]))
     text += [table_text("[[corner]]", corner) for corner in corners]
     text.append(table_text("[library]", project["library"]))
+    if extracted:
+        text += [table_text("[[cell]]", cell) for cell in project.get("cell", [])]
     if "spice" in project:
         text.append(table_text("[spice]", project["spice"]))
     text += [table_text("[[bench]]", bench) for bench in project["bench"]]
@@ -261,15 +287,17 @@ def config_text(project, locked, corners):
 def write_config():
     project = tomllib.loads((ROOT / PROJECT_CONFIG).read_text())
     locked = next(part for part in included(project) if "kind" in part)
-    path = ROOT / CONFIG
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(config_text(project, locked, CROSSINGS))
+    for name, extracted in ((CONFIG, False), (EXTRACTED_CONFIG, True)):
+        path = ROOT / name
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(config_text(project, locked, CROSSINGS, extracted))
 
 
 # Running the benches
 
 def simulate(corner, run):
-    command = ["signoff", "sim", CONFIG, run.bench, "--corner", corner, "-j", "1",
+    config = EXTRACTED_CONFIG if run.extracted else CONFIG
+    command = ["signoff", "sim", config, run.bench, "--corner", corner, "-j", "1",
                "--out", f"{RUNS_FOLDER}/{corner}/{run.bench}", *run.options]
     for name, values in run.at.items():
         command += ["--at", f"{name}={','.join(values)}"]
@@ -292,8 +320,9 @@ def number_text(value):
     return "none" if value is None else f"{value:.4g}"
 
 
-def report_text(verdicts, outcomes, wall_seconds):
-    failed = [verdict for verdict in verdicts if not verdict.passed]
+def report_text(verdicts, outcomes, wall_seconds, corners=CROSSINGS, run="an unnamed run"):
+    failed = [verdict for verdict in verdicts if verdict.failed]
+    over = [verdict for verdict in verdicts if not verdict.passed and not verdict.failed]
     lines = [
         "# Crossings of the specification's ranges",
         "",
@@ -302,14 +331,17 @@ def report_text(verdicts, outcomes, wall_seconds):
         "",
         "The locked corners pair slow transistors with high resistors and capacitors and fast ones with low. "
         "At the crossings below, each block's shortest bench is run once on the schematic netlists with "
-        f"`signoff sim {CONFIG} BENCH --corner NAME`. The configuration is written from {PROJECT_CONFIG} "
-        "with these corners in place of the locked ones, and it holds no rows. Every figure is judged "
-        "here against its row, which is the specification's (locked) or the project's own.",
+        f"`signoff sim {CONFIG} BENCH --corner NAME`. The current bench is run on the drawn core's "
+        f"extraction with bias and testmode as schematic, as in sign-off, with {EXTRACTED_CONFIG}. "
+        f"Both configurations are written from {PROJECT_CONFIG} "
+        "with these corners in place of the locked ones, and they hold no rows. Every figure is judged "
+        "here against its row, which is the specification's (locked) or the project's own. "
+        "A stretch row over its limit is marked as over and fails nothing.",
         "",
         "| Crossing | Process | vdd (V) | Temperature (C) | Resistors and capacitors |",
         "|---|---|---|---|---|",
     ]
-    for corner in CROSSINGS:
+    for corner in corners:
         passives = corner.get("res", "typical")
         lines.append(f"| {corner['name']} | {corner['process']} | {corner['vdd']} | {corner['temp']} | {passives} |")
 
@@ -324,7 +356,7 @@ def report_text(verdicts, outcomes, wall_seconds):
         lines.append(
             f"| {verdict.corner} | {verdict.block} | {verdict.bench} | {verdict.row} | {verdict.source} "
             f"| {verdict.limit} | {number_text(verdict.worst)} | {verdict.unit} | {verdict.where} "
-            f"| {'pass' if verdict.passed else 'FAIL'} |"
+            f"| {verdict.result} |"
         )
 
     lines += ["", "## Failures", ""]
@@ -334,37 +366,88 @@ def report_text(verdicts, outcomes, wall_seconds):
             lines.append(f"- {verdict.row} at {verdict.corner} ({verdict.bench}): {reason}.")
     else:
         lines.append("Every row was met at every crossing.")
+    if over:
+        lines += ["", "These stretch rows are over their limit:", ""]
+        for verdict in over:
+            lines.append(f"- {verdict.row} at {verdict.corner} ({verdict.bench}): "
+                         f"{number_text(verdict.worst)} {verdict.unit} against {verdict.limit}.")
 
     lines += [
         "",
         "## Runs",
         "",
         "The iddq bench is run at 125 C, as its row requires, with the process, supply and passives of the "
-        "crossing. The offset bench runs without mismatch. Each run's output is kept in the log named below.",
+        "crossing. The offset bench runs without mismatch. The current bench reads the supply current of the "
+        "whole IP in normal mode with the input at 0.4 V. The specification limits it at typical alone, so "
+        "its row here is the project's stretch row at every corner. Each run's output is kept in the log "
+        "named below.",
         "",
-        "| Crossing | Bench | Points | Status | Time (s) | Log |",
-        "|---|---|---|---|---|---|",
+        "| Crossing | Bench | Netlist | Points | Status | Time (s) | Log |",
+        "|---|---|---|---|---|---|---|",
     ]
     for outcome in outcomes:
         points = "; ".join(f"{name} {', '.join(values)}" for name, values in outcome.run.at.items()) or "-"
-        lines.append(f"| {outcome.corner} | {outcome.run.bench} | {points} | {outcome.status} "
+        netlist = "extracted" if outcome.run.extracted else "schematic"
+        lines.append(f"| {outcome.corner} | {outcome.run.bench} | {netlist} | {points} | {outcome.status} "
                      f"| {outcome.seconds:.0f} | {outcome.log} |")
-    lines += ["", f"The whole run took {wall_seconds:.0f} s of wall time.", ""]
+    lines += ["", f"The figures are from {run}, which took {wall_seconds:.0f} s of wall time.", ""]
     return "\n".join(lines)
+
+
+def table_rows(verdicts, corners, run):
+    """One record a verdict for doc/crossings.csv, with the crossing's conditions."""
+    conditions = {corner["name"]: corner for corner in corners}
+    records = []
+    for verdict in verdicts:
+        corner = conditions[verdict.corner]
+        records.append({
+            "crossing": verdict.corner, "process": corner["process"], "vdd": corner["vdd"],
+            "temp": corner["temp"], "res": corner.get("res", "typical"), "cap": corner.get("cap", "typical"),
+            "block": verdict.block, "bench": verdict.bench, "row": verdict.row, "source": verdict.source,
+            "stretch": "yes" if verdict.stretch else "no", "netlist": verdict.netlist, "limit": verdict.limit,
+            "worst": "" if verdict.worst is None else repr(verdict.worst), "unit": verdict.unit,
+            "where": verdict.where, "result": verdict.result, "run": run,
+        })
+    return records
+
+
+def write_table(path, records):
+    with open(path, "w", newline="") as table:
+        writer = csv.DictWriter(table, fieldnames=TABLE_FIELDS, lineterminator="\n")
+        writer.writeheader()
+        writer.writerows(records)
+
+
+def run_name():
+    """The commit and date of this run, for the report and the documents that quote it."""
+    def git(*arguments):
+        result = subprocess.run(["git", *arguments], cwd=ROOT, capture_output=True, text=True)
+        return result.stdout.strip() if result.returncode == 0 else ""
+
+    commit = git("rev-parse", "--short", "HEAD") or "unknown"
+    if git("status", "--porcelain", "--untracked-files=no"):
+        commit += " with local changes"
+    return f"the crossings run at commit {commit} on {time.strftime('%Y-%m-%d')}"
 
 
 def main(arguments=None):
     parser = argparse.ArgumentParser(prog="python3 -m cesloadbuffer.crossings")
     parser.add_argument("--jobs", type=int, default=3, help="signoff sim runs at once, one core each")
+    parser.add_argument("--only", action="append", metavar="CROSSING",
+                        choices=[corner["name"] for corner in CROSSINGS],
+                        help="run this crossing alone (repeatable); the report then holds only these")
     options = parser.parse_args(arguments)
 
     start = time.monotonic()
+    name = run_name()
+    corners = [corner for corner in CROSSINGS if not options.only or corner["name"] in options.only]
     rows = load_rows()
     write_config()
-    print(f"crossings: wrote {CONFIG}", flush=True)
+    print(f"crossings: wrote {CONFIG} and {EXTRACTED_CONFIG}", flush=True)
 
-    # Run every bench at every crossing
-    cases = [(corner["name"], run) for corner in CROSSINGS for run in RUNS]
+    # Run every bench at every chosen crossing
+    print(f"crossings: {len(corners)} of {len(CROSSINGS)} crossings, {len(RUNS)} benches each", flush=True)
+    cases = [(corner["name"], run) for corner in corners for run in RUNS]
     with ThreadPoolExecutor(max_workers=max(1, options.jobs)) as pool:
         outcomes = list(pool.map(lambda case: simulate(*case), cases))
 
@@ -376,9 +459,11 @@ def main(arguments=None):
             verdicts.append(judge(outcome.corner, outcome.run, check, rows[check.row], points, garbled, outcome.status))
 
     wall_seconds = time.monotonic() - start
-    (ROOT / REPORT).write_text(report_text(verdicts, outcomes, wall_seconds))
-    failures = sum(not verdict.passed for verdict in verdicts)
-    print(f"crossings: wrote {REPORT}, {len(verdicts)} checks, {failures} failed, {wall_seconds:.0f} s", flush=True)
+    (ROOT / REPORT).write_text(report_text(verdicts, outcomes, wall_seconds, corners, name))
+    write_table(ROOT / TABLE, table_rows(verdicts, corners, name))
+    failures = sum(verdict.failed for verdict in verdicts)
+    print(f"crossings: wrote {REPORT} and {TABLE}, {len(verdicts)} checks, {failures} failed, "
+          f"{wall_seconds:.0f} s", flush=True)
     return 1 if failures else 0
 
 

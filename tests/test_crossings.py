@@ -1,5 +1,6 @@
 """Crossings driver: reading and judging figures"""
 
+import csv
 import tomllib
 
 import pytest
@@ -13,6 +14,9 @@ PM_ROW = {"name": "pm", "figure": "stability.pm_deg", "min": 45, "unit": "deg", 
 STARTUP_ROW = {"name": "startup", "figure": "startup.start_us", "max": 20, "unit": "us", "source": "specification"}
 OFFSET_ROW = {"name": "offset_systematic", "figure": "offset.offset_mv", "min": -0.5, "max": 0.5,
               "unit": "mV", "source": "project"}
+CURRENT = next(run for run in crossings.RUNS if run.bench == "current")
+CURRENT_ROW = {"name": "supply_current_corners", "figure": "current.idd_ma", "max": 1.2, "unit": "mA",
+               "stretch": True, "source": "project"}
 
 STABILITY_OUTPUT = """\
 stability ss_cold_rc_low cload=1n vcm=0.2: iq_ma=0.75232, ugb_hz=2.0632e+06, pm_deg=66.704, gm_db=17.064
@@ -135,6 +139,76 @@ def test_every_check_names_a_row_of_its_bench():
             assert all(value in run.at[name] for name, value in check.where.items())
 
 
+def judge_current(output, status=0):
+    points, garbled = crossings.parse_output(output, "current", "ff_hot_rc_low")
+    check = crossings.Check("supply_current_corners")
+    return crossings.judge("ff_hot_rc_low", CURRENT, check, CURRENT_ROW, points, garbled, status)
+
+
+def test_stretch_row_over_its_limit_fails_nothing():
+    print("judging a supply current over the typical limit at a hot crossing")
+    verdict = judge_current("current ff_hot_rc_low: idd_a=-0.0014924, idd_ma=1.4924\n")
+    assert not verdict.passed and not verdict.failed
+    assert verdict.result == "over (stretch)"
+    assert verdict.worst == 1.4924 and verdict.netlist == "extracted"
+    verdict = judge_current("current ff_hot_rc_low: idd_a=-0.0010641, idd_ma=1.0641\n")
+    assert verdict.passed and verdict.result == "pass"
+
+
+@pytest.mark.parametrize("output, status", [
+    ("", 0),
+    ("current ff_hot_rc_low: idd_a=-0.0014924\n", 0),
+    ("current ff_hot_rc_low: idd_a=-0.0014924, idd_ma=1.4x\n", 0),
+    ("current ff_hot_rc_low: idd_a=-0.0014924, idd_ma=1.4924\n", 1),
+])
+def test_stretch_row_that_cannot_be_read_fails(output, status):
+    print(f"judging the supply current from {output!r} with status {status}")
+    verdict = judge_current(output, status)
+    assert verdict.failed and verdict.result == "FAIL"
+    assert verdict.note
+
+
+def test_every_crossing_reads_the_supply_current():
+    print("checking that the current bench runs at every crossing on the extracted core")
+    assert CURRENT.extracted and [check.row for check in CURRENT.checks] == ["supply_current_corners"]
+    assert crossings.load_rows()["supply_current_corners"].get("stretch") is True
+    names = [corner["name"] for corner in crossings.CROSSINGS]
+    assert len(names) == len(set(names))
+    hot = next(corner for corner in crossings.CROSSINGS if corner["name"] == "ff_hot_1v62_rc_low")
+    assert (hot["process"], hot["vdd"], hot["temp"], hot["res"], hot["cap"]) == ("ff", 1.62, 125, "low", "low")
+
+
+def test_report_and_table_name_the_run(tmp_path):
+    print("writing the report and the table of a made-up run at one crossing")
+    corner = next(corner for corner in crossings.CROSSINGS if corner["name"] == "ff_hot_rc_low")
+    verdicts = [judge_current("current ff_hot_rc_low: idd_a=-0.0014924, idd_ma=1.4924\n")]
+    outcomes = [crossings.Outcome("ff_hot_rc_low", CURRENT, 0, 38.0, "", "build/crossings/logs/x.log")]
+    text = crossings.report_text(verdicts, outcomes, 40.0, [corner], "a made-up run")
+    assert "| ff_hot_rc_low | ff | 1.98 | 125 | low |" in text
+    assert "| 1.492 | mA | - | over (stretch) |" in text
+    assert "Every row was met at every crossing." in text
+    assert "- supply_current_corners at ff_hot_rc_low (current): 1.492 mA against at most 1.2." in text
+    assert "| ff_hot_rc_low | current | extracted | - | 0 | 38 |" in text
+    assert "The figures are from a made-up run, which took 40 s of wall time." in text
+
+    path = tmp_path / "crossings.csv"
+    crossings.write_table(path, crossings.table_rows(verdicts, [corner], "a made-up run"))
+    with open(path, newline="") as table:
+        records = list(csv.DictReader(table))
+    assert list(records[0]) == crossings.TABLE_FIELDS
+    assert records[0]["crossing"] == "ff_hot_rc_low" and float(records[0]["worst"]) == 1.4924
+    assert (records[0]["vdd"], records[0]["temp"], records[0]["res"]) == ("1.98", "125", "low")
+    assert records[0]["netlist"] == "extracted" and records[0]["run"] == "a made-up run"
+
+
+def test_only_refuses_an_unknown_crossing(capsys):
+    print("refusing --only with a crossing that is not listed")
+    with pytest.raises(SystemExit) as stop:
+        crossings.main(["--only", "tt_warm"])
+    assert stop.value.code == 2
+    assert "invalid choice" in capsys.readouterr().err
+
+
 def test_written_configuration_reads_back():
     print("reading back the crossings configuration")
     project = {"library": {"cells": ["bias"], "schematic": "cells/{cell}.spice"},
@@ -144,4 +218,15 @@ def test_written_configuration_reads_back():
     assert config["kind"] == "models" and config["models"] == locked["models"]
     assert config["corner"] == crossings.CROSSINGS
     assert config["bench"] == project["bench"]
+    assert "spec" not in config and "cell" not in config
+
+
+def test_extracted_configuration_holds_the_drawn_core():
+    print("reading back the crossings configuration with the extracted core")
+    project = tomllib.loads((crossings.ROOT / crossings.PROJECT_CONFIG).read_text())
+    locked = next(part for part in crossings.included(project) if "kind" in part)
+    config = tomllib.loads(crossings.config_text(project, locked, crossings.CROSSINGS, extracted=True))
+    assert config["cell"] == project["cell"]
+    assert config["library"] == project["library"]
+    assert config["corner"] == crossings.CROSSINGS
     assert "spec" not in config

@@ -99,9 +99,13 @@ Run the offset and the output stage's transconductance on an RC extraction of th
 
     make rc-check
 
-Run each block's shortest bench at the crossings of the specification's ranges (slow and cold, fast and hot at the low supply, passives against transistors). The target writes doc/crossings.md and exits with an error when a row is missed there. It takes about three minutes on three cores and is not part of CI:
+Run each block's shortest bench at the crossings of the specification's ranges (slow and cold, fast and hot, passives against transistors), and the supply current at each crossing on the extracted core. The target writes doc/crossings.md and doc/crossings.csv, from which the datasheet takes the supply current's maximum, and exits with an error when a row is missed there. A stretch row over its limit is shown as over and fails nothing. It takes about three minutes on three cores and is not part of CI:
 
     make crossings
+
+While you work on one case, you can run some crossings alone with --only, once for each. The report then holds those crossings alone, so rerun the whole set before the report is committed:
+
+    python3 -m cesloadbuffer.crossings --only ff_hot_rc_low --only ff_hot_1v62_rc_low
 
 Place and route the controller with the stock OpenROAD flow (about 80 s on 2 cores, results in build/flow). `make flow` prints the routing, antenna and unrouted-net violations and the worst derated slack at the slow and fast Liberty corners, which the sign-off bench flow judges:
 
