@@ -8,10 +8,14 @@ import sys
 import tomllib
 from pathlib import Path
 
+from cesloadbuffer import crossings
+
 ROOT = Path(__file__).resolve().parent.parent
 CONFIGS = ("cesloadbuffer", "core", "budgets")
 DATASHEET = ROOT / "doc" / "datasheet.md"
 README = ROOT / "README.md"
+CROSSINGS = ROOT / crossings.TABLE
+CURRENT_ROW = "supply_current_corners"
 CORNER_ORDER = ("tt", "ss_hot", "ss_cold", "ff_cold")
 
 # Rows in print order, with a short name and the source of their figures
@@ -87,6 +91,61 @@ def load_values(folder):
     return values
 
 
+def load_corners(config="cesloadbuffer"):
+    """Conditions of each locked corner, by name."""
+    data = tomllib.loads((ROOT / "signoff" / f"{config}.toml").read_text())
+    corners = {}
+    for name in [data["include"]] if "include" in data else []:
+        for corner in tomllib.loads((ROOT / name).read_text()).get("corner", []):
+            corners[corner["name"]] = corner
+    return corners
+
+
+def condition(process, vdd, temp, res="typical", cap="typical"):
+    text = f"{process}, {float(vdd):g} V, {float(temp):g} C"
+    if res == cap and res != "typical":
+        return f"{text}, R and C {res}"
+    if res != cap:
+        return f"{text}, R {res}, C {cap}"
+    return text
+
+
+def load_crossings(path):
+    """The supply current at each crossing, as (crossing, condition, value, unit), and the run that read it."""
+    if not path.exists():
+        raise DatasheetError(f"{path}: no such file; run make crossings first")
+    with open(path, newline="") as table:
+        reader = csv.DictReader(table)
+        missing = set(crossings.TABLE_FIELDS) - set(reader.fieldnames or [])
+        if missing:
+            raise DatasheetError(f"{path}: no column {', '.join(sorted(missing))}; run make crossings again")
+        records = [record for record in reader if record["row"] == CURRENT_ROW]
+
+    values = []
+    for corner in crossings.CROSSINGS:
+        found = [record for record in records if record["crossing"] == corner["name"]]
+        if len(found) != 1:
+            raise DatasheetError(f"{path}: {len(found)} supply currents at crossing {corner['name']}, "
+                                 "not one; run make crossings over every crossing")
+        record = found[0]
+        try:
+            value = float(record["worst"])
+        except (TypeError, ValueError):
+            value = math.nan
+        if not math.isfinite(value) or record["result"] == "FAIL":
+            raise DatasheetError(f"{path}: the supply current at crossing {corner['name']} was not read")
+        if record["netlist"] != "extracted":
+            raise DatasheetError(f"{path}: the supply current at crossing {corner['name']} is on the "
+                                 f"{record['netlist']}, not the extracted core")
+        where = condition(record["process"], record["vdd"], record["temp"], record["res"], record["cap"])
+        values.append((corner["name"], where, value, record["unit"]))
+
+    runs = {record["run"] for record in records}
+    if len(runs) != 1 or not next(iter(runs)):
+        raise DatasheetError(f"{path}: the supply currents do not name one run")
+    return values, runs.pop()
+
+
 def number(value):
     if value == 0:
         return "0"
@@ -127,10 +186,41 @@ def gather(signoff):
     return rows
 
 
-def characteristics(rows):
+def current_line(spec, values, corner_values, crossing_values):
+    """The supply current over the locked corners and the crossings, with the typical from tt."""
+    corners = load_corners()
+    unit = values[0][3]
+    spread = []
+    for corner, _, value, row_unit in corner_values:
+        if corner not in corners:
+            raise DatasheetError(f"row {CURRENT_ROW}: {corner} is not a locked corner")
+        locked = corners[corner]
+        where = condition(locked["process"], locked["vdd"], locked["temp"],
+                          locked.get("res", "typical"), locked.get("cap", "typical"))
+        spread.append((value, row_unit, where))
+    spread += [(value, row_unit, where) for _, where, value, row_unit in crossing_values]
+    if any(row_unit != unit for _, row_unit, _ in spread):
+        raise DatasheetError(f"row {CURRENT_ROW}: the corners and crossings are not all in {unit}")
+
+    typical = [value for corner, _, value, _ in values if corner == "tt"]
+    if len(typical) != 1:
+        raise DatasheetError("row supply_current: no single value at tt")
+    low = min(value for value, _, _ in spread)
+    high, _, where = max(spread, key=lambda item: item[0])
+    return (f"| {ROWS['supply_current'][0]} | {number(low)} | {number(typical[0])} | {number(high)} ({where}) | "
+            f"{unit} | {limit_text(spec, 1.0)} at typical | {ROWS['supply_current'][1]} |")
+
+
+def characteristics(rows, crossing_values):
     lines = ["| Parameter | Min | Typ (tt) | Max | Unit | Limit | Source |", "|---|---|---|---|---|---|---|"]
+    values_of = {name: values for name, _, values in rows}
     for name, spec, values in rows:
-        if name == "function_typical":
+        if name in ("function_typical", CURRENT_ROW):
+            continue
+        if name == "supply_current":
+            if CURRENT_ROW not in values_of:
+                raise DatasheetError(f"no row {CURRENT_ROW} for the supply current over the corners")
+            lines.append(current_line(spec, values, values_of[CURRENT_ROW], crossing_values))
             continue
         unit = values[0][3]
         scale, unit = SCALE.get(unit, (1.0, unit))
@@ -160,7 +250,7 @@ def worst_table(rows):
     return lines
 
 
-def replace_block(path, marker, lines, run):
+def replace_block(path, marker, lines, run, more=""):
     text = path.read_text()
     start, end = f"<!-- {marker} begin -->", f"<!-- {marker} end -->"
     if start not in text or end not in text:
@@ -168,7 +258,7 @@ def replace_block(path, marker, lines, run):
     head, rest = text.split(start, 1)
     tail = rest.split(end, 1)[1]
     note = (f"The table below is written by `make datasheet` (cesloadbuffer/datasheet.py) from the sign-off "
-            f"values of {run}.")
+            f"values of {run}.{more}")
     path.write_text(f"{head}{start}\n{note}\n\n" + "\n".join(lines) + f"\n{end}{tail}")
     print(f"datasheet: wrote the {marker} table in {path}", file=sys.stderr)
 
@@ -178,10 +268,16 @@ def main(arguments):
     parser.add_argument("--signoff", default=str(ROOT / "build" / "signoff"),
                         help="folder holding each configuration's sign-off results")
     parser.add_argument("--run", required=True, help="words that name the run, for the tables' notes")
+    parser.add_argument("--crossings", default=str(CROSSINGS),
+                        help="the crossings' table, for the supply current over the ranges")
     options = parser.parse_args(arguments)
     try:
         rows = gather(Path(options.signoff))
-        replace_block(DATASHEET, "characteristics", characteristics(rows), options.run)
+        crossing_values, crossing_run = load_crossings(Path(options.crossings))
+        more = (f" The supply current's minimum and maximum also cover every crossing of {crossing_run} "
+                "(doc/crossings.md).")
+        table = characteristics(rows, crossing_values)
+        replace_block(DATASHEET, "characteristics", table, options.run, more)
         replace_block(README, "results", worst_table(rows), options.run)
     except DatasheetError as error:
         print(f"datasheet: {error}", file=sys.stderr)

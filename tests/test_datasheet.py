@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from cesloadbuffer import datasheet, tester
+from cesloadbuffer import crossings, datasheet, tester
 from cesloadbuffer.datasheet import DatasheetError
 
 ROOT = Path(__file__).parent.parent
@@ -26,6 +26,20 @@ def fake_run(folder, skip=None):
     return folder
 
 
+def fake_crossings(path, unit="V", top=4.0, change=None):
+    """crossings.csv with a supply current at every crossing, the largest at ff_hot_rc_low."""
+    records = []
+    for index, corner in enumerate(crossings.CROSSINGS):
+        value = top if corner["name"] == "ff_hot_rc_low" else 2.5 + 0.1 * index
+        verdict = crossings.Verdict(corner["name"], "cesloadbuffer", "current", "supply_current_corners",
+                                    "project", "at most 1.2", unit, value, "-", False, "", True, "extracted")
+        records += crossings.table_rows([verdict], crossings.CROSSINGS, "a made-up crossings run")
+    if change:
+        change(records)
+    crossings.write_table(path, records)
+    return path
+
+
 def test_every_row_has_an_entry():
     print("datasheet: checking that every configured row has a name and a source")
     for config in datasheet.CONFIGS:
@@ -38,10 +52,12 @@ def test_tables_are_written_between_the_markers(tmp_path, monkeypatch):
         copy = tmp_path / Path(getattr(datasheet, name)).name
         shutil.copy(getattr(datasheet, name), copy)
         monkeypatch.setattr(datasheet, name, copy)
-    assert datasheet.main(["--signoff", str(fake_run(tmp_path / "signoff")), "--run", "a made-up run"]) == 0
+    assert datasheet.main(["--signoff", str(fake_run(tmp_path / "signoff")), "--run", "a made-up run",
+                           "--crossings", str(fake_crossings(tmp_path / "crossings.csv"))]) == 0
 
     text = (tmp_path / "datasheet.md").read_text()
-    assert "sign-off values of a made-up run." in text
+    assert "sign-off values of a made-up run. The supply current's minimum and maximum also cover" in text
+    assert "every crossing of a made-up crossings run (doc/crossings.md)." in text
     assert "| phase margin, 0.7 to 1.3 nF | 2.00 | 2.00 | 3.00 | V | at least 45 | extracted |" in text
     readme = (tmp_path / "README.md").read_text()
     assert '| phase margin, 0.7 to 1.3 nF | at least 45 | 2.00 | V | tt vcm=0.2 | extracted |' in readme
@@ -72,3 +88,81 @@ def test_datasheet_quotes_the_test_program_limits():
     text = (ROOT / "doc" / "datasheet.md").read_text()
     for limit in tester.LIMITS:
         assert f"| {limit.mode} | {limit.figure} | {limit.text()} | {limit.unit} |" in text
+
+
+def test_supply_current_gives_the_maximum_over_the_ranges(tmp_path):
+    print("datasheet: folding the locked corners and the crossings into the supply-current row")
+    rows = datasheet.gather(fake_run(tmp_path / "signoff"))
+    values, run = datasheet.load_crossings(fake_crossings(tmp_path / "crossings.csv"))
+    assert run == "a made-up crossings run"
+    lines = datasheet.characteristics(rows, values)
+    assert ("| supply current, normal mode | 2.00 | 2.00 | 4.00 (ff, 1.98 V, 125 C, R and C low) | V "
+            "| at most 1.2 at typical | extracted |") in lines
+    assert not any("every locked corner" in line for line in lines)
+
+    values, _ = datasheet.load_crossings(fake_crossings(tmp_path / "low.csv", top=2.9))
+    lines = datasheet.characteristics(rows, values)
+    assert "| 2.00 | 2.00 | 3.00 (ss, 1.62 V, 125 C, R and C high) | V | at most 1.2 at typical |" in "\n".join(lines)
+
+
+def test_readme_lists_the_corner_row():
+    print("datasheet: the stretch row over the locked corners stays in the README table")
+    assert datasheet.ROWS["supply_current_corners"][0].endswith("(stretch)")
+    assert datasheet.load_rows("cesloadbuffer")["supply_current_corners"]["stretch"] is True
+
+
+def test_missing_crossings_fail(tmp_path):
+    print("datasheet: refusing a run without the crossings' table")
+    with pytest.raises(DatasheetError, match="no such file; run make crossings"):
+        datasheet.load_crossings(tmp_path / "crossings.csv")
+    copy = tmp_path / "datasheet.md"
+    shutil.copy(datasheet.DATASHEET, copy)
+    before = copy.read_text()
+    arguments = ["--signoff", str(fake_run(tmp_path / "signoff")), "--run", "a made-up run",
+                 "--crossings", str(tmp_path / "crossings.csv")]
+    assert datasheet.main(arguments) == 1
+    assert copy.read_text() == before
+
+
+def drop_first(records):
+    del records[0]
+
+
+def blank_value(records):
+    records[1]["worst"] = ""
+    records[1]["result"] = "FAIL"
+
+
+def on_schematic(records):
+    records[2]["netlist"] = "schematic"
+
+
+def second_run(records):
+    records[3]["run"] = "another run"
+
+
+@pytest.mark.parametrize("change, message", [
+    (drop_first, "0 supply currents at crossing ss_cold_rc_low"),
+    (lambda records: records.append(dict(records[0])), "2 supply currents at crossing ss_cold_rc_low"),
+    (blank_value, "was not read"),
+    (on_schematic, "not the extracted core"),
+    (second_run, "do not name one run"),
+])
+def test_incomplete_crossings_fail(tmp_path, change, message):
+    print(f"datasheet: refusing a crossings' table with {change.__name__}")
+    with pytest.raises(DatasheetError, match=message):
+        datasheet.load_crossings(fake_crossings(tmp_path / "crossings.csv", change=change))
+
+
+def test_crossings_in_another_unit_fail(tmp_path):
+    rows = datasheet.gather(fake_run(tmp_path / "signoff"))
+    values, _ = datasheet.load_crossings(fake_crossings(tmp_path / "crossings.csv", unit="uA"))
+    with pytest.raises(DatasheetError, match="not all in V"):
+        datasheet.characteristics(rows, values)
+
+
+def test_old_crossings_table_fails(tmp_path):
+    path = tmp_path / "crossings.csv"
+    path.write_text("crossing,row,worst,unit\nff_hot_1v62,offset_systematic,-1.056,mV\n")
+    with pytest.raises(DatasheetError, match="no column"):
+        datasheet.load_crossings(path)

@@ -84,7 +84,7 @@ The table below is written by `make datasheet` (cesloadbuffer/datasheet.py) from
 
 A start-up time of 0 means that the master bias was up before the supply reached 90% of its value, which is the case on the 1 ms ramp.
 
-The supply current's limit is given at the typical corner, as the specification gives it. It rises with temperature, because the master current is PTAT over the resistor. The schematic draws 1.24 mA at tt and 125 C and 1.25 mA at ss, 1.62 V and 125 C (doc/design_notes.md, "Test program").
+The supply current's limit of 1.2 mA holds at the typical corner alone, as the specification gives it. The current rises with temperature, because the master current is PTAT over the resistor. Its row therefore gives the minimum and maximum over the locked corners and every crossing of doc/crossings.md, all on the extracted core, and the maximum is given with its condition. The schematic draws 1.24 mA at tt and 125 C and 1.25 mA at ss, 1.62 V and 125 C (doc/design_notes.md, "Test program").
 
 The offset without mismatch is held under 0.5 mV by a row of the project's own at the locked corners. At two crossings of the ranges outside them it reaches -1.06 mV (ff, 1.62 V, 125 C, 0.2 V input), as doc/crossings.md gives. With the random part (1.17 mV at 3 sigma) it stays far under the 6 mV limit.
 
