@@ -115,9 +115,13 @@ Run the offset and the output stage's transconductance on an RC extraction of th
 
     make rc-check
 
-Run each block's shortest bench at the crossings of the specification's ranges (slow and cold, fast and hot at the low supply, passives against transistors). The target writes doc/crossings.md and exits with an error when a row is missed there. It takes about three minutes on three cores and is not part of CI:
+Run each block's shortest bench at the crossings of the specification's ranges (slow and cold, fast and hot, passives against transistors), and the supply current at each crossing on the extracted core. The target writes doc/crossings.md and doc/crossings.csv, from which the datasheet takes the supply current's maximum, and exits with an error when a row is missed there. A stretch row over its limit is shown as over and fails nothing. It takes about three minutes on three cores and is not part of CI:
 
     make crossings
+
+While you work on one case, you can run some crossings alone with --only, once for each. The report then holds those crossings alone, so rerun the whole set before the report is committed:
+
+    python3 -m cesloadbuffer.crossings --only ff_hot_rc_low --only ff_hot_1v62_rc_low
 
 Place and route the controller with the stock OpenROAD flow (about 80 s on 2 cores, results in build/flow). `make flow` prints the routing, antenna and unrouted-net violations and the worst derated slack at the slow and fast Liberty corners, which the sign-off bench flow judges:
 
@@ -198,6 +202,8 @@ The planted fault tests/faults/dfc_cm2_to_vss.patch returns Cm2 to vss in the sc
 ## Datasheet
 
 doc/datasheet.md is the user guide. Its table of electrical characteristics, and the Results table above, are written by `make datasheet RUN="..."` (cesloadbuffer/datasheet.py) from build/signoff/*/spec/values.csv of the last sign-off run, and RUN names that run in both notes.
+
+The supply current's row also takes the current at every crossing from doc/crossings.csv, and its note names that run. `make datasheet` stops with an error when that file is missing, lacks a crossing or holds a current that was not read, so run `make crossings` over every crossing first.
 
 ## Measurement code
 
