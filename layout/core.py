@@ -448,7 +448,7 @@ box("met1", 188.0, -2.0, 193.0, mf[-1].sbus + 1.0)
 stack(190.5, -1.0, "met3", 5.0, 2.0)
 box("met3", 177.0, -4.0, 193.0, 0.0)
 box("met3", -2.5, -4.0, 177.0, 0.0)
-box("met3", -2.5, -4.0, 0.5, m24.sbus + 0.5)
+box("met3", -2.5, -4.0, 0.5, MY1 + MW + 2.0)
 m1v(m21.x + 6.0, -3.4, m21.sbus, 0.6)
 land(m21.x + 6.0, -3.0)
 bus("met2", 175.5, m21.x + 6.3, -3.0, 0.8)
@@ -456,9 +456,20 @@ via2(175.5, -3.4, 176.5, -2.6)
 box("met1", -2.5, MY1 + MW + 0.4, MX - 1.2, MY2 - 0.4)
 stack(-2.0, MY1 + MW + 1.5)
 via2(-2.5, 65.6, -1.5, 66.4)
-bus("met2", -2.5, m24.x, m24.sbus, 0.8)
-via1(m24.x - 1.4, m24.sbus - 0.4, m24.x - 0.4, m24.sbus + 0.4)
-via2(-2.5, m24.sbus - 0.4, -1.5, m24.sbus + 0.4)
+
+# Return M24 and M13 to the pins on met4 of their own
+# The bias block's reference will join the pins here, so the sources of M24 and M13 must stay within 0.3 mV of them.
+# M24's riser is centred on the pair to load both of its sides alike.
+for x1, x2, y in ((40.7, 60.7, m24.sbus), (m13.x - 1.0, m13.x2 + 1.0, m13.sbus)):
+    via1(x1, y - 0.7, x2, y + 0.7)
+    via2(x1, y - 0.7, x2, y + 0.7)
+    via3(x1, y - 0.7, x2, y + 0.7)
+box("met4", 40.7, -4.0, 60.7, m24.sbus + 0.7)
+box("met4", 40.7, -4.0, 184.0, 1.7)
+via3(180.0, -4.0, 184.0, 0.0)
+box("met4", m13.x - 1.4, m13.sbus - 0.7, m13.x2 + 1.4, 198.5)
+box("met4", m13.x - 1.4, 188.5, 184.0, 198.5)
+via3(180.0, 193.0, 183.6, 196.0)
 
 # Feed the rest of vdd through the left riser
 box("met3", -4.5, -1.5, -3.0, 196.0)
@@ -467,8 +478,6 @@ via2(-4.25, -1.4, -3.25, -0.6)
 box("met2", -4.25, 29.6, PX - 1.0, 30.4)
 via1(PX - 1.335, 29.6, PX - 1.075, 30.4)
 via2(-4.25, 29.6, -3.25, 30.4)
-box("met1", -4.25, m13.sbus - 0.7, m13.x, m13.sbus + 0.7)
-stack(-3.75, m13.sbus)
 
 # Label the ports
 for name, net, x, y in (("met3", "vdd", 185.0, 194.5), ("met3", "vss", 185.0, -2.0),
