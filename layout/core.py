@@ -220,14 +220,14 @@ def stack(x, y, top="met3", w=1.0, h=0.8):
         via3(x - w / 2, y - h / 2, x + w / 2, y + h / 2)
 
 
-def device(x, y, w, l, nf, kind, gside, buses, gate, drain, hs=1.4):
+def device(x, y, w, l, nf, kind, gside, buses, gate, drain, hs=1.4, dh=0.8):
     # Draw one device in its own tap ring, sources onto a met1 bus beyond the ring, drains and gate onto met2 buses
     m = Mos(x, y, w, l, [gate] * nf, kind, gside)
     edge = y + w if gside > 0 else y
     far = y if gside > 0 else y + w
     for i, c in enumerate(m.sd):
         if i % 2:
-            m.stripe(i, edge + gside * buses[drain], 0.8)
+            m.stripe(i, edge + gside * buses[drain], dh)
         else:
             m1v(c, far - gside * 1.2, m.cbot if gside > 0 else m.ctop)
             if i in (0, nf) or i % 8 == 4:
@@ -413,9 +413,7 @@ box("met2", 289.5, mf[0].bus["v1"] - 0.4, 290.5, mf[-1].bus["v1"] + 0.4)
 bus("met2", 112.0, m21.x2, m21.bus["n22"], 0.8)
 
 # Place M3 with its own vdd riser to the pin
-m3 = device(200.0, 135.0, 50.0, 0.35, 20, "p", -1, {"out": 2.3, "v2": 3.4}, "v2", "out", 3.0)
-bus("met2", 198.0, 287.0, m3.bus["out"], 0.8)
-land(286.0, m3.bus["out"], 2.0)
+m3 = device(200.0, 135.0, 50.0, 0.35, 20, "p", -1, {"v2": 2.3, "out": 4.25}, "v2", "out", 3.0, 2.5)
 bus("met2", 160.7, m3.x2, m3.bus["v2"], 0.8)
 land(161.0, m3.bus["v2"])
 box("met1", m3.x - 1.41, m3.sbus, m3.x2 + 1.41, 196.5)
@@ -423,6 +421,18 @@ via1(m3.x - 1.41, m3.sbus, m3.x2 + 1.41, 196.5)
 box("met1", 184.0, 192.5, m3.x, 196.5)
 via1(184.0, 192.5, m3.x - 2.0, 196.5)
 via2(184.0, 192.5, 186.0, 196.5)
+
+# Widen M3's stripes in met1 for its current at 125 C
+for i, c in enumerate(m3.sd):
+    if i % 2:
+        box("met1", c - 0.2, m3.bus["out"] - 1.25, c + 0.2, m3.ctop + 0.14)
+    else:
+        box("met1", c - 0.2, m3.cbot - 0.14, c + 0.2, m3.sbus)
+
+# Take M3's drain to the out riser on a 2.5 um met2 bus strapped in met1
+bus("met1", m3.x + 0.5, 287.7, m3.bus["out"], 2.5)
+bus("met2", m3.x + 0.5, 287.7, m3.bus["out"], 2.5)
+via1(m3.x2 + 1.0, m3.bus["out"] - 1.25, 287.7, m3.bus["out"] + 1.25)
 
 # Draw Cm1 in four units, out on the bottom plate and v1 on the top
 for x in (188.0, 288.0):
@@ -432,7 +442,7 @@ box("met3", 187.5, 1.5, 384.5, 198.5)
 for x1, y1, x2, y2 in ((283.0, 40.0, 289.0, 60.0), (283.0, 140.0, 289.0, 160.0),
                        (230.0, 97.0, 250.0, 103.0), (330.0, 97.0, 350.0, 103.0)):
     box("met4", x1, y1, x2, y2)
-box("met1", 285.0, mf[0].bus["out"] - 0.4, 287.0, m3.bus["out"] + 0.4)
+box("met1", 284.3, mf[0].bus["out"] - 0.4, 287.7, m3.bus["out"])
 stack(286.0, 100.0, "met3", 2.0, 1.0)
 
 # Bring v1 from the pair to Mf's gates and the top plate
