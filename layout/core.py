@@ -6,7 +6,8 @@ LAYERS = {
     "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20),
     "licon": (66, 44), "npc": (95, 20), "li": (67, 20), "mcon": (67, 44),
     "met1": (68, 20), "via": (68, 44), "met2": (69, 20), "via2": (69, 44),
-    "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "capm": (89, 44),
+    "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "via4": (71, 44),
+    "met5": (72, 20), "capm": (89, 44),
     "nsdm": (93, 44), "psdm": (94, 20), "rpm": (86, 20), "polyres": (66, 13),
 }
 TEXT = {"met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5)}
@@ -64,6 +65,12 @@ def via3(x1, y1, x2, y2):
     box("met3", x1, y1, x2, y2)
     box("met4", x1, y1, x2, y2)
     cuts("via3", x1 + 0.09, y1 + 0.09, x2 - 0.09, y2 - 0.09, 0.2, 0.2)
+
+
+def via4(x1, y1, x2, y2):
+    box("met4", x1, y1, x2, y2)
+    box("met5", x1, y1, x2, y2)
+    cuts("via4", x1 + 0.19, y1 + 0.19, x2 - 0.19, y2 - 0.19, 0.8, 0.8)
 
 
 def drop(x, y1, y2, bus_y, bus_h):
@@ -444,6 +451,14 @@ for x1, y1, x2, y2 in ((283.0, 40.0, 289.0, 60.0), (283.0, 140.0, 289.0, 160.0),
     box("met4", x1, y1, x2, y2)
 box("met1", 284.3, mf[0].bus["out"] - 0.4, 287.7, m3.bus["out"])
 stack(286.0, 100.0, "met3", 2.0, 1.0)
+
+# Cover v1 with a met5 sheet on out, tied down through met4 islands in the gaps between the units
+for x1, y1, x2, y2 in ((284.5, 2.5, 287.5, 39.5), (284.5, 60.5, 287.5, 139.5), (284.5, 160.5, 287.5, 197.5),
+                       (192.0, 98.5, 226.0, 101.5), (254.0, 98.5, 280.0, 101.5), (292.0, 98.5, 326.0, 101.5),
+                       (354.0, 98.5, 380.0, 101.5)):
+    via3(x1, y1, x2, y2)
+    via4(x1, y1, x2, y2)
+box("met5", 187.5, 1.5, 384.5, 198.5)
 
 # Bring v1 from the pair to Mf's gates and the top plate
 stack(106.5, mf[-1].bus["v1"])
