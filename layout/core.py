@@ -110,6 +110,40 @@ def tie(x, y):
     box("met1", x - 0.145, y - 0.145, x + 0.145, y + 0.145)
 
 
+def clear(name, x, y, half=0.3):
+    # Check that no shape of a layer comes within half of a point
+    near = db.DBox(x - half, y - half, x + half, y + half)
+    return not any(True for _ in top.shapes(layout.layer(*LAYERS[name])).each_overlapping(near))
+
+
+def stitch(x1, y1, x2, y2, step=7.0, skip=()):
+    # Contact a tap strip to met2 every step or less where the metal leaves room, the met2 broken at skip
+    horizontal = x2 - x1 > y2 - y1
+    length = x2 - x1 if horizontal else y2 - y1
+    count = int(length // step) + 2
+    placed = []
+    for k in range(count):
+        target = 0.3 + k * (length - 0.6) / (count - 1)
+        for offset in sorted((0.05 * j for j in range(-40, 41)), key=abs):
+            s = min(max(target + offset, 0.3), length - 0.3)
+            x, y = snap(x1 + s if horizontal else (x1 + x2) / 2), snap((y1 + y2) / 2 if horizontal else y1 + s)
+            if all(clear(name, x, y) for name in ("met1", "mcon", "via", "met2")):
+                tie(x, y)
+                via1(x - 0.16, y - 0.16, x + 0.16, y + 0.16)
+                placed.append(s)
+                break
+    gaps = [b - a for a, b in zip([0.0] + placed, placed + [length])]
+    if len(placed) < count or max(gaps) > 10.0:
+        raise SystemExit(f"stitch: no room for a contact every 10 um on the strip at ({x1}, {y1})")
+    if horizontal:
+        bus("met2", x1, x2, (y1 + y2) / 2, 0.8)
+    else:
+        ends = [y1] + [y for gap in skip for y in gap] + [y2]
+        for lo, hi in zip(ends[::2], ends[1::2]):
+            box("met2", (x1 + x2) / 2 - 0.21, lo, (x1 + x2) / 2 + 0.21, hi)
+    return len(placed)
+
+
 # Draw vertical fingers on one diffusion, one gate net a finger, the poly bus above (gside 1) or below (-1)
 class Mos:
     def __init__(self, x, y, w, l, gates, kind, gside=1, space=0.45):
@@ -253,6 +287,7 @@ def device(x, y, w, l, nf, kind, gside, buses, gate, drain, hs=1.4, dh=0.8):
 # Place the input pair ABBA over BAAB, n-tap columns between devices, sources on a met1 bus between the rows
 PX, PY1, PY2, PW = 5.0, 7.0, 60.0, 50.0
 PAIR_GATE = {"A": "inp", "B": "inn"}
+pair_columns = []
 PAIR_DRAIN = {"A": "v1", "B": "nm"}
 BUS_LO = {"inp": 4.6, "inn": 3.5, "v1": 2.4, "nm": 1.3}
 BUS_HI = {"inp": 112.4, "inn": 113.5, "v1": 114.6, "nm": 115.7}
@@ -279,11 +314,13 @@ for y, order, gside, buses in ((PY1, "ABBA", -1, BUS_LO), (PY2, "BAAB", 1, BUS_H
             row.short(last)
         else:
             tap(row.x2 + 0.5, PY1 - 1.5, row.x2 + 0.91, PY2 + PW + 1.5, "n", cut=False)
+            pair_columns.append(row.x2 + 0.5)
             cuts("licon", row.x2 + 0.62, PY1 - 0.79, row.x2 + 0.79, PY2 + PW + 0.79, 0.17, 0.33)
         x = row.x2 + 1.41
 PX2 = row.x2
 box("met1", PX, PY1 + PW + 0.4, PX2, PY2 - 0.4)
-ring(PX - 1.41, PY1 - 1.5, PX2 + 1.41, PY2 + PW + 1.5, "n")
+PAIR_RING = (PX - 1.41, PY1 - 1.5, PX2 + 1.41, PY2 + PW + 1.5)
+ring(*PAIR_RING, "n")
 box("nwell", PX - 1.59, PY1 - 1.68, PX2 + 1.59, PY2 + PW + 1.68)
 tie(PX - 1.205, 30.0)
 for net, y in BUS_LO.items():
@@ -315,7 +352,8 @@ for y, order, gside, buses in ((MY1, "ABABAB", -1, MIRROR_LO), (MY2, "BABABA", 1
                 m1v(c, MY2 - 0.6, row.cbot)
             row.gate(i, buses["nm"], 0.8)
 box("met1", MX - 1.2, MY1 + MW + 0.4, row.x2, MY2 - 0.4)
-ring(MX - 1.41, MY1 - 1.5, row.x2 + 1.41, MY2 + MW + 1.5, "p")
+MIRROR_RING = (MX - 1.41, MY1 - 1.5, row.x2 + 1.41, MY2 + MW + 1.5)
+ring(*MIRROR_RING, "p")
 tie(MX - 1.205, MY1 + MW + 1.5)
 for net in ("v1", "nm"):
     bus("met2", 0.6, 108.3, MIRROR_LO[net], 0.8)
@@ -503,6 +541,19 @@ via2(-4.25, -1.4, -3.25, -0.6)
 box("met2", -4.25, 29.6, PX - 1.0, 30.4)
 via1(PX - 1.335, 29.6, PX - 1.075, 30.4)
 via2(-4.25, 29.6, -3.25, 30.4)
+
+# Stitch the pair's and the mirror's tap rings to metal at least every 10 um
+# The pair's met2 is broken around M42's return at y = 66, so each half reaches the vdd riser on its own met2.
+# The mirror's met2 joins the mirror's source bus.
+contacts = 0
+for (x1, y1, x2, y2), columns, skip in ((PAIR_RING, sorted(set(pair_columns)), ((65.3, 66.7),)), (MIRROR_RING, [], ())):
+    contacts += stitch(x1, y1, x2, y1 + 0.41) + stitch(x1, y2 - 0.41, x2, y2)
+    for x in [x1, x2 - 0.41] + columns:
+        contacts += stitch(x, y1, x + 0.41, y2, skip=skip)
+box("met2", -4.25, 89.6, PX - 1.0, 90.4)
+via2(-4.25, 89.6, -3.25, 90.4)
+via1(MX - 1.41, MY1 + MW + 0.7, MX - 1.0, MY2 - 0.7)
+print(f"stitched the pair's and the mirror's tap rings with {contacts} contacts")
 
 # Label the ports
 for name, net, x, y in (("met3", "vdd", 185.0, 194.5), ("met3", "vss", 185.0, -2.0),
