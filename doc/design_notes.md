@@ -42,7 +42,7 @@ layout/core.py draws input_stage, gain_stage, output_stage, feedforward, dfc and
 | M21 and Mf | one 2.625/1 unit; M21's eight fingers sit in Mf's first row on their own diffusion, tap ring and source metal |
 | M22, M23, M41, M25 | each on its own diffusion, side by side in one n-well |
 | M13 and M24 | unit rows at one orientation, beside each other |
-| Cm1 | four 96 x 96 um units, bottom plate (met3) on out, top plate on v1, over Mf and M3 |
+| Cm1 | four 96 x 96 um units, bottom plate (met3) on out, top plate on v1, over Mf and M3 and under a met5 sheet on out |
 | Cm2, C41 | one 78 x 128 um unit (top plate v2, bottom plate d4) over R41 and M42; one 44 x 44 um unit beside it |
 | R41 | forty straight 0.35 x 53.75 um bars joined in li1 |
 
@@ -52,11 +52,49 @@ Layout choices that differ from the plan:
 - Cm2's bottom plate adds its substrate capacitance to the node it sits on. A capacitor of 67 fF, the bottom plate's substrate capacitance of the first 70 x 70 um unit scaled from the plan's 0.5 pF under Cm1, was added to v2 or to d4 in scratch copies of the schematic, and the stability bench at 1.3 nF (`signoff sim` on those copies) gave 63.39 against 63.48 degrees at ff_cold and 63.35 against 63.42 at ss_hot, so the bottom plate is on d4 and Cp2 stays smaller.
 - Cm2 grew to 20 pF after the step response below, so it is one 78 x 128 um unit that fills the middle column. C41 moved below the v1 crossing, where no device lies under it.
 
-Mf returns to the vss pin on a met1 strap of its own, and M3 takes its own met1 and met2 riser from the vdd pin. The mirror, M24, M16, M42 and C41 return on a quiet met3 rail, which by their bias currents carries about 0.19 mA, and M21's source joins it about 9 um from the pin as drawn.
+### Returns, output path and shield
+
+The output currents and the currents that set I_Q each have their own return to the pins. Mf returns to the vss pin on a 5 um met1 strap, and M3 takes a met1 and met2 riser from the vdd pin. M24 returns to the vss pin and M13 to the vdd pin on met4 of their own, because the bias block's reference will join the pins there, and I_Q moves by about 0.21 mS of gm3 + gmf2 for each mV between M24's source and that reference. M24's riser is 20 um wide and centred on the input pair, so both sides of the pair see it alike, and it turns into a 5.7 um band along the bottom edge. M13's riser is as wide as M13 and turns into a 10 um band along the top edge. M16's source shares M24's bus and carries current only in power-down. The mirror, M42 and C41 return on the quiet met3 rail (about 0.11 mA), and M21's source joins it about 9 um from the vss pin, the one point where the sources of M21 and the mirror meet.
+
+The drops were computed by hand from the kit's nominal sheet resistances (0.125 Ohm/sq for met1 and met2, 0.047 Ohm/sq for met3 and met4) and cut resistances (4.5 Ohm for via, 3.41 Ohm for via2 and via3), with the bias currents at tt. At 125 C the metal is about 38% more resistive (0.0039 per K) and the currents are about 20% higher, which raises each drop by about two thirds.
+
+| Path | Current | Resistance | Drop at 27 C | Drop at 125 C |
+|---|---|---|---|---|
+| M24's source to the vss pin | 80 uA | 1.6 Ohm | 0.13 mV | 0.21 mV |
+| M13's source to the vdd pin | 90 uA | 1.0 Ohm | 0.09 mV | 0.15 mV |
+| the mirror's sources to the point where M21 joins | 90 uA, 112 uA below M42 | | 0.59 mV | 0.97 mV |
+| M21's source to that point | 40 uA | 15.3 Ohm | 0.61 mV | 1.01 mV |
+
+M24's return used to run over 42 um of 0.8 um met2 and then share the quiet rail, about 1.5 mV. Taking its 80 uA off the rail also brings the mirror's sources to within 0.05 mV of M21's, where they were about 0.3 mV higher.
+
+M3's drain runs to the out riser on a 2.5 um met2 bus with a 2.5 um met1 strap under it, about 2 Ohm where one 0.8 um met2 bus gave 11 Ohm. The v2 bus now lies between M3 and the out bus, so that M3's gate drops do not cross out. M3's source and drain stripes are widened to 0.40 um in met1, and the out riser between M3 and Mf to 3.4 um.
+
+SkyWater's SKY130 documentation gives no electromigration limit. The kit's only figures are in the technology LEF of its standard-cell libraries (sky130_fd_sc_hd technology LEF, layers met1 to met5, DCCURRENTDENSITY), as average currents at a junction temperature of 90 C: 2.8 mA/um for met1 and met2, 6.8 mA/um for met3 and met4, and 0.36, 0.29 and 0.48 mA a cut for mcon, via and via2. For 125 C the layout is held to 0.65 mA/um for met1 and met2 and 1.5 mA/um for met3 and met4, the estimate for this metal stack that the open_pdks maintainer gave in the Open Source Silicon community (sky130 channel, the thread on the maximum allowed current density of the metal layers, February 2022). That estimate is lower than the LEF's figures derated to 125 C by Black's equation with n = 2 and 0.8 eV (a factor of 0.325, or 0.91 mA/um for met1). Cuts are held to the derated LEF figures, 0.12 mA for mcon, 0.094 mA for via and 0.16 mA for via2. With the worst current of 1.5 mA in M3 and in Mf (the extracted core draws up to 1.53 mA at ff, 1.98 V, 125 C), every wire of the output path stays within them:
+
+| Wire | Layer | Width | Current | Density | Limit |
+|---|---|---|---|---|---|
+| M3's source and drain stripes | met1 | 0.40 um | 0.15 mA | 0.38 mA/um | 0.65 mA/um |
+| M3's drain bus | met2 and met1 | 2.5 um each | 1.5 mA | 0.30 mA/um a layer, 0.60 in met2 alone | 0.65 mA/um |
+| out riser from M3 to Mf | met1 | 3.4 um | 1.5 mA | 0.44 mA/um | 0.65 mA/um |
+| M3's riser from the vdd pin | met1 and met2 | 4.0 um each | 1.5 mA | 0.19 mA/um a layer | 0.65 mA/um |
+| Mf's drain bus of 40 fingers | met2 | 0.8 um | 0.38 mA | 0.48 mA/um | 0.65 mA/um |
+| Mf's source bus of 40 fingers | met1 | 2.0 um | 0.38 mA | 0.19 mA/um | 0.65 mA/um |
+| Mf's strap to the vss pin | met1 | 5.0 um | 1.5 mA | 0.30 mA/um | 0.65 mA/um |
+| vss pin pad, Mf's stack to the label | met3 | 4.0 um | 1.5 mA | 0.38 mA/um | 1.5 mA/um |
+| via1 onto Mf's drain buses, 12 cuts each | via | | 0.38 mA | 0.032 mA a cut | 0.094 mA |
+| via2 of Mf's stack and of M3's riser, 60 and 50 cuts | via2 | | 1.5 mA | 0.030 mA a cut | 0.16 mA |
+
+The worst densities are therefore 0.44 mA/um in met1, 0.48 mA/um in met2 and 0.38 mA/um in met3. The out pin's own stack carries only the load current.
+
+A met5 sheet on out covers Cm1 (x 187.5 to 384.5 um, y 1.5 to 198.5 um), so that met5 which the chip runs over the core couples into out, which is driven, and not into v1, Cm1's top plate. It is tied to out through via3 and via4 on seven met4 islands in the 4 um gaps between the units, clear of v1's straps. Neither DRC deck limits the width of met5. The kit's density deck, which signoff runs only on finished tiles, asks a chip to keep at least 24% of its area free of met5 (m5.pd.1d), and the sheet covers 49% of the core. The extraction gives 2.58 pF more from v1 to out (5.90 pF of wiring capacitance against 3.32 pF), which is met5 over about 36,600 um² of met4 at 68 aF/um² and its fringe, and 29 fF more from out to vss and less than 3 fF to any other net. Cm1 therefore acts about 3% larger. At 1 nF and 0.6 V input the unity-gain frequency falls from 1.114 to 1.082 MHz at ss_cold and from 1.619 to 1.570 MHz at tt (`signoff sim signoff/core.toml stability --corner ss_cold,tt --at cload=1n --at vcm=0.2,0.6`), and core_pm rises from 62.9 to 63.5 degrees.
+
+The pair's n-tap ring, the three n-tap columns between its units and the mirror's p-tap ring reach met1 through an mcon at most 8 um from the next (65 on the pair's ring, 51 on its columns and 43 on the mirror's ring). The contacts sit between the met1 stripes that cross each ring, and a met2 strip over each tap joins them through via1. The pair's met2 is broken where M42's return crosses it at y = 66 um, and each half reaches the vdd riser on its own met2 (y = 30 and 90 um). The mirror's met2 joins the mirror's source bus at the left side of its ring. layout/core.py prints the number of contacts, and it stops with an error when a tap has no room for a contact within 10 um.
+
+Two areas are left clear for the devices of the wake-up repair (about six transistors of W up to 10 um and L up to 2 um) and for one or two new ports. The first is 28 x 26 um (x 111 to 139 um, y 31 to 57 um), above M22 to M25 and below Cm2, and nothing is drawn in it on any layer. v2, d4, pd_b and n22 run along its lower edge on met2, v1 along its upper edge on met3, and g42 meets C41's top plate just right of it at x = 150 um. The second lies right of and above M16 (x 76 to 106 um, y 158 to 188 um), crossed only by M13's ns bus (met2, y = 172.3 um) and the tail's met3 riser (x = 98.5 um), with M13's met4 band above it. The core keeps its size.
 
 ### RC extraction
 
-A capacitance-only extraction cannot see a drop on the returns, so `make rc-check` (scripts/rc_check.py, outside CI) extracts the core both ways and runs the offset bench without mismatch and an operating-point deck that sums gm and I_D over the extracted fingers of M3 and Mf. Its run on this layout gave:
+A capacitance-only extraction cannot see a drop on the returns, so `make rc-check` (scripts/rc_check.py, outside CI) extracts the core both ways and runs the offset bench without mismatch and an operating-point deck that sums gm and I_D over the extracted fingers of M3 and Mf. Its last run, on the layout before the returns, the output path and the shield above were redrawn, gave:
 
 | Figure | C only | RC |
 |---|---|---|
@@ -67,7 +105,7 @@ A capacitance-only extraction cannot see a drop on the returns, so `make rc-chec
 | I_Q at ss_hot, 0.2 V / 0.6 V (mA) | 0.754 / 0.827 | 0.732 / 0.804 |
 | gm3 + gmf2 at ss_hot, 0.2 V / 0.6 V (mS) | 17.45 / 19.47 | 17.04 / 19.07 |
 
-The wiring resistance moves the offset by 0.02 mV at most, which by the plan's 0.044 mV of offset for each mV between the sources of M21 and the mirror suggests about 0.5 mV between them. That drop was not probed, because the deck reads no inner node of the RC netlist. It lowers I_Q by 2.9% and gm3 + gmf2 by 0.41 mS at ss_hot, so the row's margin at 0.2 V falls from 7.0% to 4.5% (17.04 mS against 16.3 mS). The RC netlist has about 28,000 resistors, and the whole check took 18 minutes on 8 cores, which is why it stays out of CI.
+The wiring resistance moves the offset by 0.02 mV at most, which by the plan's 0.044 mV of offset for each mV between the sources of M21 and the mirror suggests about 0.5 mV between them. That drop was not probed, because the deck reads no inner node of the RC netlist. It lowers I_Q by 2.9% and gm3 + gmf2 by 0.41 mS at ss_hot, so the row's margin at 0.2 V falls from 7.0% to 4.5% (17.04 mS against 16.3 mS). The RC netlist has about 28,000 resistors, and the whole check took 18 minutes on 8 cores, which is why it stays out of CI. It has not been run on the present layout.
 
 ## Results at the four corners
 
