@@ -458,6 +458,7 @@ box("met2", 289.5, mf[0].bus["v1"] - 0.4, 290.5, mf[-1].bus["v1"] + 0.4)
 bus("met2", 112.0, m21.x2, m21.bus["n22"], 0.8)
 
 # Place M3 with its own vdd riser to the pin
+# Put v2's bus next to M3, because out is strapped in met1 and the gate drops must not cross it.
 m3 = device(200.0, 135.0, 50.0, 0.35, 20, "p", -1, {"v2": 2.3, "out": 4.25}, "v2", "out", 3.0, 2.5)
 bus("met2", 160.7, m3.x2, m3.bus["v2"], 0.8)
 land(161.0, m3.bus["v2"])
