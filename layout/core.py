@@ -6,7 +6,8 @@ LAYERS = {
     "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20),
     "licon": (66, 44), "npc": (95, 20), "li": (67, 20), "mcon": (67, 44),
     "met1": (68, 20), "via": (68, 44), "met2": (69, 20), "via2": (69, 44),
-    "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "capm": (89, 44),
+    "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "via4": (71, 44),
+    "met5": (72, 20), "capm": (89, 44),
     "nsdm": (93, 44), "psdm": (94, 20), "rpm": (86, 20), "polyres": (66, 13),
 }
 TEXT = {"met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5)}
@@ -66,6 +67,12 @@ def via3(x1, y1, x2, y2):
     cuts("via3", x1 + 0.09, y1 + 0.09, x2 - 0.09, y2 - 0.09, 0.2, 0.2)
 
 
+def via4(x1, y1, x2, y2):
+    box("met4", x1, y1, x2, y2)
+    box("met5", x1, y1, x2, y2)
+    cuts("via4", x1 + 0.19, y1 + 0.19, x2 - 0.19, y2 - 0.19, 0.8, 0.8)
+
+
 def drop(x, y1, y2, bus_y, bus_h):
     # Run a met1 stripe from a device onto a met2 bus
     lo, hi = bus_y - bus_h / 2, bus_y + bus_h / 2
@@ -101,6 +108,40 @@ def tie(x, y):
     # Contact a tap's li to met1 at one point
     box("mcon", x - 0.085, y - 0.085, x + 0.085, y + 0.085)
     box("met1", x - 0.145, y - 0.145, x + 0.145, y + 0.145)
+
+
+def clear(name, x, y, half=0.3):
+    # Check that no shape of a layer comes within half of a point
+    near = db.DBox(x - half, y - half, x + half, y + half)
+    return not any(True for _ in top.shapes(layout.layer(*LAYERS[name])).each_overlapping(near))
+
+
+def stitch(x1, y1, x2, y2, step=7.0, skip=()):
+    # Contact a tap strip to met2 every step or less where the metal leaves room, the met2 broken at skip
+    horizontal = x2 - x1 > y2 - y1
+    length = x2 - x1 if horizontal else y2 - y1
+    count = int(length // step) + 2
+    placed = []
+    for k in range(count):
+        target = 0.3 + k * (length - 0.6) / (count - 1)
+        for offset in sorted((0.05 * j for j in range(-40, 41)), key=abs):
+            s = min(max(target + offset, 0.3), length - 0.3)
+            x, y = snap(x1 + s if horizontal else (x1 + x2) / 2), snap((y1 + y2) / 2 if horizontal else y1 + s)
+            if all(clear(name, x, y) for name in ("met1", "mcon", "via", "met2")):
+                tie(x, y)
+                via1(x - 0.16, y - 0.16, x + 0.16, y + 0.16)
+                placed.append(s)
+                break
+    gaps = [b - a for a, b in zip([0.0] + placed, placed + [length])]
+    if len(placed) < count or max(gaps) > 10.0:
+        raise SystemExit(f"stitch: no room for a contact every 10 um on the strip at ({x1}, {y1})")
+    if horizontal:
+        bus("met2", x1, x2, (y1 + y2) / 2, 0.8)
+    else:
+        ends = [y1] + [y for gap in skip for y in gap] + [y2]
+        for lo, hi in zip(ends[::2], ends[1::2]):
+            box("met2", (x1 + x2) / 2 - 0.21, lo, (x1 + x2) / 2 + 0.21, hi)
+    return len(placed)
 
 
 # Draw vertical fingers on one diffusion, one gate net a finger, the poly bus above (gside 1) or below (-1)
@@ -220,14 +261,14 @@ def stack(x, y, top="met3", w=1.0, h=0.8):
         via3(x - w / 2, y - h / 2, x + w / 2, y + h / 2)
 
 
-def device(x, y, w, l, nf, kind, gside, buses, gate, drain, hs=1.4):
+def device(x, y, w, l, nf, kind, gside, buses, gate, drain, hs=1.4, dh=0.8):
     # Draw one device in its own tap ring, sources onto a met1 bus beyond the ring, drains and gate onto met2 buses
     m = Mos(x, y, w, l, [gate] * nf, kind, gside)
     edge = y + w if gside > 0 else y
     far = y if gside > 0 else y + w
     for i, c in enumerate(m.sd):
         if i % 2:
-            m.stripe(i, edge + gside * buses[drain], 0.8)
+            m.stripe(i, edge + gside * buses[drain], dh)
         else:
             m1v(c, far - gside * 1.2, m.cbot if gside > 0 else m.ctop)
             if i in (0, nf) or i % 8 == 4:
@@ -246,6 +287,7 @@ def device(x, y, w, l, nf, kind, gside, buses, gate, drain, hs=1.4):
 # Place the input pair ABBA over BAAB, n-tap columns between devices, sources on a met1 bus between the rows
 PX, PY1, PY2, PW = 5.0, 7.0, 60.0, 50.0
 PAIR_GATE = {"A": "inp", "B": "inn"}
+pair_columns = []
 PAIR_DRAIN = {"A": "v1", "B": "nm"}
 BUS_LO = {"inp": 4.6, "inn": 3.5, "v1": 2.4, "nm": 1.3}
 BUS_HI = {"inp": 112.4, "inn": 113.5, "v1": 114.6, "nm": 115.7}
@@ -272,11 +314,13 @@ for y, order, gside, buses in ((PY1, "ABBA", -1, BUS_LO), (PY2, "BAAB", 1, BUS_H
             row.short(last)
         else:
             tap(row.x2 + 0.5, PY1 - 1.5, row.x2 + 0.91, PY2 + PW + 1.5, "n", cut=False)
+            pair_columns.append(row.x2 + 0.5)
             cuts("licon", row.x2 + 0.62, PY1 - 0.79, row.x2 + 0.79, PY2 + PW + 0.79, 0.17, 0.33)
         x = row.x2 + 1.41
 PX2 = row.x2
 box("met1", PX, PY1 + PW + 0.4, PX2, PY2 - 0.4)
-ring(PX - 1.41, PY1 - 1.5, PX2 + 1.41, PY2 + PW + 1.5, "n")
+PAIR_RING = (PX - 1.41, PY1 - 1.5, PX2 + 1.41, PY2 + PW + 1.5)
+ring(*PAIR_RING, "n")
 box("nwell", PX - 1.59, PY1 - 1.68, PX2 + 1.59, PY2 + PW + 1.68)
 tie(PX - 1.205, 30.0)
 for net, y in BUS_LO.items():
@@ -308,7 +352,8 @@ for y, order, gside, buses in ((MY1, "ABABAB", -1, MIRROR_LO), (MY2, "BABABA", 1
                 m1v(c, MY2 - 0.6, row.cbot)
             row.gate(i, buses["nm"], 0.8)
 box("met1", MX - 1.2, MY1 + MW + 0.4, row.x2, MY2 - 0.4)
-ring(MX - 1.41, MY1 - 1.5, row.x2 + 1.41, MY2 + MW + 1.5, "p")
+MIRROR_RING = (MX - 1.41, MY1 - 1.5, row.x2 + 1.41, MY2 + MW + 1.5)
+ring(*MIRROR_RING, "p")
 tie(MX - 1.205, MY1 + MW + 1.5)
 for net in ("v1", "nm"):
     bus("met2", 0.6, 108.3, MIRROR_LO[net], 0.8)
@@ -413,9 +458,8 @@ box("met2", 289.5, mf[0].bus["v1"] - 0.4, 290.5, mf[-1].bus["v1"] + 0.4)
 bus("met2", 112.0, m21.x2, m21.bus["n22"], 0.8)
 
 # Place M3 with its own vdd riser to the pin
-m3 = device(200.0, 135.0, 50.0, 0.35, 20, "p", -1, {"out": 2.3, "v2": 3.4}, "v2", "out", 3.0)
-bus("met2", 198.0, 287.0, m3.bus["out"], 0.8)
-land(286.0, m3.bus["out"], 2.0)
+# Put v2's bus next to M3, because out is strapped in met1 and the gate drops must not cross it.
+m3 = device(200.0, 135.0, 50.0, 0.35, 20, "p", -1, {"v2": 2.3, "out": 4.25}, "v2", "out", 3.0, 2.5)
 bus("met2", 160.7, m3.x2, m3.bus["v2"], 0.8)
 land(161.0, m3.bus["v2"])
 box("met1", m3.x - 1.41, m3.sbus, m3.x2 + 1.41, 196.5)
@@ -423,6 +467,18 @@ via1(m3.x - 1.41, m3.sbus, m3.x2 + 1.41, 196.5)
 box("met1", 184.0, 192.5, m3.x, 196.5)
 via1(184.0, 192.5, m3.x - 2.0, 196.5)
 via2(184.0, 192.5, 186.0, 196.5)
+
+# Widen M3's stripes in met1 for its current at 125 C
+for i, c in enumerate(m3.sd):
+    if i % 2:
+        box("met1", c - 0.2, m3.bus["out"] - 1.25, c + 0.2, m3.ctop + 0.14)
+    else:
+        box("met1", c - 0.2, m3.cbot - 0.14, c + 0.2, m3.sbus)
+
+# Take M3's drain to the out riser on a 2.5 um met2 bus strapped in met1
+bus("met1", m3.x + 0.5, 287.7, m3.bus["out"], 2.5)
+bus("met2", m3.x + 0.5, 287.7, m3.bus["out"], 2.5)
+via1(m3.x2 + 1.0, m3.bus["out"] - 1.25, 287.7, m3.bus["out"] + 1.25)
 
 # Draw Cm1 in four units, out on the bottom plate and v1 on the top
 for x in (188.0, 288.0):
@@ -432,8 +488,16 @@ box("met3", 187.5, 1.5, 384.5, 198.5)
 for x1, y1, x2, y2 in ((283.0, 40.0, 289.0, 60.0), (283.0, 140.0, 289.0, 160.0),
                        (230.0, 97.0, 250.0, 103.0), (330.0, 97.0, 350.0, 103.0)):
     box("met4", x1, y1, x2, y2)
-box("met1", 285.0, mf[0].bus["out"] - 0.4, 287.0, m3.bus["out"] + 0.4)
+box("met1", 284.3, mf[0].bus["out"] - 0.4, 287.7, m3.bus["out"])
 stack(286.0, 100.0, "met3", 2.0, 1.0)
+
+# Cover v1 with a met5 sheet on out, tied down through met4 islands in the gaps between the units
+for x1, y1, x2, y2 in ((284.5, 2.5, 287.5, 39.5), (284.5, 60.5, 287.5, 139.5), (284.5, 160.5, 287.5, 197.5),
+                       (192.0, 98.5, 226.0, 101.5), (254.0, 98.5, 280.0, 101.5), (292.0, 98.5, 326.0, 101.5),
+                       (354.0, 98.5, 380.0, 101.5)):
+    via3(x1, y1, x2, y2)
+    via4(x1, y1, x2, y2)
+box("met5", 187.5, 1.5, 384.5, 198.5)
 
 # Bring v1 from the pair to Mf's gates and the top plate
 stack(106.5, mf[-1].bus["v1"])
@@ -448,7 +512,7 @@ box("met1", 188.0, -2.0, 193.0, mf[-1].sbus + 1.0)
 stack(190.5, -1.0, "met3", 5.0, 2.0)
 box("met3", 177.0, -4.0, 193.0, 0.0)
 box("met3", -2.5, -4.0, 177.0, 0.0)
-box("met3", -2.5, -4.0, 0.5, m24.sbus + 0.5)
+box("met3", -2.5, -4.0, 0.5, MY1 + MW + 2.0)
 m1v(m21.x + 6.0, -3.4, m21.sbus, 0.6)
 land(m21.x + 6.0, -3.0)
 bus("met2", 175.5, m21.x + 6.3, -3.0, 0.8)
@@ -456,9 +520,20 @@ via2(175.5, -3.4, 176.5, -2.6)
 box("met1", -2.5, MY1 + MW + 0.4, MX - 1.2, MY2 - 0.4)
 stack(-2.0, MY1 + MW + 1.5)
 via2(-2.5, 65.6, -1.5, 66.4)
-bus("met2", -2.5, m24.x, m24.sbus, 0.8)
-via1(m24.x - 1.4, m24.sbus - 0.4, m24.x - 0.4, m24.sbus + 0.4)
-via2(-2.5, m24.sbus - 0.4, -1.5, m24.sbus + 0.4)
+
+# Return M24 and M13 to the pins on met4 of their own
+# The bias block's reference will join the pins here, so the sources of M24 and M13 must stay within 0.3 mV of them.
+# M24's riser is centred on the pair to load both of its sides alike.
+for x1, x2, y in ((40.7, 60.7, m24.sbus), (m13.x - 1.0, m13.x2 + 1.0, m13.sbus)):
+    via1(x1, y - 0.7, x2, y + 0.7)
+    via2(x1, y - 0.7, x2, y + 0.7)
+    via3(x1, y - 0.7, x2, y + 0.7)
+box("met4", 40.7, -4.0, 60.7, m24.sbus + 0.7)
+box("met4", 40.7, -4.0, 184.0, 1.7)
+via3(180.0, -4.0, 184.0, 0.0)
+box("met4", m13.x - 1.4, m13.sbus - 0.7, m13.x2 + 1.4, 198.5)
+box("met4", m13.x - 1.4, 188.5, 184.0, 198.5)
+via3(180.0, 193.0, 183.6, 196.0)
 
 # Feed the rest of vdd through the left riser
 box("met3", -4.5, -1.5, -3.0, 196.0)
@@ -467,8 +542,19 @@ via2(-4.25, -1.4, -3.25, -0.6)
 box("met2", -4.25, 29.6, PX - 1.0, 30.4)
 via1(PX - 1.335, 29.6, PX - 1.075, 30.4)
 via2(-4.25, 29.6, -3.25, 30.4)
-box("met1", -4.25, m13.sbus - 0.7, m13.x, m13.sbus + 0.7)
-stack(-3.75, m13.sbus)
+
+# Stitch the pair's and the mirror's tap rings to metal at least every 10 um
+# The pair's met2 is broken around M42's return at y = 66, so each half reaches the vdd riser on its own met2.
+# The mirror's met2 joins the mirror's source bus.
+contacts = 0
+for (x1, y1, x2, y2), columns, skip in ((PAIR_RING, sorted(set(pair_columns)), ((65.3, 66.7),)), (MIRROR_RING, [], ())):
+    contacts += stitch(x1, y1, x2, y1 + 0.41) + stitch(x1, y2 - 0.41, x2, y2)
+    for x in [x1, x2 - 0.41] + columns:
+        contacts += stitch(x, y1, x + 0.41, y2, skip=skip)
+box("met2", -4.25, 89.6, PX - 1.0, 90.4)
+via2(-4.25, 89.6, -3.25, 90.4)
+via1(MX - 1.41, MY1 + MW + 0.7, MX - 1.0, MY2 - 0.7)
+print(f"stitched the pair's and the mirror's tap rings with {contacts} contacts")
 
 # Label the ports
 for name, net, x, y in (("met3", "vdd", 185.0, 194.5), ("met3", "vss", 185.0, -2.0),
