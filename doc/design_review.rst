@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the specification and the plan, a second review of the plan later added two cases (R2-1 and R2-2), and a review of the first landing and of the layout plan added L-1 to L-5, F-1 and F-2. Each finding below is stated in the project's own terms. "Covered by" names the row of ``signoff/cesloadbuffer.toml`` or the run that shows the case; rows run at the four locked corners unless the row says otherwise.
+The plan was reviewed before design work by reviewers who had only the specification and the plan, a second review of the plan later added two cases (R2-1 and R2-2), a review of the first landing and of the layout plan added L-1 to L-5, F-1 and F-2, and a review of the built specification and of the plan's extensions added W-1 to W-5, K-1 to K-4, M-1, M-2, U-1 to U-3, S-1 and P-1 to P-4. Each finding below is stated in the project's own terms. "Covered by" names the row of ``signoff/cesloadbuffer.toml`` or the run that shows the case; rows run at the four locked corners unless the row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -102,3 +102,98 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - minor
      - Cm2 is 20 pF, which holds d4 off the rail. The settling bench prints each step's overshoot.
      - row overshoot (at most 10%) on the extracted core at every corner
+   * - W-1
+     - On the extracted core, out peaks 0.24 to 0.47 V above its final value after leaving IDDQ mode, and 0.18 to 0.40 V above inp on a 1 us supply ramp with rst_n low, because v1 starts at vss, M21 and Mf stay off while M24 pulls v2 down, and M3 slews the load with no damping from the discharged DFC filter.
+     - serious
+     - The bias block gives bias_ok once a copy of the tail, an input device at the highest input and the core's v1 switch carries current. Until then v1 is joined to the mirror's gate, d4 and g42 to v1, and v2 is clamped high, so the stages start at their operating points. The design notes give the peaks before and after.
+     - rows wake_overshoot (leaving IDDQ mode by a frame and by reset, 0.2 and 0.6 V) and ramp_overshoot (1 us and 1 ms ramps, 0.2 and 0.6 V), at most 40 mV, every corner; fault v1_clamp_to_vss
+   * - W-2
+     - On a 1 ms supply ramp at 0.6 V input, out sits between 0.66 and 0.94 V for about 100 us while vdd passes 1.1 to 1.3 V, because pbias collapses there while nbias is up, so M24 holds v2 low and M3 is fully on.
+     - serious
+     - The sink M24 takes its gate from a diode of its own (ncore), which the bias block holds off until the copy of the tail carries current, and v2 is clamped until bias_ok. The master bias is not held, so the row startup keeps its meaning.
+     - rows ramp_overshoot and startup, every corner
+   * - W-3
+     - The datasheet gave 1.03 mA as the maximum supply current, while the master current is PTAT over R and the extracted core draws about 1.5 mA at ff, 1.98 V, 125 C with R low.
+     - serious
+     - The current bench prints the supply current at every corner, and the crossings add it on the extracted core. The datasheet's maximum is the largest of these with its condition. The specification's 1.2 mA stays a limit at typical.
+     - row supply_current_corners (printed, every corner); ``make crossings``
+   * - W-4
+     - The overshoot row ran at 1 nF only, and the falling step at 1.3 nF and ff_cold undershoots 8.5%.
+     - minor
+     - The settling bench takes {cload}, and the overshoot row runs at 0.7, 1 and 1.3 nF.
+     - row overshoot, every corner and load
+   * - W-5
+     - At ff, 1.62 V, 125 C with R and C low the offset without mismatch is about -1.6 mV at 0.2 V input, worse than the crossing with typical R and C.
+     - minor
+     - The crossings include ff at 1.62 V and 1.98 V, 125 C, with R and C low. The miss stays in signoff/pending with the rerun's worst figure.
+     - ``make crossings``; signoff/pending
+   * - K-1
+     - M24's source returned over thin met2 and a rail shared with the mirror and M42, about 1.5 mV, which takes about 0.3 mS off gm3 + gmf2 at ss_hot.
+     - serious
+     - M24 and M13 return to the vss and vdd pins on met4 of their own, 0.21 and 0.15 mV at 125 C by hand.
+     - ``make rc-check``, recorded in doc/design_notes.md
+   * - K-2
+     - All of M3's current ran on one 0.8 um met2 bus, about 1.2 mA/um at 125 C and 11 Ohm in M3's drain.
+     - serious
+     - A 2.5 um met2 bus with met1 strapped under it. Every wire of the output path stays within 0.65 mA/um in met1 and met2 and 1.5 mA/um in met3, below the kit's technology-LEF figures derated to 125 C.
+     - drawing, recorded in doc/design_notes.md (Returns, output path and shield)
+   * - K-3
+     - Cm1's top plate (v1) had nothing above it, so met5 that the chip runs over the core couples into the highest-impedance node.
+     - serious
+     - A met5 sheet on out covers Cm1. It adds 2.58 pF from v1 to out, which acts as 3% more Cm1.
+     - lvs and core_pm in ``signoff/core.toml``; doc/design_notes.md
+   * - K-4
+     - layout/core.py is one flat cell with its routes in literals, and the tap rings of the pair and mirror reached metal through one contact each.
+     - minor
+     - The rings now have a contact at least every 8 um. The script's restructuring into a cell a group is later work, with the light-load range.
+     - drawing; later work (light-load range)
+   * - M-1
+     - A loop gain of the wrong sign read 248 degrees of phase margin and passed, and the phase margin was taken at the first unity crossing only.
+     - serious
+     - loop_margins refuses a loop whose phase at low frequency lies outside -135 to +45 degrees, which holds every loop of the right sign, integrators included, and refuses every loop of the wrong sign. The phase margin is the worst over every unity crossing.
+     - tests/test_loop.py (wrong-sign loops, a loop that crosses unity three times in both orders of severity)
+   * - M-2
+     - The model is compared with the transistors only on the unity-gain frequency, and its gain margin reads about 2.4 dB high because v2's rising admittance above 1 MHz is not in it.
+     - serious
+     - Not built here. The model's extra pole and its phase and gain margin rows come with the light-load range.
+     - later work (light-load range)
+   * - U-1
+     - ``make sim`` and ``make noise`` read the previous run's files when ngspice writes nothing, and printed old figures with status 0.
+     - serious
+     - The driver removes each bench's output files before the run.
+     - tests/test_sim.py (a simulator stub that writes nothing)
+   * - U-2
+     - ``make sim CORNER=ss`` loaded nominal R and C, so the customer's command disagreed with the datasheet at ss_cold.
+     - serious
+     - The driver and the test program take tt, ss_hot, ss_cold and ff_cold by name with their R, C, supply and temperature, and a process letter with R and C high for ss, low for ff and typical otherwise (--rc overrides), and they print what they used.
+     - tests/test_sim.py and tests/test_tester.py
+   * - U-3
+     - An integrator finds no single macro, LEF or pin map, and pbias, nbias, pd and pd_b are left to wire.
+     - minor
+     - The whole macro is later work.
+     - later work (macro); signoff/pending
+   * - S-1
+     - Planning words reach the user's documents, the test program's limits are typed in several places, and three ngspice runners have three error patterns.
+     - minor
+     - Not built here. One ngspice runner and one source for limits come with the light-load range.
+     - later work (light-load range)
+   * - P-1
+     - Changing the light range to normal while out tracks lands Cm1b's charge on v1, 0.22 to 0.33 V.
+     - serious
+     - The light range is not built.
+     - later work (light-load range); signoff/pending
+   * - P-2
+     - The macro's match has no netlist for the routed controller.
+     - serious
+     - The macro is not built.
+     - later work (macro); signoff/pending
+   * - P-3
+     - The light range's phase budget counted the output pole twice, and the four 18.4 pF units cannot make a Cm1a of 30 pF.
+     - minor
+     - The light range is not built.
+     - later work (light-load range)
+   * - P-4
+     - A gate-drive fault of the Cm1 switch against pm would rerun 24 stability points on the extracted core.
+     - minor
+     - The light range is not built. Its fault will be entered against core_pm.
+     - later work (light-load range)

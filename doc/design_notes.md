@@ -69,7 +69,7 @@ M24's return used to run over 42 um of 0.8 um met2 and then share the quiet rail
 
 M3's drain runs to the out riser on a 2.5 um met2 bus with a 2.5 um met1 strap under it, about 2 Ohm where one 0.8 um met2 bus gave 11 Ohm. The v2 bus now lies between M3 and the out bus, so that M3's gate drops do not cross out. M3's source and drain stripes are widened to 0.40 um in met1, and the out riser between M3 and Mf to 3.4 um.
 
-SkyWater's SKY130 documentation gives no electromigration limit. The kit's only figures are in the technology LEF of its standard-cell libraries (sky130_fd_sc_hd technology LEF, layers met1 to met5, DCCURRENTDENSITY), as average currents at a junction temperature of 90 C: 2.8 mA/um for met1 and met2, 6.8 mA/um for met3 and met4, and 0.36, 0.29 and 0.48 mA a cut for mcon, via and via2. For 125 C the layout is held to 0.65 mA/um for met1 and met2 and 1.5 mA/um for met3 and met4, the estimate for this metal stack that the open_pdks maintainer gave in the Open Source Silicon community (sky130 channel, the thread on the maximum allowed current density of the metal layers, February 2022). That estimate is lower than the LEF's figures derated to 125 C by Black's equation with n = 2 and 0.8 eV (a factor of 0.325, or 0.91 mA/um for met1). Cuts are held to the derated LEF figures, 0.12 mA for mcon, 0.094 mA for via and 0.16 mA for via2. With the worst current of 1.5 mA in M3 and in Mf (the extracted core draws up to 1.53 mA at ff, 1.98 V, 125 C), every wire of the output path stays within them:
+The electromigration figures used here are the kit's own, from the technology LEF of its standard-cell libraries (sky130_fd_sc_hd technology LEF, layers met1 to met5, DCCURRENTDENSITY). They are average currents at a junction temperature of 90 C: 2.8 mA/um for met1 and met2, 6.8 mA/um for met3 and met4, and 0.36, 0.29 and 0.48 mA a cut for mcon, via and via2. Derated to 125 C by Black's equation with n = 2 and 0.8 eV (a factor of 0.325) they become 0.91 mA/um for met1 and met2 and 2.2 mA/um for met3 and met4. The layout is held to 0.65 mA/um for met1 and met2 and 1.5 mA/um for met3 and met4, about 70% of the derated figures. Cuts are held to the derated LEF figures, 0.12 mA for mcon, 0.094 mA for via and 0.16 mA for via2. With the worst current of 1.5 mA in M3 and in Mf (the extracted core draws up to 1.53 mA at ff, 1.98 V, 125 C), every wire of the output path stays within them:
 
 | Wire | Layer | Width | Current | Density | Limit |
 |---|---|---|---|---|---|
