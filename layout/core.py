@@ -261,8 +261,9 @@ def stack(x, y, top="met3", w=1.0, h=0.8):
         via3(x - w / 2, y - h / 2, x + w / 2, y + h / 2)
 
 
-def device(x, y, w, l, nf, kind, gside, buses, gate, drain, hs=1.4, dh=0.8):
+def device(x, y, w, l, nf, kind, gside, buses, gate, drain, hs=1.4, dh=0.8, tied=True):
     # Draw one device in its own tap ring, sources onto a met1 bus beyond the ring, drains and gate onto met2 buses
+    # An untied device keeps its source bus inside the ring's corners, so the ring can go to a supply of its own.
     m = Mos(x, y, w, l, [gate] * nf, kind, gside)
     edge = y + w if gside > 0 else y
     far = y if gside > 0 else y + w
@@ -277,9 +278,11 @@ def device(x, y, w, l, nf, kind, gside, buses, gate, drain, hs=1.4, dh=0.8):
     if kind == "p":
         box("nwell", x - 1.59, y - 1.69, m.x2 + 1.59, y + w + 1.69)
     m.sbus = far - gside * (1.305 + hs / 2 - 0.205)
-    bus("met1", x - 1.41, m.x2 + 1.41, m.sbus, hs)
-    for t in (x - 1.205, m.x2 + 1.205):
-        tie(t, far - gside * 1.305)
+    inset = 0.0 if tied else 0.6
+    bus("met1", x - 1.41 + inset, m.x2 + 1.41 - inset, m.sbus, hs)
+    if tied:
+        for t in (x - 1.205, m.x2 + 1.205):
+            tie(t, far - gside * 1.305)
     m.bus = {net: edge + gside * h for net, h in buses.items()}
     return m
 
@@ -363,19 +366,41 @@ for net, x in (("v1", 106.5), ("nm", 107.7)):
     land(x, MIRROR_LO[net])
     land(x, MIRROR_HI[net])
 
-# Place the tail M13 and the sink M24 at one orientation, and the clamp M16
+# Place the tail M13 and the sink M24 at one orientation
 m13 = device(5.0, 150.0, 20.0, 1.0, 18, "p", 1, {"ns": 2.3, "pbias": 3.4}, "pbias", "ns")
 m24 = device(40.0, 150.0, 5.0, 1.0, 16, "n", 1, {"v2": 2.3, "nbias": 3.4}, "nbias", "v2")
-m16 = device(72.0, 150.0, 1.0, 0.5, 1, "n", 1, {"v1": 2.3, "pd": 3.4}, "pd", "v1")
 bus("met2", 3.6, 99.0, m13.bus["ns"], 0.8)
 bus("met2", 0.6, m13.x2 + 1.4, m13.bus["pbias"], 0.8)
 bus("met2", 0.6, 161.3, m24.bus["v2"], 0.8)
 bus("met2", 0.6, m24.x2 + 1.4, m24.bus["nbias"], 0.8)
-bus("met2", 70.6, 106.8, m16.bus["v1"], 0.8)
-bus("met2", 0.6, m16.x2 + 1.4, m16.bus["pd"], 0.8)
+
+# Place the hold gate M16 and M17 above the mirror, nm on their sources below
+HOLD = {"v1": 2.3, "bias_ok_b": 3.4, "bias_ok": 4.5}
+m16 = device(80.0, 161.0, 25.0, 0.35, 4, "n", 1, HOLD, "bias_ok_b", "v1", tied=False)
+m17 = device(90.0, 161.0, 25.0, 0.35, 4, "p", 1, HOLD, "bias_ok", "v1", tied=False)
+
+# Drop nm onto the mirror's gate drop at stripe 10
+# That drop lies between the two devices, so nm gains only a short met1 riser and no new via.
+nm_x = row.sd[10]
+bus("met1", m16.x2 + 0.81, m17.x - 0.81, m16.sbus, 1.4)
+m1v(nm_x, MIRROR_HI["nm"], m16.sbus)
+
+# Take v1 to the pair's strap
+bus("met2", m16.sd[1] - 0.13, 106.8, m16.bus["v1"], 0.8)
 strap(106.5, MIRROR_HI["v1"], m16.bus["v1"])
 land(106.5, m16.bus["v1"])
-box("met1", m24.x2 + 1.4, m24.sbus - 0.7, 70.6, m24.sbus + 0.7)
+
+# Tie the p-tap ring to M24's source bus and the n-tap ring to the top vdd band
+box("met1", m24.x2 + 1.4, m24.sbus - 0.7, m16.x - 1.0, m24.sbus + 0.7)
+tie(m16.x - 1.205, m16.y - 1.305)
+m1v(m16.x - 1.205, m24.sbus, m16.y - 1.305)
+tie(m17.x2 + 1.205, m17.y + m17.w + 1.305)
+m1v(m17.x2 + 1.205, m17.y + m17.w + 1.305, 194.5)
+stack(m17.x2 + 1.205, 194.5, "met3", 0.6)
+
+# Run bias_ok_b and bias_ok from the left edge over the hold gate
+bus("met2", 0.6, 102.0, m16.bus["bias_ok_b"], 0.8)
+bus("met2", 0.6, 103.5, m16.bus["bias_ok"], 0.8)
 
 # Bring the tail current to the pair's source bus in met3
 box("met1", PX2, PY1 + PW + 0.4, 99.0, PY2 - 0.4)
@@ -385,11 +410,11 @@ via2(98.0, m13.bus["ns"] - 0.4, 99.0, m13.bus["ns"] + 0.4)
 
 # Place M22 and M23 on their own diffusions, then M41 and the clamp M25
 TOP = 24.0
-GAIN = {"n22": 2.3, "v2": 3.4, "d4": 4.5, "pd_b": 5.6}
+GAIN = {"n22": 2.3, "v2": 3.4, "d4": 4.5, "bias_ok": 5.6}
 m22 = device(113.0, TOP - 20.0, 20.0, 0.5, 1, "p", 1, GAIN, "n22", "n22")
 m23 = device(118.0, TOP - 20.0, 20.0, 0.5, 2, "p", 1, GAIN, "n22", "v2")
 m41 = device(124.0, TOP - 15.0, 15.0, 0.35, 2, "p", 1, GAIN, "v2", "d4")
-m25 = device(129.5, TOP - 1.0, 1.0, 0.35, 1, "p", 1, GAIN, "pd_b", "v2")
+m25 = device(129.5, TOP - 1.0, 1.0, 0.35, 1, "p", 1, GAIN, "bias_ok", "v2")
 box("nwell", m22.x - 1.59, TOP - 21.69, m25.x2 + 1.59, TOP + 1.69)
 for m in (m22, m23, m41, m25):
     m1v(m.x - 0.5, -1.4, m.sbus, 0.6)
@@ -397,7 +422,7 @@ for m in (m22, m23, m41, m25):
 bus("met2", -4.25, m25.x, -1.0, 0.8)
 bus("met2", 118.0, 161.3, TOP + GAIN["v2"], 0.8)
 bus("met2", 109.6, m41.x2 + 1.0, TOP + GAIN["d4"], 0.8)
-bus("met2", 128.0, m25.x2 + 1.0, TOP + GAIN["pd_b"], 0.8)
+bus("met2", 128.0, 133.8, TOP + GAIN["bias_ok"], 0.8)
 
 # Place M42 and R41 under Cm2, with d4 on a met1 riser at the column's edge
 m42 = device(120.0, 75.0, 6.0, 2.0, 2, "n", 1, {"d4": 2.3, "g42": 3.4}, "g42", "d4")
@@ -413,6 +438,41 @@ land(r41[1][0], m42.bus["g42"], 0.29)
 m1v(119.0, 65.6, m42.sbus, 0.6)
 land(119.0, 66.0)
 bus("met2", -2.5, 119.3, 66.0, 0.8)
+
+# Place the precharge devices M45, M43 and M44 above M22 to M25, sources on v1
+HELD = 43.4
+PRECHARGE = {"d4": 2.3, "bias_ok_b": 3.4, "bias_ok": 4.5, "g42": 5.6}
+NARROW = {net: h + 1.0 for net, h in PRECHARGE.items()}
+m45 = device(114.0, HELD, 2.0, 0.5, 1, "n", 1, PRECHARGE, "bias_ok_b", "d4", tied=False)
+m43 = device(119.0, HELD, 1.0, 0.5, 1, "n", 1, NARROW, "bias_ok_b", "g42", tied=False)
+m44 = device(129.5, HELD, 1.0, 0.5, 1, "p", 1, NARROW, "bias_ok", "g42", tied=False)
+bus("met1", 111.0, m44.x2 + 0.81, m45.sbus, 1.4)
+via1(111.0, m45.sbus - 0.4, 111.6, m45.sbus + 0.4)
+bus("met2", 106.2, 111.6, m45.sbus, 0.8)
+land(106.5, m45.sbus)
+
+# Join d4 to its riser and g42 to C41's top plate
+bus("met2", 109.8, m45.sd[1] + 0.13, m45.bus["d4"], 0.8)
+land(110.0, m45.bus["d4"], 0.4)
+bus("met2", m43.sd[1] - 0.13, 150.5, m43.bus["g42"], 0.8)
+
+# Tie the p-tap rings to M42's return, and M44's n-well into the well of M22 to M25
+for m in (m45, m43):
+    tie(m.x - 1.205, m.y + m.w + 1.305)
+    m1v(m.x - 1.205, m.y + m.w + 1.305, 66.0)
+    land(m.x - 1.205, 66.0)
+box("nwell", m44.x - 1.59, TOP + 1.69, m44.x2 + 1.59, HELD - 1.69)
+
+# Bring bias_ok_b and bias_ok down beside the mirror in met3, and on to M25
+for x, net in ((101.5, "bias_ok_b"), (103.0, "bias_ok")):
+    via2(x - 0.5, m16.bus[net] - 0.4, x + 0.5, m16.bus[net] + 0.4)
+    box("met3", x - 0.5, m45.bus[net] - 0.4, x + 0.5, m16.bus[net] + 0.4)
+    via2(x - 0.5, m45.bus[net] - 0.4, x + 0.5, m45.bus[net] + 0.4)
+bus("met2", 101.0, m43.sd[0] + 0.13, m45.bus["bias_ok_b"], 0.8)
+bus("met2", 102.5, 133.8, m45.bus["bias_ok"], 0.8)
+m1v(133.5, TOP + GAIN["bias_ok"], m45.bus["bias_ok"])
+land(133.5, TOP + GAIN["bias_ok"])
+land(133.5, m45.bus["bias_ok"])
 
 # Draw Cm2 over the middle column clear of the mirror, d4 on the bottom plate
 # Keep its capm 1.5 um short of Cm1's met3, because Magic asks 1.34 um from a MIM to unrelated met3 (capm.11).
@@ -560,8 +620,8 @@ print(f"stitched the pair's and the mirror's tap rings with {contacts} contacts"
 for name, net, x, y in (("met3", "vdd", 185.0, 194.5), ("met3", "vss", 185.0, -2.0),
                         ("met1", "inp", 1.2, 50.0), ("met1", "inn", 2.4, 50.0),
                         ("met3", "out", 286.0, 100.0), ("met2", "pbias", 1.0, m13.bus["pbias"]),
-                        ("met2", "nbias", 1.0, m24.bus["nbias"]), ("met2", "pd", 1.0, m16.bus["pd"]),
-                        ("met2", "pd_b", m25.x2, TOP + GAIN["pd_b"])):
+                        ("met2", "nbias", 1.0, m24.bus["nbias"]), ("met2", "bias_ok", 1.0, m16.bus["bias_ok"]),
+                        ("met2", "bias_ok_b", 1.0, m16.bus["bias_ok_b"])):
     label(name, net, x, y)
 
 # Write the GDS
