@@ -54,7 +54,7 @@ Layout choices that differ from the plan:
 
 ### Returns, output path and shield
 
-The output currents and the currents that set I_Q each have their own return to the pins. Mf returns to the vss pin on a 5 um met1 strap, and M3 takes a met1 and met2 riser from the vdd pin. M24 returns to the vss pin and M13 to the vdd pin on met4 of their own, because the bias block's reference will join the pins there, and I_Q moves by about 0.21 mS of gm3 + gmf2 for each mV between M24's source and that reference. M24's riser is 20 um wide and centred on the input pair, so both sides of the pair see it alike, and it turns into a 5.7 um band along the bottom edge. M13's riser is as wide as M13 and turns into a 10 um band along the top edge. M16's source shares M24's bus and carries current only in power-down. The mirror, M42 and C41 return on the quiet met3 rail (about 0.11 mA), and M21's source joins it about 9 um from the vss pin, the one point where the sources of M21 and the mirror meet.
+The output currents and the currents that set I_Q each have their own return to the pins. Mf returns to the vss pin on a 5 um met1 strap, and M3 takes a met1 and met2 riser from the vdd pin. M24 returns to the vss pin and M13 to the vdd pin on met4 of their own, because the bias block's reference will join the pins there, and I_Q moves by about 0.21 mS of gm3 + gmf2 for each mV between M24's source and that reference. M24's riser is 20 um wide and centred on the input pair, so both sides of the pair see it alike, and it turns into a 5.7 um band along the bottom edge. M13's riser is as wide as M13 and turns into a 10 um band along the top edge. The hold gate's p-tap ring is tied to M24's source bus and carries no current. The mirror, M42 and C41 return on the quiet met3 rail (about 0.11 mA), and M21's source joins it about 9 um from the vss pin, the one point where the sources of M21 and the mirror meet.
 
 The drops were computed by hand from the kit's nominal sheet resistances (0.125 Ohm/sq for met1 and met2, 0.047 Ohm/sq for met3 and met4) and cut resistances (4.5 Ohm for via, 3.41 Ohm for via2 and via3), with the bias currents at tt. At 125 C the metal is about 38% more resistive (0.0039 per K) and the currents are about 20% higher, which raises each drop by about two thirds.
 
@@ -90,7 +90,7 @@ A met5 sheet on out covers Cm1 (x 187.5 to 384.5 um, y 1.5 to 198.5 um), so that
 
 The pair's n-tap ring, the three n-tap columns between its units and the mirror's p-tap ring reach met1 through an mcon at most 8 um from the next (65 on the pair's ring, 51 on its columns and 43 on the mirror's ring). The contacts sit between the met1 stripes that cross each ring, and a met2 strip over each tap joins them through via1. The pair's met2 is broken where M42's return crosses it at y = 66 um, and each half reaches the vdd riser on its own met2 (y = 30 and 90 um). The mirror's met2 joins the mirror's source bus at the left side of its ring. layout/core.py prints the number of contacts, and it stops with an error when a tap has no room for a contact within 10 um.
 
-Two areas are left clear for the devices of the wake-up repair (about six transistors of W up to 10 um and L up to 2 um) and for one or two new ports. The first is 28 x 26 um (x 111 to 139 um, y 31 to 57 um), above M22 to M25 and below Cm2, and nothing is drawn in it on any layer. v2, d4, pd_b and n22 run along its lower edge on met2, v1 along its upper edge on met3, and g42 meets C41's top plate just right of it at x = 150 um. The second lies right of and above M16 (x 76 to 106 um, y 158 to 188 um), crossed only by M13's ns bus (met2, y = 172.3 um) and the tail's met3 riser (x = 98.5 um), with M13's met4 band above it. The core keeps its size.
+The hold gate M16 and M17 sits above the right end of the mirror (x 79 to 95 um, y 158 to 191 um), the NMOS in its own p-tap ring and the PMOS in its own n-well. Their sources meet on a met1 bus that drops onto one of the mirror's own gate drops, and the extraction puts 41 fF more on nm than before, about half of it to v1 between the gate's stripes. M43 to M45 sit in a row above M22 to M25 (x 111 to 134 um, y 41 to 52 um) with M44's n-well joined to theirs, and bias_ok and bias_ok_b run from the left edge over the hold gate and down beside the mirror on met3 (x = 101.5 and 103 um). The core keeps its size.
 
 ### RC extraction
 
