@@ -36,7 +36,7 @@ def config_text(parasitics):
 
 def output_deck(netlist):
     """The operating-point bench with gm3 and gmf2 summed over the extracted fingers."""
-    gm3, gmf2, iq = [], [], []
+    gm3, gmf2, iq, sink, tail = [], [], [], set(), set()
     for name, drain, gate, source, _, model in MOS.findall(netlist):
         probe = f"@m.xdut.xcore.{name.lower()}.m{model.lower()}"
         ends = {net(drain), net(source)}
@@ -45,6 +45,10 @@ def output_deck(netlist):
         if model.lower().endswith("nfet_01v8") and net(gate) == "v1" and ends == {"out", "vss"}:
             gmf2.append(f"{probe}[gm]")
             iq.append(f"abs({probe}[id])")
+        if model.lower().endswith("nfet_01v8") and net(gate) == "nbias" and net(drain) == "v2":
+            sink.add(source.lower())
+        if model.lower().endswith("pfet_01v8") and net(gate) == "pbias" and net(drain) == "ns":
+            tail.add(source.lower())
     if len(gm3) != 20 or len(gmf2) != 156:
         raise SystemExit(f"rc_check: found {len(gm3)} M3 and {len(gmf2)} Mf fingers, expected 20 and 156")
 
@@ -55,6 +59,16 @@ def output_deck(netlist):
         for start in range(0, len(terms), 10):
             lines.append(f"let {total} = {total} + " + " + ".join(terms[start:start + 10]))
         lines.append(f"let {total} = {total} * 1e3")
+
+    # Read M24's sources against the vss pin and M13's against the vdd pin
+    for total, nodes, pin in (("m24_drop_mv", sink, "vss"), ("m13_drop_mv", tail, "vdd")):
+        if not nodes:
+            raise SystemExit(f"rc_check: found no source of {total[:3].upper()} in the extracted netlist")
+        for node in sorted(nodes):
+            inner = f"v(xdut.xcore.{node})" if "__" in node else ("0" if pin == "vss" else "v(vdd)")
+            drop = inner if pin == "vss" else f"v(vdd) - {inner}"
+            lines.append(f"let {total} = 1e3 * ({drop})")
+            lines.append(f"print {total}")
 
     bench = (ROOT / "benches/operating_point.sp").read_text()
     head = bench[:bench.index(".control")].replace("../", "../../")
@@ -106,7 +120,7 @@ def main():
 
     print("\n| Run | Figure | C only | RC |\n|---|---|---|---|")
     for bench, where in sorted(results["c"]):
-        for name in ("offset_mv", "iq_ma", "gm_out_ms"):
+        for name in ("offset_mv", "iq_ma", "gm_out_ms", "m24_drop_mv", "m13_drop_mv"):
             if name in results["c"][bench, where]:
                 rc = results["rc"].get((bench, where), {}).get(name)
                 print(f"| {bench}, {where} | {name} | {results['c'][bench, where][name]} | {rc} |")
