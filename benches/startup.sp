@@ -52,12 +52,17 @@ foreach level 0.2 0.6
   end
   print start_us
 
-  * Give the peak of out above inp only once out has come to inp.
+  * Give the peak only once out has come to inp. It is taken above inp or
+  * above out's final value, whichever is higher, so an offset below inp
+  * cannot make it negative.
   let above = v(out) - v(inp)
   meas tran peak_above max above from=0 to=41u
   meas tran error_end avg above from=36u to=41u
   if abs(error_end) < 4m
     let ramp_overshoot_mv = 1e3 * peak_above
+    if error_end < 0
+      let ramp_overshoot_mv = 1e3 * (peak_above - error_end)
+    end
     print ramp_overshoot_mv
   else
     echo startup: out does not reach inp by the end of the 1 us ramp, so no peak is given
@@ -87,6 +92,9 @@ foreach level 0.2 0.6
   meas tran error_end avg above from=1.035m to=1.04m
   if abs(error_end) < 4m
     let ramp_overshoot_mv = 1e3 * peak_above
+    if error_end < 0
+      let ramp_overshoot_mv = 1e3 * (peak_above - error_end)
+    end
     print ramp_overshoot_mv
   else
     echo startup: out does not reach inp by the end of the 1 ms ramp, so no peak is given

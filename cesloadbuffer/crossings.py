@@ -58,7 +58,7 @@ class Run:
 
 
 RUNS = [
-    Run("bias", "startup", {}, [Check("startup")]),
+    Run("bias", "startup", {}, [Check("startup"), Check("ramp_overshoot")]),
     Run("core", "stability", {"cload": ["1n", "1.3n"], "vcm": ["0.2", "0.6"]},
         [Check("pm", {"cload": "1.3n"}), Check("gain_margin", {"cload": "1.3n"}), Check("ugb", {"cload": "1n"})]),
     Run("core", "offset", {"vcm": ["0.2", "0.6"]}, [Check("offset_systematic")], ["--samples", "0"]),
