@@ -18,6 +18,7 @@ The locked corners pair slow transistors with high resistors and capacitors and 
 | Crossing | Block | Bench | Row | Source | Limit | Worst | Unit | Where | Result |
 |---|---|---|---|---|---|---|---|---|---|
 | ss_cold_rc_low | bias | startup | startup | specification | at most 20 | 1.782 | us | - | pass |
+| ss_cold_rc_low | bias | startup | ramp_overshoot | project | at most 40 | 5.224 | mV | - | pass |
 | ss_cold_rc_low | core | stability | pm | specification | at least 45 | 63.32 | deg | cload=1.3n vcm=0.2 | pass |
 | ss_cold_rc_low | core | stability | gain_margin | specification | at least 10 | 16.45 | dB | cload=1.3n vcm=0.2 | pass |
 | ss_cold_rc_low | core | stability | ugb | specification | at least 1e+06 | 1.949e+06 | Hz | cload=1n vcm=0.6 | pass |
@@ -26,6 +27,7 @@ The locked corners pair slow transistors with high resistors and capacitors and 
 | ss_cold_rc_low | testmode | function | tester_current | project | 3 to 8 | 4.943 | uA | - | pass |
 | ss_cold_rc_low | cesloadbuffer | current | supply_current_corners | project | at most 1.2 | 1.039 | mA | - | pass |
 | ff_hot_1v62 | bias | startup | startup | specification | at most 20 | 0.2077 | us | - | pass |
+| ff_hot_1v62 | bias | startup | ramp_overshoot | project | at most 40 | 5.315 | mV | - | pass |
 | ff_hot_1v62 | core | stability | pm | specification | at least 45 | 60.89 | deg | cload=1.3n vcm=0.6 | pass |
 | ff_hot_1v62 | core | stability | gain_margin | specification | at least 10 | 16.45 | dB | cload=1.3n vcm=0.6 | pass |
 | ff_hot_1v62 | core | stability | ugb | specification | at least 1e+06 | 1.734e+06 | Hz | cload=1n vcm=0.2 | pass |
@@ -34,6 +36,7 @@ The locked corners pair slow transistors with high resistors and capacitors and 
 | ff_hot_1v62 | testmode | function | tester_current | project | 3 to 8 | 5.715 | uA | - | pass |
 | ff_hot_1v62 | cesloadbuffer | current | supply_current_corners | project | at most 1.2 | 1.214 | mA | - | over (stretch) |
 | ff_hot_1v62_rc_low | bias | startup | startup | specification | at most 20 | 0.1627 | us | - | pass |
+| ff_hot_1v62_rc_low | bias | startup | ramp_overshoot | project | at most 40 | 10.24 | mV | - | pass |
 | ff_hot_1v62_rc_low | core | stability | pm | specification | at least 45 | 56.65 | deg | cload=1.3n vcm=0.6 | pass |
 | ff_hot_1v62_rc_low | core | stability | gain_margin | specification | at least 10 | 15.24 | dB | cload=1.3n vcm=0.6 | pass |
 | ff_hot_1v62_rc_low | core | stability | ugb | specification | at least 1e+06 | 2.207e+06 | Hz | cload=1n vcm=0.2 | pass |
@@ -42,6 +45,7 @@ The locked corners pair slow transistors with high resistors and capacitors and 
 | ff_hot_1v62_rc_low | testmode | function | tester_current | project | 3 to 8 | 6.853 | uA | - | pass |
 | ff_hot_1v62_rc_low | cesloadbuffer | current | supply_current_corners | project | at most 1.2 | 1.45 | mA | - | over (stretch) |
 | ss_hot_rc_low | bias | startup | startup | specification | at most 20 | 0.2198 | us | - | pass |
+| ss_hot_rc_low | bias | startup | ramp_overshoot | project | at most 40 | 12.06 | mV | - | pass |
 | ss_hot_rc_low | core | stability | pm | specification | at least 45 | 55.29 | deg | cload=1.3n vcm=0.6 | pass |
 | ss_hot_rc_low | core | stability | gain_margin | specification | at least 10 | 14.83 | dB | cload=1.3n vcm=0.6 | pass |
 | ss_hot_rc_low | core | stability | ugb | specification | at least 1e+06 | 2.352e+06 | Hz | cload=1n vcm=0.2 | pass |
@@ -50,6 +54,7 @@ The locked corners pair slow transistors with high resistors and capacitors and 
 | ss_hot_rc_low | testmode | function | tester_current | project | 3 to 8 | 7.12 | uA | - | pass |
 | ss_hot_rc_low | cesloadbuffer | current | supply_current_corners | project | at most 1.2 | 1.498 | mA | - | over (stretch) |
 | ff_cold_rc_high | bias | startup | startup | specification | at most 20 | 0.5984 | us | - | pass |
+| ff_cold_rc_high | bias | startup | ramp_overshoot | project | at most 40 | 2.193 | mV | - | pass |
 | ff_cold_rc_high | core | stability | pm | specification | at least 45 | 70.25 | deg | cload=1.3n vcm=0.6 | pass |
 | ff_cold_rc_high | core | stability | gain_margin | specification | at least 10 | 19.09 | dB | cload=1.3n vcm=0.2 | pass |
 | ff_cold_rc_high | core | stability | ugb | specification | at least 1e+06 | 1.228e+06 | Hz | cload=1n vcm=0.6 | pass |
@@ -58,6 +63,7 @@ The locked corners pair slow transistors with high resistors and capacitors and 
 | ff_cold_rc_high | testmode | function | tester_current | project | 3 to 8 | 3.683 | uA | - | pass |
 | ff_cold_rc_high | cesloadbuffer | current | supply_current_corners | project | at most 1.2 | 0.7787 | mA | - | pass |
 | ff_hot_rc_low | bias | startup | startup | specification | at most 20 | 0.0187 | us | - | pass |
+| ff_hot_rc_low | bias | startup | ramp_overshoot | project | at most 40 | 10.35 | mV | - | pass |
 | ff_hot_rc_low | core | stability | pm | specification | at least 45 | 56.42 | deg | cload=1.3n vcm=0.6 | pass |
 | ff_hot_rc_low | core | stability | gain_margin | specification | at least 10 | 15.12 | dB | cload=1.3n vcm=0.6 | pass |
 | ff_hot_rc_low | core | stability | ugb | specification | at least 1e+06 | 2.365e+06 | Hz | cload=1n vcm=0.2 | pass |
@@ -86,41 +92,41 @@ The iddq bench is run at 125 C, as its row requires, with the process, supply an
 
 | Crossing | Bench | Netlist | Points | Status | Time (s) | Log |
 |---|---|---|---|---|---|---|
-| ss_cold_rc_low | startup | schematic | - | 0 | 11 | build/crossings/logs/ss_cold_rc_low.startup.log |
-| ss_cold_rc_low | stability | schematic | cload 1n, 1.3n; vcm 0.2, 0.6 | 0 | 11 | build/crossings/logs/ss_cold_rc_low.stability.log |
+| ss_cold_rc_low | startup | schematic | - | 0 | 12 | build/crossings/logs/ss_cold_rc_low.startup.log |
+| ss_cold_rc_low | stability | schematic | cload 1n, 1.3n; vcm 0.2, 0.6 | 0 | 9 | build/crossings/logs/ss_cold_rc_low.stability.log |
 | ss_cold_rc_low | offset | schematic | vcm 0.2, 0.6 | 0 | 5 | build/crossings/logs/ss_cold_rc_low.offset.log |
-| ss_cold_rc_low | iddq | schematic | temp 125 | 0 | 12 | build/crossings/logs/ss_cold_rc_low.iddq.log |
-| ss_cold_rc_low | function | schematic | - | 0 | 13 | build/crossings/logs/ss_cold_rc_low.function.log |
-| ss_cold_rc_low | current | extracted | - | 0 | 47 | build/crossings/logs/ss_cold_rc_low.current.log |
-| ff_hot_1v62 | startup | schematic | - | 0 | 53 | build/crossings/logs/ff_hot_1v62.startup.log |
-| ff_hot_1v62 | stability | schematic | cload 1n, 1.3n; vcm 0.2, 0.6 | 0 | 9 | build/crossings/logs/ff_hot_1v62.stability.log |
-| ff_hot_1v62 | offset | schematic | vcm 0.2, 0.6 | 0 | 5 | build/crossings/logs/ff_hot_1v62.offset.log |
-| ff_hot_1v62 | iddq | schematic | temp 125 | 0 | 14 | build/crossings/logs/ff_hot_1v62.iddq.log |
-| ff_hot_1v62 | function | schematic | - | 0 | 13 | build/crossings/logs/ff_hot_1v62.function.log |
-| ff_hot_1v62 | current | extracted | - | 0 | 43 | build/crossings/logs/ff_hot_1v62.current.log |
-| ff_hot_1v62_rc_low | startup | schematic | - | 0 | 64 | build/crossings/logs/ff_hot_1v62_rc_low.startup.log |
-| ff_hot_1v62_rc_low | stability | schematic | cload 1n, 1.3n; vcm 0.2, 0.6 | 0 | 9 | build/crossings/logs/ff_hot_1v62_rc_low.stability.log |
+| ss_cold_rc_low | iddq | schematic | temp 125 | 0 | 13 | build/crossings/logs/ss_cold_rc_low.iddq.log |
+| ss_cold_rc_low | function | schematic | - | 0 | 12 | build/crossings/logs/ss_cold_rc_low.function.log |
+| ss_cold_rc_low | current | extracted | - | 0 | 34 | build/crossings/logs/ss_cold_rc_low.current.log |
+| ff_hot_1v62 | startup | schematic | - | 0 | 44 | build/crossings/logs/ff_hot_1v62.startup.log |
+| ff_hot_1v62 | stability | schematic | cload 1n, 1.3n; vcm 0.2, 0.6 | 0 | 8 | build/crossings/logs/ff_hot_1v62.stability.log |
+| ff_hot_1v62 | offset | schematic | vcm 0.2, 0.6 | 0 | 4 | build/crossings/logs/ff_hot_1v62.offset.log |
+| ff_hot_1v62 | iddq | schematic | temp 125 | 0 | 9 | build/crossings/logs/ff_hot_1v62.iddq.log |
+| ff_hot_1v62 | function | schematic | - | 0 | 10 | build/crossings/logs/ff_hot_1v62.function.log |
+| ff_hot_1v62 | current | extracted | - | 0 | 34 | build/crossings/logs/ff_hot_1v62.current.log |
+| ff_hot_1v62_rc_low | startup | schematic | - | 0 | 57 | build/crossings/logs/ff_hot_1v62_rc_low.startup.log |
+| ff_hot_1v62_rc_low | stability | schematic | cload 1n, 1.3n; vcm 0.2, 0.6 | 0 | 8 | build/crossings/logs/ff_hot_1v62_rc_low.stability.log |
 | ff_hot_1v62_rc_low | offset | schematic | vcm 0.2, 0.6 | 0 | 5 | build/crossings/logs/ff_hot_1v62_rc_low.offset.log |
-| ff_hot_1v62_rc_low | iddq | schematic | temp 125 | 0 | 12 | build/crossings/logs/ff_hot_1v62_rc_low.iddq.log |
-| ff_hot_1v62_rc_low | function | schematic | - | 0 | 13 | build/crossings/logs/ff_hot_1v62_rc_low.function.log |
-| ff_hot_1v62_rc_low | current | extracted | - | 0 | 41 | build/crossings/logs/ff_hot_1v62_rc_low.current.log |
-| ss_hot_rc_low | startup | schematic | - | 0 | 10 | build/crossings/logs/ss_hot_rc_low.startup.log |
-| ss_hot_rc_low | stability | schematic | cload 1n, 1.3n; vcm 0.2, 0.6 | 0 | 9 | build/crossings/logs/ss_hot_rc_low.stability.log |
+| ff_hot_1v62_rc_low | iddq | schematic | temp 125 | 0 | 11 | build/crossings/logs/ff_hot_1v62_rc_low.iddq.log |
+| ff_hot_1v62_rc_low | function | schematic | - | 0 | 11 | build/crossings/logs/ff_hot_1v62_rc_low.function.log |
+| ff_hot_1v62_rc_low | current | extracted | - | 0 | 36 | build/crossings/logs/ff_hot_1v62_rc_low.current.log |
+| ss_hot_rc_low | startup | schematic | - | 0 | 9 | build/crossings/logs/ss_hot_rc_low.startup.log |
+| ss_hot_rc_low | stability | schematic | cload 1n, 1.3n; vcm 0.2, 0.6 | 0 | 8 | build/crossings/logs/ss_hot_rc_low.stability.log |
 | ss_hot_rc_low | offset | schematic | vcm 0.2, 0.6 | 0 | 4 | build/crossings/logs/ss_hot_rc_low.offset.log |
-| ss_hot_rc_low | iddq | schematic | temp 125 | 0 | 16 | build/crossings/logs/ss_hot_rc_low.iddq.log |
-| ss_hot_rc_low | function | schematic | - | 0 | 12 | build/crossings/logs/ss_hot_rc_low.function.log |
-| ss_hot_rc_low | current | extracted | - | 0 | 40 | build/crossings/logs/ss_hot_rc_low.current.log |
-| ff_cold_rc_high | startup | schematic | - | 0 | 10 | build/crossings/logs/ff_cold_rc_high.startup.log |
-| ff_cold_rc_high | stability | schematic | cload 1n, 1.3n; vcm 0.2, 0.6 | 0 | 7 | build/crossings/logs/ff_cold_rc_high.stability.log |
+| ss_hot_rc_low | iddq | schematic | temp 125 | 0 | 11 | build/crossings/logs/ss_hot_rc_low.iddq.log |
+| ss_hot_rc_low | function | schematic | - | 0 | 11 | build/crossings/logs/ss_hot_rc_low.function.log |
+| ss_hot_rc_low | current | extracted | - | 0 | 38 | build/crossings/logs/ss_hot_rc_low.current.log |
+| ff_cold_rc_high | startup | schematic | - | 0 | 11 | build/crossings/logs/ff_cold_rc_high.startup.log |
+| ff_cold_rc_high | stability | schematic | cload 1n, 1.3n; vcm 0.2, 0.6 | 0 | 8 | build/crossings/logs/ff_cold_rc_high.stability.log |
 | ff_cold_rc_high | offset | schematic | vcm 0.2, 0.6 | 0 | 5 | build/crossings/logs/ff_cold_rc_high.offset.log |
 | ff_cold_rc_high | iddq | schematic | temp 125 | 0 | 11 | build/crossings/logs/ff_cold_rc_high.iddq.log |
-| ff_cold_rc_high | function | schematic | - | 0 | 12 | build/crossings/logs/ff_cold_rc_high.function.log |
-| ff_cold_rc_high | current | extracted | - | 0 | 44 | build/crossings/logs/ff_cold_rc_high.current.log |
+| ff_cold_rc_high | function | schematic | - | 0 | 11 | build/crossings/logs/ff_cold_rc_high.function.log |
+| ff_cold_rc_high | current | extracted | - | 0 | 39 | build/crossings/logs/ff_cold_rc_high.current.log |
 | ff_hot_rc_low | startup | schematic | - | 0 | 26 | build/crossings/logs/ff_hot_rc_low.startup.log |
-| ff_hot_rc_low | stability | schematic | cload 1n, 1.3n; vcm 0.2, 0.6 | 0 | 9 | build/crossings/logs/ff_hot_rc_low.stability.log |
-| ff_hot_rc_low | offset | schematic | vcm 0.2, 0.6 | 0 | 4 | build/crossings/logs/ff_hot_rc_low.offset.log |
-| ff_hot_rc_low | iddq | schematic | temp 125 | 0 | 12 | build/crossings/logs/ff_hot_rc_low.iddq.log |
+| ff_hot_rc_low | stability | schematic | cload 1n, 1.3n; vcm 0.2, 0.6 | 0 | 8 | build/crossings/logs/ff_hot_rc_low.stability.log |
+| ff_hot_rc_low | offset | schematic | vcm 0.2, 0.6 | 0 | 5 | build/crossings/logs/ff_hot_rc_low.offset.log |
+| ff_hot_rc_low | iddq | schematic | temp 125 | 0 | 10 | build/crossings/logs/ff_hot_rc_low.iddq.log |
 | ff_hot_rc_low | function | schematic | - | 0 | 12 | build/crossings/logs/ff_hot_rc_low.function.log |
-| ff_hot_rc_low | current | extracted | - | 0 | 45 | build/crossings/logs/ff_hot_rc_low.current.log |
+| ff_hot_rc_low | current | extracted | - | 0 | 36 | build/crossings/logs/ff_hot_rc_low.current.log |
 
-The figures are from the crossings run at commit 1453497 on 2026-12-24, which took 251 s of wall time.
+The figures are from the crossings run at commit 2adcf81 on 2026-12-24, which took 217 s of wall time.
