@@ -45,10 +45,10 @@ def output_deck(netlist):
         if model.lower().endswith("nfet_01v8") and net(gate) == "v1" and ends == {"out", "vss"}:
             gmf2.append(f"{probe}[gm]")
             iq.append(f"abs({probe}[id])")
-        if model.lower().endswith("nfet_01v8") and net(gate) == "nbias" and net(drain) == "v2":
-            sink.add(source.lower())
-        if model.lower().endswith("pfet_01v8") and net(gate) == "pbias" and net(drain) == "ns":
-            tail.add(source.lower())
+        if model.lower().endswith("nfet_01v8") and net(gate) == "nbias" and "v2" in ends:
+            sink.add((source if net(drain) == "v2" else drain).lower())
+        if model.lower().endswith("pfet_01v8") and net(gate) == "pbias" and "xin_ns" in ends:
+            tail.add((source if net(drain) == "xin_ns" else drain).lower())
     if len(gm3) != 20 or len(gmf2) != 156:
         raise SystemExit(f"rc_check: found {len(gm3)} M3 and {len(gmf2)} Mf fingers, expected 20 and 156")
 
