@@ -368,7 +368,7 @@ for net, x in (("v1", 106.5), ("nm", 107.7)):
 
 # Place the tail M13 and the sink M24 at one orientation
 m13 = device(5.0, 150.0, 20.0, 1.0, 18, "p", 1, {"ns": 2.3, "pbias": 3.4}, "pbias", "ns")
-m24 = device(40.0, 150.0, 5.0, 1.0, 16, "n", 1, {"v2": 2.3, "nbias": 3.4}, "nbias", "v2")
+m24 = device(40.0, 150.0, 5.0, 1.0, 16, "n", 1, {"v2": 2.3, "nbias": 3.4}, "nbias", "v2", 2.8)
 bus("met2", 3.6, 99.0, m13.bus["ns"], 0.8)
 bus("met2", 0.6, m13.x2 + 1.4, m13.bus["pbias"], 0.8)
 bus("met2", 0.6, 161.3, m24.bus["v2"], 0.8)
@@ -584,12 +584,12 @@ via2(-2.5, 65.6, -1.5, 66.4)
 # Return M24 and M13 to the pins on met4 of their own
 # The bias block's reference will join the pins here, so the sources of M24 and M13 must stay within 0.3 mV of them.
 # M24's riser is centred on the pair to load both of its sides alike.
-for x1, x2, y in ((40.7, 60.7, m24.sbus), (m13.x - 1.0, m13.x2 + 1.0, m13.sbus)):
-    via1(x1, y - 0.7, x2, y + 0.7)
-    via2(x1, y - 0.7, x2, y + 0.7)
-    via3(x1, y - 0.7, x2, y + 0.7)
-box("met4", 40.7, -4.0, 60.7, m24.sbus + 0.7)
-box("met4", 40.7, -4.0, 184.0, 1.7)
+for x1, x2, y, h in ((40.7, 60.7, m24.sbus, 1.4), (m13.x - 1.0, m13.x2 + 1.0, m13.sbus, 0.7)):
+    via1(x1, y - h, x2, y + h)
+    via2(x1, y - h, x2, y + h)
+    via3(x1, y - h, x2, y + h)
+box("met4", 40.7, -4.0, 60.7, m24.sbus + 1.4)
+box("met4", 40.7, -7.0, 184.0, 1.7)
 via3(180.0, -4.0, 184.0, 0.0)
 box("met4", m13.x - 1.4, m13.sbus - 0.7, m13.x2 + 1.4, 198.5)
 box("met4", m13.x - 1.4, 188.5, 184.0, 198.5)

@@ -3,16 +3,18 @@
 cesloadbuffer is a low-noise unity-gain reference buffer for SKY130 at 1.8 V. It copies a reference of 0.2 to 0.6 V onto the reference node of a linear regulator, a 1 nF capacitor with 25 kOhm in parallel, at a unity-gain bandwidth of at least 1 MHz. The amplifier has three gain stages and is compensated by damping-factor control (DFCFC), after "Three-Stage Large Capacitive Load Amplifier with Damping-Factor-Control Frequency Compensation", Section III. A serial test-mode controller selects normal operation, power-down for an IDDQ screen, or the master bias current on a tester pin.
 
 ```
-            pbias/nbias                                  +--------- Cm1 ---------+
+            pbias/ncore/bias_ok                          +--------- Cm1 ---------+
   bias  ---------------+                                 |                       |
   (beta multiplier,    |        +--------------+  v1  +--+-----------+  v2  +----+---------+
-   start-up, pd)       +------->| input_stage  |----->| gain_stage   |----->| output_stage |---+--> out
+   start-up, ready)    +------->| input_stage  |----->| gain_stage   |----->| output_stage |---+--> out
                                 | PMOS pair    |  |   | non-inverting|  |   | PMOS pull-up |   |
    inp ------------------------>| NMOS mirror  |  |   +--------------+  |   +--------------+   |
    inn (sense) ---------------->+--------------+  |                     +-- dfc: CS + Cm2     |
                                                   +--> feedforward NMOS pull-down ------------+
   tm_clk tm_din tm_latch rst_n --> tm_ctrl (SystemVerilog) --pd, bias_en--> testmode --> ibias_tp
 ```
+
+After power-up, reset and the IDDQ screen, the bias block's ready output (bias_ok) holds the core at its operating point until the supply carries the input pair at 0.6 V input. v1 is joined to the mirror's gate, d4 and g42 are precharged from it, v2 is clamped high and the sink M24 is off, so out then rises to inp without overshoot. doc/design_notes.md (Wake-up and power-up) describes the hold.
 
 ## Results
 
@@ -55,7 +57,7 @@ The table below is written by `make datasheet` (cesloadbuffer/datasheet.py) from
 | controller slack, fast corner, 5% derate | at least 0 | 0.117 | ns | tt | routed controller |
 <!-- results end -->
 
-The drawn core is 389.0 x 202.5 um (core.area_um2 = 78,772) and passes KLayout's DRC deck, Magic's full rules and the layout-versus-schematic match. doc/design_notes.md gives the figures at each corner against the plan's budgets, the sizing, the layout and an RC extraction of the core, and doc/crossings.md the crossings of the ranges.
+The drawn core is 389.0 x 205.5 um (core.area_um2 = 79,940) and passes KLayout's DRC deck, Magic's full rules and the layout-versus-schematic match. doc/design_notes.md gives the figures at each corner against the plan's budgets, the sizing, the layout and an RC extraction of the core, and doc/crossings.md the crossings of the ranges.
 
 ![Drawn core](doc/plots/core_layout.png)
 ![Loop gain at tt](doc/plots/tt_loop.png)

@@ -54,7 +54,7 @@ Layout choices that differ from the plan:
 
 ### Returns, output path and shield
 
-The output currents and the currents that set I_Q each have their own return to the pins. Mf returns to the vss pin on a 5 um met1 strap, and M3 takes a met1 and met2 riser from the vdd pin. M24 returns to the vss pin and M13 to the vdd pin on met4 of their own, because the bias block's reference will join the pins there, and I_Q moves by about 0.21 mS of gm3 + gmf2 for each mV between M24's source and that reference. M24's riser is 20 um wide and centred on the input pair, so both sides of the pair see it alike, and it turns into a 5.7 um band along the bottom edge. M13's riser is as wide as M13 and turns into a 10 um band along the top edge. The hold gate's p-tap ring is tied to M24's source bus and carries no current. The mirror, M42 and C41 return on the quiet met3 rail (about 0.11 mA), and M21's source joins it about 9 um from the vss pin, the one point where the sources of M21 and the mirror meet.
+The output currents and the currents that set I_Q each have their own return to the pins. Mf returns to the vss pin on a 5 um met1 strap, and M3 takes a met1 and met2 riser from the vdd pin. M24 returns to the vss pin and M13 to the vdd pin on met4 of their own, because the bias block's reference will join the pins there, and I_Q moves by about 0.21 mS of gm3 + gmf2 for each mV between M24's source and that reference. M24's riser is 20 um wide and centred on the input pair, so both sides of the pair see it alike, and it turns into an 8.7 um band along the bottom edge. M24's source bus is 2.8 um of met2 with a via stack as wide as the riser, because its 16 fingers feed the riser from one side. M13's riser is as wide as M13 and turns into a 10 um band along the top edge. The hold gate's p-tap ring is tied to M24's source bus and carries no current. The mirror, M42 and C41 return on the quiet met3 rail (about 0.11 mA), and M21's source joins it about 9 um from the vss pin, the one point where the sources of M21 and the mirror meet.
 
 The drops were computed by hand from the kit's nominal sheet resistances (0.125 Ohm/sq for met1 and met2, 0.047 Ohm/sq for met3 and met4) and cut resistances (4.5 Ohm for via, 3.41 Ohm for via2 and via3), with the bias currents at tt. At 125 C the metal is about 38% more resistive (0.0039 per K) and the currents are about 20% higher, which raises each drop by about two thirds.
 
@@ -90,22 +90,26 @@ A met5 sheet on out covers Cm1 (x 187.5 to 384.5 um, y 1.5 to 198.5 um), so that
 
 The pair's n-tap ring, the three n-tap columns between its units and the mirror's p-tap ring reach met1 through an mcon at most 8 um from the next (65 on the pair's ring, 51 on its columns and 43 on the mirror's ring). The contacts sit between the met1 stripes that cross each ring, and a met2 strip over each tap joins them through via1. The pair's met2 is broken where M42's return crosses it at y = 66 um, and each half reaches the vdd riser on its own met2 (y = 30 and 90 um). The mirror's met2 joins the mirror's source bus at the left side of its ring. layout/core.py prints the number of contacts, and it stops with an error when a tap has no room for a contact within 10 um.
 
-The hold gate M16 and M17 sits above the right end of the mirror (x 79 to 95 um, y 158 to 191 um), the NMOS in its own p-tap ring and the PMOS in its own n-well. Their sources meet on a met1 bus that drops onto one of the mirror's own gate drops, and the extraction puts 41 fF more on nm than before, about half of it to v1 between the gate's stripes. M43 to M45 sit in a row above M22 to M25 (x 111 to 134 um, y 41 to 52 um) with M44's n-well joined to theirs, and bias_ok and bias_ok_b run from the left edge over the hold gate and down beside the mirror on met3 (x = 101.5 and 103 um). The core keeps its size.
+The hold gate M16 and M17 sits above the right end of the mirror (x 79 to 95 um, y 158 to 191 um), the NMOS in its own p-tap ring and the PMOS in its own n-well. Their sources meet on a met1 bus that drops onto one of the mirror's own gate drops, and the extraction puts 41 fF more on nm than before, about half of it to v1 between the gate's stripes. M43 to M45 sit in a row above M22 to M25 (x 111 to 134 um, y 41 to 52 um) with M44's n-well joined to theirs, and bias_ok and bias_ok_b run from the left edge over the hold gate and down beside the mirror on met3 (x = 101.5 and 103 um). The wider return band and source bus of M24 grew the core from 389.0 x 202.5 um to 389.0 x 205.5 um (79,940 um²).
 
 ### RC extraction
 
-A capacitance-only extraction cannot see a drop on the returns, so `make rc-check` (scripts/rc_check.py, outside CI) extracts the core both ways and runs the offset bench without mismatch and an operating-point deck that sums gm and I_D over the extracted fingers of M3 and Mf. Its last run, on the layout before the returns, the output path and the shield above were redrawn, gave:
+A capacitance-only extraction cannot see a drop on the returns, so `make rc-check` (scripts/rc_check.py, outside CI) extracts the core both ways and runs the offset bench without mismatch and an operating-point deck that sums gm and I_D over the extracted fingers of M3 and Mf and reads each finger's source of M24 against the vss pin and of M13 against the vdd pin. Its last run, on the present layout (389.0 x 205.5 um) on 2026-12-24, gave:
 
 | Figure | C only | RC |
 |---|---|---|
-| offset at tt, 0.2 V / 0.6 V (mV) | -0.117 / -0.051 | -0.141 / -0.069 |
-| offset at ss_hot, 0.2 V / 0.6 V (mV) | -0.322 / -0.172 | -0.341 / -0.185 |
-| offset at ss_cold, 0.2 V / 0.6 V (mV) | 0.407 / 0.399 | 0.392 / 0.387 |
-| offset at ff_cold, 0.2 V / 0.6 V (mV) | 0.012 / 0.050 | -0.010 / 0.033 |
-| I_Q at ss_hot, 0.2 V / 0.6 V (mA) | 0.754 / 0.827 | 0.732 / 0.804 |
-| gm3 + gmf2 at ss_hot, 0.2 V / 0.6 V (mS) | 17.45 / 19.47 | 17.04 / 19.07 |
+| offset at tt, 0.2 V / 0.6 V (mV) | -0.117 / -0.051 | -0.125 / -0.057 |
+| offset at ss_hot, 0.2 V / 0.6 V (mV) | -0.323 / -0.173 | -0.326 / -0.174 |
+| offset at ss_cold, 0.2 V / 0.6 V (mV) | 0.407 / 0.399 | 0.402 / 0.396 |
+| offset at ff_cold, 0.2 V / 0.6 V (mV) | 0.012 / 0.050 | 0.004 / 0.044 |
+| I_Q at ss_hot, 0.2 V / 0.6 V (mA) | 0.754 / 0.827 | 0.748 / 0.821 |
+| gm3 + gmf2 at ss_hot, 0.2 V / 0.6 V (mS) | 17.45 / 19.47 | 17.30 / 19.37 |
+| M24's sources above the vss pin at ss_hot, over its 16 fingers (mV) | | 0.234 to 0.326 |
+| M13's sources below the vdd pin at ss_hot, over its 18 fingers (mV) | | 0.201 to 0.274 |
 
-The wiring resistance moves the offset by 0.02 mV at most, which by the plan's 0.044 mV of offset for each mV between the sources of M21 and the mirror suggests about 0.5 mV between them. That drop was not probed, because the deck reads no inner node of the RC netlist. It lowers I_Q by 2.9% and gm3 + gmf2 by 0.41 mS at ss_hot, so the row's margin at 0.2 V falls from 7.0% to 4.5% (17.04 mS against 16.3 mS). The RC netlist has about 28,000 resistors, and the whole check took 18 minutes on 8 cores, which is why it stays out of CI. It has not been run on the present layout.
+Before the returns, the output path and the shield were redrawn, the same check gave an RC offset within 0.02 mV of the C-only one, I_Q 2.9% lower and gm3 + gmf2 at ss_hot and 0.2 V of 17.04 mS, 0.41 mS below the C-only figure. The returns now cost 0.15 mS, and the row's margin at 0.2 V is 6.1% (17.30 mS against 16.3 mS). The offset moves by 0.008 mV at most.
+
+The drop at M24's sources misses the 0.3 mV that the plan gives between M24's source and the pin by 0.026 mV at the worst finger. A scratch nodal solve of the vss net of the RC netlist (numpy, 95 uA injected evenly at M24's 16 source terminals, the rest of the net unloaded) puts 0.11 mV of it in the return metal, from the met1 node that Magic joins the fingers' stripes to, up to the pin, and the rest, 25 to 43 Ohm for each finger, between the device's terminal and that node: the finger's own licon, li1 and mcon column. The same solve on the vdd net gives 0.10 to 0.13 mV of metal for M13. That part is degeneration of each finger. M24's reference in the bias block, XM27, is the same 5/1 finger at the same 5 uA, so once it is drawn with the same contact column it has the same degeneration and the mirror's ratio does not move; the return metal does move it. The miss stays in signoff/pending with the three recorded attempts of the failure note below. The RC netlist has about 30,000 resistors, and the whole check took 18 minutes on 8 cores, which is why it stays out of CI.
 
 ## Results at the four corners
 
@@ -176,6 +180,22 @@ The model's gain margin reads 2 to 3 dB high, because the higher poles of the ou
 
 Removing the DFC block's coupling shows what it does here. With Cm2 returned to vss in the schematic and the layout alike (the fault's run in the CI run), the transistors' phase margin at tt rose from 68.1 to 81.3 degrees, but their gain margin fell from 17.1 to 7.8 dB and the model's from 19.6 to 6.1 dB, because the second stage's complex pole lost its damping and peaked above the crossover. Over the four corners the model's gain margin read 5.7 to 8.3 dB and the transistors' 7.3 to 9.5 dB. The planted model fault (tests/faults/dfc_cm2_to_vss.patch) is therefore caught by the model's gain margin (the row model_gain_margin, at least 10 dB), not by its phase margin.
 
+## Wake-up and power-up
+
+The core is held at its operating point until the supply and the bias can carry it, and is then released in one step. The bias block's ready detector drives the hold.
+
+| Signal | Source | Held state | Released |
+|---|---|---|---|
+| ncore (M24's gate) | bias block, diode XM27 fed by a pbias unit | held at vss by XM28 until bias_up | equal to nbias, 5 uA a unit |
+| bias_ok, bias_ok_b | bias block, skewed inverters on ready_b | bias_ok low | bias_ok high, about 0.3 us after bias_up |
+| v1 | M16 and M17 join it to the mirror's gate nm | the tail's current in the mirror sets v1 at the mirror's gate voltage, which is M21's operating point | v1 free |
+| d4, g42 | M45, and M43 with M44, join them to v1 | Cm2 and C41 charged to their operating voltages | DFC filter free |
+| v2 | M25 pulls it up against M24 | near 1.1 V at 1.8 V, so M3 carries far less than Mf | v2 free |
+
+The detector compares the current of a copy chain against half of a pbias unit and a weak pull-up. The chain is a copy of the tail (XM11), an input device at the pair's current density whose gate is at nbias (0.63 to 0.70 V), which stands for the highest input of 0.6 V (XM12), and a copy of the v1 switch at 5.6 times its density (XM25). Its current therefore stays low until the supply carries the pair at 0.6 V input and closes the v1 switch. ready_b has 1 pF to vdd, so it rises with the supply and falls about 1 us after the chain's current comes up. The master bias is not held, so the start-up row still measures the bias alone. In power-down the tail is off, so v1 sits near vss, and it reaches the mirror's gate voltage within about 1 us once the bias runs, before bias_ok rises.
+
+On the schematic the detector releases the core at 1.32 V of supply at ss_hot, 1.40 V at tt, 1.49 V at ff_cold and 1.57 V at ss_cold on a 1 ms ramp, which leaves 50 mV below the lowest supply at ss_cold. At 1.62 V and ss_cold the chain carries 1.69 uA against the 1.17 uA reference. A wake-up from IDDQ mode takes 2.3 us at tt and 5.3 us at ss_cold from the mode change to the release, most of it for the master bias to start (transients of the schematic bias, core and testmode with pd driven directly, run while designing).
+
 ## Design failures
 
 ### Input noise five times the limit
@@ -197,7 +217,7 @@ With 130 Mf fingers the stability bench gave I_Q of 0.64 mA at ss_hot with the o
 With the mirror at L = 8 and M21 at L = 1, v1 no longer equals the mirror gate, and the systematic offset spread from -0.14 mV to +0.52 mV over the corners. M21 at W = 21 instead of 20 centres it to -0.32 to +0.40 mV, inside the plan's 0.5 mV, with Mf widened with it to hold I_Q.
 
 ### Systematic offset at the hot crossings
-`make crossings` (doc/crossings.md) found the project's own offset_systematic row missed at two crossings with the input at 0.2 V: -1.06 mV at ff, 1.62 V, 125 C and -0.86 mV at ss, 1.62 V, 125 C with R and C low. Every other block row held there. An operating-point run at each crossing (a scratch copy of benches/operating_point.sp that also prints v1, the mirror gate and the stage-1 conductances, through `signoff sim` on the crossing corners) gave the cause:
+`make crossings` (doc/crossings.md) found the project's own offset_systematic row missed at two crossings with the input at 0.2 V: -1.06 mV at ff, 1.62 V, 125 C and -0.86 mV at ss, 1.62 V, 125 C with R and C low. Every other block row held there. The crossings now also run ff at 125 C with R and C low, at 1.62 V and at 1.98 V, where the same cause gives -1.58 and -1.36 mV (the crossings run at 2adcf81 after the hold devices were added, which moved none of these figures by more than 0.01 mV). An operating-point run at each crossing (a scratch copy of benches/operating_point.sp that also prints v1, the mirror gate and the stage-1 conductances, through `signoff sim` on the crossing corners) gave the cause:
 
 | Corner, 0.2 V input | v1 minus mirror gate (mV) | Pair margin (V) | Pair gds, one side (uS) | Offset (mV) |
 |---|---|---|---|---|
@@ -271,6 +291,36 @@ Cm2 is now 20 pF. Its figures from the stability, settling, noise and current be
 | noise at 10 kHz (nV/rtHz) | 15.9, 15.9 | 15.9, 15.7 | 17.1, 17.1 | 15.6, 15.6 |
 
 The noise at ss_hot moves because its earlier figure rested on a wrong operating point, as the next note explains. The supply current at tt stays at 1.03 mA. The MIM area grows by 5,100 um². On the extracted core the worst overshoot in the CI run is 3.9% (ff_cold, falling step), and the project's row overshoot holds it under 10% at every corner.
+
+### Overshoot of out on wake-up and on the supply ramps
+
+The first design clamped v1 to vss and v2 to vdd in power-down and let the bias restart everything at once. The peaks of out below are from `signoff sim signoff/cesloadbuffer.toml function|startup` on the extracted core of that design, at ae1fba8 with the present benches. Leaving IDDQ mode is listed as reset at 0.6 V, frame at 0.2 V, frame at 0.6 V, reset at 0.2 V, and the ramps as 1 us at 0.2 V, 1 ms at 0.2 V, 1 us at 0.6 V, 1 ms at 0.6 V.
+
+| Case | Corner | Peaks before (mV) |
+|---|---|---|
+| leaving IDDQ mode, above the final value | tt | 246, 407, 241, 440 |
+| leaving IDDQ mode, above the final value | ss_cold | 274, 440, 269, 473 |
+| supply ramps, above inp | ss_cold | 403, 325, 198, 339 |
+| supply ramps, above inp | ff_cold | 390, 302, 180, 347 |
+
+On release v1 starts at vss, so M21 and Mf stay off while M24 pulls v2 down, and M3 charges the load at about 2 V/us until out drags v1 up through Cm1. C41 starts discharged, so the DFC block gives no damping for several microseconds. On the 1 ms ramp pbias collapses to about 0.03 V between 1.1 and 1.3 V of supply while nbias is up, so M24 holds v2 low and M3 drives out towards vdd.
+
+The hold was found in five steps, each run on the schematic at the four corners, both input levels, leaving IDDQ mode and both ramps, with transients of bias, core and testmode in which pd is driven directly:
+1. Ideal holds of v1 and g42 through switches, released 3 us after the bias starts, gave 18 and 1.4 mV at tt (0.2 and 0.6 V). With v1 held at 0.6 V and 0.5 V instead of its 0.70 V the peaks at 0.2 V were 66 and 467 mV, so v1 must start within a few tens of mV of its operating point. A supply-independent hold of that accuracy in power-down would need several uA in IDDQ mode, so v1 is joined to the mirror's gate instead, and the tail's current sets it once the bias runs.
+2. That join with g42 precharged and a 4 um v2 clamp still gave 121 mV at 0.2 V, because d4 sat at vss while held and Cm2 started far from its operating charge. Precharging d4 from v1 as well, with the 1 um clamp that leaves v2 near 1.1 V, brought every wake-up and 1 us ramp under 8 mV.
+3. The 1 ms ramps still peaked at 85 to 705 mV. Below about 1.4 V at ss_cold no PMOS of a sensible size holds v2 against M24 (a 10 um clamp gives 7 uA at 1.13 V), so M24 has to be off while held. A switch in M24's gate from nbias shared M24's gate charge with the master bias when it closed, and the start-up row read 64 us at ss_cold. M24 therefore takes its gate from a diode of its own (ncore), which the bias block holds at vss until bias_up.
+4. The detector with its input copy's gate at inp released the core at the supply where the pair just works, 1.0 to 1.3 V at 0.2 V input. There the v1 switch could not carry half the tail, and v1 started 95 to 230 mV below the mirror's gate (40/0.15 and then 100/0.35 devices). The copy's gate is now nbias, which stands for the highest input, so the release waits for the supply that carries the pair at 0.6 V input whatever the input is.
+5. At ss_hot that supply is only 1.1 V, where the switch still left v1 0.23 V low and the ramp peaked at 36 mV. A copy of the v1 switch in the detector's chain (XM25) delays the release to 1.32 V there and leaves the slow corner, 1.57 V at ss_cold, where it was.
+
+The bias block's own PMOS and NMOS currents were not used as the ready signal. At ss_cold on the 1 ms ramp with 0.6 V input they reach their final values at about 1.15 V of supply, while the tail reaches its 90 uA only near 1.45 V.
+
+### Drop between M24's sources and the vss pin
+The plan gives 0.3 mV or less between M24's source and the vss pin, where the bias block's reference will join. Three layouts were run through `make rc-check`, each read at ss_hot over M24's 16 fingers:
+1. M24 on a 20 um met4 riser and a 5.7 um met4 band along the bottom edge to the pin: 0.28 to 0.37 mV, gm3 + gmf2 17.29 mS at 0.2 V.
+2. The band widened to 8.7 um: 0.25 to 0.34 mV, 17.30 mS.
+3. M24's met1 source bus widened from 1.4 to 2.8 um, with a via stack of that height to the riser: 0.23 to 0.33 mV, 17.30 mS.
+
+Each step took less off the drop, because most of it does not lie in the return. The nodal solve in the RC extraction section puts 0.11 mV in the return metal and 0.14 to 0.24 mV in each finger's own contact column (25 to 43 Ohm in Magic's model at about 6 uA a finger). A wider return cannot reach that part; more contacts per finger would need a new device drawing for the core's every device, and M24's reference XM27 shares the same finger. The worst finger stays 0.026 mV above 0.3 mV in signoff/pending.
 
 ### Operating point of the AC and noise benches
 The noise bench at ss_hot reached its operating point only through ngspice's transient fallback. That point is not a DC solution, because the fallback runs for 10 us and the DFC filter (2 MOhm, 3.9 pF) has not settled by then. d4 was left at 0.43 V against 0.71 V at DC, and the noise at 10 kHz read 15.88 nV/rtHz against 15.66 at the DC point. A single flip-flop of the controller, held in reset at ss and 125 C, fails in the same way under `.noise` on its own, while `op` on the same deck converges directly. The last step of gmin stepping, with the diagonal gmin removed, fails on nodes inside the cells that only leakage defines. Nodesets, even on every node of the controller at the converged solution, do not help. The stability, noise and PSRR decks therefore set gshunt to 1e-12 S (1 TOhm from every node to ground), which is 1 uV of error at the 2 MOhm filter node. Every AC and noise run then converges in DC at the four corners, and the point matches a 1 ms transient to within 0.1 mV on every analog node.
