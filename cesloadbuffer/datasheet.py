@@ -14,6 +14,7 @@ ROOT = Path(__file__).resolve().parent.parent
 CONFIGS = ("cesloadbuffer", "core", "budgets")
 DATASHEET = ROOT / "doc" / "datasheet.md"
 README = ROOT / "README.md"
+PENDING = ROOT / "signoff" / "pending"
 CROSSINGS = ROOT / crossings.TABLE
 CURRENT_ROW = "supply_current_corners"
 CORNER_ORDER = ("tt", "ss_hot", "ss_cold", "ff_cold")
@@ -173,8 +174,19 @@ def worst(row, values):
     return max(values, key=lambda item: item[2])
 
 
+def pending_keys():
+    """The keys of signoff/pending, the first word of each row that is not a comment."""
+    keys = set()
+    for line in PENDING.read_text().splitlines():
+        if line.strip() and not line.startswith("#"):
+            keys.add(line.split()[0])
+    return keys
+
+
 def gather(signoff):
+    """Each row with its values; a row listed as open in signoff/pending may have none (None)."""
     rows = []
+    pending = pending_keys()
     for config in CONFIGS:
         specs = load_rows(config)
         values = load_values(signoff / config)
@@ -182,7 +194,10 @@ def gather(signoff):
             if name not in ROWS:
                 raise DatasheetError(f"signoff/{config}.toml: row {name} has no datasheet entry")
             if name not in values:
-                raise DatasheetError(f"{signoff / config}: row {name} has no value")
+                if f"{config}:spec:{name}" not in pending:
+                    raise DatasheetError(f"{signoff / config}: row {name} has no value")
+                rows.append((name, spec, None))
+                continue
             rows.append((name, spec, values[name]))
     rows.sort(key=lambda item: list(ROWS).index(item[0]))
     return rows
@@ -219,6 +234,11 @@ def characteristics(rows, crossing_values):
     for name, spec, values in rows:
         if name in ("function_typical", CURRENT_ROW):
             continue
+        if values is None:
+            scale, unit = SCALE.get(spec["unit"], (1.0, spec["unit"]))
+            lines.append(f"| {ROWS[name][0]} | | | | {unit} | {limit_text(spec, scale)} | "
+                         f"not built, open in signoff/pending |")
+            continue
         if name == "supply_current":
             if CURRENT_ROW not in values_of:
                 raise DatasheetError(f"no row {CURRENT_ROW} for the supply current over the corners")
@@ -245,6 +265,11 @@ def characteristics(rows, crossing_values):
 def worst_table(rows):
     lines = ["| Row | Limit | Worst | Unit | Where | Source |", "|---|---|---|---|---|---|"]
     for name, spec, values in rows:
+        if values is None:
+            scale, unit = SCALE.get(spec["unit"], (1.0, spec["unit"]))
+            lines.append(f"| {ROWS[name][0]} | {limit_text(spec, scale)} | not built | {unit} | "
+                         f"open in signoff/pending | {ROWS[name][1]} |")
+            continue
         corner_where, value, unit = worst(spec, values)[1:]
         scale, unit = SCALE.get(unit, (1.0, unit))
         lines.append(f"| {ROWS[name][0]} | {limit_text(spec, scale)} | {number(value * scale)} | {unit} | "

@@ -68,6 +68,24 @@ def test_a_row_without_a_value_fails(tmp_path):
         datasheet.gather(fake_run(tmp_path, skip="noise"))
 
 
+def test_a_pending_row_without_a_value_is_printed_open(tmp_path, monkeypatch):
+    print("datasheet: a row listed in signoff/pending with no value is printed as not built")
+    pending = tmp_path / "pending"
+    pending.write_text("# open items\ncesloadbuffer:spec:ugb_light  not built yet\n")
+    monkeypatch.setattr(datasheet, "PENDING", pending)
+    rows = datasheet.gather(fake_run(tmp_path / "signoff", skip="ugb_light"))
+    assert ("ugb_light", datasheet.load_rows("cesloadbuffer")["ugb_light"], None) in rows
+    values, _ = datasheet.load_crossings(fake_crossings(tmp_path / "crossings.csv"))
+    assert ("| unity-gain bandwidth, light load, 0.1 and 0.3 nF | | | | MHz | at least 1 | "
+            "not built, open in signoff/pending |") in datasheet.characteristics(rows, values)
+    assert ("| unity-gain bandwidth, light load, 0.1 and 0.3 nF | at least 1 | not built | MHz | "
+            "open in signoff/pending | extracted |") in datasheet.worst_table(rows)
+
+    pending.write_text("# open items\n")
+    with pytest.raises(DatasheetError, match="row ugb_light has no value"):
+        datasheet.gather(fake_run(tmp_path / "again", skip="ugb_light"))
+
+
 def test_a_run_without_values_fails(tmp_path):
     with pytest.raises(DatasheetError, match="no such file"):
         datasheet.gather(tmp_path)

@@ -14,39 +14,47 @@ cesloadbuffer is a low-noise unity-gain reference buffer for SKY130 at 1.8 V. It
   tm_clk tm_din tm_latch rst_n --> tm_ctrl (SystemVerilog) --pd, bias_en--> testmode --> ibias_tp
 ```
 
-After power-up, reset and the IDDQ screen, the bias block's ready output (bias_ok) holds the core at its operating point until the supply carries the input pair at 0.6 V input. v1 is joined to the mirror's gate, d4 and g42 are precharged from it, v2 is clamped high and the sink M24 is off, so out then rises to inp without overshoot. doc/design_notes.md (Wake-up and power-up) describes the hold.
+After power-up, reset and the IDDQ screen, the bias block's ready output (bias_ok) holds the core at its operating point until the supply carries the input pair at 0.6 V input. v1 is joined to the mirror's gate, d4 and g42 are precharged from it, v2 is clamped high and the sink M24 is off, so out then rises to inp without overshoot. doc/design_notes.md (Wake-up and power-up) describes the hold. On a supply ramp of about 1 us, out still steps to 90 to 157 mV for 1 to 3 us before the release and falls back to vss; that step is open in signoff/pending.
 
 ## Results
 
-The table holds the worst figures of `.ci/run` on a clean clone at commit f836b1d, run on 2026-12-24 on this machine in 1068 s with exit status 0 (build/signoff/NAME/spec/values.csv of each configuration). The tree that holds this README differs from that commit only in its documents and in the table generator's number format. signoff/cesloadbuffer.toml, signoff/core.toml and signoff/budgets.toml each ended SIGNOFF PASS, and the four planted faults were caught. signoff/pending lists the two open items with their reasons: the switchable Cm1, which is later work, and the offset without mismatch at two crossings outside the locked corners.
+The table holds the worst figures of `.ci/run` on a clean clone at commit e8cbef6, run on 2026-12-24 on this machine in 952 s with exit status 0 (build/signoff/NAME/spec/values.csv of each configuration). The tree that holds this README differs from that commit only in its documents and in the table generator, which now prints a row that has no value and stands in signoff/pending as not built. signoff/core.toml and signoff/budgets.toml ended SIGNOFF PASS. signoff/cesloadbuffer.toml ended SIGNOFF OPEN, which is not signed off: every row was met except the four rows of the light-load range, which no bench reads yet and which stand in signoff/pending. The six planted faults were caught, five in signoff/cesloadbuffer.toml and one in the layout of signoff/core.toml. signoff/pending lists every open item with its reason: the switchable Cm1 and the four light-load rows, the bias block, the test-mode block and the whole macro, which are not built or drawn yet, the offset without mismatch at four crossings outside the locked corners, the drop of 0.326 mV at M24's worst finger against the plan's 0.3 mV, and the step of out to 90 to 157 mV before the release on a 1 us supply ramp.
 
 "Extracted" means that the run simulated the drawn core's capacitance-only extraction, with bias, testmode and the controller as schematic. signoff's own table marks those rows "met on the schematic", because two blocks stay schematic; each run's cells.spice holds the core as extracted by Magic. "Schematic" means the netlists of every block, with junction areas.
 
 <!-- results begin -->
-The table below is written by `make datasheet` (cesloadbuffer/datasheet.py) from the sign-off values of the .ci/run of 2026-12-24 at f836b1d on a clean clone with an empty HOME (1068 s, exit 0).
+The table below is written by `make datasheet` (cesloadbuffer/datasheet.py) from the sign-off values of the .ci/run of 2026-12-24 at e8cbef6 on a clean clone with an empty HOME (952 s, exit 0).
 
 | Row | Limit | Worst | Unit | Where | Source |
 |---|---|---|---|---|---|
-| unity-gain bandwidth, 1 nF | at least 1 | 1.11 | MHz | ss_cold cload=1n vcm=0.6 | extracted |
-| phase margin, 0.7 to 1.3 nF | at least 45 | 62.9 | deg | ss_hot cload=1.3n vcm=0.6 | extracted |
-| phase margin of the drawn core alone, 1.3 nF | at least 45 | 62.9 | deg | ss_hot cload=1.3n vcm=0.6 | extracted, core.toml |
-| gain margin, 0.7 to 1.3 nF | at least 10 | 15.9 | dB | ff_cold cload=1.3n vcm=0.2 | extracted |
-| settling to 1% of a 0.4 V step | at most 5 | 0.820 | us | ss_cold | extracted |
-| overshoot of either step (own row) | at most 10 | 3.88 | % | ff_cold | extracted |
-| input noise at 10 kHz | at most 20 | 17.2 | nV/rtHz | ss_cold | extracted |
-| input noise, 10 Hz to 100 kHz (stretch) | at most 15 | 5.39 | uVrms | ss_cold | extracted |
-| offset, 3 sigma of 30 samples | within 6 | -1.17 | mV | tt vcm=0.2, 3sigma of 30 samples | extracted |
+| unity-gain bandwidth, 1 nF | at least 1 | 1.08 | MHz | ss_cold cload=1n vcm=0.6 | extracted |
+| unity-gain bandwidth, light load, 0.1 and 0.3 nF | at least 1 | not built | MHz | open in signoff/pending | extracted |
+| phase margin, 0.7 to 1.3 nF | at least 45 | 63.5 | deg | ss_hot cload=1.3n vcm=0.6 | extracted |
+| phase margin, 0.3 and 0.5 nF | at least 45 | 73.8 | deg | ss_hot cload=0.5n vcm=0.6 | extracted |
+| phase margin, light load, 0.1 and 0.3 nF | at least 45 | not built | deg | open in signoff/pending | extracted |
+| phase margin of the drawn core alone, 1.3 nF | at least 45 | 63.5 | deg | ss_hot cload=1.3n vcm=0.6 | extracted, core.toml |
+| gain margin, 0.7 to 1.3 nF | at least 10 | 16.1 | dB | ff_cold cload=1.3n vcm=0.2 | extracted |
+| gain margin, light load, 0.1 and 0.3 nF | at least 10 | not built | dB | open in signoff/pending | extracted |
+| settling to 1% of a 0.4 V step | at most 5 | 0.845 | us | ss_cold | extracted |
+| settling to 1% of a 0.4 V step, light load, 0.1 nF | at most 5 | not built | us | open in signoff/pending | extracted |
+| overshoot of either step, 0.7 to 1.3 nF (own row) | at most 10 | 7.31 | % | ff_cold cload=1.3n | extracted |
+| input noise at 10 kHz | at most 20 | 17.3 | nV/rtHz | ss_cold | extracted |
+| input noise, 10 Hz to 100 kHz (stretch) | at most 15 | 5.23 | uVrms | ss_cold | extracted |
+| offset, 3 sigma of 30 samples | within 6 | -0.872 | mV | tt vcm=0.2, 3sigma of 30 samples | extracted |
 | offset without mismatch (own row) | within 0.5 | 0.407 | mV | ss_cold vcm=0.2 | extracted |
-| supply rejection at 10 kHz (stretch) | at least 60 | 72.0 | dB | ss_cold | extracted |
-| supply current, normal mode | at most 1.2 | 1.03 | mA | tt | extracted |
-| supply current, IDDQ mode, 125 C | at most 5 | 0.154 | uA | ff_cold temp=125 | extracted |
-| start-up after 90% of the supply | at most 20 | 2.64 | us | ss_cold | extracted |
-| tracking error, whole IP with controller, tt row | at most 4 | 0.120 | mV | tt | extracted |
-| tracking error, whole IP with controller | at most 4 | 0.508 | mV | ss_hot | extracted |
+| supply rejection at 10 kHz (stretch) | at least 60 | 71.9 | dB | ss_cold | extracted |
+| supply current, normal mode | at most 1.2 | 1.04 | mA | tt | extracted |
+| supply current, normal mode, every locked corner (stretch) | at most 1.2 | 1.08 | mA | ss_hot | extracted |
+| supply current, IDDQ mode, 125 C | at most 5 | 0.175 | uA | ff_cold temp=125 | extracted |
+| start-up after 90% of the supply | at most 20 | 2.06 | us | ss_cold | extracted |
+| tracking error, whole IP with controller, tt row | at most 4 | 0.132 | mV | tt | extracted |
+| tracking error, whole IP with controller | at most 4 | 0.515 | mV | ss_hot | extracted |
+| peak of out after leaving IDDQ mode (own row) | at most 40 | 1.88 | mV | ss_hot | extracted |
+| peak of out above inp over a supply ramp (own row) | at most 40 | 2.42 | mV | ff_cold | extracted |
 | tester-pin current, bias mode (own row) | 3 to 8 | 3.54 | uA | ss_cold | extracted |
 | tester-pin current after bias mode (own row) | at most 0.1 | 4.4e-05 | uA | ss_hot | extracted |
-| model against transistors, unity-gain bandwidth | at most 15 | 0.748 | % | ff_cold | model and extracted |
-| gain margin of the model, 1 nF (own row) | at least 10 | 19.1 | dB | ss_hot | model |
+| model against transistors, unity-gain bandwidth | at most 15 | 0.765 | % | ff_cold | model and extracted |
+| gain margin of the model, 1 nF (own row) | at least 10 | 19.8 | dB | ss_hot | model |
 | gm3 + gmf2 at ss_hot (own row) | at least 16.3 | 17.6 | mS | ss_hot cload=1n vcm=0.2 | schematic, budgets.toml |
 | gm2 against gm4 (own row) | at least 1 | 3.00 |  | ss_cold cload=1n vcm=0.6 | schematic, budgets.toml |
 | input pair headroom at 0.2 V (own row) | at least 0.05 | 0.0975 | V | ss_hot cload=1n vcm=0.2 | schematic, budgets.toml |

@@ -49,29 +49,36 @@ The source column says what was simulated:
 - "routed controller" means tm_ctrl after the stock OpenROAD flow, timed at the slow and fast Liberty corners.
 
 <!-- characteristics begin -->
-The table below is written by `make datasheet` (cesloadbuffer/datasheet.py) from the sign-off values of the .ci/run of 2026-12-24 at f836b1d on a clean clone with an empty HOME (1068 s, exit 0).
+The table below is written by `make datasheet` (cesloadbuffer/datasheet.py) from the sign-off values of the .ci/run of 2026-12-24 at e8cbef6 on a clean clone with an empty HOME (952 s, exit 0). The supply current's minimum and maximum also cover every crossing of the crossings run at commit 2adcf81 on 2026-12-24 (doc/crossings.md).
 
 | Parameter | Min | Typ (tt) | Max | Unit | Limit | Source |
 |---|---|---|---|---|---|---|
-| unity-gain bandwidth, 1 nF | 1.11 | 1.58 to 1.62 | 2.02 | MHz | at least 1 | extracted |
-| phase margin, 0.7 to 1.3 nF | 62.9 | 64.1 to 72.3 | 75.9 | deg | at least 45 | extracted |
-| phase margin of the drawn core alone, 1.3 nF | 62.9 | 64.1 to 65.1 | 69.9 | deg | at least 45 | extracted, core.toml |
-| gain margin, 0.7 to 1.3 nF | 15.9 | 16.3 to 18.0 | 20.5 | dB | at least 10 | extracted |
-| settling to 1% of a 0.4 V step | 0.439 | 0.513 | 0.820 | us | at most 5 | extracted |
-| overshoot of either step (own row) | 0.325 | 1.56 | 3.88 | % | at most 10 | extracted |
-| input noise at 10 kHz | 15.6 | 15.9 | 17.2 | nV/rtHz | at most 20 | extracted |
-| input noise, 10 Hz to 100 kHz (stretch) | 4.53 | 4.82 | 5.39 | uVrms | at most 15 | extracted |
-| offset, 3 sigma of 30 samples | | | 1.17 | mV | within 6 | extracted |
-| offset without mismatch (own row) | -0.322 | -0.117 to -0.0511 | 0.407 | mV | within 0.5 | extracted |
-| supply rejection at 10 kHz (stretch) | 72.0 | 76.2 | 77.4 | dB | at least 60 | extracted |
-| supply current, normal mode | 1.03 | 1.03 | 1.03 | mA | at most 1.2 | extracted |
-| supply current, IDDQ mode, 125 C | 0.127 | 0.129 | 0.154 | uA | at most 5 | extracted |
-| start-up after 90% of the supply | 0 | 0 to 1.30 | 2.64 | us | at most 20 | extracted |
-| tracking error, whole IP with controller | 0.0268 | 0.0268 to 0.120 | 0.508 | mV | at most 4 | extracted |
+| unity-gain bandwidth, 1 nF | 1.08 | 1.53 to 1.57 | 1.95 | MHz | at least 1 | extracted |
+| unity-gain bandwidth, light load, 0.1 and 0.3 nF | | | | MHz | at least 1 | not built, open in signoff/pending |
+| phase margin, 0.7 to 1.3 nF | 63.5 | 64.8 to 72.7 | 76.2 | deg | at least 45 | extracted |
+| phase margin, 0.3 and 0.5 nF | 73.8 | 74.6 to 77.8 | 80.3 | deg | at least 45 | extracted |
+| phase margin, light load, 0.1 and 0.3 nF | | | | deg | at least 45 | not built, open in signoff/pending |
+| phase margin of the drawn core alone, 1.3 nF | 63.5 | 64.8 to 65.8 | 70.4 | deg | at least 45 | extracted, core.toml |
+| gain margin, 0.7 to 1.3 nF | 16.1 | 16.5 to 18.2 | 20.8 | dB | at least 10 | extracted |
+| gain margin, light load, 0.1 and 0.3 nF | | | | dB | at least 10 | not built, open in signoff/pending |
+| settling to 1% of a 0.4 V step | 0.457 | 0.531 | 0.845 | us | at most 5 | extracted |
+| settling to 1% of a 0.4 V step, light load, 0.1 nF | | | | us | at most 5 | not built, open in signoff/pending |
+| overshoot of either step, 0.7 to 1.3 nF (own row) | 0.183 | 0.188 to 6.81 | 7.31 | % | at most 10 | extracted |
+| input noise at 10 kHz | 16.1 | 16.4 | 17.3 | nV/rtHz | at most 20 | extracted |
+| input noise, 10 Hz to 100 kHz (stretch) | 4.63 | 4.83 | 5.23 | uVrms | at most 15 | extracted |
+| offset, 3 sigma of 30 samples | | | 0.872 | mV | within 6 | extracted |
+| offset without mismatch (own row) | -0.323 | -0.117 to -0.0511 | 0.407 | mV | within 0.5 | extracted |
+| supply rejection at 10 kHz (stretch) | 71.9 | 76.1 | 77.3 | dB | at least 60 | extracted |
+| supply current, normal mode | 0.748 | 1.04 | 1.51 (ff, 1.98 V, 125 C, R and C low) | mA | at most 1.2 at typical | extracted |
+| supply current, IDDQ mode, 125 C | 0.152 | 0.152 | 0.175 | uA | at most 5 | extracted |
+| start-up after 90% of the supply | 0 | 0 to 0.521 | 2.06 | us | at most 20 | extracted |
+| tracking error, whole IP with controller | 0.0064 | 0.0339 to 0.132 | 0.515 | mV | at most 4 | extracted |
+| peak of out after leaving IDDQ mode (own row) | 0.732 | 0.921 to 1.37 | 1.88 | mV | at most 40 | extracted |
+| peak of out above inp over a supply ramp (own row) | 0.469 | 0.722 to 1.69 | 2.42 | mV | at most 40 | extracted |
 | tester-pin current, bias mode (own row) | 3.54 | 4.94 | 5.13 | uA | 3 to 8 | extracted |
 | tester-pin current after bias mode (own row) | 1.8e-09 | 1.8e-09 | 4.4e-05 | uA | at most 0.1 | extracted |
-| model against transistors, unity-gain bandwidth | 0.358 | 0.623 | 0.748 | % | at most 15 | model and extracted |
-| gain margin of the model, 1 nF (own row) | 19.1 | 19.6 | 21.6 | dB | at least 10 | model |
+| model against transistors, unity-gain bandwidth | 0.352 | 0.638 | 0.765 | % | at most 15 | model and extracted |
+| gain margin of the model, 1 nF (own row) | 19.8 | 20.3 | 22.3 | dB | at least 10 | model |
 | gm3 + gmf2 at ss_hot (own row) | 17.6 |  | 19.7 | mS | at least 16.3 | schematic, budgets.toml |
 | gm2 against gm4 (own row) | 3.00 | 3.15 to 3.64 | 3.66 |  | at least 1 | schematic, budgets.toml |
 | input pair headroom at 0.2 V (own row) | 0.0975 | 0.272 to 0.275 | 0.403 | V | at least 0.05 | schematic, budgets.toml |
@@ -86,7 +93,7 @@ A start-up time of 0 means that the master bias was up before the supply reached
 
 The supply current's limit of 1.2 mA holds at the typical corner alone, as the specification gives it. The current rises with temperature, because the master current is PTAT over the resistor. Its row therefore gives the minimum and maximum over the locked corners and every crossing of doc/crossings.md, all on the extracted core, and the maximum is given with its condition. The schematic draws 1.24 mA at tt and 125 C and 1.25 mA at ss, 1.62 V and 125 C (doc/design_notes.md, "Test program").
 
-The offset without mismatch is held under 0.5 mV by a row of the project's own at the locked corners. At two crossings of the ranges outside them it reaches -1.06 mV (ff, 1.62 V, 125 C, 0.2 V input), as doc/crossings.md gives. With the random part (1.17 mV at 3 sigma) it stays far under the 6 mV limit.
+The offset without mismatch is held under 0.5 mV by a row of the project's own at the locked corners. At four crossings of the ranges outside them it exceeds that, up to -1.58 mV (ff, 1.62 V, 125 C, R and C low, 0.2 V input), as doc/crossings.md gives. With the random part (0.87 mV at 3 sigma) it stays far under the 6 mV limit.
 
 ## Production test
 
@@ -146,6 +153,6 @@ The model leaves out the output stage's large-signal behaviour, so its settling 
 
 - **Load.** The specification's load is 0.7 to 1.3 nF with 25 kOhm, and every row holds over it. The model keeps more than 60 degrees of phase margin from 0.1 to 1.5 nF at every corner (doc/sweeps.md), but only 0.7 to 1.3 nF is simulated on transistors. Loads toward 100 pF need a switchable Cm1, which is not built.
 - **Sense pin.** Tie inn to out at the load capacitor, not at the macro. The loop then regulates the voltage at the capacitor, and the wire's drop carries no error.
-- **Power-up.** Hold rst_n low while vdd rises. The controller's flip-flops come up in an unknown state, and rst_n low holds them in normal mode until the supply is valid.
+- **Power-up.** Hold rst_n low while vdd rises. The controller's flip-flops come up in an unknown state, and rst_n low holds them in normal mode until the supply is valid. On a supply ramp of about 1 us, out rises to 90 to 157 mV for 1 to 3 us before the amplifier is released, falls back to vss and then rises to inp. It stays below inp at both ends of the input range, but on a 0.2 V input it is not monotonic. On a 1 ms ramp out stays within 16 mV of vss until the release. doc/design_notes.md (Step of out during a fast supply ramp) gives the cause; it is not repaired yet.
 - **Wake-up.** After power-up, reset or the IDDQ screen, the bias block holds the amplifier at its operating point, with out not driven up, until the supply carries the input stage at 0.6 V input (about 1.3 to 1.6 V over the characterised corners on a slow ramp). out then rises to inp at the slew rate without overshoot, so the regulator's reference is not kicked. A wake-up from IDDQ mode takes 2 to 6 us from the mode change until out starts to rise.
 - **IDDQ.** In IDDQ mode the output is not driven, and the load's 25 kOhm discharges the 1 nF with a 25 us time constant. After the screen, pulse rst_n low or send a normal frame. The whole-IP bench (benches/function.sp) pulses rst_n for 1 us and reads the tracking error within its limit 28 us after the pulse.

@@ -113,26 +113,28 @@ The drop at M24's sources misses the 0.3 mV that the plan gives between M24's so
 
 ## Results at the four corners
 
-From the CI run. Rows marked "extracted" simulate the drawn core's capacitance-only extraction with bias and testmode as schematic. signoff's table marks them "met on the schematic" because two blocks of the netlist are schematics; every run's cells.spice holds the core "extracted by Magic", and core_pm in signoff/core.toml, which sign-off marks as on the layout, gives the same 62.88 degrees as pm at that point. Device figures come from the schematic in signoff/budgets.toml.
+From the CI run at e8cbef6 (`.ci/run` on a clean clone, 952 s); the rows I_Q and gm3 + gmf2 at corners other than ss_hot come from an earlier schematic run and did not change with the hold devices, which carry no current in normal mode. Rows marked "extracted" simulate the drawn core's capacitance-only extraction with bias and testmode as schematic. signoff's table marks them "met on the schematic" because two blocks of the netlist are schematics; every run's cells.spice holds the core "extracted by Magic", and core_pm in signoff/core.toml, which sign-off marks as on the layout, gives the same 63.48 degrees as pm at that point. Device figures come from the schematic in signoff/budgets.toml.
 
 | Figure | Source | tt | ss_hot | ss_cold | ff_cold | Plan's budget |
 |---|---|---|---|---|---|---|
-| ugb, 1 nF (MHz), worst input | extracted | 1.58 | 1.42 | 1.11 | 1.99 | 1.65 tt, 1.2 ss_hot, 2.2 ff_cold |
-| pm, 0.7 to 1.3 nF (deg), worst | extracted | 64.1 | 62.9 | 69.7 | 63.7 | 55 tt, 47 ff_cold at 1.3 nF |
-| gain margin (dB), worst | extracted | 16.3 | 16.1 | 17.9 | 15.9 | at least 10 |
-| settling to 1% (us) | extracted | 0.51 | 0.55 | 0.82 | 0.44 | about 1.5 at ss_cold |
-| overshoot, worse step (%) | extracted | 1.6 | 0.8 | 0.3 | 3.9 | under 10 |
-| noise at 10 kHz (nV/rtHz) | extracted | 15.9 | 15.7 | 17.2 | 15.6 | about 15 at 125 C |
-| noise, 10 Hz to 100 kHz (uVrms) | extracted | 4.8 | 5.0 | 5.4 | 4.5 | about 5 |
-| start-up, worse ramp (us) | extracted | 1.30 | 1.55 | 2.64 | 1.01 | |
-| tracking error, function bench (mV) | extracted | 0.12 | 0.51 | 0.39 | 0.09 | |
-| IDDQ at 125 C (uA) | extracted | 0.13 | 0.13 | 0.13 | 0.15 | 1.5 plus 1 to 2 |
-| PSRR at 10 kHz (dB) | extracted | 76.2 | 75.3 | 72.0 | 77.4 | stretch, 60 |
+| ugb, 1 nF (MHz), worst input | extracted | 1.53 | 1.38 | 1.08 | 1.92 | 1.65 tt, 1.2 ss_hot, 2.2 ff_cold |
+| pm, 0.7 to 1.3 nF (deg), worst | extracted | 64.8 | 63.5 | 70.2 | 64.5 | 55 tt, 47 ff_cold at 1.3 nF |
+| gain margin (dB), worst | extracted | 16.5 | 16.2 | 18.0 | 16.1 | at least 10 |
+| settling to 1% (us) | extracted | 0.53 | 0.57 | 0.85 | 0.46 | about 1.5 at ss_cold |
+| overshoot, worse step, 0.7 to 1.3 nF (%) | extracted | 6.8 | 4.5 | 0.6 | 7.3 | under 10 |
+| noise at 10 kHz (nV/rtHz) | extracted | 16.4 | 16.1 | 17.3 | 16.3 | about 15 at 125 C |
+| noise, 10 Hz to 100 kHz (uVrms) | extracted | 4.8 | 4.9 | 5.2 | 4.6 | about 5 |
+| start-up, worse ramp (us) | extracted | 0.52 | 0.34 | 2.06 | 0.49 | |
+| peak of out leaving IDDQ mode (mV), worst case | extracted | 1.37 | 1.88 | 1.74 | 1.65 | own row, 40 |
+| peak of out over a supply ramp (mV), worst case | extracted | 1.69 | 2.22 | 2.17 | 2.42 | own row, 40 |
+| tracking error, function bench (mV) | extracted | 0.13 | 0.51 | 0.47 | 0.09 | |
+| IDDQ at 125 C (uA) | extracted | 0.15 | 0.15 | 0.15 | 0.18 | 1.5 plus 1 to 2 |
+| PSRR at 10 kHz (dB) | extracted | 76.1 | 75.3 | 71.9 | 77.3 | stretch, 60 |
 | I_Q (mA), 0.2 V input | schematic | 0.73 | 0.76 | 0.54 | 0.74 | 0.65 tt, 0.72 ss_hot |
 | gm3 + gmf2 (mS), 0.2 V input | schematic | 20.8 | 17.6 | 19.7 | 25.4 | 18.5 ss_hot |
 | gm2 / gm4, worst input | schematic | 3.15 | 3.17 | 3.00 | 3.08 | at least 1 |
 
-The supply current is 1.03 mA at tt (budget 0.86 mA, limit 1.2 mA), higher than planned because the input pair runs at 90 uA and I_Q at 0.73 mA. The offset is 1.17 mV at 3 sigma over 30 mismatch samples at each of 0.2, 0.4 and 0.6 V on the extracted core (budget 2.5 mV, limit 6 mV). IDDQ at 125 C is 0.13 to 0.15 uA over the four process corners, far under the plan's 1.5 uA plus 1 to 2 uA. It was 0.02 to 0.05 uA with the core's schematic, and the extraction's larger drain and tap areas leak more. The kit's cell netlists carry no junction areas and leak several times less than the cells' Liberty states, so the logic's part of this figure is low against silicon and is rechecked once the controller is placed.
+The supply current is 1.04 mA at tt (budget 0.86 mA, limit 1.2 mA), higher than planned because the input pair runs at 90 uA and I_Q at 0.73 mA. The offset is 0.87 mV at 3 sigma over 30 mismatch samples at each of 0.2, 0.4 and 0.6 V on the extracted core (budget 2.5 mV, limit 6 mV). It read 1.17 mV before the hold devices were added. The matched devices did not change, so the move is taken to come from the samples that the fixed seeds draw for a netlist with more devices; this was not checked further. IDDQ at 125 C is 0.15 to 0.18 uA over the four process corners with the hold devices (0.13 to 0.15 uA before them), far under the plan's 1.5 uA plus 1 to 2 uA. It was 0.02 to 0.05 uA with the core's schematic, and the extraction's larger drain and tap areas leak more. The kit's cell netlists carry no junction areas and leak several times less than the cells' Liberty states, so the logic's part of this figure is low against silicon and is rechecked once the controller is placed.
 
 ## Offset without mismatch and pair headroom
 
@@ -313,6 +315,35 @@ The hold was found in five steps, each run on the schematic at the four corners,
 5. At ss_hot that supply is only 1.1 V, where the switch still left v1 0.23 V low and the ramp peaked at 36 mV. A copy of the v1 switch in the detector's chain (XM25) delays the release to 1.32 V there and leaves the slow corner, 1.57 V at ss_cold, where it was.
 
 The bias block's own PMOS and NMOS currents were not used as the ready signal. At ss_cold on the 1 ms ramp with 0.6 V input they reach their final values at about 1.15 V of supply, while the tail reaches its 90 uA only near 1.45 V.
+
+With the hold, the CI run at e8cbef6 (`.ci/run` on a clean clone, extracted core, build/signoff/cesloadbuffer/spec/values.csv) gives, in the same order of cases:
+
+| Case | Corner | Peaks after (mV) |
+|---|---|---|
+| leaving IDDQ mode, above the final value | tt | 1.37, 0.92, 1.37, 0.93 |
+| leaving IDDQ mode, above the final value | ss_hot | 1.88, 0.73, 1.86, 0.81 |
+| leaving IDDQ mode, above the final value | ss_cold | 1.74, 1.13, 1.73, 1.12 |
+| leaving IDDQ mode, above the final value | ff_cold | 1.45, 1.65, 1.45, 1.64 |
+| supply ramps, above inp | tt | 1.05, 0.72, 1.69, 1.29 |
+| supply ramps, above inp | ss_hot | 0.99, 0.47, 2.22, 0.81 |
+| supply ramps, above inp | ss_cold | 1.56, 0.87, 2.17, 1.91 |
+| supply ramps, above inp | ff_cold | 2.25, 0.77, 1.80, 2.42 |
+
+The rows wake_overshoot and ramp_overshoot hold each to 40 mV. The start-up row reads 2.06 us at worst (ss_cold), against 2.64 us before, and IDDQ at 125 C 0.15 to 0.18 uA against 0.13 to 0.15 uA, the new devices' leakage included. The planted fault tests/faults/v1_clamp_to_vss.patch, which joins v1 to vss again in power-down, fails ramp_overshoot.
+
+### Step of out during a fast supply ramp
+The rows wake_overshoot and ramp_overshoot read the peak of out above its final value or above inp. The waveforms of the startup bench show a step that neither row sees: on the 1 us ramp out rises before the release, falls back to vss when the bias starts and then rises to inp. Scratch copies of the CI run's startup decks at e8cbef6 (extracted core, wrdata added, ngspice run by hand in the run folder's copy) gave, before the release:
+
+| Corner | 1 us ramp, peak and time above 20 mV | 1 ms ramp, peak |
+|---|---|---|
+| tt | 128 mV, 1.3 us | 13 mV |
+| ss_hot | 157 mV, 1.2 us | 6 mV |
+| ss_cold | 117 mV, 3.1 us | 16 mV |
+| ff_cold | 90 mV, 1.1 us | 15 mV |
+
+The figures are the same at 0.2 and 0.6 V input, so on a 0.2 V input out reaches about 80% of inp and comes back down. The cause, read from v2, d4, v1 and the hold signals of the tt run: while vdd is below about 1 V the clamp M25 (1/0.35, gate bias_ok) cannot keep v2 at vdd, so v2 lags by about 0.3 V and d4 follows v2 up through Cm2 (0.67 V at 0.55 us). When bias_ok_b passes about 1 V (0.6 us), M45 joins d4 to v1, which is still near 0.1 V, and Cm2 (20 pF) pulls v2 down from 0.67 to 0.24 V while vdd is 1.17 V. M25 then needs about 0.9 us to bring v2 back to vdd. Meanwhile the 1000 um M3 conducts and charges the load. Mf is off because v1 is near vss until the tail runs; once v1 reaches the mirror's gate, Mf takes out back to vss.
+
+One attempt is recorded, M25 widened in the extracted deck by parallel copies (tt, 0.2 V input): at 4 um the step fell from 128 to 46 mV and at 8 um to 43 mV, because the lag below 1 V of supply remains, while the wake-up peak at 0.2 V input rose from 0.92 to 4.7 and 8.0 mV, as v2 starts further above its operating point. The step would go with v2 coupled to vdd by a capacitor that outweighs Cm2's pull, which needs MIM area that the core no longer has (79,940 of 80,000 um²), or with a strong v2 clamp that is released at bias_up rather than bias_ok, which needs a core port of its own. It is left open in signoff/pending (ramp_step).
 
 ### Drop between M24's sources and the vss pin
 The plan gives 0.3 mV or less between M24's source and the vss pin, where the bias block's reference will join. Three layouts were run through `make rc-check`, each read at ss_hot over M24's 16 fingers:
