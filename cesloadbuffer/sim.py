@@ -6,6 +6,7 @@ import re
 import shutil
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 from typing import NamedTuple
 
@@ -27,13 +28,22 @@ class Corner(NamedTuple):
     passives: str
 
 
-# Locked corners
-CORNERS = {
-    "tt": Corner("tt", 27.0, 1.8, "typical"),
-    "ss_hot": Corner("ss", 125.0, 1.62, "high"),
-    "ss_cold": Corner("ss", -40.0, 1.62, "high"),
-    "ff_cold": Corner("ff", -40.0, 1.98, "low"),
-}
+# Locked corners, as the specification's limits give them
+LIMITS = ROOT / "signoff" / "cesloadbuffer.limits.toml"
+
+
+def locked_corners(path=LIMITS):
+    """Each [[corner]] of the locked limits; R and C are nominal where it names none."""
+    corners = {}
+    for entry in tomllib.loads(path.read_text())["corner"]:
+        passives = {entry.get("res", "typical"), entry.get("cap", "typical")}
+        if len(passives) != 1:
+            raise ValueError(f"{path.name}: corner {entry['name']} gives R and C apart, which a run cannot take")
+        corners[entry["name"]] = Corner(entry["process"], float(entry["temp"]), float(entry["vdd"]), passives.pop())
+    return corners
+
+
+CORNERS = locked_corners()
 
 # R and C that go with a bare process letter
 # Slow transistors take high R and C and fast ones low, as in the locked

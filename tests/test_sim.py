@@ -28,6 +28,16 @@ def test_locked_corner_brings_its_own_condition(corner, process, passives, tempe
     assert sim.resolve(corner) == (corner, process, passives, temperature, supply)
 
 
+def test_locked_corners_come_from_the_locked_limits():
+    print("reading the corners of signoff/cesloadbuffer.limits.toml")
+    assert list(sim.locked_corners()) == ["tt", "ss_hot", "ss_cold", "ff_cold"]
+
+
+def test_corner_with_r_and_c_apart_is_refused():
+    with pytest.raises(ValueError, match="corner ss_mixed gives R and C apart"):
+        sim.locked_corners(CASES / "sim_corner_rc_apart.toml")
+
+
 def test_given_temperature_supply_and_passives_override_a_locked_corner():
     print("resolving ss_cold at 27 C, 1.8 V, R and C low")
     assert sim.resolve("ss_cold", "27", None, None)[1:] == ("ss", "high", 27.0, 1.62)

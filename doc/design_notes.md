@@ -69,7 +69,7 @@ M24's return used to run over 42 um of 0.8 um met2 and then share the quiet rail
 
 M3's drain runs to the out riser on a 2.5 um met2 bus with a 2.5 um met1 strap under it, about 2 Ohm where one 0.8 um met2 bus gave 11 Ohm. The v2 bus now lies between M3 and the out bus, so that M3's gate drops do not cross out. M3's source and drain stripes are widened to 0.40 um in met1, and the out riser between M3 and Mf to 3.4 um.
 
-The electromigration figures used here are the kit's own, from the technology LEF of its standard-cell libraries (sky130_fd_sc_hd technology LEF, layers met1 to met5, DCCURRENTDENSITY). They are average currents at a junction temperature of 90 C: 2.8 mA/um for met1 and met2, 6.8 mA/um for met3 and met4, and 0.36, 0.29 and 0.48 mA a cut for mcon, via and via2. Derated to 125 C by Black's equation with n = 2 and 0.8 eV (a factor of 0.325) they become 0.91 mA/um for met1 and met2 and 2.2 mA/um for met3 and met4. The layout is held to 0.65 mA/um for met1 and met2 and 1.5 mA/um for met3 and met4, about 70% of the derated figures. Cuts are held to the derated LEF figures, 0.12 mA for mcon, 0.094 mA for via and 0.16 mA for via2. With the worst current of 1.5 mA in M3 and in Mf (the extracted core draws up to 1.53 mA at ff, 1.98 V, 125 C), every wire of the output path stays within them:
+The electromigration figures used here are the kit's own, from the technology LEF of its standard-cell libraries (sky130_fd_sc_hd technology LEF, layers met1 to met5, DCCURRENTDENSITY). They are average currents at a junction temperature of 90 C: 2.8 mA/um for met1 and met2, 6.8 mA/um for met3 and met4, and 0.36, 0.29 and 0.48 mA a cut for mcon, via and via2. Derated to 125 C by Black's equation with n = 2 and 0.8 eV (a factor of 0.325) they become 0.91 mA/um for met1 and met2 and 2.2 mA/um for met3 and met4. The layout is held to 0.65 mA/um for met1 and met2 and 1.5 mA/um for met3 and met4, about 70% of the derated figures. Cuts are held to the derated LEF figures, 0.12 mA for mcon, 0.094 mA for via and 0.16 mA for via2. With the worst current of 1.5 mA in M3 and in Mf (the extracted core draws up to 1.51 mA at ff, 1.98 V, 125 C with R and C low, doc/crossings.md, the crossings run at 2adcf81), every wire of the output path stays within them:
 
 | Wire | Layer | Width | Current | Density | Limit |
 |---|---|---|---|---|---|
@@ -194,9 +194,9 @@ The core is held at its operating point until the supply and the bias can carry 
 | d4, g42 | M45, and M43 with M44, join them to v1 | Cm2 and C41 charged to their operating voltages | DFC filter free |
 | v2 | M25 pulls it up against M24 | near 1.1 V at 1.8 V, so M3 carries far less than Mf | v2 free |
 
-The detector compares the current of a copy chain against half of a pbias unit and a weak pull-up. The chain is a copy of the tail (XM11), an input device at the pair's current density whose gate is at nbias (0.63 to 0.70 V), which stands for the highest input of 0.6 V (XM12), and a copy of the v1 switch at 5.6 times its density (XM25). Its current therefore stays low until the supply carries the pair at 0.6 V input and closes the v1 switch. ready_b has 1 pF to vdd, so it rises with the supply and falls about 1 us after the chain's current comes up. The master bias is not held, so the start-up row still measures the bias alone. In power-down the tail is off, so v1 sits near vss, and it reaches the mirror's gate voltage within about 1 us once the bias runs, before bias_ok rises.
+The detector compares the current of a copy chain against a quarter of a pbias unit (XM15, 1.25 uA by ratio) and a weak pull-up. The chain is a copy of the tail (XM11), an input device at the pair's current density whose gate is at nbias (0.63 to 0.70 V), which stands for the highest input of 0.6 V (XM12), and a copy of the v1 switch at 5.6 times its density (XM25). Its current therefore stays low until the supply carries the pair at 0.6 V input and closes the v1 switch. ready_b has 1 pF to vdd, so it rises with the supply and falls about 1 us after the chain's current comes up. The master bias is not held, so the start-up row still measures the bias alone. In power-down the tail is off, so v1 sits near vss, and it reaches the mirror's gate voltage within about 1 us once the bias runs, before bias_ok rises.
 
-On the schematic the detector releases the core at 1.32 V of supply at ss_hot, 1.40 V at tt, 1.49 V at ff_cold and 1.57 V at ss_cold on a 1 ms ramp, which leaves 50 mV below the lowest supply at ss_cold. At 1.62 V and ss_cold the chain carries 1.69 uA against the 1.17 uA reference. A wake-up from IDDQ mode takes 2.3 us at tt and 5.3 us at ss_cold from the mode change to the release, most of it for the master bias to start (transients of the schematic bias, core and testmode with pd driven directly, run while designing).
+On the schematic the detector releases the core at 1.32 V of supply at ss_hot, 1.40 V at tt, 1.49 V at ff_cold and 1.57 V at ss_cold on a 1 ms ramp, which leaves 50 mV below the lowest supply at ss_cold. At 1.62 V and ss_cold the chain carries 1.69 uA against 1.17 uA in XM15 and 0.16 uA in the pull-up (an operating point of the schematic bias block alone at that corner, with ready_b low, run on 2026-12-24 at 8b0ad73); XM15 carries more than its ratio because its drain sits near vss. A wake-up from IDDQ mode takes 2.3 us at tt and 5.3 us at ss_cold from the mode change to the release, most of it for the master bias to start (transients of the schematic bias, core and testmode with pd driven directly, run while designing).
 
 ## Design failures
 
