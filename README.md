@@ -18,12 +18,12 @@ After power-up, reset and the IDDQ screen, the bias block's ready output (bias_o
 
 ## Results
 
-The table holds the worst figures of `.ci/run` on a clean clone at commit 8b0ad73, run on 2026-12-24 on this machine in 986 s with exit status 0 (build/signoff/NAME/spec/values.csv of each configuration). The tree that holds this README differs from that commit only in the run that its tables name. The circuit, benches and layout are those of the CI run at e8cbef6 (952 s, exit 0), whose tables held the same worst figures. signoff/core.toml and signoff/budgets.toml ended SIGNOFF PASS. signoff/cesloadbuffer.toml ended SIGNOFF OPEN, which is not signed off: every row was met except the four rows of the light-load range, which no bench reads yet and which stand in signoff/pending. The six planted faults were caught, five in signoff/cesloadbuffer.toml and one in the layout of signoff/core.toml. signoff/pending lists every open item with its reason: the switchable Cm1 and the four light-load rows, the bias block, the test-mode block and the whole macro, which are not built or drawn yet, the offset without mismatch at four crossings outside the locked corners, the drop of 0.326 mV at M24's worst finger against the plan's 0.3 mV, and the step of out to 90 to 157 mV before the release on a 1 us supply ramp.
+The table holds the worst figures of `.ci/run` on a clean clone at commit 98e085e, run on 2026-12-24 on this machine in 1438 s with exit status 0 (build/signoff/NAME/spec/values.csv of each configuration). The tree that holds this README differs from that commit only in the run that its tables name. The circuit, benches and layout are those of the CI run at e8cbef6 (952 s, exit 0), whose tables held the same worst figures. signoff/core.toml and signoff/budgets.toml ended SIGNOFF PASS. signoff/cesloadbuffer.toml ended SIGNOFF OPEN, which is not signed off: every row was met except the four rows of the light-load range, which no bench reads yet and which stand in signoff/pending. The six planted faults were caught, five in signoff/cesloadbuffer.toml and one in the layout of signoff/core.toml. signoff/pending lists every open item with its reason: the switchable Cm1 and the four light-load rows, the bias block, the test-mode block and the whole macro, which are not built or drawn yet, the offset without mismatch at four crossings outside the locked corners, the drop of 0.326 mV at M24's worst finger against the plan's 0.3 mV, and the step of out to 90 to 157 mV before the release on a 1 us supply ramp.
 
 "Extracted" means that the run simulated the drawn core's capacitance-only extraction, with bias, testmode and the controller as schematic. signoff's own table marks those rows "met on the schematic", because two blocks stay schematic; each run's cells.spice holds the core as extracted by Magic. "Schematic" means the netlists of every block, with junction areas.
 
 <!-- results begin -->
-The table below is written by `make datasheet` (cesloadbuffer/datasheet.py) from the sign-off values of the .ci/run of 2026-12-24 at 8b0ad73 on a clean clone with an empty HOME (986 s, exit 0).
+The table below is written by `make datasheet` (cesloadbuffer/datasheet.py) from the sign-off values of the .ci/run of 2026-12-24 at 98e085e on a clean clone with an empty HOME (1438 s, exit 0).
 
 | Row | Limit | Worst | Unit | Where | Source |
 |---|---|---|---|---|---|
