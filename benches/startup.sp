@@ -32,72 +32,53 @@ save v(vdd) v(xdut.xbias.degeneration) v(inp) v(out)
 foreach level 0.2 0.6
   alterparam level=$level
 
-  * ramp the supply in 1 us
-  alterparam ramp=1u
-  reset
-  tran 20n 41u 0 100n
-  meas tran vdd_end find v(vdd) at=40u
-  let vdd_90 = 0.9 * vdd_end
-  meas tran supply_up when v(vdd)=$&vdd_90 rise=1
-  meas tran bias_end avg v(xdut.xbias.degeneration) from=36u to=41u
-  let bias_90 = 0.9 * bias_end
-  * Hold the target at 15 mV (about 1 uA) or more, so a dead bias gives no crossing.
-  if bias_90 < 15m
-    let bias_90 = 15m
-  end
-  meas tran bias_up when v(xdut.xbias.degeneration)=$&bias_90 rise=last
-  let start_us = (bias_up - supply_up) * 1e6
-  if start_us < 0
-    let start_us = 0
-  end
-  print start_us
-
-  * Give the peak only once out has come to inp. It is taken above inp or
-  * above out's final value, whichever is higher, so an offset below inp
-  * cannot make it negative.
-  let above = v(out) - v(inp)
-  meas tran peak_above max above from=0 to=41u
-  meas tran error_end avg above from=36u to=41u
-  if abs(error_end) < 4m
-    let ramp_overshoot_mv = 1e3 * peak_above
-    if error_end < 0
-      let ramp_overshoot_mv = 1e3 * (peak_above - error_end)
+  * ramp the supply in 1 us, then in 1 ms; each run ends 40 us after its ramp
+  foreach ramp 1u 1m
+    alterparam ramp=$ramp
+    let tramp = $ramp
+    let tstop = tramp + 40u
+    let tsettled = tstop - 5u
+    * print step and largest time step of each run
+    if tramp < 10u
+      let tprint = 20n
+      let tmax = 100n
+    else
+      let tprint = 1u
+      let tmax = 2u
     end
-    print ramp_overshoot_mv
-  else
-    echo startup: out does not reach inp by the end of the 1 us ramp, so no peak is given
-  end
-
-  * ramp the supply in 1 ms
-  alterparam ramp=1m
-  reset
-  tran 1u 1.04m 0 2u
-  meas tran vdd_end find v(vdd) at=1.035m
-  let vdd_90 = 0.9 * vdd_end
-  meas tran supply_up when v(vdd)=$&vdd_90 rise=1
-  meas tran bias_end avg v(xdut.xbias.degeneration) from=1.035m to=1.04m
-  let bias_90 = 0.9 * bias_end
-  if bias_90 < 15m
-    let bias_90 = 15m
-  end
-  meas tran bias_up when v(xdut.xbias.degeneration)=$&bias_90 rise=last
-  let start_us = (bias_up - supply_up) * 1e6
-  if start_us < 0
-    let start_us = 0
-  end
-  print start_us
-
-  let above = v(out) - v(inp)
-  meas tran peak_above max above from=0 to=1.04m
-  meas tran error_end avg above from=1.035m to=1.04m
-  if abs(error_end) < 4m
-    let ramp_overshoot_mv = 1e3 * peak_above
-    if error_end < 0
-      let ramp_overshoot_mv = 1e3 * (peak_above - error_end)
+    reset
+    tran $&tprint $&tstop 0 $&tmax
+    meas tran vdd_end find v(vdd) at=$&tsettled
+    let vdd_90 = 0.9 * vdd_end
+    meas tran supply_up when v(vdd)=$&vdd_90 rise=1
+    meas tran bias_end avg v(xdut.xbias.degeneration) from=$&tsettled to=$&tstop
+    let bias_90 = 0.9 * bias_end
+    * Hold the target at 15 mV (about 1 uA) or more, so a dead bias gives no crossing.
+    if bias_90 < 15m
+      let bias_90 = 15m
     end
-    print ramp_overshoot_mv
-  else
-    echo startup: out does not reach inp by the end of the 1 ms ramp, so no peak is given
+    meas tran bias_up when v(xdut.xbias.degeneration)=$&bias_90 rise=last
+    let start_us = (bias_up - supply_up) * 1e6
+    if start_us < 0
+      let start_us = 0
+    end
+    print start_us
+
+    * Give the peak only once out has come to inp. It is taken above inp or
+    * above out's final value, whichever is higher, so an offset below inp
+    * cannot make it negative.
+    let above = v(out) - v(inp)
+    meas tran peak_above max above from=0 to=$&tstop
+    meas tran error_end avg above from=$&tsettled to=$&tstop
+    if abs(error_end) < 4m
+      let ramp_overshoot_mv = 1e3 * peak_above
+      if error_end < 0
+        let ramp_overshoot_mv = 1e3 * (peak_above - error_end)
+      end
+      print ramp_overshoot_mv
+    else
+      echo startup: out does not reach inp by the end of the $ramp supply ramp, so no peak is given
+    end
   end
 end
 .endc

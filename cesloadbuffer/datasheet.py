@@ -17,7 +17,6 @@ README = ROOT / "README.md"
 PENDING = ROOT / "signoff" / "pending"
 CROSSINGS = ROOT / crossings.TABLE
 CURRENT_ROW = "supply_current_corners"
-CORNER_ORDER = ("tt", "ss_hot", "ss_cold", "ff_cold")
 
 # Rows in print order, with a short name and the source of their figures
 ROWS = {
@@ -228,6 +227,12 @@ def current_line(spec, values, corner_values, crossing_values):
             f"{unit} | {limit_text(spec, 1.0)} at typical | {ROWS['supply_current'][1]} |")
 
 
+def open_limit(spec):
+    """The limit and unit of a row that stands open in signoff/pending, which has no values."""
+    scale, unit = SCALE.get(spec["unit"], (1.0, spec["unit"]))
+    return limit_text(spec, scale), unit
+
+
 def characteristics(rows, crossing_values):
     lines = ["| Parameter | Min | Typ (tt) | Max | Unit | Limit | Source |", "|---|---|---|---|---|---|---|"]
     values_of = {name: values for name, _, values in rows}
@@ -235,9 +240,8 @@ def characteristics(rows, crossing_values):
         if name in ("function_typical", CURRENT_ROW):
             continue
         if values is None:
-            scale, unit = SCALE.get(spec["unit"], (1.0, spec["unit"]))
-            lines.append(f"| {ROWS[name][0]} | | | | {unit} | {limit_text(spec, scale)} | "
-                         f"not built, open in signoff/pending |")
+            limit, unit = open_limit(spec)
+            lines.append(f"| {ROWS[name][0]} | | | | {unit} | {limit} | not built, open in signoff/pending |")
             continue
         if name == "supply_current":
             if CURRENT_ROW not in values_of:
@@ -266,9 +270,8 @@ def worst_table(rows):
     lines = ["| Row | Limit | Worst | Unit | Where | Source |", "|---|---|---|---|---|---|"]
     for name, spec, values in rows:
         if values is None:
-            scale, unit = SCALE.get(spec["unit"], (1.0, spec["unit"]))
-            lines.append(f"| {ROWS[name][0]} | {limit_text(spec, scale)} | not built | {unit} | "
-                         f"open in signoff/pending | {ROWS[name][1]} |")
+            limit, unit = open_limit(spec)
+            lines.append(f"| {ROWS[name][0]} | {limit} | not built | {unit} | open in signoff/pending | not simulated |")
             continue
         corner_where, value, unit = worst(spec, values)[1:]
         scale, unit = SCALE.get(unit, (1.0, unit))

@@ -9,7 +9,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from cesloadbuffer import model, post
+from cesloadbuffer import model, post, sim
 from cesloadbuffer.measure import MeasurementError
 from cesloadbuffer.model import ModelError
 
@@ -18,7 +18,7 @@ WORK = ROOT / "build" / "sweeps"
 SWEEP_DECK = ROOT / "benches" / "model_sweep.sp"
 REPORT = ROOT / "doc" / "sweeps.md"
 PLOTS = ROOT / "doc" / "plots"
-CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
+CORNERS = tuple(sim.CORNERS)
 LOADS_NF = (0.1, 0.2, 0.3, 0.5, 0.7, 1.0, 1.3, 1.5)
 
 # The specification's load range, and its limits that the sweep can judge

@@ -105,7 +105,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - W-1
      - On the extracted core, out peaks 0.24 to 0.47 V above its final value after leaving IDDQ mode, and 0.18 to 0.40 V above inp on a 1 us supply ramp with rst_n low, because v1 starts at vss, M21 and Mf stay off while M24 pulls v2 down, and M3 slews the load with no damping from the discharged DFC filter.
      - serious
-     - The bias block gives bias_ok once a copy of the tail, an input device at the highest input and the core's v1 switch carries current. Until then v1 is joined to the mirror's gate, d4 and g42 to v1, and v2 is clamped high, so the stages start at their operating points. The design notes give the peaks before and after. On the 1 us ramp out still steps to 90 to 157 mV, below inp, before the release; that step is open in signoff/pending (ramp_step).
+     - The bias block gives bias_ok once a copy of the tail, an input device at the highest input and the core's v1 switch carries current. Until then v1 is joined to the mirror's gate, d4 and g42 to v1, and v2 is clamped high, so the stages start at their operating points. The design notes give the peaks before and after. On the 1 us ramp out still steps to 90 to 157 mV, below inp, before the release, and after the IDDQ screen it rises by 9 to 16 mV while held, as v1 comes up from its power-down level through Cm1; both steps are open in signoff/pending (ramp_step, wake_step).
      - rows wake_overshoot (leaving IDDQ mode by a frame and by reset, 0.2 and 0.6 V) and ramp_overshoot (1 us and 1 ms ramps, 0.2 and 0.6 V), at most 40 mV, every corner; fault v1_clamp_to_vss
    * - W-2
      - On a 1 ms supply ramp at 0.6 V input, out sits between 0.66 and 0.94 V for about 100 us while vdd passes 1.1 to 1.3 V, because pbias collapses there while nbias is up, so M24 holds v2 low and M3 is fully on.

@@ -6,10 +6,11 @@ import sys
 import tomllib
 from pathlib import Path
 
+from cesloadbuffer import sim
+
 ROOT = Path(__file__).resolve().parent.parent
 WORK = ROOT / "build" / "rc"
 EXTRACTED = ROOT / "build" / "extracted" / "core.spice"
-CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold"]
 MOS = re.compile(r"^(X\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sky130_fd_pr__[np]fet_01v8)\b", re.I | re.M)
 
 
@@ -37,6 +38,7 @@ def config_text(parasitics):
 def output_deck(netlist):
     """The operating-point bench with gm3 and gmf2 summed over the extracted fingers."""
     gm3, gmf2, iq, sink, tail = [], [], [], set(), set()
+    fingers = {"M24": 0, "M13": 0}
     for name, drain, gate, source, _, model in MOS.findall(netlist):
         probe = f"@m.xdut.xcore.{name.lower()}.m{model.lower()}"
         ends = {net(drain), net(source)}
@@ -47,10 +49,14 @@ def output_deck(netlist):
             iq.append(f"abs({probe}[id])")
         if model.lower().endswith("nfet_01v8") and net(gate) == "nbias" and "v2" in ends:
             sink.add((source if net(drain) == "v2" else drain).lower())
+            fingers["M24"] += 1
         if model.lower().endswith("pfet_01v8") and net(gate) == "pbias" and "xin_ns" in ends:
             tail.add((source if net(drain) == "xin_ns" else drain).lower())
+            fingers["M13"] += 1
     if len(gm3) != 20 or len(gmf2) != 156:
         raise SystemExit(f"rc_check: found {len(gm3)} M3 and {len(gmf2)} Mf fingers, expected 20 and 156")
+    if fingers != {"M24": 16, "M13": 18}:
+        raise SystemExit(f"rc_check: found {fingers['M24']} M24 and {fingers['M13']} M13 fingers, expected 16 and 18")
 
     # Sum in chunks, since ngspice limits the length of one line
     lines = []
@@ -110,7 +116,7 @@ def main():
         (WORK / f"output_{parasitics}.sp").write_text(output_deck(EXTRACTED.read_text()))
 
         offset = run(["signoff", "sim", str(config.relative_to(ROOT)), "offset", "--samples", "0",
-                      "--corner", ",".join(CORNERS), "--at", "vcm=0.2,0.6", "--out", f"build/rc/{parasitics}"])
+                      "--corner", ",".join(sim.CORNERS), "--at", "vcm=0.2,0.6", "--out", f"build/rc/{parasitics}"])
         output = run(["signoff", "sim", str(config.relative_to(ROOT)), "output", "--corner", "ss_hot",
                       "--at", "vcm=0.2,0.6", "--out", f"build/rc/{parasitics}_output"])
         results[parasitics] = figures(offset, "offset") | figures(output, "output")

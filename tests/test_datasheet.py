@@ -79,7 +79,7 @@ def test_a_pending_row_without_a_value_is_printed_open(tmp_path, monkeypatch):
     assert ("| unity-gain bandwidth, light load, 0.1 and 0.3 nF | | | | MHz | at least 1 | "
             "not built, open in signoff/pending |") in datasheet.characteristics(rows, values)
     assert ("| unity-gain bandwidth, light load, 0.1 and 0.3 nF | at least 1 | not built | MHz | "
-            "open in signoff/pending | extracted |") in datasheet.worst_table(rows)
+            "open in signoff/pending | not simulated |") in datasheet.worst_table(rows)
 
     pending.write_text("# open items\n")
     with pytest.raises(DatasheetError, match="row ugb_light has no value"):

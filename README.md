@@ -14,11 +14,11 @@ cesloadbuffer is a low-noise unity-gain reference buffer for SKY130 at 1.8 V. It
   tm_clk tm_din tm_latch rst_n --> tm_ctrl (SystemVerilog) --pd, bias_en--> testmode --> ibias_tp
 ```
 
-After power-up, reset and the IDDQ screen, the bias block's ready output (bias_ok) holds the core at its operating point until the supply carries the input pair at 0.6 V input. v1 is joined to the mirror's gate, d4 and g42 are precharged from it, v2 is clamped high and the sink M24 is off, so out then rises to inp without overshoot. doc/design_notes.md (Wake-up and power-up) describes the hold. On a supply ramp of about 1 us, out still steps to 90 to 157 mV for 1 to 3 us before the release and falls back to vss; that step is open in signoff/pending.
+After power-up, reset and the IDDQ screen, the bias block's ready output (bias_ok) holds the core at its operating point until the supply carries the input pair at 0.6 V input. v1 is joined to the mirror's gate, d4 and g42 are precharged from it, v2 is clamped high and the sink M24 is off, so out then rises to inp without overshoot. doc/design_notes.md (Wake-up and power-up) describes the hold. On a supply ramp of about 1 us, out still steps to 90 to 157 mV for 1 to 3 us before the release and falls back to vss (scratch copies of the start-up decks of the CI run at e8cbef6), and after the IDDQ screen it rises by 9 to 16 mV for about 1 us while held (scratch runs of the whole-IP bench at 6393550); both steps stay below inp and are open in signoff/pending.
 
 ## Results
 
-The table holds the worst figures of `.ci/run` on a clean clone at commit 98e085e, run on 2026-12-24 on this machine in 1438 s with exit status 0 (build/signoff/NAME/spec/values.csv of each configuration). The tree that holds this README differs from that commit only in the run that its tables name. The circuit, benches and layout are those of the CI run at e8cbef6 (952 s, exit 0), whose tables held the same worst figures. signoff/core.toml and signoff/budgets.toml ended SIGNOFF PASS. signoff/cesloadbuffer.toml ended SIGNOFF OPEN, which is not signed off: every row was met except the four rows of the light-load range, which no bench reads yet and which stand in signoff/pending. The six planted faults were caught, five in signoff/cesloadbuffer.toml and one in the layout of signoff/core.toml. signoff/pending lists every open item with its reason: the switchable Cm1 and the four light-load rows, the bias block, the test-mode block and the whole macro, which are not built or drawn yet, the offset without mismatch at four crossings outside the locked corners, the drop of 0.326 mV at M24's worst finger against the plan's 0.3 mV, and the step of out to 90 to 157 mV before the release on a 1 us supply ramp.
+The table holds the worst figures of `.ci/run` on a clean clone at commit 98e085e, run on 2026-12-24 on this machine in 1438 s with exit status 0 (build/signoff/NAME/spec/values.csv of each configuration). The tree that holds this README differs from that commit only in the run that its tables name. The circuit, benches and layout are those of the CI run at e8cbef6 (952 s, exit 0), whose tables held the same worst figures. signoff/core.toml and signoff/budgets.toml ended SIGNOFF PASS. signoff/cesloadbuffer.toml ended SIGNOFF OPEN, which is not signed off: every row was met except the four rows of the light-load range, which no bench reads yet and which stand in signoff/pending. The six planted faults were caught, five in signoff/cesloadbuffer.toml and one in the layout of signoff/core.toml. signoff/pending lists every open item with its reason: the switchable Cm1 and the four light-load rows, the bias block, the test-mode block and the whole macro, which are not built or drawn yet, the offset without mismatch at four crossings outside the locked corners, the drop of 0.326 mV at M24's worst finger against the plan's 0.3 mV, the step of out to 90 to 157 mV before the release on a 1 us supply ramp, and its rise by 9 to 16 mV while held after the IDDQ screen.
 
 "Extracted" means that the run simulated the drawn core's capacitance-only extraction, with bias, testmode and the controller as schematic. signoff's own table marks those rows "met on the schematic", because two blocks stay schematic; each run's cells.spice holds the core as extracted by Magic. "Schematic" means the netlists of every block, with junction areas.
 

@@ -153,6 +153,6 @@ The model leaves out the output stage's large-signal behaviour, so its settling 
 
 - **Load.** The specification's load is 0.7 to 1.3 nF with 25 kOhm, and every row holds over it. The model keeps more than 60 degrees of phase margin from 0.1 to 1.5 nF at every corner (doc/sweeps.md), but only 0.7 to 1.3 nF is simulated on transistors. Loads toward 100 pF need a switchable Cm1, which is not built.
 - **Sense pin.** Tie inn to out at the load capacitor, not at the macro. The loop then regulates the voltage at the capacitor, and the wire's drop carries no error.
-- **Power-up.** Hold rst_n low while vdd rises. The controller's flip-flops come up in an unknown state, and rst_n low holds them in normal mode until the supply is valid. On a supply ramp of about 1 us, out rises to 90 to 157 mV for 1 to 3 us before the amplifier is released, falls back to vss and then rises to inp. It stays below inp at both ends of the input range, but on a 0.2 V input it is not monotonic. On a 1 ms ramp out stays within 16 mV of vss until the release. doc/design_notes.md (Step of out during a fast supply ramp) gives the cause; it is not repaired yet.
-- **Wake-up.** After power-up, reset or the IDDQ screen, the bias block holds the amplifier at its operating point, with out not driven up, until the supply carries the input stage at 0.6 V input (about 1.3 to 1.6 V over the characterised corners on a slow ramp). out then rises to inp at the slew rate without overshoot, so the regulator's reference is not kicked. A wake-up from IDDQ mode takes 2 to 6 us from the mode change until out starts to rise.
+- **Power-up.** Hold rst_n low while vdd rises. The controller's flip-flops come up in an unknown state, and rst_n low holds them in normal mode until the supply is valid. On a supply ramp of about 1 us, out rises to 90 to 157 mV for 1 to 3 us before the amplifier is released, falls back to vss and then rises to inp. It stays below inp at both ends of the input range, but on a 0.2 V input it is not monotonic. On a 1 ms ramp out stays within 16 mV of vss until the release. These figures come from scratch copies of the start-up decks of the CI run at e8cbef6 on the extracted core; doc/design_notes.md (Step of out during a fast supply ramp) gives them with the cause. It is not repaired yet.
+- **Wake-up.** After power-up, reset or the IDDQ screen, the bias block holds the amplifier at its operating point until the supply carries the input stage at 0.6 V input (1.32 to 1.57 V of supply over the characterised corners on a 1 ms ramp). out then rises to inp at the slew rate without overshoot, so the regulator's reference is not kicked. A wake-up from IDDQ mode takes 2.9 us at tt and 5.7 us at ss_cold from the mode change until out starts to rise. While the amplifier is held, out rises by 9 to 16 mV for about 1 us and falls back, below inp; this is not repaired yet. These figures come from scratch runs of the start-up and whole-IP benches at commit 6393550 on 2026-12-24 on the extracted core (doc/design_notes.md, Wake-up and power-up).
 - **IDDQ.** In IDDQ mode the output is not driven, and the load's 25 kOhm discharges the 1 nF with a 25 us time constant. After the screen, pulse rst_n low or send a normal frame. The whole-IP bench (benches/function.sp) pulses rst_n for 1 us and reads the tracking error within its limit 28 us after the pulse.

@@ -194,9 +194,9 @@ The core is held at its operating point until the supply and the bias can carry 
 | d4, g42 | M45, and M43 with M44, join them to v1 | Cm2 and C41 charged to their operating voltages | DFC filter free |
 | v2 | M25 pulls it up against M24 | near 1.1 V at 1.8 V, so M3 carries far less than Mf | v2 free |
 
-The detector compares the current of a copy chain against a quarter of a pbias unit (XM15, 1.25 uA by ratio) and a weak pull-up. The chain is a copy of the tail (XM11), an input device at the pair's current density whose gate is at nbias (0.63 to 0.70 V), which stands for the highest input of 0.6 V (XM12), and a copy of the v1 switch at 5.6 times its density (XM25). Its current therefore stays low until the supply carries the pair at 0.6 V input and closes the v1 switch. ready_b has 1 pF to vdd, so it rises with the supply and falls about 1 us after the chain's current comes up. The master bias is not held, so the start-up row still measures the bias alone. In power-down the tail is off, so v1 sits near vss, and it reaches the mirror's gate voltage within about 1 us once the bias runs, before bias_ok rises.
+The detector compares the current of a copy chain against a quarter of a pbias unit (XM15, 1.25 uA by ratio) and a weak pull-up. The chain is a copy of the tail (XM11), an input device near the pair's current density (6.3 against 7.5 nA/um) whose gate is at nbias (0.63 to 0.70 V), which stands for the highest input of 0.6 V (XM12), and a copy of the v1 switch at 5.6 times its density (XM25). Its current therefore stays low until the supply carries the pair at 0.6 V input and closes the v1 switch. ready_b has 1 pF to vdd, so it rises with the supply and falls about 1 us after the chain's current comes up. The master bias is not held, so the start-up row still measures the bias alone. In power-down the tail is off and v1 sits where the pair's leakage leaves the mirror's gate (0.37 V at tt, against 0.69 V in operation); it reaches the mirror's gate voltage within about 1 us once the bias runs, before bias_ok rises.
 
-On the schematic the detector releases the core at 1.32 V of supply at ss_hot, 1.40 V at tt, 1.49 V at ff_cold and 1.57 V at ss_cold on a 1 ms ramp, which leaves 50 mV below the lowest supply at ss_cold. At 1.62 V and ss_cold the chain carries 1.69 uA against 1.17 uA in XM15 and 0.16 uA in the pull-up (an operating point of the schematic bias block alone at that corner, with ready_b low, run on 2026-12-24 at 8b0ad73); XM15 carries more than its ratio because its drain sits near vss. A wake-up from IDDQ mode takes 2.3 us at tt and 5.3 us at ss_cold from the mode change to the release, most of it for the master bias to start (transients of the schematic bias, core and testmode with pd driven directly, run while designing).
+On a 1 ms supply ramp with 0.6 V input the detector releases the core (bias_ok past half the supply) at 1.32 V of supply at ss_hot, 1.40 V at tt, 1.50 V at ff_cold and 1.57 V at ss_cold, which leaves 50 mV below the lowest supply at ss_cold. At 1.62 V and ss_cold the chain carries 1.69 uA against 1.17 uA in XM15 and 0.16 uA in the pull-up (an operating point of the schematic bias block alone at that corner, with ready_b low, run on 2026-12-24 at 8b0ad73); XM15 carries more than its ratio because its drain sits near vss. After leaving IDDQ mode the release comes 2.86 us after pd falls at tt and 5.71 us at ss_cold, most of it for the master bias to start, the same at each of the function bench's four wake-ups. While the core is held, out rises by 9 to 16 mV for about 1 us and falls back before the release (15 mV at most on a 0.2 V input, so below inp in every case): when the tail starts, v1 rises from 0.37 to 0.69 V in about 0.4 us (tt), Cm1 couples that onto out (74 pF against the 1 nF load, about 20 mV), and Mf, whose gate is v1, pulls out back to vss. Holding v1 at its operating voltage in power-down would remove it, which the first step of the failure note below rules out for IDDQ current; it is listed in signoff/pending (wake_step). The release voltages come from scratch copies of the run folders of `signoff sim signoff/cesloadbuffer.toml startup` (the 1 ms ramp at 0.6 V input) and the wake-up figures from those of `function` at tt and ss_cold, both at 6393550 on 2026-12-24 on the extracted core, with bias_ok, pd, v1, v2, d4 and out written out by wrdata and ngspice run by hand with the start-up file that signoff writes.
 
 ## Design failures
 
