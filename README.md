@@ -18,25 +18,25 @@ After power-up, reset and the IDDQ screen, the bias block's ready output (bias_o
 
 ## Results
 
-The table holds the worst figures of `.ci/run` on a clean clone at commit 98e085e, run on 2026-12-24 on this machine in 1438 s with exit status 0 (build/signoff/NAME/spec/values.csv of each configuration). The tree that holds this README differs from that commit only in the run that its tables name. The circuit, benches and layout are those of the CI run at e8cbef6 (952 s, exit 0), whose tables held the same worst figures. signoff/core.toml and signoff/budgets.toml ended SIGNOFF PASS. signoff/cesloadbuffer.toml ended SIGNOFF OPEN, which is not signed off: every row was met except the four rows of the light-load range, which no bench reads yet and which stand in signoff/pending. The six planted faults were caught, five in signoff/cesloadbuffer.toml and one in the layout of signoff/core.toml. signoff/pending lists every open item with its reason: the switchable Cm1 and the four light-load rows, the bias block, the test-mode block and the whole macro, which are not built or drawn yet, the offset without mismatch at four crossings outside the locked corners, the drop of 0.326 mV at M24's worst finger against the plan's 0.3 mV, the step of out to 90 to 157 mV before the release on a 1 us supply ramp, and its rise by 9 to 16 mV while held after the IDDQ screen.
+The table holds the worst figures of `.ci/run` on a clean clone at commit 1e79132, run on 2026-12-24 on this machine in 1106 s with exit status 0 (build/signoff/NAME/spec/values.csv of each configuration). The tree that holds this README differs from that commit only in the run that its tables name. The circuit and layout are those of the CI run at e8cbef6 (952 s, exit 0); since then the start-up bench runs its two supply ramps in one loop, and the tables hold the same worst figures as at e8cbef6. signoff/core.toml and signoff/budgets.toml ended SIGNOFF PASS. signoff/cesloadbuffer.toml ended SIGNOFF OPEN, which is not signed off: every row was met except the four rows of the light-load range, which no bench reads yet and which stand in signoff/pending. The six planted faults were caught, five in signoff/cesloadbuffer.toml and one in the layout of signoff/core.toml. signoff/pending lists every open item with its reason: the switchable Cm1 and the four light-load rows, the bias block, the test-mode block and the whole macro, which are not built or drawn yet, the offset without mismatch at four crossings outside the locked corners, the drop of 0.326 mV at M24's worst finger against the plan's 0.3 mV, the step of out to 90 to 157 mV before the release on a 1 us supply ramp, and its rise by 9 to 16 mV while held after the IDDQ screen.
 
 "Extracted" means that the run simulated the drawn core's capacitance-only extraction, with bias, testmode and the controller as schematic. signoff's own table marks those rows "met on the schematic", because two blocks stay schematic; each run's cells.spice holds the core as extracted by Magic. "Schematic" means the netlists of every block, with junction areas.
 
 <!-- results begin -->
-The table below is written by `make datasheet` (cesloadbuffer/datasheet.py) from the sign-off values of the .ci/run of 2026-12-24 at 98e085e on a clean clone with an empty HOME (1438 s, exit 0).
+The table below is written by `make datasheet` (cesloadbuffer/datasheet.py) from the sign-off values of the .ci/run of 2026-12-24 at 1e79132 on a clean clone with an empty HOME (1106 s, exit 0).
 
 | Row | Limit | Worst | Unit | Where | Source |
 |---|---|---|---|---|---|
 | unity-gain bandwidth, 1 nF | at least 1 | 1.08 | MHz | ss_cold cload=1n vcm=0.6 | extracted |
-| unity-gain bandwidth, light load, 0.1 and 0.3 nF | at least 1 | not built | MHz | open in signoff/pending | extracted |
+| unity-gain bandwidth, light load, 0.1 and 0.3 nF | at least 1 | not built | MHz | open in signoff/pending | not simulated |
 | phase margin, 0.7 to 1.3 nF | at least 45 | 63.5 | deg | ss_hot cload=1.3n vcm=0.6 | extracted |
 | phase margin, 0.3 and 0.5 nF | at least 45 | 73.8 | deg | ss_hot cload=0.5n vcm=0.6 | extracted |
-| phase margin, light load, 0.1 and 0.3 nF | at least 45 | not built | deg | open in signoff/pending | extracted |
+| phase margin, light load, 0.1 and 0.3 nF | at least 45 | not built | deg | open in signoff/pending | not simulated |
 | phase margin of the drawn core alone, 1.3 nF | at least 45 | 63.5 | deg | ss_hot cload=1.3n vcm=0.6 | extracted, core.toml |
 | gain margin, 0.7 to 1.3 nF | at least 10 | 16.1 | dB | ff_cold cload=1.3n vcm=0.2 | extracted |
-| gain margin, light load, 0.1 and 0.3 nF | at least 10 | not built | dB | open in signoff/pending | extracted |
+| gain margin, light load, 0.1 and 0.3 nF | at least 10 | not built | dB | open in signoff/pending | not simulated |
 | settling to 1% of a 0.4 V step | at most 5 | 0.845 | us | ss_cold | extracted |
-| settling to 1% of a 0.4 V step, light load, 0.1 nF | at most 5 | not built | us | open in signoff/pending | extracted |
+| settling to 1% of a 0.4 V step, light load, 0.1 nF | at most 5 | not built | us | open in signoff/pending | not simulated |
 | overshoot of either step, 0.7 to 1.3 nF (own row) | at most 10 | 7.31 | % | ff_cold cload=1.3n | extracted |
 | input noise at 10 kHz | at most 20 | 17.3 | nV/rtHz | ss_cold | extracted |
 | input noise, 10 Hz to 100 kHz (stretch) | at most 15 | 5.23 | uVrms | ss_cold | extracted |
