@@ -20,22 +20,22 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - DR-2
      - A strong-inversion stage-1 mirror leaves v1 0.3 to 0.5 V from the mirror gate, which is 3 to 6 mV of systematic offset, and leaves the inn-side pair device 0.05 V at 0.2 V input and 125 C.
      - serious
-     - The mirror runs in moderate inversion. It is now a long device (90/8) for flicker noise, so M21's width centres the remaining gap; the systematic offset is -0.32 to +0.40 mV.
+     - The mirror runs in moderate inversion. It is now a long device (90/8) for flicker noise, so M21's width centres the remaining gap; the systematic offset is -0.32 to +0.41 mV on the extracted core (CI run at 1e79132).
      - rows offset_systematic (no mismatch, 0.2 and 0.6 V) and pair_headroom (VSD minus VDS,sat at 0.2 V, 0.10 V at ss_hot); doc/design_notes.md
    * - DR-3
      - The stage-1 mirror's pole and zero were missing from the phase budget, about 6 to 8 degrees at the fast corner.
      - serious
-     - The loop gain is simulated with the mirror in place. The larger mirror lowers its doublet, and the smallest margin is still 62.8 degrees.
-     - row pm at ff_cold and 1.3 nF; extracted core still open (extracted_rows in signoff/pending)
+     - The loop gain is simulated with the mirror in place. The larger mirror lowers its doublet, and on the extracted core the smallest margin is 63.5 degrees (ss_hot, 1.3 nF) and 64.5 degrees at ff_cold (CI run at 1e79132).
+     - row pm at ff_cold and 1.3 nF on the extracted core; row core_pm in ``signoff/core.toml``
    * - DR-4
      - The unity-gain bandwidth at ss_hot comes to about 1 MHz, because R·C rises by a third there and the crossover sits below gm1/Cm1.
      - serious
-     - The crossover is aimed at 1.7 MHz at tt. The slowest corner turned out to be ss_cold (1.17 MHz), where the master current is lowest.
+     - The crossover is aimed at 1.7 MHz at tt. The slowest corner turned out to be ss_cold (1.08 MHz on the extracted core, CI run at 1e79132), where the master current is lowest.
      - row ugb at both input levels, all corners
    * - DR-5
      - I_Q of 0.5 mA gives no margin on gm3 + gmf2 at ss_hot, and DIBL in Mf at 0.2 V output takes another 16%.
      - serious
-     - Mf has 156 fingers, I_Q is 0.73 mA at ss_hot and 0.2 V, and gm3 + gmf2 is 16.8 mS.
+     - Mf has 156 fingers, and at ss_hot and 0.2 V I_Q is 0.76 mA and gm3 + gmf2 is 17.6 mS on the schematic (signoff/budgets.toml, CI run at 1e79132) and 17.30 mS in the RC extraction (``make rc-check``).
      - rows output_gm (ss_hot, 0.2 and 0.6 V), gm2_over_gm4 and supply_current
    * - DR-6
      - pd and bias_en are undefined until the first reset, so a supply ramp with rst_n high can wake the part in IDDQ mode.
@@ -80,12 +80,12 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - L-3
      - A return shared between Mf's 0.7 mA and the stage-1 mirror or M21 moves the offset and takes gm3 + gmf2 at ss_hot below 16.3 mS, and a capacitance-only extraction cannot show it.
      - serious
-     - Mf and M3 have their own returns to the pins, and the mirror and M21 meet on a quiet rail. An RC extraction moves the offset by 0.02 mV at most and leaves gm3 + gmf2 at 17.04 mS at ss_hot.
-     - ``make rc-check``, recorded in doc/design_notes.md (Drawn core)
+     - Mf and M3 have their own returns to the pins, and the mirror and M21 meet on a quiet rail. On the present layout the RC extraction moves the offset by 0.008 mV at most and leaves gm3 + gmf2 at 17.30 mS at ss_hot (``make rc-check`` on 2026-12-24).
+     - ``make rc-check``, recorded in doc/design_notes.md (RC extraction)
    * - L-4
      - A ring of dummy MIM units around Cm1 would double the core's area, and the capacitors are matched to nothing.
      - minor
-     - No dummy ring. The core is 78,772 um².
+     - No dummy ring. The core is 79,940 um² (CI run at 1e79132).
      - core.area_um2, printed by sign-off
    * - L-5
      - A folded R41 with many hand-drawn bends can read more than 1% long in the match.

@@ -2,7 +2,7 @@
 
 cesloadbuffer is a low-noise unity-gain reference buffer for SKY130 at 1.8 V. It copies a reference voltage of 0.2 to 0.6 V onto the reference node of a linear regulator, a 1 nF decoupling capacitor with 25 kOhm in parallel, with a unity-gain bandwidth of at least 1 MHz and at least 45 degrees of phase margin. The amplifier has three gain stages and is compensated by damping-factor control (DFCFC), after "Three-Stage Large Capacitive Load Amplifier with Damping-Factor-Control Frequency Compensation", Section III. A serial test-mode controller selects normal operation, power-down for an IDDQ screen, or the master bias current on a tester pin.
 
-The IP is a hard macro for the analog core (389.0 x 202.5 um, drawn in layout/core.py) plus the bias and test-mode cells as schematics and the controller tm_ctrl as synthesised logic on sky130_fd_sc_hd. There is no trim.
+The IP is a hard macro for the analog core (389.0 x 205.5 um, drawn in layout/core.py) plus the bias and test-mode cells as schematics and the controller tm_ctrl as synthesised logic on sky130_fd_sc_hd. There is no trim.
 
 ## Pins
 
@@ -91,7 +91,7 @@ The table below is written by `make datasheet` (cesloadbuffer/datasheet.py) from
 
 A start-up time of 0 means that the master bias was up before the supply reached 90% of its value, which is the case on the 1 ms ramp.
 
-The supply current's limit of 1.2 mA holds at the typical corner alone, as the specification gives it. The current rises with temperature, because the master current is PTAT over the resistor. Its row therefore gives the minimum and maximum over the locked corners and every crossing of doc/crossings.md, all on the extracted core, and the maximum is given with its condition. The schematic draws 1.24 mA at tt and 125 C and 1.25 mA at ss, 1.62 V and 125 C (doc/design_notes.md, "Test program").
+The supply current's limit of 1.2 mA holds at the typical corner alone, as the specification gives it. The current rises with temperature, because the master current is PTAT over the resistor. Its row therefore gives the minimum and maximum over the locked corners and every crossing of doc/crossings.md, all on the extracted core, and the maximum is given with its condition. The schematic draws 1.256 mA at tt and 125 C and 1.265 mA at ss, 1.62 V and 125 C in the test program (doc/design_notes.md, "Test program").
 
 The offset without mismatch is held under 0.5 mV by a row of the project's own at the locked corners. At four crossings of the ranges outside them it exceeds that, up to -1.58 mV (ff, 1.62 V, 125 C, R and C low, 0.2 V input), as doc/crossings.md gives. With the random part (0.87 mV at 3 sigma) it stays far under the 6 mV limit.
 
@@ -117,17 +117,17 @@ In the same CI run as the characteristics, `make tester` ran the three modes at 
 
 | Mode | Figure | Value | Unit | Result |
 |---|---|---|---|---|
-| normal | tracking error at 0.4 / 0.2 / 0.6 V | 0.089 / 0.082 / 0.130 | mV | PASS |
-| normal | supply current | 1.028 | mA | PASS |
+| normal | tracking error at 0.4 / 0.2 / 0.6 V | 0.080 / 0.084 / 0.130 | mV | PASS |
+| normal | supply current | 1.038 | mA | PASS |
 | normal | tester-pin current | under 0.0001 | uA | PASS |
-| iddq | supply current (IDDQ) | 0.017 | uA | PASS |
-| iddq | output voltage | 79.9 | mV | PASS |
+| iddq | supply current (IDDQ) | 0.052 | uA | PASS |
+| iddq | output voltage | 45.5 | mV | PASS |
 | bias | tester-pin current | 4.939 | uA | PASS |
-| bias | tracking error at 0.4 V | 0.089 | mV | PASS |
+| bias | tracking error at 0.4 V | 0.080 | mV | PASS |
 
 ## Typical curves
 
-The loop gain, the step and the noise density are from `make plots` on the schematic netlists at tt, 27 C and 1.8 V. At tt and 0.4 V input the schematic crosses unity gain at 1.68 MHz (from `make plots`) and the extracted core at 1.61 MHz (from the model bench in the CI run above), so these curves read about 4% fast.
+The loop gain, the step and the noise density are from `make plots` at 07757f4 on 2026-12-24, on the schematic netlists at tt, 27 C and 1.8 V. At tt and 0.4 V input the schematic crosses unity gain at 1.68 MHz (from that run) and the extracted core at 1.56 MHz (from the model bench in the CI run above), so these curves read about 7% fast.
 
 ![Loop gain at 0.7, 1 and 1.3 nF](plots/tt_loop.png)
 

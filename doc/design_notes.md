@@ -13,25 +13,25 @@ The master current is 5 uA from a beta multiplier with K = 8 and 16.6 kOhm of re
 | stage 2 | 120 uA | M24, 16 nbias units; M21 takes 40 uA |
 | DFC | about I_Q / 33 | M41 = M3 / 33 |
 | output, I_Q | 0.73 mA | Mf, 156 fingers of M21's 2.625/1 unit |
-| supply, measured | 1.03 mA | current bench, tt, the CI run |
+| supply, measured | 1.04 mA | current bench, tt, the CI run at 1e79132 |
 
 The balance of M23 against M24 pins v1 at the gate voltage that gives M21 its 40 uA, and Mf then carries I_Q by the ratio of widths. M21 and Mf are one 2.625/1 unit at one current density, so they can be drawn as one row and the ratio holds within the match's 1%. Mf had 156 fingers of 2.5/1 before the core was drawn; taking M21's unit raised I_Q by about 5% and gm3 + gmf2 at ss_hot from 16.8 to 17.6 mS. The stage-1 mirror is not built from that unit, as the noise note below explains, so v1 does not equal the mirror gate by construction, and M21's width (21 um rather than 20 um) centres the resulting systematic offset over the corners.
 
 ## DFCFC sizing
 
-The sizing follows Section III.C of "Three-Stage Large Capacitive Load Amplifier with Damping-Factor-Control Frequency Compensation". benches/operating_point.sp prints every device value used here at each corner, load and input level, on the core's schematic. The numbers below are its figures at tt, 1 nF and 0.2 V input in the CI run.
+The sizing follows Section III.C of "Three-Stage Large Capacitive Load Amplifier with Damping-Factor-Control Frequency Compensation". benches/operating_point.sp prints every device value used here at each corner, load and input level, on the core's schematic. The numbers below are its figures at tt, 1 nF and 0.2 V input in the CI run at 1e79132 (signoff/budgets.toml).
 
 1. Measure the output stage. gm3 = 10.8 mS (M3, 1000/0.35) and gmf2 = 10.0 mS (Mf) at I_Q = 0.73 mA. Their sum at ss_hot and 0.2 V input is 17.6 mS, above the specification's 2·2π·1 MHz·1.3 nF = 16.3 mS.
 2. Measure Cp2 at v2 (cp2_pf). It is the gate capacitance of M3 and M41 plus the drain junctions of M23 and M24 from the device models: 1.73 pF, without the wiring that the extraction adds.
 3. Take gm2 = 2·gm21 = 1.13 mS, because M23 mirrors M22 at 1:2, and gm1 = 0.84 mS (one side of the pair at 45 uA).
 4. Equation 18 gives gm4 = gmf2·(Cp2/CL)·[1 + sqrt(1 + 2·(CL/Cp2)·gm2·gm3/gmf2²)] = 0.22 mS (gm4_eq18_ms). M41 at M3/33 gives 0.31 mS (gm4_ms), so the damping is at or above the Butterworth value at every corner.
-5. Equation 20 gives the Butterworth Cm1 = 26 pF (cm1_eq20_pf), which would put the crossover near 5 MHz. The specification needs 1 MHz with margin at the slowest corner, and a larger Cm1 buys phase margin, so Cm1 is set by the bandwidth instead: Cm1 = gm1/(2π·1.8 MHz) = 74 pF (four 96 x 96 um MIM units). The crossover of the extracted core is 1.58 MHz at tt.
+5. Equation 20 gives the Butterworth Cm1 = 26 pF (cm1_eq20_pf), which would put the crossover near 5 MHz. The specification needs 1 MHz with margin at the slowest corner, and a larger Cm1 buys phase margin, so Cm1 is set by the bandwidth instead: Cm1 = gm1/(2π·1.8 MHz) = 74 pF (four 96 x 96 um MIM units). The crossover of the extracted core is 1.53 to 1.57 MHz at tt at 1 nF (CI run at 1e79132).
 6. Check the conditions of the transfer function. Cm2 = 20 pF is twelve times Cp2, twice the first cut's value, for the falling step described below. The DFC block's gain is gm41/(gds41 + gds42) = 56 (dfc_gain) above its filter corner. Its transition gload/(2π·Cm2) is 5.5 uS/(2π·20 pF) = 44 kHz at tt, under a tenth of the crossover. The DC filter of M42's gate (2 MOhm of res_high_po, 3.9 pF) has its corner near 20 kHz by those values.
-7. Check the phase budget with the whole loop. The DFC block's finite admittance and the stage-1 mirror's pole and zero are inside the simulated loop gain, so the stability bench's margin carries them. On the extracted core the smallest phase margin is 62.9 degrees (ss_hot, 1.3 nF, 0.6 V) and the smallest gain margin 15.9 dB (ff_cold, 1.3 nF, 0.2 V).
+7. Check the phase budget with the whole loop. The DFC block's finite admittance and the stage-1 mirror's pole and zero are inside the simulated loop gain, so the stability bench's margin carries them. On the extracted core the smallest phase margin is 63.5 degrees (ss_hot, 1.3 nF, 0.6 V) and the smallest gain margin 16.1 dB (ff_cold, 1.3 nF, 0.2 V), in the CI run at 1e79132.
 
 ## Drawn core
 
-layout/core.py draws input_stage, gain_stage, output_stage, feedforward, dfc and Cm1 from the kit's layers in one klayout.db script (`make layout`, about 3 s). The core is 389.0 x 202.5 um, 78,772 um² against the plan's 0.08 mm², and `make layout-plot` writes doc/plots/core_layout.png. signoff/core.toml checks it alone (KLayout's deck and Magic's full rules, the match against cells/core.spice, and the row core_pm), and signoff/cesloadbuffer.toml simulates its capacitance-only extraction in every bench, with bias and testmode as schematic.
+layout/core.py draws input_stage, gain_stage, output_stage, feedforward, dfc and Cm1 from the kit's layers in one klayout.db script (`make layout`, about 3 s). The core is 389.0 x 205.5 um, 79,940 um² against the plan's 0.08 mm² (core.area_um2, printed by sign-off in the CI run at 1e79132), and `make layout-plot` writes doc/plots/core_layout.png. signoff/core.toml checks it alone (KLayout's deck and Magic's full rules, the match against cells/core.spice, and the row core_pm), and signoff/cesloadbuffer.toml simulates its capacitance-only extraction in every bench, with bias and testmode as schematic.
 
 ![Drawn core](plots/core_layout.png)
 
@@ -113,7 +113,7 @@ The drop at M24's sources misses the 0.3 mV that the plan gives between M24's so
 
 ## Results at the four corners
 
-From the CI run at e8cbef6 (`.ci/run` on a clean clone, 952 s); the rows I_Q and gm3 + gmf2 at corners other than ss_hot come from an earlier schematic run and did not change with the hold devices, which carry no current in normal mode. Rows marked "extracted" simulate the drawn core's capacitance-only extraction with bias and testmode as schematic. signoff's table marks them "met on the schematic" because two blocks of the netlist are schematics; every run's cells.spice holds the core "extracted by Magic", and core_pm in signoff/core.toml, which sign-off marks as on the layout, gives the same 63.48 degrees as pm at that point. Device figures come from the schematic in signoff/budgets.toml.
+From the CI run at 1e79132 (`.ci/run` on a clean clone with an empty HOME, 1106 s), whose figures are those of the run at e8cbef6; the rows I_Q and gm3 + gmf2 are read from the run logs of benches/operating_point.sp in signoff/budgets.toml of the same run. Rows marked "extracted" simulate the drawn core's capacitance-only extraction with bias and testmode as schematic. signoff's table marks them "met on the schematic" because two blocks of the netlist are schematics; every run's cells.spice holds the core "extracted by Magic", and core_pm in signoff/core.toml, which sign-off marks as on the layout, gives the same 63.48 degrees as pm at that point. Device figures come from the schematic in signoff/budgets.toml.
 
 | Figure | Source | tt | ss_hot | ss_cold | ff_cold | Plan's budget |
 |---|---|---|---|---|---|---|
@@ -138,7 +138,7 @@ The supply current is 1.04 mA at tt (budget 0.86 mA, limit 1.2 mA), higher than 
 
 ## Offset without mismatch and pair headroom
 
-The row offset_systematic runs the offset bench without mismatch at every corner on the extracted core, and pair_headroom reads the pair's margin on the schematic. The table holds their figures from the CI run.
+The row offset_systematic runs the offset bench without mismatch at every corner on the extracted core, and pair_headroom reads the pair's margin on the schematic. The table holds their figures from the CI run at 1e79132.
 
 | Corner | Offset at 0.2 V (mV) | Offset at 0.6 V (mV) | Pair margin at 0.2 V (V) |
 |---|---|---|---|
@@ -151,36 +151,37 @@ The tightest pair margin is 0.10 V at ss_hot with the input at 0.2 V.
 
 ## Test program
 
-cesloadbuffer/tester.py runs the normal, IDDQ and bias modes on the schematic netlists with the controller's gate netlist, as README.md describes. Every mode was entered and every figure read at tt at 27 and 125 C, at ss with 1.62 V and at ff with 1.98 V, each at -40 and 125 C. Over these runs the tracking error stays under 1 mV (0.93 mV at ff, 125 C, 0.2 V input), IDDQ under 0.06 uA and the tester-pin current in bias mode between 4.1 and 6.0 uA.
+cesloadbuffer/tester.py runs the normal, IDDQ and bias modes on the schematic netlists with the controller's gate netlist, as README.md describes. Every mode was entered and every figure read with R and C typical at tt at 27 and 125 C, at ss with 1.62 V at -40 and 125 C, and at ff with 1.98 V at -40, 27 and 125 C and with 1.62 V at 125 C (`python3 -m cesloadbuffer.tester` at 07757f4 on 2026-12-24, with the hold devices). Over these runs the tracking error stays under 1.1 mV (1.02 mV at ff, 1.62 V, 125 C, 0.2 V input), IDDQ under 0.1 uA (0.095 uA at ff, 1.98 V, 125 C) and the tester-pin current in bias mode between 4.1 and 6.0 uA.
 
-The supply current in normal mode is above the 1.2 mA limit at 125 C. The kit's process corners leave res_high_po at its nominal value, so the master current, which is PTAT over R, rises by 20% from 27 to 125 C, and I_Q and every other branch follow it. The table holds the current, operating_point and bias_check benches on the schematic with the input at 0.4 V. The test program reads the same supply current to within 0.01 mA.
+The supply current in normal mode is above the 1.2 mA limit at 125 C. The kit's process corners leave res_high_po at its nominal value, so the master current, which is PTAT over R, rises by 20% from 27 to 125 C, and I_Q and every other branch follow it. In the table the master current and I_Q come from the bias_check and operating_point benches on the schematic at 81cbc7f, before the hold devices, which carry no current in normal mode, and the supply current comes from the test program's runs above, all with the input at 0.4 V.
 
 | Condition | Master current (uA) | I_Q (mA) | Supply current (mA) |
 |---|---|---|---|
-| tt, 27 C, 1.8 V | 4.97 | 0.77 | 1.03 |
-| ff, -40 C, 1.98 V | 4.28 | 0.65 | 0.87 |
-| ff, 27 C, 1.98 V | 4.96 | 0.76 | 1.02 |
-| ff, 125 C, 1.62 V | 5.76 | 0.89 | 1.19 |
-| ff, 125 C, 1.98 V | 5.93 | 0.92 | 1.24 |
-| tt, 125 C, 1.8 V | 5.96 | 0.93 | 1.24 |
-| ss, 125 C, 1.62 V | 5.98 | 0.94 | 1.25 |
+| tt, 27 C, 1.8 V | 4.97 | 0.77 | 1.038 |
+| ss, -40 C, 1.62 V | not run | not run | 0.880 |
+| ff, -40 C, 1.98 V | 4.28 | 0.65 | 0.882 |
+| ff, 27 C, 1.98 V | 4.96 | 0.76 | 1.034 |
+| ff, 125 C, 1.62 V | 5.76 | 0.89 | 1.198 |
+| ff, 125 C, 1.98 V | 5.93 | 0.92 | 1.247 |
+| tt, 125 C, 1.8 V | 5.96 | 0.93 | 1.256 |
+| ss, 125 C, 1.62 V | 5.98 | 0.94 | 1.265 |
 
 The specification binds the supply current at the typical corner only, and the supply_current row of signoff/cesloadbuffer.limits.toml is judged at tt, so no cell was changed. The test program therefore judges the supply current against 1.2 mA at tt, 27 C and 1.8 V alone, and prints it as not judged at any other condition. For the datasheet to give 1.2 mA over temperature, the master current needs a smaller rise with temperature, or I_Q must fall by about 6%. gm3 + gmf2 at ss_hot has about 8% of margin for that (17.6 mS against 16.3 mS).
 
 ## Behavioural model
 
-The model is the equivalent circuit of Fig. 4(b) of the DFCFC paper with one addition, the stage-1 mirror's pole. The model bench takes every element from admittances measured on the extracted core at its closed-loop operating point, so the model follows the drawn circuit at each corner without fitted constants. In the run of `make sweeps` on 2026-12-24 (the model bench at the four corners through `signoff sim`, doc/sweeps.md) the model's figures against the transistors' at 1 nF and 0.4 V input were:
+The model is the equivalent circuit of Fig. 4(b) of the DFCFC paper with one addition, the stage-1 mirror's pole. The model bench takes every element from admittances measured on the extracted core at its closed-loop operating point, so the model follows the drawn circuit at each corner without fitted constants. In the CI run at 1e79132 (the model bench of signoff/cesloadbuffer.toml at the four corners, each corner's command.log) the model's figures against the transistors' at 1 nF and 0.4 V input were:
 
 | Corner | UGB, model / transistors (MHz) | Error (%) | PM, model / transistors (deg) | GM, model / transistors (dB) | Noise at 10 kHz, model / transistors (nV/rtHz) |
 |---|---|---|---|---|---|
-| tt | 1.601 / 1.611 | 0.62 | 68.4 / 68.1 | 19.6 / 17.1 | 15.90 / 15.93 |
-| ss_hot | 1.448 / 1.457 | 0.66 | 67.2 / 66.8 | 19.1 / 16.8 | 15.91 / 15.68 |
-| ss_cold | 1.142 / 1.146 | 0.36 | 72.9 / 72.6 | 21.6 / 18.8 | 17.19 / 17.16 |
-| ff_cold | 1.996 / 2.011 | 0.75 | 67.9 / 67.4 | 19.4 / 16.8 | 15.38 / 15.65 |
+| tt | 1.550 / 1.560 | 0.64 | 69.0 / 68.6 | 20.3 / 17.3 | 16.29 / 16.42 |
+| ss_hot | 1.406 / 1.415 | 0.68 | 67.6 / 67.3 | 19.8 / 17.0 | 16.22 / 16.10 |
+| ss_cold | 1.108 / 1.112 | 0.35 | 73.2 / 73.0 | 22.3 / 19.0 | 17.24 / 17.33 |
+| ff_cold | 1.926 / 1.940 | 0.77 | 68.5 / 68.1 | 20.3 / 17.0 | 15.95 / 16.32 |
 
-The model's gain margin reads 2 to 3 dB high, because the higher poles of the output stage and the DFC filter above 10 MHz are not in the equivalent circuit.
+The model's gain margin reads 2.8 to 3.3 dB high, because the higher poles of the output stage and the DFC filter above 10 MHz are not in the equivalent circuit.
 
-Removing the DFC block's coupling shows what it does here. With Cm2 returned to vss in the schematic and the layout alike (the fault's run in the CI run), the transistors' phase margin at tt rose from 68.1 to 81.3 degrees, but their gain margin fell from 17.1 to 7.8 dB and the model's from 19.6 to 6.1 dB, because the second stage's complex pole lost its damping and peaked above the crossover. Over the four corners the model's gain margin read 5.7 to 8.3 dB and the transistors' 7.3 to 9.5 dB. The planted model fault (tests/faults/dfc_cm2_to_vss.patch) is therefore caught by the model's gain margin (the row model_gain_margin, at least 10 dB), not by its phase margin.
+Removing the DFC block's coupling shows what it does here. With Cm2 returned to vss in the schematic and the layout alike (the fault's run in the CI run at 1e79132, faults/dfc_cm2_to_vss), the transistors' phase margin at tt rose from 68.6 to 81.5 degrees, but their gain margin fell from 17.3 to 7.2 dB and the model's from 20.3 to 6.9 dB, because the second stage's complex pole lost its damping and peaked above the crossover. Over the four corners the model's gain margin read 6.4 to 8.8 dB and the transistors' 6.8 to 9.0 dB. The planted model fault (tests/faults/dfc_cm2_to_vss.patch) is therefore caught by the model's gain margin (the row model_gain_margin, at least 10 dB), not by its phase margin.
 
 ## Wake-up and power-up
 
@@ -213,7 +214,7 @@ The first cut built the stage-1 mirror from three 2.5/1 fingers, the unit of M21
 A larger mirror lowers its pole and zero. With 90/8 the smallest phase margin is still 62.8 degrees, so the doublet costs less than the plan's 6 to 8 degrees. In the same scratch runs a 12 mm pair gave 1 to 2 nV/rtHz less at about five degrees of phase margin, and was not taken.
 
 ### Output-stage transconductance below 16.3 mS at ss_hot
-With 130 Mf fingers the stability bench gave I_Q of 0.64 mA at ss_hot with the output at 0.2 V, and gm3 + gmf2 came to 14.8 mS. DIBL in Mf at VDS = 0.2 V lowers I_Q by about 9% against the 0.6 V input. Mf then got 156 fingers of 2.5/1, which gave 16.8 mS there and 0.99 mA of supply current at tt. Before the core was drawn, Mf took M21's 2.625/1 unit (L-2), and the CI run gives 17.6 mS there and 1.03 mA at tt.
+With 130 Mf fingers the stability bench gave I_Q of 0.64 mA at ss_hot with the output at 0.2 V, and gm3 + gmf2 came to 14.8 mS. DIBL in Mf at VDS = 0.2 V lowers I_Q by about 9% against the 0.6 V input. Mf then got 156 fingers of 2.5/1, which gave 16.8 mS there and 0.99 mA of supply current at tt. Before the core was drawn, Mf took M21's 2.625/1 unit (L-2), and the CI run at 1e79132 gives 17.6 mS there (signoff/budgets.toml) and 1.04 mA at tt.
 
 ### Systematic offset after the mirror change
 With the mirror at L = 8 and M21 at L = 1, v1 no longer equals the mirror gate, and the systematic offset spread from -0.14 mV to +0.52 mV over the corners. M21 at W = 21 instead of 20 centres it to -0.32 to +0.40 mV, inside the plan's 0.5 mV, with Mf widened with it to hold I_Q.
@@ -292,7 +293,7 @@ Cm2 is now 20 pF. Its figures from the stability, settling, noise and current be
 | gain margin, worst (dB) | 17.2, 17.3 | 17.1, 17.2 | 18.9, 19.0 | 16.6, 16.7 |
 | noise at 10 kHz (nV/rtHz) | 15.9, 15.9 | 15.9, 15.7 | 17.1, 17.1 | 15.6, 15.6 |
 
-The noise at ss_hot moves because its earlier figure rested on a wrong operating point, as the next note explains. The supply current at tt stays at 1.03 mA. The MIM area grows by 5,100 um². On the extracted core the worst overshoot in the CI run is 3.9% (ff_cold, falling step), and the project's row overshoot holds it under 10% at every corner.
+The noise at ss_hot moves because its earlier figure rested on a wrong operating point, as the next note explains. The supply current at tt stayed at 1.03 mA. The MIM area grows by 5,100 um². On the extracted core the worst overshoot in the CI run of that time, at 1 nF only, was 3.9% (ff_cold, falling step); with 0.7 and 1.3 nF added (W-4) the CI run at 1e79132 gives 7.3% at ff_cold and 1.3 nF, and the project's row overshoot holds it under 10% at every corner.
 
 ### Overshoot of out on wake-up and on the supply ramps
 
