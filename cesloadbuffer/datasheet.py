@@ -8,7 +8,7 @@ import sys
 import tomllib
 from pathlib import Path
 
-from cesloadbuffer import crossings
+from cesloadbuffer import crossings, sim
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIGS = ("cesloadbuffer", "core", "budgets")
@@ -91,16 +91,6 @@ def load_values(folder):
             corner = re.split(r"[ ,]", record["where"], maxsplit=1)[0]
             values.setdefault(record["row"], []).append((corner, record["where"], value, record["unit"]))
     return values
-
-
-def load_corners(config="cesloadbuffer"):
-    """Conditions of each locked corner, by name."""
-    data = tomllib.loads((ROOT / "signoff" / f"{config}.toml").read_text())
-    corners = {}
-    for name in [data["include"]] if "include" in data else []:
-        for corner in tomllib.loads((ROOT / name).read_text()).get("corner", []):
-            corners[corner["name"]] = corner
-    return corners
 
 
 def condition(process, vdd, temp, res="typical", cap="typical"):
@@ -204,7 +194,7 @@ def gather(signoff):
 
 def current_line(spec, values, corner_values, crossing_values):
     """The supply current over the locked corners and the crossings, with the typical from tt."""
-    corners = load_corners()
+    corners = sim.corner_entries()
     unit = values[0][3]
     spread = []
     for corner, _, value, row_unit in corner_values:

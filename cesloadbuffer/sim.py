@@ -32,10 +32,15 @@ class Corner(NamedTuple):
 LIMITS = ROOT / "signoff" / "cesloadbuffer.limits.toml"
 
 
+def corner_entries(path=LIMITS):
+    """Each [[corner]] of the locked limits as written there, by name."""
+    return {entry["name"]: entry for entry in tomllib.loads(path.read_text())["corner"]}
+
+
 def locked_corners(path=LIMITS):
     """Each [[corner]] of the locked limits; R and C are nominal where it names none."""
     corners = {}
-    for entry in tomllib.loads(path.read_text())["corner"]:
+    for entry in corner_entries(path).values():
         passives = {entry.get("res", "typical"), entry.get("cap", "typical")}
         if len(passives) != 1:
             raise ValueError(f"{path.name}: corner {entry['name']} gives R and C apart, which a run cannot take")

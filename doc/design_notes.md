@@ -1,10 +1,10 @@
 # Design notes
 
-These notes record how cesloadbuffer was sized and drawn and what went wrong on the way. Figures come from ngspice 45 on the sky130A combined models. Where a figure names "the CI run", it is the `.ci/run` of 2026-12-24 at commit f836b1d on a clean clone, on this machine (8 cores, 1068 s). Its circuit figures are those of the earlier CI run of the same circuit (833 s), which the notes quoted before the model, the flow and the test program were added. In that run signoff/cesloadbuffer.toml simulates the drawn core's capacitance-only extraction with bias and testmode as schematic, and signoff/budgets.toml reads the device figures from the core's schematic. Other figures come from `signoff sim CONFIG BENCH --corner CORNER` or from the command that a note names. The corners are the locked ones: tt (1.8 V, 27 C), ss_hot (1.62 V, 125 C, R and C high), ss_cold (1.62 V, -40 C, R and C high) and ff_cold (1.98 V, -40 C, R and C low).
+These notes record how cesloadbuffer was sized and drawn and what went wrong on the way. Figures come from ngspice 45 on the sky130A combined models. A figure from a CI run names its commit: "the CI run at 1e79132" is the `.ci/run` of 2026-12-24 at that commit on a clean clone with an empty HOME, on this machine (8 cores, 1106 s, exit 0), whose circuit figures are those of the CI run at e8cbef6 (952 s). In these runs signoff/cesloadbuffer.toml simulates the drawn core's capacitance-only extraction with bias and testmode as schematic, and signoff/budgets.toml reads the device figures from the core's schematic. Other figures come from `signoff sim CONFIG BENCH --corner CORNER` or from the command that a note names. The corners are the locked ones: tt (1.8 V, 27 C), ss_hot (1.62 V, 125 C, R and C high), ss_cold (1.62 V, -40 C, R and C high) and ff_cold (1.98 V, -40 C, R and C low).
 
 ## Operating point
 
-The master current is 5 uA from a beta multiplier with K = 8 and 16.6 kOhm of res_high_po. It is PTAT over R, so it reads 4.97 uA at tt, 5.16 uA at ss_hot, 3.64 uA at ss_cold and 5.14 uA at ff_cold (benches/bias_check.sp, run outside the configuration). Every other current is a ratio of it.
+The master current is 5 uA from a beta multiplier with K = 8 and 16.6 kOhm of res_high_po. It is PTAT over R, so it reads 4.97 uA at tt, 5.16 uA at ss_hot, 3.64 uA at ss_cold and 5.14 uA at ff_cold (benches/bias_check.sp, which no configuration runs, run on the schematic at each locked corner through cesloadbuffer.sim.run_bench at d78daf8 on 2026-12-24). Every other current is a ratio of it.
 
 | Branch | Current at tt | Set by |
 |---|---|---|
@@ -153,12 +153,12 @@ The tightest pair margin is 0.10 V at ss_hot with the input at 0.2 V.
 
 cesloadbuffer/tester.py runs the normal, IDDQ and bias modes on the schematic netlists with the controller's gate netlist, as README.md describes. Every mode was entered and every figure read with R and C typical at tt at 27 and 125 C, at ss with 1.62 V at -40 and 125 C, and at ff with 1.98 V at -40, 27 and 125 C and with 1.62 V at 125 C (`python3 -m cesloadbuffer.tester` at 07757f4 on 2026-12-24, with the hold devices). Over these runs the tracking error stays under 1.1 mV (1.02 mV at ff, 1.62 V, 125 C, 0.2 V input), IDDQ under 0.1 uA (0.095 uA at ff, 1.98 V, 125 C) and the tester-pin current in bias mode between 4.1 and 6.0 uA.
 
-The supply current in normal mode is above the 1.2 mA limit at 125 C. The kit's process corners leave res_high_po at its nominal value, so the master current, which is PTAT over R, rises by 20% from 27 to 125 C, and I_Q and every other branch follow it. In the table the master current and I_Q come from the bias_check and operating_point benches on the schematic at 81cbc7f, before the hold devices, which carry no current in normal mode, and the supply current comes from the test program's runs above, all with the input at 0.4 V.
+The supply current in normal mode is above the 1.2 mA limit at 125 C. The kit's process corners leave res_high_po at its nominal value, so the master current, which is PTAT over R, rises by 20% from 27 to 125 C, and I_Q and every other branch follow it. In the table the master current and I_Q come from the bias_check and operating_point benches on the schematic with R and C typical (each run through cesloadbuffer.sim.run_bench at d78daf8 on 2026-12-24), and the supply current comes from the test program's runs above, all with the input at 0.4 V.
 
 | Condition | Master current (uA) | I_Q (mA) | Supply current (mA) |
 |---|---|---|---|
 | tt, 27 C, 1.8 V | 4.97 | 0.77 | 1.038 |
-| ss, -40 C, 1.62 V | not run | not run | 0.880 |
+| ss, -40 C, 1.62 V | 4.23 | 0.66 | 0.880 |
 | ff, -40 C, 1.98 V | 4.28 | 0.65 | 0.882 |
 | ff, 27 C, 1.98 V | 4.96 | 0.76 | 1.034 |
 | ff, 125 C, 1.62 V | 5.76 | 0.89 | 1.198 |
