@@ -18,12 +18,12 @@ After power-up, reset and the IDDQ screen, the bias block's ready output (bias_o
 
 ## Results
 
-The table holds the worst figures of `.ci/run` on a clean clone at commit 1e79132, run on 2026-12-24 on this machine in 1106 s with exit status 0 (build/signoff/NAME/spec/values.csv of each configuration). The tree that holds this README differs from that commit only in its documents and the typical-curve plots: the run that its tables name, figures brought up to that run, and the plots redrawn by `make plots`. The circuit and layout are those of the CI run at e8cbef6 (952 s, exit 0); since then the start-up bench runs its two supply ramps in one loop, and the tables hold the same worst figures as at e8cbef6. signoff/core.toml and signoff/budgets.toml ended SIGNOFF PASS. signoff/cesloadbuffer.toml ended SIGNOFF OPEN, which is not signed off: every row was met except the four rows of the light-load range, which no bench reads yet and which stand in signoff/pending. The six planted faults were caught, five in signoff/cesloadbuffer.toml and one in the layout of signoff/core.toml. signoff/pending lists every open item with its reason: the switchable Cm1 and the four light-load rows, the bias block, the test-mode block and the whole macro, which are not built or drawn yet, the offset without mismatch at four crossings outside the locked corners, the drop of 0.326 mV at M24's worst finger against the plan's 0.3 mV, the step of out to 90 to 157 mV before the release on a 1 us supply ramp, and its rise by 9 to 16 mV while held after the IDDQ screen.
+The table holds the worst figures of `.ci/run` on a clean clone at commit 85af0b7, run on 2026-12-24 on this machine in 843 s with exit status 0 (build/signoff/NAME/spec/values.csv of each configuration). The tree that holds this README differs from that commit only in the run that its tables name. The circuit and layout are those of the CI run at e8cbef6 (952 s, exit 0); since then the start-up bench runs its two supply ramps in one loop, the datasheet and the simulation driver read the locked corners in one place, and the tables hold the same worst figures as at e8cbef6 and at 1e79132 (1106 s), which the design notes quote. signoff/core.toml and signoff/budgets.toml ended SIGNOFF PASS. signoff/cesloadbuffer.toml ended SIGNOFF OPEN, which is not signed off: every row was met except the four rows of the light-load range, which no bench reads yet and which stand in signoff/pending. The six planted faults were caught, five in signoff/cesloadbuffer.toml and one in the layout of signoff/core.toml. signoff/pending lists every open item with its reason: the switchable Cm1 and the four light-load rows, the bias block, the test-mode block and the whole macro, which are not built or drawn yet, the offset without mismatch at four crossings outside the locked corners, the drop of 0.326 mV at M24's worst finger against the plan's 0.3 mV, the step of out to 90 to 157 mV before the release on a 1 us supply ramp, and its rise by 9 to 16 mV while held after the IDDQ screen.
 
 "Extracted" means that the run simulated the drawn core's capacitance-only extraction, with bias, testmode and the controller as schematic. signoff's own table marks those rows "met on the schematic", because two blocks stay schematic; each run's cells.spice holds the core as extracted by Magic. "Schematic" means the netlists of every block, with junction areas.
 
 <!-- results begin -->
-The table below is written by `make datasheet` (cesloadbuffer/datasheet.py) from the sign-off values of the .ci/run of 2026-12-24 at 1e79132 on a clean clone with an empty HOME (1106 s, exit 0).
+The table below is written by `make datasheet` (cesloadbuffer/datasheet.py) from the sign-off values of the .ci/run of 2026-12-24 at 85af0b7 on a clean clone with an empty HOME (843 s, exit 0).
 
 | Row | Limit | Worst | Unit | Where | Source |
 |---|---|---|---|---|---|
@@ -170,7 +170,7 @@ The limits are kept in one table, LIMITS in cesloadbuffer/tester.py. After the b
 
 The supply current's limit holds at the typical condition (tt, R and C typical, 27 C, 1.8 V), as in the specification, so at any other condition the program prints that figure as not judged. On the schematic it reaches 1.265 mA at ss, 1.62 V and 125 C, as doc/design_notes.md (Test program) explains. Every other limit is judged at every condition.
 
-The table at tt, 27 C and 1.8 V for the normal mode reads, in the CI run at 1e79132:
+The table at tt, 27 C and 1.8 V for the normal mode reads, in the CI run at 85af0b7:
 
     cesloadbuffer tester, normal mode, tt, R and C typical, 27 C, 1.8 V
     Figure                    Value  Unit  Limit                   Result

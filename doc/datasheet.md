@@ -49,7 +49,7 @@ The source column says what was simulated:
 - "routed controller" means tm_ctrl after the stock OpenROAD flow, timed at the slow and fast Liberty corners.
 
 <!-- characteristics begin -->
-The table below is written by `make datasheet` (cesloadbuffer/datasheet.py) from the sign-off values of the .ci/run of 2026-12-24 at 1e79132 on a clean clone with an empty HOME (1106 s, exit 0). The supply current's minimum and maximum also cover every crossing of the crossings run at commit 2adcf81 on 2026-12-24 (doc/crossings.md).
+The table below is written by `make datasheet` (cesloadbuffer/datasheet.py) from the sign-off values of the .ci/run of 2026-12-24 at 85af0b7 on a clean clone with an empty HOME (843 s, exit 0). The supply current's minimum and maximum also cover every crossing of the crossings run at commit 2adcf81 on 2026-12-24 (doc/crossings.md).
 
 | Parameter | Min | Typ (tt) | Max | Unit | Limit | Source |
 |---|---|---|---|---|---|---|
