@@ -77,6 +77,47 @@ meas tran final_c avg v(out) from=330u to=336u
 meas tran peak_d max v(out) from=387u to=413u
 meas tran final_d avg v(out) from=407u to=413u
 
+* Largest fall of out below its running peak over each wake-up, from the
+* reset or the frame that leaves IDDQ mode until the next frame starts
+let vout = v(out)
+let tvec = time
+let n = length(tvec)
+foreach wake 1 2 3 4
+  if $wake = 1
+    let t_wake = 96u
+    let t_end = 127u
+  end
+  if $wake = 2
+    let t_wake = 226u
+    let t_end = 262u
+  end
+  if $wake = 3
+    let t_wake = 302u
+    let t_end = 338u
+  end
+  if $wake = 4
+    let t_wake = 386u
+    let t_end = 415u
+  end
+  let peak = -1
+  let fall = 0
+  let i = 0
+  while i < n
+    if tvec[i] ge t_wake
+      if tvec[i] le t_end
+        if vout[i] gt peak
+          let peak = vout[i]
+        end
+        if peak - vout[i] gt fall
+          let fall = peak - vout[i]
+        end
+      end
+    end
+    let i = i + 1
+  end
+  let fall_$wake = fall
+end
+
 let iddq_out_mv = iddq_out_v * 1e3
 let iddq_function_ua = -iddq_idd_a * 1e6
 let ibias_bias_ua = tp_bias_a * 1e6
@@ -121,6 +162,10 @@ if modes_ok gt 0.5
   print wake_overshoot_mv
   let wake_overshoot_mv = 1e3 * (peak_d - final_d)
   print wake_overshoot_mv
+  foreach wake 1 2 3 4
+    let wake_monotonic_mv = 1e3 * fall_$wake
+    print wake_monotonic_mv
+  end
 else
   echo function: a test mode failed, so no tracking error or wake-up peak is given
 end

@@ -2,17 +2,18 @@
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cells/cesloadbuffer.spice
 .include ../build/tm_ctrl_gates.spice
-.param vdd=1.8 ramp=1u level=0.2
+.param vdd=1.8 ramp=1u level=0.2 tdip=1 trst=1
 
-* supply ramp from zero
-vdd vdd 0 pwl(0 0 {ramp} {vdd})
+* supply ramp from zero, then a brown-out dip to 1.2 V at tdip
+vdd vdd 0 pwl(0 0 {ramp} {vdd} {tdip} {vdd} {tdip + 1u} 1.2 {tdip + 11u} 1.2 {tdip + 12u} {vdd})
 
 * input through 50 Ohm, at each end of its range in turn
 vin vin 0 {level}
 rin vin inp 50
 
-* controller pins held low, rst_n too
-rrst rst_n 0 1k
+* controller pins held low, rst_n until trst
+vrst rst_src 0 pwl(0 0 {trst} 0 {trst + 10n} {vdd})
+rrst rst_src rst_n 1k
 rclk tm_clk 0 1k
 rdin tm_din 0 1k
 rlat tm_latch 0 1k
@@ -23,20 +24,42 @@ cl out 0 1n
 rl out 0 25k
 
 * Read the master current as the voltage across R1, whose other end is vss.
-* Each ramp is its own cold start, with reset between them. The controller is
+* Each run is its own cold start, with reset between them. The controller is
 * its gate netlist because an Icarus co-simulation cannot be restarted.
 .control
 set num_threads=1
-save v(vdd) v(xdut.xbias.degeneration) v(inp) v(out)
+save v(vdd) v(xdut.xbias.degeneration) v(xdut.bias_ok_b) v(inp) v(out) i(vdd)
 
 foreach level 0.2 0.6
   alterparam level=$level
 
-  * ramp the supply in 1 us, then in 1 ms; each run ends 40 us after its ramp
-  foreach ramp 1u 1m
-    alterparam ramp=$ramp
-    let tramp = $ramp
-    let tstop = tramp + 40u
+  * Ramp the supply in 1 us (run 1) and in 1 ms (run 2) with rst_n low, then
+  * dip it with rst_n high (run 3).
+  foreach run 1 2 3
+    if $run = 1
+      alterparam ramp=1u
+      alterparam tdip=1
+      alterparam trst=1
+      let tramp = 1u
+      let tstop = 41u
+      let twatch = 0
+    end
+    if $run = 2
+      alterparam ramp=1m
+      alterparam tdip=1
+      alterparam trst=1
+      let tramp = 1m
+      let tstop = 1.04m
+      let twatch = 0
+    end
+    if $run = 3
+      alterparam ramp=1u
+      alterparam tdip=40u
+      alterparam trst=10u
+      let tramp = 1u
+      let tstop = 92u
+      let twatch = 51u
+    end
     let tsettled = tstop - 5u
     * print step and largest time step of each run
     if tramp < 10u
@@ -48,21 +71,25 @@ foreach level 0.2 0.6
     end
     reset
     tran $&tprint $&tstop 0 $&tmax
-    meas tran vdd_end find v(vdd) at=$&tsettled
-    let vdd_90 = 0.9 * vdd_end
-    meas tran supply_up when v(vdd)=$&vdd_90 rise=1
-    meas tran bias_end avg v(xdut.xbias.degeneration) from=$&tsettled to=$&tstop
-    let bias_90 = 0.9 * bias_end
-    * Hold the target at 15 mV (about 1 uA) or more, so a dead bias gives no crossing.
-    if bias_90 < 15m
-      let bias_90 = 15m
+
+    * start-up of the master bias, from the ramps alone
+    if $run < 3
+      meas tran vdd_end find v(vdd) at=$&tsettled
+      let vdd_90 = 0.9 * vdd_end
+      meas tran supply_up when v(vdd)=$&vdd_90 rise=1
+      meas tran bias_end avg v(xdut.xbias.degeneration) from=$&tsettled to=$&tstop
+      let bias_90 = 0.9 * bias_end
+      * Hold the target at 15 mV (about 1 uA) or more, so a dead bias gives no crossing.
+      if bias_90 < 15m
+        let bias_90 = 15m
+      end
+      meas tran bias_up when v(xdut.xbias.degeneration)=$&bias_90 rise=last
+      let start_us = (bias_up - supply_up) * 1e6
+      if start_us < 0
+        let start_us = 0
+      end
+      print start_us
     end
-    meas tran bias_up when v(xdut.xbias.degeneration)=$&bias_90 rise=last
-    let start_us = (bias_up - supply_up) * 1e6
-    if start_us < 0
-      let start_us = 0
-    end
-    print start_us
 
     * Give the peak only once out has come to inp. It is taken above inp or
     * above out's final value, whichever is higher, so an offset below inp
@@ -71,14 +98,54 @@ foreach level 0.2 0.6
     meas tran peak_above max above from=0 to=$&tstop
     meas tran error_end avg above from=$&tsettled to=$&tstop
     if abs(error_end) < 4m
-      let ramp_overshoot_mv = 1e3 * peak_above
-      if error_end < 0
-        let ramp_overshoot_mv = 1e3 * (peak_above - error_end)
-      end
+      let ramp_overshoot_mv = 1e3 * (peak_above - min(error_end, 0))
       print ramp_overshoot_mv
+      if $run = 3
+        let dip_overshoot_mv = ramp_overshoot_mv
+        print dip_overshoot_mv
+      end
     else
-      echo startup: out does not reach inp by the end of the $ramp supply ramp, so no peak is given
+      echo startup: out does not reach inp by the end of run $run, so no peak is given
     end
+
+    * Follow out's running peak from the start, or from the dip's rising edge
+    * (twatch), and keep its largest fall below that peak.
+    let vout = v(out)
+    let tvec = time
+    let n = length(tvec)
+    let peak = -1
+    let fall = 0
+    let i = 0
+    while i < n
+      if tvec[i] ge twatch
+        if vout[i] gt peak
+          let peak = vout[i]
+        end
+        if peak - vout[i] gt fall
+          let fall = peak - vout[i]
+        end
+      end
+      let i = i + 1
+    end
+    let ramp_monotonic_mv = 1e3 * fall
+    print ramp_monotonic_mv
+    if $run = 3
+      let dip_monotonic_mv = ramp_monotonic_mv
+      print dip_monotonic_mv
+    end
+
+    * Give out and the supply current while the hold is fully on (bias_ok_b
+    * above 90% of the supply) from twatch. Below that, out already rises
+    * with the release. The supply current bounds the hold's own current.
+    let held = v(xdut.bias_ok_b) gt 0.9 * v(vdd)
+    let held = held and (time ge twatch)
+    let out_held = vout * held
+    let idd_held = -i(vdd) * held
+    meas tran out_held_max max out_held from=0 to=$&tstop
+    meas tran idd_held_max max idd_held from=0 to=$&tstop
+    let held_out_peak_mv = 1e3 * out_held_max
+    let held_idd_peak_ma = 1e3 * idd_held_max
+    print held_out_peak_mv held_idd_peak_ma
   end
 end
 .endc

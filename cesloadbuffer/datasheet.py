@@ -43,7 +43,15 @@ ROWS = {
     "function_typical": ("tracking error, whole IP with controller, tt row", "extracted"),
     "function": ("tracking error, whole IP with controller", "extracted"),
     "wake_overshoot": ("peak of out after leaving IDDQ mode (own row)", "extracted"),
-    "ramp_overshoot": ("peak of out above inp over a supply ramp (own row)", "extracted"),
+    "ramp_overshoot": ("peak of out above inp over the supply ramps and a dip (own row)", "extracted"),
+    "ramp_monotonic": ("fall of out below its peak over the supply ramps and a dip (own row)", "extracted"),
+    "wake_monotonic": ("fall of out below its peak after leaving IDDQ mode (own row)", "extracted"),
+    "release_supply": ("supply at which the core is released, slow ramp (own row)", "extracted"),
+    "release_supply_mismatch": ("supply at which the core is released, 3 sigma of 30 samples (own row)", "extracted"),
+    "hold_supply": ("supply at which the hold re-engages, slow fall (own row)", "extracted"),
+    "droop_error": ("move of out through a droop to 1.55 V (own row)", "extracted"),
+    "dip_overshoot": ("peak of out above inp after a dip to 1.2 V (stretch)", "extracted"),
+    "dip_monotonic": ("fall of out below its peak after a dip to 1.2 V (stretch)", "extracted"),
     "tester_current": ("tester-pin current, bias mode (own row)", "extracted"),
     "tester_current_off": ("tester-pin current after bias mode (own row)", "extracted"),
     "model_agreement": ("model against transistors, unity-gain bandwidth", "model and extracted"),
@@ -270,6 +278,27 @@ def worst_table(rows):
     return lines
 
 
+def supply_table(signoff):
+    """Release, re-engage, dip and droop figures at each locked corner, the worst of both inputs."""
+    values = load_values(signoff / "cesloadbuffer")
+    names = ("release_supply", "hold_supply", "dip_overshoot", "dip_monotonic", "droop_error")
+    lines = ["| Corner | Release (V) | Re-engage (V) | Peak above inp after the dip (mV) | "
+             "Fall below its peak after the dip (mV) | Move through the droop (mV) |", "|---|---|---|---|---|---|"]
+    for corner in sim.corner_entries():
+        if not any(at == corner for name in names for at, _, _, _ in values.get(name, [])):
+            continue
+        figures = []
+        for name in names:
+            found = [value for at, _, value, _ in values.get(name, []) if at == corner]
+            if not found:
+                raise DatasheetError(f"row {name} has no value at {corner}")
+            figures.append(number(max(found)))
+        lines.append(f"| {corner} | " + " | ".join(figures) + " |")
+    if len(lines) == 2:
+        raise DatasheetError("no release, re-engage, dip or droop figure at any locked corner")
+    return lines
+
+
 def replace_block(path, marker, lines, run, more=""):
     text = path.read_text()
     start, end = f"<!-- {marker} begin -->", f"<!-- {marker} end -->"
@@ -298,6 +327,8 @@ def main(arguments):
                 "(doc/crossings.md).")
         table = characteristics(rows, crossing_values)
         replace_block(DATASHEET, "characteristics", table, options.run, more)
+        replace_block(DATASHEET, "supply", supply_table(Path(options.signoff)), options.run,
+                      " Each figure is the worst of 0.2 and 0.6 V input.")
         replace_block(README, "results", worst_table(rows), options.run)
     except DatasheetError as error:
         print(f"datasheet: {error}", file=sys.stderr)

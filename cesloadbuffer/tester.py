@@ -53,7 +53,7 @@ LIMITS = (
     Limit("normal", "supply_ma", "supply current", "mA", None, 1.2, 3, typical_only=True),
     Limit("normal", "pin_ua", "tester-pin current", "uA", None, 0.1, 4),
     Limit("iddq", "iddq_ua", "supply current (IDDQ)", "uA", None, 5, 3),
-    Limit("iddq", "out_mv", "output voltage", "mV", None, 100, 1),
+    Limit("iddq", "out_mv", "output voltage 8 us after the frame", "mV", None, 20, 1),
     Limit("bias", "pin_ua", "tester-pin current", "uA", 3, 8, 3),
     Limit("bias", "track_0v4_mv", "tracking error at 0.4 V", "mV", None, 4, 3),
 )
@@ -106,13 +106,14 @@ let supply_ma = -supply_a * 1e3
 let pin_ua = abs(pin_a) * 1e6
 print track_0v4_mv track_0v2_mv track_0v6_mv supply_ma pin_ua
 """,
-    # Only the load discharges the output (25 us), so 0.4 V falls under
-    # 100 mV about 35 us after power-down.
+    # Read out 8 us after the mode is loaded. The hold takes out to vss within
+    # about 1 us, while the load alone (25 us) would still leave about 0.29 V,
+    # so a part whose hold is open fails here.
     # The supply's branch current alternates by about 1 uA from one time step
     # to the next while the output discharges, so IDDQ is averaged over 2 us.
     "iddq": """\
 meas tran supply_a avg vdd#branch from=48u to=50u
-meas tran out_v avg v(out) from=48u to=50u
+meas tran out_v avg v(out) from=17.5u to=18.5u
 let iddq_ua = -supply_a * 1e6
 let out_mv = out_v * 1e3
 print iddq_ua out_mv

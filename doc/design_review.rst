@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the specification and the plan, a second review of the plan later added two cases (R2-1 and R2-2), a review of the first landing and of the layout plan added L-1 to L-5, F-1 and F-2, and a review of the built specification and of the plan's extensions added W-1 to W-5, K-1 to K-4, M-1, M-2, U-1 to U-3, S-1 and P-1 to P-4. Each finding below is stated in the project's own terms. "Covered by" names the row of ``signoff/cesloadbuffer.toml`` or the run that shows the case; rows run at the four locked corners unless the row says otherwise.
+The plan was reviewed before design work by reviewers who had only the specification and the plan, a second review of the plan later added two cases (R2-1 and R2-2), a review of the first landing and of the layout plan added L-1 to L-5, F-1 and F-2, and a review of the built specification and of the plan's extensions added W-1 to W-5, K-1 to K-4, M-1, M-2, U-1 to U-3, S-1 and P-1 to P-4, and a review of the wake-up hold and of the documents added W-6 to W-12, C-1 and S-2. Each finding below is stated in the project's own terms. "Covered by" names the row of ``signoff/cesloadbuffer.toml`` or the run that shows the case; rows run at the four locked corners unless the row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -105,7 +105,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - W-1
      - On the extracted core, out peaks 0.24 to 0.47 V above its final value after leaving IDDQ mode, and 0.18 to 0.40 V above inp on a 1 us supply ramp with rst_n low, because v1 starts at vss, M21 and Mf stay off while M24 pulls v2 down, and M3 slews the load with no damping from the discharged DFC filter.
      - serious
-     - The bias block gives bias_ok once a copy of the tail, an input device at the highest input and the core's v1 switch carries current. Until then v1 is joined to the mirror's gate, d4 and g42 to v1, and v2 is clamped high, so the stages start at their operating points. The design notes give the peaks before and after. On the 1 us ramp out still steps to 90 to 157 mV, below inp, before the release, and after the IDDQ screen it rises by 9 to 16 mV while held, as v1 comes up from its power-down level through Cm1; both steps are open in signoff/pending (ramp_step, wake_step).
+     - The bias block gives bias_ok once a copy of the tail, an input device at the highest input and the core's v1 switch carries current. Until then v1 is joined to the mirror's gate, d4 and g42 to v1, v2 waits on a diode that mirrors M3, and out is held at vss, so the stages start at their operating points. The design notes give the peaks before and after. The steps of out below inp that remained are repaired under W-6 and W-7.
      - rows wake_overshoot (leaving IDDQ mode by a frame and by reset, 0.2 and 0.6 V) and ramp_overshoot (1 us and 1 ms ramps, 0.2 and 0.6 V), at most 40 mV, every corner; fault v1_clamp_to_vss
    * - W-2
      - On a 1 ms supply ramp at 0.6 V input, out sits between 0.66 and 0.94 V for about 100 us while vdd passes 1.1 to 1.3 V, because pbias collapses there while nbias is up, so M24 holds v2 low and M3 is fully on.
@@ -197,3 +197,48 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - minor
      - The light range is not built. Its fault will be entered against core_pm.
      - later work (light-load range)
+   * - W-6
+     - On a 1 us supply ramp out stepped to 90 to 157 mV and fell back to vss before rising to inp at the release, because the v2 clamp M25 could not hold v2 below about 1 V of supply and M45 then let Cm2 pull v2 down.
+     - serious
+     - out is held at vss by XMH (600/0.35) while the core is held, and v2 waits on a diode that mirrors M3 at 1:6 (XM26, XM27), so M25 is removed. doc/design_notes.md (Step of out during a fast supply ramp) keeps each attempt.
+     - row ramp_monotonic (1 us and 1 ms ramps and the dip, both input levels, every corner); fault out_hold_gate_to_vss
+   * - W-7
+     - Leaving IDDQ mode, out rose by 9 to 16 mV while held and fell back, as v1 rose through Cm1.
+     - minor
+     - The same hold of out.
+     - row wake_monotonic (every wake-up of the function bench, by a frame and by reset)
+   * - W-8
+     - The ready detector had no hysteresis and released at 1.57 V at ss_cold, so a droop to 1.55 V emptied the reference and about one part in thirty would never release at 1.62 V.
+     - serious
+     - XM15 at 5/1.5 lowers the release, and a second copy of the chain's current (XM29, switched by XM30 on ok_int) gives about 0.1 V of hysteresis.
+     - rows release_supply (every corner), release_supply_mismatch (30 samples at ss_cold, 3 sigma), hold_supply and droop_error
+   * - W-9
+     - A pull-down on out gated by bias_ok_b would empty the regulator's 1 nF on any drop of bias_ok, load bias_ok_b with about 1 pF and skew it against bias_ok, and had been sized on the wrong part of the kick.
+     - serious
+     - The hold and every clamp of the core are driven by a latch in the bias block, set by pd, by bias_up falling or by the fast comparison lost, and cleared by ok_int, and defined at power-up by XC2. XMH is sized on M3's current at six times M24's (0.84 mA at most, ss_hot), L = 0.35, on Mf's return.
+     - rows ramp_monotonic and wake_monotonic; held_out_peak_mv and held_idd_peak_ma printed by the start-up bench
+   * - W-10
+     - The plan's second way (a later join of d4, or a stronger v2 clamp) removes neither step.
+     - minor
+     - Dropped. The v2 diode replaces the clamp and hands over with the other holds.
+     - doc/design_notes.md (Step of out during a fast supply ramp)
+   * - W-11
+     - The test program read out in IDDQ mode at 48 to 50 us against 100 mV, where the load alone brings it to about 88 mV, so a part whose hold is open passed.
+     - minor
+     - The IDDQ mode reads out 8 us after the frame against 20 mV, from LIMITS in cesloadbuffer/tester.py.
+     - ``make tester``; tests/test_tester.py (an open hold's 290 mV fails)
+   * - W-12
+     - No bench took the supply below the detector's threshold and back in normal operation.
+     - minor
+     - The start-up bench dips the supply from the corner's supply to 1.2 V and back (1 us edges, 10 us low, rst_n high). The dip showed a late re-engage (55 mV above inp at ss_cold), which the comparison lost in the bias block repairs.
+     - rows ramp_overshoot and ramp_monotonic, and dip_overshoot and dip_monotonic (printed)
+   * - C-1
+     - The unity-gain bandwidth at ss_cold fell from 1.11 to 1.08 MHz with the wake-up hold, and the cause was not written down.
+     - minor
+     - Recorded. The fall came from the met5 shield over Cm1, which adds 2.58 pF from v1 to out, drawn before the hold; the hold devices cost about 1 kHz. The out hold leaves 1.081 MHz at ss_cold.
+     - row ugb at ss_cold; doc/design_notes.md (Unity-gain bandwidth at ss_cold)
+   * - S-2
+     - README.md's Results paragraph narrated which commits the figures passed through.
+     - minor
+     - The run is named once, in the caption that ``make datasheet`` writes above each table, and the paragraphs say what was simulated and what is open.
+     - README.md and doc/datasheet.md

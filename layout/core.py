@@ -408,21 +408,32 @@ stack(98.5, 58.5)
 box("met3", 98.0, 58.1, 99.0, m13.bus["ns"] + 0.4)
 via2(98.0, m13.bus["ns"] - 0.4, 99.0, m13.bus["ns"] + 0.4)
 
-# Place M22 and M23 on their own diffusions, then M41 and the clamp M25
+# Place M22 and M23 on their own diffusions, then M41 and the v2 diode M27
 TOP = 24.0
-GAIN = {"n22": 2.3, "v2": 3.4, "d4": 4.5, "bias_ok": 5.6}
+GAIN = {"n22": 2.3, "v2": 3.4, "d4": 4.5}
 m22 = device(113.0, TOP - 20.0, 20.0, 0.5, 1, "p", 1, GAIN, "n22", "n22")
 m23 = device(118.0, TOP - 20.0, 20.0, 0.5, 2, "p", 1, GAIN, "n22", "v2")
 m41 = device(124.0, TOP - 15.0, 15.0, 0.35, 2, "p", 1, GAIN, "v2", "d4")
-m25 = device(129.5, TOP - 1.0, 1.0, 0.35, 1, "p", 1, GAIN, "bias_ok", "v2")
-box("nwell", m22.x - 1.59, TOP - 21.69, m25.x2 + 1.59, TOP + 1.69)
-for m in (m22, m23, m41, m25):
+m27 = device(135.0, TOP - 20.0, 40.0, 0.35, 4, "p", 1, {"vdio": 2.3}, "vdio", "vdio")
+box("nwell", m22.x - 1.59, TOP - 21.69, m27.x2 + 1.59, TOP + 1.69)
+for m in (m22, m23, m41, m27):
     m1v(m.x - 0.5, -1.4, m.sbus, 0.6)
     land(m.x - 0.5, -1.0)
-bus("met2", -4.25, m25.x, -1.0, 0.8)
+bus("met2", -4.25, m27.x, -1.0, 0.8)
 bus("met2", 118.0, 161.3, TOP + GAIN["v2"], 0.8)
 bus("met2", 109.6, m41.x2 + 1.0, TOP + GAIN["d4"], 0.8)
-bus("met2", 128.0, 133.8, TOP + GAIN["bias_ok"], 0.8)
+
+# Place the switch M26 beside M27, outside the well, v2 and its gate below
+m26 = device(144.5, TOP + 6.8, 10.0, 0.35, 2, "n", -1, {"bias_ok_b": 2.3, "v2": 3.4}, "bias_ok_b", "v2", tied=False)
+bus("met2", m27.sd[0] - 0.13, m26.sd[1] + 0.3, m27.bus["vdio"], 0.8)
+m1v(m26.sd[1], m26.sbus, m27.bus["vdio"] + 0.4)
+land(m26.sd[1], m27.bus["vdio"])
+bus("met2", 142.3, m26.sd[2] + 0.13, m26.bus["bias_ok_b"], 0.8)
+
+# Tie M26's p-tap ring down to the vss rail
+tie(m26.x - 1.205, m26.y - 1.305)
+m1v(m26.x - 1.205, -2.4, m26.y - 1.305)
+stack(m26.x - 1.205, -2.0, "met3", 0.6)
 
 # Place M42 and R41 under Cm2, with d4 on a met1 riser at the column's edge
 m42 = device(120.0, 75.0, 6.0, 2.0, 2, "n", 1, {"d4": 2.3, "g42": 3.4}, "g42", "d4")
@@ -439,7 +450,7 @@ m1v(119.0, 65.6, m42.sbus, 0.6)
 land(119.0, 66.0)
 bus("met2", -2.5, 119.3, 66.0, 0.8)
 
-# Place the precharge devices M45, M43 and M44 above M22 to M25, sources on v1
+# Place the precharge devices M45, M43 and M44 above M22 to M41, sources on v1
 HELD = 43.4
 PRECHARGE = {"d4": 2.3, "bias_ok_b": 3.4, "bias_ok": 4.5, "g42": 5.6}
 NARROW = {net: h + 1.0 for net, h in PRECHARGE.items()}
@@ -456,23 +467,24 @@ bus("met2", 109.8, m45.sd[1] + 0.13, m45.bus["d4"], 0.8)
 land(110.0, m45.bus["d4"], 0.4)
 bus("met2", m43.sd[1] - 0.13, 150.5, m43.bus["g42"], 0.8)
 
-# Tie the p-tap rings to M42's return, and M44's n-well into the well of M22 to M25
+# Tie the p-tap rings to M42's return, and M44's n-well into the well of M22 to M27
 for m in (m45, m43):
     tie(m.x - 1.205, m.y + m.w + 1.305)
     m1v(m.x - 1.205, m.y + m.w + 1.305, 66.0)
     land(m.x - 1.205, 66.0)
 box("nwell", m44.x - 1.59, TOP + 1.69, m44.x2 + 1.59, HELD - 1.69)
+box("nwell", m44.x2 + 1.59, TOP + 1.69, m27.x, m27.y + m27.w + 1.69)
 
-# Bring bias_ok_b and bias_ok down beside the mirror in met3, and on to M25
+# Bring bias_ok_b and bias_ok down beside the mirror in met3, and bias_ok_b on to M26
 for x, net in ((101.5, "bias_ok_b"), (103.0, "bias_ok")):
     via2(x - 0.5, m16.bus[net] - 0.4, x + 0.5, m16.bus[net] + 0.4)
     box("met3", x - 0.5, m45.bus[net] - 0.4, x + 0.5, m16.bus[net] + 0.4)
     via2(x - 0.5, m45.bus[net] - 0.4, x + 0.5, m45.bus[net] + 0.4)
-bus("met2", 101.0, m43.sd[0] + 0.13, m45.bus["bias_ok_b"], 0.8)
-bus("met2", 102.5, 133.8, m45.bus["bias_ok"], 0.8)
-m1v(133.5, TOP + GAIN["bias_ok"], m45.bus["bias_ok"])
-land(133.5, TOP + GAIN["bias_ok"])
-land(133.5, m45.bus["bias_ok"])
+bus("met2", 101.0, 142.9, m45.bus["bias_ok_b"], 0.8)
+bus("met2", 102.5, m44.sd[0] + 0.13, m45.bus["bias_ok"], 0.8)
+m1v(142.6, m26.bus["bias_ok_b"] - 0.4, m45.bus["bias_ok_b"] + 0.4)
+land(142.6, m26.bus["bias_ok_b"])
+land(142.6, m45.bus["bias_ok_b"])
 
 # Draw Cm2 over the middle column clear of the mirror, d4 on the bottom plate
 # Keep its capm 1.5 um short of Cm1's met3, because Magic asks 1.34 um from a MIM to unrelated met3 (capm.11).
@@ -516,6 +528,16 @@ via1(left.x2 - 0.5, left.sbus - 0.8, left.x2 + 1.0, left.sbus + 0.8)
 via1(right.x - 1.0, right.sbus - 0.8, right.x + 0.5, right.sbus + 0.8)
 box("met2", 289.5, mf[0].bus["v1"] - 0.4, 290.5, mf[-1].bus["v1"] + 0.4)
 bus("met2", 112.0, m21.x2, m21.bus["n22"], 0.8)
+
+# Place the out hold MH above the Mf rows, its source on Mf's return
+mh = device(MF_X, 62.0, 10.0, 0.35, 60, "n", 1, {"out": 2.9, "bias_ok_b": 4.6}, "bias_ok_b", "out", 2.0, 2.0)
+box("met1", 188.0, mh.sbus - 1.0, mh.x, mh.sbus + 1.0)
+bus("met2", mh.sd[1] - 0.13, 287.0, mh.bus["out"], 2.0)
+land(286.0, mh.bus["out"], 2.0, 1.6)
+
+# Run bias_ok_b to its gate under Cm2 from the met3 drop beside the mirror
+via2(101.0, mh.bus["bias_ok_b"] - 0.4, 102.0, mh.bus["bias_ok_b"] + 0.4)
+bus("met2", 101.0, mh.sd[-1] + 0.13, mh.bus["bias_ok_b"], 0.8)
 
 # Place M3 with its own vdd riser to the pin
 # Put v2's bus next to M3, because out is strapped in met1 and the gate drops must not cross it.
@@ -567,8 +589,8 @@ via2(182.5, mf[-1].bus["v1"] - 0.4, 183.5, mf[-1].bus["v1"] + 0.4)
 via3(182.5, mf[-1].bus["v1"] - 0.5, 183.5, mf[-1].bus["v1"] + 0.5)
 box("met4", 182.5, mf[-1].bus["v1"] - 0.5, 189.0, mf[-1].bus["v1"] + 0.5)
 
-# Return Mf to the vss pin alone, the mirror, M21 and the rest meeting on the quiet rail
-box("met1", 188.0, -2.0, 193.0, mf[-1].sbus + 1.0)
+# Return Mf and MH to the vss pin alone, the mirror, M21 and the rest meeting on the quiet rail
+box("met1", 188.0, -2.0, 193.0, mh.sbus + 1.0)
 stack(190.5, -1.0, "met3", 5.0, 2.0)
 box("met3", 177.0, -4.0, 193.0, 0.0)
 box("met3", -2.5, -4.0, 177.0, 0.0)

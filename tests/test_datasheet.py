@@ -63,6 +63,14 @@ def test_tables_are_written_between_the_markers(tmp_path, monkeypatch):
     assert '| phase margin, 0.7 to 1.3 nF | at least 45 | 2.00 | V | tt vcm=0.2 | extracted |' in readme
 
 
+def test_supply_events_are_given_at_each_corner(tmp_path):
+    print("datasheet: the release, re-engage, dip and droop figures at each corner with values")
+    lines = datasheet.supply_table(fake_run(tmp_path / "signoff"))
+    assert lines[2:] == ["| tt | 2.00 | 2.00 | 2.00 | 2.00 | 2.00 |", "| ss_hot | 3.00 | 3.00 | 3.00 | 3.00 | 3.00 |"]
+    with pytest.raises(DatasheetError, match="row droop_error has no value at tt"):
+        datasheet.supply_table(fake_run(tmp_path / "again", skip="droop_error"))
+
+
 def test_a_row_without_a_value_fails(tmp_path):
     with pytest.raises(DatasheetError, match="row noise has no value"):
         datasheet.gather(fake_run(tmp_path, skip="noise"))

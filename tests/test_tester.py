@@ -77,6 +77,19 @@ def test_figure_outside_its_limit_fails(monkeypatch, capsys, tmp_path):
     assert out.splitlines()[-1] == "normal mode: FAIL (1 of 5 figures)"
 
 
+def test_open_out_hold_fails_the_iddq_screen(monkeypatch, capsys, tmp_path):
+    # Without the hold only the load discharges out, from 0.4 V with 25 us,
+    # which leaves about 290 mV 8 us after the frame.
+    print("judging an output of 290 mV in IDDQ mode")
+    log = case("tester_iddq.log")
+    line = next(line for line in log.splitlines() if line.startswith("out_mv = "))
+    status, out, _ = run_on_log(monkeypatch, capsys, tmp_path, ["--mode", "iddq"],
+                                log.replace(line, "out_mv = 2.900000e+02"))
+    assert status == tester.FAILED
+    row = next(line for line in out.splitlines() if line.startswith("output voltage"))
+    assert row.split()[-4:] == ["at", "most", "20", "FAIL"]
+
+
 def test_supply_current_is_judged_at_typical_alone(monkeypatch, capsys, tmp_path):
     print("judging a supply current of 1.25 mA at 125 C")
     log = case("tester_normal.log").replace(SUPPLY_LINE, "supply_ma = 1.250000e+00")

@@ -6,19 +6,20 @@ cesloadbuffer is a low-noise unity-gain reference buffer for SKY130 at 1.8 V. It
             pbias/ncore/bias_ok                          +--------- Cm1 ---------+
   bias  ---------------+                                 |                       |
   (beta multiplier,    |        +--------------+  v1  +--+-----------+  v2  +----+---------+
-   start-up, ready)    +------->| input_stage  |----->| gain_stage   |----->| output_stage |---+--> out
-                                | PMOS pair    |  |   | non-inverting|  |   | PMOS pull-up |   |
+   start-up, ready,    +------->| input_stage  |----->| gain_stage   |----->| output_stage |---+--> out
+   hold latch)                  | PMOS pair    |  |   | non-inverting|  |   | PMOS pull-up |   |
    inp ------------------------>| NMOS mirror  |  |   +--------------+  |   +--------------+   |
    inn (sense) ---------------->+--------------+  |                     +-- dfc: CS + Cm2     |
                                                   +--> feedforward NMOS pull-down ------------+
+                                     bias_ok_b -----> out hold NMOS to vss ------------------+
   tm_clk tm_din tm_latch rst_n --> tm_ctrl (SystemVerilog) --pd, bias_en--> testmode --> ibias_tp
 ```
 
-After power-up, reset and the IDDQ screen, the bias block's ready output (bias_ok) holds the core at its operating point until the supply carries the input pair at 0.6 V input. v1 is joined to the mirror's gate, d4 and g42 are precharged from it, v2 is clamped high and the sink M24 is off, so out then rises to inp without overshoot. doc/design_notes.md (Wake-up and power-up) describes the hold. On a supply ramp of about 1 us, out still steps to 90 to 157 mV for 1 to 3 us before the release and falls back to vss (scratch copies of the start-up decks of the CI run at e8cbef6), and after the IDDQ screen it rises by 9 to 16 mV for about 1 us while held (scratch runs of the whole-IP bench at 6393550); both steps stay below inp and are open in signoff/pending.
+While the supply is too low, in IDDQ mode and after reset, the bias block's hold latch (bias_ok_b) holds the core at its operating point and drives out to vss through a 600/0.35 um NMOS. v1 is joined to the mirror's gate, d4 and g42 are precharged from it, v2 waits on a diode that mirrors M3 and the sink M24 is off. The ready detector releases the latch once the supply carries the input pair at 0.6 V input, and sets it again about 0.1 V lower or as soon as the bias loses its current. out then rises to inp in one monotonic step without overshoot, on power-up, after each wake-up and after a brown-out. doc/design_notes.md (Wake-up and power-up) describes the hold.
 
 ## Results
 
-The table holds the worst figures of `.ci/run` on a clean clone at commit 85af0b7, run on 2026-12-24 on this machine in 843 s with exit status 0 (build/signoff/NAME/spec/values.csv of each configuration). The tree that holds this README differs from that commit only in the run that its tables name. The circuit and layout are those of the CI run at e8cbef6 (952 s, exit 0); since then the start-up bench runs its two supply ramps in one loop, the datasheet and the simulation driver read the locked corners in one place, and the tables hold the same worst figures as at e8cbef6 and at 1e79132 (1106 s), which the design notes quote. signoff/core.toml and signoff/budgets.toml ended SIGNOFF PASS. signoff/cesloadbuffer.toml ended SIGNOFF OPEN, which is not signed off: every row was met except the four rows of the light-load range, which no bench reads yet and which stand in signoff/pending. The six planted faults were caught, five in signoff/cesloadbuffer.toml and one in the layout of signoff/core.toml. signoff/pending lists every open item with its reason: the switchable Cm1 and the four light-load rows, the bias block, the test-mode block and the whole macro, which are not built or drawn yet, the offset without mismatch at four crossings outside the locked corners, the drop of 0.326 mV at M24's worst finger against the plan's 0.3 mV, the step of out to 90 to 157 mV before the release on a 1 us supply ramp, and its rise by 9 to 16 mV while held after the IDDQ screen.
+Every row of the specification and the project's own rows are simulated by signoff at the four locked corners. The core is drawn, so the whole-IP benches simulate its capacitance-only extraction by Magic together with the bias block, the test-mode block and the controller as schematics. The device budgets of signoff/budgets.toml are read on the schematic. signoff/core.toml and signoff/budgets.toml must end SIGNOFF PASS, and signoff/cesloadbuffer.toml ends SIGNOFF OPEN while signoff/pending lists open items. These are the switchable Cm1 and the four rows of the light-load range, the drawing of the bias and test-mode blocks and the whole macro, the offset without mismatch at four crossings outside the locked corners, and the drop at M24's worst finger against the plan's 0.3 mV. Each stands there with its reason.
 
 "Extracted" means that the run simulated the drawn core's capacitance-only extraction, with bias, testmode and the controller as schematic. signoff's own table marks those rows "met on the schematic", because two blocks stay schematic; each run's cells.spice holds the core as extracted by Magic. "Schematic" means the netlists of every block, with junction areas.
 
@@ -162,11 +163,11 @@ The deck ramps vdd in 1 us with rst_n low and releases rst_n at 2 us. The mode's
 | normal | supply current, input at 0.4 V | 20 to 26 | at most 1.2 | mA |
 | normal | tester-pin current | 20 to 26 | at most 0.1 | uA |
 | iddq | supply current | 48 to 50 | at most 5 | uA |
-| iddq | output voltage | 48 to 50 | at most 100 | mV |
+| iddq | output voltage | 17.5 to 18.5 | at most 20 | mV |
 | bias | tester-pin current | 20 to 26 | 3 to 8 | uA |
 | bias | tracking error, input at 0.4 V | 20 to 26 | at most 4 | mV |
 
-The limits are kept in one table, LIMITS in cesloadbuffer/tester.py. After the bias starts and after each input step, the DFC filter rings with a period of about 6 us, so each window of the normal and bias modes spans one period and starts at least 2 us after a step. In power-down only the load discharges the output, with a time constant of 25 us, which is why the IDDQ mode runs to 50 us.
+The limits are kept in one table, LIMITS in cesloadbuffer/tester.py. After the bias starts and after each input step, the DFC filter rings with a period of about 6 us, so each window of the normal and bias modes spans one period and starts at least 2 us after a step. The IDDQ mode reads out 8 us after the frame loads the mode, where the hold has taken it to vss and the load alone would leave about 0.29 V, so a part whose hold is open fails. Its supply current is read at 48 to 50 us, once the output and the supply have settled.
 
 The supply current's limit holds at the typical condition (tt, R and C typical, 27 C, 1.8 V), as in the specification, so at any other condition the program prints that figure as not judged. On the schematic it reaches 1.265 mA at ss, 1.62 V and 125 C, as doc/design_notes.md (Test program) explains. Every other limit is judged at every condition.
 

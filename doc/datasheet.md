@@ -25,6 +25,8 @@ Connect the reference to inp and the regulator's reference node to out, and tie 
 
 The master bias starts by itself once the supply crosses 90% of its final value, within the start-up time given below, for supply ramps of 1 us and 1 ms. The output follows the input within the settling time of a 0.4 V step.
 
+While the amplifier is held (power-up, IDDQ mode, and a brown-out below the re-engage supply), out is driven to vss by a 600/0.35 um NMOS, and the amplifier waits at its operating point. When the bias block's ready detector releases it, out rises to inp at the slew rate without overshoot and without falling back, so a regulator that copies the reference sees one monotonic rise. Power-up, brown-out and droop below gives the supplies at which this happens.
+
 ## Test modes
 
 A frame is eight bits, sent MSB first on tm_din and taken on the rising edges of tm_clk: the key 101100 followed by a two-bit code. tm_latch must be high at the rising edge that takes the eighth bit, and the mode changes at that edge. A frame whose key is wrong loads normal mode. rst_n low returns the controller to normal mode at any time.
@@ -32,7 +34,7 @@ A frame is eight bits, sent MSB first on tm_din and taken on the rising edges of
 | Code | Mode | What changes |
 |---|---|---|
 | 00 | normal | the buffer runs, ibias_tp is open |
-| 01 | IDDQ | every branch is off (pd high), out is pulled toward vss by its load, and the supply current falls to leakage |
+| 01 | IDDQ | every branch is off (pd high), out is held at vss, and the supply current falls to leakage |
 | 10 | bias | the buffer runs, and a 1:1 copy of the master current (about 5 uA) leaves ibias_tp |
 | 11 | normal | as 00 |
 
@@ -95,6 +97,15 @@ The supply current's limit of 1.2 mA holds at the typical corner alone, as the s
 
 The offset without mismatch is held under 0.5 mV by a row of the project's own at the locked corners. At four crossings of the ranges outside them it exceeds that, up to -1.58 mV (ff, 1.62 V, 125 C, R and C low, 0.2 V input), as doc/crossings.md gives. With the random part (0.87 mV at 3 sigma) it stays far under the 6 mV limit.
 
+## Power-up, brown-out and droop
+
+The ready detector releases the amplifier once the supply carries the input stage at 0.6 V input, and holds it again about 0.1 V lower, so the hold never engages inside the supply range of 1.62 to 1.98 V. The release and re-engage supplies are read on a ramp from 1.2 to 1.8 V in 200 us and a fall to 0.9 V in 300 us (benches/supply.sp). With mismatch, 30 samples at ss_cold, the release stays at or under 1.60 V at 3 sigma, which the row release_supply_mismatch gives above.
+
+A brown-out to 1.2 V (1 us edges, 10 us at 1.2 V, rst_n high, benches/startup.sp) re-engages the hold wherever 1.2 V is under the re-engage supply, and out then rises again monotonically once the supply returns. At ss_hot the re-engage supply is under 1.2 V, so the amplifier rides through the dip. A droop from the corner's supply to 1.55 V and back (10 us edges, 20 us at 1.55 V, benches/droop.sp) stays above every re-engage supply, and the loop holds out through it.
+
+<!-- supply begin -->
+<!-- supply end -->
+
 ## Production test
 
 `python3 -m cesloadbuffer.tester --mode normal|iddq|bias` runs the whole IP on transistors, with the controller as its gate netlist, and prints each figure with its limit and PASS or FAIL. README.md gives its options, its windows and its exit status. These are its limits, from LIMITS in cesloadbuffer/tester.py:
@@ -107,7 +118,7 @@ The offset without mismatch is held under 0.5 mV by a row of the project's own a
 | normal | supply current | at most 1.2 at typical | mA |
 | normal | tester-pin current | at most 0.1 | uA |
 | iddq | supply current (IDDQ) | at most 5 | uA |
-| iddq | output voltage | at most 100 | mV |
+| iddq | output voltage 8 us after the frame | at most 20 | mV |
 | bias | tester-pin current | 3 to 8 | uA |
 | bias | tracking error at 0.4 V | at most 4 | mV |
 
@@ -153,6 +164,6 @@ The model leaves out the output stage's large-signal behaviour, so its settling 
 
 - **Load.** The specification's load is 0.7 to 1.3 nF with 25 kOhm, and every row holds over it. The model keeps more than 60 degrees of phase margin from 0.1 to 1.5 nF at every corner (doc/sweeps.md), but only 0.7 to 1.3 nF is simulated on transistors. Loads toward 100 pF need a switchable Cm1, which is not built.
 - **Sense pin.** Tie inn to out at the load capacitor, not at the macro. The loop then regulates the voltage at the capacitor, and the wire's drop carries no error.
-- **Power-up.** Hold rst_n low while vdd rises. The controller's flip-flops come up in an unknown state, and rst_n low holds them in normal mode until the supply is valid. On a supply ramp of about 1 us, out rises to 90 to 157 mV for 1 to 3 us before the amplifier is released, falls back to vss and then rises to inp. It stays below inp at both ends of the input range, but on a 0.2 V input it is not monotonic. On a 1 ms ramp out stays within 16 mV of vss until the release. These figures come from scratch copies of the start-up decks of the CI run at e8cbef6 on the extracted core; doc/design_notes.md (Step of out during a fast supply ramp) gives them with the cause. It is not repaired yet.
-- **Wake-up.** After power-up, reset or the IDDQ screen, the bias block holds the amplifier at its operating point until the supply carries the input stage at 0.6 V input (1.32 to 1.57 V of supply over the characterised corners on a 1 ms ramp). out then rises to inp at the slew rate without overshoot, so the regulator's reference is not kicked. A wake-up from IDDQ mode takes 2.9 us at tt and 5.7 us at ss_cold from the mode change until out starts to rise. While the amplifier is held, out rises by 9 to 16 mV for about 1 us and falls back, below inp; this is not repaired yet. These figures come from scratch runs of the start-up and whole-IP benches at commit 6393550 on 2026-12-24 on the extracted core (doc/design_notes.md, Wake-up and power-up).
-- **IDDQ.** In IDDQ mode the output is not driven, and the load's 25 kOhm discharges the 1 nF with a 25 us time constant. After the screen, pulse rst_n low or send a normal frame. The whole-IP bench (benches/function.sp) pulses rst_n for 1 us and reads the tracking error within its limit 28 us after the pulse.
+- **Power-up.** Hold rst_n low while vdd rises. The controller's flip-flops come up in an unknown state, and rst_n low holds them in normal mode until the supply is valid. out is held at vss until the release and then rises to inp without falling back, on supply ramps of 1 us and 1 ms (rows ramp_overshoot and ramp_monotonic).
+- **Wake-up.** After reset or the IDDQ screen the bias block holds the amplifier at its operating point, with out at vss, until the master bias runs and the supply carries the input stage at 0.6 V input. out then rises to inp at the slew rate without overshoot and without falling back (rows wake_overshoot and wake_monotonic), so the regulator's reference is not kicked.
+- **IDDQ.** In IDDQ mode out is held at vss, so the regulator's reference is 0 V during the screen. After the screen, pulse rst_n low or send a normal frame. The whole-IP bench (benches/function.sp) pulses rst_n for 1 us and reads the tracking error within its limit 28 us after the pulse.

@@ -31,7 +31,7 @@ The sizing follows Section III.C of "Three-Stage Large Capacitive Load Amplifier
 
 ## Drawn core
 
-layout/core.py draws input_stage, gain_stage, output_stage, feedforward, dfc and Cm1 from the kit's layers in one klayout.db script (`make layout`, about 3 s). The core is 389.0 x 205.5 um, 79,940 um² against the plan's 0.08 mm² (core.area_um2, printed by sign-off in the CI run at 1e79132), and `make layout-plot` writes doc/plots/core_layout.png. signoff/core.toml checks it alone (KLayout's deck and Magic's full rules, the match against cells/core.spice, and the row core_pm), and signoff/cesloadbuffer.toml simulates its capacitance-only extraction in every bench, with bias and testmode as schematic.
+layout/core.py draws input_stage, gain_stage, output_stage, feedforward, dfc and Cm1 from the kit's layers in one klayout.db script (`make layout`, about 3 s). The core is 389.0 x 205.5 um, 79,940 um² against the plan's 0.08 mm² (core.area_um2, printed by sign-off), and `make layout-plot` writes doc/plots/core_layout.png. signoff/core.toml checks it alone (KLayout's deck and Magic's full rules, the match against cells/core.spice, and the row core_pm), and signoff/cesloadbuffer.toml simulates its capacitance-only extraction in every bench, with bias and testmode as schematic.
 
 ![Drawn core](plots/core_layout.png)
 
@@ -40,7 +40,9 @@ layout/core.py draws input_stage, gain_stage, output_stage, feedforward, dfc and
 | pair M11, M12 | two rows of four 30-finger units, ABBA over BAAB, a dummy at each row end with its gate on ns, the source bus between the rows, one n-well with an n-tap ring |
 | mirror M14, M15 | two rows of ten 9/8 fingers, five of each side a row, the rows swapped for a common centroid, dummies with their gates on the drain at their end, a p-tap ring |
 | M21 and Mf | one 2.625/1 unit; M21's eight fingers sit in Mf's first row on their own diffusion, tap ring and source metal |
-| M22, M23, M41, M25 | each on its own diffusion, side by side in one n-well |
+| M22, M23, M41, XM27 | each on its own diffusion in one n-well; XM27, the v2 diode (four 40/0.35 fingers), lies under C41 (x 135 to 139 um, y 4 to 44 um) |
+| XM26 | two 10/0.35 fingers in their own p-tap ring beside XM27, drain on the v2 bus |
+| XMH | one row of sixty 10/0.35 fingers above the Mf rows (x 195 to 244 um, y 62 to 72 um), source and ring on Mf's return strip, drain on a 2 um met2 bus to the out riser |
 | M13 and M24 | unit rows at one orientation, beside each other |
 | Cm1 | four 96 x 96 um units, bottom plate (met3) on out, top plate on v1, over Mf and M3 and under a met5 sheet on out |
 | Cm2, C41 | one 78 x 128 um unit (top plate v2, bottom plate d4) over R41 and M42; one 44 x 44 um unit beside it |
@@ -90,7 +92,7 @@ A met5 sheet on out covers Cm1 (x 187.5 to 384.5 um, y 1.5 to 198.5 um), so that
 
 The pair's n-tap ring, the three n-tap columns between its units and the mirror's p-tap ring reach met1 through an mcon at most 8 um from the next (65 on the pair's ring, 51 on its columns and 43 on the mirror's ring). The contacts sit between the met1 stripes that cross each ring, and a met2 strip over each tap joins them through via1. The pair's met2 is broken where M42's return crosses it at y = 66 um, and each half reaches the vdd riser on its own met2 (y = 30 and 90 um). The mirror's met2 joins the mirror's source bus at the left side of its ring. layout/core.py prints the number of contacts, and it stops with an error when a tap has no room for a contact within 10 um.
 
-The hold gate M16 and M17 sits above the right end of the mirror (x 79 to 95 um, y 158 to 191 um), the NMOS in its own p-tap ring and the PMOS in its own n-well. Their sources meet on a met1 bus that drops onto one of the mirror's own gate drops, and the extraction puts 41 fF more on nm than before, about half of it to v1 between the gate's stripes. M43 to M45 sit in a row above M22 to M25 (x 111 to 134 um, y 41 to 52 um) with M44's n-well joined to theirs, and bias_ok and bias_ok_b run from the left edge over the hold gate and down beside the mirror on met3 (x = 101.5 and 103 um). The wider return band and source bus of M24 grew the core from 389.0 x 202.5 um to 389.0 x 205.5 um (79,940 um²).
+The hold gate M16 and M17 sits above the right end of the mirror (x 79 to 95 um, y 158 to 191 um), the NMOS in its own p-tap ring and the PMOS in its own n-well. Their sources meet on a met1 bus that drops onto one of the mirror's own gate drops, and the extraction puts 41 fF more on nm than before, about half of it to v1 between the gate's stripes. M43 to M45 sit in a row above M22, M23 and M41 (x 111 to 134 um, y 41 to 52 um) with M44's n-well joined to theirs, and bias_ok and bias_ok_b run from the left edge over the hold gate and down beside the mirror on met3 (x = 101.5 and 103 um). The wider return band and source bus of M24 grew the core from 389.0 x 202.5 um to 389.0 x 205.5 um (79,940 um²). The out hold XMH, the v2 diode XM27 and its switch XM26 fit in free space under C41 and Cm1, so the outline did not change. XMH's source and its tap ring return on Mf's own strip, because it carries up to 0.84 mA while held. Its gate is reached by a met2 line of bias_ok_b that runs under Cm2 from the met3 drop at x = 101.5 um.
 
 ### RC extraction
 
@@ -185,19 +187,26 @@ Removing the DFC block's coupling shows what it does here. With Cm2 returned to 
 
 ## Wake-up and power-up
 
-The core is held at its operating point until the supply and the bias can carry it, and is then released in one step. The bias block's ready detector drives the hold.
+The core is held at its operating point, with out at vss, until the supply and the bias can carry it, and is then released in one step. The bias block's ready detector and hold latch drive the hold.
 
 | Signal | Source | Held state | Released |
 |---|---|---|---|
 | ncore (M24's gate) | bias block, diode XM27 fed by a pbias unit | held at vss by XM28 until bias_up | equal to nbias, 5 uA a unit |
-| bias_ok, bias_ok_b | bias block, skewed inverters on ready_b | bias_ok low | bias_ok high, about 0.3 us after bias_up |
+| bias_ok_b, bias_ok | bias block, hold latch set by pd, by bias_up falling or by lost, cleared by ok_int | bias_ok_b high | bias_ok_b falls in about 15 ns at tt |
+| out | XMH, 600/0.35 NMOS to Mf's return | at vss, 4.3 mV at most while the hold is fully on | out free |
 | v1 | M16 and M17 join it to the mirror's gate nm | the tail's current in the mirror sets v1 at the mirror's gate voltage, which is M21's operating point | v1 free |
 | d4, g42 | M45, and M43 with M44, join them to v1 | Cm2 and C41 charged to their operating voltages | DFC filter free |
-| v2 | M25 pulls it up against M24 | near 1.1 V at 1.8 V, so M3 carries far less than Mf | v2 free |
+| v2 | XM26 joins it to the diode XM27, a sixth of M3 | one gate-source voltage of M3 below vdd at six times M24's current, its operating point | only XM26's drain stays on v2 |
 
-The detector compares the current of a copy chain against a quarter of a pbias unit (XM15, 1.25 uA by ratio) and a weak pull-up. The chain is a copy of the tail (XM11), an input device near the pair's current density (6.3 against 7.5 nA/um) whose gate is at nbias (0.63 to 0.70 V), which stands for the highest input of 0.6 V (XM12), and a copy of the v1 switch at 5.6 times its density (XM25). Its current therefore stays low until the supply carries the pair at 0.6 V input and closes the v1 switch. ready_b has 1 pF to vdd, so it rises with the supply and falls about 1 us after the chain's current comes up. The master bias is not held, so the start-up row still measures the bias alone. In power-down the tail is off and v1 sits where the pair's leakage leaves the mirror's gate (0.37 V at tt, against 0.69 V in operation); it reaches the mirror's gate voltage within about 1 us once the bias runs, before bias_ok rises.
+The detector compares the current of a copy chain against a sixth of a pbias unit (XM15, 5/1.5) and a weak pull-up. The chain is a copy of the tail (XM11), an input device near the pair's current density whose gate is at nbias, which stands for the highest input of 0.6 V (XM12), and a copy of the v1 switch at 5.6 times its density (XM25). Its current therefore stays low until the supply carries the pair at 0.6 V input and closes the v1 switch. ready_b has 2.5 pF to vdd, so it rises with the supply and falls in about 2 us once the chain carries its current. Once ready, XM30 adds a second copy of the chain's current (XM29) to ready_b's sink, so the detector holds until the chain's current falls to about half. That gives about 0.1 V of hysteresis between the release and the re-engage supply. bias_up leads ok_int on ready_b's fall, so M24 runs before the latch releases the core.
 
-On a 1 ms supply ramp with 0.6 V input the detector releases the core (bias_ok past half the supply) at 1.32 V of supply at ss_hot, 1.40 V at tt, 1.50 V at ff_cold and 1.57 V at ss_cold, which leaves 50 mV below the lowest supply at ss_cold. At 1.62 V and ss_cold the chain carries 1.69 uA against 1.17 uA in XM15 and 0.16 uA in the pull-up (an operating point of the schematic bias block alone at that corner, with ready_b low, run on 2026-12-24 at 8b0ad73); XM15 carries more than its ratio because its drain sits near vss. After leaving IDDQ mode the release comes 2.86 us after pd falls at tt and 5.71 us at ss_cold, most of it for the master bias to start, the same at each of the function bench's four wake-ups. While the core is held, out rises by 9 to 16 mV for about 1 us and falls back before the release (15 mV at most on a 0.2 V input, so below inp in every case): when the tail starts, v1 rises from 0.37 to 0.69 V in about 0.4 us (tt), Cm1 couples that onto out (74 pF against the 1 nF load, about 20 mV), and Mf, whose gate is v1, pulls out back to vss. Holding v1 at its operating voltage in power-down would remove it, which the first step of the failure note below rules out for IDDQ current; it is listed in signoff/pending (wake_step). The release voltages come from scratch copies of the run folders of `signoff sim signoff/cesloadbuffer.toml startup` (the 1 ms ramp at 0.6 V input) and the wake-up figures from those of `function` at tt and ss_cold, both at 6393550 on 2026-12-24 on the extracted core, with bias_ok, pd, v1, v2, d4 and out written out by wrdata and ngspice run by hand with the start-up file that signoff writes.
+The latch is set by pd, by bias_up falling and by lost, and only ok_int clears it. XC2 (3.2 pF to vdd, against about 2.2 pF of hold gates) makes bias_ok_b rise with the supply, so the latch starts set at power-up. lost is a second comparison of the chain's current against a twelfth of a pbias unit with no capacitor of its own, so it sets the latch within tens of ns when a brown-out takes the bias's current away. ready_b would take about 3 us there (see Brown-out before the hold re-engaged).
+
+While held, M3 carries six times M24's current into XMH, so out is held against at most 0.84 mA (ss_hot, 1 ms ramp) and stays at 4.3 mV or less while bias_ok_b is above 90% of the supply. These two figures are from scratch copies of the schematic start-up runs of `signoff sim signoff/cesloadbuffer.toml startup --schematic` at the four corners on 2026-12-25, with XMH's drain current saved. The start-up bench prints the supply current and out while the hold is fully on for every run (held_idd_peak_ma, held_out_peak_mv), and the supply current bounds the hold's own current.
+
+The release and re-engage supplies at each corner, and the figures of the dip and the droop, are in doc/datasheet.md (Power-up, brown-out and droop), from the CI run that its table names. The plot below shows the 1 us supply ramp at ss_cold on the schematic, before the out hold (the hold of the design before, with the v2 clamp M25) and after it, from `python3 scripts/ramp_plot.py BEFORE AFTER doc/plots/ss_cold_ramp.png` on the start-up run folders of `signoff sim signoff/cesloadbuffer.toml startup --corner ss_cold --schematic` at ec79431 and at the present design. Before the hold, out steps to about 120 mV and falls back to vss before the release. After it, out stays at vss until the release at about 5.5 us and then rises to inp once. bias_ok rises to about 0.6 V for a few hundred ns near 0.7 V of supply in both designs, where no device conducts enough to move out.
+
+![1 us supply ramp at ss_cold, before and after the out hold](plots/ss_cold_ramp.png)
 
 ## Design failures
 
@@ -333,7 +342,7 @@ With the hold, the CI run at e8cbef6 (`.ci/run` on a clean clone, extracted core
 The rows wake_overshoot and ramp_overshoot hold each to 40 mV. The start-up row reads 2.06 us at worst (ss_cold), against 2.64 us before, and IDDQ at 125 C 0.15 to 0.18 uA against 0.13 to 0.15 uA, the new devices' leakage included. The planted fault tests/faults/v1_clamp_to_vss.patch, which joins v1 to vss again in power-down, fails ramp_overshoot.
 
 ### Step of out during a fast supply ramp
-The rows wake_overshoot and ramp_overshoot read the peak of out above its final value or above inp. The waveforms of the startup bench show a step that neither row sees: on the 1 us ramp out rises before the release, falls back to vss when the bias starts and then rises to inp. Scratch copies of the CI run's startup decks at e8cbef6 (extracted core, wrdata added, ngspice run by hand in the run folder's copy) gave, before the release:
+The rows wake_overshoot and ramp_overshoot read the peak of out above its final value or above inp, and neither saw a step below inp. On the 1 us ramp out rose before the release, fell back to vss when the bias started and then rose to inp. Scratch copies of the CI run's startup decks at e8cbef6 (extracted core, wrdata added, ngspice run by hand in the run folder's copy) gave, before the release:
 
 | Corner | 1 us ramp, peak and time above 20 mV | 1 ms ramp, peak |
 |---|---|---|
@@ -344,7 +353,33 @@ The rows wake_overshoot and ramp_overshoot read the peak of out above its final 
 
 The figures are the same at 0.2 and 0.6 V input, so on a 0.2 V input out reaches about 80% of inp and comes back down. The cause, read from v2, d4, v1 and the hold signals of the tt run: while vdd is below about 1 V the clamp M25 (1/0.35, gate bias_ok) cannot keep v2 at vdd, so v2 lags by about 0.3 V and d4 follows v2 up through Cm2 (0.67 V at 0.55 us). When bias_ok_b passes about 1 V (0.6 us), M45 joins d4 to v1, which is still near 0.1 V, and Cm2 (20 pF) pulls v2 down from 0.67 to 0.24 V while vdd is 1.17 V. M25 then needs about 0.9 us to bring v2 back to vdd. Meanwhile the 1000 um M3 conducts and charges the load. Mf is off because v1 is near vss until the tail runs; once v1 reaches the mirror's gate, Mf takes out back to vss.
 
-One attempt is recorded, M25 widened in the extracted deck by parallel copies (tt, 0.2 V input): at 4 um the step fell from 128 to 46 mV and at 8 um to 43 mV, because the lag below 1 V of supply remains, while the wake-up peak at 0.2 V input rose from 0.92 to 4.7 and 8.0 mV, as v2 starts further above its operating point. The step would go with v2 coupled to vdd by a capacitor that outweighs Cm2's pull, which needs MIM area that the core no longer has (79,940 of 80,000 um²), or with a strong v2 clamp that is released at bias_up rather than bias_ok, which needs a core port of its own. It is left open in signoff/pending (ramp_step).
+After leaving IDDQ mode out also rose by 9 to 16 mV while held and fell back, because v1 rises from its power-down level to the mirror's gate and Cm1 couples that onto out.
+
+The rows ramp_monotonic and wake_monotonic now read the largest fall of out below its running peak, and out is held at vss by XMH while the core is held. Each step below was run on the schematic at the four corners, both input levels and both ramps, with scratch decks of the whole IP on 2026-12-24 and 2026-12-25:
+1. M25 widened by parallel copies in the extracted deck (tt, 0.2 V input): at 4 um the step fell from 128 to 46 mV and at 8 um to 43 mV, because the lag below 1 V of supply remains, while the wake-up peak at 0.2 V rose from 0.92 to 8.0 mV, as v2 starts further above its operating point.
+2. XMH on bias_ok_b, XM15 at 5/2 and a hysteresis sink switched by bias_ok. The 1 ms ramps released at 1.22 V at ss_hot, and v2 collapsed in the 5 us between bias_up and bias_ok, because M25 (1 um) cannot hold v2 at 1.2 V against M24's 80 uA. The hold then fought M3 at 13 mA, out rose to 450 mV and fell by 296 mV. Cause: the v2 clamp is too weak once M24 runs.
+3. A regenerative sink on bias_up shortened that interval to 0.1 us. The 1 ms ramps improved, but the 1 us ramps overshot by 11 to 24 mV, because v2 was still at vdd at the release.
+4. v2 joined to a diode that mirrors M3 at 1:6, switched by bias_ok. bias_ok's slow edge opened the diode before the clamps of v1 and d4 let go, v2 collapsed, and out fell by 87 to 228 mV. Cause: the holds must open together.
+5. The diode switched by a latch with sharp outputs, but the v1 join still on the slow bias_ok. The first stage wound up while held, and out fell by 19 to 50 mV.
+6. Every hold of the core on the latch's outputs (bias_ok_b and bias_ok), with M25 still on v2. M25 held v2 high at ff_cold, and the 1 us ramp fell by 9.6 mV. M25 was removed, since the diode sets v2.
+7. The release at 1.31 V at tt and 1.217 V at ss_hot rang, and out fell by 19 to 22 mV. A scan of the release step at fixed supplies with 0.2 V input showed the step underdamped below about 1.32 V at tt and 1.23 V at ss_hot. XM15 at L = 1.5 puts the release 35 to 40 mV above those supplies, and one copy of the sink (rather than two) keeps the hysteresis near 0.1 V.
+
+The present design is step 7. Its worst figures are in the rows ramp_monotonic and wake_monotonic of the README's table. The planted fault tests/faults/out_hold_gate_to_vss.patch ties XMH's gate to vss in the schematic and the drawn core and fails ramp_monotonic (362 mV at tt in `signoff sim signoff/cesloadbuffer.toml startup --corner tt` on a patched scratch copy).
+
+### Unity-gain bandwidth at ss_cold
+The unity-gain bandwidth at ss_cold (1 nF, 0.6 V input) read 1.11 MHz before the wake-up hold was added and 1.08 MHz after. It was traced by running the stability bench at ss_cold (`signoff sim` on a scratch copy of signoff/cesloadbuffer.toml without the four light-load rows, schematic and extracted) at the commits around the change, and then by reverting one group of devices at a time in hand-run copies of the decks:
+
+| Commit | Change | Schematic (MHz) | Extracted (MHz) |
+|---|---|---|---|
+| ae1fba8 | before the shield and the hold | 1.1597 | 1.1136 |
+| 25c629c | met5 shield on out over Cm1 | 1.1597 | 1.0823 |
+| bd73a4e | last layout without the hold | 1.1597 | 1.0823 |
+| 8b36a10 | hold devices drawn | 1.1590 | 1.0813 |
+
+The fall is the met5 shield over Cm1, which was drawn just before the hold. It adds 2.58 pF from v1 to out beside Cm1's 74 pF, so Cm1 acts about 3.5% larger. Removing 2.58 pF between v1 and out in the extraction of 25c629c gives 1.1136 MHz again. The hold devices cost about 1 kHz on the extracted core. M24's gate on ncore (a single diode) instead of nbias costs 0.7 kHz, and the junctions of M16 and M17 on nm and v1 0.2 kHz. The operating point does not change. The out hold and the v2 diode leave the figure at 1.081 MHz (`signoff sim` at ss_cold on the extracted core, 2026-12-25), because XMH's drain sits on out beside the 1 nF load.
+
+### Brown-out before the hold re-engaged
+The dip of the start-up bench (the corner's supply to 1.2 V and back, 1 us edges, 10 us at 1.2 V, rst_n high) first gave a peak of out 55 mV above inp at ss_cold and 59 mV at ff_cold, with 0.6 V input (`signoff sim signoff/cesloadbuffer.toml startup --schematic` on 2026-12-25). At 1.2 V the input pair cannot carry 0.6 V, v2 falls to vss and M3 lifts out by about 10 mV/us, while the latch was set only about 5 us after the supply reached 1.2 V. ready_b must rise through its 2.5 pF from near vss at about 0.5 uA before bias_up falls, and the falling supply first pulls it below vss through that capacitor. Smaller XC1 would shorten the interval between bias_up and ok_int on the release, which step 3 above shows is needed. The fix is the comparison lost (XM43 and XM44), which has no capacitor and sets the latch within tens of ns once the chain's current falls below a twelfth of a pbias unit. That level lies below the detector's re-engage level, so it does not move the release or the re-engage supply on a slow fall. The peak after the dip then fell to 9.1 mV at ff_cold and 4.8 mV at ss_cold on the extracted core. At ss_hot the re-engage supply is under 1.2 V, and the amplifier rides through the dip with out within 2.3 mV of inp.
 
 ### Drop between M24's sources and the vss pin
 The plan gives 0.3 mV or less between M24's source and the vss pin, where the bias block's reference will join. Three layouts were run through `make rc-check`, each read at ss_hot over M24's 16 fingers:
