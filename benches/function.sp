@@ -78,9 +78,14 @@ meas tran peak_d max v(out) from=387u to=413u
 meas tran final_d avg v(out) from=407u to=413u
 
 * Largest fall of out below its running peak over each wake-up, from the
-* reset or the frame that leaves IDDQ mode until the next frame starts
-let vout = v(out)
-let tvec = time
+* reset or the frame that leaves IDDQ mode until the next frame starts. The
+* loop runs in a plot of its own, because each vector that it reads is
+* otherwise looked up among all of the transient's node vectors.
+set transient = $curplot
+setplot new
+set peaks = $curplot
+let vout = {$transient}.v(out)
+let tvec = {$transient}.time
 let n = length(tvec)
 foreach wake 1 2 3 4
   if $wake = 1
@@ -117,6 +122,7 @@ foreach wake 1 2 3 4
   end
   let fall_$wake = fall
 end
+setplot $transient
 
 let iddq_out_mv = iddq_out_v * 1e3
 let iddq_function_ua = -iddq_idd_a * 1e6
@@ -163,7 +169,7 @@ if modes_ok gt 0.5
   let wake_overshoot_mv = 1e3 * (peak_d - final_d)
   print wake_overshoot_mv
   foreach wake 1 2 3 4
-    let wake_monotonic_mv = 1e3 * fall_$wake
+    let wake_monotonic_mv = 1e3 * {$peaks}.fall_$wake
     print wake_monotonic_mv
   end
 else

@@ -17,7 +17,10 @@ cl out 0 {cload}
 rl out 0 25k
 
 .control
-op
+* Settle the operating point in a transient and read the devices at its end.
+* The hold latch makes ngspice's DC solution fail, and its transient fallback
+* leaves the DFC filter (d4 and g42) unsettled.
+tran 0.1u 120u
 
 * output stage and its drive
 let iq_ma = @m.xdut.xcore.xff.xmf.msky130_fd_pr__nfet_01v8[id] * 1e3

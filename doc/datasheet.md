@@ -128,13 +128,13 @@ In the same CI run as the characteristics, `make tester` ran the three modes at 
 
 | Mode | Figure | Value | Unit | Result |
 |---|---|---|---|---|
-| normal | tracking error at 0.4 / 0.2 / 0.6 V | 0.080 / 0.084 / 0.130 | mV | PASS |
+| normal | tracking error at 0.4 / 0.2 / 0.6 V | 0.079 / 0.084 / 0.130 | mV | PASS |
 | normal | supply current | 1.038 | mA | PASS |
 | normal | tester-pin current | under 0.0001 | uA | PASS |
-| iddq | supply current (IDDQ) | 0.052 | uA | PASS |
-| iddq | output voltage | 45.5 | mV | PASS |
+| iddq | supply current (IDDQ) | 0.129 | uA | PASS |
+| iddq | output voltage 8 us after the frame | under 0.1 | mV | PASS |
 | bias | tester-pin current | 4.939 | uA | PASS |
-| bias | tracking error at 0.4 V | 0.080 | mV | PASS |
+| bias | tracking error at 0.4 V | 0.079 | mV | PASS |
 
 ## Typical curves
 

@@ -392,6 +392,9 @@ Each step took less off the drop, because most of it does not lie in the return.
 ### Operating point of the AC and noise benches
 The noise bench at ss_hot reached its operating point only through ngspice's transient fallback. That point is not a DC solution, because the fallback runs for 10 us and the DFC filter (2 MOhm, 3.9 pF) has not settled by then. d4 was left at 0.43 V against 0.71 V at DC, and the noise at 10 kHz read 15.88 nV/rtHz against 15.66 at the DC point. A single flip-flop of the controller, held in reset at ss and 125 C, fails in the same way under `.noise` on its own, while `op` on the same deck converges directly. The last step of gmin stepping, with the diagonal gmin removed, fails on nodes inside the cells that only leakage defines. Nodesets, even on every node of the controller at the converged solution, do not help. The stability, noise and PSRR decks therefore set gshunt to 1e-12 S (1 TOhm from every node to ground), which is 1 uV of error at the 2 MOhm filter node. Every AC and noise run then converges in DC at the four corners, and the point matches a 1 ms transient to within 0.1 mV on every analog node.
 
+### Operating point of the budgets bench with the hold latch
+With the hold latch and XMH in place, ngspice's DC solution of benches/operating_point.sp (schematic netlists, signoff/budgets.toml) failed at five of its eight points, and the transient fallback left d4 at 0.37 V against 0.75 V, so gm2 against gm4 read 2.80 at ss_cold against 3.00 before (the CI run at 20b55fe). A scratch copy without XMH converges in DC, and gshunt of 1e-12 S, which repairs the AC decks (see the note above), and nodesets on the latch do not help. The bench now reads the devices at the end of a 120 us transient from that point, which gives 3.00 at ss_cold again (`signoff sim signoff/budgets.toml operating_point` at ss_cold and ss_hot). The whole-IP decks on the extracted core converge in DC at every point of that CI run.
+
 ### Synthesis target in the stock flow
 The first run of the stock flow synthesised the controller without a timing target for ABC. OpenROAD-flow-scripts takes the clock period from the SDC's text with sed, and flow/tm_ctrl.sdc gives the period as a Tcl variable, so clock_period.txt was empty and ABC was called without -D. flow/config.mk now sets ABC_CLOCK_PERIOD_IN_PS to 100000 (100 ns). The routed result and both slacks were the same before and after, because the controller has about 67 ns of setup slack at that period.
 
@@ -407,3 +410,4 @@ The noise source was first fitted through the transistors' input noise at 100 Hz
 - The settling post script refuses a record that ends less than one step interval after the second step, so the settling transient runs to 25 us.
 - A `.vvp` file from /usr/bin/iverilog (version 12) is refused by ngspice's libvvp 13. The build uses the iverilog on PATH (/usr/local/bin, version 13).
 - The extracted core has 541 devices where its schematic has 28, and ngspice takes about 19 s only to read such a deck with the kit's models. The offset transient, run 98 times in CI, therefore takes a time step ceiling of 0.5 us instead of 20 ns. On one extracted run at tt, ceilings of 20 ns, 200 ns and 1 us gave the same offset to 0.1 nV in 45, 31 and 24 s.
+- The running peak of out is found by a `while` loop over the transient's points. In the function bench, whose plot holds every node of the extracted core, each vector that the loop reads is looked up among all of them, and one run took 500 to 975 s in the CI run at 20b55fe (2968 s in all, 2028 s of it for the planted faults). The loop now runs in a plot of its own (`setplot new`), and the function bench at tt takes 193 s.
