@@ -24,7 +24,7 @@ Every row of the specification and the project's own rows are simulated by signo
 "Extracted" means that the run simulated the drawn core's capacitance-only extraction, with bias, testmode and the controller as schematic. signoff's own table marks those rows "met on the schematic", because two blocks stay schematic; each run's cells.spice holds the core as extracted by Magic. "Schematic" means the netlists of every block, with junction areas.
 
 <!-- results begin -->
-The table below is written by `make datasheet` (cesloadbuffer/datasheet.py) from the sign-off values of the .ci/run of 2026-12-24 at 85af0b7 on a clean clone with an empty HOME (843 s, exit 0).
+The table below is written by `make datasheet` (cesloadbuffer/datasheet.py) from the sign-off values of the .ci/run of 2026-12-25 at c715fe1 on a clean clone with an empty HOME (1280 s, exit 0).
 
 | Row | Limit | Worst | Unit | Where | Source |
 |---|---|---|---|---|---|
@@ -34,28 +34,36 @@ The table below is written by `make datasheet` (cesloadbuffer/datasheet.py) from
 | phase margin, 0.3 and 0.5 nF | at least 45 | 73.8 | deg | ss_hot cload=0.5n vcm=0.6 | extracted |
 | phase margin, light load, 0.1 and 0.3 nF | at least 45 | not built | deg | open in signoff/pending | not simulated |
 | phase margin of the drawn core alone, 1.3 nF | at least 45 | 63.5 | deg | ss_hot cload=1.3n vcm=0.6 | extracted, core.toml |
-| gain margin, 0.7 to 1.3 nF | at least 10 | 16.1 | dB | ff_cold cload=1.3n vcm=0.2 | extracted |
+| gain margin, 0.7 to 1.3 nF | at least 10 | 16.0 | dB | ff_cold cload=1.3n vcm=0.2 | extracted |
 | gain margin, light load, 0.1 and 0.3 nF | at least 10 | not built | dB | open in signoff/pending | not simulated |
 | settling to 1% of a 0.4 V step | at most 5 | 0.845 | us | ss_cold | extracted |
 | settling to 1% of a 0.4 V step, light load, 0.1 nF | at most 5 | not built | us | open in signoff/pending | not simulated |
-| overshoot of either step, 0.7 to 1.3 nF (own row) | at most 10 | 7.31 | % | ff_cold cload=1.3n | extracted |
+| overshoot of either step, 0.7 to 1.3 nF (own row) | at most 10 | 7.36 | % | ff_cold cload=1.3n | extracted |
 | input noise at 10 kHz | at most 20 | 17.3 | nV/rtHz | ss_cold | extracted |
 | input noise, 10 Hz to 100 kHz (stretch) | at most 15 | 5.23 | uVrms | ss_cold | extracted |
-| offset, 3 sigma of 30 samples | within 6 | -0.872 | mV | tt vcm=0.2, 3sigma of 30 samples | extracted |
+| offset, 3 sigma of 30 samples | within 6 | -0.899 | mV | tt vcm=0.2, 3sigma of 30 samples | extracted |
 | offset without mismatch (own row) | within 0.5 | 0.407 | mV | ss_cold vcm=0.2 | extracted |
 | supply rejection at 10 kHz (stretch) | at least 60 | 71.9 | dB | ss_cold | extracted |
 | supply current, normal mode | at most 1.2 | 1.04 | mA | tt | extracted |
 | supply current, normal mode, every locked corner (stretch) | at most 1.2 | 1.08 | mA | ss_hot | extracted |
-| supply current, IDDQ mode, 125 C | at most 5 | 0.175 | uA | ff_cold temp=125 | extracted |
-| start-up after 90% of the supply | at most 20 | 2.06 | us | ss_cold | extracted |
-| tracking error, whole IP with controller, tt row | at most 4 | 0.132 | mV | tt | extracted |
+| supply current, IDDQ mode, 125 C | at most 5 | 0.214 | uA | ss_hot temp=125 | extracted |
+| start-up after 90% of the supply | at most 20 | 1.96 | us | ss_cold | extracted |
+| tracking error, whole IP with controller, tt row | at most 4 | 0.136 | mV | tt | extracted |
 | tracking error, whole IP with controller | at most 4 | 0.515 | mV | ss_hot | extracted |
-| peak of out after leaving IDDQ mode (own row) | at most 40 | 1.88 | mV | ss_hot | extracted |
-| peak of out above inp over a supply ramp (own row) | at most 40 | 2.42 | mV | ff_cold | extracted |
+| peak of out after leaving IDDQ mode (own row) | at most 40 | 1.89 | mV | ff_cold | extracted |
+| peak of out above inp over the supply ramps and a dip (own row) | at most 40 | 11.6 | mV | tt | extracted |
+| fall of out below its peak over the supply ramps and a dip (own row) | at most 10 | 7.00 | mV | ss_cold | extracted |
+| fall of out below its peak after leaving IDDQ mode (own row) | at most 10 | 3.03 | mV | ff_cold | extracted |
+| supply at which the core is released, slow ramp (own row) | at most 1.6 | 1.53 | V | ss_cold level=0.2 | extracted |
+| supply at which the core is released, 3 sigma of 30 samples (own row) | at most 1.6 | 1.55 | V | ss_cold level=0.6, 3sigma of 30 samples | extracted |
+| supply at which the hold re-engages, slow fall (own row) | at most 1.52 | 1.43 | V | ss_cold level=0.6 | extracted |
+| move of out through a droop to 1.55 V (own row) | at most 10 | 0.240 | mV | ff_cold | extracted |
+| peak of out above inp after a dip to 1.2 V (stretch) | at most 40 | 11.6 | mV | tt | extracted |
+| fall of out below its peak after a dip to 1.2 V (stretch) | at most 10 | 3.04 | mV | ff_cold | extracted |
 | tester-pin current, bias mode (own row) | 3 to 8 | 3.54 | uA | ss_cold | extracted |
 | tester-pin current after bias mode (own row) | at most 0.1 | 4.4e-05 | uA | ss_hot | extracted |
-| model against transistors, unity-gain bandwidth | at most 15 | 0.765 | % | ff_cold | model and extracted |
-| gain margin of the model, 1 nF (own row) | at least 10 | 19.8 | dB | ss_hot | model |
+| model against transistors, unity-gain bandwidth | at most 15 | 0.769 | % | ff_cold | model and extracted |
+| gain margin of the model, 1 nF (own row) | at least 10 | 19.7 | dB | ss_hot | model |
 | gm3 + gmf2 at ss_hot (own row) | at least 16.3 | 17.6 | mS | ss_hot cload=1n vcm=0.2 | schematic, budgets.toml |
 | gm2 against gm4 (own row) | at least 1 | 3.00 |  | ss_cold cload=1n vcm=0.6 | schematic, budgets.toml |
 | input pair headroom at 0.2 V (own row) | at least 0.05 | 0.0975 | V | ss_hot cload=1n vcm=0.2 | schematic, budgets.toml |

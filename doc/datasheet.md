@@ -51,36 +51,44 @@ The source column says what was simulated:
 - "routed controller" means tm_ctrl after the stock OpenROAD flow, timed at the slow and fast Liberty corners.
 
 <!-- characteristics begin -->
-The table below is written by `make datasheet` (cesloadbuffer/datasheet.py) from the sign-off values of the .ci/run of 2026-12-24 at 85af0b7 on a clean clone with an empty HOME (843 s, exit 0). The supply current's minimum and maximum also cover every crossing of the crossings run at commit 2adcf81 on 2026-12-24 (doc/crossings.md).
+The table below is written by `make datasheet` (cesloadbuffer/datasheet.py) from the sign-off values of the .ci/run of 2026-12-25 at c715fe1 on a clean clone with an empty HOME (1280 s, exit 0). The supply current's minimum and maximum also cover every crossing of the crossings run at commit 2adcf81 on 2026-12-24 (doc/crossings.md).
 
 | Parameter | Min | Typ (tt) | Max | Unit | Limit | Source |
 |---|---|---|---|---|---|---|
 | unity-gain bandwidth, 1 nF | 1.08 | 1.53 to 1.57 | 1.95 | MHz | at least 1 | extracted |
 | unity-gain bandwidth, light load, 0.1 and 0.3 nF | | | | MHz | at least 1 | not built, open in signoff/pending |
-| phase margin, 0.7 to 1.3 nF | 63.5 | 64.8 to 72.7 | 76.2 | deg | at least 45 | extracted |
+| phase margin, 0.7 to 1.3 nF | 63.5 | 64.7 to 72.7 | 76.2 | deg | at least 45 | extracted |
 | phase margin, 0.3 and 0.5 nF | 73.8 | 74.6 to 77.8 | 80.3 | deg | at least 45 | extracted |
 | phase margin, light load, 0.1 and 0.3 nF | | | | deg | at least 45 | not built, open in signoff/pending |
-| phase margin of the drawn core alone, 1.3 nF | 63.5 | 64.8 to 65.8 | 70.4 | deg | at least 45 | extracted, core.toml |
-| gain margin, 0.7 to 1.3 nF | 16.1 | 16.5 to 18.2 | 20.8 | dB | at least 10 | extracted |
+| phase margin of the drawn core alone, 1.3 nF | 63.5 | 64.7 to 65.8 | 70.4 | deg | at least 45 | extracted, core.toml |
+| gain margin, 0.7 to 1.3 nF | 16.0 | 16.5 to 18.2 | 20.7 | dB | at least 10 | extracted |
 | gain margin, light load, 0.1 and 0.3 nF | | | | dB | at least 10 | not built, open in signoff/pending |
 | settling to 1% of a 0.4 V step | 0.457 | 0.531 | 0.845 | us | at most 5 | extracted |
 | settling to 1% of a 0.4 V step, light load, 0.1 nF | | | | us | at most 5 | not built, open in signoff/pending |
-| overshoot of either step, 0.7 to 1.3 nF (own row) | 0.183 | 0.188 to 6.81 | 7.31 | % | at most 10 | extracted |
+| overshoot of either step, 0.7 to 1.3 nF (own row) | 0.182 | 0.188 to 6.87 | 7.36 | % | at most 10 | extracted |
 | input noise at 10 kHz | 16.1 | 16.4 | 17.3 | nV/rtHz | at most 20 | extracted |
 | input noise, 10 Hz to 100 kHz (stretch) | 4.63 | 4.83 | 5.23 | uVrms | at most 15 | extracted |
-| offset, 3 sigma of 30 samples | | | 0.872 | mV | within 6 | extracted |
+| offset, 3 sigma of 30 samples | | | 0.899 | mV | within 6 | extracted |
 | offset without mismatch (own row) | -0.323 | -0.117 to -0.0511 | 0.407 | mV | within 0.5 | extracted |
 | supply rejection at 10 kHz (stretch) | 71.9 | 76.1 | 77.3 | dB | at least 60 | extracted |
 | supply current, normal mode | 0.748 | 1.04 | 1.51 (ff, 1.98 V, 125 C, R and C low) | mA | at most 1.2 at typical | extracted |
-| supply current, IDDQ mode, 125 C | 0.152 | 0.152 | 0.175 | uA | at most 5 | extracted |
-| start-up after 90% of the supply | 0 | 0 to 0.521 | 2.06 | us | at most 20 | extracted |
-| tracking error, whole IP with controller | 0.0064 | 0.0339 to 0.132 | 0.515 | mV | at most 4 | extracted |
-| peak of out after leaving IDDQ mode (own row) | 0.732 | 0.921 to 1.37 | 1.88 | mV | at most 40 | extracted |
-| peak of out above inp over a supply ramp (own row) | 0.469 | 0.722 to 1.69 | 2.42 | mV | at most 40 | extracted |
+| supply current, IDDQ mode, 125 C | 0.190 | 0.190 | 0.214 | uA | at most 5 | extracted |
+| start-up after 90% of the supply | 0 | 0 to 0.557 | 1.96 | us | at most 20 | extracted |
+| tracking error, whole IP with controller | 0.0064 | 0.0338 to 0.136 | 0.515 | mV | at most 4 | extracted |
+| peak of out after leaving IDDQ mode (own row) | 0.809 | 1.05 to 1.61 | 1.89 | mV | at most 40 | extracted |
+| peak of out above inp over the supply ramps and a dip (own row) | 0.801 | 1.05 to 11.6 | 11.6 | mV | at most 40 | extracted |
+| fall of out below its peak over the supply ramps and a dip (own row) | 1.35 | 1.67 to 5.89 | 7.00 | mV | at most 10 | extracted |
+| fall of out below its peak after leaving IDDQ mode (own row) | 1.30 | 1.67 to 2.58 | 3.03 | mV | at most 10 | extracted |
+| supply at which the core is released, slow ramp (own row) | 1.27 | 1.36 to 1.36 | 1.53 | V | at most 1.6 | extracted |
+| supply at which the core is released, 3 sigma of 30 samples (own row) | 1.50 |  | 1.55 | V | at most 1.6 | extracted |
+| supply at which the hold re-engages, slow fall (own row) | 1.12 | 1.23 to 1.23 | 1.43 | V | at most 1.52 | extracted |
+| move of out through a droop to 1.55 V (own row) | 0.0270 | 0.107 to 0.112 | 0.240 | mV | at most 10 | extracted |
+| peak of out above inp after a dip to 1.2 V (stretch) | 1.27 | 2.25 to 11.6 | 11.6 | mV | at most 40 | extracted |
+| fall of out below its peak after a dip to 1.2 V (stretch) | 1.67 | 1.67 to 2.65 | 3.04 | mV | at most 10 | extracted |
 | tester-pin current, bias mode (own row) | 3.54 | 4.94 | 5.13 | uA | 3 to 8 | extracted |
 | tester-pin current after bias mode (own row) | 1.8e-09 | 1.8e-09 | 4.4e-05 | uA | at most 0.1 | extracted |
-| model against transistors, unity-gain bandwidth | 0.352 | 0.638 | 0.765 | % | at most 15 | model and extracted |
-| gain margin of the model, 1 nF (own row) | 19.8 | 20.3 | 22.3 | dB | at least 10 | model |
+| model against transistors, unity-gain bandwidth | 0.354 | 0.642 | 0.769 | % | at most 15 | model and extracted |
+| gain margin of the model, 1 nF (own row) | 19.7 | 20.3 | 22.2 | dB | at least 10 | model |
 | gm3 + gmf2 at ss_hot (own row) | 17.6 |  | 19.7 | mS | at least 16.3 | schematic, budgets.toml |
 | gm2 against gm4 (own row) | 3.00 | 3.15 to 3.64 | 3.66 |  | at least 1 | schematic, budgets.toml |
 | input pair headroom at 0.2 V (own row) | 0.0975 | 0.272 to 0.275 | 0.403 | V | at least 0.05 | schematic, budgets.toml |
@@ -104,6 +112,14 @@ The ready detector releases the amplifier once the supply carries the input stag
 A brown-out to 1.2 V (1 us edges, 10 us at 1.2 V, rst_n high, benches/startup.sp) re-engages the hold wherever 1.2 V is under the re-engage supply, and out then rises again monotonically once the supply returns. At ss_hot the re-engage supply is under 1.2 V, so the amplifier rides through the dip. A droop from the corner's supply to 1.55 V and back (10 us edges, 20 us at 1.55 V, benches/droop.sp) stays above every re-engage supply, and the loop holds out through it.
 
 <!-- supply begin -->
+The table below is written by `make datasheet` (cesloadbuffer/datasheet.py) from the sign-off values of the .ci/run of 2026-12-25 at c715fe1 on a clean clone with an empty HOME (1280 s, exit 0). Each figure is the worst of 0.2 and 0.6 V input.
+
+| Corner | Release (V) | Re-engage (V) | Peak above inp after the dip (mV) | Fall below its peak after the dip (mV) | Move through the droop (mV) |
+|---|---|---|---|---|---|
+| tt | 1.36 | 1.23 | 11.6 | 2.65 | 0.112 |
+| ss_hot | 1.27 | 1.12 | 2.21 | 2.54 | 0.0288 |
+| ss_cold | 1.53 | 1.43 | 4.81 | 2.92 | 0.0987 |
+| ff_cold | 1.45 | 1.36 | 9.52 | 3.04 | 0.240 |
 <!-- supply end -->
 
 ## Production test

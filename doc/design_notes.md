@@ -115,7 +115,7 @@ The drop at M24's sources misses the 0.3 mV that the plan gives between M24's so
 
 ## Results at the four corners
 
-From the CI run at 1e79132 (`.ci/run` on a clean clone with an empty HOME, 1106 s), whose figures are those of the run at e8cbef6; the rows I_Q and gm3 + gmf2 are read from the run logs of benches/operating_point.sp in signoff/budgets.toml of the same run. Rows marked "extracted" simulate the drawn core's capacitance-only extraction with bias and testmode as schematic. signoff's table marks them "met on the schematic" because two blocks of the netlist are schematics; every run's cells.spice holds the core "extracted by Magic", and core_pm in signoff/core.toml, which sign-off marks as on the layout, gives the same 63.48 degrees as pm at that point. Device figures come from the schematic in signoff/budgets.toml.
+From the CI run at c715fe1 (`.ci/run` on a clean clone with an empty HOME, 1280 s); the rows I_Q and gm3 + gmf2 are read from the run logs of benches/operating_point.sp in signoff/budgets.toml of the same run. Rows marked "extracted" simulate the drawn core's capacitance-only extraction with bias and testmode as schematic. signoff's table marks them "met on the schematic" because two blocks of the netlist are schematics; every run's cells.spice holds the core "extracted by Magic", and core_pm in signoff/core.toml, which sign-off marks as on the layout, gives the same 63.48 degrees as pm at that point. Device figures come from the schematic in signoff/budgets.toml.
 
 | Figure | Source | tt | ss_hot | ss_cold | ff_cold | Plan's budget |
 |---|---|---|---|---|---|---|
@@ -126,17 +126,23 @@ From the CI run at 1e79132 (`.ci/run` on a clean clone with an empty HOME, 1106 
 | overshoot, worse step, 0.7 to 1.3 nF (%) | extracted | 6.8 | 4.5 | 0.6 | 7.3 | under 10 |
 | noise at 10 kHz (nV/rtHz) | extracted | 16.4 | 16.1 | 17.3 | 16.3 | about 15 at 125 C |
 | noise, 10 Hz to 100 kHz (uVrms) | extracted | 4.8 | 4.9 | 5.2 | 4.6 | about 5 |
-| start-up, worse ramp (us) | extracted | 0.52 | 0.34 | 2.06 | 0.49 | |
-| peak of out leaving IDDQ mode (mV), worst case | extracted | 1.37 | 1.88 | 1.74 | 1.65 | own row, 40 |
-| peak of out over a supply ramp (mV), worst case | extracted | 1.69 | 2.22 | 2.17 | 2.42 | own row, 40 |
+| start-up, worse ramp (us) | extracted | 0.56 | 0.37 | 1.96 | 0.51 | |
+| peak of out leaving IDDQ mode (mV), worst case | extracted | 1.61 | 1.87 | 1.72 | 1.89 | own row, 40 |
+| fall of out below its peak leaving IDDQ mode (mV) | extracted | 2.58 | 2.62 | 2.92 | 3.03 | own row, 10 |
+| peak of out over the supply ramps and the dip (mV), worst case | extracted | 11.6 | 2.21 | 4.81 | 9.52 | own row, 40 |
+| fall of out below its peak over the ramps and the dip (mV) | extracted | 5.89 | 5.53 | 7.00 | 6.36 | own row, 10 |
+| release / re-engage supply (V), worse input | extracted | 1.36 / 1.23 | 1.27 / 1.12 | 1.53 / 1.43 | 1.45 / 1.36 | own rows, 1.60 / 1.52 |
+| move of out through the droop to 1.55 V (mV) | extracted | 0.11 | 0.03 | 0.10 | 0.24 | own row, 10 |
 | tracking error, function bench (mV) | extracted | 0.13 | 0.51 | 0.47 | 0.09 | |
-| IDDQ at 125 C (uA) | extracted | 0.15 | 0.15 | 0.15 | 0.18 | 1.5 plus 1 to 2 |
+| IDDQ at 125 C (uA) | extracted | 0.19 | 0.21 | 0.21 | 0.21 | 1.5 plus 1 to 2 |
 | PSRR at 10 kHz (dB) | extracted | 76.1 | 75.3 | 71.9 | 77.3 | stretch, 60 |
 | I_Q (mA), 0.2 V input | schematic | 0.73 | 0.76 | 0.54 | 0.74 | 0.65 tt, 0.72 ss_hot |
 | gm3 + gmf2 (mS), 0.2 V input | schematic | 20.8 | 17.6 | 19.7 | 25.4 | 18.5 ss_hot |
 | gm2 / gm4, worst input | schematic | 3.15 | 3.17 | 3.00 | 3.08 | at least 1 |
 
-The supply current is 1.04 mA at tt (budget 0.86 mA, limit 1.2 mA), higher than planned because the input pair runs at 90 uA and I_Q at 0.73 mA. The offset is 0.87 mV at 3 sigma over 30 mismatch samples at each of 0.2, 0.4 and 0.6 V on the extracted core (budget 2.5 mV, limit 6 mV). It read 1.17 mV before the hold devices were added. The matched devices did not change, so the move is taken to come from the samples that the fixed seeds draw for a netlist with more devices; this was not checked further. IDDQ at 125 C is 0.15 to 0.18 uA over the four process corners with the hold devices (0.13 to 0.15 uA before them), far under the plan's 1.5 uA plus 1 to 2 uA. It was 0.02 to 0.05 uA with the core's schematic, and the extraction's larger drain and tap areas leak more. The kit's cell netlists carry no junction areas and leak several times less than the cells' Liberty states, so the logic's part of this figure is low against silicon and is rechecked once the controller is placed.
+With mismatch (30 samples at ss_cold) the release is 1.55 V at 3 sigma at the worse input, against 1.60 V. The dip's peak of 11.6 mV at tt builds up during the supply's 1 us fall, while the chain still carries its current, and lost sets the latch 0.16 us after the supply reaches 1.2 V (a scratch copy of that run's tt start-up deck with wrdata added). At ss_hot the amplifier rides through the dip.
+
+The supply current is 1.04 mA at tt (budget 0.86 mA, limit 1.2 mA), higher than planned because the input pair runs at 90 uA and I_Q at 0.73 mA. The offset is 0.90 mV at 3 sigma over 30 mismatch samples at each of 0.2, 0.4 and 0.6 V on the extracted core (budget 2.5 mV, limit 6 mV). It read 1.17 mV before the hold devices were added. The matched devices did not change, so the move is taken to come from the samples that the fixed seeds draw for a netlist with more devices; this was not checked further. IDDQ at 125 C is 0.19 to 0.21 uA over the four process corners with the out hold, the v2 diode and the hold latch (0.15 to 0.18 uA before them and 0.13 to 0.15 uA before the first hold devices), far under the plan's 1.5 uA plus 1 to 2 uA. It was 0.02 to 0.05 uA with the core's schematic, and the extraction's larger drain and tap areas leak more. The kit's cell netlists carry no junction areas and leak several times less than the cells' Liberty states, so the logic's part of this figure is low against silicon and is rechecked once the controller is placed.
 
 ## Offset without mismatch and pair headroom
 
