@@ -89,37 +89,22 @@ let tvec = {$transient}.time
 let n = length(tvec)
 foreach wake 1 2 3 4
   if $wake = 1
-    let t_wake = 96u
-    let t_end = 127u
+    let t_from = 96u
+    let t_to = 127u
   end
   if $wake = 2
-    let t_wake = 226u
-    let t_end = 262u
+    let t_from = 226u
+    let t_to = 262u
   end
   if $wake = 3
-    let t_wake = 302u
-    let t_end = 338u
+    let t_from = 302u
+    let t_to = 338u
   end
   if $wake = 4
-    let t_wake = 386u
-    let t_end = 415u
+    let t_from = 386u
+    let t_to = 415u
   end
-  let peak = -1
-  let fall = 0
-  let i = 0
-  while i < n
-    if tvec[i] ge t_wake
-      if tvec[i] le t_end
-        if vout[i] gt peak
-          let peak = vout[i]
-        end
-        if peak - vout[i] gt fall
-          let fall = peak - vout[i]
-        end
-      end
-    end
-    let i = i + 1
-  end
+  .include running_fall.inc
   let fall_$wake = fall
 end
 setplot $transient

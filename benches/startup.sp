@@ -113,20 +113,9 @@ foreach level 0.2 0.6
     let vout = v(out)
     let tvec = time
     let n = length(tvec)
-    let peak = -1
-    let fall = 0
-    let i = 0
-    while i < n
-      if tvec[i] ge twatch
-        if vout[i] gt peak
-          let peak = vout[i]
-        end
-        if peak - vout[i] gt fall
-          let fall = peak - vout[i]
-        end
-      end
-      let i = i + 1
-    end
+    let t_from = twatch
+    let t_to = tstop
+    .include running_fall.inc
     let ramp_monotonic_mv = 1e3 * fall
     print ramp_monotonic_mv
     if $run = 3

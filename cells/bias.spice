@@ -45,7 +45,7 @@ XM29 sink rswitch vss vss sky130_fd_pr__nfet_01v8 W=5 L=1 nf=1 ad=1.45 as=1.45 p
 XM30 ready_b ok_int sink vss sky130_fd_pr__nfet_01v8 W=1 L=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ joins XM29 once ok_int is high
 XM16A pullmid vss vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak pull-up, holds ready_b high before the bias runs and in power-down
 XM16B ready_b vss pullmid vdd sky130_fd_pr__pfet_01v8 W=0.42 L=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ second half, under 0.5 uA in normal mode
-XC1 ready_b vdd sky130_fd_pr__cap_mim_m3_1 W=35 L=35 $ about 2.5 pF to vdd, so ready_b rises with the supply and falls in about 2 us once the copy carries its current
+XC1 ready_b vdd sky130_fd_pr__cap_mim_m3_1 W=35 L=35 $ about 2.5 pF to vdd, so ready_b rises with the supply and falls in 1.8 us at tt and 2.9 us at ss_cold once the copy carries its current
 
 * ready outputs
 * bias_up turns on the core's sink M24 while the core is still held. ok_int
@@ -71,16 +71,16 @@ XM28 ncore bias_up_b vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.35 nf=1 ad=0.29 as=
 * fast loss detector
 * On a brown-out ready_b takes about 3 us to rise through XC1, while the core
 * without supply lets out drift upward. lost has no capacitor of its own and
-* rises within tens of ns once the copy's current falls below a twelfth of a
-* pbias unit, below the detector's re-engage level, so it never decides the
-* release or a slow fall.
+* rises within about 0.2 us once the copy's current falls below a twelfth of
+* a pbias unit. That level lies below the detector's re-engage level, so
+* ready_b still decides the release and the re-engage supply on a slow fall.
 XM43 lost pbias vdd vdd sky130_fd_pr__pfet_01v8 W=5 L=3 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ a twelfth of a pbias unit, 0.42 uA
 XM44 lost rswitch vss vss sky130_fd_pr__nfet_01v8 W=5 L=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ copy of XM14, the copy's full current
 
 * hold latch
 * bias_ok_b is set by pd, by bias_up falling or by lost, and only ok_int clears it, so
 * a brown-out that drops bias_up holds the core until the detector is ready
-* again. bias_ok_b drives the gates of the core's holds, about 2.2 pF.
+* again. bias_ok_b drives the gates of the core's holds, about 2.2 pF by gate area.
 XM31 hold_b bias_ok_b x31 vss sky130_fd_pr__nfet_01v8 W=1 L=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ keeps the latch set while ok_int is low; hold_b only drives XM39 and XM40
 XM32 x31 ok_int_b vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ in series with XM31
 XM33 hold_b pd vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sets the hold in power-down, L 0.35 for low leakage at 125 C
@@ -93,7 +93,7 @@ XM45 hold_b lost vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.35 nf=1 ad=0.29 as=0.29
 XM46 hold_b lost x38 vdd sky130_fd_pr__pfet_01v8 W=2 L=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ in series, against XM45
 XM39 bias_ok_b hold_b vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ releases the holds in about 15 ns at tt
 XM40 bias_ok_b hold_b vdd vdd sky130_fd_pr__pfet_01v8 W=20 L=0.35 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ sets the holds in about 40 ns at tt with a 1.2 V supply, where the PMOS is weak
-XC2 bias_ok_b vdd sky130_fd_pr__cap_mim_m3_1 W=40 L=40 $ 3.2 pF to vdd against the 2.2 pF of gates to vss, so bias_ok_b rises with the supply and the latch starts set
-XM41 bias_ok bias_ok_b vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ bias_ok for the PMOS switches of the core, its load about 0.4 pF
+XC2 bias_ok_b vdd sky130_fd_pr__cap_mim_m3_1 W=40 L=40 $ 3.2 pF to vdd against about 2.2 pF of gates to vss, so bias_ok_b rises with the supply and the latch starts set
+XM41 bias_ok bias_ok_b vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ bias_ok for the PMOS switches of the core, its load about 0.3 pF by gate area
 XM42 bias_ok bias_ok_b vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=0.35 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ twice the NMOS width
 .ends bias

@@ -19,6 +19,12 @@ def case(name):
     return (CASES / name).read_text()
 
 
+def with_figure(log, name, value):
+    """A stored log with one printed figure changed."""
+    line = next(line for line in log.splitlines() if line.startswith(f"{name} = "))
+    return log.replace(line, f"{name} = {value}")
+
+
 def run_on_log(monkeypatch, capsys, tmp_path, arguments, log):
     """Run the program with ngspice replaced by a stored log."""
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
@@ -81,10 +87,8 @@ def test_open_out_hold_fails_the_iddq_screen(monkeypatch, capsys, tmp_path):
     # Without the hold only the load discharges out, from 0.4 V with 25 us,
     # which leaves about 290 mV 8 us after the frame.
     print("judging an output of 290 mV in IDDQ mode")
-    log = case("tester_iddq.log")
-    line = next(line for line in log.splitlines() if line.startswith("out_mv = "))
-    status, out, _ = run_on_log(monkeypatch, capsys, tmp_path, ["--mode", "iddq"],
-                                log.replace(line, "out_mv = 2.900000e+02"))
+    log = with_figure(case("tester_iddq.log"), "out_mv", "2.900000e+02")
+    status, out, _ = run_on_log(monkeypatch, capsys, tmp_path, ["--mode", "iddq"], log)
     assert status == tester.FAILED
     row = next(line for line in out.splitlines() if line.startswith("output voltage"))
     assert row.split()[-4:] == ["at", "most", "20", "FAIL"]
@@ -100,18 +104,15 @@ def test_supply_current_is_judged_at_typical_alone(monkeypatch, capsys, tmp_path
     assert out.splitlines()[-1] == "normal mode: PASS"
 
     # The tracking limit still holds away from typical
-    track = next(line for line in log.splitlines() if line.startswith("track_0v4_mv = "))
     status, out, _ = run_on_log(monkeypatch, capsys, tmp_path, ["--mode", "normal", "--temp", "125"],
-                                log.replace(track, "track_0v4_mv = 5.0"))
+                                with_figure(log, "track_0v4_mv", "5.0"))
     assert status == tester.FAILED
 
 
 def test_tester_pin_current_below_its_range_fails(monkeypatch, capsys, tmp_path):
     print("judging a tester-pin current of 2.5 uA")
-    log = case("tester_bias.log")
-    line = next(line for line in log.splitlines() if line.startswith("pin_ua = "))
-    status, out, _ = run_on_log(monkeypatch, capsys, tmp_path, ["--mode", "bias"],
-                                log.replace(line, "pin_ua = 2.500000e+00"))
+    log = with_figure(case("tester_bias.log"), "pin_ua", "2.500000e+00")
+    status, out, _ = run_on_log(monkeypatch, capsys, tmp_path, ["--mode", "bias"], log)
     assert status == tester.FAILED
     assert "bias mode: FAIL (1 of 2 figures)" in out
 

@@ -198,15 +198,15 @@ The core is held at its operating point, with out at vss, until the supply and t
 | Signal | Source | Held state | Released |
 |---|---|---|---|
 | ncore (M24's gate) | bias block, diode XM27 fed by a pbias unit | held at vss by XM28 until bias_up | equal to nbias, 5 uA a unit |
-| bias_ok_b, bias_ok | bias block, hold latch set by pd, by bias_up falling or by lost, cleared by ok_int | bias_ok_b high | bias_ok_b falls in about 15 ns at tt |
+| bias_ok_b, bias_ok | bias block, hold latch set by pd, by bias_up falling or by lost, cleared by ok_int | bias_ok_b high | bias_ok_b falls in about 15 ns at tt (scratch dip run) |
 | out | XMH, 600/0.35 NMOS to Mf's return | at vss, 4.3 mV at most while the hold is fully on | out free |
 | v1 | M16 and M17 join it to the mirror's gate nm | the tail's current in the mirror sets v1 at the mirror's gate voltage, which is M21's operating point | v1 free |
 | d4, g42 | M45, and M43 with M44, join them to v1 | Cm2 and C41 charged to their operating voltages | DFC filter free |
 | v2 | XM26 joins it to the diode XM27, a sixth of M3 | one gate-source voltage of M3 below vdd at six times M24's current, its operating point | only XM26's drain stays on v2 |
 
-The detector compares the current of a copy chain against a sixth of a pbias unit (XM15, 5/1.5) and a weak pull-up. The chain is a copy of the tail (XM11), an input device near the pair's current density whose gate is at nbias, which stands for the highest input of 0.6 V (XM12), and a copy of the v1 switch at 5.6 times its density (XM25). Its current therefore stays low until the supply carries the pair at 0.6 V input and closes the v1 switch. ready_b has 2.5 pF to vdd, so it rises with the supply and falls in about 2 us once the chain carries its current. Once ready, XM30 adds a second copy of the chain's current (XM29) to ready_b's sink, so the detector holds until the chain's current falls to about half. That gives about 0.1 V of hysteresis between the release and the re-engage supply. bias_up leads ok_int on ready_b's fall, so M24 runs before the latch releases the core.
+The detector compares the current of a copy chain against a sixth of a pbias unit (XM15, 5/1.5) and a weak pull-up. The chain is a copy of the tail (XM11), an input device near the pair's current density whose gate is at nbias, which stands for the highest input of 0.6 V (XM12), and a copy of the v1 switch at 5.6 times its density (XM25). Its current therefore stays low until the supply carries the pair at 0.6 V input and closes the v1 switch. ready_b has 2.5 pF to vdd, so it rises with the supply and, on the 1 us ramp, falls in 1.8 us at tt and 2.9 us at ss_cold once the chain carries its current. ok_int follows bias_up by 0.39 and 0.34 us there. Once ready, XM30 adds a second copy of the chain's current (XM29) to ready_b's sink, so the detector holds until the chain's current falls to about half. That gives about 0.1 V of hysteresis between the release and the re-engage supply. bias_up leads ok_int on ready_b's fall, so M24 runs before the latch releases the core.
 
-The latch is set by pd, by bias_up falling and by lost, and only ok_int clears it. XC2 (3.2 pF to vdd, against about 2.2 pF of hold gates) makes bias_ok_b rise with the supply, so the latch starts set at power-up. lost is a second comparison of the chain's current against a twelfth of a pbias unit with no capacitor of its own, so it sets the latch within tens of ns when a brown-out takes the bias's current away. ready_b would take about 3 us there (see Brown-out before the hold re-engaged).
+The latch is set by pd, by bias_up falling and by lost, and only ok_int clears it. XC2 (3.2 pF to vdd, against about 2.2 pF of hold gates) makes bias_ok_b rise with the supply, so the latch starts set at power-up. lost is a second comparison of the chain's current against a twelfth of a pbias unit with no capacitor of its own, so it sets the latch within about 0.2 us at tt when a brown-out takes the bias's current away. ready_b would take about 3 us there (see Brown-out before the hold re-engaged).
 
 While held, M3 carries six times M24's current into XMH, so out is held against at most 0.84 mA (ss_hot, 1 ms ramp) and stays at 4.3 mV or less while bias_ok_b is above 90% of the supply. These two figures are from scratch copies of the schematic start-up runs of `signoff sim signoff/cesloadbuffer.toml startup --schematic` at the four corners on 2026-12-25, with XMH's drain current saved. The start-up bench prints the supply current and out while the hold is fully on for every run (held_idd_peak_ma, held_out_peak_mv), and the supply current bounds the hold's own current.
 
@@ -385,7 +385,7 @@ The unity-gain bandwidth at ss_cold (1 nF, 0.6 V input) read 1.11 MHz before the
 The fall is the met5 shield over Cm1, which was drawn just before the hold. It adds 2.58 pF from v1 to out beside Cm1's 74 pF, so Cm1 acts about 3.5% larger. Removing 2.58 pF between v1 and out in the extraction of 25c629c gives 1.1136 MHz again. The hold devices cost about 1 kHz on the extracted core. M24's gate on ncore (a single diode) instead of nbias costs 0.7 kHz, and the junctions of M16 and M17 on nm and v1 0.2 kHz. The operating point does not change. The out hold and the v2 diode leave the figure at 1.081 MHz (`signoff sim` at ss_cold on the extracted core, 2026-12-25), because XMH's drain sits on out beside the 1 nF load.
 
 ### Brown-out before the hold re-engaged
-The dip of the start-up bench (the corner's supply to 1.2 V and back, 1 us edges, 10 us at 1.2 V, rst_n high) first gave a peak of out 55 mV above inp at ss_cold and 59 mV at ff_cold, with 0.6 V input (`signoff sim signoff/cesloadbuffer.toml startup --schematic` on 2026-12-25). At 1.2 V the input pair cannot carry 0.6 V, v2 falls to vss and M3 lifts out by about 10 mV/us, while the latch was set only about 5 us after the supply reached 1.2 V. ready_b must rise through its 2.5 pF from near vss at about 0.5 uA before bias_up falls, and the falling supply first pulls it below vss through that capacitor. Smaller XC1 would shorten the interval between bias_up and ok_int on the release, which step 3 above shows is needed. The fix is the comparison lost (XM43 and XM44), which has no capacitor and sets the latch within tens of ns once the chain's current falls below a twelfth of a pbias unit. That level lies below the detector's re-engage level, so it does not move the release or the re-engage supply on a slow fall. The peak after the dip then fell to 9.1 mV at ff_cold and 4.8 mV at ss_cold on the extracted core. At ss_hot the re-engage supply is under 1.2 V, and the amplifier rides through the dip with out within 2.3 mV of inp.
+The dip of the start-up bench (the corner's supply to 1.2 V and back, 1 us edges, 10 us at 1.2 V, rst_n high) first gave a peak of out 55 mV above inp at ss_cold and 59 mV at ff_cold, with 0.6 V input (`signoff sim signoff/cesloadbuffer.toml startup --schematic` on 2026-12-25). At 1.2 V the input pair cannot carry 0.6 V, v2 falls to vss and M3 lifts out by about 10 mV/us, while the latch was set only about 5 us after the supply reached 1.2 V. ready_b must rise through its 2.5 pF from near vss at about 0.5 uA before bias_up falls, and the falling supply first pulls it below vss through that capacitor. Smaller XC1 would shorten the interval between bias_up and ok_int on the release, which step 3 above shows is needed. The fix is the comparison lost (XM43 and XM44), which has no capacitor and sets the latch within about 0.2 us once the chain's current falls below a twelfth of a pbias unit. That level lies below the detector's re-engage level, so it does not move the release or the re-engage supply on a slow fall. The peak after the dip then fell to 9.52 mV at ff_cold and 4.81 mV at ss_cold on the extracted core (the CI run at c715fe1). At ss_hot the re-engage supply is under 1.2 V, and the amplifier rides through the dip with out 2.21 mV above inp at most in the same run.
 
 ### Drop between M24's sources and the vss pin
 The plan gives 0.3 mV or less between M24's source and the vss pin, where the bias block's reference will join. Three layouts were run through `make rc-check`, each read at ss_hot over M24's 16 fingers:
