@@ -215,7 +215,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - W-9
      - A pull-down on out gated by bias_ok_b would empty the regulator's 1 nF on any drop of bias_ok, load bias_ok_b with about 1 pF and skew it against bias_ok, and had been sized on the wrong part of the kick.
      - serious
-     - The hold and every clamp of the core are driven by a latch in the bias block, set by pd, by bias_up falling or by the fast comparison lost, and cleared by ok_int, and defined at power-up by XC2. XMH is sized on M3's current at six times M24's (0.84 mA at most, ss_hot), L = 0.35, on Mf's return.
+     - The hold and every clamp of the core are driven by a latch in the bias block, set by pd, by bias_up falling or by the fast comparison lost, and cleared by ok_int, and defined at power-up by XC2. XMH is sized on M3's current at six times M24's (0.84 mA at most, ss_hot, from the schematic runs that doc/design_notes.md names), L = 0.35, on Mf's return.
      - rows ramp_monotonic and wake_monotonic; held_out_peak_mv and held_idd_peak_ma printed by the start-up bench
    * - W-10
      - The plan's second way (a later join of d4, or a stronger v2 clamp) removes neither step.
@@ -230,12 +230,12 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - W-12
      - No bench took the supply below the detector's threshold and back in normal operation.
      - minor
-     - The start-up bench dips the supply from the corner's supply to 1.2 V and back (1 us edges, 10 us low, rst_n high). The dip showed a late re-engage (55 mV above inp at ss_cold), which the comparison lost in the bias block repairs.
+     - The start-up bench dips the supply from the corner's supply to 1.2 V and back (1 us edges, 10 us low, rst_n high). The dip showed a late re-engage (55 mV above inp at ss_cold on the schematic, doc/design_notes.md), which the comparison lost in the bias block repairs.
      - rows ramp_overshoot and ramp_monotonic, and dip_overshoot and dip_monotonic (printed)
    * - C-1
      - The unity-gain bandwidth at ss_cold fell from 1.11 to 1.08 MHz with the wake-up hold, and the cause was not written down.
      - minor
-     - Recorded. The fall came from the met5 shield over Cm1, which adds 2.58 pF from v1 to out, drawn before the hold; the hold devices cost about 1 kHz. The out hold leaves 1.081 MHz at ss_cold.
+     - Recorded. The fall came from the met5 shield over Cm1, which adds 2.58 pF from v1 to out, drawn before the hold; the hold devices cost about 1 kHz. The out hold leaves 1.081 MHz at ss_cold (CI run at c715fe1).
      - row ugb at ss_cold; doc/design_notes.md (Unity-gain bandwidth at ss_cold)
    * - S-2
      - README.md's Results paragraph narrated which commits the figures passed through.
