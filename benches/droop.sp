@@ -2,7 +2,7 @@
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cells/cesloadbuffer.spice
 .include ../build/tm_ctrl_gates.spice
-.param vdd=1.8 level=0.2
+.param vdd=1.8 level=0.2 light_load=0
 
 * supply up in 1 us, then down to 1.55 V at 40 us in 10 us, 20 us there, back in 10 us
 vdd vdd 0 pwl(0 0 1u {vdd} 40u {vdd} 50u 1.55 70u 1.55 80u {vdd})
@@ -18,7 +18,10 @@ rdin tm_din 0 1k
 rlat tm_latch 0 1k
 rtp ibias_tp 0 1k
 
-xdut vdd 0 inp out out tm_clk tm_din tm_latch rst_n ibias_tp cesloadbuffer
+* range pin, tied to vdd when light_load = 1
+ell light_load 0 vdd 0 {light_load}
+
+xdut vdd 0 inp out out tm_clk tm_din tm_latch rst_n ibias_tp light_load cesloadbuffer
 cl out 0 1n
 rl out 0 25k
 

@@ -3,7 +3,7 @@
 .include ../cells/cesloadbuffer.spice
 .include tm_ctrl_cosim.inc
 .include tm_frame.inc
-.param vdd=1.8
+.param vdd=1.8 light_load=0 cload=1n
 
 * supply, and the input at 0.4, 0.6 and 0.2 V
 vdd vdd 0 {vdd}
@@ -35,8 +35,11 @@ rlat latch_src tm_latch 1k
 vtp tp 0 0.9
 rtp ibias_tp tp 1k
 
-xdut vdd 0 inp out out tm_clk tm_din tm_latch rst_n ibias_tp cesloadbuffer
-cl out 0 1n
+* range pin, tied to vdd when light_load = 1
+ell light_load 0 vdd 0 {light_load}
+
+xdut vdd 0 inp out out tm_clk tm_din tm_latch rst_n ibias_tp light_load cesloadbuffer
+cl out 0 {cload}
 rl out 0 25k
 
 .tran 20n 415u

@@ -3,7 +3,7 @@
 .include ../cells/cesloadbuffer.spice
 .include ../build/tm_ctrl_gates.spice
 .include tm_frame.inc
-.param vdd=1.8
+.param vdd=1.8 light_load=0
 
 * supply and input
 vdd vdd 0 {vdd}
@@ -20,7 +20,10 @@ rlat latch_src tm_latch 1k
 vtp tp 0 0.9
 rtp tp ibias_tp 1k
 
-xdut vdd 0 inp out out tm_clk tm_din tm_latch rst_n ibias_tp cesloadbuffer
+* range pin, tied to vdd when light_load = 1
+ell light_load 0 vdd 0 {light_load}
+
+xdut vdd 0 inp out out tm_clk tm_din tm_latch rst_n ibias_tp light_load cesloadbuffer
 cl out 0 1n
 rl out 0 25k
 

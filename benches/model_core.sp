@@ -1,7 +1,7 @@
 * cesloadbuffer core characterised for the model
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
-.param vcm=0.4
+.param vcm=0.4 light_load=0
 
 * supply and input
 vdd vdd 0 {vdd}
@@ -13,8 +13,9 @@ rin vin inp 50
 * to ground here and the gate netlist is left out.
 vpd pd 0 0
 vbias_en bias_en 0 0
+ell light_load 0 vdd 0 {light_load}
 xbias vdd 0 pd pd_b pbias nbias ncore bias_ok bias_ok_b bias
-xcore vdd 0 inp inn out pbias ncore bias_ok bias_ok_b core
+xcore vdd 0 inp inn out pbias ncore bias_ok bias_ok_b light_load core
 xtest vdd 0 pd bias_en pd_b ibias_tp pbias testmode
 cwpb pbias vdd 100f
 cwnb ncore 0 100f

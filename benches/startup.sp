@@ -2,7 +2,7 @@
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cells/cesloadbuffer.spice
 .include ../build/tm_ctrl_gates.spice
-.param vdd=1.8 ramp=1u level=0.2 tdip=1 trst=1
+.param vdd=1.8 ramp=1u level=0.2 tdip=1 trst=1 light_load=0 cload=1n
 
 * supply ramp from zero, then a brown-out dip to 1.2 V at tdip
 vdd vdd 0 pwl(0 0 {ramp} {vdd} {tdip} {vdd} {tdip + 1u} 1.2 {tdip + 11u} 1.2 {tdip + 12u} {vdd})
@@ -19,8 +19,11 @@ rdin tm_din 0 1k
 rlat tm_latch 0 1k
 rtp ibias_tp 0 1k
 
-xdut vdd 0 inp out out tm_clk tm_din tm_latch rst_n ibias_tp cesloadbuffer
-cl out 0 1n
+* range pin, tied to vdd when light_load = 1
+ell light_load 0 vdd 0 {light_load}
+
+xdut vdd 0 inp out out tm_clk tm_din tm_latch rst_n ibias_tp light_load cesloadbuffer
+cl out 0 {cload}
 rl out 0 25k
 
 * Read the master current as the voltage across R1, whose other end is vss.

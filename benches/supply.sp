@@ -2,7 +2,7 @@
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cells/cesloadbuffer.spice
 .include ../build/tm_ctrl_gates.spice
-.param vdd=1.8 level=0.2
+.param vdd=1.8 level=0.2 light_load=0
 
 * supply to 1.2 V in 10 us, on to 1.8 V in 200 us, to the corner's supply,
 * and from there down to 0.9 V in 300 us
@@ -19,7 +19,10 @@ rdin tm_din 0 1k
 rlat tm_latch 0 1k
 rtp ibias_tp 0 1k
 
-xdut vdd 0 inp out out tm_clk tm_din tm_latch rst_n ibias_tp cesloadbuffer
+* range pin, tied to vdd when light_load = 1
+ell light_load 0 vdd 0 {light_load}
+
+xdut vdd 0 inp out out tm_clk tm_din tm_latch rst_n ibias_tp light_load cesloadbuffer
 cl out 0 1n
 rl out 0 25k
 

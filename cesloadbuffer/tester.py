@@ -163,7 +163,10 @@ rin vin inp 50
 vtp tp 0 pwl(0 0 1u 0.9)
 rtp ibias_tp tp 1k
 
-xdut vdd 0 inp out out tm_clk tm_din tm_latch rst_n ibias_tp cesloadbuffer
+* Range pin, normal range
+vll light_load 0 0
+
+xdut vdd 0 inp out out tm_clk tm_din tm_latch rst_n ibias_tp light_load cesloadbuffer
 cl out 0 1n
 rl out 0 25k
 
