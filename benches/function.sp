@@ -112,56 +112,40 @@ foreach wake 1 2 3 4
 end
 setplot $transient
 
-let iddq_out_mv = iddq_out_v * 1e3
+let iddq_out_mv = abs(iddq_out_v) * 1e3
 let iddq_function_ua = -iddq_idd_a * 1e6
 let ibias_bias_ua = tp_bias_a * 1e6
 let ibias_normal_ua = abs(tp_normal_a) * 1e6
 print iddq_out_mv iddq_function_ua ibias_bias_ua ibias_normal_ua
 
-* Track error and wake-up peaks count only where every mode did its job.
-let modes_ok = 0
-if iddq_out_mv lt 100
-  if iddq_function_ua lt 5
-    if ibias_bias_ua gt 3
-      if ibias_bias_ua lt 8
-        if ibias_normal_ua lt 0.1
-          let modes_ok = 1
-        end
-      end
-    end
-  end
-end
-if modes_ok gt 0.5
-  let track_error_mv = 1e3 * err_track
-  print track_error_mv
-  let track_error_mv = 1e3 * err_recover
-  print track_error_mv
-  let track_error_mv = 1e3 * err_bias
-  print track_error_mv
-  let track_error_mv = 1e3 * err_rise
-  print track_error_mv
-  let track_error_mv = 1e3 * err_fall
-  print track_error_mv
-  let track_error_mv = 1e3 * err_wake_b
-  print track_error_mv
-  let track_error_mv = 1e3 * err_wake_c
-  print track_error_mv
-  let track_error_mv = 1e3 * err_wake_d
-  print track_error_mv
-  let wake_overshoot_mv = 1e3 * (peak_a - final_a)
-  print wake_overshoot_mv
-  let wake_overshoot_mv = 1e3 * (peak_b - final_b)
-  print wake_overshoot_mv
-  let wake_overshoot_mv = 1e3 * (peak_c - final_c)
-  print wake_overshoot_mv
-  let wake_overshoot_mv = 1e3 * (peak_d - final_d)
-  print wake_overshoot_mv
-  foreach wake 1 2 3 4
-    let wake_monotonic_mv = 1e3 * {$peaks}.fall_$wake
-    print wake_monotonic_mv
-  end
-else
-  echo function: a test mode failed, so no tracking error or wake-up peak is given
+* tracking errors, wake-up peaks and falls
+let track_error_mv = 1e3 * err_track
+print track_error_mv
+let track_error_mv = 1e3 * err_recover
+print track_error_mv
+let track_error_mv = 1e3 * err_bias
+print track_error_mv
+let track_error_mv = 1e3 * err_rise
+print track_error_mv
+let track_error_mv = 1e3 * err_fall
+print track_error_mv
+let track_error_mv = 1e3 * err_wake_b
+print track_error_mv
+let track_error_mv = 1e3 * err_wake_c
+print track_error_mv
+let track_error_mv = 1e3 * err_wake_d
+print track_error_mv
+let wake_overshoot_mv = 1e3 * (peak_a - final_a)
+print wake_overshoot_mv
+let wake_overshoot_mv = 1e3 * (peak_b - final_b)
+print wake_overshoot_mv
+let wake_overshoot_mv = 1e3 * (peak_c - final_c)
+print wake_overshoot_mv
+let wake_overshoot_mv = 1e3 * (peak_d - final_d)
+print wake_overshoot_mv
+foreach wake 1 2 3 4
+  let wake_monotonic_mv = 1e3 * {$peaks}.fall_$wake
+  print wake_monotonic_mv
 end
 .endc
 .end

@@ -42,6 +42,8 @@ ROWS = {
     "startup": ("start-up after 90% of the supply", "extracted"),
     "function_typical": ("tracking error, whole IP with controller, tt row", "extracted"),
     "function": ("tracking error, whole IP with controller", "extracted"),
+    "iddq_out": ("output in IDDQ mode, whole IP with controller (own row)", "extracted"),
+    "iddq_function": ("supply current in IDDQ mode, whole IP with controller (own row)", "extracted"),
     "wake_overshoot": ("peak of out after leaving IDDQ mode (own row)", "extracted"),
     "ramp_overshoot": ("peak of out above inp over the supply ramps and a dip (own row)", "extracted"),
     "ramp_monotonic": ("fall of out below its peak over the supply ramps and a dip (own row)", "extracted"),
