@@ -13,6 +13,8 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from cesloadbuffer import spice
+
 ROOT = Path(__file__).resolve().parent.parent
 PROJECT_CONFIG = "signoff/cesloadbuffer.toml"
 CONFIG = "build/crossings.toml"
@@ -76,6 +78,7 @@ class Outcome:
     seconds: float
     output: str
     log: str
+    failure: str | None = None
 
 
 @dataclass
@@ -190,14 +193,12 @@ def limit_text(row):
     return f"at most {row['max']:g}"
 
 
-def judge(corner, run, check, row, points, garbled, status):
+def judge(corner, run, check, row, points, garbled, failure=None):
     bench, figure = row["figure"].split(".", 1)
     if bench != run.bench:
         raise ValueError(f"row {check.row} reads {row['figure']}, not a figure of {run.bench}")
 
-    problems = []
-    if status != 0:
-        problems.append(f"signoff sim exited with status {status}")
+    problems = [failure] if failure else []
     if garbled:
         problems.append(f"{len(garbled)} unreadable line(s)")
 
@@ -302,16 +303,13 @@ def simulate(corner, run):
     for name, values in run.at.items():
         command += ["--at", f"{name}={','.join(values)}"]
 
-    print(f"crossings: {run.bench} at {corner}", flush=True)
-    start = time.monotonic()
-    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    seconds = time.monotonic() - start
-
+    print(f"crossings: {' '.join(command)}", flush=True)
     log = Path(RUNS_FOLDER) / "logs" / f"{corner}.{run.bench}.log"
-    (ROOT / log).parent.mkdir(parents=True, exist_ok=True)
-    (ROOT / log).write_text(" ".join(command) + "\n\n" + result.stdout + result.stderr)
-    print(f"crossings: {run.bench} at {corner} ended with status {result.returncode} in {seconds:.0f} s", flush=True)
-    return Outcome(corner, run, result.returncode, seconds, result.stdout, str(log))
+    start = time.monotonic()
+    status, output = spice.command(command, ROOT, ROOT / log)
+    seconds = time.monotonic() - start
+    print(f"crossings: {run.bench} at {corner} ended with status {status} in {seconds:.0f} s", flush=True)
+    return Outcome(corner, run, status, seconds, output, str(log), spice.failure(status, output, "signoff sim", log))
 
 
 # Writing the report
@@ -456,7 +454,8 @@ def main(arguments=None):
     for outcome in outcomes:
         points, garbled = parse_output(outcome.output, outcome.run.bench, outcome.corner)
         for check in outcome.run.checks:
-            verdicts.append(judge(outcome.corner, outcome.run, check, rows[check.row], points, garbled, outcome.status))
+            verdicts.append(judge(outcome.corner, outcome.run, check, rows[check.row], points, garbled,
+                                  outcome.failure))
 
     wall_seconds = time.monotonic() - start
     (ROOT / REPORT).write_text(report_text(verdicts, outcomes, wall_seconds, corners, name))

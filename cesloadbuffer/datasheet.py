@@ -8,7 +8,7 @@ import sys
 import tomllib
 from pathlib import Path
 
-from cesloadbuffer import crossings, sim
+from cesloadbuffer import crossings, project
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIGS = ("cesloadbuffer", "core", "budgets")
@@ -204,7 +204,7 @@ def gather(signoff):
 
 def current_line(spec, values, corner_values, crossing_values):
     """The supply current over the locked corners and the crossings, with the typical from tt."""
-    corners = sim.corner_entries()
+    corners = project.corner_entries()
     unit = values[0][3]
     spread = []
     for corner, _, value, row_unit in corner_values:
@@ -286,7 +286,7 @@ def supply_table(signoff):
     names = ("release_supply", "hold_supply", "dip_overshoot", "dip_monotonic", "droop_error")
     lines = ["| Corner | Release (V) | Re-engage (V) | Peak above inp after the dip (mV) | "
              "Fall below its peak after the dip (mV) | Move through the droop (mV) |", "|---|---|---|---|---|---|"]
-    for corner in sim.corner_entries():
+    for corner in project.corner_entries():
         if not any(at == corner for name in names for at, _, _, _ in values.get(name, [])):
             continue
         figures = []

@@ -12,14 +12,14 @@ from pathlib import Path
 
 import numpy as np
 
-from cesloadbuffer import measure, post
+from cesloadbuffer import measure, post, spice
 from cesloadbuffer.measure import MeasurementError
+from cesloadbuffer.spice import SpiceError
 
 ROOT = Path(__file__).resolve().parent.parent
 SOURCE = ROOT / "models" / "cesloadbuffer.va"
 CORE_DECK = ROOT / "benches" / "model_core.sp"
 LOOP_DECK = ROOT / "benches" / "model_loop.sp"
-SPICEINIT = ["set ngbehavior=hsa", "set ng_nomodcheck", "set num_threads=1"]
 
 # Admittance columns of the core deck and the rows that each holds
 COLUMNS = ("inp", "v1", "v2", "d4", "out")
@@ -47,24 +47,8 @@ class ModelError(Exception):
 # ngspice runs
 
 def run_ngspice(deck_text, folder, name):
-    """Run one deck in folder and return its log, failing on any error line."""
-    if not shutil.which("ngspice"):
-        raise ModelError("ngspice is not on PATH")
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text("\n".join(SPICEINIT) + "\n")
-    deck = folder / f"{name}.sp"
-    deck.write_text(deck_text)
-    log = folder / f"{name}.log"
-    with open(log, "w") as out:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=out,
-                                stderr=subprocess.STDOUT)
-    text = log.read_text(errors="replace")
-    if result.returncode != 0:
-        raise ModelError(f"ngspice exited with {result.returncode} on {deck}; see {log}")
-    errors = [line for line in text.splitlines() if re.match(r"\s*error", line, re.I)]
-    if errors:
-        raise ModelError(f"{log}: {errors[0].strip()}")
-    return text
+    """Run one deck in folder and return its log."""
+    return spice.run(deck_text, folder, name)
 
 
 def read_printed(text, names, where):
@@ -299,7 +283,7 @@ def main(arguments):
     try:
         if options.command == "bench":
             bench()
-    except (ModelError, MeasurementError) as error:
+    except (ModelError, MeasurementError, SpiceError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
     return 0

@@ -1,168 +1,32 @@
 """Buffer simulation at one corner"""
 
 import argparse
-import os
 import re
-import shutil
-import subprocess
 import sys
-import tomllib
 from pathlib import Path
-from typing import NamedTuple
 
-from cesloadbuffer import measure, post
+from cesloadbuffer import measure, post, project, spice
 from cesloadbuffer.measure import MeasurementError
+from cesloadbuffer.project import ProjectError
+from cesloadbuffer.spice import SpiceError
 
-ROOT = Path(__file__).resolve().parent.parent
-PROCESSES = ("tt", "ss", "ff", "sf", "fs")
-PASSIVES = ("typical", "high", "low")
-SUPPLY_RANGE = (1.62, 1.98)
-SPICEINIT = ["set ngbehavior=hsa", "set ng_nomodcheck", "set num_threads=1"]
 PLOT_LOADS = ("0.7n", "1n", "1.3n")
 
 
-class Corner(NamedTuple):
-    process: str
-    temperature: float
-    supply: float
-    passives: str
-
-
-# Locked corners, as the specification's limits give them
-LIMITS = ROOT / "signoff" / "cesloadbuffer.limits.toml"
-
-
-def corner_entries(path=LIMITS):
-    """Each [[corner]] of the locked limits as written there, by name."""
-    return {entry["name"]: entry for entry in tomllib.loads(path.read_text())["corner"]}
-
-
-def locked_corners(path=LIMITS):
-    """Each [[corner]] of the locked limits; R and C are nominal where it names none."""
-    corners = {}
-    for entry in corner_entries(path).values():
-        passives = {entry.get("res", "typical"), entry.get("cap", "typical")}
-        if len(passives) != 1:
-            raise ValueError(f"{path.name}: corner {entry['name']} gives R and C apart, which a run cannot take")
-        corners[entry["name"]] = Corner(entry["process"], float(entry["temp"]), float(entry["vdd"]), passives.pop())
-    return corners
-
-
-CORNERS = locked_corners()
-
-# R and C that go with a bare process letter
-# Slow transistors take high R and C and fast ones low, as in the locked
-# corners, because that pairing sets the slowest and fastest loop.
-PROCESS_PASSIVES = {"ss": "high", "ff": "low"}
-TYPICAL_TEMPERATURE = 27.0
-TYPICAL_SUPPLY = 1.8
-
-
 class SimulationError(Exception):
-    """A run that could not be made, said in one line."""
-
-
-class Condition(NamedTuple):
-    corner: str
-    process: str
-    passives: str
-    temperature: float
-    supply: float
-
-    def text(self):
-        models = f"{self.process}, R and C {self.passives}"
-        if self.corner != self.process:
-            models = f"{self.corner} ({models})"
-        return f"{models}, {self.temperature:g} C, {self.supply:g} V"
-
-    def stem(self):
-        return f"{self.process}_rc{self.passives}_{self.temperature:g}C_{self.supply:g}V"
-
-    def typical(self):
-        return self[1:] == ("tt", "typical", TYPICAL_TEMPERATURE, TYPICAL_SUPPLY)
-
-
-def number(text, what, allowed):
-    try:
-        value = float(text)
-    except ValueError:
-        raise SimulationError(f"{what} {text!r} is not a number; allowed: {allowed}") from None
-    if value != value or value in (float("inf"), float("-inf")):
-        raise SimulationError(f"{what} {text!r} is not a finite number; allowed: {allowed}")
-    return value
-
-
-def resolve(corner, temp=None, vdd=None, rc=None):
-    """The condition of a locked corner or a process letter, with any temperature, supply or R and C given."""
-    if corner in CORNERS:
-        process, temperature, supply, passives = CORNERS[corner]
-    elif corner in PROCESSES:
-        process, temperature, supply = corner, TYPICAL_TEMPERATURE, TYPICAL_SUPPLY
-        passives = PROCESS_PASSIVES.get(corner, "typical")
-    else:
-        raise SimulationError(
-            f"unknown corner {corner!r}; allowed: {', '.join(CORNERS)}, or a process {', '.join(PROCESSES)}"
-        )
-
-    if temp is not None:
-        temperature = number(temp, "TEMP", "a number of degrees Celsius, from -40 to 125")
-        if not -40 <= temperature <= 125:
-            raise SimulationError(f"TEMP {temp} is outside the specification's range; allowed: -40 to 125")
-    if vdd is not None:
-        supply = number(vdd, "VDD", "a number of volts, from 1.62 to 1.98")
-        if not SUPPLY_RANGE[0] <= supply <= SUPPLY_RANGE[1]:
-            raise SimulationError(f"VDD {vdd} is outside the specification's range; allowed: 1.62 to 1.98")
-    if rc is not None:
-        if rc not in PASSIVES:
-            raise SimulationError(f"unknown R and C {rc!r}; allowed: {', '.join(PASSIVES)}")
-        passives = rc
-    return Condition(corner, process, passives, temperature, supply)
-
-
-def model_lines(process, passives):
-    """The kit's model includes for one process and R and C, as sign-off's run decks hold them.
-
-    The kit's .lib sections load nominal R and C at every process, so the
-    parameter and rescap files are included one by one.
-    """
-    kit = f"{os.environ['PDK_ROOT']}/sky130A/libs.tech/combined"
-    parameters = {"typical": "nom", "high": "high", "low": "low"}[passives]
-    rescap = f"res_{passives}__cap_{passives}"
-    lines = [f".param {name}={value}" for name, value in
-             (("MC_MM_SWITCH", 0), ("MC_PR_SWITCH", 0), ("corner_factor", 1), ("process_mc_factor", 1),
-              ("mismatch_factor", 1))]
-    files = [f"continuous/parameters_fet_{process}.spice", f"continuous/parameters_res_{parameters}.spice",
-             f"continuous/parameters_cap_{parameters}.spice"]
-    files += [f"continuous/models_{kind}.spice"
-              for kind in ("global", "fet", "bjt", "diodes", "resistors", "capacitors")]
-    files += [f"corners/{process}.spice", f"corners/{process}/specialized_cells.spice",
-              f"rescap/{rescap}.spice", f"rescap/{rescap}__lin.spice"]
-    return lines + [f".include {kit}/{name}" for name in files]
-
-
-def need_tools():
-    if not shutil.which("ngspice"):
-        raise SimulationError("ngspice is not on PATH; install ngspice 45 with XSPICE")
-    if "PDK_ROOT" not in os.environ:
-        raise SimulationError("PDK_ROOT is not set; it must hold sky130A")
-    models = Path(os.environ["PDK_ROOT"], "sky130A/libs.tech/combined/sky130.lib.spice")
-    if not models.exists():
-        raise SimulationError(f"{models} is missing; PDK_ROOT must hold sky130A")
-    gates = ROOT / "build/tm_ctrl_gates.spice"
-    if not gates.exists():
-        raise SimulationError(f"{gates.relative_to(ROOT)} is missing; run make logic first")
+    """A run that could not be read, said in one line."""
 
 
 def deck_for(bench, condition, parameters=None):
     """The bench with absolute includes, the condition's models, its temperature and supply."""
-    source = ROOT / "benches" / f"{bench}.sp"
+    source = project.ROOT / "benches" / f"{bench}.sp"
     lines = []
     for line in source.read_text().splitlines():
         include = re.match(r"\.include\s+(\S+)", line, re.I)
         if include:
             line = f".include {(source.parent / include[1]).resolve()}"
         elif re.match(r"\.lib\s", line, re.I):
-            lines += model_lines(condition.process, condition.passives)
+            lines += project.model_lines(condition.process, condition.passives)
             continue
         lines.append(line)
 
@@ -181,26 +45,9 @@ def outputs_of(deck):
 
 
 def run_bench(bench, folder, condition, parameters=None):
-    folder.mkdir(parents=True, exist_ok=True)
     deck = deck_for(bench, condition, parameters)
-
-    # Clear the last run's outputs
-    # A run whose ngspice writes nothing must then fail on a missing file
-    # instead of printing the figures of the run before.
-    for name in {*outputs_of(deck), f"{bench}.log"}:
-        (folder / name).unlink(missing_ok=True)
-
-    (folder / ".spiceinit").write_text("\n".join(SPICEINIT) + "\n")
-    (folder / f"{bench}.sp").write_text(deck)
     print(f"running {bench} at {condition.text()}", file=sys.stderr, flush=True)
-    done = subprocess.run(["ngspice", "-b", f"{bench}.sp"], cwd=folder, capture_output=True, text=True,
-                          env=os.environ | {"SPICE_USERINIT_DIR": str(folder)})
-    (folder / f"{bench}.log").write_text(done.stdout + done.stderr)
-    errors = [line for line in done.stdout.splitlines() if re.match(r"\s*(Error|ERROR|Fatal)\b", line)]
-    if done.returncode or errors:
-        raise SimulationError(f"ngspice failed on {bench}: {(errors or ['exit code ' + str(done.returncode)])[0]}; "
-                              f"see {folder / (bench + '.log')}")
-    return done.stdout
+    return spice.run(deck, folder, bench, outputs_of(deck))
 
 
 def printed(text, names):
@@ -216,7 +63,7 @@ def printed(text, names):
 
 def run_folder(job, condition):
     stem = condition.stem()
-    return ROOT / "build" / "sim" / (stem if job == "sim" else f"{job}_{stem}")
+    return project.ROOT / "build" / "sim" / (stem if job == "sim" else f"{job}_{stem}")
 
 
 def simulate(condition, plot=""):
@@ -335,19 +182,19 @@ def main(arguments):
 
     # Check the command line
     try:
-        condition = resolve(options.corner, options.temp, options.vdd, options.rc)
-    except SimulationError as error:
+        condition = project.resolve(options.corner, options.temp, options.vdd, options.rc)
+    except ProjectError as error:
         print(f"cesloadbuffer.sim: {error}", file=sys.stderr)
         return 2
     print(f"cesloadbuffer.sim: {options.job} at {condition.text()}", file=sys.stderr, flush=True)
 
     try:
-        need_tools()
+        project.need_tools()
         if options.job == "sim":
             figures = simulate(condition, options.plot)
         else:
             figures = noise(condition, options.plot)
-    except (SimulationError, MeasurementError) as error:
+    except (ProjectError, SpiceError, SimulationError, MeasurementError) as error:
         print(f"cesloadbuffer.sim: {error}", file=sys.stderr)
         return 1
     post.print_figures(figures)

@@ -9,16 +9,17 @@ import subprocess
 import sys
 from pathlib import Path
 
-from cesloadbuffer import model, post, sim
+from cesloadbuffer import model, post, project
 from cesloadbuffer.measure import MeasurementError
 from cesloadbuffer.model import ModelError
+from cesloadbuffer.spice import SpiceError
 
 ROOT = Path(__file__).resolve().parent.parent
 WORK = ROOT / "build" / "sweeps"
 SWEEP_DECK = ROOT / "benches" / "model_sweep.sp"
 REPORT = ROOT / "doc" / "sweeps.md"
 PLOTS = ROOT / "doc" / "plots"
-CORNERS = tuple(sim.CORNERS)
+CORNERS = tuple(project.CORNERS)
 LOADS_NF = (0.1, 0.2, 0.3, 0.5, 0.7, 1.0, 1.3, 1.5)
 
 # The specification's load range, and its limits that the sweep can judge
@@ -90,7 +91,7 @@ def run_sweeps(parameters, failures):
             say(f"{corner}, {load_nf:g} nF")
             try:
                 folder, figures = sweep_point(corner, load_nf, parameters[corner], osdi)
-            except (ModelError, MeasurementError) as error:
+            except (ModelError, MeasurementError, SpiceError) as error:
                 failures[f"{corner}, {load_nf:g} nF"] = str(error)
                 continue
             results[corner, load_nf] = (folder, figures)

@@ -2,15 +2,14 @@
 
 import argparse
 import math
-import os
 import re
-import subprocess
 import sys
 import time
-from pathlib import Path
 from typing import NamedTuple
 
-from cesloadbuffer.sim import ROOT, SPICEINIT, SimulationError, model_lines, need_tools, resolve
+from cesloadbuffer import project, spice
+from cesloadbuffer.project import ProjectError
+from cesloadbuffer.spice import SpiceError
 
 MODES = ("normal", "iddq", "bias")
 PROGRAM = "cesloadbuffer.tester"
@@ -132,13 +131,13 @@ print pin_ua track_0v4_mv
 def deck(mode, condition):
     plan = PLANS[mode]
     code1, code0 = plan["code"]
-    models = "\n".join(model_lines(condition.process, condition.passives))
+    models = "\n".join(project.model_lines(condition.process, condition.passives))
     return f"""\
 * cesloadbuffer tester, {mode} mode
 {models}
-.include {ROOT}/cells/cesloadbuffer.spice
-.include {ROOT}/build/tm_ctrl_gates.spice
-.include {ROOT}/benches/tm_frame.inc
+.include {project.ROOT}/cells/cesloadbuffer.spice
+.include {project.ROOT}/build/tm_ctrl_gates.spice
+.include {project.ROOT}/benches/tm_frame.inc
 .param vdd={condition.supply:g}
 .temp {condition.temperature:g}
 
@@ -190,29 +189,15 @@ echo "{END_MARK}"
 # Run
 
 def run_folder(mode, condition):
-    return ROOT / "build" / "tester" / f"{mode}_{condition.stem()}"
+    return project.ROOT / "build" / "tester" / f"{mode}_{condition.stem()}"
 
 
 def run_ngspice(folder, text):
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text("\n".join(SPICEINIT) + "\n")
-    (folder / "tester.sp").write_text(text)
-    log = folder / "tester.log"
-    try:
-        done = subprocess.run(["ngspice", "-b", "tester.sp"], cwd=folder, stdout=subprocess.PIPE,
-                              stderr=subprocess.STDOUT, text=True,
-                              env=os.environ | {"SPICE_USERINIT_DIR": str(folder)})
-    except OSError as error:
-        raise TesterError(f"ngspice could not be started ({error.strerror})") from None
-    log.write_text(done.stdout)
-    if done.returncode:
-        raise TesterError(f"ngspice exited with status {done.returncode}; see {log}")
-    return done.stdout
+    return spice.run(text, folder, "tester")
 
 
 # Log
 
-ERROR_LINE = re.compile(r"\s*(error|fatal)\b|.*\b(timestep too small|simulation\(s\) aborted)", re.I)
 FIGURE_LINE = re.compile(r"(\w+)\s*=\s*(.*)")
 NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?")
 
@@ -225,7 +210,7 @@ def parse_log(text, mode):
     title = f"Circuit: * cesloadbuffer tester, {mode} mode"
     if not any(line.strip() == title for line in lines):
         raise TesterError(f"the log is not of a {mode} run (no line '{title}')")
-    errors = [line.strip() for line in lines if ERROR_LINE.match(line)]
+    errors = spice.error_lines(text)
     if errors:
         raise TesterError(f"ngspice reported '{errors[0]}'")
     if END_MARK not in (line.strip() for line in lines):
@@ -295,22 +280,22 @@ def main(arguments):
     # Check the command line
     try:
         if options.mode not in MODES:
-            raise SimulationError(f"unknown mode {options.mode!r}; allowed: {', '.join(MODES)}")
-        condition = resolve(options.corner, options.temp, options.vdd, options.rc)
-    except SimulationError as error:
+            raise ProjectError(f"unknown mode {options.mode!r}; allowed: {', '.join(MODES)}")
+        condition = project.resolve(options.corner, options.temp, options.vdd, options.rc)
+    except ProjectError as error:
         print(f"{PROGRAM}: {error}", file=sys.stderr)
         return USAGE
 
     # Run the deck and read the figures
     started = time.monotonic()
     try:
-        need_tools()
+        project.need_tools()
         folder = run_folder(options.mode, condition)
-        print(f"{PROGRAM}: running {options.mode} mode at {condition.text()} in {folder.relative_to(ROOT)}",
+        print(f"{PROGRAM}: running {options.mode} mode at {condition.text()} in {folder.relative_to(project.ROOT)}",
               file=sys.stderr, flush=True)
         text = run_ngspice(folder, deck(options.mode, condition))
         figures = parse_log(text, options.mode)
-    except (SimulationError, TesterError) as error:
+    except (ProjectError, SpiceError, TesterError) as error:
         print(f"{PROGRAM}: {error}", file=sys.stderr)
         return BROKEN
     print(f"{PROGRAM}: {options.mode} mode ran in {time.monotonic() - started:.0f} s", file=sys.stderr)

@@ -6,7 +6,7 @@ import sys
 import tomllib
 from pathlib import Path
 
-from cesloadbuffer import sim
+from cesloadbuffer import project
 
 ROOT = Path(__file__).resolve().parent.parent
 WORK = ROOT / "build" / "rc"
@@ -116,7 +116,7 @@ def main():
         (WORK / f"output_{parasitics}.sp").write_text(output_deck(EXTRACTED.read_text()))
 
         offset = run(["signoff", "sim", str(config.relative_to(ROOT)), "offset", "--samples", "0",
-                      "--corner", ",".join(sim.CORNERS), "--at", "vcm=0.2,0.6", "--out", f"build/rc/{parasitics}"])
+                      "--corner", ",".join(project.CORNERS), "--at", "vcm=0.2,0.6", "--out", f"build/rc/{parasitics}"])
         output = run(["signoff", "sim", str(config.relative_to(ROOT)), "output", "--corner", "ss_hot",
                       "--at", "vcm=0.2,0.6", "--out", f"build/rc/{parasitics}_output"])
         results[parasitics] = figures(offset, "offset") | figures(output, "output")

@@ -5,7 +5,7 @@ import tomllib
 
 import pytest
 
-from cesloadbuffer import crossings
+from cesloadbuffer import crossings, spice
 
 STABILITY = next(run for run in crossings.RUNS if run.bench == "stability")
 STARTUP = next(run for run in crossings.RUNS if run.bench == "startup")
@@ -30,7 +30,8 @@ Not a sign-off. Schematic of bias, testmode and 12 more; runs in build/crossings
 
 def judge_stability(output, status=0, check=PM, row=PM_ROW):
     points, garbled = crossings.parse_output(output, "stability", "ss_cold_rc_low")
-    return crossings.judge("ss_cold_rc_low", STABILITY, check, row, points, garbled, status)
+    failure = spice.failure(status, output, "signoff sim", "run.log")
+    return crossings.judge("ss_cold_rc_low", STABILITY, check, row, points, garbled, failure)
 
 
 def test_figures_of_each_point_are_read():
@@ -77,7 +78,7 @@ def test_two_sided_row_fails_on_either_side():
         output = (f"offset tt vcm=0.2: offset_mv={low}, pair_margin_v=0.27\n"
                   f"offset tt vcm=0.6: offset_mv={high}, pair_margin_v=0.6\n")
         points, garbled = crossings.parse_output(output, "offset", "tt")
-        verdict = crossings.judge("tt", run, check, OFFSET_ROW, points, garbled, 0)
+        verdict = crossings.judge("tt", run, check, OFFSET_ROW, points, garbled)
         assert verdict.passed is passed
 
 
@@ -109,7 +110,7 @@ def test_failed_run_fails_even_with_figures():
     print("judging a run that exited with status 1")
     verdict = judge_stability(STABILITY_OUTPUT, status=1)
     assert not verdict.passed
-    assert "status 1" in verdict.note
+    assert verdict.note == "signoff sim failed: exit status 1; see run.log"
 
 
 def test_empty_output_fails_every_row():
@@ -120,7 +121,7 @@ def test_empty_output_fails_every_row():
         assert not verdict.passed
         assert "no readable line" in verdict.note
     points, garbled = crossings.parse_output("", "startup", "tt")
-    verdict = crossings.judge("tt", STARTUP, crossings.Check("startup"), STARTUP_ROW, points, garbled, 0)
+    verdict = crossings.judge("tt", STARTUP, crossings.Check("startup"), STARTUP_ROW, points, garbled)
     assert not verdict.passed
 
 
@@ -142,7 +143,8 @@ def test_every_check_names_a_row_of_its_bench():
 def judge_current(output, status=0):
     points, garbled = crossings.parse_output(output, "current", "ff_hot_rc_low")
     check = crossings.Check("supply_current_corners")
-    return crossings.judge("ff_hot_rc_low", CURRENT, check, CURRENT_ROW, points, garbled, status)
+    failure = spice.failure(status, output, "signoff sim", "run.log")
+    return crossings.judge("ff_hot_rc_low", CURRENT, check, CURRENT_ROW, points, garbled, failure)
 
 
 def test_stretch_row_over_its_limit_fails_nothing():

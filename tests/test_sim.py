@@ -7,86 +7,16 @@ from pathlib import Path
 
 import pytest
 
-from cesloadbuffer import post, sim
+from cesloadbuffer import post, project, sim
 
 ROOT = Path(__file__).parent.parent
 CASES = ROOT / "tests" / "cases"
 
 
-def test_known_corner_and_numbers_pass():
-    assert sim.resolve("ss", "-40", "1.62") == ("ss", "ss", "high", -40.0, 1.62)
-
-
-@pytest.mark.parametrize("corner, process, passives, temperature, supply", [
-    ("tt", "tt", "typical", 27, 1.8),
-    ("ss_hot", "ss", "high", 125, 1.62),
-    ("ss_cold", "ss", "high", -40, 1.62),
-    ("ff_cold", "ff", "low", -40, 1.98),
-])
-def test_locked_corner_brings_its_own_condition(corner, process, passives, temperature, supply):
-    print(f"resolving {corner}")
-    assert sim.resolve(corner) == (corner, process, passives, temperature, supply)
-
-
-def test_locked_corners_come_from_the_locked_limits():
-    print("reading the corners of signoff/cesloadbuffer.limits.toml")
-    assert list(sim.locked_corners()) == ["tt", "ss_hot", "ss_cold", "ff_cold"]
-
-
-def test_corner_with_r_and_c_apart_is_refused():
-    with pytest.raises(ValueError, match="corner ss_mixed gives R and C apart"):
-        sim.locked_corners(CASES / "sim_corner_rc_apart.toml")
-
-
-def test_given_temperature_supply_and_passives_override_a_locked_corner():
-    print("resolving ss_cold at 27 C, 1.8 V, R and C low")
-    assert sim.resolve("ss_cold", "27", None, None)[1:] == ("ss", "high", 27.0, 1.62)
-    assert sim.resolve("ss_cold", None, "1.8", None)[1:] == ("ss", "high", -40.0, 1.8)
-    assert sim.resolve("ss_hot", None, None, "low")[1:] == ("ss", "low", 125.0, 1.62)
-
-
-@pytest.mark.parametrize("process, passives", [
-    ("tt", "typical"), ("ss", "high"), ("ff", "low"), ("sf", "typical"), ("fs", "typical"),
-])
-def test_process_letter_takes_its_passives_and_the_typical_condition(process, passives):
-    print(f"resolving the process {process}")
-    assert sim.resolve(process) == (process, process, passives, 27.0, 1.8)
-    assert sim.resolve(process, rc="low").passives == "low"
-    assert sim.resolve(process, rc="high").passives == "high"
-
-
-def test_condition_names_its_passives():
-    print("writing the condition lines")
-    assert sim.resolve("ss", "-40").text() == "ss, R and C high, -40 C, 1.8 V"
-    assert sim.resolve("ss_cold").text() == "ss_cold (ss, R and C high), -40 C, 1.62 V"
-    assert sim.resolve("ff", rc="typical").text() == "ff, R and C typical, 27 C, 1.8 V"
-    assert sim.resolve("ss_cold").stem() == sim.resolve("ss", "-40", "1.62").stem() == "ss_rchigh_-40C_1.62V"
-    assert sim.resolve("ss", "-40", "1.62", "low").stem() == "ss_rclow_-40C_1.62V"
-    assert sim.resolve("tt").typical() and not sim.resolve("tt", rc="high").typical()
-    assert not sim.resolve("ff_cold", "27", "1.8").typical()
-
-
-@pytest.mark.parametrize("corner, temp, vdd, rc, words", [
-    ("xx", "27", "1.8", None, "unknown corner 'xx'; allowed: tt, ss_hot, ss_cold, ff_cold, or a process tt, ss, ff, sf, fs"),
-    ("nokit", "27", "1.8", None, "unknown corner 'nokit'"),
-    ("ss_warm", None, None, None, "unknown corner 'ss_warm'"),
-    ("tt", "abc", "1.8", None, "TEMP 'abc' is not a number"),
-    ("tt", "nan", "1.8", None, "not a finite number"),
-    ("tt", "150", "1.8", None, "allowed: -40 to 125"),
-    ("ss_hot", "-41", None, None, "allowed: -40 to 125"),
-    ("tt", "27", "2.5", None, "allowed: 1.62 to 1.98"),
-    ("tt", "27", "1.8V", None, "VDD '1.8V' is not a number"),
-    ("ss", None, None, "nominal", "unknown R and C 'nominal'; allowed: typical, high, low"),
-])
-def test_wrong_arguments_name_the_fault_and_the_choices(corner, temp, vdd, rc, words):
-    with pytest.raises(sim.SimulationError, match=words.replace("(", r"\(")):
-        sim.resolve(corner, temp, vdd, rc)
-
-
 def test_deck_takes_corner_temperature_and_supply(monkeypatch, tmp_path):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
     kit = f"{tmp_path}/sky130A/libs.tech/combined"
-    deck = sim.deck_for("stability", sim.resolve("ff_cold"))
+    deck = sim.deck_for("stability", project.resolve("ff_cold"))
     lines = deck.splitlines()
     assert not any(line.startswith(".lib") for line in lines)
     assert lines[-3:] == [".temp -40", ".param vdd=1.98", ".end"]
@@ -101,25 +31,6 @@ def test_deck_takes_corner_temperature_and_supply(monkeypatch, tmp_path):
     assert not any("_tt" in path or "high" in path or "nom" in path or "typical" in path for path in includes)
     assert includes.index(f"{kit}/continuous/parameters_fet_ff.spice") < includes.index(
         f"{kit}/continuous/models_fet.spice")
-
-
-@pytest.mark.parametrize("passives, parameters, rescap", [
-    ("typical", "nom", "res_typical__cap_typical"),
-    ("high", "high", "res_high__cap_high"),
-    ("low", "low", "res_low__cap_low"),
-])
-def test_model_lines_match_the_kit_files(passives, parameters, rescap):
-    print(f"checking the model lines for R and C {passives}")
-    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/combined")
-    if not kit.is_dir():
-        pytest.skip("sky130A is not installed under PDK_ROOT")
-    lines = sim.model_lines("ss", passives)
-    files = [Path(line.split()[1]) for line in lines if line.startswith(".include")]
-    assert all(path.is_file() for path in files), [str(path) for path in files if not path.is_file()]
-    names = [path.name for path in files]
-    assert f"parameters_res_{parameters}.spice" in names and f"parameters_cap_{parameters}.spice" in names
-    assert f"{rescap}.spice" in names and f"{rescap}__lin.spice" in names
-    assert ".param mismatch_factor=1" in lines
 
 
 @pytest.mark.parametrize("variables, expected", [
@@ -178,7 +89,7 @@ def stub_tree(tmp_path, monkeypatch, script):
     (root / "build").mkdir(parents=True)
     (root / "build/tm_ctrl_gates.spice").write_text("")
     (root / "benches").symlink_to(ROOT / "benches")
-    monkeypatch.setattr(sim, "ROOT", root)
+    monkeypatch.setattr(project, "ROOT", root)
 
 
 @pytest.mark.parametrize("job", ["sim", "noise"])
@@ -188,7 +99,7 @@ def test_ngspice_that_writes_nothing_fails_the_run(tmp_path, monkeypatch, capsys
     stub_tree(tmp_path, monkeypatch, script)
 
     # Leave a good run's files in the folder
-    condition = sim.resolve("tt")
+    condition = project.resolve("tt")
     folder = sim.run_folder(job, condition)
     folder.mkdir(parents=True)
     for name, source in LAST_RUN.items():

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import pytest
 
-from cesloadbuffer import sim, tester
+from cesloadbuffer import project, spice, tester
 
 ROOT = Path(__file__).parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -28,7 +28,7 @@ def with_figure(log, name, value):
 def run_on_log(monkeypatch, capsys, tmp_path, arguments, log):
     """Run the program with ngspice replaced by a stored log."""
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
-    monkeypatch.setattr(tester, "need_tools", lambda: None)
+    monkeypatch.setattr(project, "need_tools", lambda: None)
     monkeypatch.setattr(tester, "run_ngspice", lambda folder, text: log)
     capsys.readouterr()
     status = tester.main(arguments)
@@ -196,19 +196,25 @@ def test_missing_models_and_gate_netlist_fail(monkeypatch, capsys, tmp_path):
     models = tmp_path / "sky130A/libs.tech/combined/sky130.lib.spice"
     models.parent.mkdir(parents=True)
     models.write_text("")
-    monkeypatch.setattr(sim, "ROOT", tmp_path)
+    monkeypatch.setattr(project, "ROOT", tmp_path)
     assert tester.main(["--mode", "iddq"]) == tester.BROKEN
     assert capsys.readouterr().err == (
         "cesloadbuffer.tester: build/tm_ctrl_gates.spice is missing; run make logic first\n")
 
 
-def test_failing_ngspice_run_is_refused(monkeypatch, tmp_path):
-    print("running an ngspice that exits with status 1")
-    monkeypatch.setenv("PATH", str(fake_ngspice(tmp_path / "bin", "echo 'Error: fatal'\nexit 1\n")))
+@pytest.mark.parametrize("printed, status, words", [
+    ("Error: fatal", 1, "Error: fatal"),
+    ("Error: fatal", 0, "Error: fatal"),
+    ("done", 1, "exit status 1"),
+])
+def test_failing_ngspice_run_is_refused(monkeypatch, tmp_path, printed, status, words):
+    print(f"running an ngspice that prints '{printed}' and exits with status {status}")
+    monkeypatch.setenv("PATH", str(fake_ngspice(tmp_path / "bin", f"echo '{printed}'\nexit {status}\n")))
     folder = tmp_path / "run"
-    with pytest.raises(tester.TesterError, match="ngspice exited with status 1"):
+    with pytest.raises(spice.SpiceError) as error:
         tester.run_ngspice(folder, "* deck\n.end\n")
-    assert (folder / "tester.log").read_text() == "Error: fatal\n"
+    assert str(error.value) == f"ngspice on tester.sp failed: {words}; see {folder / 'tester.log'}"
+    assert (folder / "tester.log").read_text() == printed + "\n"
     assert "set num_threads=1" in (folder / ".spiceinit").read_text()
 
 
@@ -216,7 +222,7 @@ def test_deck_takes_mode_corner_temperature_and_supply(monkeypatch, tmp_path):
     print("writing a bias deck at ss, R and C high, -40 C, 1.62 V")
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
     kit = f"{tmp_path}/sky130A/libs.tech/combined"
-    lines = tester.deck("bias", sim.resolve("ss", "-40", "1.62")).splitlines()
+    lines = tester.deck("bias", project.resolve("ss", "-40", "1.62")).splitlines()
     assert lines[0] == "* cesloadbuffer tester, bias mode"
     assert not any(line.startswith(".lib") for line in lines)
     assert {f".include {kit}/continuous/parameters_fet_ss.spice", f".include {kit}/corners/ss.spice",
@@ -241,7 +247,7 @@ def test_corner_sets_the_title_deck_and_folder(monkeypatch, capsys, tmp_path, ar
     print(f"running bias mode with {' '.join(arguments)}")
     decks = []
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
-    monkeypatch.setattr(tester, "need_tools", lambda: None)
+    monkeypatch.setattr(project, "need_tools", lambda: None)
     monkeypatch.setattr(tester, "run_ngspice",
                         lambda where, text: decks.append((where, text)) or case("tester_bias.log"))
     capsys.readouterr()
@@ -251,7 +257,7 @@ def test_corner_sets_the_title_deck_and_folder(monkeypatch, capsys, tmp_path, ar
     assert err.startswith(f"cesloadbuffer.tester: running bias mode at {title} in build/tester/{folder}\n")
 
     where, text = decks[0]
-    assert where == tester.ROOT / "build" / "tester" / folder
+    assert where == project.ROOT / "build" / "tester" / folder
     assert f"/rescap/res_{passives}__cap_{passives}.spice\n" in text
     assert f"\n.temp {temperature}\n" in text
 

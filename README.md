@@ -261,7 +261,7 @@ Before each ngspice run the driver removes the files that the bench writes (loop
 | layout/ | the klayout.db script that draws the core, and its picture script |
 | models/ | the Verilog-A model |
 | benches/ | ngspice decks of the sign-off benches |
-| cesloadbuffer/ | measurement code (measure, post), the simulation driver (sim), the crossings driver (crossings), the test program (tester), the model bench and sweeps (model, sweeps) and the datasheet tables (datasheet) |
+| cesloadbuffer/ | measurement code (measure, post), the corners, conditions and sign-off rows (project), the ngspice runner (spice), the simulation driver (sim), the crossings driver (crossings), the test program (tester), the model bench and sweeps (model, sweeps) and the datasheet tables (datasheet) |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
 | scripts/ | the controller's netlist converter, its bench script and the RC extraction check |
 | tests/ | pytest tests, test inputs in tests/cases, planted faults in tests/faults |
