@@ -14,6 +14,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from cesloadbuffer import spice
+from cesloadbuffer.project import rows as configured_rows
 
 ROOT = Path(__file__).resolve().parent.parent
 PROJECT_CONFIG = "signoff/cesloadbuffer.toml"
@@ -236,17 +237,6 @@ def included(config):
     return [tomllib.loads((ROOT / path).read_text()) for path in paths]
 
 
-def load_rows(path=PROJECT_CONFIG):
-    config = tomllib.loads((ROOT / path).read_text())
-    rows = {}
-    for locked in included(config):
-        for row in locked.get("spec", []):
-            rows[row["name"]] = dict(row, source="specification")
-    for row in config.get("spec", []):
-        rows[row["name"]] = dict(row, source="project")
-    return rows
-
-
 def toml_value(value):
     if isinstance(value, bool):
         return "true" if value else "false"
@@ -439,7 +429,7 @@ def main(arguments=None):
     start = time.monotonic()
     name = run_name()
     corners = [corner for corner in CROSSINGS if not options.only or corner["name"] in options.only]
-    rows = load_rows()
+    rows = configured_rows(ROOT / PROJECT_CONFIG)
     write_config()
     print(f"crossings: wrote {CONFIG} and {EXTRACTED_CONFIG}", flush=True)
 

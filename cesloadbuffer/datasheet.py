@@ -5,7 +5,6 @@ import csv
 import math
 import re
 import sys
-import tomllib
 from pathlib import Path
 
 from cesloadbuffer import crossings, project
@@ -78,12 +77,7 @@ class DatasheetError(Exception):
 
 def load_rows(config):
     """Every [[spec]] row of a configuration and of the files that it includes."""
-    path = ROOT / "signoff" / f"{config}.toml"
-    data = tomllib.loads(path.read_text())
-    rows = list(data.get("spec", []))
-    for name in [data["include"]] if "include" in data else []:
-        rows += tomllib.loads((ROOT / name).read_text()).get("spec", [])
-    return {row["name"]: row for row in rows}
+    return project.rows(ROOT / "signoff" / f"{config}.toml")
 
 
 def load_values(folder):

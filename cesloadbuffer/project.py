@@ -80,8 +80,11 @@ class Condition(NamedTuple):
     def stem(self):
         return f"{self.process}_rc{self.passives}_{self.temperature:g}C_{self.supply:g}V"
 
-    def typical(self):
-        return self[1:] == ("tt", "typical", TYPICAL_TEMPERATURE, TYPICAL_SUPPLY)
+    def at(self, corner):
+        """True where the condition is exactly the locked corner of that name."""
+        locked = CORNERS[corner]
+        return (self.process, self.passives, self.temperature, self.supply) == (
+            locked.process, locked.passives, locked.temperature, locked.supply)
 
 
 def number(text, what, allowed):
@@ -152,3 +155,43 @@ def need_tools():
     gates = ROOT / "build/tm_ctrl_gates.spice"
     if not gates.exists():
         raise ProjectError(f"{gates.relative_to(ROOT)} is missing; run make logic first")
+
+
+# Rows of the sign-off configurations
+
+def rows(path=CONFIG):
+    """Every [[spec]] row of a configuration and of the files that it includes, by name.
+
+    Each row carries its source: "specification" for a row of an included
+    (locked) file and "project" for a row of the configuration itself.
+    """
+    config = read_toml(path)
+    includes = config.get("include", [])
+    found = {}
+    for name in [includes] if isinstance(includes, str) else includes:
+        for row in read_toml(ROOT / name).get("spec", []):
+            found[row["name"]] = dict(row, source="specification")
+    for row in config.get("spec", []):
+        found[row["name"]] = dict(row, source="project")
+    return found
+
+
+def row(name, path=CONFIG):
+    found = rows(path)
+    if name not in found:
+        raise ProjectError(f"{Path(path).name} and its includes hold no row {name}")
+    return found[name]
+
+
+def loads_nf(row):
+    """The loads at which a row is read, in nF, from its cload values."""
+    values = row.get("at", {}).get("cload")
+    if values is None:
+        raise ProjectError(f"row {row['name']} names no load")
+    values = [values] if isinstance(values, str) else values
+    loads = []
+    for value in values:
+        if not value.endswith("n"):
+            raise ProjectError(f"row {row['name']}: load {value!r} is not in nF")
+        loads.append(number(value[:-1], f"row {row['name']}: load", "a number of nF such as 0.7n"))
+    return sorted(loads)

@@ -156,7 +156,7 @@ def plot_step(folder, path, condition):
 def plot_noise(frequency, density, path, condition):
     figure, axes = pyplot().subplots(figsize=(6, 3.6), dpi=100)
     axes.loglog(frequency, density * 1e9)
-    axes.axhline(20, color="gray", linestyle="--", linewidth=0.8)
+    axes.axhline(project.row("noise")["max"], color="gray", linestyle="--", linewidth=0.8)
     axes.set_xlabel("Frequency (Hz)")
     axes.set_ylabel("Input noise (nV/rtHz)")
     axes.set_title(f"cesloadbuffer input-referred noise, schematic, {condition}", fontsize=9)

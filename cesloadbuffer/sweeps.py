@@ -23,12 +23,15 @@ CORNERS = tuple(project.CORNERS)
 LOADS_NF = (0.1, 0.2, 0.3, 0.5, 0.7, 1.0, 1.3, 1.5)
 
 # The specification's load range, and its limits that the sweep can judge
-SPECIFIED_LOADS_NF = (0.7, 1.3)
-PM_MIN_DEG = 45
-UGB_MIN_HZ = 1e6
-SETTLE_MAX_US = 5
-NOISE_MAX_NV = 20
-NOISE_INTEGRATED_MAX_UV = 15
+ROWS = project.rows()
+PM_LOADS_NF = project.loads_nf(ROWS["pm"])
+SPECIFIED_LOADS_NF = (PM_LOADS_NF[0], PM_LOADS_NF[-1])
+UGB_LOADS_NF = project.loads_nf(ROWS["ugb"])
+PM_MIN_DEG = ROWS["pm"]["min"]
+UGB_MIN_HZ = ROWS["ugb"]["min"]
+SETTLE_MAX_US = ROWS["settling"]["max"]
+NOISE_MAX_NV = ROWS["noise"]["max"]
+NOISE_INTEGRATED_MAX_UV = ROWS["noise_integrated"]["max"]
 
 
 def say(message):
@@ -73,8 +76,8 @@ def judge(load_nf, figures):
     inside = SPECIFIED_LOADS_NF[0] <= load_nf <= SPECIFIED_LOADS_NF[1]
     if figures["pm_deg"] < PM_MIN_DEG:
         misses.append(f"phase margin under {PM_MIN_DEG} deg" + ("" if inside else " (outside the specified loads)"))
-    if load_nf == 1.0 and figures["ugb_hz"] < UGB_MIN_HZ:
-        misses.append("unity-gain bandwidth under 1 MHz")
+    if load_nf in UGB_LOADS_NF and figures["ugb_hz"] < UGB_MIN_HZ:
+        misses.append(f"unity-gain bandwidth under {UGB_MIN_HZ / 1e6:g} MHz")
     if figures["settle_us"] > SETTLE_MAX_US:
         misses.append(f"settling over {SETTLE_MAX_US} us")
     return misses

@@ -1,6 +1,7 @@
 """Production test program"""
 
 import argparse
+import functools
 import math
 import re
 import sys
@@ -19,6 +20,29 @@ END_MARK = "tester: figures complete"
 PASSED, FAILED, USAGE, BROKEN = 0, 1, 2, 3
 
 
+class Figure(NamedTuple):
+    mode: str
+    name: str
+    words: str
+    row: str
+    unit: str
+    decimals: int
+
+
+# Figures of each mode and the sign-off row that bounds each
+FIGURES = (
+    Figure("normal", "track_0v4_mv", "tracking error at 0.4 V", "function", "mV", 3),
+    Figure("normal", "track_0v2_mv", "tracking error at 0.2 V", "function", "mV", 3),
+    Figure("normal", "track_0v6_mv", "tracking error at 0.6 V", "function", "mV", 3),
+    Figure("normal", "supply_ma", "supply current", "supply_current", "mA", 3),
+    Figure("normal", "pin_ua", "tester-pin current", "tester_current_off", "uA", 4),
+    Figure("iddq", "iddq_ua", "supply current (IDDQ)", "iddq", "uA", 3),
+    Figure("iddq", "out_mv", "output voltage 8 us after the frame", "iddq_out", "mV", 1),
+    Figure("bias", "pin_ua", "tester-pin current", "tester_current", "uA", 3),
+    Figure("bias", "track_0v4_mv", "tracking error at 0.4 V", "function", "mV", 3),
+)
+
+
 class Limit(NamedTuple):
     mode: str
     name: str
@@ -27,10 +51,13 @@ class Limit(NamedTuple):
     low: float | None
     high: float | None
     decimals: int
-    typical_only: bool = False
+    corners: tuple = ()
 
     def holds(self, value):
         return (self.low is None or value >= self.low) and (self.high is None or value <= self.high)
+
+    def applies(self, condition):
+        return not self.corners or any(condition.at(corner) for corner in self.corners)
 
     def text(self):
         if self.low is None:
@@ -39,23 +66,30 @@ class Limit(NamedTuple):
             words = f"at least {self.low:g}"
         else:
             words = f"{self.low:g} to {self.high:g}"
-        return words + (" at typical" if self.typical_only else "")
+        return words + (f" at {' and '.join(self.corners)}" if self.corners else "")
 
 
-# Datasheet limits of the test program
-# The supply current's limit holds at the typical condition alone (tt, R and C
-# typical, 27 C, 1.8 V), so it is printed but not judged anywhere else.
-LIMITS = (
-    Limit("normal", "track_0v4_mv", "tracking error at 0.4 V", "mV", None, 4, 3),
-    Limit("normal", "track_0v2_mv", "tracking error at 0.2 V", "mV", None, 4, 3),
-    Limit("normal", "track_0v6_mv", "tracking error at 0.6 V", "mV", None, 4, 3),
-    Limit("normal", "supply_ma", "supply current", "mA", None, 1.2, 3, typical_only=True),
-    Limit("normal", "pin_ua", "tester-pin current", "uA", None, 0.1, 4),
-    Limit("iddq", "iddq_ua", "supply current (IDDQ)", "uA", None, 5, 3),
-    Limit("iddq", "out_mv", "output voltage 8 us after the frame", "mV", None, 20, 1),
-    Limit("bias", "pin_ua", "tester-pin current", "uA", 3, 8, 3),
-    Limit("bias", "track_0v4_mv", "tracking error at 0.4 V", "mV", None, 4, 3),
-)
+@functools.cache
+def limits():
+    """Each figure's limit, read from its row in the locked limits or the project's configuration.
+
+    A row that names corners, such as the supply current's at tt, is judged
+    only where the run's condition is exactly one of them.
+    """
+    rows = project.rows()
+    found = []
+    for figure in FIGURES:
+        if figure.row not in rows:
+            raise ProjectError(f"no row {figure.row} for the {figure.words} in {project.CONFIG.name} or its includes")
+        row = rows[figure.row]
+        if row.get("unit") != figure.unit:
+            raise ProjectError(f"row {figure.row} is in {row.get('unit')}, but the tester prints {figure.name} "
+                               f"in {figure.unit}")
+        if "min" not in row and "max" not in row:
+            raise ProjectError(f"row {figure.row} has no limit")
+        found.append(Limit(figure.mode, figure.name, figure.words, figure.unit, row.get("min"), row.get("max"),
+                           figure.decimals, tuple(row.get("corners", ()))))
+    return tuple(found)
 
 
 class TesterError(Exception):
@@ -69,7 +103,7 @@ class OneLineParser(argparse.ArgumentParser):
 
 
 def limits_of(mode):
-    return [limit for limit in LIMITS if limit.mode == mode]
+    return [limit for limit in limits() if limit.mode == mode]
 
 
 # Deck
@@ -114,7 +148,7 @@ print track_0v4_mv track_0v2_mv track_0v6_mv supply_ma pin_ua
 meas tran supply_a avg vdd#branch from=48u to=50u
 meas tran out_v avg v(out) from=17.5u to=18.5u
 let iddq_ua = -supply_a * 1e6
-let out_mv = out_v * 1e3
+let out_mv = abs(out_v) * 1e3
 print iddq_ua out_mv
 """,
     "bias": """\
@@ -244,10 +278,9 @@ def parse_log(text, mode):
 
 # Table
 
-def judge(mode, figures, typical=True):
+def judge(mode, figures, condition):
     """Each limit with its figure and True or False, or None where the limit does not apply."""
-    return [(limit, figures[limit.name],
-             None if limit.typical_only and not typical else limit.holds(figures[limit.name]))
+    return [(limit, figures[limit.name], limit.holds(figures[limit.name]) if limit.applies(condition) else None)
             for limit in limits_of(mode)]
 
 
@@ -289,6 +322,7 @@ def main(arguments):
     # Run the deck and read the figures
     started = time.monotonic()
     try:
+        limits()
         project.need_tools()
         folder = run_folder(options.mode, condition)
         print(f"{PROGRAM}: running {options.mode} mode at {condition.text()} in {folder.relative_to(project.ROOT)}",
@@ -300,7 +334,7 @@ def main(arguments):
         return BROKEN
     print(f"{PROGRAM}: {options.mode} mode ran in {time.monotonic() - started:.0f} s", file=sys.stderr)
 
-    results = judge(options.mode, figures, condition.typical())
+    results = judge(options.mode, figures, condition)
     print(table(options.mode, condition.text(), results))
     return FAILED if any(passed is False for _, _, passed in results) else PASSED
 

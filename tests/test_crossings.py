@@ -5,7 +5,7 @@ import tomllib
 
 import pytest
 
-from cesloadbuffer import crossings, spice
+from cesloadbuffer import crossings, project, spice
 
 STABILITY = next(run for run in crossings.RUNS if run.bench == "stability")
 STARTUP = next(run for run in crossings.RUNS if run.bench == "startup")
@@ -133,7 +133,7 @@ def test_row_of_another_bench_is_refused():
 
 def test_every_check_names_a_row_of_its_bench():
     print("matching each check to a row of the configuration")
-    rows = crossings.load_rows()
+    rows = project.rows()
     for run in crossings.RUNS:
         for check in run.checks:
             assert rows[check.row]["figure"].split(".")[0] == run.bench
@@ -173,7 +173,7 @@ def test_stretch_row_that_cannot_be_read_fails(output, status):
 def test_every_crossing_reads_the_supply_current():
     print("checking that the current bench runs at every crossing on the extracted core")
     assert CURRENT.extracted and [check.row for check in CURRENT.checks] == ["supply_current_corners"]
-    assert crossings.load_rows()["supply_current_corners"].get("stretch") is True
+    assert project.rows()["supply_current_corners"].get("stretch") is True
     names = [corner["name"] for corner in crossings.CROSSINGS]
     assert len(names) == len(set(names))
     hot = next(corner for corner in crossings.CROSSINGS if corner["name"] == "ff_hot_1v62_rc_low")

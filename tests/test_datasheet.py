@@ -112,7 +112,7 @@ def test_limits_and_worst_values():
 def test_datasheet_quotes_the_test_program_limits():
     print("datasheet: checking the production test table against LIMITS")
     text = (ROOT / "doc" / "datasheet.md").read_text()
-    for limit in tester.LIMITS:
+    for limit in tester.limits():
         assert f"| {limit.mode} | {limit.figure} | {limit.text()} | {limit.unit} |" in text
 
 

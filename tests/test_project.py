@@ -60,8 +60,8 @@ def test_condition_names_its_passives():
     assert project.resolve("ff", rc="typical").text() == "ff, R and C typical, 27 C, 1.8 V"
     assert project.resolve("ss_cold").stem() == project.resolve("ss", "-40", "1.62").stem() == "ss_rchigh_-40C_1.62V"
     assert project.resolve("ss", "-40", "1.62", "low").stem() == "ss_rclow_-40C_1.62V"
-    assert project.resolve("tt").typical() and not project.resolve("tt", rc="high").typical()
-    assert not project.resolve("ff_cold", "27", "1.8").typical()
+    assert project.resolve("tt").at("tt") and not project.resolve("tt", rc="high").at("tt")
+    assert project.resolve("ss", "125", "1.62").at("ss_hot") and not project.resolve("ff_cold", "27", "1.8").at("ff_cold")
 
 
 @pytest.mark.parametrize("corner, temp, vdd, rc, words", [
@@ -98,3 +98,39 @@ def test_model_lines_match_the_kit_files(passives, parameters, rescap):
     assert f"parameters_res_{parameters}.spice" in names and f"parameters_cap_{parameters}.spice" in names
     assert f"{rescap}.spice" in names and f"{rescap}__lin.spice" in names
     assert ".param mismatch_factor=1" in lines
+
+
+def test_rows_carry_their_source():
+    print("reading the rows of signoff/cesloadbuffer.toml and its locked limits")
+    rows = project.rows()
+    assert rows["pm"]["source"] == "specification" and rows["pm"]["min"] == 45
+    assert rows["tester_current"]["source"] == "project"
+    assert project.rows(ROOT / "signoff" / "budgets.toml")["output_gm"]["source"] == "project"
+    assert project.rows(ROOT / "signoff" / "core.toml")["core_pm"]["source"] == "specification"
+
+
+def test_unknown_row_and_unreadable_configuration_are_one_line(tmp_path):
+    print("asking for a row that no configuration holds, and reading a garbled file")
+    with pytest.raises(project.ProjectError, match="hold no row nokit"):
+        project.row("nokit")
+    garbled = tmp_path / "garbled.toml"
+    garbled.write_text("[[spec]\nname =\n")
+    with pytest.raises(project.ProjectError, match="garbled.toml cannot be read"):
+        project.rows(garbled)
+
+
+@pytest.mark.parametrize("cload, loads", [
+    ("1n", [1.0]), (["1.3n", "0.7n", "1n"], [0.7, 1.0, 1.3]), (["0.1n", "0.3n"], [0.1, 0.3]),
+])
+def test_loads_of_a_row_are_in_nanofarads(cload, loads):
+    print(f"reading the loads {cload}")
+    assert project.loads_nf({"name": "pm", "at": {"cload": cload}}) == loads
+
+
+@pytest.mark.parametrize("row, words", [
+    ({"name": "noise"}, "row noise names no load"),
+    ({"name": "pm", "at": {"cload": "100p"}}, "load '100p' is not in nF"),
+])
+def test_row_without_loads_in_nanofarads_is_refused(row, words):
+    with pytest.raises(project.ProjectError, match=words):
+        project.loads_nf(row)

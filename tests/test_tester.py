@@ -61,6 +61,46 @@ def test_limits_table_bounds_every_figure():
     assert tester.limits_of("bias")[0].text() == "3 to 8"
 
 
+def test_every_limit_is_read_from_its_row():
+    print("comparing each limit with its row in the sign-off configuration")
+    rows = project.rows()
+    for figure, limit in zip(tester.FIGURES, tester.limits()):
+        row = rows[figure.row]
+        assert (limit.low, limit.high, limit.unit) == (row.get("min"), row.get("max"), row["unit"])
+        assert limit.corners == tuple(row.get("corners", ()))
+    assert {figure.row for figure in tester.FIGURES} == {
+        "function", "supply_current", "tester_current_off", "iddq", "iddq_out", "tester_current"}
+    assert next(limit for limit in tester.limits() if limit.name == "supply_ma").corners == ("tt",)
+
+
+def test_readme_names_the_row_of_every_figure():
+    print("checking the README's window table against the figures' rows")
+    section = (ROOT / "README.md").read_text().split("## Test program", 1)[1].split("\n## ", 1)[0]
+    starts = tuple(f"| {mode} |" for mode in tester.MODES)
+    rows = [line.split(" | ") for line in section.splitlines() if line.startswith(starts)]
+    assert [(cells[0][2:], cells[-1][:-2]) for cells in rows] == [(figure.mode, figure.row) for figure in tester.FIGURES]
+
+
+@pytest.mark.parametrize("change, words", [
+    (lambda rows: rows.pop("iddq_out"),
+     "no row iddq_out for the output voltage 8 us after the frame in cesloadbuffer.toml or its includes"),
+    (lambda rows: rows["function"].update(unit="uV"), "row function is in uV, but the tester prints track_0v4_mv in mV"),
+    (lambda rows: [rows["tester_current"].pop(key) for key in ("min", "max")], "row tester_current has no limit"),
+])
+def test_missing_or_wrong_row_breaks_the_run(monkeypatch, capsys, tmp_path, change, words):
+    print(f"running with a configuration where {words}")
+    rows = project.rows()
+    change(rows)
+    monkeypatch.setattr(project, "rows", lambda: rows)
+    tester.limits.cache_clear()
+    try:
+        status, out, err = run_on_log(monkeypatch, capsys, tmp_path, ["--mode", "normal"], case("tester_normal.log"))
+    finally:
+        tester.limits.cache_clear()
+    assert status == tester.BROKEN and out == ""
+    assert err == f"cesloadbuffer.tester: {words}\n"
+
+
 @pytest.mark.parametrize("mode", tester.MODES)
 def test_good_log_passes(monkeypatch, capsys, tmp_path, mode):
     print(f"judging the {mode} log")
@@ -79,7 +119,7 @@ def test_figure_outside_its_limit_fails(monkeypatch, capsys, tmp_path):
     status, out, _ = run_on_log(monkeypatch, capsys, tmp_path, ["--mode", "normal"], log)
     assert status == tester.FAILED
     row = next(line for line in out.splitlines() if line.startswith("supply current"))
-    assert row.split()[2:] == ["1.250", "mA", "at", "most", "1.2", "at", "typical", "FAIL"]
+    assert row.split()[2:] == ["1.250", "mA", "at", "most", "1.2", "at", "tt", "FAIL"]
     assert out.splitlines()[-1] == "normal mode: FAIL (1 of 5 figures)"
 
 
@@ -100,7 +140,7 @@ def test_supply_current_is_judged_at_typical_alone(monkeypatch, capsys, tmp_path
     status, out, _ = run_on_log(monkeypatch, capsys, tmp_path, ["--mode", "normal", "--temp", "125"], log)
     assert status == tester.PASSED
     row = next(line for line in out.splitlines() if line.startswith("supply current"))
-    assert row.endswith("at typical  not judged")
+    assert row.endswith("at tt  not judged")
     assert out.splitlines()[-1] == "normal mode: PASS"
 
     # The tracking limit still holds away from typical

@@ -163,21 +163,21 @@ The test program runs the whole IP on transistors as a production tester drives 
 
 The deck ramps vdd in 1 us with rst_n low and releases rst_n at 2 us. The mode's frame (benches/tm_frame.inc) starts at 2.5 us, so the mode is loaded at 10 us. Every digital pin is driven through 1 kOhm with 1 ns edges, the input through 50 Ohm, and ibias_tp is held at 0.9 V through 1 kOhm. The output drives 1 nF in parallel with 25 kOhm. Each figure is the average over a window of the transient:
 
-| Mode | Figure | Window (us) | Limit | Unit |
-|---|---|---|---|---|
-| normal | tracking error, abs(out - inp), input at 0.4 V | 20 to 26 | at most 4 | mV |
-| normal | tracking error, input at 0.2 V | 28 to 34 | at most 4 | mV |
-| normal | tracking error, input at 0.6 V | 36 to 42 | at most 4 | mV |
-| normal | supply current, input at 0.4 V | 20 to 26 | at most 1.2 | mA |
-| normal | tester-pin current | 20 to 26 | at most 0.1 | uA |
-| iddq | supply current | 48 to 50 | at most 5 | uA |
-| iddq | output voltage | 17.5 to 18.5 | at most 20 | mV |
-| bias | tester-pin current | 20 to 26 | 3 to 8 | uA |
-| bias | tracking error, input at 0.4 V | 20 to 26 | at most 4 | mV |
+| Mode | Figure | Window (us) | Row |
+|---|---|---|---|
+| normal | tracking error, abs(out - inp), input at 0.4 V | 20 to 26 | function |
+| normal | tracking error, input at 0.2 V | 28 to 34 | function |
+| normal | tracking error, input at 0.6 V | 36 to 42 | function |
+| normal | supply current, input at 0.4 V | 20 to 26 | supply_current |
+| normal | tester-pin current | 20 to 26 | tester_current_off |
+| iddq | supply current | 48 to 50 | iddq |
+| iddq | output voltage, abs(out) | 17.5 to 18.5 | iddq_out |
+| bias | tester-pin current | 20 to 26 | tester_current |
+| bias | tracking error, input at 0.4 V | 20 to 26 | function |
 
-The limits are kept in one table, LIMITS in cesloadbuffer/tester.py. After the bias starts and after each input step, the DFC filter rings with a period of about 6 us, so each window of the normal and bias modes spans one period and starts at least 2 us after a step. The IDDQ mode reads out 8 us after the frame loads the mode, where the hold has taken it to vss and the load alone would leave about 0.29 V, so a part whose hold is open fails. Its supply current is read at 48 to 50 us, once the output and the supply have settled.
+The program reads each limit from the row named in the table, in signoff/cesloadbuffer.limits.toml (the specification's rows) or signoff/cesloadbuffer.toml (the design targets), so it judges by the same limits as sign-off. doc/datasheet.md (Production test) lists them. After the bias starts and after each input step, the DFC filter rings with a period of about 6 us, so each window of the normal and bias modes spans one period and starts at least 2 us after a step. The IDDQ mode reads out 8 us after the frame loads the mode, where the hold has taken it to vss and the load alone would leave about 0.29 V, so a part whose hold is open fails. Its supply current is read at 48 to 50 us, once the output and the supply have settled.
 
-The supply current's limit holds at the typical condition (tt, R and C typical, 27 C, 1.8 V), as in the specification, so at any other condition the program prints that figure as not judged. On the schematic it reaches 1.265 mA at ss, 1.62 V and 125 C, as doc/design_notes.md (Test program) explains. Every other limit is judged at every condition.
+The supply current's row holds at the corner tt alone (tt, R and C typical, 27 C, 1.8 V), as in the specification, so at any other condition the program prints that figure as not judged. On the schematic it reaches 1.265 mA at ss, 1.62 V and 125 C, as doc/design_notes.md (Test program) explains. Every other limit is judged at every condition.
 
 The table at tt, 27 C and 1.8 V for the normal mode reads, in the CI run at 85af0b7:
 
@@ -197,7 +197,7 @@ The table goes to stdout, and progress and errors go to stderr. Any status other
 | 0 | every figure was read and passes |
 | 1 | every figure was read, and at least one is outside its limit (FAIL) |
 | 2 | wrong command line: unknown mode, corner or R and C, temperature or supply out of range |
-| 3 | the test could not be run or read: ngspice, the PDK or the gate netlist is missing, ngspice exited with an error, or the log lacks a figure, holds a garbled or non-finite one, reports an error or stops before the end of the transient |
+| 3 | the test could not be run or read: ngspice, the PDK, the gate netlist or a limit's row is missing, ngspice exited with an error, or the log lacks a figure, holds a garbled or non-finite one, reports an error or stops before the end of the transient |
 
 At tt a mode takes 5 to 6 s on one core.
 

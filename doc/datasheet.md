@@ -124,14 +124,14 @@ The table below is written by `make datasheet` (cesloadbuffer/datasheet.py) from
 
 ## Production test
 
-`python3 -m cesloadbuffer.tester --mode normal|iddq|bias` runs the whole IP on transistors, with the controller as its gate netlist, and prints each figure with its limit and PASS or FAIL. README.md gives its options, its windows and its exit status. These are its limits, from LIMITS in cesloadbuffer/tester.py:
+`python3 -m cesloadbuffer.tester --mode normal|iddq|bias` runs the whole IP on transistors, with the controller as its gate netlist, and prints each figure with its limit and PASS or FAIL. README.md gives its options, its windows and its exit status. It reads its limits from the same rows as sign-off:
 
 | Mode | Figure | Limit | Unit |
 |---|---|---|---|
 | normal | tracking error at 0.4 V | at most 4 | mV |
 | normal | tracking error at 0.2 V | at most 4 | mV |
 | normal | tracking error at 0.6 V | at most 4 | mV |
-| normal | supply current | at most 1.2 at typical | mA |
+| normal | supply current | at most 1.2 at tt | mA |
 | normal | tester-pin current | at most 0.1 | uA |
 | iddq | supply current (IDDQ) | at most 5 | uA |
 | iddq | output voltage 8 us after the frame | at most 20 | mV |
