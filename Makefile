@@ -49,15 +49,17 @@ noise: tools logic
 # Plots for the documents, at the typical corner
 plots: tools logic
 	@$(PYTHON) -m cesloadbuffer.sim sim --plot doc/plots/tt
+	@$(PYTHON) -m cesloadbuffer.sim sim --light-load --plot doc/plots/tt_light
 	@$(PYTHON) -m cesloadbuffer.sim noise --plot doc/plots/tt_noise.png
 
-# Test program in each mode at one corner
-# Run every mode even after a failure, so that the log holds all three tables.
+# Test program in each mode at one corner, and normal mode in the light range
+# Run every mode even after a failure, so that the log holds all four tables.
 tester: tools logic
 	@status=0; \
 	for mode in normal iddq bias; do \
 	  $(PYTHON) -m cesloadbuffer.tester --mode $$mode $(CONDITION) || status=1; \
 	done; \
+	$(PYTHON) -m cesloadbuffer.tester --mode normal --light-load $(CONDITION) || status=1; \
 	exit $$status
 
 # Datasheet and README tables from the last sign-off run in build/signoff

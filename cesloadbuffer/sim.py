@@ -11,6 +11,8 @@ from cesloadbuffer.project import ProjectError
 from cesloadbuffer.spice import SpiceError
 
 PLOT_LOADS = ("0.7n", "1n", "1.3n")
+LIGHT_PLOT_LOADS = ("0.1n", "0.3n")
+LIGHT_LOAD = "0.1n"
 
 
 class SimulationError(Exception):
@@ -66,34 +68,40 @@ def run_folder(job, condition):
     return project.ROOT / "build" / "sim" / (stem if job == "sim" else f"{job}_{stem}")
 
 
-def simulate(condition, plot=""):
-    folder = run_folder("sim", condition)
+def simulate(condition, plot="", light=False):
+    folder = run_folder("light" if light else "sim", condition)
     figures = {}
 
+    # Range pin and load
+    # light_load high opens Cm1b for loads of 0.1 to 0.3 nF, so that range
+    # runs into 0.1 nF.
+    ranged = {"light_load": 1, "cload": LIGHT_LOAD} if light else {}
+
     # Operating point of the output stage
-    text = run_bench("operating_point", folder, condition)
+    text = run_bench("operating_point", folder, condition, ranged)
     figures |= printed(text, ["iq_ma", "gm3_ms", "gmf2_ms", "gm_out_ms"])
 
-    # Loop gain at mid range and 1 nF
-    run_bench("stability", folder, condition)
+    # Loop gain at mid range and the range's load
+    run_bench("stability", folder, condition, ranged)
     figures |= post.stability(folder)
 
     # Step response
-    run_bench("settling", folder, condition)
+    run_bench("settling", folder, condition, ranged)
     figures |= post.settling(folder)
 
     # Supply current
-    text = run_bench("current", folder, condition)
+    text = run_bench("current", folder, condition, ranged)
     figures |= printed(text, ["idd_ma"])
 
     if plot:
+        title = f"light_load high, schematic, {condition.text()}" if light else f"schematic, {condition.text()}"
         loops = {}
-        for load in PLOT_LOADS:
+        for load in LIGHT_PLOT_LOADS if light else PLOT_LOADS:
             load_folder = folder / f"loop_{load}"
-            run_bench("stability", load_folder, condition, {"cload": load})
+            run_bench("stability", load_folder, condition, ranged | {"cload": load})
             loops[load] = load_folder / "loopgain.txt"
-        plot_loop(loops, Path(f"{plot}_loop.png"), condition.text())
-        plot_step(folder, Path(f"{plot}_step.png"), condition.text())
+        plot_loop(loops, Path(f"{plot}_loop.png"), title)
+        plot_step(folder, Path(f"{plot}_step.png"), title, (LIGHT_LOAD if light else "1n").replace("n", " nF"))
     return figures
 
 
@@ -103,7 +111,7 @@ def noise(condition, plot):
     figures = post.noise(folder)
     if plot:
         frequency, density = measure.read_wrdata(folder / "noise.txt", min_rows=10).values()
-        plot_noise(frequency, density, Path(plot), condition.text())
+        plot_noise(frequency, density, Path(plot), f"schematic, {condition.text()}")
     return figures
 
 
@@ -130,7 +138,7 @@ def plot_loop(loops, path, condition):
         phase.semilogx(frequency, measure.unwrapped_phase_deg(loopgain))
     gain.axhline(0, color="gray", linewidth=0.8)
     gain.set_ylabel("Loop gain (dB)")
-    gain.set_title(f"cesloadbuffer loop gain, schematic, {condition}", fontsize=9)
+    gain.set_title(f"cesloadbuffer loop gain, {condition}", fontsize=9)
     gain.legend(fontsize=8)
     phase.axhline(-180, color="gray", linewidth=0.8)
     phase.set_ylabel("Phase (deg)")
@@ -140,14 +148,14 @@ def plot_loop(loops, path, condition):
     save(figure, path)
 
 
-def plot_step(folder, path, condition):
+def plot_step(folder, path, condition, load):
     columns = measure.read_wrdata(folder / "step.txt", ["v(inp)", "v(out)"], min_rows=100)
     figure, axes = pyplot().subplots(figsize=(6, 3.4), dpi=100)
     axes.plot(columns.scale * 1e6, columns["v(inp)"], label="inp", linewidth=0.8)
     axes.plot(columns.scale * 1e6, columns["v(out)"], label="out")
     axes.set_xlabel("Time (us)")
     axes.set_ylabel("Voltage (V)")
-    axes.set_title(f"cesloadbuffer 0.4 V steps into 1 nF, schematic, {condition}", fontsize=9)
+    axes.set_title(f"cesloadbuffer 0.4 V steps into {load}, {condition}", fontsize=9)
     axes.legend()
     axes.grid(True, linewidth=0.3)
     save(figure, path)
@@ -159,7 +167,7 @@ def plot_noise(frequency, density, path, condition):
     axes.axhline(project.row("noise")["max"], color="gray", linestyle="--", linewidth=0.8)
     axes.set_xlabel("Frequency (Hz)")
     axes.set_ylabel("Input noise (nV/rtHz)")
-    axes.set_title(f"cesloadbuffer input-referred noise, schematic, {condition}", fontsize=9)
+    axes.set_title(f"cesloadbuffer input-referred noise, {condition}", fontsize=9)
     axes.grid(True, which="both", linewidth=0.3)
     save(figure, path)
 
@@ -177,21 +185,25 @@ def main(arguments):
     parser.add_argument("--temp")
     parser.add_argument("--vdd")
     parser.add_argument("--rc")
+    parser.add_argument("--light-load", action="store_true")
     parser.add_argument("--plot", default="")
     options = parser.parse_args(arguments)
 
     # Check the command line
     try:
+        if options.light_load and options.job != "sim":
+            raise ProjectError("--light-load runs the sim job alone")
         condition = project.resolve(options.corner, options.temp, options.vdd, options.rc)
     except ProjectError as error:
         print(f"cesloadbuffer.sim: {error}", file=sys.stderr)
         return 2
-    print(f"cesloadbuffer.sim: {options.job} at {condition.text()}", file=sys.stderr, flush=True)
+    ranged = " with light_load high" if options.light_load else ""
+    print(f"cesloadbuffer.sim: {options.job} at {condition.text()}{ranged}", file=sys.stderr, flush=True)
 
     try:
         project.need_tools()
         if options.job == "sim":
-            figures = simulate(condition, options.plot)
+            figures = simulate(condition, options.plot, options.light_load)
         else:
             figures = noise(condition, options.plot)
     except (ProjectError, SpiceError, SimulationError, MeasurementError) as error:

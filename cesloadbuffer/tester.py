@@ -162,12 +162,26 @@ print pin_ua track_0v4_mv
 }
 
 
-def deck(mode, condition):
+# Level of light_load and the load capacitance of each range
+RANGES = {False: ("low", "1n"), True: ("high", "0.1n")}
+
+
+def range_text(light):
+    level, load = RANGES[light]
+    return f"light_load {level}, {load[:-1]} nF and 25 kOhm"
+
+
+def title(mode, light):
+    return f"cesloadbuffer tester, {mode} mode" + (", light_load high" if light else "")
+
+
+def deck(mode, condition, light=False):
     plan = PLANS[mode]
     code1, code0 = plan["code"]
+    level, load = RANGES[light]
     models = "\n".join(project.model_lines(condition.process, condition.passives))
     return f"""\
-* cesloadbuffer tester, {mode} mode
+* {title(mode, light)}
 {models}
 .include {project.ROOT}/cells/cesloadbuffer.spice
 .include {project.ROOT}/build/tm_ctrl_gates.spice
@@ -196,11 +210,11 @@ rin vin inp 50
 vtp tp 0 pwl(0 0 1u 0.9)
 rtp ibias_tp tp 1k
 
-* Range pin, normal range
-vll light_load 0 0
+* Range pin, tied {level}
+ell light_load 0 vdd 0 {int(light)}
 
 xdut vdd 0 inp out out tm_clk tm_din tm_latch rst_n ibias_tp light_load cesloadbuffer
-cl out 0 1n
+cl out 0 {load}
 rl out 0 25k
 
 .control
@@ -222,8 +236,8 @@ echo "{END_MARK}"
 
 # Run
 
-def run_folder(mode, condition):
-    return project.ROOT / "build" / "tester" / f"{mode}_{condition.stem()}"
+def run_folder(mode, condition, light=False):
+    return project.ROOT / "build" / "tester" / f"{mode}{'_light' if light else ''}_{condition.stem()}"
 
 
 def run_ngspice(folder, text):
@@ -236,14 +250,14 @@ FIGURE_LINE = re.compile(r"(\w+)\s*=\s*(.*)")
 NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?")
 
 
-def parse_log(text, mode):
+def parse_log(text, mode, light=False):
     """Every figure of the mode from an ngspice log, or TesterError."""
     lines = text.splitlines()
 
-    # Check that the log is of this mode and ran through
-    title = f"Circuit: * cesloadbuffer tester, {mode} mode"
-    if not any(line.strip() == title for line in lines):
-        raise TesterError(f"the log is not of a {mode} run (no line '{title}')")
+    # Check that the log is of this mode and range and ran through
+    circuit = f"Circuit: * {title(mode, light)}"
+    if not any(line.strip() == circuit for line in lines):
+        raise TesterError(f"the log is not of a {mode} run with {range_text(light)} (no line '{circuit}')")
     errors = spice.error_lines(text)
     if errors:
         raise TesterError(f"ngspice reported '{errors[0]}'")
@@ -284,13 +298,13 @@ def judge(mode, figures, condition):
             for limit in limits_of(mode)]
 
 
-def table(mode, condition, results):
+def table(mode, condition, results, light=False):
     rows = [("Figure", "Value", "Unit", "Limit", "Result")]
     for limit, value, passed in results:
         result = {True: "PASS", False: "FAIL", None: "not judged"}[passed]
         rows.append((limit.figure, f"{value:.{limit.decimals}f}", limit.unit, limit.text(), result))
     widths = [max(len(row[column]) for row in rows) for column in range(5)]
-    lines = [f"cesloadbuffer tester, {mode} mode, {condition}"]
+    lines = [f"cesloadbuffer tester, {mode} mode, {range_text(light)}, {condition}"]
     for row in rows:
         cells = [row[0].ljust(widths[0]), row[1].rjust(widths[1]), row[2].ljust(widths[2]),
                  row[3].ljust(widths[3]), row[4]]
@@ -308,12 +322,19 @@ def main(arguments):
     parser.add_argument("--temp")
     parser.add_argument("--vdd")
     parser.add_argument("--rc")
+    parser.add_argument("--light-load", action="store_true")
     options = parser.parse_args(arguments)
+    light = options.light_load
 
     # Check the command line
+    # The light range is a normal-mode test alone: into 0.1 nF the load by
+    # itself would take out under the IDDQ limit, so the screen would pass a
+    # part whose hold is open.
     try:
         if options.mode not in MODES:
             raise ProjectError(f"unknown mode {options.mode!r}; allowed: {', '.join(MODES)}")
+        if light and options.mode != "normal":
+            raise ProjectError(f"--light-load runs normal mode alone, not {options.mode} mode")
         condition = project.resolve(options.corner, options.temp, options.vdd, options.rc)
     except ProjectError as error:
         print(f"{PROGRAM}: {error}", file=sys.stderr)
@@ -324,18 +345,18 @@ def main(arguments):
     try:
         limits()
         project.need_tools()
-        folder = run_folder(options.mode, condition)
-        print(f"{PROGRAM}: running {options.mode} mode at {condition.text()} in {folder.relative_to(project.ROOT)}",
-              file=sys.stderr, flush=True)
-        text = run_ngspice(folder, deck(options.mode, condition))
-        figures = parse_log(text, options.mode)
+        folder = run_folder(options.mode, condition, light)
+        print(f"{PROGRAM}: running {options.mode} mode with {range_text(light)} at {condition.text()} "
+              f"in {folder.relative_to(project.ROOT)}", file=sys.stderr, flush=True)
+        text = run_ngspice(folder, deck(options.mode, condition, light))
+        figures = parse_log(text, options.mode, light)
     except (ProjectError, SpiceError, TesterError) as error:
         print(f"{PROGRAM}: {error}", file=sys.stderr)
         return BROKEN
     print(f"{PROGRAM}: {options.mode} mode ran in {time.monotonic() - started:.0f} s", file=sys.stderr)
 
     results = judge(options.mode, figures, condition)
-    print(table(options.mode, condition.text(), results))
+    print(table(options.mode, condition.text(), results, light))
     return FAILED if any(passed is False for _, _, passed in results) else PASSED
 
 

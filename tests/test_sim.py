@@ -60,6 +60,47 @@ def test_wrong_command_line_exits_with_status_2_and_one_line(capsys):
     assert exit.value.code == 2
     assert capsys.readouterr().err.count("\n") == 1
 
+    print("running noise with --light-load")
+    capsys.readouterr()
+    assert sim.main(["noise", "--light-load"]) == 2
+    out, err = capsys.readouterr()
+    assert out == "" and err == "cesloadbuffer.sim: --light-load runs the sim job alone\n"
+
+
+@pytest.mark.parametrize("light, folder, parameters", [
+    (False, "tt_rctypical_27C_1.8V", {}),
+    (True, "light_tt_rctypical_27C_1.8V", {"light_load": 1, "cload": "0.1n"}),
+])
+def test_light_load_ties_the_pin_high_into_0_1_nf(monkeypatch, light, folder, parameters):
+    print(f"running sim with light_load {'high' if light else 'low'} on recorded benches")
+    runs = []
+    monkeypatch.setattr(sim, "run_bench", lambda bench, where, condition, given=None: runs.append(
+        (bench, where, given or {})) or PRINTED)
+    monkeypatch.setattr(post, "stability", lambda where: {"ugb_hz": 1e6})
+    monkeypatch.setattr(post, "settling", lambda where: {"settle_us": 1.0})
+    sim.simulate(project.resolve("tt"), light=light)
+    assert [bench for bench, _, _ in runs] == ["operating_point", "stability", "settling", "current"]
+    assert all(where == project.ROOT / "build" / "sim" / folder for _, where, _ in runs)
+    assert all(given == parameters for _, _, given in runs)
+
+
+def test_light_deck_sets_the_pin_and_load_last(monkeypatch, tmp_path):
+    print("writing the stability deck with light_load = 1 into 0.1 nF")
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    lines = sim.deck_for("stability", project.resolve("tt"), {"light_load": 1, "cload": "0.1n"}).splitlines()
+    assert lines[-5:] == [".param light_load=1", ".param cload=0.1n", ".temp 27", ".param vdd=1.8", ".end"]
+    assert "ell light_load 0 vdd 0 {light_load}" in lines
+
+
+def test_make_runs_the_light_range_in_the_tester_and_the_plots():
+    print("make -n tester plots")
+    environment = {name: value for name, value in os.environ.items() if name not in ("TEMP", "VDD", "RC", "CORNER")}
+    run = subprocess.run(["make", "-n", "--no-print-directory", "tester", "plots"], cwd=ROOT, env=environment,
+                         capture_output=True, text=True)
+    assert run.returncode == 0, run.stderr
+    assert "cesloadbuffer.tester --mode normal --light-load --corner tt || status=1" in run.stdout
+    assert "cesloadbuffer.sim sim --light-load --plot doc/plots/tt_light\n" in run.stdout
+
 
 # Figures that the operating-point and current benches print on stdout
 PRINTED = "iq_ma = 0.65\ngm3_ms = 10\ngmf2_ms = 9\ngm_out_ms = 19\nidd_ma = 1.03\n"

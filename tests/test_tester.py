@@ -13,6 +13,9 @@ from cesloadbuffer import project, spice, tester
 ROOT = Path(__file__).parent.parent
 CASES = ROOT / "tests" / "cases"
 SUPPLY_LINE = "supply_ma = 1.027875e+00"
+NORMAL_RANGE = "light_load low, 1 nF and 25 kOhm"
+LIGHT_RANGE = "light_load high, 0.1 nF and 25 kOhm"
+TYPICAL = "tt, R and C typical, 27 C, 1.8 V"
 
 
 def case(name):
@@ -107,7 +110,7 @@ def test_good_log_passes(monkeypatch, capsys, tmp_path, mode):
     status, out, err = run_on_log(monkeypatch, capsys, tmp_path, ["--mode", mode], case(f"tester_{mode}.log"))
     assert status == tester.PASSED, err
     lines = out.splitlines()
-    assert lines[0] == f"cesloadbuffer tester, {mode} mode, tt, R and C typical, 27 C, 1.8 V"
+    assert lines[0] == f"cesloadbuffer tester, {mode} mode, {NORMAL_RANGE}, {TYPICAL}"
     assert len(lines) == len(tester.limits_of(mode)) + 3
     assert all(line.endswith("PASS") for line in lines[2:])
     assert "FAIL" not in out
@@ -198,6 +201,8 @@ def test_faulty_log_names_its_fault(old, new, words):
     (["--mode", "normal", "--corner", "ss_hot", "--temp", "130"], "allowed: -40 to 125"),
     (["--mode", "iddq", "--temp", "150"], "allowed: -40 to 125"),
     (["--mode", "bias", "--vdd", "2.5"], "allowed: 1.62 to 1.98"),
+    (["--mode", "iddq", "--light-load"], "--light-load runs normal mode alone, not iddq mode"),
+    (["--mode", "bias", "--light-load"], "--light-load runs normal mode alone, not bias mode"),
 ])
 def test_wrong_command_line_fails_with_one_line(capsys, arguments, words):
     print(f"running with {' '.join(arguments)}")
@@ -293,8 +298,9 @@ def test_corner_sets_the_title_deck_and_folder(monkeypatch, capsys, tmp_path, ar
     capsys.readouterr()
     assert tester.main(["--mode", "bias", *arguments]) == tester.PASSED
     out, err = capsys.readouterr()
-    assert out.splitlines()[0] == f"cesloadbuffer tester, bias mode, {title}"
-    assert err.startswith(f"cesloadbuffer.tester: running bias mode at {title} in build/tester/{folder}\n")
+    assert out.splitlines()[0] == f"cesloadbuffer tester, bias mode, {NORMAL_RANGE}, {title}"
+    assert err.startswith(f"cesloadbuffer.tester: running bias mode with {NORMAL_RANGE} at {title} "
+                          f"in build/tester/{folder}\n")
 
     where, text = decks[0]
     assert where == project.ROOT / "build" / "tester" / folder
@@ -308,3 +314,53 @@ def test_supply_current_is_not_judged_away_from_typical_passives(monkeypatch, ca
     status, out, _ = run_on_log(monkeypatch, capsys, tmp_path, ["--mode", "normal", "--rc", "high"], log)
     assert status == tester.PASSED
     assert next(line for line in out.splitlines() if line.startswith("supply current")).endswith("not judged")
+
+
+def test_light_range_log_is_read_and_judged_by_the_same_rows(monkeypatch, capsys, tmp_path):
+    print("judging the light-range log of normal mode")
+    figures = tester.parse_log(case("tester_normal_light.log"), "normal", light=True)
+    assert set(figures) == {limit.name for limit in tester.limits_of("normal")}
+    status, out, err = run_on_log(monkeypatch, capsys, tmp_path, ["--mode", "normal", "--light-load"],
+                                  case("tester_normal_light.log"))
+    assert status == tester.PASSED, err
+    lines = out.splitlines()
+    assert lines[0] == f"cesloadbuffer tester, normal mode, {LIGHT_RANGE}, {TYPICAL}"
+    assert err.startswith(f"cesloadbuffer.tester: running normal mode with {LIGHT_RANGE} at {TYPICAL} "
+                          "in build/tester/normal_light_tt_rctypical_27C_1.8V\n")
+
+    # Each figure keeps the normal range's limit
+    for limit, line in zip(tester.limits_of("normal"), lines[2:-1]):
+        cells = [cell.strip() for cell in line.split("  ") if cell.strip()]
+        assert (cells[0], cells[-2], cells[-1]) == (limit.figure, limit.text(), "PASS")
+
+
+def test_light_range_tracking_outside_its_limit_fails(monkeypatch, capsys, tmp_path):
+    print("judging a tracking error of 5 mV at 0.2 V in the light range")
+    log = with_figure(case("tester_normal_light.log"), "track_0v2_mv", "5.0")
+    status, out, _ = run_on_log(monkeypatch, capsys, tmp_path, ["--mode", "normal", "--light-load"], log)
+    assert status == tester.FAILED
+    row = next(line for line in out.splitlines() if line.startswith("tracking error at 0.2 V"))
+    assert row.split()[-4:] == ["at", "most", "4", "FAIL"]
+    assert out.splitlines()[-1] == "normal mode: FAIL (1 of 5 figures)"
+
+
+@pytest.mark.parametrize("log, light, words", [
+    ("tester_normal.log", True, "not of a normal run with light_load high, 0.1 nF and 25 kOhm"),
+    ("tester_normal_light.log", False, "not of a normal run with light_load low, 1 nF and 25 kOhm"),
+])
+def test_log_of_the_other_range_is_refused(log, light, words):
+    print(f"reading {log} as a run with light_load {'high' if light else 'low'}")
+    with pytest.raises(tester.TesterError, match=words):
+        tester.parse_log(case(log), "normal", light)
+
+
+@pytest.mark.parametrize("light, tie, load", [(False, "ell light_load 0 vdd 0 0", "cl out 0 1n"),
+                                              (True, "ell light_load 0 vdd 0 1", "cl out 0 0.1n")])
+def test_deck_ties_the_range_pin_and_loads_out(monkeypatch, tmp_path, light, tie, load):
+    print(f"writing a normal deck with light_load {'high' if light else 'low'}")
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    lines = tester.deck("normal", project.resolve("tt"), light).splitlines()
+    assert lines[0] == "* cesloadbuffer tester, normal mode" + (", light_load high" if light else "")
+    assert {tie, load, "rl out 0 25k"} <= set(lines)
+    assert sum(line.startswith(("vll ", "ell ")) for line in lines) == 1
+    assert sum(line.startswith("cl ") for line in lines) == 1

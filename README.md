@@ -150,18 +150,19 @@ Run the tests and sign-off as CI does:
 
     make test
 
-`make test` builds everything from source, the core's layout included, runs the measurement tests (pytest), the logic checks and the test program in its three modes at tt, and runs `signoff run` on each configuration in signoff/: cesloadbuffer.toml (every locked row on the whole IP with the extracted core), core.toml (the drawn core alone, with DRC, the match and core_pm) and budgets.toml (device figures on the core's schematic). `.ci/run` installs what it needs, calls `make test` and prints signoff/pending.
+`make test` builds everything from source, the core's layout included, runs the measurement tests (pytest), the logic checks and the test program in its three modes and the light range at tt, and runs `signoff run` on each configuration in signoff/: cesloadbuffer.toml (every locked row on the whole IP with the extracted core), core.toml (the drawn core alone, with DRC, the match and core_pm) and budgets.toml (device figures on the core's schematic). `.ci/run` installs what it needs, calls `make test` and prints signoff/pending.
 
 ## Test program
 
 The test program runs the whole IP on transistors as a production tester drives it, and judges each figure against its datasheet limit. Its deck holds the schematic netlists of the core, bias and testmode, the controller as its gate netlist (build/tm_ctrl_gates.spice from `make logic`) and the kit's models at the chosen corner. Run one mode, or all three in turn:
 
     python3 -m cesloadbuffer.tester --mode normal|iddq|bias [--corner tt] [--temp 27] [--vdd 1.8] [--rc typical]
+    python3 -m cesloadbuffer.tester --mode normal --light-load [--corner tt] ...
     make tester CORNER=ss_hot
 
---corner, --temp, --vdd and --rc take the corners and values of `make sim` (CORNER, TEMP, VDD and RC above). Each run writes its deck (tester.sp), .spiceinit and ngspice log (tester.log) into its own folder, build/tester/MODE_PROCESS_rcRC_TEMPC_VDDV (for example build/tester/iddq_tt_rctypical_27C_1.8V), so a locked corner and the same condition given as a process share one folder. `make test` runs the three modes at tt.
+--corner, --temp, --vdd and --rc take the corners and values of `make sim` (CORNER, TEMP, VDD and RC above). --light-load runs normal mode in the light range, with light_load tied high and 0.1 nF with 25 kOhm in place of 1 nF. It is refused in the other modes, because into 0.1 nF the load alone would take out below the IDDQ limit and the screen could not find an open hold. Each run writes its deck (tester.sp), .spiceinit and ngspice log (tester.log) into its own folder, build/tester/MODE_PROCESS_rcRC_TEMPC_VDDV (for example build/tester/iddq_tt_rctypical_27C_1.8V, or normal_light_tt_rctypical_27C_1.8V for the light range), so a locked corner and the same condition given as a process share one folder. `make tester` runs the three modes and then normal mode with --light-load, and `make test` runs them at tt.
 
-The deck ramps vdd in 1 us with rst_n low and releases rst_n at 2 us. The mode's frame (benches/tm_frame.inc) starts at 2.5 us, so the mode is loaded at 10 us. Every digital pin is driven through 1 kOhm with 1 ns edges, the input through 50 Ohm, and ibias_tp is held at 0.9 V through 1 kOhm. The output drives 1 nF in parallel with 25 kOhm. Each figure is the average over a window of the transient:
+The deck ramps vdd in 1 us with rst_n low and releases rst_n at 2 us. The mode's frame (benches/tm_frame.inc) starts at 2.5 us, so the mode is loaded at 10 us. Every digital pin is driven through 1 kOhm with 1 ns edges, the input through 50 Ohm, and ibias_tp is held at 0.9 V through 1 kOhm. light_load is tied to vss, or to vdd with --light-load, and the output drives 1 nF (0.1 nF with --light-load) in parallel with 25 kOhm. Each figure is the average over a window of the transient, with the same windows and rows in both ranges:
 
 | Mode | Figure | Window (us) | Row |
 |---|---|---|---|
@@ -179,15 +180,24 @@ The program reads each limit from the row named in the table, in signoff/cesload
 
 The supply current's row holds at the corner tt alone (tt, R and C typical, 27 C, 1.8 V), as in the specification, so at any other condition the program prints that figure as not judged. On the schematic it reaches 1.265 mA at ss, 1.62 V and 125 C, as doc/design_notes.md (Test program) explains. Every other limit is judged at every condition.
 
-The table at tt, 27 C and 1.8 V for the normal mode reads, in the CI run at 85af0b7:
+The first line of the table names the mode, the range, the load and the condition. At tt, 27 C and 1.8 V on the schematic netlists, normal mode prints in each range:
 
-    cesloadbuffer tester, normal mode, tt, R and C typical, 27 C, 1.8 V
-    Figure                    Value  Unit  Limit                   Result
-    tracking error at 0.4 V   0.080  mV    at most 4               PASS
-    tracking error at 0.2 V   0.084  mV    at most 4               PASS
-    tracking error at 0.6 V   0.130  mV    at most 4               PASS
-    supply current            1.038  mA    at most 1.2 at typical  PASS
-    tester-pin current       0.0000  uA    at most 0.1             PASS
+    cesloadbuffer tester, normal mode, light_load low, 1 nF and 25 kOhm, tt, R and C typical, 27 C, 1.8 V
+    Figure                    Value  Unit  Limit              Result
+    tracking error at 0.4 V   0.079  mV    at most 4          PASS
+    tracking error at 0.2 V   0.083  mV    at most 4          PASS
+    tracking error at 0.6 V   0.130  mV    at most 4          PASS
+    supply current            1.038  mA    at most 1.2 at tt  PASS
+    tester-pin current       0.0000  uA    at most 0.1        PASS
+    normal mode: PASS
+
+    cesloadbuffer tester, normal mode, light_load high, 0.1 nF and 25 kOhm, tt, R and C typical, 27 C, 1.8 V
+    Figure                    Value  Unit  Limit              Result
+    tracking error at 0.4 V   0.072  mV    at most 4          PASS
+    tracking error at 0.2 V   0.214  mV    at most 4          PASS
+    tracking error at 0.6 V   0.070  mV    at most 4          PASS
+    supply current            1.037  mA    at most 1.2 at tt  PASS
+    tester-pin current       0.0000  uA    at most 0.1        PASS
     normal mode: PASS
 
 The table goes to stdout, and progress and errors go to stderr. Any status other than 0 and 1 comes with one line on stderr that names the fault.
@@ -196,7 +206,7 @@ The table goes to stdout, and progress and errors go to stderr. Any status other
 |---|---|
 | 0 | every figure was read and passes |
 | 1 | every figure was read, and at least one is outside its limit (FAIL) |
-| 2 | wrong command line: unknown mode, corner or R and C, temperature or supply out of range |
+| 2 | wrong command line: unknown mode, corner or R and C, temperature or supply out of range, --light-load outside normal mode |
 | 3 | the test could not be run or read: ngspice, the PDK, the gate netlist or a limit's row is missing, ngspice exited with an error, or the log lacks a figure, holds a garbled or non-finite one, reports an error or stops before the end of the transient |
 
 At tt a mode takes 5 to 6 s on one core.
@@ -244,10 +254,10 @@ step.meta holds `rise_at`, `fall_at` (seconds) and `step_v` (volts), one `key = 
 
 The simulation driver behind `make sim` and `make noise` runs the project's benches on the schematic netlists with the corner's models:
 
-    python3 -m cesloadbuffer.sim sim [--corner ss_cold] [--temp -40] [--vdd 1.62] [--rc high] [--plot STEM]
+    python3 -m cesloadbuffer.sim sim [--corner ss_cold] [--temp -40] [--vdd 1.62] [--rc high] [--light-load] [--plot STEM]
     python3 -m cesloadbuffer.sim noise [--corner tt] [--temp 27] [--vdd 1.8] [--rc typical] [--plot FILE]
 
-The options take the corners and values of `make sim`, and the runs go to build/sim/PROCESS_rcRC_TEMPC_VDDV. With --plot STEM, sim also writes STEM_loop.png (0.7, 1 and 1.3 nF) and STEM_step.png. It needs the controller's gate netlist from `make logic`.
+The options take the corners and values of `make sim`, and the runs go to build/sim/PROCESS_rcRC_TEMPC_VDDV. With --plot STEM, sim also writes STEM_loop.png (0.7, 1 and 1.3 nF) and STEM_step.png. With --light-load, sim runs with light_load = 1 into 0.1 nF in build/sim/light_PROCESS_rcRC_TEMPC_VDDV, and its loop plot holds 0.1 and 0.3 nF. `make plots` writes doc/plots/tt_light_loop.png that way. It needs the controller's gate netlist from `make logic`.
 
 Before each ngspice run the driver removes the files that the bench writes (loopgain.txt, step.txt, step.meta or noise.txt) and its log. A run whose ngspice writes nothing therefore fails with one line on stderr and status 1, rather than printing the figures of the run before. A wrong command line exits with status 2.
 

@@ -138,7 +138,7 @@ The table below is written by `make datasheet` (cesloadbuffer/datasheet.py) from
 | bias | tester-pin current | 3 to 8 | uA |
 | bias | tracking error at 0.4 V | at most 4 | mV |
 
-The supply current's limit holds at tt, 27 C and 1.8 V alone, so the program prints that figure as not judged at any other condition. The IDDQ limit is the specification's at 125 C, and the program judges it at every condition.
+With --light-load the program runs normal mode with light_load high into 0.1 nF and 25 kOhm, against the same limits. The supply current's limit holds at tt, 27 C and 1.8 V alone, so the program prints that figure as not judged at any other condition. The IDDQ limit is the specification's at 125 C, and the program judges it at every condition.
 
 In the same CI run as the characteristics, `make tester` ran the three modes at tt, 27 C and 1.8 V on the schematic netlists with the controller's gate netlist, and every figure passed:
 
