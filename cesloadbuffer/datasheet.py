@@ -18,6 +18,8 @@ CROSSINGS = ROOT / crossings.TABLE
 CURRENT_ROW = "supply_current_corners"
 
 # Rows in print order, with a short name and the source of their figures
+# The name gains "(design target)" for a row of the project's configuration
+# and "(not guaranteed)" for a row that gates nothing, from the row itself.
 ROWS = {
     "ugb": ("unity-gain bandwidth, 1 nF", "extracted"),
     "ugb_light": ("unity-gain bandwidth, light load, 0.1 and 0.3 nF", "extracted"),
@@ -29,37 +31,37 @@ ROWS = {
     "gain_margin_light": ("gain margin, light load, 0.1 and 0.3 nF", "extracted"),
     "settling": ("settling to 1% of a 0.4 V step", "extracted"),
     "settling_light": ("settling to 1% of a 0.4 V step, light load, 0.1 nF", "extracted"),
-    "overshoot": ("overshoot of either step, 0.7 to 1.3 nF (own row)", "extracted"),
+    "overshoot": ("overshoot of either step, 0.7 to 1.3 nF", "extracted"),
     "noise": ("input noise at 10 kHz", "extracted"),
-    "noise_integrated": ("input noise, 10 Hz to 100 kHz (stretch)", "extracted"),
+    "noise_integrated": ("input noise, 10 Hz to 100 kHz", "extracted"),
     "offset": ("offset, 3 sigma of 30 samples", "extracted"),
-    "offset_systematic": ("offset without mismatch (own row)", "extracted"),
-    "psrr": ("supply rejection at 10 kHz (stretch)", "extracted"),
+    "offset_systematic": ("offset without mismatch", "extracted"),
+    "psrr": ("supply rejection at 10 kHz", "extracted"),
     "supply_current": ("supply current, normal mode", "extracted"),
-    "supply_current_corners": ("supply current, normal mode, every locked corner (stretch)", "extracted"),
+    "supply_current_corners": ("supply current, normal mode, every characterised corner", "extracted"),
     "iddq": ("supply current, IDDQ mode, 125 C", "extracted"),
     "startup": ("start-up after 90% of the supply", "extracted"),
     "function_typical": ("tracking error, whole IP with controller, tt row", "extracted"),
     "function": ("tracking error, whole IP with controller", "extracted"),
-    "iddq_out": ("output in IDDQ mode, whole IP with controller (own row)", "extracted"),
-    "iddq_function": ("supply current in IDDQ mode, whole IP with controller (own row)", "extracted"),
-    "wake_overshoot": ("peak of out after leaving IDDQ mode (own row)", "extracted"),
-    "ramp_overshoot": ("peak of out above inp over the supply ramps and a dip (own row)", "extracted"),
-    "ramp_monotonic": ("fall of out below its peak over the supply ramps and a dip (own row)", "extracted"),
-    "wake_monotonic": ("fall of out below its peak after leaving IDDQ mode (own row)", "extracted"),
-    "release_supply": ("supply at which the core is released, slow ramp (own row)", "extracted"),
-    "release_supply_mismatch": ("supply at which the core is released, 3 sigma of 30 samples (own row)", "extracted"),
-    "hold_supply": ("supply at which the hold re-engages, slow fall (own row)", "extracted"),
-    "droop_error": ("move of out through a droop to 1.55 V (own row)", "extracted"),
-    "dip_overshoot": ("peak of out above inp after a dip to 1.2 V (stretch)", "extracted"),
-    "dip_monotonic": ("fall of out below its peak after a dip to 1.2 V (stretch)", "extracted"),
-    "tester_current": ("tester-pin current, bias mode (own row)", "extracted"),
-    "tester_current_off": ("tester-pin current after bias mode (own row)", "extracted"),
+    "iddq_out": ("output in IDDQ mode, whole IP with controller", "extracted"),
+    "iddq_function": ("supply current in IDDQ mode, whole IP with controller", "extracted"),
+    "wake_overshoot": ("peak of out after leaving IDDQ mode", "extracted"),
+    "ramp_overshoot": ("peak of out above inp over the supply ramps and a dip", "extracted"),
+    "ramp_monotonic": ("fall of out below its peak over the supply ramps and a dip", "extracted"),
+    "wake_monotonic": ("fall of out below its peak after leaving IDDQ mode", "extracted"),
+    "release_supply": ("supply at which the core is released, slow ramp", "extracted"),
+    "release_supply_mismatch": ("supply at which the core is released, 3 sigma of 30 samples", "extracted"),
+    "hold_supply": ("supply at which the hold re-engages, slow fall", "extracted"),
+    "droop_error": ("move of out through a droop to 1.55 V", "extracted"),
+    "dip_overshoot": ("peak of out above inp after a dip to 1.2 V", "extracted"),
+    "dip_monotonic": ("fall of out below its peak after a dip to 1.2 V", "extracted"),
+    "tester_current": ("tester-pin current, bias mode", "extracted"),
+    "tester_current_off": ("tester-pin current after bias mode", "extracted"),
     "model_agreement": ("model against transistors, unity-gain bandwidth", "model and extracted"),
-    "model_gain_margin": ("gain margin of the model, 1 nF (own row)", "model"),
-    "output_gm": ("gm3 + gmf2 at ss_hot (own row)", "schematic, budgets.toml"),
-    "gm2_over_gm4": ("gm2 against gm4 (own row)", "schematic, budgets.toml"),
-    "pair_headroom": ("input pair headroom at 0.2 V (own row)", "schematic, budgets.toml"),
+    "model_gain_margin": ("gain margin of the model, 1 nF", "model"),
+    "output_gm": ("gm3 + gmf2 at ss_hot", "schematic, budgets.toml"),
+    "gm2_over_gm4": ("gm2 against gm4", "schematic, budgets.toml"),
+    "pair_headroom": ("input pair headroom at 0.2 V", "schematic, budgets.toml"),
     "logic_bench": ("controller bench mismatches", "RTL and gate netlist"),
     "logic_reset": ("controller reset test, unknown outputs", "RTL and gate netlist"),
     "flow_routed": ("controller routing, antenna and open violations", "routed controller"),
@@ -80,9 +82,22 @@ def load_rows(config):
     return project.rows(ROOT / "signoff" / f"{config}.toml")
 
 
+def label(name, spec):
+    """The row's short name as the user reads it."""
+    if spec.get("stretch"):
+        return f"{ROWS[name][0]} (not guaranteed)"
+    if spec["source"] == "project":
+        return f"{ROWS[name][0]} (design target)"
+    return ROWS[name][0]
+
+
 def load_values(folder):
-    """Values of each row from signoff's values.csv, as (corner, where, value, unit)."""
-    path = folder / "spec" / "values.csv"
+    """Values of each row from signoff's values.csv in a run's folder."""
+    return read_values(folder / "spec" / "values.csv")
+
+
+def read_values(path):
+    """Values of each row of a values.csv, as (corner, where, value, unit)."""
     if not path.exists():
         raise DatasheetError(f"{path}: no such file; run signoff on this configuration first")
     values = {}
@@ -217,7 +232,7 @@ def current_line(spec, values, corner_values, crossing_values):
         raise DatasheetError("row supply_current: no single value at tt")
     low = min(value for value, _, _ in spread)
     high, _, where = max(spread, key=lambda item: item[0])
-    return (f"| {ROWS['supply_current'][0]} | {number(low)} | {number(typical[0])} | {number(high)} ({where}) | "
+    return (f"| {label('supply_current', spec)} | {number(low)} | {number(typical[0])} | {number(high)} ({where}) | "
             f"{unit} | {limit_text(spec, 1.0)} at typical | {ROWS['supply_current'][1]} |")
 
 
@@ -235,7 +250,7 @@ def characteristics(rows, crossing_values):
             continue
         if values is None:
             limit, unit = open_limit(spec)
-            lines.append(f"| {ROWS[name][0]} | | | | {unit} | {limit} | not built, open in signoff/pending |")
+            lines.append(f"| {label(name, spec)} | | | | {unit} | {limit} | not built, open in signoff/pending |")
             continue
         if name == "supply_current":
             if CURRENT_ROW not in values_of:
@@ -248,14 +263,14 @@ def characteristics(rows, crossing_values):
         typical = [value * scale for corner, _, value, _ in values if corner == "tt"]
         if name == "offset":
             # The row's bounds are the mean plus and minus 3 sigma, so only the larger one is given.
-            lines.append(f"| {ROWS[name][0]} | | | {number(max(abs(value) for value in numbers))} | "
+            lines.append(f"| {label(name, spec)} | | | {number(max(abs(value) for value in numbers))} | "
                          f"{unit} | {limit_text(spec, scale)} | {ROWS[name][1]} |")
             continue
         if typical and min(typical) != max(typical):
             typical_text = f"{number(min(typical))} to {number(max(typical))}"
         else:
             typical_text = number(typical[0]) if typical else ""
-        lines.append(f"| {ROWS[name][0]} | {number(min(numbers))} | {typical_text} | {number(max(numbers))} | "
+        lines.append(f"| {label(name, spec)} | {number(min(numbers))} | {typical_text} | {number(max(numbers))} | "
                      f"{unit} | {limit_text(spec, scale)} | {ROWS[name][1]} |")
     return lines
 
@@ -265,11 +280,12 @@ def worst_table(rows):
     for name, spec, values in rows:
         if values is None:
             limit, unit = open_limit(spec)
-            lines.append(f"| {ROWS[name][0]} | {limit} | not built | {unit} | open in signoff/pending | not simulated |")
+            lines.append(f"| {label(name, spec)} | {limit} | not built | {unit} | open in signoff/pending "
+                         "| not simulated |")
             continue
         corner_where, value, unit = worst(spec, values)[1:]
         scale, unit = SCALE.get(unit, (1.0, unit))
-        lines.append(f"| {ROWS[name][0]} | {limit_text(spec, scale)} | {number(value * scale)} | {unit} | "
+        lines.append(f"| {label(name, spec)} | {limit_text(spec, scale)} | {number(value * scale)} | {unit} | "
                      f"{corner_where} | {ROWS[name][1]} |")
     return lines
 

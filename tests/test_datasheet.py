@@ -5,10 +5,11 @@ from pathlib import Path
 
 import pytest
 
-from cesloadbuffer import crossings, datasheet, tester
+from cesloadbuffer import crossings, datasheet, project, tester
 from cesloadbuffer.datasheet import DatasheetError
 
 ROOT = Path(__file__).parent.parent
+CASES = ROOT / "tests" / "cases"
 
 
 def fake_run(folder, skip=None):
@@ -132,9 +133,59 @@ def test_supply_current_gives_the_maximum_over_the_ranges(tmp_path):
 
 
 def test_readme_lists_the_corner_row():
-    print("datasheet: the stretch row over the locked corners stays in the README table")
-    assert datasheet.ROWS["supply_current_corners"][0].endswith("(stretch)")
-    assert datasheet.load_rows("cesloadbuffer")["supply_current_corners"]["stretch"] is True
+    print("datasheet: the supply current over every corner stays in the README table, not guaranteed")
+    spec = datasheet.load_rows("cesloadbuffer")["supply_current_corners"]
+    assert spec["stretch"] is True
+    assert datasheet.label("supply_current_corners", spec).endswith("every characterised corner (not guaranteed)")
+
+
+def words_case():
+    """The rows of a small configuration and its limits, with their values."""
+    specs = project.rows(CASES / "datasheet_words.toml")
+    values = datasheet.read_values(CASES / "datasheet_words.csv")
+    return [(name, spec, values[name]) for name, spec in specs.items()]
+
+
+def test_rows_are_named_for_the_user():
+    print("datasheet: naming a specification row, a design target and two rows that are not guaranteed")
+    rows = words_case()
+    assert [row["source"] for _, row, _ in rows] == ["specification", "specification", "project", "project"]
+    characteristics = datasheet.characteristics(rows, [])
+    assert characteristics[2:] == [
+        "| phase margin, 0.7 to 1.3 nF | 63.5 | 64.7 | 64.7 | deg | at least 45 | extracted |",
+        "| supply rejection at 10 kHz (not guaranteed) | 71.9 | 76.1 | 76.1 | dB | at least 60 | extracted |",
+        "| overshoot of either step, 0.7 to 1.3 nF (design target) | 6.87 | 6.87 | 7.36 | % | at most 10 | extracted |",
+    ]
+    assert datasheet.worst_table(rows)[2:] == [
+        "| phase margin, 0.7 to 1.3 nF | at least 45 | 63.5 | deg | ss_hot cload=1.3n vcm=0.6 | extracted |",
+        "| supply rejection at 10 kHz (not guaranteed) | at least 60 | 71.9 | dB | ss_cold | extracted |",
+        "| overshoot of either step, 0.7 to 1.3 nF (design target) | at most 10 | 7.36 | % | ff_cold cload=1.3n "
+        "| extracted |",
+        "| supply current, normal mode, every characterised corner (not guaranteed) | at most 1.2 | 1.08 | mA "
+        "| ss_hot | extracted |",
+    ]
+
+
+PLANNING_WORDS = ("own row", "stretch", "locked corner", "the plan's")
+
+
+def test_generated_tables_speak_to_the_user(tmp_path):
+    print("datasheet: checking every generated row name and the tables of a made-up run")
+    for config in datasheet.CONFIGS:
+        for name, spec in datasheet.load_rows(config).items():
+            assert not any(words in datasheet.label(name, spec) for words in PLANNING_WORDS), name
+    rows = datasheet.gather(fake_run(tmp_path / "signoff"))
+    values, _ = datasheet.load_crossings(fake_crossings(tmp_path / "crossings.csv"))
+    text = "\n".join(datasheet.characteristics(rows, values) + datasheet.worst_table(rows))
+    assert not any(words in text for words in PLANNING_WORDS)
+    assert "(design target)" in text and "(not guaranteed)" in text
+
+
+@pytest.mark.parametrize("document", ["README.md", "doc/datasheet.md"])
+def test_user_documents_speak_to_the_user(document):
+    print(f"datasheet: reading {document} for the words of the planning documents")
+    text = (ROOT / document).read_text().lower()
+    assert [words for words in PLANNING_WORDS if words in text] == []
 
 
 def test_missing_crossings_fail(tmp_path):

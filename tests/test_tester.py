@@ -81,13 +81,15 @@ def test_readme_names_the_row_of_every_figure():
     section = (ROOT / "README.md").read_text().split("## Test program", 1)[1].split("\n## ", 1)[0]
     starts = tuple(f"| {mode} |" for mode in tester.MODES)
     rows = [line.split(" | ") for line in section.splitlines() if line.startswith(starts)]
-    assert [(cells[0][2:], cells[-1][:-2]) for cells in rows] == [(figure.mode, figure.row) for figure in tester.FIGURES]
+    named = [(cells[0][2:], cells[-1][:-2]) for cells in rows]
+    assert named == [(figure.mode, figure.row) for figure in tester.FIGURES]
 
 
 @pytest.mark.parametrize("change, words", [
     (lambda rows: rows.pop("iddq_out"),
      "no row iddq_out for the output voltage 8 us after the frame in cesloadbuffer.toml or its includes"),
-    (lambda rows: rows["function"].update(unit="uV"), "row function is in uV, but the tester prints track_0v4_mv in mV"),
+    (lambda rows: rows["function"].update(unit="uV"),
+     "row function is in uV, but the tester prints track_0v4_mv in mV"),
     (lambda rows: [rows["tester_current"].pop(key) for key in ("min", "max")], "row tester_current has no limit"),
 ])
 def test_missing_or_wrong_row_breaks_the_run(monkeypatch, capsys, tmp_path, change, words):

@@ -19,7 +19,7 @@ While the supply is too low, in IDDQ mode and after reset, the bias block's hold
 
 ## Results
 
-Every row of the specification and the project's own rows are simulated by signoff at the four locked corners. The core is drawn, so the whole-IP benches simulate its capacitance-only extraction by Magic together with the bias block, the test-mode block and the controller as schematics. The device budgets of signoff/budgets.toml are read on the schematic. signoff/core.toml and signoff/budgets.toml must end SIGNOFF PASS, and signoff/cesloadbuffer.toml ends SIGNOFF OPEN while signoff/pending lists open items. These are the switchable Cm1 and the four rows of the light-load range, the drawing of the bias and test-mode blocks and the whole macro, the offset without mismatch at four crossings outside the locked corners, and the drop at M24's worst finger against the plan's 0.3 mV. Each stands there with its reason.
+Every row of the specification and every design target is simulated by signoff at the four characterised corners. The core is drawn, so the whole-IP benches simulate its capacitance-only extraction by Magic together with the bias block, the test-mode block and the controller as schematics. The device budgets of signoff/budgets.toml are read on the schematic. signoff/core.toml and signoff/budgets.toml must end SIGNOFF PASS, and signoff/cesloadbuffer.toml ends SIGNOFF OPEN while signoff/pending lists open items. These are the switchable Cm1 and the four rows of the light-load range, the drawing of the bias and test-mode blocks and the whole macro, the offset without mismatch at four crossings outside the characterised corners, and the drop at M24's worst finger against its budget of 0.3 mV. Each stands there with its reason.
 
 "Extracted" means that the run simulated the drawn core's capacitance-only extraction, with bias, testmode and the controller as schematic. signoff's own table marks those rows "met on the schematic", because two blocks stay schematic; each run's cells.spice holds the core as extracted by Magic. "Schematic" means the netlists of every block, with junction areas.
 
@@ -38,35 +38,35 @@ The table below is written by `make datasheet` (cesloadbuffer/datasheet.py) from
 | gain margin, light load, 0.1 and 0.3 nF | at least 10 | not built | dB | open in signoff/pending | not simulated |
 | settling to 1% of a 0.4 V step | at most 5 | 0.845 | us | ss_cold | extracted |
 | settling to 1% of a 0.4 V step, light load, 0.1 nF | at most 5 | not built | us | open in signoff/pending | not simulated |
-| overshoot of either step, 0.7 to 1.3 nF (own row) | at most 10 | 7.36 | % | ff_cold cload=1.3n | extracted |
+| overshoot of either step, 0.7 to 1.3 nF (design target) | at most 10 | 7.36 | % | ff_cold cload=1.3n | extracted |
 | input noise at 10 kHz | at most 20 | 17.3 | nV/rtHz | ss_cold | extracted |
-| input noise, 10 Hz to 100 kHz (stretch) | at most 15 | 5.23 | uVrms | ss_cold | extracted |
+| input noise, 10 Hz to 100 kHz (not guaranteed) | at most 15 | 5.23 | uVrms | ss_cold | extracted |
 | offset, 3 sigma of 30 samples | within 6 | -0.899 | mV | tt vcm=0.2, 3sigma of 30 samples | extracted |
-| offset without mismatch (own row) | within 0.5 | 0.407 | mV | ss_cold vcm=0.2 | extracted |
-| supply rejection at 10 kHz (stretch) | at least 60 | 71.9 | dB | ss_cold | extracted |
+| offset without mismatch (design target) | within 0.5 | 0.407 | mV | ss_cold vcm=0.2 | extracted |
+| supply rejection at 10 kHz (not guaranteed) | at least 60 | 71.9 | dB | ss_cold | extracted |
 | supply current, normal mode | at most 1.2 | 1.04 | mA | tt | extracted |
-| supply current, normal mode, every locked corner (stretch) | at most 1.2 | 1.08 | mA | ss_hot | extracted |
+| supply current, normal mode, every characterised corner (not guaranteed) | at most 1.2 | 1.08 | mA | ss_hot | extracted |
 | supply current, IDDQ mode, 125 C | at most 5 | 0.214 | uA | ss_hot temp=125 | extracted |
 | start-up after 90% of the supply | at most 20 | 1.96 | us | ss_cold | extracted |
 | tracking error, whole IP with controller, tt row | at most 4 | 0.136 | mV | tt | extracted |
 | tracking error, whole IP with controller | at most 4 | 0.515 | mV | ss_hot | extracted |
-| peak of out after leaving IDDQ mode (own row) | at most 40 | 1.89 | mV | ff_cold | extracted |
-| peak of out above inp over the supply ramps and a dip (own row) | at most 40 | 11.6 | mV | tt | extracted |
-| fall of out below its peak over the supply ramps and a dip (own row) | at most 10 | 7.00 | mV | ss_cold | extracted |
-| fall of out below its peak after leaving IDDQ mode (own row) | at most 10 | 3.03 | mV | ff_cold | extracted |
-| supply at which the core is released, slow ramp (own row) | at most 1.6 | 1.53 | V | ss_cold level=0.2 | extracted |
-| supply at which the core is released, 3 sigma of 30 samples (own row) | at most 1.6 | 1.55 | V | ss_cold level=0.6, 3sigma of 30 samples | extracted |
-| supply at which the hold re-engages, slow fall (own row) | at most 1.52 | 1.43 | V | ss_cold level=0.6 | extracted |
-| move of out through a droop to 1.55 V (own row) | at most 10 | 0.240 | mV | ff_cold | extracted |
-| peak of out above inp after a dip to 1.2 V (stretch) | at most 40 | 11.6 | mV | tt | extracted |
-| fall of out below its peak after a dip to 1.2 V (stretch) | at most 10 | 3.04 | mV | ff_cold | extracted |
-| tester-pin current, bias mode (own row) | 3 to 8 | 3.54 | uA | ss_cold | extracted |
-| tester-pin current after bias mode (own row) | at most 0.1 | 4.4e-05 | uA | ss_hot | extracted |
+| peak of out after leaving IDDQ mode (design target) | at most 40 | 1.89 | mV | ff_cold | extracted |
+| peak of out above inp over the supply ramps and a dip (design target) | at most 40 | 11.6 | mV | tt | extracted |
+| fall of out below its peak over the supply ramps and a dip (design target) | at most 10 | 7.00 | mV | ss_cold | extracted |
+| fall of out below its peak after leaving IDDQ mode (design target) | at most 10 | 3.03 | mV | ff_cold | extracted |
+| supply at which the core is released, slow ramp (design target) | at most 1.6 | 1.53 | V | ss_cold level=0.2 | extracted |
+| supply at which the core is released, 3 sigma of 30 samples (design target) | at most 1.6 | 1.55 | V | ss_cold level=0.6, 3sigma of 30 samples | extracted |
+| supply at which the hold re-engages, slow fall (design target) | at most 1.52 | 1.43 | V | ss_cold level=0.6 | extracted |
+| move of out through a droop to 1.55 V (design target) | at most 10 | 0.240 | mV | ff_cold | extracted |
+| peak of out above inp after a dip to 1.2 V (not guaranteed) | at most 40 | 11.6 | mV | tt | extracted |
+| fall of out below its peak after a dip to 1.2 V (not guaranteed) | at most 10 | 3.04 | mV | ff_cold | extracted |
+| tester-pin current, bias mode (design target) | 3 to 8 | 3.54 | uA | ss_cold | extracted |
+| tester-pin current after bias mode (design target) | at most 0.1 | 4.4e-05 | uA | ss_hot | extracted |
 | model against transistors, unity-gain bandwidth | at most 15 | 0.769 | % | ff_cold | model and extracted |
-| gain margin of the model, 1 nF (own row) | at least 10 | 19.7 | dB | ss_hot | model |
-| gm3 + gmf2 at ss_hot (own row) | at least 16.3 | 17.6 | mS | ss_hot cload=1n vcm=0.2 | schematic, budgets.toml |
-| gm2 against gm4 (own row) | at least 1 | 3.00 |  | ss_cold cload=1n vcm=0.6 | schematic, budgets.toml |
-| input pair headroom at 0.2 V (own row) | at least 0.05 | 0.0975 | V | ss_hot cload=1n vcm=0.2 | schematic, budgets.toml |
+| gain margin of the model, 1 nF (design target) | at least 10 | 19.7 | dB | ss_hot | model |
+| gm3 + gmf2 at ss_hot (design target) | at least 16.3 | 17.6 | mS | ss_hot cload=1n vcm=0.2 | schematic, budgets.toml |
+| gm2 against gm4 (design target) | at least 1 | 3.00 |  | ss_cold cload=1n vcm=0.6 | schematic, budgets.toml |
+| input pair headroom at 0.2 V (design target) | at least 0.05 | 0.0975 | V | ss_hot cload=1n vcm=0.2 | schematic, budgets.toml |
 | controller bench mismatches | at most 0 | 0 |  | tt | RTL and gate netlist |
 | controller reset test, unknown outputs | at most 0 | 0 |  | tt | RTL and gate netlist |
 | controller routing, antenna and open violations | at most 0 | 0 |  | tt | routed controller |
@@ -74,7 +74,7 @@ The table below is written by `make datasheet` (cesloadbuffer/datasheet.py) from
 | controller slack, fast corner, 5% derate | at least 0 | 0.117 | ns | tt | routed controller |
 <!-- results end -->
 
-The drawn core is 389.0 x 205.5 um (core.area_um2 = 79,940) and passes KLayout's DRC deck, Magic's full rules and the layout-versus-schematic match. doc/design_notes.md gives the figures at each corner against the plan's budgets, the sizing, the layout and an RC extraction of the core, and doc/crossings.md the crossings of the ranges.
+The drawn core is 389.0 x 205.5 um (core.area_um2 = 79,940) and passes KLayout's DRC deck, Magic's full rules and the layout-versus-schematic match. doc/design_notes.md gives the figures at each corner against the design budgets, the sizing, the layout and an RC extraction of the core, and doc/crossings.md the crossings of the ranges.
 
 ![Drawn core](doc/plots/core_layout.png)
 ![Loop gain at tt](doc/plots/tt_loop.png)
@@ -109,7 +109,7 @@ Run the buffer at one corner, and the noise with its plot:
     make sim CORNER=ss_cold
     make noise CORNER=ss_cold
 
-CORNER names one of the locked corners, which sets the process, R and C, temperature and supply:
+CORNER names one of the characterised corners, which sets the process, R and C, temperature and supply:
 
 | Corner | Process | R and C | Temperature (C) | Supply (V) |
 |---|---|---|---|---|
@@ -118,7 +118,7 @@ CORNER names one of the locked corners, which sets the process, R and C, tempera
 | ss_cold | ss | high | -40 | 1.62 |
 | ff_cold | ff | low | -40 | 1.98 |
 
-CORNER can also be a process (tt, ss, ff, sf or fs), which runs at 27 C and 1.8 V with R and C high for ss, low for ff and typical for sf and fs, as the locked corners pair them. TEMP (-40 to 125 C), VDD (1.62 to 1.98 V) and RC (typical, high or low) override what the corner sets, and make passes them on only when you give them:
+CORNER can also be a process (tt, ss, ff, sf or fs), which runs at 27 C and 1.8 V with R and C high for ss, low for ff and typical for sf and fs, as the characterised corners pair them. TEMP (-40 to 125 C), VDD (1.62 to 1.98 V) and RC (typical, high or low) override what the corner sets, and make passes them on only when you give them:
 
     make sim CORNER=ss TEMP=-40 VDD=1.62
     make sim CORNER=ss_hot RC=typical
@@ -134,7 +134,7 @@ Run the offset and the output stage's transconductance on an RC extraction of th
 
     make rc-check
 
-Run each block's shortest bench at the crossings of the specification's ranges (slow and cold, fast and hot, passives against transistors), and the supply current at each crossing on the extracted core. The target writes doc/crossings.md and doc/crossings.csv, from which the datasheet takes the supply current's maximum, and exits with an error when a row is missed there. A stretch row over its limit is shown as over and fails nothing. It takes about three minutes on three cores and is not part of CI:
+Run each block's shortest bench at the crossings of the specification's ranges (slow and cold, fast and hot, passives against transistors), and the supply current at each crossing on the extracted core. The target writes doc/crossings.md and doc/crossings.csv, from which the datasheet takes the supply current's maximum, and exits with an error when a row is missed there. A row that is not guaranteed is shown as over when it misses its limit, and fails nothing. It takes about three minutes on three cores and is not part of CI:
 
     make crossings
 
@@ -150,7 +150,7 @@ Run the tests and sign-off as CI does:
 
     make test
 
-`make test` builds everything from source, the core's layout included, runs the measurement tests (pytest), the logic checks and the test program in its three modes and the light range at tt, and runs `signoff run` on each configuration in signoff/: cesloadbuffer.toml (every locked row on the whole IP with the extracted core), core.toml (the drawn core alone, with DRC, the match and core_pm) and budgets.toml (device figures on the core's schematic). `.ci/run` installs what it needs, calls `make test` and prints signoff/pending.
+`make test` builds everything from source, the core's layout included, runs the measurement tests (pytest), the logic checks and the test program in its three modes and the light range at tt, and runs `signoff run` on each configuration in signoff/: cesloadbuffer.toml (every row of the specification and the design targets on the whole IP with the extracted core), core.toml (the drawn core alone, with DRC, the match and core_pm) and budgets.toml (device figures on the core's schematic). `.ci/run` installs what it needs, calls `make test` and prints signoff/pending.
 
 ## Test program
 
@@ -160,7 +160,7 @@ The test program runs the whole IP on transistors as a production tester drives 
     python3 -m cesloadbuffer.tester --mode normal --light-load [--corner tt] ...
     make tester CORNER=ss_hot
 
---corner, --temp, --vdd and --rc take the corners and values of `make sim` (CORNER, TEMP, VDD and RC above). --light-load runs normal mode in the light range, with light_load tied high and 0.1 nF with 25 kOhm in place of 1 nF. It is refused in the other modes, because into 0.1 nF the load alone would take out below the IDDQ limit and the screen could not find an open hold. Each run writes its deck (tester.sp), .spiceinit and ngspice log (tester.log) into its own folder, build/tester/MODE_PROCESS_rcRC_TEMPC_VDDV (for example build/tester/iddq_tt_rctypical_27C_1.8V, or normal_light_tt_rctypical_27C_1.8V for the light range), so a locked corner and the same condition given as a process share one folder. `make tester` runs the three modes and then normal mode with --light-load, and `make test` runs them at tt.
+--corner, --temp, --vdd and --rc take the corners and values of `make sim` (CORNER, TEMP, VDD and RC above). --light-load runs normal mode in the light range, with light_load tied high and 0.1 nF with 25 kOhm in place of 1 nF. It is refused in the other modes, because into 0.1 nF the load alone would take out below the IDDQ limit and the screen could not find an open hold. Each run writes its deck (tester.sp), .spiceinit and ngspice log (tester.log) into its own folder, build/tester/MODE_PROCESS_rcRC_TEMPC_VDDV (for example build/tester/iddq_tt_rctypical_27C_1.8V, or normal_light_tt_rctypical_27C_1.8V for the light range), so a characterised corner and the same condition given as a process share one folder. `make tester` runs the three modes and then normal mode with --light-load, and `make test` runs them at tt.
 
 The deck ramps vdd in 1 us with rst_n low and releases rst_n at 2 us. The mode's frame (benches/tm_frame.inc) starts at 2.5 us, so the mode is loaded at 10 us. Every digital pin is driven through 1 kOhm with 1 ns edges, the input through 50 Ohm, and ibias_tp is held at 0.9 V through 1 kOhm. light_load is tied to vss, or to vdd with --light-load, and the output drives 1 nF (0.1 nF with --light-load) in parallel with 25 kOhm. Each figure is the average over a window of the transient, with the same windows and rows in both ranges:
 
@@ -220,7 +220,7 @@ The sign-off bench model (`python3 -m cesloadbuffer.model bench`, a command benc
 | Figure | Meaning | Row |
 |---|---|---|
 | ugb_error_pct | model's unity-gain frequency against the transistors', 1 nF, 0.4 V input | model_agreement, at most 15 |
-| gm_db | model's gain margin | model_gain_margin (own row), at least 10 |
+| gm_db | model's gain margin | model_gain_margin (design target), at least 10 |
 | pm_deg, transistor_pm_deg | phase margins of the model and the transistors | |
 | vn_10k_nv, transistor_vn_10k_nv | input noise at 10 kHz of both | |
 
@@ -272,7 +272,7 @@ Before each ngspice run the driver removes the files that the bench writes (loop
 | models/ | the Verilog-A model |
 | benches/ | ngspice decks of the sign-off benches |
 | cesloadbuffer/ | measurement code (measure, post), the corners, conditions and sign-off rows (project), the ngspice runner (spice), the simulation driver (sim), the crossings driver (crossings), the test program (tester), the model bench and sweeps (model, sweeps) and the datasheet tables (datasheet) |
-| signoff/ | the sign-off configurations, the locked limits and the pending list |
+| signoff/ | the sign-off configurations, the specification's limits and the pending list |
 | scripts/ | the controller's netlist converter, its bench script and the RC extraction check |
 | tests/ | pytest tests, test inputs in tests/cases, planted faults in tests/faults |
 | doc/ | datasheet, design notes, design review, model sweeps, crossings and plots |

@@ -42,7 +42,7 @@ The production test program drives each pin through 1 kOhm with 1 ns edges at on
 
 ## Electrical characteristics
 
-Every figure below is simulated in ngspice 45 on the sky130A models at the four locked corners: tt (1.8 V, 27 C), ss_hot (1.62 V, 125 C, resistors and capacitors high), ss_cold (1.62 V, -40 C, high) and ff_cold (1.98 V, -40 C, low). The load is 1 nF with 25 kOhm and the input is at 0.2 and 0.6 V, unless the parameter names other conditions. Min and max are taken over every corner and condition, and the typical column gives the tt values.
+Every figure below is simulated in ngspice 45 on the sky130A models at the four characterised corners: tt (1.8 V, 27 C), ss_hot (1.62 V, 125 C, resistors and capacitors high), ss_cold (1.62 V, -40 C, high) and ff_cold (1.98 V, -40 C, low). The load is 1 nF with 25 kOhm and the input is at 0.2 and 0.6 V, unless the parameter names other conditions. Min and max are taken over every corner and condition, and the typical column gives the tt values.
 
 The source column says what was simulated:
 - "extracted" means the whole IP with the drawn core's capacitance-only extraction by Magic, and bias, testmode and the controller as schematic. signoff's own table marks these rows "met on the schematic", because two blocks stay schematic.
@@ -65,33 +65,33 @@ The table below is written by `make datasheet` (cesloadbuffer/datasheet.py) from
 | gain margin, light load, 0.1 and 0.3 nF | | | | dB | at least 10 | not built, open in signoff/pending |
 | settling to 1% of a 0.4 V step | 0.457 | 0.531 | 0.845 | us | at most 5 | extracted |
 | settling to 1% of a 0.4 V step, light load, 0.1 nF | | | | us | at most 5 | not built, open in signoff/pending |
-| overshoot of either step, 0.7 to 1.3 nF (own row) | 0.182 | 0.188 to 6.87 | 7.36 | % | at most 10 | extracted |
+| overshoot of either step, 0.7 to 1.3 nF (design target) | 0.182 | 0.188 to 6.87 | 7.36 | % | at most 10 | extracted |
 | input noise at 10 kHz | 16.1 | 16.4 | 17.3 | nV/rtHz | at most 20 | extracted |
-| input noise, 10 Hz to 100 kHz (stretch) | 4.63 | 4.83 | 5.23 | uVrms | at most 15 | extracted |
+| input noise, 10 Hz to 100 kHz (not guaranteed) | 4.63 | 4.83 | 5.23 | uVrms | at most 15 | extracted |
 | offset, 3 sigma of 30 samples | | | 0.899 | mV | within 6 | extracted |
-| offset without mismatch (own row) | -0.323 | -0.117 to -0.0511 | 0.407 | mV | within 0.5 | extracted |
-| supply rejection at 10 kHz (stretch) | 71.9 | 76.1 | 77.3 | dB | at least 60 | extracted |
+| offset without mismatch (design target) | -0.323 | -0.117 to -0.0511 | 0.407 | mV | within 0.5 | extracted |
+| supply rejection at 10 kHz (not guaranteed) | 71.9 | 76.1 | 77.3 | dB | at least 60 | extracted |
 | supply current, normal mode | 0.748 | 1.04 | 1.51 (ff, 1.98 V, 125 C, R and C low) | mA | at most 1.2 at typical | extracted |
 | supply current, IDDQ mode, 125 C | 0.190 | 0.190 | 0.214 | uA | at most 5 | extracted |
 | start-up after 90% of the supply | 0 | 0 to 0.557 | 1.96 | us | at most 20 | extracted |
 | tracking error, whole IP with controller | 0.0064 | 0.0338 to 0.136 | 0.515 | mV | at most 4 | extracted |
-| peak of out after leaving IDDQ mode (own row) | 0.809 | 1.05 to 1.61 | 1.89 | mV | at most 40 | extracted |
-| peak of out above inp over the supply ramps and a dip (own row) | 0.801 | 1.05 to 11.6 | 11.6 | mV | at most 40 | extracted |
-| fall of out below its peak over the supply ramps and a dip (own row) | 1.35 | 1.67 to 5.89 | 7.00 | mV | at most 10 | extracted |
-| fall of out below its peak after leaving IDDQ mode (own row) | 1.30 | 1.67 to 2.58 | 3.03 | mV | at most 10 | extracted |
-| supply at which the core is released, slow ramp (own row) | 1.27 | 1.36 to 1.36 | 1.53 | V | at most 1.6 | extracted |
-| supply at which the core is released, 3 sigma of 30 samples (own row) | 1.50 |  | 1.55 | V | at most 1.6 | extracted |
-| supply at which the hold re-engages, slow fall (own row) | 1.12 | 1.23 to 1.23 | 1.43 | V | at most 1.52 | extracted |
-| move of out through a droop to 1.55 V (own row) | 0.0270 | 0.107 to 0.112 | 0.240 | mV | at most 10 | extracted |
-| peak of out above inp after a dip to 1.2 V (stretch) | 1.27 | 2.25 to 11.6 | 11.6 | mV | at most 40 | extracted |
-| fall of out below its peak after a dip to 1.2 V (stretch) | 1.67 | 1.67 to 2.65 | 3.04 | mV | at most 10 | extracted |
-| tester-pin current, bias mode (own row) | 3.54 | 4.94 | 5.13 | uA | 3 to 8 | extracted |
-| tester-pin current after bias mode (own row) | 1.8e-09 | 1.8e-09 | 4.4e-05 | uA | at most 0.1 | extracted |
+| peak of out after leaving IDDQ mode (design target) | 0.809 | 1.05 to 1.61 | 1.89 | mV | at most 40 | extracted |
+| peak of out above inp over the supply ramps and a dip (design target) | 0.801 | 1.05 to 11.6 | 11.6 | mV | at most 40 | extracted |
+| fall of out below its peak over the supply ramps and a dip (design target) | 1.35 | 1.67 to 5.89 | 7.00 | mV | at most 10 | extracted |
+| fall of out below its peak after leaving IDDQ mode (design target) | 1.30 | 1.67 to 2.58 | 3.03 | mV | at most 10 | extracted |
+| supply at which the core is released, slow ramp (design target) | 1.27 | 1.36 to 1.36 | 1.53 | V | at most 1.6 | extracted |
+| supply at which the core is released, 3 sigma of 30 samples (design target) | 1.50 |  | 1.55 | V | at most 1.6 | extracted |
+| supply at which the hold re-engages, slow fall (design target) | 1.12 | 1.23 to 1.23 | 1.43 | V | at most 1.52 | extracted |
+| move of out through a droop to 1.55 V (design target) | 0.0270 | 0.107 to 0.112 | 0.240 | mV | at most 10 | extracted |
+| peak of out above inp after a dip to 1.2 V (not guaranteed) | 1.27 | 2.25 to 11.6 | 11.6 | mV | at most 40 | extracted |
+| fall of out below its peak after a dip to 1.2 V (not guaranteed) | 1.67 | 1.67 to 2.65 | 3.04 | mV | at most 10 | extracted |
+| tester-pin current, bias mode (design target) | 3.54 | 4.94 | 5.13 | uA | 3 to 8 | extracted |
+| tester-pin current after bias mode (design target) | 1.8e-09 | 1.8e-09 | 4.4e-05 | uA | at most 0.1 | extracted |
 | model against transistors, unity-gain bandwidth | 0.354 | 0.642 | 0.769 | % | at most 15 | model and extracted |
-| gain margin of the model, 1 nF (own row) | 19.7 | 20.3 | 22.2 | dB | at least 10 | model |
-| gm3 + gmf2 at ss_hot (own row) | 17.6 |  | 19.7 | mS | at least 16.3 | schematic, budgets.toml |
-| gm2 against gm4 (own row) | 3.00 | 3.15 to 3.64 | 3.66 |  | at least 1 | schematic, budgets.toml |
-| input pair headroom at 0.2 V (own row) | 0.0975 | 0.272 to 0.275 | 0.403 | V | at least 0.05 | schematic, budgets.toml |
+| gain margin of the model, 1 nF (design target) | 19.7 | 20.3 | 22.2 | dB | at least 10 | model |
+| gm3 + gmf2 at ss_hot (design target) | 17.6 |  | 19.7 | mS | at least 16.3 | schematic, budgets.toml |
+| gm2 against gm4 (design target) | 3.00 | 3.15 to 3.64 | 3.66 |  | at least 1 | schematic, budgets.toml |
+| input pair headroom at 0.2 V (design target) | 0.0975 | 0.272 to 0.275 | 0.403 | V | at least 0.05 | schematic, budgets.toml |
 | controller bench mismatches | 0 | 0 | 0 |  | at most 0 | RTL and gate netlist |
 | controller reset test, unknown outputs | 0 | 0 | 0 |  | at most 0 | RTL and gate netlist |
 | controller routing, antenna and open violations | 0 | 0 | 0 |  | at most 0 | routed controller |
@@ -101,9 +101,9 @@ The table below is written by `make datasheet` (cesloadbuffer/datasheet.py) from
 
 A start-up time of 0 means that the master bias was up before the supply reached 90% of its value, which is the case on the 1 ms ramp.
 
-The supply current's limit of 1.2 mA holds at the typical corner alone, as the specification gives it. The current rises with temperature, because the master current is PTAT over the resistor. Its row therefore gives the minimum and maximum over the locked corners and every crossing of doc/crossings.md, all on the extracted core, and the maximum is given with its condition. The schematic draws 1.256 mA at tt and 125 C and 1.265 mA at ss, 1.62 V and 125 C in the test program (doc/design_notes.md, "Test program").
+The supply current's limit of 1.2 mA holds at the typical corner alone, as the specification gives it. The current rises with temperature, because the master current is PTAT over the resistor. Its row therefore gives the minimum and maximum over the characterised corners and every crossing of doc/crossings.md, all on the extracted core, and the maximum is given with its condition. The schematic draws 1.256 mA at tt and 125 C and 1.265 mA at ss, 1.62 V and 125 C in the test program (doc/design_notes.md, "Test program").
 
-The offset without mismatch is held under 0.5 mV by a row of the project's own at the locked corners. At four crossings of the ranges outside them it exceeds that, up to -1.58 mV (ff, 1.62 V, 125 C, R and C low, 0.2 V input), as doc/crossings.md gives. With the random part (0.87 mV at 3 sigma) it stays far under the 6 mV limit.
+The offset without mismatch is held under 0.5 mV by a design target at the characterised corners. At four crossings of the ranges outside them it exceeds that, up to -1.58 mV (ff, 1.62 V, 125 C, R and C low, 0.2 V input), as doc/crossings.md gives. With the random part (0.87 mV at 3 sigma) it stays far under the 6 mV limit.
 
 ## Power-up, brown-out and droop
 
