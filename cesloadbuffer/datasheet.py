@@ -72,6 +72,9 @@ ROWS = {
 # Units shown in a larger step than the bench prints
 SCALE = {"Hz": (1e-6, "MHz")}
 
+# Bandwidth and phase-margin rows of each load range
+RANGE_ROWS = (("ugb", "pm"), ("ugb_light", "pm_light"))
+
 
 class DatasheetError(Exception):
     """A run whose tables cannot be written, said in one line."""
@@ -311,6 +314,51 @@ def supply_table(signoff):
     return lines
 
 
+def range_table(signoff):
+    """Least bandwidth and phase margin of each load range at each characterised corner, and a note on the loads."""
+    specs = load_rows("cesloadbuffer")
+    values = load_values(signoff / "cesloadbuffer")
+    pending = pending_keys()
+    lines = ["| light_load | Load (nF) | Corner | Unity-gain bandwidth (MHz) | Phase margin (deg) |",
+             "|---|---|---|---|---|"]
+    notes = []
+    for bandwidth, margin in RANGE_ROWS:
+        level = "high" if specs[margin].get("at", {}).get("light_load") else "low"
+        loads = project.loads_nf(specs[margin])
+        span = f"{loads[0]:g} to {loads[-1]:g}"
+        read_at = " and ".join(f"{load:g}" for load in project.loads_nf(specs[bandwidth]))
+        if project.loads_nf(specs[bandwidth]) != loads:
+            notes.append(f"the bandwidth with light_load {level} is read at {read_at} nF")
+
+        # Mark a range whose rows stand open
+        if bandwidth not in values and margin not in values:
+            if not {f"cesloadbuffer:spec:{bandwidth}", f"cesloadbuffer:spec:{margin}"} <= pending:
+                raise DatasheetError(f"rows {bandwidth} and {margin} have no value")
+            lines.append(f"| {level} | {span} | | not built, open in signoff/pending | |")
+            continue
+
+        # Take the least of each row at each corner
+        before = len(lines)
+        for corner in project.corner_entries():
+            found = {name: [item for item in values.get(name, []) if item[0] == corner]
+                     for name in (bandwidth, margin)}
+            if not any(found.values()):
+                continue
+            figures = []
+            for (name, items), wanted in zip(found.items(), ("MHz", "deg")):
+                if not items:
+                    raise DatasheetError(f"row {name} has no value at {corner}")
+                scale, unit = SCALE.get(items[0][3], (1.0, items[0][3]))
+                if unit != wanted or any(item[3] != items[0][3] for item in items):
+                    raise DatasheetError(f"row {name} is not all in {wanted} at {corner}")
+                figures.append(number(min(value for _, _, value, _ in items) * scale))
+            lines.append(f"| {level} | {span} | {corner} | " + " | ".join(figures) + " |")
+        if len(lines) == before:
+            raise DatasheetError(f"rows {bandwidth} and {margin} have no value at any characterised corner")
+    note = " Each figure is the least over both input levels and the loads of its row"
+    return lines, note + "".join(f", and {text}" for text in notes) + "."
+
+
 def replace_block(path, marker, lines, run, more=""):
     text = path.read_text()
     start, end = f"<!-- {marker} begin -->", f"<!-- {marker} end -->"
@@ -339,6 +387,8 @@ def main(arguments):
                 "(doc/crossings.md).")
         table = characteristics(rows, crossing_values)
         replace_block(DATASHEET, "characteristics", table, options.run, more)
+        ranges, note = range_table(Path(options.signoff))
+        replace_block(DATASHEET, "ranges", ranges, options.run, note)
         replace_block(DATASHEET, "supply", supply_table(Path(options.signoff)), options.run,
                       " Each figure is the worst of 0.2 and 0.6 V input.")
         replace_block(README, "results", worst_table(rows), options.run)

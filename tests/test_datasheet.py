@@ -12,6 +12,10 @@ ROOT = Path(__file__).parent.parent
 CASES = ROOT / "tests" / "cases"
 
 
+# Units of the rows that the load-range table reads, V for every other row
+UNITS = {"ugb": "Hz", "ugb_light": "Hz", "pm": "deg", "pm_light": "deg"}
+
+
 def fake_run(folder, skip=None):
     """values.csv of every configuration, each row at tt and ss_hot with made-up numbers."""
     for config in datasheet.CONFIGS:
@@ -19,8 +23,9 @@ def fake_run(folder, skip=None):
         for name in datasheet.load_rows(config):
             if name == skip:
                 continue
-            lines.append(f"{name},tt vcm=0.2,2.0,V,schematic")
-            lines.append(f'{name},"ss_hot vcm=0.6, 3sigma of 30 samples",3.0,V,schematic')
+            unit = UNITS.get(name, "V")
+            lines.append(f"{name},tt vcm=0.2,2.0,{unit},schematic")
+            lines.append(f'{name},"ss_hot vcm=0.6, 3sigma of 30 samples",3.0,{unit},schematic')
         spec = folder / config / "spec"
         spec.mkdir(parents=True)
         (spec / "values.csv").write_text("\n".join(lines) + "\n")
@@ -59,9 +64,10 @@ def test_tables_are_written_between_the_markers(tmp_path, monkeypatch):
     text = (tmp_path / "datasheet.md").read_text()
     assert "sign-off values of a made-up run. The supply current's minimum and maximum also cover" in text
     assert "every crossing of a made-up crossings run (doc/crossings.md)." in text
-    assert "| phase margin, 0.7 to 1.3 nF | 2.00 | 2.00 | 3.00 | V | at least 45 | extracted |" in text
+    assert "| phase margin, 0.7 to 1.3 nF | 2.00 | 2.00 | 3.00 | deg | at least 45 | extracted |" in text
+    assert "| high | 0.1 to 0.3 | ss_hot | 3e-06 | 3.00 |" in text
     readme = (tmp_path / "README.md").read_text()
-    assert '| phase margin, 0.7 to 1.3 nF | at least 45 | 2.00 | V | tt vcm=0.2 | extracted |' in readme
+    assert '| phase margin, 0.7 to 1.3 nF | at least 45 | 2.00 | deg | tt vcm=0.2 | extracted |' in readme
 
 
 def test_supply_events_are_given_at_each_corner(tmp_path):
@@ -243,3 +249,54 @@ def test_old_crossings_table_fails(tmp_path):
     path.write_text("crossing,row,worst,unit\nff_hot_1v62,offset_systematic,-1.056,mV\n")
     with pytest.raises(DatasheetError, match="no column"):
         datasheet.load_crossings(path)
+
+
+def range_run(folder, lines):
+    spec = folder / "cesloadbuffer" / "spec"
+    spec.mkdir(parents=True)
+    (spec / "values.csv").write_text((CASES / "datasheet_ranges.csv").read_text() + "".join(
+        line + "\n" for line in lines))
+    return folder
+
+
+LIGHT_VALUES = ["ugb_light,tt cload=0.1n vcm=0.2 light_load=1,4.41e6,Hz,schematic",
+                "ugb_light,tt cload=0.3n vcm=0.6 light_load=1,4.02e6,Hz,schematic",
+                "pm_light,tt cload=0.1n vcm=0.2 light_load=1,68.6,deg,schematic",
+                "pm_light,tt cload=0.3n vcm=0.6 light_load=1,63.1,deg,schematic"]
+
+
+def test_load_ranges_give_the_least_of_each_row_at_each_corner(tmp_path):
+    print("datasheet: writing the load-range table from both ranges at tt and ss_cold")
+    lines, note = datasheet.range_table(range_run(tmp_path, LIGHT_VALUES))
+    assert lines == [
+        "| light_load | Load (nF) | Corner | Unity-gain bandwidth (MHz) | Phase margin (deg) |",
+        "|---|---|---|---|---|",
+        "| low | 0.7 to 1.3 | tt | 1.53 | 64.7 |",
+        "| low | 0.7 to 1.3 | ss_cold | 1.08 | 70.2 |",
+        "| high | 0.1 to 0.3 | tt | 4.02 | 63.1 |",
+    ]
+    assert note == (" Each figure is the least over both input levels and the loads of its row, and the bandwidth "
+                     "with light_load low is read at 1 nF.")
+
+
+def test_open_light_range_is_printed_as_not_built(tmp_path, monkeypatch):
+    print("datasheet: the light range without values, listed in signoff/pending and not")
+    pending = tmp_path / "pending"
+    pending.write_text("cesloadbuffer:spec:ugb_light  open\ncesloadbuffer:spec:pm_light  open\n")
+    monkeypatch.setattr(datasheet, "PENDING", pending)
+    lines, _ = datasheet.range_table(range_run(tmp_path / "open", []))
+    assert lines[-1] == "| high | 0.1 to 0.3 | | not built, open in signoff/pending | |"
+
+    pending.write_text("cesloadbuffer:spec:ugb_light  open\n")
+    with pytest.raises(DatasheetError, match="rows ugb_light and pm_light have no value"):
+        datasheet.range_table(range_run(tmp_path / "closed", []))
+
+
+@pytest.mark.parametrize("values, words", [
+    (LIGHT_VALUES[:2], "row pm_light has no value at tt"),
+    ([line.replace(",Hz,", ",dB,") for line in LIGHT_VALUES], "row ugb_light is not all in MHz at tt"),
+])
+def test_incomplete_load_range_fails(tmp_path, values, words):
+    print(f"datasheet: refusing a load range where {words}")
+    with pytest.raises(DatasheetError, match=words):
+        datasheet.range_table(range_run(tmp_path, values))

@@ -230,7 +230,7 @@ The planted fault tests/faults/dfc_cm2_to_vss.patch returns Cm2 to vss in the sc
 
 ## Datasheet
 
-doc/datasheet.md is the user guide. Its table of electrical characteristics, and the Results table above, are written by `make datasheet RUN="..."` (cesloadbuffer/datasheet.py) from build/signoff/*/spec/values.csv of the last sign-off run, and RUN names that run in both notes.
+doc/datasheet.md is the user guide. Its tables of electrical characteristics, load ranges and supply events, and the Results table above, are written by `make datasheet RUN="..."` (cesloadbuffer/datasheet.py) from build/signoff/*/spec/values.csv of the last sign-off run, and RUN names that run in both notes.
 
 The supply current's row also takes the current at every crossing from doc/crossings.csv, and its note names that run. `make datasheet` stops with an error when that file is missing, lacks a crossing or holds a current that was not read, so run `make crossings` over every crossing first.
 

@@ -105,6 +105,25 @@ The supply current's limit of 1.2 mA holds at the typical corner alone, as the s
 
 The offset without mismatch is held under 0.5 mV by a design target at the characterised corners. At four crossings of the ranges outside them it exceeds that, up to -1.58 mV (ff, 1.62 V, 125 C, R and C low, 0.2 V input), as doc/crossings.md gives. With the random part (0.87 mV at 3 sigma) it stays far under the 6 mV limit.
 
+## Load ranges
+
+The pin light_load selects the compensation for one of two load ranges, and the table gives the bandwidth and phase margin of each range at every characterised corner.
+
+<!-- ranges begin -->
+The table below is written by `make datasheet` (cesloadbuffer/datasheet.py) from the sign-off values of a `signoff sim` run of the stability bench alone at c9f06b2 on the schematic netlists of every block. Each figure is the least over both input levels and the loads of its row, and the bandwidth with light_load low is read at 1 nF.
+
+| light_load | Load (nF) | Corner | Unity-gain bandwidth (MHz) | Phase margin (deg) |
+|---|---|---|---|---|
+| low | 0.7 to 1.3 | tt | 1.65 | 65.1 |
+| low | 0.7 to 1.3 | ss_hot | 1.47 | 65.4 |
+| low | 0.7 to 1.3 | ss_cold | 1.15 | 70.7 |
+| low | 0.7 to 1.3 | ff_cold | 2.07 | 63.7 |
+| high | 0.1 to 0.3 | tt | 4.32 | 60.2 |
+| high | 0.1 to 0.3 | ss_hot | 3.83 | 59.6 |
+| high | 0.1 to 0.3 | ss_cold | 3.09 | 66.3 |
+| high | 0.1 to 0.3 | ff_cold | 5.43 | 58.9 |
+<!-- ranges end -->
+
 ## Power-up, brown-out and droop
 
 The ready detector releases the amplifier once the supply carries the input stage at 0.6 V input, and holds it again about 0.1 V lower, so the hold never engages inside the supply range of 1.62 to 1.98 V. The release and re-engage supplies are read on a ramp from 1.2 to 1.8 V in 200 us and a fall to 0.9 V in 300 us (benches/supply.sp). With mismatch, 30 samples at ss_cold, the release stays at or under 1.60 V at 3 sigma, which the row release_supply_mismatch gives above.
