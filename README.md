@@ -154,7 +154,7 @@ Run the tests and sign-off as CI does:
 
 ## Test program
 
-The test program runs the whole IP on transistors as a production tester drives it, and judges each figure against its datasheet limit. Its deck holds the schematic netlists of the core, bias and testmode, the controller as its gate netlist (build/tm_ctrl_gates.spice from `make logic`) and the kit's models at the chosen corner. Run one mode, or all three in turn:
+The test program runs the whole IP on transistors as a production tester drives it, and judges each figure against its datasheet limit. Its deck holds the schematic netlists of the core, bias and testmode, the controller as its gate netlist (build/tm_ctrl_gates.spice from `make logic`) and the kit's models at the chosen corner. Run one mode, or every mode and the light range in turn:
 
     python3 -m cesloadbuffer.tester --mode normal|iddq|bias [--corner tt] [--temp 27] [--vdd 1.8] [--rc typical]
     python3 -m cesloadbuffer.tester --mode normal --light-load [--corner tt] ...
