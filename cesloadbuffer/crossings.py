@@ -13,6 +13,9 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from cesloadbuffer import spice
+from cesloadbuffer.project import rows as configured_rows
+
 ROOT = Path(__file__).resolve().parent.parent
 PROJECT_CONFIG = "signoff/cesloadbuffer.toml"
 CONFIG = "build/crossings.toml"
@@ -76,6 +79,7 @@ class Outcome:
     seconds: float
     output: str
     log: str
+    failure: str | None = None
 
 
 @dataclass
@@ -190,14 +194,12 @@ def limit_text(row):
     return f"at most {row['max']:g}"
 
 
-def judge(corner, run, check, row, points, garbled, status):
+def judge(corner, run, check, row, points, garbled, failure=None):
     bench, figure = row["figure"].split(".", 1)
     if bench != run.bench:
         raise ValueError(f"row {check.row} reads {row['figure']}, not a figure of {run.bench}")
 
-    problems = []
-    if status != 0:
-        problems.append(f"signoff sim exited with status {status}")
+    problems = [failure] if failure else []
     if garbled:
         problems.append(f"{len(garbled)} unreadable line(s)")
 
@@ -233,17 +235,6 @@ def included(config):
     includes = config.get("include", [])
     paths = [includes] if isinstance(includes, str) else includes
     return [tomllib.loads((ROOT / path).read_text()) for path in paths]
-
-
-def load_rows(path=PROJECT_CONFIG):
-    config = tomllib.loads((ROOT / path).read_text())
-    rows = {}
-    for locked in included(config):
-        for row in locked.get("spec", []):
-            rows[row["name"]] = dict(row, source="specification")
-    for row in config.get("spec", []):
-        rows[row["name"]] = dict(row, source="project")
-    return rows
 
 
 def toml_value(value):
@@ -302,16 +293,13 @@ def simulate(corner, run):
     for name, values in run.at.items():
         command += ["--at", f"{name}={','.join(values)}"]
 
-    print(f"crossings: {run.bench} at {corner}", flush=True)
-    start = time.monotonic()
-    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    seconds = time.monotonic() - start
-
+    print(f"crossings: {' '.join(command)}", flush=True)
     log = Path(RUNS_FOLDER) / "logs" / f"{corner}.{run.bench}.log"
-    (ROOT / log).parent.mkdir(parents=True, exist_ok=True)
-    (ROOT / log).write_text(" ".join(command) + "\n\n" + result.stdout + result.stderr)
-    print(f"crossings: {run.bench} at {corner} ended with status {result.returncode} in {seconds:.0f} s", flush=True)
-    return Outcome(corner, run, result.returncode, seconds, result.stdout, str(log))
+    start = time.monotonic()
+    status, output = spice.command(command, ROOT, ROOT / log)
+    seconds = time.monotonic() - start
+    print(f"crossings: {run.bench} at {corner} ended with status {status} in {seconds:.0f} s", flush=True)
+    return Outcome(corner, run, status, seconds, output, str(log), spice.failure(status, output, "signoff sim", log))
 
 
 # Writing the report
@@ -441,7 +429,7 @@ def main(arguments=None):
     start = time.monotonic()
     name = run_name()
     corners = [corner for corner in CROSSINGS if not options.only or corner["name"] in options.only]
-    rows = load_rows()
+    rows = configured_rows(ROOT / PROJECT_CONFIG)
     write_config()
     print(f"crossings: wrote {CONFIG} and {EXTRACTED_CONFIG}", flush=True)
 
@@ -456,7 +444,8 @@ def main(arguments=None):
     for outcome in outcomes:
         points, garbled = parse_output(outcome.output, outcome.run.bench, outcome.corner)
         for check in outcome.run.checks:
-            verdicts.append(judge(outcome.corner, outcome.run, check, rows[check.row], points, garbled, outcome.status))
+            verdicts.append(judge(outcome.corner, outcome.run, check, rows[check.row], points, garbled,
+                                  outcome.failure))
 
     wall_seconds = time.monotonic() - start
     (ROOT / REPORT).write_text(report_text(verdicts, outcomes, wall_seconds, corners, name))

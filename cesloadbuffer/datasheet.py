@@ -5,10 +5,9 @@ import csv
 import math
 import re
 import sys
-import tomllib
 from pathlib import Path
 
-from cesloadbuffer import crossings, sim
+from cesloadbuffer import crossings, project
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIGS = ("cesloadbuffer", "core", "budgets")
@@ -19,6 +18,8 @@ CROSSINGS = ROOT / crossings.TABLE
 CURRENT_ROW = "supply_current_corners"
 
 # Rows in print order, with a short name and the source of their figures
+# The name gains "(design target)" for a row of the project's configuration
+# and "(not guaranteed)" for a row that gates nothing, from the row itself.
 ROWS = {
     "ugb": ("unity-gain bandwidth, 1 nF", "extracted"),
     "ugb_light": ("unity-gain bandwidth, light load, 0.1 and 0.3 nF", "extracted"),
@@ -30,35 +31,37 @@ ROWS = {
     "gain_margin_light": ("gain margin, light load, 0.1 and 0.3 nF", "extracted"),
     "settling": ("settling to 1% of a 0.4 V step", "extracted"),
     "settling_light": ("settling to 1% of a 0.4 V step, light load, 0.1 nF", "extracted"),
-    "overshoot": ("overshoot of either step, 0.7 to 1.3 nF (own row)", "extracted"),
+    "overshoot": ("overshoot of either step, 0.7 to 1.3 nF", "extracted"),
     "noise": ("input noise at 10 kHz", "extracted"),
-    "noise_integrated": ("input noise, 10 Hz to 100 kHz (stretch)", "extracted"),
+    "noise_integrated": ("input noise, 10 Hz to 100 kHz", "extracted"),
     "offset": ("offset, 3 sigma of 30 samples", "extracted"),
-    "offset_systematic": ("offset without mismatch (own row)", "extracted"),
-    "psrr": ("supply rejection at 10 kHz (stretch)", "extracted"),
+    "offset_systematic": ("offset without mismatch", "extracted"),
+    "psrr": ("supply rejection at 10 kHz", "extracted"),
     "supply_current": ("supply current, normal mode", "extracted"),
-    "supply_current_corners": ("supply current, normal mode, every locked corner (stretch)", "extracted"),
+    "supply_current_corners": ("supply current, normal mode, every characterised corner", "extracted"),
     "iddq": ("supply current, IDDQ mode, 125 C", "extracted"),
     "startup": ("start-up after 90% of the supply", "extracted"),
     "function_typical": ("tracking error, whole IP with controller, tt row", "extracted"),
     "function": ("tracking error, whole IP with controller", "extracted"),
-    "wake_overshoot": ("peak of out after leaving IDDQ mode (own row)", "extracted"),
-    "ramp_overshoot": ("peak of out above inp over the supply ramps and a dip (own row)", "extracted"),
-    "ramp_monotonic": ("fall of out below its peak over the supply ramps and a dip (own row)", "extracted"),
-    "wake_monotonic": ("fall of out below its peak after leaving IDDQ mode (own row)", "extracted"),
-    "release_supply": ("supply at which the core is released, slow ramp (own row)", "extracted"),
-    "release_supply_mismatch": ("supply at which the core is released, 3 sigma of 30 samples (own row)", "extracted"),
-    "hold_supply": ("supply at which the hold re-engages, slow fall (own row)", "extracted"),
-    "droop_error": ("move of out through a droop to 1.55 V (own row)", "extracted"),
-    "dip_overshoot": ("peak of out above inp after a dip to 1.2 V (stretch)", "extracted"),
-    "dip_monotonic": ("fall of out below its peak after a dip to 1.2 V (stretch)", "extracted"),
-    "tester_current": ("tester-pin current, bias mode (own row)", "extracted"),
-    "tester_current_off": ("tester-pin current after bias mode (own row)", "extracted"),
+    "iddq_out": ("output in IDDQ mode, whole IP with controller", "extracted"),
+    "iddq_function": ("supply current in IDDQ mode, whole IP with controller", "extracted"),
+    "wake_overshoot": ("peak of out after leaving IDDQ mode", "extracted"),
+    "ramp_overshoot": ("peak of out above inp over the supply ramps and a dip", "extracted"),
+    "ramp_monotonic": ("fall of out below its peak over the supply ramps and a dip", "extracted"),
+    "wake_monotonic": ("fall of out below its peak after leaving IDDQ mode", "extracted"),
+    "release_supply": ("supply at which the core is released, slow ramp", "extracted"),
+    "release_supply_mismatch": ("supply at which the core is released, 3 sigma of 30 samples", "extracted"),
+    "hold_supply": ("supply at which the hold re-engages, slow fall", "extracted"),
+    "droop_error": ("move of out through a droop to 1.55 V", "extracted"),
+    "dip_overshoot": ("peak of out above inp after a dip to 1.2 V", "extracted"),
+    "dip_monotonic": ("fall of out below its peak after a dip to 1.2 V", "extracted"),
+    "tester_current": ("tester-pin current, bias mode", "extracted"),
+    "tester_current_off": ("tester-pin current after bias mode", "extracted"),
     "model_agreement": ("model against transistors, unity-gain bandwidth", "model and extracted"),
-    "model_gain_margin": ("gain margin of the model, 1 nF (own row)", "model"),
-    "output_gm": ("gm3 + gmf2 at ss_hot (own row)", "schematic, budgets.toml"),
-    "gm2_over_gm4": ("gm2 against gm4 (own row)", "schematic, budgets.toml"),
-    "pair_headroom": ("input pair headroom at 0.2 V (own row)", "schematic, budgets.toml"),
+    "model_gain_margin": ("gain margin of the model, 1 nF", "model"),
+    "output_gm": ("gm3 + gmf2 at ss_hot", "schematic, budgets.toml"),
+    "gm2_over_gm4": ("gm2 against gm4", "schematic, budgets.toml"),
+    "pair_headroom": ("input pair headroom at 0.2 V", "schematic, budgets.toml"),
     "logic_bench": ("controller bench mismatches", "RTL and gate netlist"),
     "logic_reset": ("controller reset test, unknown outputs", "RTL and gate netlist"),
     "flow_routed": ("controller routing, antenna and open violations", "routed controller"),
@@ -69,6 +72,9 @@ ROWS = {
 # Units shown in a larger step than the bench prints
 SCALE = {"Hz": (1e-6, "MHz")}
 
+# Bandwidth and phase-margin rows of each load range
+RANGE_ROWS = (("ugb", "pm"), ("ugb_light", "pm_light"))
+
 
 class DatasheetError(Exception):
     """A run whose tables cannot be written, said in one line."""
@@ -76,17 +82,25 @@ class DatasheetError(Exception):
 
 def load_rows(config):
     """Every [[spec]] row of a configuration and of the files that it includes."""
-    path = ROOT / "signoff" / f"{config}.toml"
-    data = tomllib.loads(path.read_text())
-    rows = list(data.get("spec", []))
-    for name in [data["include"]] if "include" in data else []:
-        rows += tomllib.loads((ROOT / name).read_text()).get("spec", [])
-    return {row["name"]: row for row in rows}
+    return project.rows(ROOT / "signoff" / f"{config}.toml")
+
+
+def label(name, spec):
+    """The row's short name as the user reads it."""
+    if spec.get("stretch"):
+        return f"{ROWS[name][0]} (not guaranteed)"
+    if spec["source"] == "project":
+        return f"{ROWS[name][0]} (design target)"
+    return ROWS[name][0]
 
 
 def load_values(folder):
-    """Values of each row from signoff's values.csv, as (corner, where, value, unit)."""
-    path = folder / "spec" / "values.csv"
+    """Values of each row from signoff's values.csv in a run's folder."""
+    return read_values(folder / "spec" / "values.csv")
+
+
+def read_values(path):
+    """Values of each row of a values.csv, as (corner, where, value, unit)."""
     if not path.exists():
         raise DatasheetError(f"{path}: no such file; run signoff on this configuration first")
     values = {}
@@ -202,7 +216,7 @@ def gather(signoff):
 
 def current_line(spec, values, corner_values, crossing_values):
     """The supply current over the locked corners and the crossings, with the typical from tt."""
-    corners = sim.corner_entries()
+    corners = project.corner_entries()
     unit = values[0][3]
     spread = []
     for corner, _, value, row_unit in corner_values:
@@ -221,7 +235,7 @@ def current_line(spec, values, corner_values, crossing_values):
         raise DatasheetError("row supply_current: no single value at tt")
     low = min(value for value, _, _ in spread)
     high, _, where = max(spread, key=lambda item: item[0])
-    return (f"| {ROWS['supply_current'][0]} | {number(low)} | {number(typical[0])} | {number(high)} ({where}) | "
+    return (f"| {label('supply_current', spec)} | {number(low)} | {number(typical[0])} | {number(high)} ({where}) | "
             f"{unit} | {limit_text(spec, 1.0)} at typical | {ROWS['supply_current'][1]} |")
 
 
@@ -239,7 +253,7 @@ def characteristics(rows, crossing_values):
             continue
         if values is None:
             limit, unit = open_limit(spec)
-            lines.append(f"| {ROWS[name][0]} | | | | {unit} | {limit} | not built, open in signoff/pending |")
+            lines.append(f"| {label(name, spec)} | | | | {unit} | {limit} | not built, open in signoff/pending |")
             continue
         if name == "supply_current":
             if CURRENT_ROW not in values_of:
@@ -252,14 +266,14 @@ def characteristics(rows, crossing_values):
         typical = [value * scale for corner, _, value, _ in values if corner == "tt"]
         if name == "offset":
             # The row's bounds are the mean plus and minus 3 sigma, so only the larger one is given.
-            lines.append(f"| {ROWS[name][0]} | | | {number(max(abs(value) for value in numbers))} | "
+            lines.append(f"| {label(name, spec)} | | | {number(max(abs(value) for value in numbers))} | "
                          f"{unit} | {limit_text(spec, scale)} | {ROWS[name][1]} |")
             continue
         if typical and min(typical) != max(typical):
             typical_text = f"{number(min(typical))} to {number(max(typical))}"
         else:
             typical_text = number(typical[0]) if typical else ""
-        lines.append(f"| {ROWS[name][0]} | {number(min(numbers))} | {typical_text} | {number(max(numbers))} | "
+        lines.append(f"| {label(name, spec)} | {number(min(numbers))} | {typical_text} | {number(max(numbers))} | "
                      f"{unit} | {limit_text(spec, scale)} | {ROWS[name][1]} |")
     return lines
 
@@ -269,11 +283,12 @@ def worst_table(rows):
     for name, spec, values in rows:
         if values is None:
             limit, unit = open_limit(spec)
-            lines.append(f"| {ROWS[name][0]} | {limit} | not built | {unit} | open in signoff/pending | not simulated |")
+            lines.append(f"| {label(name, spec)} | {limit} | not built | {unit} | open in signoff/pending "
+                         "| not simulated |")
             continue
         corner_where, value, unit = worst(spec, values)[1:]
         scale, unit = SCALE.get(unit, (1.0, unit))
-        lines.append(f"| {ROWS[name][0]} | {limit_text(spec, scale)} | {number(value * scale)} | {unit} | "
+        lines.append(f"| {label(name, spec)} | {limit_text(spec, scale)} | {number(value * scale)} | {unit} | "
                      f"{corner_where} | {ROWS[name][1]} |")
     return lines
 
@@ -284,7 +299,7 @@ def supply_table(signoff):
     names = ("release_supply", "hold_supply", "dip_overshoot", "dip_monotonic", "droop_error")
     lines = ["| Corner | Release (V) | Re-engage (V) | Peak above inp after the dip (mV) | "
              "Fall below its peak after the dip (mV) | Move through the droop (mV) |", "|---|---|---|---|---|---|"]
-    for corner in sim.corner_entries():
+    for corner in project.corner_entries():
         if not any(at == corner for name in names for at, _, _, _ in values.get(name, [])):
             continue
         figures = []
@@ -297,6 +312,51 @@ def supply_table(signoff):
     if len(lines) == 2:
         raise DatasheetError("no release, re-engage, dip or droop figure at any locked corner")
     return lines
+
+
+def range_table(signoff):
+    """Least bandwidth and phase margin of each load range at each characterised corner, and a note on the loads."""
+    specs = load_rows("cesloadbuffer")
+    values = load_values(signoff / "cesloadbuffer")
+    pending = pending_keys()
+    lines = ["| light_load | Load (nF) | Corner | Unity-gain bandwidth (MHz) | Phase margin (deg) |",
+             "|---|---|---|---|---|"]
+    notes = []
+    for bandwidth, margin in RANGE_ROWS:
+        level = "high" if specs[margin].get("at", {}).get("light_load") else "low"
+        loads = project.loads_nf(specs[margin])
+        span = f"{loads[0]:g} to {loads[-1]:g}"
+        read_at = " and ".join(f"{load:g}" for load in project.loads_nf(specs[bandwidth]))
+        if project.loads_nf(specs[bandwidth]) != loads:
+            notes.append(f"the bandwidth with light_load {level} is read at {read_at} nF")
+
+        # Mark a range whose rows stand open
+        if bandwidth not in values and margin not in values:
+            if not {f"cesloadbuffer:spec:{bandwidth}", f"cesloadbuffer:spec:{margin}"} <= pending:
+                raise DatasheetError(f"rows {bandwidth} and {margin} have no value")
+            lines.append(f"| {level} | {span} | | not built, open in signoff/pending | |")
+            continue
+
+        # Take the least of each row at each corner
+        before = len(lines)
+        for corner in project.corner_entries():
+            found = {name: [item for item in values.get(name, []) if item[0] == corner]
+                     for name in (bandwidth, margin)}
+            if not any(found.values()):
+                continue
+            figures = []
+            for (name, items), wanted in zip(found.items(), ("MHz", "deg")):
+                if not items:
+                    raise DatasheetError(f"row {name} has no value at {corner}")
+                scale, unit = SCALE.get(items[0][3], (1.0, items[0][3]))
+                if unit != wanted or any(item[3] != items[0][3] for item in items):
+                    raise DatasheetError(f"row {name} is not all in {wanted} at {corner}")
+                figures.append(number(min(value for _, _, value, _ in items) * scale))
+            lines.append(f"| {level} | {span} | {corner} | " + " | ".join(figures) + " |")
+        if len(lines) == before:
+            raise DatasheetError(f"rows {bandwidth} and {margin} have no value at any characterised corner")
+    note = " Each figure is the least over both input levels and the loads of its row"
+    return lines, note + "".join(f", and {text}" for text in notes) + "."
 
 
 def replace_block(path, marker, lines, run, more=""):
@@ -327,6 +387,8 @@ def main(arguments):
                 "(doc/crossings.md).")
         table = characteristics(rows, crossing_values)
         replace_block(DATASHEET, "characteristics", table, options.run, more)
+        ranges, note = range_table(Path(options.signoff))
+        replace_block(DATASHEET, "ranges", ranges, options.run, note)
         replace_block(DATASHEET, "supply", supply_table(Path(options.signoff)), options.run,
                       " Each figure is the worst of 0.2 and 0.6 V input.")
         replace_block(README, "results", worst_table(rows), options.run)

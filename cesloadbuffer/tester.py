@@ -1,16 +1,16 @@
 """Production test program"""
 
 import argparse
+import functools
 import math
-import os
 import re
-import subprocess
 import sys
 import time
-from pathlib import Path
 from typing import NamedTuple
 
-from cesloadbuffer.sim import ROOT, SPICEINIT, SimulationError, model_lines, need_tools, resolve
+from cesloadbuffer import project, spice
+from cesloadbuffer.project import ProjectError
+from cesloadbuffer.spice import SpiceError
 
 MODES = ("normal", "iddq", "bias")
 PROGRAM = "cesloadbuffer.tester"
@@ -18,6 +18,29 @@ END_MARK = "tester: figures complete"
 
 # Exit status
 PASSED, FAILED, USAGE, BROKEN = 0, 1, 2, 3
+
+
+class Figure(NamedTuple):
+    mode: str
+    name: str
+    words: str
+    row: str
+    unit: str
+    decimals: int
+
+
+# Figures of each mode and the sign-off row that bounds each
+FIGURES = (
+    Figure("normal", "track_0v4_mv", "tracking error at 0.4 V", "function", "mV", 3),
+    Figure("normal", "track_0v2_mv", "tracking error at 0.2 V", "function", "mV", 3),
+    Figure("normal", "track_0v6_mv", "tracking error at 0.6 V", "function", "mV", 3),
+    Figure("normal", "supply_ma", "supply current", "supply_current", "mA", 3),
+    Figure("normal", "pin_ua", "tester-pin current", "tester_current_off", "uA", 4),
+    Figure("iddq", "iddq_ua", "supply current (IDDQ)", "iddq", "uA", 3),
+    Figure("iddq", "out_mv", "output voltage 8 us after the frame", "iddq_out", "mV", 1),
+    Figure("bias", "pin_ua", "tester-pin current", "tester_current", "uA", 3),
+    Figure("bias", "track_0v4_mv", "tracking error at 0.4 V", "function", "mV", 3),
+)
 
 
 class Limit(NamedTuple):
@@ -28,10 +51,13 @@ class Limit(NamedTuple):
     low: float | None
     high: float | None
     decimals: int
-    typical_only: bool = False
+    corners: tuple = ()
 
     def holds(self, value):
         return (self.low is None or value >= self.low) and (self.high is None or value <= self.high)
+
+    def applies(self, condition):
+        return not self.corners or any(condition.at(corner) for corner in self.corners)
 
     def text(self):
         if self.low is None:
@@ -40,23 +66,30 @@ class Limit(NamedTuple):
             words = f"at least {self.low:g}"
         else:
             words = f"{self.low:g} to {self.high:g}"
-        return words + (" at typical" if self.typical_only else "")
+        return words + (f" at {' and '.join(self.corners)}" if self.corners else "")
 
 
-# Datasheet limits of the test program
-# The supply current's limit holds at the typical condition alone (tt, R and C
-# typical, 27 C, 1.8 V), so it is printed but not judged anywhere else.
-LIMITS = (
-    Limit("normal", "track_0v4_mv", "tracking error at 0.4 V", "mV", None, 4, 3),
-    Limit("normal", "track_0v2_mv", "tracking error at 0.2 V", "mV", None, 4, 3),
-    Limit("normal", "track_0v6_mv", "tracking error at 0.6 V", "mV", None, 4, 3),
-    Limit("normal", "supply_ma", "supply current", "mA", None, 1.2, 3, typical_only=True),
-    Limit("normal", "pin_ua", "tester-pin current", "uA", None, 0.1, 4),
-    Limit("iddq", "iddq_ua", "supply current (IDDQ)", "uA", None, 5, 3),
-    Limit("iddq", "out_mv", "output voltage 8 us after the frame", "mV", None, 20, 1),
-    Limit("bias", "pin_ua", "tester-pin current", "uA", 3, 8, 3),
-    Limit("bias", "track_0v4_mv", "tracking error at 0.4 V", "mV", None, 4, 3),
-)
+@functools.cache
+def limits():
+    """Each figure's limit, read from its row in the locked limits or the project's configuration.
+
+    A row that names corners, such as the supply current's at tt, is judged
+    only where the run's condition is exactly one of them.
+    """
+    rows = project.rows()
+    found = []
+    for figure in FIGURES:
+        if figure.row not in rows:
+            raise ProjectError(f"no row {figure.row} for the {figure.words} in {project.CONFIG.name} or its includes")
+        row = rows[figure.row]
+        if row.get("unit") != figure.unit:
+            raise ProjectError(f"row {figure.row} is in {row.get('unit')}, but the tester prints {figure.name} "
+                               f"in {figure.unit}")
+        if "min" not in row and "max" not in row:
+            raise ProjectError(f"row {figure.row} has no limit")
+        found.append(Limit(figure.mode, figure.name, figure.words, figure.unit, row.get("min"), row.get("max"),
+                           figure.decimals, tuple(row.get("corners", ()))))
+    return tuple(found)
 
 
 class TesterError(Exception):
@@ -70,7 +103,7 @@ class OneLineParser(argparse.ArgumentParser):
 
 
 def limits_of(mode):
-    return [limit for limit in LIMITS if limit.mode == mode]
+    return [limit for limit in limits() if limit.mode == mode]
 
 
 # Deck
@@ -115,7 +148,7 @@ print track_0v4_mv track_0v2_mv track_0v6_mv supply_ma pin_ua
 meas tran supply_a avg vdd#branch from=48u to=50u
 meas tran out_v avg v(out) from=17.5u to=18.5u
 let iddq_ua = -supply_a * 1e6
-let out_mv = out_v * 1e3
+let out_mv = abs(out_v) * 1e3
 print iddq_ua out_mv
 """,
     "bias": """\
@@ -129,16 +162,30 @@ print pin_ua track_0v4_mv
 }
 
 
-def deck(mode, condition):
+# Level of light_load and the load capacitance of each range
+RANGES = {False: ("low", "1n"), True: ("high", "0.1n")}
+
+
+def range_text(light):
+    level, load = RANGES[light]
+    return f"light_load {level}, {load[:-1]} nF and 25 kOhm"
+
+
+def title(mode, light):
+    return f"cesloadbuffer tester, {mode} mode" + (", light_load high" if light else "")
+
+
+def deck(mode, condition, light=False):
     plan = PLANS[mode]
     code1, code0 = plan["code"]
-    models = "\n".join(model_lines(condition.process, condition.passives))
+    level, load = RANGES[light]
+    models = "\n".join(project.model_lines(condition.process, condition.passives))
     return f"""\
-* cesloadbuffer tester, {mode} mode
+* {title(mode, light)}
 {models}
-.include {ROOT}/cells/cesloadbuffer.spice
-.include {ROOT}/build/tm_ctrl_gates.spice
-.include {ROOT}/benches/tm_frame.inc
+.include {project.ROOT}/cells/cesloadbuffer.spice
+.include {project.ROOT}/build/tm_ctrl_gates.spice
+.include {project.ROOT}/benches/tm_frame.inc
 .param vdd={condition.supply:g}
 .temp {condition.temperature:g}
 
@@ -163,11 +210,11 @@ rin vin inp 50
 vtp tp 0 pwl(0 0 1u 0.9)
 rtp ibias_tp tp 1k
 
-* Range pin, normal range
-vll light_load 0 0
+* Range pin, tied {level}
+ell light_load 0 vdd 0 {int(light)}
 
 xdut vdd 0 inp out out tm_clk tm_din tm_latch rst_n ibias_tp light_load cesloadbuffer
-cl out 0 1n
+cl out 0 {load}
 rl out 0 25k
 
 .control
@@ -189,43 +236,29 @@ echo "{END_MARK}"
 
 # Run
 
-def run_folder(mode, condition):
-    return ROOT / "build" / "tester" / f"{mode}_{condition.stem()}"
+def run_folder(mode, condition, light=False):
+    return project.ROOT / "build" / "tester" / f"{mode}{'_light' if light else ''}_{condition.stem()}"
 
 
 def run_ngspice(folder, text):
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text("\n".join(SPICEINIT) + "\n")
-    (folder / "tester.sp").write_text(text)
-    log = folder / "tester.log"
-    try:
-        done = subprocess.run(["ngspice", "-b", "tester.sp"], cwd=folder, stdout=subprocess.PIPE,
-                              stderr=subprocess.STDOUT, text=True,
-                              env=os.environ | {"SPICE_USERINIT_DIR": str(folder)})
-    except OSError as error:
-        raise TesterError(f"ngspice could not be started ({error.strerror})") from None
-    log.write_text(done.stdout)
-    if done.returncode:
-        raise TesterError(f"ngspice exited with status {done.returncode}; see {log}")
-    return done.stdout
+    return spice.run(text, folder, "tester")
 
 
 # Log
 
-ERROR_LINE = re.compile(r"\s*(error|fatal)\b|.*\b(timestep too small|simulation\(s\) aborted)", re.I)
 FIGURE_LINE = re.compile(r"(\w+)\s*=\s*(.*)")
 NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?")
 
 
-def parse_log(text, mode):
+def parse_log(text, mode, light=False):
     """Every figure of the mode from an ngspice log, or TesterError."""
     lines = text.splitlines()
 
-    # Check that the log is of this mode and ran through
-    title = f"Circuit: * cesloadbuffer tester, {mode} mode"
-    if not any(line.strip() == title for line in lines):
-        raise TesterError(f"the log is not of a {mode} run (no line '{title}')")
-    errors = [line.strip() for line in lines if ERROR_LINE.match(line)]
+    # Check that the log is of this mode and range and ran through
+    circuit = f"Circuit: * {title(mode, light)}"
+    if not any(line.strip() == circuit for line in lines):
+        raise TesterError(f"the log is not of a {mode} run with {range_text(light)} (no line '{circuit}')")
+    errors = spice.error_lines(text)
     if errors:
         raise TesterError(f"ngspice reported '{errors[0]}'")
     if END_MARK not in (line.strip() for line in lines):
@@ -259,20 +292,19 @@ def parse_log(text, mode):
 
 # Table
 
-def judge(mode, figures, typical=True):
+def judge(mode, figures, condition):
     """Each limit with its figure and True or False, or None where the limit does not apply."""
-    return [(limit, figures[limit.name],
-             None if limit.typical_only and not typical else limit.holds(figures[limit.name]))
+    return [(limit, figures[limit.name], limit.holds(figures[limit.name]) if limit.applies(condition) else None)
             for limit in limits_of(mode)]
 
 
-def table(mode, condition, results):
+def table(mode, condition, results, light=False):
     rows = [("Figure", "Value", "Unit", "Limit", "Result")]
     for limit, value, passed in results:
         result = {True: "PASS", False: "FAIL", None: "not judged"}[passed]
         rows.append((limit.figure, f"{value:.{limit.decimals}f}", limit.unit, limit.text(), result))
     widths = [max(len(row[column]) for row in rows) for column in range(5)]
-    lines = [f"cesloadbuffer tester, {mode} mode, {condition}"]
+    lines = [f"cesloadbuffer tester, {mode} mode, {range_text(light)}, {condition}"]
     for row in rows:
         cells = [row[0].ljust(widths[0]), row[1].rjust(widths[1]), row[2].ljust(widths[2]),
                  row[3].ljust(widths[3]), row[4]]
@@ -290,33 +322,41 @@ def main(arguments):
     parser.add_argument("--temp")
     parser.add_argument("--vdd")
     parser.add_argument("--rc")
+    parser.add_argument("--light-load", action="store_true")
     options = parser.parse_args(arguments)
+    light = options.light_load
 
     # Check the command line
+    # The light range is a normal-mode test alone: into 0.1 nF the load by
+    # itself would take out under the IDDQ limit, so the screen would pass a
+    # part whose hold is open.
     try:
         if options.mode not in MODES:
-            raise SimulationError(f"unknown mode {options.mode!r}; allowed: {', '.join(MODES)}")
-        condition = resolve(options.corner, options.temp, options.vdd, options.rc)
-    except SimulationError as error:
+            raise ProjectError(f"unknown mode {options.mode!r}; allowed: {', '.join(MODES)}")
+        if light and options.mode != "normal":
+            raise ProjectError(f"--light-load runs normal mode alone, not {options.mode} mode")
+        condition = project.resolve(options.corner, options.temp, options.vdd, options.rc)
+    except ProjectError as error:
         print(f"{PROGRAM}: {error}", file=sys.stderr)
         return USAGE
 
     # Run the deck and read the figures
     started = time.monotonic()
     try:
-        need_tools()
-        folder = run_folder(options.mode, condition)
-        print(f"{PROGRAM}: running {options.mode} mode at {condition.text()} in {folder.relative_to(ROOT)}",
-              file=sys.stderr, flush=True)
-        text = run_ngspice(folder, deck(options.mode, condition))
-        figures = parse_log(text, options.mode)
-    except (SimulationError, TesterError) as error:
+        limits()
+        project.need_tools()
+        folder = run_folder(options.mode, condition, light)
+        print(f"{PROGRAM}: running {options.mode} mode with {range_text(light)} at {condition.text()} "
+              f"in {folder.relative_to(project.ROOT)}", file=sys.stderr, flush=True)
+        text = run_ngspice(folder, deck(options.mode, condition, light))
+        figures = parse_log(text, options.mode, light)
+    except (ProjectError, SpiceError, TesterError) as error:
         print(f"{PROGRAM}: {error}", file=sys.stderr)
         return BROKEN
     print(f"{PROGRAM}: {options.mode} mode ran in {time.monotonic() - started:.0f} s", file=sys.stderr)
 
-    results = judge(options.mode, figures, condition.typical())
-    print(table(options.mode, condition.text(), results))
+    results = judge(options.mode, figures, condition)
+    print(table(options.mode, condition.text(), results, light))
     return FAILED if any(passed is False for _, _, passed in results) else PASSED
 
 

@@ -8,11 +8,14 @@ from pathlib import Path
 
 import pytest
 
-from cesloadbuffer import sim, tester
+from cesloadbuffer import project, spice, tester
 
 ROOT = Path(__file__).parent.parent
 CASES = ROOT / "tests" / "cases"
 SUPPLY_LINE = "supply_ma = 1.027875e+00"
+NORMAL_RANGE = "light_load low, 1 nF and 25 kOhm"
+LIGHT_RANGE = "light_load high, 0.1 nF and 25 kOhm"
+TYPICAL = "tt, R and C typical, 27 C, 1.8 V"
 
 
 def case(name):
@@ -28,7 +31,7 @@ def with_figure(log, name, value):
 def run_on_log(monkeypatch, capsys, tmp_path, arguments, log):
     """Run the program with ngspice replaced by a stored log."""
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
-    monkeypatch.setattr(tester, "need_tools", lambda: None)
+    monkeypatch.setattr(project, "need_tools", lambda: None)
     monkeypatch.setattr(tester, "run_ngspice", lambda folder, text: log)
     capsys.readouterr()
     status = tester.main(arguments)
@@ -61,13 +64,55 @@ def test_limits_table_bounds_every_figure():
     assert tester.limits_of("bias")[0].text() == "3 to 8"
 
 
+def test_every_limit_is_read_from_its_row():
+    print("comparing each limit with its row in the sign-off configuration")
+    rows = project.rows()
+    for figure, limit in zip(tester.FIGURES, tester.limits()):
+        row = rows[figure.row]
+        assert (limit.low, limit.high, limit.unit) == (row.get("min"), row.get("max"), row["unit"])
+        assert limit.corners == tuple(row.get("corners", ()))
+    assert {figure.row for figure in tester.FIGURES} == {
+        "function", "supply_current", "tester_current_off", "iddq", "iddq_out", "tester_current"}
+    assert next(limit for limit in tester.limits() if limit.name == "supply_ma").corners == ("tt",)
+
+
+def test_readme_names_the_row_of_every_figure():
+    print("checking the README's window table against the figures' rows")
+    section = (ROOT / "README.md").read_text().split("## Test program", 1)[1].split("\n## ", 1)[0]
+    starts = tuple(f"| {mode} |" for mode in tester.MODES)
+    rows = [line.split(" | ") for line in section.splitlines() if line.startswith(starts)]
+    named = [(cells[0][2:], cells[-1][:-2]) for cells in rows]
+    assert named == [(figure.mode, figure.row) for figure in tester.FIGURES]
+
+
+@pytest.mark.parametrize("change, words", [
+    (lambda rows: rows.pop("iddq_out"),
+     "no row iddq_out for the output voltage 8 us after the frame in cesloadbuffer.toml or its includes"),
+    (lambda rows: rows["function"].update(unit="uV"),
+     "row function is in uV, but the tester prints track_0v4_mv in mV"),
+    (lambda rows: [rows["tester_current"].pop(key) for key in ("min", "max")], "row tester_current has no limit"),
+])
+def test_missing_or_wrong_row_breaks_the_run(monkeypatch, capsys, tmp_path, change, words):
+    print(f"running with a configuration where {words}")
+    rows = project.rows()
+    change(rows)
+    monkeypatch.setattr(project, "rows", lambda: rows)
+    tester.limits.cache_clear()
+    try:
+        status, out, err = run_on_log(monkeypatch, capsys, tmp_path, ["--mode", "normal"], case("tester_normal.log"))
+    finally:
+        tester.limits.cache_clear()
+    assert status == tester.BROKEN and out == ""
+    assert err == f"cesloadbuffer.tester: {words}\n"
+
+
 @pytest.mark.parametrize("mode", tester.MODES)
 def test_good_log_passes(monkeypatch, capsys, tmp_path, mode):
     print(f"judging the {mode} log")
     status, out, err = run_on_log(monkeypatch, capsys, tmp_path, ["--mode", mode], case(f"tester_{mode}.log"))
     assert status == tester.PASSED, err
     lines = out.splitlines()
-    assert lines[0] == f"cesloadbuffer tester, {mode} mode, tt, R and C typical, 27 C, 1.8 V"
+    assert lines[0] == f"cesloadbuffer tester, {mode} mode, {NORMAL_RANGE}, {TYPICAL}"
     assert len(lines) == len(tester.limits_of(mode)) + 3
     assert all(line.endswith("PASS") for line in lines[2:])
     assert "FAIL" not in out
@@ -79,7 +124,7 @@ def test_figure_outside_its_limit_fails(monkeypatch, capsys, tmp_path):
     status, out, _ = run_on_log(monkeypatch, capsys, tmp_path, ["--mode", "normal"], log)
     assert status == tester.FAILED
     row = next(line for line in out.splitlines() if line.startswith("supply current"))
-    assert row.split()[2:] == ["1.250", "mA", "at", "most", "1.2", "at", "typical", "FAIL"]
+    assert row.split()[2:] == ["1.250", "mA", "at", "most", "1.2", "at", "tt", "FAIL"]
     assert out.splitlines()[-1] == "normal mode: FAIL (1 of 5 figures)"
 
 
@@ -100,7 +145,7 @@ def test_supply_current_is_judged_at_typical_alone(monkeypatch, capsys, tmp_path
     status, out, _ = run_on_log(monkeypatch, capsys, tmp_path, ["--mode", "normal", "--temp", "125"], log)
     assert status == tester.PASSED
     row = next(line for line in out.splitlines() if line.startswith("supply current"))
-    assert row.endswith("at typical  not judged")
+    assert row.endswith("at tt  not judged")
     assert out.splitlines()[-1] == "normal mode: PASS"
 
     # The tracking limit still holds away from typical
@@ -158,6 +203,8 @@ def test_faulty_log_names_its_fault(old, new, words):
     (["--mode", "normal", "--corner", "ss_hot", "--temp", "130"], "allowed: -40 to 125"),
     (["--mode", "iddq", "--temp", "150"], "allowed: -40 to 125"),
     (["--mode", "bias", "--vdd", "2.5"], "allowed: 1.62 to 1.98"),
+    (["--mode", "iddq", "--light-load"], "--light-load runs normal mode alone, not iddq mode"),
+    (["--mode", "bias", "--light-load"], "--light-load runs normal mode alone, not bias mode"),
 ])
 def test_wrong_command_line_fails_with_one_line(capsys, arguments, words):
     print(f"running with {' '.join(arguments)}")
@@ -196,19 +243,25 @@ def test_missing_models_and_gate_netlist_fail(monkeypatch, capsys, tmp_path):
     models = tmp_path / "sky130A/libs.tech/combined/sky130.lib.spice"
     models.parent.mkdir(parents=True)
     models.write_text("")
-    monkeypatch.setattr(sim, "ROOT", tmp_path)
+    monkeypatch.setattr(project, "ROOT", tmp_path)
     assert tester.main(["--mode", "iddq"]) == tester.BROKEN
     assert capsys.readouterr().err == (
         "cesloadbuffer.tester: build/tm_ctrl_gates.spice is missing; run make logic first\n")
 
 
-def test_failing_ngspice_run_is_refused(monkeypatch, tmp_path):
-    print("running an ngspice that exits with status 1")
-    monkeypatch.setenv("PATH", str(fake_ngspice(tmp_path / "bin", "echo 'Error: fatal'\nexit 1\n")))
+@pytest.mark.parametrize("printed, status, words", [
+    ("Error: fatal", 1, "Error: fatal"),
+    ("Error: fatal", 0, "Error: fatal"),
+    ("done", 1, "exit status 1"),
+])
+def test_failing_ngspice_run_is_refused(monkeypatch, tmp_path, printed, status, words):
+    print(f"running an ngspice that prints '{printed}' and exits with status {status}")
+    monkeypatch.setenv("PATH", str(fake_ngspice(tmp_path / "bin", f"echo '{printed}'\nexit {status}\n")))
     folder = tmp_path / "run"
-    with pytest.raises(tester.TesterError, match="ngspice exited with status 1"):
+    with pytest.raises(spice.SpiceError) as error:
         tester.run_ngspice(folder, "* deck\n.end\n")
-    assert (folder / "tester.log").read_text() == "Error: fatal\n"
+    assert str(error.value) == f"ngspice on tester.sp failed: {words}; see {folder / 'tester.log'}"
+    assert (folder / "tester.log").read_text() == printed + "\n"
     assert "set num_threads=1" in (folder / ".spiceinit").read_text()
 
 
@@ -216,7 +269,7 @@ def test_deck_takes_mode_corner_temperature_and_supply(monkeypatch, tmp_path):
     print("writing a bias deck at ss, R and C high, -40 C, 1.62 V")
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
     kit = f"{tmp_path}/sky130A/libs.tech/combined"
-    lines = tester.deck("bias", sim.resolve("ss", "-40", "1.62")).splitlines()
+    lines = tester.deck("bias", project.resolve("ss", "-40", "1.62")).splitlines()
     assert lines[0] == "* cesloadbuffer tester, bias mode"
     assert not any(line.startswith(".lib") for line in lines)
     assert {f".include {kit}/continuous/parameters_fet_ss.spice", f".include {kit}/corners/ss.spice",
@@ -241,17 +294,18 @@ def test_corner_sets_the_title_deck_and_folder(monkeypatch, capsys, tmp_path, ar
     print(f"running bias mode with {' '.join(arguments)}")
     decks = []
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
-    monkeypatch.setattr(tester, "need_tools", lambda: None)
+    monkeypatch.setattr(project, "need_tools", lambda: None)
     monkeypatch.setattr(tester, "run_ngspice",
                         lambda where, text: decks.append((where, text)) or case("tester_bias.log"))
     capsys.readouterr()
     assert tester.main(["--mode", "bias", *arguments]) == tester.PASSED
     out, err = capsys.readouterr()
-    assert out.splitlines()[0] == f"cesloadbuffer tester, bias mode, {title}"
-    assert err.startswith(f"cesloadbuffer.tester: running bias mode at {title} in build/tester/{folder}\n")
+    assert out.splitlines()[0] == f"cesloadbuffer tester, bias mode, {NORMAL_RANGE}, {title}"
+    assert err.startswith(f"cesloadbuffer.tester: running bias mode with {NORMAL_RANGE} at {title} "
+                          f"in build/tester/{folder}\n")
 
     where, text = decks[0]
-    assert where == tester.ROOT / "build" / "tester" / folder
+    assert where == project.ROOT / "build" / "tester" / folder
     assert f"/rescap/res_{passives}__cap_{passives}.spice\n" in text
     assert f"\n.temp {temperature}\n" in text
 
@@ -262,3 +316,53 @@ def test_supply_current_is_not_judged_away_from_typical_passives(monkeypatch, ca
     status, out, _ = run_on_log(monkeypatch, capsys, tmp_path, ["--mode", "normal", "--rc", "high"], log)
     assert status == tester.PASSED
     assert next(line for line in out.splitlines() if line.startswith("supply current")).endswith("not judged")
+
+
+def test_light_range_log_is_read_and_judged_by_the_same_rows(monkeypatch, capsys, tmp_path):
+    print("judging the light-range log of normal mode")
+    figures = tester.parse_log(case("tester_normal_light.log"), "normal", light=True)
+    assert set(figures) == {limit.name for limit in tester.limits_of("normal")}
+    status, out, err = run_on_log(monkeypatch, capsys, tmp_path, ["--mode", "normal", "--light-load"],
+                                  case("tester_normal_light.log"))
+    assert status == tester.PASSED, err
+    lines = out.splitlines()
+    assert lines[0] == f"cesloadbuffer tester, normal mode, {LIGHT_RANGE}, {TYPICAL}"
+    assert err.startswith(f"cesloadbuffer.tester: running normal mode with {LIGHT_RANGE} at {TYPICAL} "
+                          "in build/tester/normal_light_tt_rctypical_27C_1.8V\n")
+
+    # Each figure keeps the normal range's limit
+    for limit, line in zip(tester.limits_of("normal"), lines[2:-1]):
+        cells = [cell.strip() for cell in line.split("  ") if cell.strip()]
+        assert (cells[0], cells[-2], cells[-1]) == (limit.figure, limit.text(), "PASS")
+
+
+def test_light_range_tracking_outside_its_limit_fails(monkeypatch, capsys, tmp_path):
+    print("judging a tracking error of 5 mV at 0.2 V in the light range")
+    log = with_figure(case("tester_normal_light.log"), "track_0v2_mv", "5.0")
+    status, out, _ = run_on_log(monkeypatch, capsys, tmp_path, ["--mode", "normal", "--light-load"], log)
+    assert status == tester.FAILED
+    row = next(line for line in out.splitlines() if line.startswith("tracking error at 0.2 V"))
+    assert row.split()[-4:] == ["at", "most", "4", "FAIL"]
+    assert out.splitlines()[-1] == "normal mode: FAIL (1 of 5 figures)"
+
+
+@pytest.mark.parametrize("log, light, words", [
+    ("tester_normal.log", True, "not of a normal run with light_load high, 0.1 nF and 25 kOhm"),
+    ("tester_normal_light.log", False, "not of a normal run with light_load low, 1 nF and 25 kOhm"),
+])
+def test_log_of_the_other_range_is_refused(log, light, words):
+    print(f"reading {log} as a run with light_load {'high' if light else 'low'}")
+    with pytest.raises(tester.TesterError, match=words):
+        tester.parse_log(case(log), "normal", light)
+
+
+@pytest.mark.parametrize("light, tie, load", [(False, "ell light_load 0 vdd 0 0", "cl out 0 1n"),
+                                              (True, "ell light_load 0 vdd 0 1", "cl out 0 0.1n")])
+def test_deck_ties_the_range_pin_and_loads_out(monkeypatch, tmp_path, light, tie, load):
+    print(f"writing a normal deck with light_load {'high' if light else 'low'}")
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    lines = tester.deck("normal", project.resolve("tt"), light).splitlines()
+    assert lines[0] == "* cesloadbuffer tester, normal mode" + (", light_load high" if light else "")
+    assert {tie, load, "rl out 0 25k"} <= set(lines)
+    assert sum(line.startswith(("vll ", "ell ")) for line in lines) == 1
+    assert sum(line.startswith("cl ") for line in lines) == 1
