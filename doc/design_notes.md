@@ -214,6 +214,22 @@ The release and re-engage supplies at each corner, and the figures of the dip an
 
 ![1 us supply ramp at ss_cold, before and after the out hold](plots/ss_cold_ramp.png)
 
+## Light-load range
+
+light_load high opens Cm1b and leaves Cm1a between v1 and out, so the crossover moves to gm1/(2π·Cm1a) for loads of 0.1 to 0.3 nF. Cm1 is cut as two 96 x 70 um units for Cm1a (27 pF) and two 96 x 122.5 um units for Cm1b (47 pF), one of each per column of the 2 x 2 footprint, so the normal range keeps its 74 pF. The plan's 30 pF for Cm1a gave 2.79 MHz at ss_cold on the schematic (`signoff sim signoff/cesloadbuffer.toml stability --schematic --at light_load=1 --at cload=0.1n,0.3n` at the four corners on 2026-12-25). Extraction adds about 1.3 pF of fringe across the Cm1a units, and the met5 shield's part over Cm1a adds about 1 pF, which would leave about 2.5 MHz. With 27 pF the same runs gave 3.09 to 5.53 MHz and 58.9 to 72.9 degrees over the corners, both input levels and both loads, and a gain margin of 13.2 dB or more. The shield over Cm1b is joined to cm1b, so its coupling follows Cm1b out of the loop in the light range.
+
+The switch XMS is a 30/0.15 NMOS from Cm1b's bottom plate to out, driven by an inverter from light_load. Its resistance is about 120 Ohm at ss, 1.62 V and out at 0.6 V, and about 30 Ohm at ff_cold (scratch single-device runs), so the zero with Cm1b lies above 25 MHz. No current flows through it, so its length is the minimum.
+
+The open plate floats in the light range. At a release in that range it follows v1, about 0.5 V above out at tt, and a switch closing on it would move its charge onto v1. The keeper, twelve 0.42/8 NMOS devices in series with their gates at vdd, pulls the plate to out with 0.6 to 4.5 MOhm (scratch runs at the corners, out at 0.2 and 0.6 V). That puts the doublet with Cm1b at 1 to 6 kHz, well below the crossover. benches/mode_change.sp sets the plate by .ic at 0 V and at out + 0.15 V and changes light_load with out at 0.4 and 0.6 V into 0.3 nF:
+
+| Case | Worst move of out | Worst recovery to 1% |
+|---|---|---|
+| light to normal 20 us after the start, plate at 0 V or out + 0.15 V | 259 mV (ss_hot, 0.6 V) | 0.50 us (ss_cold) |
+| light to normal 1.5 ms after the start | 0.97 mV (ss_hot, 0.6 V) | out stays within 1% |
+| normal to light 20 us after the start | 0.91 mV (ff_cold, 0.4 V) | out stays within 1% |
+
+These figures are from `signoff sim signoff/cesloadbuffer.toml mode_change --schematic` at the four corners on 2026-12-25. By 1.5 ms the keeper has brought the plate within 1.5 mV of out at every corner. light_load may therefore change at any time in IDDQ mode or before power-up, and in normal mode once 1.5 ms have passed since the core was released. doc/datasheet.md states that rule.
+
 ## Design failures
 
 ### Input noise five times the limit
@@ -409,6 +425,14 @@ The first model followed Fig. 4(b) alone. Its unity-gain frequency agreed within
 
 ### Model noise at the hot corner
 The noise source was first fitted through the transistors' input noise at 100 Hz and 100 kHz. At ss_hot the model read 18.0 against 15.7 nV/rtHz at 10 kHz (15% high), because above 30 kHz the input-referred noise rises again as the loop gain falls, and the 100 kHz point is not white. The fit is now a least-squares fit of white plus 1/f from 10 Hz to 30 kHz, each point weighted by its own density, and it agrees within 2% at 10 kHz at the four corners.
+
+### Fall of out after a 1 us supply ramp into 0.1 nF
+With light_load high and 0.1 nF, the 1 us supply ramp of the start-up bench lifts out to 34 mV at tt (40 mV at ss_cold, 39 mV at ff_cold) before the out hold can conduct, and XMH then takes it back to vss, so out falls 34 to 40 mV below its running peak against 10 mV (ramp_monotonic_light; `signoff sim signoff/cesloadbuffer.toml startup --schematic --at light_load=1 --at cload=0.1n` at the four corners on 2026-12-25). The 1 ms ramp and the dip give 3.2 mV at most, and the wake-ups of the function bench 2.2 mV. Below about 0.6 V of supply no device conducts, and out follows the supply through capacitance alone. In a scratch copy of the tt run, driving inn from an ideal copy of out instead of out itself cut the peak from 34 to 12 mV, and removing Cm1a cut it to 26 mV. The input pair's gates (1500 um² a side) couple out to the pair's source and n-well, and Cm1a passes on a share of v1's rise. Together they lift out by about 6% of the supply into 0.13 nF, where 1 nF takes less than 1%. Three attempts on the hold, each a scratch copy of the same tt run, 1 us ramp and 0.2 V input:
+1. XMH's gate on vdd instead of bias_ok_b, which rises at about 78% of the supply at first: 28.2 mV.
+2. XMH as a low-threshold device (nfet_01v8_lvt): 28.5 mV, and 23.3 mV with its gate on vdd.
+3. XMH four times as wide, gate on vdd: 27.3 mV.
+
+A clamp of the pair's tail node to vss while held left the peak at 34.4 mV, because the tail node also follows the supply through capacitance. To stay under 10 mV the hold would have to conduct about 13 uA at a supply of 0.15 V. The row stays in signoff/pending with its best figure from the design as built, and the datasheet states the lift in the light range.
 
 ### Bench mechanics
 - ngspice read `let x = (a < b)` in a control block as an output redirect. Comparisons now use `lt` and `gt` inside `if`.
