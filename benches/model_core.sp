@@ -47,6 +47,13 @@ vhold hold 0 0
 
 .option gshunt=1e-12
 
+* Start the DC solution from the settled closed loop
+* The model bench writes this node set from the end of model_op.sp's
+* transient. Without it ngspice's DC solution fails on the bias block's hold
+* latch, and its transient fallback cannot move a node that a 1 F port holds,
+* so out stays at vss with 25 mA in M3.
+.include model_nodeset.inc
+
 .control
 set wr_singlescale
 set wr_vecnames

@@ -17,8 +17,10 @@ from cesloadbuffer.measure import MeasurementError
 
 ROOT = Path(__file__).resolve().parent.parent
 SOURCE = ROOT / "models" / "cesloadbuffer.va"
+OP_DECK = ROOT / "benches" / "model_op.sp"
 CORE_DECK = ROOT / "benches" / "model_core.sp"
 LOOP_DECK = ROOT / "benches" / "model_loop.sp"
+NODESET = "model_nodeset.inc"
 SPICEINIT = ["set ngbehavior=hsa", "set ng_nomodcheck", "set num_threads=1"]
 
 # Admittance columns of the core deck and the rows that each holds
@@ -32,6 +34,9 @@ LOW_HZ = 1e3
 HIGH_HZ = 1e6
 # d4's capacitance is read where the DFC load's gate filter no longer moves it
 D4_HZ = 1e7
+
+# A DC solution within this of inp is taken as the follower's own
+OFFSET_LIMIT_V = 0.01
 
 # Noise fit band, below the rise of the later stages' noise near the bandwidth
 NOISE_FIT_HZ = (10.0, 30e3)
@@ -98,19 +103,37 @@ def compile_model(folder):
 
 # Transistor characterisation
 
-def core_deck(header, netlist, vcm):
-    """The core deck with the run's header and netlist, and d4 named as the netlist names it."""
+def deck_text(deck, header, netlist, vcm):
+    """A deck with the run's header and netlist, its input set, and d4 named as the netlist names it."""
     netlist_text = Path(netlist).read_text()
     for cell in ("core", "bias", "testmode"):
         if not re.search(rf"^\.subckt\s+{cell}\s", netlist_text, re.M | re.I):
             raise ModelError(f"{netlist}: no subcircuit {cell}")
-    text = CORE_DECK.read_text()
+    text = deck.read_text()
     text = text.replace("$SIGNOFF_HEADER", str(header)).replace("$SIGNOFF_NETLIST", str(netlist))
 
     # The extracted core flattens d4 into one name, the schematic keeps the hierarchy.
     if re.search(r"^\.subckt\s+dfc\s", netlist_text, re.M | re.I):
         text = text.replace("xcore.xdfc_d4", "xcore.xdfc.d4")
     return text.replace(".param vcm=0.4", f".param vcm={vcm:g}")
+
+
+def core_deck(header, netlist, vcm):
+    return deck_text(CORE_DECK, header, netlist, vcm)
+
+
+def settle(folder, header, netlist, vcm):
+    """Node set of the settled closed loop, from the end of the operating-point transient."""
+    run_ngspice(deck_text(OP_DECK, header, netlist, vcm), folder, "settle")
+    path = folder / "model_op.ic"
+    try:
+        lines = path.read_text().splitlines()
+    except FileNotFoundError:
+        raise ModelError(f"{path}: no such file; the settling run wrote no node voltages") from None
+    nodeset = [re.sub(r"^\.ic\b", ".nodeset", line) for line in lines if line.startswith(".ic ")]
+    if not any(re.match(r"\.nodeset v\(out\) = ", line) for line in nodeset):
+        raise ModelError(f"{path}: no voltage of out")
+    return "\n".join(nodeset) + "\n"
 
 
 def read_admittances(folder):
@@ -217,8 +240,16 @@ def parameters(frequency, y, printed, noise_frequency, noise_density):
 
 
 def characterise(folder, header, netlist, vcm):
+    (folder / NODESET).write_text(settle(folder, header, netlist, vcm))
     text = run_ngspice(core_deck(header, netlist, vcm), folder, "core")
-    printed = read_printed(text, CORE_PRINTS, folder / "core.log")
+    log = folder / "core.log"
+
+    # Refuse an operating point that is not the follower's DC solution
+    if re.search(r"transient op", text, re.I):
+        raise ModelError(f"{log}: the DC solution failed and fell back to a transient")
+    printed = read_printed(text, CORE_PRINTS, log)
+    if abs(printed["op_out"] - printed["op_inp"]) > OFFSET_LIMIT_V:
+        raise ModelError(f"{log}: out settles at {printed['op_out']:.4g} V with inp at {printed['op_inp']:.4g} V")
     frequency, y = read_admittances(folder)
     noise = measure.read_wrdata(folder / "noise.txt", ["vn"], min_rows=10)
     params = parameters(frequency, y, printed, noise.scale, noise["vn"])
