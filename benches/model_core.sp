@@ -1,7 +1,7 @@
 * cesloadbuffer core characterised for the model
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
-.param vcm=0.4 light_load=0
+.param vcm=0.4 light_load=0 cload=1n
 
 * supply and input
 vdd vdd 0 {vdd}
@@ -25,7 +25,7 @@ rtp tp ibias_tp 1k
 * Unity-gain feedback for DC, open from 10 Hz up, and the load
 lfb out inn 1e6
 rl out 0 25k
-cl out 0 1n
+cl out 0 {cload}
 
 * AC ports
 * Each node is held at its own AC source through 1 F, which is open at DC and
@@ -68,36 +68,38 @@ let op_d4 = v(xcore.xdfc_d4)
 let op_out = v(out)
 let op_idd_ma = -1e3 * i(vdd)
 print op_inp op_v1 op_v2 op_d4 op_out op_idd_ma
+let cload = @cl[capacitance]
 let input_low = op_inp - 0.3
 let input_high = op_inp + 0.3
 set hold_v1 = "$&op_v1"
 set input_low = "$&input_low"
 set input_high = "$&input_high"
+set cload = "$&cload"
 
 * Measure the admittance columns without the load capacitor
 alter cl = 1e-18
-alter vin acmag=1
-ac dec 1 1e3 1e7
-wrdata y_inp.txt i(vport_inn) i(vport_v1) i(vport_v2) i(vport_d4) i(vport_out)
-alter vin acmag=0
+alter vport_inn acmag=1
+ac dec 2 1e3 1e8
+wrdata y_inn.txt i(vport_inn) i(vport_v1) i(vport_v2) i(vport_d4) i(vport_out)
+alter vport_inn acmag=0
 
 alter vport_v1 acmag=1
-ac dec 1 1e3 1e7
+ac dec 2 1e3 1e8
 wrdata y_v1.txt i(vport_inn) i(vport_v1) i(vport_v2) i(vport_d4) i(vport_out)
 alter vport_v1 acmag=0
 
 alter vport_v2 acmag=1
-ac dec 1 1e3 1e7
+ac dec 2 1e3 1e8
 wrdata y_v2.txt i(vport_inn) i(vport_v1) i(vport_v2) i(vport_d4) i(vport_out)
 alter vport_v2 acmag=0
 
 alter vport_d4 acmag=1
-ac dec 1 1e3 1e7
+ac dec 2 1e3 1e8
 wrdata y_d4.txt i(vport_inn) i(vport_v1) i(vport_v2) i(vport_d4) i(vport_out)
 alter vport_d4 acmag=0
 
 alter vport_out acmag=1
-ac dec 1 1e3 1e7
+ac dec 2 1e3 1e8
 wrdata y_out.txt i(vport_inn) i(vport_v1) i(vport_v2) i(vport_d4) i(vport_out)
 alter vport_out acmag=0
 
@@ -106,7 +108,7 @@ alter cport_v1 = 1e-18
 alter cport_v2 = 1e-18
 alter cport_d4 = 1e-18
 alter cport_out = 1e-18
-alter cl = 1e-9
+alter cl = $cload
 alter vport_inn acmag=1
 ac dec 40 10 1e9
 let loopgain = -v(out) / v(inn)

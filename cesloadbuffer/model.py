@@ -24,7 +24,7 @@ NODESET = "model_nodeset.inc"
 SPICEINIT = ["set ngbehavior=hsa", "set ng_nomodcheck", "set num_threads=1"]
 
 # Admittance columns of the core deck and the rows that each holds
-COLUMNS = ("inp", "v1", "v2", "d4", "out")
+COLUMNS = ("inn", "v1", "v2", "d4", "out")
 ROWS = ("inn", "v1", "v2", "d4", "out")
 CORE_PRINTS = ("op_inp", "op_v1", "op_v2", "op_d4", "op_out", "op_idd_ma",
                "tail_into_v1_ua", "tail_from_v1_ua")
@@ -34,15 +34,26 @@ LOW_HZ = 1e3
 HIGH_HZ = 1e6
 # d4's capacitance is read where the DFC load's gate filter no longer moves it
 D4_HZ = 1e7
+# The first stage's poles, Cm1's series resistance and v2's rising conductance
+# are read near the gain-margin frequency at 1 nF
+POLE_HZ = 1e7
+SINK_HZ = (1e7, 10**7.5)
 
+# Input at 0.4 V, and the load of each range
+VCM = 0.4
+LOAD_RESISTANCE = 25e3
+RANGES = {"normal": (0, 1e-9), "light": (1, 0.1e-9)}
 # A DC solution within this of inp is taken as the follower's own
 OFFSET_LIMIT_V = 0.01
 
 # Noise fit band, below the rise of the later stages' noise near the bandwidth
 NOISE_FIT_HZ = (10.0, 30e3)
-LOAD_RESISTANCE = 25e3
-PARAMETERS = ("gm1", "r1", "cp1", "itail", "f_mirror", "gm2", "r2", "cp2", "gm3", "gmf2", "r3", "cp3",
-              "cm1", "gm4", "r4", "cp4", "cm2", "sv_white", "sv_flicker")
+NOISE_COMPARED_HZ = (10e3, 100e3)
+FLICKER_EXPONENTS = (0.5, 1.5)
+
+PARAMETERS = ("gm1", "r1", "cp1", "itail", "f_mirror", "c_tail", "gm2", "r2", "cp2", "g_sink", "c_sink",
+              "gm3", "gmf2", "r3", "cp3", "cm1", "r_cm1", "gm4", "r4", "cp4", "cm2",
+              "sv_white", "sv_flicker", "flicker_exponent")
 
 
 class ModelError(Exception):
@@ -103,8 +114,8 @@ def compile_model(folder):
 
 # Transistor characterisation
 
-def deck_text(deck, header, netlist, vcm):
-    """A deck with the run's header and netlist, its input set, and d4 named as the netlist names it."""
+def deck_text(deck, header, netlist, vcm, light_load, cload=None):
+    """A deck with the run's header and netlist, its parameters set, and d4 named as the netlist names it."""
     netlist_text = Path(netlist).read_text()
     for cell in ("core", "bias", "testmode"):
         if not re.search(rf"^\.subckt\s+{cell}\s", netlist_text, re.M | re.I):
@@ -115,17 +126,27 @@ def deck_text(deck, header, netlist, vcm):
     # The extracted core flattens d4 into one name, the schematic keeps the hierarchy.
     if re.search(r"^\.subckt\s+dfc\s", netlist_text, re.M | re.I):
         text = text.replace("xcore.xdfc_d4", "xcore.xdfc.d4")
-    return text.replace(".param vcm=0.4", f".param vcm={vcm:g}")
+
+    # Set the deck's one parameter line
+    values = f"vcm={vcm:g} light_load={light_load:d}" + ("" if cload is None else f" cload={cload:g}")
+    text, count = re.subn(r"^\.param .*$", f".param {values}", text, flags=re.M)
+    if count != 1:
+        raise ModelError(f"{deck.name}: {count} .param lines, expected one")
+    return text
 
 
-def core_deck(header, netlist, vcm):
-    return deck_text(CORE_DECK, header, netlist, vcm)
+def core_deck(header, netlist, vcm, light_load=0, cload=1e-9):
+    return deck_text(CORE_DECK, header, netlist, vcm, light_load, cload)
 
 
 def settle(folder, header, netlist, vcm):
     """Node set of the settled closed loop, from the end of the operating-point transient."""
-    run_ngspice(deck_text(OP_DECK, header, netlist, vcm), folder, "settle")
-    path = folder / "model_op.ic"
+    run_ngspice(deck_text(OP_DECK, header, netlist, vcm, 0), folder, "settle")
+    return read_nodeset(folder / "model_op.ic")
+
+
+def read_nodeset(path):
+    """The .ic lines that wrnodev wrote, as .nodeset lines."""
     try:
         lines = path.read_text().splitlines()
     except FileNotFoundError:
@@ -162,9 +183,11 @@ def at(frequency, values, hertz):
 
 
 def fit_noise(frequency, density):
-    """White and flicker parts of the input noise, S(f) = white + flicker / f.
+    """White and flicker parts of the input noise, S(f) = white + flicker / f^exponent.
 
-    A least-squares fit over the band, each point weighted by its own density.
+    For each exponent the fit is a linear least-squares fit over the band, each
+    point weighted by its own density. The exponent is the one that leaves the
+    smallest residual, found on a grid and refined by golden section.
     """
     frequency = np.asarray(frequency, dtype=float)
     power = np.asarray(density, dtype=float) ** 2
@@ -172,84 +195,166 @@ def fit_noise(frequency, density):
     if band.sum() < 10:
         raise ModelError(f"the noise record has {band.sum()} points from {NOISE_FIT_HZ[0]:g} "
                          f"to {NOISE_FIT_HZ[1]:g} Hz, fewer than 10")
-    terms = np.vstack([np.ones(band.sum()), 1 / frequency[band]]).T / power[band, None]
-    white, flicker = np.linalg.lstsq(terms, np.ones(band.sum()), rcond=None)[0]
+    frequency, power = frequency[band], power[band]
+
+    def fit(exponent):
+        terms = np.vstack([np.ones(frequency.size), frequency**-exponent]).T / power[:, None]
+        coefficients = np.linalg.lstsq(terms, np.ones(frequency.size), rcond=None)[0]
+        return coefficients, float(np.sum((terms @ coefficients - 1) ** 2))
+
+    # Search the exponent
+    grid = np.linspace(*FLICKER_EXPONENTS, 101)
+    residuals = [fit(exponent)[1] for exponent in grid]
+    best = int(np.argmin(residuals))
+    if best in (0, grid.size - 1):
+        raise ModelError(f"the input noise from {NOISE_FIT_HZ[0]:g} to {NOISE_FIT_HZ[1]:g} Hz has no "
+                         f"flicker exponent between {FLICKER_EXPONENTS[0]:g} and {FLICKER_EXPONENTS[1]:g}")
+    low, high = grid[best - 1], grid[best + 1]
+    ratio = (math.sqrt(5) - 1) / 2
+    for _ in range(40):
+        left, right = high - ratio * (high - low), low + ratio * (high - low)
+        if fit(left)[1] < fit(right)[1]:
+            high = right
+        else:
+            low = left
+    exponent = 0.5 * (low + high)
+
+    (white, flicker), _ = fit(exponent)
     if flicker <= 0 or white <= 0:
         raise ModelError(f"the input noise from {NOISE_FIT_HZ[0]:g} to {NOISE_FIT_HZ[1]:g} Hz "
                          "has no white and flicker fit")
-    return float(white), float(flicker)
+    return float(white), float(flicker), float(exponent)
 
 
-def mirror_pole(gm1, hertz):
-    """Pole of the NMOS mirror from the first stage's phase, H = (1 + s/2p) / (1 + s/p).
+def first_stage_poles(transfer, hertz):
+    """Mirror pole and tail pole of the first stage from its transfer from inn at one frequency.
 
-    tan(phase) = -x / (2 + x^2) with x = w/p, so x is the small root of
-    x^2 tan + x + 2 tan = 0. The pair lags by 19.5 degrees at most.
+    With the mirror's time constant a and the tail's b, the pair gives
+    H = (1 + s b + s a / 2) / ((1 + s a)(1 + s b)). For a given b that makes a
+    the ratio N / D with N = (1 - H)(1 + s b) and D = s (H - 1/2) + s^2 b H,
+    and a is real where Im(N conj(D)) = 0, a quadratic in b. Exactly one root
+    must give both time constants positive.
     """
-    slope = math.tan(math.atan2(gm1.imag, gm1.real))
-    if not -1 / math.sqrt(8) < slope < 0:
-        raise ModelError(f"the first stage's phase of {math.degrees(math.atan(slope)):.3g} degrees at "
-                         f"{hertz:g} Hz is not that of a mirror-loaded pair")
-    x = (-1 + math.sqrt(1 - 8 * slope**2)) / (2 * slope)
-    return hertz / x
+    s = 2j * math.pi * hertz
+    n0, n1 = 1 - transfer, (1 - transfer) * s
+    d0, d1 = s * (transfer - 0.5), s**2 * transfer
+    quadratic = [(n1 * d1.conjugate()).imag, (n0 * d1.conjugate() + n1 * d0.conjugate()).imag,
+                 (n0 * d0.conjugate()).imag]
+    found = []
+    for root in np.roots(quadratic):
+        if abs(root.imag) > 1e-9 * abs(root) or root.real <= 0:
+            continue
+        tail = float(root.real)
+        mirror = ((n0 + n1 * tail) / (d0 + d1 * tail)).real
+        if mirror > 0:
+            found.append((mirror, tail))
+    if len(found) != 1:
+        raise ModelError(f"the first stage's transfer of {abs(transfer):.3g} at "
+                         f"{math.degrees(math.atan2(transfer.imag, transfer.real)):.3g} degrees at {hertz:g} Hz "
+                         "is not that of a mirror-loaded pair with a tail pole")
+    mirror, tail = found[0]
+    return 1 / (2 * math.pi * mirror), tail
+
+
+def sink_branch(rise, hertz):
+    """Conductance and capacitance of v2's branch through the sink's gate.
+
+    A capacitance c in series with a conductance g raises v2's conductance by
+    g (w t)^2 / (1 + (w t)^2), with t = c / g. The rise at two frequencies a
+    factor k^0.5 apart, in the ratio r, gives (w t)^2 = (k - r) / (k (r - 1))
+    at the lower one.
+    """
+    k = (hertz[1] / hertz[0]) ** 2
+    ratio = rise[1] / rise[0] if rise[0] > 0 else math.nan
+    if not 1 < ratio < k:
+        raise ModelError(f"v2's conductance rises by {rise[0] * 1e6:.3g} and {rise[1] * 1e6:.3g} uS at "
+                         f"{hertz[0]:g} and {hertz[1]:g} Hz, which no single pole gives")
+    x = (k - ratio) / (k * (ratio - 1))
+    conductance = rise[0] * (1 + x) / x
+    return conductance, conductance * math.sqrt(x) / (2 * math.pi * hertz[0])
 
 
 def parameters(frequency, y, printed, noise_frequency, noise_density):
     """The equivalent circuit's elements from the core's admittances, tail current and noise."""
+    def admittance(row, column, hertz):
+        return at(frequency, y[row, column], hertz)
+
     def susceptance(row, column, hertz):
-        return at(frequency, y[row, column], hertz).imag / (2 * math.pi * hertz)
+        return admittance(row, column, hertz).imag / (2 * math.pi * hertz)
 
     def conductance(row, column, hertz=LOW_HZ):
-        return at(frequency, y[row, column], hertz).real
+        return admittance(row, column, hertz).real
 
-    cm1 = -susceptance("v1", "out", HIGH_HZ)
+    # First stage, driven from inn as the loop drives it
+    gm1 = -conductance("v1", "inn")
+    f_mirror, tail_time = first_stage_poles(-admittance("v1", "inn", POLE_HZ) / gm1, POLE_HZ)
+
+    # v2's conductance rise, and its branch's capacitance at HIGH_HZ
+    rise = [conductance("v2", "v2", hertz) - conductance("v2", "v2") for hertz in SINK_HZ]
+    g_sink, c_sink = sink_branch(rise, SINK_HZ)
+    sink_time = c_sink / g_sink
+    c_sink_high = c_sink / (1 + (2 * math.pi * HIGH_HZ * sink_time) ** 2)
+
+    # Cm1 from its branch's impedance, which holds the switch's resistance in series
+    cm1 = 1 / (2 * math.pi * HIGH_HZ * (1 / admittance("v1", "out", HIGH_HZ)).imag)
     cm2 = -susceptance("v2", "d4", HIGH_HZ)
-    white, flicker = fit_noise(noise_frequency, noise_density)
+    white, flicker, exponent = fit_noise(noise_frequency, noise_density)
     values = {
-        "gm1": conductance("v1", "inp"),
+        "gm1": gm1,
         "r1": 1 / conductance("v1", "v1"),
-        "cp1": susceptance("v1", "v1", HIGH_HZ) - cm1,
+        "cp1": susceptance("v1", "v1", HIGH_HZ) + susceptance("v1", "out", HIGH_HZ),
         "itail": 0.5e-6 * (printed["tail_into_v1_ua"] + printed["tail_from_v1_ua"]),
-        "f_mirror": mirror_pole(at(frequency, y["v1", "inp"], HIGH_HZ), HIGH_HZ),
+        "f_mirror": f_mirror,
+        "c_tail": 2 * gm1 * tail_time,
         "gm2": -conductance("v2", "v1"),
         "r2": 1 / conductance("v2", "v2"),
-        "cp2": susceptance("v2", "v2", HIGH_HZ) - cm2,
+        "cp2": susceptance("v2", "v2", HIGH_HZ) - cm2 - c_sink_high,
+        "g_sink": g_sink,
+        "c_sink": c_sink,
         "gm3": conductance("out", "v2"),
         "gmf2": conductance("out", "v1"),
         "r3": 1 / (conductance("out", "out") - 1 / LOAD_RESISTANCE),
-        "cp3": susceptance("out", "out", HIGH_HZ) - cm1,
+        "cp3": susceptance("out", "out", HIGH_HZ) + susceptance("v1", "out", HIGH_HZ),
         "cm1": cm1,
+        "r_cm1": (-1 / admittance("v1", "out", POLE_HZ)).real,
         "gm4": conductance("d4", "v2"),
         "r4": 1 / conductance("d4", "d4", D4_HZ),
         "cp4": susceptance("d4", "d4", D4_HZ) - cm2,
         "cm2": cm2,
         "sv_white": white,
         "sv_flicker": flicker,
+        "flicker_exponent": exponent,
     }
 
-    # Every element is positive; a parasitic may be small but never far below zero.
+    # Every element is positive
+    # A parasitic may be small but never far below zero, and Cm1's series
+    # resistance reads within an ohm of zero where the switch is open.
+    floors = {"cp1": -0.1e-12, "cp2": -0.1e-12, "cp3": -0.1e-12, "cp4": -0.1e-12, "r_cm1": -1.0}
     for name, value in values.items():
         if not math.isfinite(value):
             raise ModelError(f"model parameter {name} is not finite")
-        floor = -0.1e-12 if name.startswith("cp") else 0.0
-        if value <= floor:
+        if value <= floors.get(name, 0.0):
             raise ModelError(f"model parameter {name} = {value:.4g} is not positive")
-    for name in ("cp1", "cp2", "cp3", "cp4"):
+    for name in floors:
         values[name] = max(values[name], 0.0)
     return values
 
 
-def characterise(folder, header, netlist, vcm):
-    (folder / NODESET).write_text(settle(folder, header, netlist, vcm))
-    text = run_ngspice(core_deck(header, netlist, vcm), folder, "core")
-    log = folder / "core.log"
-
-    # Refuse an operating point that is not the follower's DC solution
+def core_printed(text, log):
+    """The core deck's figures, refusing an operating point that is not the follower's DC solution."""
     if re.search(r"transient op", text, re.I):
         raise ModelError(f"{log}: the DC solution failed and fell back to a transient")
     printed = read_printed(text, CORE_PRINTS, log)
     if abs(printed["op_out"] - printed["op_inp"]) > OFFSET_LIMIT_V:
         raise ModelError(f"{log}: out settles at {printed['op_out']:.4g} V with inp at {printed['op_inp']:.4g} V")
+    return printed
+
+
+def characterise(folder, header, netlist, nodeset, light_load, cload):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / NODESET).write_text(nodeset)
+    text = run_ngspice(core_deck(header, netlist, VCM, light_load, cload), folder, "core")
+    printed = core_printed(text, folder / "core.log")
     frequency, y = read_admittances(folder)
     noise = measure.read_wrdata(folder / "noise.txt", ["vn"], min_rows=10)
     params = parameters(frequency, y, printed, noise.scale, noise["vn"])
@@ -265,32 +370,52 @@ def write_parameters(folder, params, origin):
     (folder / "model_params.json").write_text(json.dumps(params, indent=1) + "\n")
 
 
-def simulate_model(folder, params, origin):
+def simulate_model(folder, params, origin, cload=1e-9):
     compile_model(folder)
     write_parameters(folder, params, origin)
-    run_ngspice(LOOP_DECK.read_text(), folder, "model_loop")
+    deck = LOOP_DECK.read_text()
+    deck, count = re.subn(r"^\.param .*$", f".param vcm={VCM:g} cload={cload:g}", deck, flags=re.M)
+    if count != 1:
+        raise ModelError(f"{LOOP_DECK.name}: {count} .param lines, expected one")
+    run_ngspice(deck, folder, "model_loop")
     noise = measure.read_wrdata(folder / "model_noise.txt", ["vn"], min_rows=10)
     return noise.scale, noise["vn"]
 
 
-def compare(folder, transistor_noise, model_noise):
-    """Model figures beside the transistors' from the same run."""
+def compare(folder, transistor_noise, model_noise, suffix=""):
+    """Model figures beside the transistors' from the same run, each name with the range's suffix."""
     transistor = post.loop_figures(folder / "loopgain.txt")
     model = post.loop_figures(folder / "model_loopgain.txt")
-    transistor_vn = measure.noise_density_at(*transistor_noise, 10e3) * 1e9
-    model_vn = measure.noise_density_at(*model_noise, 10e3) * 1e9
-    return {
+    figures = {
         "ugb_error_pct": 100 * abs(model["ugb_hz"] - transistor["ugb_hz"]) / transistor["ugb_hz"],
         "ugb_hz": model["ugb_hz"],
         "transistor_ugb_hz": transistor["ugb_hz"],
+        "pm_error_deg": abs(model["pm_deg"] - transistor["pm_deg"]),
         "pm_deg": model["pm_deg"],
         "transistor_pm_deg": transistor["pm_deg"],
+        "gm_error_db": abs(model["gm_db"] - transistor["gm_db"]),
         "gm_db": model["gm_db"],
         "transistor_gm_db": transistor["gm_db"],
-        "vn_10k_nv": model_vn,
-        "transistor_vn_10k_nv": transistor_vn,
-        "vn_error_pct": 100 * (model_vn - transistor_vn) / transistor_vn,
     }
+
+    # Noise in the fit band and above it
+    for hertz in NOISE_COMPARED_HZ:
+        label = f"{hertz / 1e3:g}k"
+        transistor_vn = measure.noise_density_at(*transistor_noise, hertz) * 1e9
+        model_vn = measure.noise_density_at(*model_noise, hertz) * 1e9
+        figures[f"vn_{label}_nv"] = model_vn
+        figures[f"transistor_vn_{label}_nv"] = transistor_vn
+        figures[f"vn_{label}_error_pct"] = 100 * (model_vn - transistor_vn) / transistor_vn
+    return {rename(name, suffix): value for name, value in figures.items()}
+
+
+def rename(name, suffix):
+    """ugb_error_pct with the suffix light is ugb_light_error_pct, and so on."""
+    if not suffix:
+        return name
+    words = name.split("_")
+    start = 1 if words[0] == "transistor" else 0
+    return "_".join(words[:start + 1] + [suffix] + words[start + 1:])
 
 
 def print_figures(figures):
@@ -308,18 +433,26 @@ def bench():
         raise ModelError(f"{missing.args[0]} is not set; the model bench runs under signoff") from None
     corner = os.environ.get("SIGNOFF_CORNER", "?")
 
-    print(f"model: characterising the core at {corner}", file=sys.stderr)
-    printed, params, transistor_noise = characterise(folder, header, netlist, 0.4)
-    print(f"model: simulating the model at {corner}", file=sys.stderr)
-    model_noise = simulate_model(folder, params, f"the core at {corner}")
+    print(f"model: settling the core at {corner}", file=sys.stderr)
+    nodeset = settle(folder, header, netlist, VCM)
 
-    figures = compare(folder, transistor_noise, model_noise)
-    figures["idd_ma"] = printed["op_idd_ma"]
-    figures["itail_ua"] = params["itail"] * 1e6
-    for name in ("gm1", "gm2", "gm3", "gmf2", "gm4"):
-        figures[f"{name}_ms"] = params[name] * 1e3
-    for name in ("cm1", "cm2", "cp2"):
-        figures[f"{name}_pf"] = params[name] * 1e12
+    figures = {}
+    for name, (light_load, cload) in RANGES.items():
+        where = folder if name == "normal" else folder / name
+        suffix = "" if name == "normal" else name
+        print(f"model: characterising the core at {corner}, {name} range, {cload * 1e9:g} nF", file=sys.stderr)
+        printed, params, transistor_noise = characterise(where, header, netlist, nodeset, light_load, cload)
+        print(f"model: simulating the model at {corner}, {name} range", file=sys.stderr)
+        model_noise = simulate_model(where, params, f"the core at {corner}, {name} range", cload)
+        figures |= compare(where, transistor_noise, model_noise, suffix)
+        if name == "normal":
+            figures["idd_ma"] = printed["op_idd_ma"]
+            figures["itail_ua"] = params["itail"] * 1e6
+            for element in ("gm1", "gm2", "gm3", "gmf2", "gm4"):
+                figures[f"{element}_ms"] = params[element] * 1e3
+            for element in ("cm2", "cp2"):
+                figures[f"{element}_pf"] = params[element] * 1e12
+        figures[rename("cm1_pf", suffix)] = params["cm1"] * 1e12
     print_figures(figures)
 
 
