@@ -178,18 +178,42 @@ The specification binds the supply current at the typical corner only, and the s
 
 ## Behavioural model
 
-The model is the equivalent circuit of Fig. 4(b) of the DFCFC paper with one addition, the stage-1 mirror's pole. The model bench takes every element from admittances measured on the extracted core at its closed-loop operating point, so the model follows the drawn circuit at each corner without fitted constants. In the CI run at 1e79132 (the model bench of signoff/cesloadbuffer.toml at the four corners, each corner's command.log) the model's figures against the transistors' at 1 nF and 0.4 V input were:
+The model is the equivalent circuit of Fig. 4(b) of the DFCFC paper with the parts that the core shows between 1 and 30 MHz added: the stage-1 mirror's pole, the pair's tail pole, a branch at v2 through the gate of the sink M24, and the resistance of Cm1b's switch in series with Cm1. The model bench takes every element from admittances measured on the core at its closed-loop operating point, in the same run as the transistors' loop gain and noise, so the model follows the circuit at each corner without typed-in constants. It characterises the normal range (light_load = 0) with 1 nF and the light range (light_load = 1, Cm1a alone) with 0.1 nF, and each range gets a model card of its own.
 
-| Corner | UGB, model / transistors (MHz) | Error (%) | PM, model / transistors (deg) | GM, model / transistors (dB) | Noise at 10 kHz, model / transistors (nV/rtHz) |
-|---|---|---|---|---|---|
-| tt | 1.550 / 1.560 | 0.64 | 69.0 / 68.6 | 20.3 / 17.3 | 16.29 / 16.42 |
-| ss_hot | 1.406 / 1.415 | 0.68 | 67.6 / 67.3 | 19.8 / 17.0 | 16.22 / 16.10 |
-| ss_cold | 1.108 / 1.112 | 0.35 | 73.2 / 73.0 | 22.3 / 19.0 | 17.24 / 17.33 |
-| ff_cold | 1.926 / 1.940 | 0.77 | 68.5 / 68.1 | 20.3 / 17.0 | 15.95 / 16.32 |
+| Elements | Read from | Frequency |
+|---|---|---|
+| gm1, f_mirror, c_tail | the first stage's transfer from inn, the input that the loop drives | 1 kHz and 10 MHz |
+| g_sink, c_sink | the rise of v2's conductance | 10 and 31.6 MHz |
+| cm1, r_cm1 | the impedance from v1 to out | 1 and 10 MHz |
+| sv_white, sv_flicker, flicker_exponent | a least-squares fit of white plus flicker noise with its exponent | 10 Hz to 30 kHz |
 
-The model's gain margin reads 2.8 to 3.3 dB high, because the higher poles of the output stage and the DFC filter above 10 MHz are not in the equivalent circuit.
+The drawn core of this revision has neither the light_load pin nor Cm1's switch, so the figures below come from the core's schematic: `signoff sim signoff/cesloadbuffer.toml model --corner tt,ss_hot,ss_cold,ff_cold -j 2 --schematic` at 56f80e2, the characterisation that `make sweeps SWEEP_FLAGS=--schematic` ran (build/sweeps/characterise.log). The input is at 0.4 V.
 
-Removing the DFC block's coupling shows what it does here. With Cm2 returned to vss in the schematic and the layout alike (the fault's run in the CI run at 1e79132, faults/dfc_cm2_to_vss), the transistors' phase margin at tt rose from 68.6 to 81.5 degrees, but their gain margin fell from 17.3 to 7.2 dB and the model's from 20.3 to 6.9 dB, because the second stage's complex pole lost its damping and peaked above the crossover. Over the four corners the model's gain margin read 6.4 to 8.8 dB and the transistors' 6.8 to 9.0 dB. The planted model fault (tests/faults/dfc_cm2_to_vss.patch) is therefore caught by the model's gain margin (the row model_gain_margin, at least 10 dB), not by its phase margin.
+| Corner | UGB at 1 nF, model / transistors (MHz) | PM, model / transistors (deg) | GM, model / transistors (dB) | UGB at 0.1 nF, light range, model / transistors (MHz) | Noise at 10 kHz, model / transistors (nV/rtHz) | Noise at 100 kHz, model / transistors (nV/rtHz) |
+|---|---|---|---|---|---|---|
+| tt | 1.670 / 1.674 | 68.6 / 69.1 | 19.00 / 18.86 | 4.356 / 4.423 | 16.47 / 16.41 | 10.43 / 12.03 |
+| ss_hot | 1.502 / 1.509 | 67.9 / 68.6 | 19.52 / 19.23 | 3.873 / 3.963 | 16.17 / 16.09 | 11.41 / 13.99 |
+| ss_cold | 1.189 / 1.189 | 73.4 / 73.8 | 20.95 / 20.91 | 3.155 / 3.188 | 17.40 / 17.30 | 10.97 / 13.99 |
+| ff_cold | 2.091 / 2.095 | 67.7 / 68.0 | 18.16 / 18.10 | 5.477 / 5.533 | 16.35 / 16.32 | 9.24 / 10.08 |
+
+The rows of the project's own hold at every corner: the phase margin differs by 0.35 to 0.78 degrees (model_pm_agreement, at most 3), the gain margin by 0.04 to 0.29 dB (model_gm_agreement, at most 1.5), and the light range's unity-gain frequency by 1.0 to 2.3% (model_agreement_light, at most 15). In the light range the model's phase margin reads 0.34 to 0.63 degrees and its gain margin 0.08 to 0.63 dB below the transistors'.
+
+At 100 kHz, above the fit band, the model's noise reads 8 to 22% below the transistors' in the normal range and within 4% in the light range. The model holds only the input's noise source. The transistors' input-referred noise rises above 30 kHz with the later stages' noise, which the first stage's falling gain gm1/(2πf·Cm1) divides, and with Cm1a alone that gain is 2.7 times higher. No row is set on it, because the model has no noise source of the later stages to close the gap with. At 10 Hz, 1 kHz, 10 kHz and 30 kHz the model is within 1.2% of the transistors, and from 10 Hz to 100 kHz the bench's records integrate to 1 to 4.5% below them (4.56 to 4.93 against 4.61 to 5.16 uVrms).
+
+Removing the DFC block's coupling shows what it does here. With Cm2 returned to vss in the schematic and the layout alike (the fault's run in the CI run at 1e79132, faults/dfc_cm2_to_vss), the transistors' phase margin at tt rose from 68.6 to 81.5 degrees, but their gain margin fell from 17.3 to 7.2 dB and the model's from 20.3 to 6.9 dB, because the second stage's complex pole lost its damping and peaked above the crossover. Over the four corners the model's gain margin read 6.4 to 8.8 dB and the transistors' 6.8 to 9.0 dB. The planted model fault (tests/faults/dfc_cm2_to_vss.patch) is therefore caught by the model's gain margin (the row model_gain_margin, at least 10 dB), not by its phase margin. With the present model, the fault applied to a scratch copy and the model bench run on the schematic at the four corners, the model's gain margin read 6.7 to 9.5 dB and the transistors' 5.8 to 8.4 dB.
+
+### Gain margin above the transistors'
+At d96e1a8 the model's gain margin at 1 nF read 0.9 to 2.2 dB above the transistors' (20.53 against 18.86 dB at tt, 20.12 against 19.23 at ss_hot, 22.61 against 20.91 at ss_cold, 20.28 against 18.10 at ff_cold), while the unity-gain frequency agreed within 0.7% and the phase margin within 0.9 degrees (`signoff sim signoff/cesloadbuffer.toml model --corner tt,ss_hot,ss_cold,ff_cold -j 2 --schematic`). v2's conductance does rise above 1 MHz, from 14.8 to 22 uS at 10 MHz on the schematic, because M24's gate-drain capacitance couples v2 onto its gate diode (a pole near 23 MHz). That branch is now in the model (g_sink, c_sink), but it raises the model's gain margin by another 0.1 dB at 1 nF and 0.4 to 0.5 dB at 0.1 nF, so it was not the cause.
+
+A scratch solve of the loop from the core's admittances between v1, v2, d4 and out (swept at 10 points a decade to 100 MHz at the four corners) reproduced the transistors' margins within 0.1 degrees and 0.05 dB in both ranges when the first stage was driven from inn, as the loop drives it. Putting the model's elements back one at a time showed the first stage's transfer as the cause. From inn the first stage lags 28 degrees at 10 MHz and 43 degrees at 31.6 MHz, where the mirror's doublet gives 19.5 and 11.5, because the pair's common source holds still while the inputs' common mode moves. Above that tail pole the inn side carries the signal, and all of it passes the mirror's pole. The column driven from inp, which the mirror's pole was fitted from, carries feedthrough onto v1 above 30 MHz that the loop does not see.
+
+The first stage now has a tail node with its capacitance (c_tail, 9.0 to 9.3 pF), and the mirror's and the tail's poles are solved from the complex transfer from inn at 10 MHz. Cm1 carries its switch's resistance (r_cm1, 9 to 26 Ohm in the normal range and zero in the light range), without which the model's phase margin reads 0.4 to 1.2 degrees and its gain margin 0.5 to 1.4 dB lower. The margins now agree as given above.
+
+### Operating point of the model bench on the schematic
+With the hold latch and the Cm1 switch in the schematic, ngspice's DC solution of benches/model_core.sp failed at every corner. At tt the transient fallback left out at 1.8 mV with v2 at 0.36 V and 25 mA in M3, and the bench stopped on a first-stage phase of +7.3 degrees; at ss_hot and ss_cold the fallback failed too. The fallback cannot move a node that a 1 F port holds, so the loop never closed, and node sets on out and inn, or on v1 and v2 as well, failed at ss_cold. benches/model_op.sp now settles the closed loop without the ports in a 120 us transient, and its node voltages are the core deck's node set. The core deck then reaches its DC solution directly at every corner and in both ranges, and the bench refuses a log with a transient fallback, or with out more than 10 mV from inp.
+
+### Flicker exponent of the input noise
+The noise fit of white plus 1/f read 14 to 16% high at 10 Hz and 11 to 12% low at 1 kHz at the four corners, because the kit's flicker noise falls as f^-0.87 in power. The fit now takes the exponent that leaves the smallest residual (0.86 to 0.87), and the model agrees within 1.2% at 10 Hz, 1 kHz, 10 kHz and 30 kHz. The 1/f fit had read 10% and 24% high at 100 kHz at tt and ff_cold and within 2% at ss_hot and ss_cold, because its high white level stood in for the later stages' noise.
 
 ## Wake-up and power-up
 
@@ -405,10 +429,10 @@ With the hold latch and XMH in place, ngspice's DC solution of benches/operating
 The first run of the stock flow synthesised the controller without a timing target for ABC. OpenROAD-flow-scripts takes the clock period from the SDC's text with sed, and flow/tm_ctrl.sdc gives the period as a Tcl variable, so clock_period.txt was empty and ABC was called without -D. flow/config.mk now sets ABC_CLOCK_PERIOD_IN_PS to 100000 (100 ns). The routed result and both slacks were the same before and after, because the controller has about 67 ns of setup slack at that period.
 
 ### Model phase margin without the mirror pole
-The first model followed Fig. 4(b) alone. Its unity-gain frequency agreed within 1.7% at tt, but its phase margin read 75.2 degrees against the transistors' 68.1, and its gain margin 21.4 dB against 17.1. The first stage's admittance from inp to v1 lagged by 4.5 degrees at 1 MHz, which is the pole and zero of the 90/8 mirror near 6 MHz, carrying half of the pair's current. The model now delays half of the first stage's current by that pole, taken from the measured phase at 1 MHz, and the phase margin agrees within 0.5 degrees at every corner.
+The first model followed Fig. 4(b) alone. Its unity-gain frequency agreed within 1.7% at tt, but its phase margin read 75.2 degrees against the transistors' 68.1, and its gain margin 21.4 dB against 17.1. The first stage's admittance from inp to v1 lagged by 4.5 degrees at 1 MHz, which is the pole and zero of the 90/8 mirror near 6 MHz, carrying half of the pair's current. The model then delayed half of the first stage's current by that pole, taken from the measured phase at 1 MHz, and the phase margin agreed within 0.5 degrees at every corner. The tail's pole and a fit from inn came later (Behavioural model, Gain margin above the transistors').
 
 ### Model noise at the hot corner
-The noise source was first fitted through the transistors' input noise at 100 Hz and 100 kHz. At ss_hot the model read 18.0 against 15.7 nV/rtHz at 10 kHz (15% high), because above 30 kHz the input-referred noise rises again as the loop gain falls, and the 100 kHz point is not white. The fit is now a least-squares fit of white plus 1/f from 10 Hz to 30 kHz, each point weighted by its own density, and it agrees within 2% at 10 kHz at the four corners.
+The noise source was first fitted through the transistors' input noise at 100 Hz and 100 kHz. At ss_hot the model read 18.0 against 15.7 nV/rtHz at 10 kHz (15% high), because above 30 kHz the input-referred noise rises again as the loop gain falls, and the 100 kHz point is not white. The fit became a least-squares fit of white plus 1/f from 10 Hz to 30 kHz, each point weighted by its own density, and it agreed within 2% at 10 kHz at the four corners. Its flicker exponent is now fitted too (Behavioural model, Flicker exponent of the input noise).
 
 ### Bench mechanics
 - ngspice read `let x = (a < b)` in a control block as an output redirect. Comparisons now use `lt` and `gt` inside `if`.
