@@ -39,7 +39,7 @@ D4_HZ = 1e7
 POLE_HZ = 1e7
 SINK_HZ = (1e7, 10**7.5)
 
-# Input at 0.4 V, and the load of each range
+# Input at 0.4 V, and light_load and the load of each range
 VCM = 0.4
 LOAD_RESISTANCE = 25e3
 RANGES = {"normal": (0, 1e-9), "light": (1, 0.1e-9)}
@@ -418,6 +418,13 @@ def rename(name, suffix):
     return "_".join(words[:start + 1] + [suffix] + words[start + 1:])
 
 
+def check_ranges(cm1):
+    """Refuse a light range that reads as much Cm1 as the normal range."""
+    if cm1["light"] >= cm1["normal"]:
+        raise ModelError(f"the light range reads Cm1 of {cm1['light'] * 1e12:.4g} pF, not below the normal range's "
+                         f"{cm1['normal'] * 1e12:.4g} pF, so light_load did not open Cm1b")
+
+
 def print_figures(figures):
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
@@ -436,7 +443,7 @@ def bench():
     print(f"model: settling the core at {corner}", file=sys.stderr)
     nodeset = settle(folder, header, netlist, VCM)
 
-    figures = {}
+    figures, cm1 = {}, {}
     for name, (light_load, cload) in RANGES.items():
         where = folder if name == "normal" else folder / name
         suffix = "" if name == "normal" else name
@@ -453,6 +460,8 @@ def bench():
             for element in ("cm2", "cp2"):
                 figures[f"{element}_pf"] = params[element] * 1e12
         figures[rename("cm1_pf", suffix)] = params["cm1"] * 1e12
+        cm1[name] = params["cm1"]
+    check_ranges(cm1)
     print_figures(figures)
 
 

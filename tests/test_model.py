@@ -239,6 +239,12 @@ def test_core_deck_needs_the_three_cells(tmp_path):
         model.core_deck("h.spice", netlist, 0.4)
 
 
+def test_light_range_must_open_cm1b():
+    model.check_ranges({"normal": 74e-12, "light": 27e-12})
+    with pytest.raises(ModelError, match="light_load did not open Cm1b"):
+        model.check_ranges({"normal": 74e-12, "light": 74e-12})
+
+
 def test_light_range_figures_carry_its_name():
     assert model.rename("ugb_error_pct", "light") == "ugb_light_error_pct"
     assert model.rename("transistor_pm_deg", "light") == "transistor_pm_light_deg"
