@@ -145,8 +145,8 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - K-4
      - layout/core.py is one flat cell with its routes in literals, and the tap rings of the pair and mirror reached metal through one contact each.
      - minor
-     - The rings now have a contact at least every 8 um. The script's restructuring into a cell a group is later work, with the light-load range.
-     - drawing; later work (light-load range)
+     - layout/core.py draws each device group as a cell of its own placed by a shift, and takes the routes between groups from the devices' pins and named tracks, so Cm1 and Mf move by a line or two. The rings have a contact at least every 8 um.
+     - lvs, both DRC decks and core_pm in ``signoff/core.toml``; the faults layout_pair_unit and cm1_gate_inverted
    * - M-1
      - A loop gain of the wrong sign read 248 degrees of phase margin and passed, and the phase margin was taken at the first unity crossing only.
      - serious
@@ -155,8 +155,8 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - M-2
      - The model is compared with the transistors only on the unity-gain frequency, and its gain margin reads about 2.4 dB high because v2's rising admittance above 1 MHz is not in it.
      - serious
-     - Not built here. The model's extra pole and its phase and gain margin rows come with the light-load range.
-     - later work (light-load range)
+     - The model has the pole of v2's rising conductance (M24's gate-drain coupling, near 23 MHz), and its first stage is fitted from inn with the pair's common source as a node of its own, which was the larger cause of the high gain margin. The switch's resistance is in series with Cm1. On the schematic the phase margin agrees within 0.8 degrees and the gain margin within 0.3 dB at 1 nF, and the light range's unity-gain frequency within 2.3% at 0.1 nF.
+     - rows model_pm_agreement (3 degrees), model_gm_agreement (1.5 dB) and model_agreement_light (15%), all corners; the noise at 100 kHz is printed (vn_100k_error_pct) and gates nothing, because the model has no noise source for the later stages
    * - U-1
      - ``make sim`` and ``make noise`` read the previous run's files when ngspice writes nothing, and printed old figures with status 0.
      - serious
@@ -175,13 +175,13 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - S-1
      - Planning words reach the user's documents, the test program's limits are typed in several places, and three ngspice runners have three error patterns.
      - minor
-     - Not built here. One ngspice runner and one source for limits come with the light-load range.
-     - later work (light-load range)
+     - One module (cesloadbuffer/spice.py) runs ngspice for the driver, the test program, the model bench and the crossings, with one error. The test program, the sweeps and the documents read their limits from the sign-off rows, and the function bench prints its figures without judging them. The user's documents say design target, not guaranteed and characterised corners.
+     - tests/test_spice.py, tests/test_tester.py, tests/test_datasheet.py; rows iddq_out and iddq_function
    * - P-1
      - Changing the light range to normal while out tracks lands Cm1b's charge on v1, 0.22 to 0.33 V.
      - serious
-     - The light range is not built.
-     - later work (light-load range); signoff/pending
+     - A keeper of twelve 0.42/8 NMOS devices in series (0.6 to 4.5 MOhm) holds Cm1b's open plate at out. benches/mode_change.sp sets the plate by .ic at 0 V and at out + 0.15 V and changes light_load at 0.4 and 0.6 V into 0.3 nF. After 1.5 ms a change moves out by 1 mV or less, and 20 us after the start by up to 0.26 V for under 0.5 us. The datasheet gives the rule (before power-up, in IDDQ mode, or 1.5 ms after the release).
+     - rows mode_change (2 mV), mode_recovery (1 us) and mode_kick (not guaranteed, 300 mV)
    * - P-2
      - The macro's match has no netlist for the routed controller.
      - serious
@@ -190,13 +190,13 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - P-3
      - The light range's phase budget counted the output pole twice, and the four 18.4 pF units cannot make a Cm1a of 30 pF.
      - minor
-     - The light range is not built.
-     - later work (light-load range)
+     - The light range was sized from simulation. Cm1 is cut as 27 pF (two 96 x 70 um units) and 47 pF (two 96 x 122.5 um), because extraction and the shield add about 2.3 pF to Cm1a and 30 pF would leave about 2.5 MHz at ss_cold. The switch is 30/0.15 um, about 120 Ohm at ss, 1.62 V and 0.6 V.
+     - rows ugb_light, pm_light, gain_margin_light, settling_light and ugb_light_target (2.6 MHz at 0.1 nF), all corners, extracted
    * - P-4
      - A gate-drive fault of the Cm1 switch against pm would rerun 24 stability points on the extracted core.
      - minor
-     - The light range is not built. Its fault will be entered against core_pm.
-     - later work (light-load range)
+     - The fault cm1_gate_inverted drives the switch's gate from light_load itself, in the schematic and the layout alike, and is entered against core_pm.
+     - fault cm1_gate_inverted in ``signoff/core.toml``
    * - W-6
      - On a 1 us supply ramp out stepped to 90 to 157 mV and fell back to vss before rising to inp at the release, because the v2 clamp M25 could not hold v2 below about 1 V of supply and M45 then let Cm2 pull v2 down.
      - serious
