@@ -576,24 +576,83 @@ def output_device():
     return group
 
 
-# Cm1 in four units, out on the bottom plate and v1 on the top, under a met5 sheet on out
-# The sheet is tied to the bottom plate through met4 islands in the gaps between the units, clear of v1's bridges.
+# Cm1 in a 2 x 2 array: Cm1a on out in the lower row, Cm1b on cm1b in the upper row, v1 on every top plate
+# Each row's bottom plate and its part of the met5 sheet are one net, tied together through met4 islands in the
+# column gap, so the sheet over Cm1b adds to Cm1b and not to Cm1a.
 def cm1_array():
     group = Group("cm1")
     with group:
-        size, gap = 96.0, 4.0
-        group.units = [mim(x, y, size, size) for x in (0.0, size + gap) for y in (0.0, size + gap)]
-        group.gap = Tracks("x", {"column": size + gap / 2})
-        group.plate = box("met3", -0.5, -0.5, 2 * size + gap + 0.5, 2 * size + gap + 0.5)
-        for x1, y1, x2, y2 in ((95.0, 38.0, 101.0, 58.0), (95.0, 138.0, 101.0, 158.0),
-                               (42.0, 95.0, 62.0, 101.0), (142.0, 95.0, 162.0, 101.0)):
-            box("met4", x1, y1, x2, y2)
-        for x1, y1, x2, y2 in ((96.5, 0.5, 99.5, 37.5), (96.5, 58.5, 99.5, 137.5), (96.5, 158.5, 99.5, 195.5),
-                               (4.0, 96.5, 38.0, 99.5), (66.0, 96.5, 92.0, 99.5), (104.0, 96.5, 138.0, 99.5),
-                               (166.0, 96.5, 192.0, 99.5)):
-            via3(x1, y1, x2, y2)
-            via4(x1, y1, x2, y2)
-        box("met5", -0.5, -0.5, 2 * size + gap + 0.5, 2 * size + gap + 0.5)
+        width, fixed, switched, column_gap, row_gap = 96.0, 70.0, 122.5, 4.0, 3.5
+        columns = (0.0, width + column_gap)
+        right, upper = 2 * width + column_gap, fixed + row_gap
+        group.fixed = [mim(x, 0.0, width, fixed) for x in columns]
+        group.switched = [mim(x, upper, width, switched) for x in columns]
+        group.gap = Tracks("x", {"column": width + column_gap / 2})
+
+        # Split the bottom plates between the rows, 2.5 um apart
+        # Magic asks 1.34 um from a MIM to unrelated met3 (capm.11), and each plate keeps 3 um from the other row.
+        group.out = box("met3", -0.5, -0.5, right + 0.5, fixed + 0.5)
+        group.cm1b = box("met3", -0.5, upper - 0.5, right + 0.5, upper + switched + 0.5)
+
+        # Bridge the top plates across both gaps
+        gap = group.gap["column"]
+        for unit in group.fixed:
+            box("met4", unit.cx - 10.0, fixed - 1.0, unit.cx + 10.0, upper + 1.0)
+        bridges = [(group.fixed[0].cy - 10.0, group.fixed[0].cy + 10.0),
+                   (group.switched[0].cy - 10.0, group.switched[0].cy + 10.0)]
+        for y1, y2 in bridges:
+            box("met4", gap - 3.0, y1, gap + 3.0, y2)
+
+        # Tie each row's sheet to its plate in the column gap, clear of the bridges
+        for (y1, y2), (bottom, top) in zip(bridges, ((0.5, fixed - 0.5), (upper + 0.5, upper + switched - 0.5))):
+            for lo, hi in ((bottom, y1 - 0.5), (y2 + 0.5, top)):
+                via3(gap - 1.5, lo, gap + 1.5, hi)
+                via4(gap - 1.5, lo, gap + 1.5, hi)
+        split = fixed + row_gap / 2
+        box("met5", -0.5, -0.5, right + 0.5, split - 0.8)
+        box("met5", -0.5, split + 0.8, right + 0.5, upper + switched + 0.5)
+    return group
+
+
+# Cm1b's switch XMS and its inverter XMP and XMN in one row, the keeper above in two strips of six 0.42/8 gates
+# The strips join at their right ends, so the keeper's out end and cm1b end both sit at the left.
+def cm1_switch():
+    group = Group("cm1_switch")
+    with group:
+        group.rails = Tracks("y", {"vss": 11.0, "vdd": 12.4, "upper_vdd": 20.2, "cm1b": 21.3})
+        rails = group.rails
+        drive = {"gate": 2.3, "light_load": 4.5}
+        xmp = group.xmp = device(4.0, 4.0, 1.0, 0.5, 1, "p", 1, drive, "light_load", "gate")
+        xmn = group.xmn = device(9.5, 4.58, 0.42, 0.5, 1, "n", 1, drive, "light_load", "gate")
+        xms = group.xms = device(15.0, 0.0, 5.0, 0.15, 6, "n", 1, {"gate": 2.3, "cm1b": 3.4}, "gate", "cm1b",
+                                 tied=False)
+        bus("met2", xmp.sd[1] - 0.13, xms.sd[-1] + 0.13, xms.bus["gate"], 0.8)
+
+        # Draw the keeper's strips and join them at the right
+        lower = group.lower = Mos(0.0, 15.0, 0.42, 8.0, ["vdd"] * 6, "n", -1)
+        upper = group.upper = Mos(0.0, 17.42, 0.42, 8.0, ["vdd"] * 6, "n", 1)
+        group.ring = ring(-1.41, lower.y - 1.51, lower.x2 + 1.41, upper.y + upper.w + 1.51, "p")
+        m1v(lower.sd[6], lower.cbot - 0.14, upper.ctop + 0.14)
+        for i in (2, 4):
+            lower.gate(i, rails["vdd"], 0.8)
+            upper.gate(i, rails["upper_vdd"], 0.8)
+        upper.stripe(0, rails["cm1b"], 0.8)
+        bus("met2", -2.8, lower.sd[4] + 0.13, rails["vdd"], 0.8)
+        bus("met2", -2.8, upper.sd[4] + 0.13, rails["upper_vdd"], 0.8)
+        group.vdd = strap(-2.5, rails["vdd"], rails["upper_vdd"])
+        for y in (rails["vdd"], rails["upper_vdd"]):
+            land(-2.5, y)
+
+        # Tie the inverter's supplies and the p-tap rings to the rails
+        m1v(xmp.x - 1.205, xmp.sbus, rails["vdd"] + 0.4)
+        land(xmp.x - 1.205, rails["vdd"])
+        m1v(xmn.x - 1.205, xmn.sbus, rails["vss"] + 0.4)
+        land(xmn.x - 1.205, rails["vss"])
+        for x, y in ((xms.x - 1.205, xms.y + xms.w + 1.305), (-1.205, lower.y - 1.305)):
+            tie(x, y)
+            m1v(x, min(y, rails["vss"]) - 0.145, max(y, rails["vss"]) + 0.145)
+            land(x, rails["vss"])
+        bus("met2", -2.8, xms.x - 1.205 + 0.3, rails["vss"], 0.8)
     return group
 
 
@@ -611,6 +670,7 @@ ff = feedforward().place(195.41, 19.175)
 mh = out_hold().place(ff.x, 62.0).mh
 m3 = output_device().place(200.0, 135.0).m3
 cm1 = cm1_array().place(188.0, 2.0)
+switch = cm1_switch().place(224.0, 134.0)
 m13, m24, m16, m17 = tail.m13, tail.m24, hold.m16, hold.m17
 m21, mf = ff.m21, ff.rows
 
@@ -619,8 +679,8 @@ m21, mf = ff.m21, ff.rows
 X = {"vdd": -3.75, "quiet": -2.0, "edge": 0.6, "inp": 1.2, "inn": 2.4, "sink": 50.7, "tail": 98.5, "bias_ok_b": 101.5,
      "bias_ok": 103.0, "v1": 106.5, "nm": 107.7, "d4": 110.0, "m26": 142.6, "g42": 150.0, "v2": 161.0, "m21": 176.0,
      "pad": 177.0, "feed": 183.0, "pin": 185.0, "return": 190.5, "out": cm1.gap["column"],
-     "v1_mf": cm1.gap["column"] + 4.0}
-Y = {"m21": -3.0, "vss": -2.0, "return": -1.0, "vdd_low": -1.0, "quiet": 66.0, "vdd": 194.5, "edge": cm1.plate.y2}
+     "v1_mf": cm1.gap["column"] + 4.0, "light_load": switch.x - 4.5, "switch_vss": 189.0}
+Y = {"m21": -3.0, "vss": -2.0, "return": -1.0, "vdd_low": -1.0, "quiet": 66.0, "vdd": 194.5, "edge": cm1.cm1b.y2, "m3_vdd": 190.0}
 
 # Run the pair's and the mirror's buses from the left edge to their straps
 for group in (pair, mirror):
@@ -782,8 +842,34 @@ via1(m3.x2 + 1.0, m3.bus["out"] - 1.25, X["out"] + 1.7, m3.bus["out"] + 1.25)
 
 # Join the out riser to Cm1's bottom plate in the gap between the units
 box("met1", X["out"] - 1.7, mf[0].bus["out"] - 0.4, X["out"] + 1.7, m3.bus["out"])
-out_pin = cm1.plate.cy
+out_pin = cm1.fixed[0].y2 - 6.0
 stack(X["out"], out_pin, "met3", 2.0, 1.0)
+
+# Join the switch's sources and the keeper's out end to M3's drain bus
+xms, keeper = switch.xms, switch.lower
+box("met1", xms.x - 0.81, m3.bus["out"], xms.x2 + 0.81, xms.sbus)
+m1v(keeper.sd[0], m3.bus["out"], keeper.ctop + 0.14)
+
+# Join the switch's drains and the keeper's cm1b end to Cm1b's bottom plate in the column gap
+cm1b_pin = (xms.bus["cm1b"] + switch.rails["cm1b"]) / 2
+bus("met2", xms.sd[1] - 0.13, X["out"] + 0.3, xms.bus["cm1b"], 0.8)
+bus("met2", switch.upper.sd[0] - 0.13, X["out"] + 0.3, switch.rails["cm1b"], 0.8)
+strap(X["out"], xms.bus["cm1b"], switch.rails["cm1b"])
+for y in (xms.bus["cm1b"], switch.rails["cm1b"]):
+    land(X["out"], y)
+stack(X["out"], cm1b_pin, "met3", 2.0, 1.0)
+
+# Feed the switch's vdd from M3's riser, its vss from the top of Mf's return strip, and light_load from the top edge
+bus("met2", m3.x2 + 1.0, switch.vdd.cx + 0.3, Y["m3_vdd"], 0.8)
+m1v(switch.vdd.cx, switch.rails["upper_vdd"], Y["m3_vdd"] + 0.4, 0.6)
+land(switch.vdd.cx, Y["m3_vdd"])
+m1v(X["switch_vss"], mh.sbus, switch.rails["vss"] + 0.4, 0.6)
+land(X["switch_vss"], switch.rails["vss"])
+bus("met2", X["switch_vss"] - 0.3, switch.x - 2.5, switch.rails["vss"], 0.8)
+light_load = switch.xmn.bus["light_load"]
+bus("met2", X["light_load"] - 0.3, switch.xmn.sd[0] + 0.13, light_load, 0.8)
+m1v(X["light_load"], light_load - 0.4, Y["edge"])
+land(X["light_load"], light_load)
 
 # Bring v1 from the pair to Mf's gates and the top plate
 v1_feed = mf[-1].bus["v1"]
@@ -792,7 +878,7 @@ box("met3", X["v1"] - 0.5, v1_feed - 0.5, X["feed"] + 1.0, v1_feed + 0.5)
 bus("met2", X["feed"] - 1.0, mf[0].x, v1_feed, 0.8)
 via2(X["feed"] - 0.5, v1_feed - 0.4, X["feed"] + 0.5, v1_feed + 0.4)
 via3(X["feed"] - 0.5, v1_feed - 0.5, X["feed"] + 0.5, v1_feed + 0.5)
-box("met4", X["feed"] - 0.5, v1_feed - 0.5, cm1.units[0].x1 + 1.0, v1_feed + 0.5)
+box("met4", X["feed"] - 0.5, v1_feed - 0.5, cm1.fixed[0].x1 + 1.0, v1_feed + 0.5)
 
 # Return Mf and MH to the vss pin alone, the mirror, M21 and the rest meeting on the quiet rail
 box("met1", X["return"] - 2.5, Y["vss"], X["return"] + 2.5, mh.sbus + 1.0)
@@ -851,7 +937,8 @@ for name, net, x, y in (("met3", "vdd", X["pin"], Y["vdd"]), ("met3", "vss", X["
                         ("met1", "inp", X["inp"], 50.0), ("met1", "inn", X["inn"], 50.0),
                         ("met3", "out", X["out"], out_pin), ("met2", "pbias", 1.0, m13.bus["pbias"]),
                         ("met2", "nbias", 1.0, m24.bus["nbias"]), ("met2", "bias_ok", 1.0, m16.bus["bias_ok"]),
-                        ("met2", "bias_ok_b", 1.0, m16.bus["bias_ok_b"])):
+                        ("met2", "bias_ok_b", 1.0, m16.bus["bias_ok_b"]),
+                        ("met1", "light_load", X["light_load"], Y["edge"] - 0.5), ("met3", "cm1b", X["out"], cm1b_pin)):
     label(name, net, x, y)
 
 # Write the GDS

@@ -31,22 +31,24 @@ The sizing follows Section III.C of "Three-Stage Large Capacitive Load Amplifier
 
 ## Drawn core
 
-layout/core.py draws input_stage, gain_stage, output_stage, feedforward, dfc and Cm1 from the kit's layers in one klayout.db script (`make layout`, about 3 s). The core is 389.0 x 205.5 um, 79,940 um² against the plan's 0.08 mm² (core.area_um2, printed by sign-off), and `make layout-plot` writes doc/plots/core_layout.png. signoff/core.toml checks it alone (KLayout's deck and Magic's full rules, the match against cells/core.spice, and the row core_pm), and signoff/cesloadbuffer.toml simulates its capacitance-only extraction in every bench, with bias and testmode as schematic.
+layout/core.py draws input_stage, gain_stage, output_stage, feedforward, dfc, Cm1 and cm1_switch from the kit's layers in one klayout.db script (`make layout`, about 3 s). Each device group is drawn in a cell of its own about a local origin and placed in the top cell core by a shift, in the script's list of place lines. The routes between the groups are taken from the placed devices' stripes and buses and from two tables of named tracks, X and Y. To move a group, you change its place line (a shift of Mf or of Cm1 by 1 um passed both DRC decks and the match in a scratch copy). A move of Mf in y must keep M21's n22 bus level with the gain stage's, because they meet on one straight met2 line. The core is 389.0 x 205.5 um, 79,940 um² against the plan's 0.08 mm² (core.area_um2, printed by sign-off), and `make layout-plot` writes doc/plots/core_layout.png. signoff/core.toml checks it alone (KLayout's deck and Magic's full rules, the match against cells/core.spice, and the row core_pm), and signoff/cesloadbuffer.toml simulates its capacitance-only extraction in every bench, with bias and testmode as schematic.
 
 ![Drawn core](plots/core_layout.png)
 
-| Group | How it is drawn |
-|---|---|
-| pair M11, M12 | two rows of four 30-finger units, ABBA over BAAB, a dummy at each row end with its gate on ns, the source bus between the rows, one n-well with an n-tap ring |
-| mirror M14, M15 | two rows of ten 9/8 fingers, five of each side a row, the rows swapped for a common centroid, dummies with their gates on the drain at their end, a p-tap ring |
-| M21 and Mf | one 2.625/1 unit; M21's eight fingers sit in Mf's first row on their own diffusion, tap ring and source metal |
-| M22, M23, M41, XM27 | each on its own diffusion in one n-well; XM27, the v2 diode (four 40/0.35 fingers), lies under C41 (x 135 to 139 um, y 4 to 44 um) |
-| XM26 | two 10/0.35 fingers in their own p-tap ring beside XM27, drain on the v2 bus |
-| XMH | one row of sixty 10/0.35 fingers above the Mf rows (x 195 to 244 um, y 62 to 72 um), source and ring on Mf's return strip, drain on a 2 um met2 bus to the out riser |
-| M13 and M24 | unit rows at one orientation, beside each other |
-| Cm1 | four 96 x 96 um units, bottom plate (met3) on out, top plate on v1, over Mf and M3 and under a met5 sheet on out |
-| Cm2, C41 | one 78 x 128 um unit (top plate v2, bottom plate d4) over R41 and M42; one 44 x 44 um unit beside it |
-| R41 | forty straight 0.35 x 53.75 um bars joined in li1 |
+| Group | Cell | How it is drawn |
+|---|---|---|
+| pair M11, M12 | input_pair | two rows of four 30-finger units, ABBA over BAAB, a dummy at each row end with its gate on ns, the source bus between the rows, one n-well with an n-tap ring |
+| mirror M14, M15 | mirror | two rows of ten 9/8 fingers, five of each side a row, the rows swapped for a common centroid, dummies with their gates on the drain at their end, a p-tap ring |
+| M21 and Mf | feedforward | one 2.625/1 unit; M21's eight fingers sit in Mf's first row on their own diffusion, tap ring and source metal |
+| M22, M23, M41, XM27 | gain_stage | each on its own diffusion in one n-well; XM27, the v2 diode (four 40/0.35 fingers), lies under C41 (x 135 to 139 um, y 4 to 44 um) |
+| XM26 | gain_stage | two 10/0.35 fingers in their own p-tap ring beside XM27, drain on the v2 bus |
+| XMH | out_hold | one row of sixty 10/0.35 fingers above the Mf rows (x 195 to 244 um, y 62 to 72 um), source and ring on Mf's return strip, drain on a 2 um met2 bus to the out riser |
+| M13 and M24 | tail_and_sink | unit rows at one orientation, beside each other |
+| M16, M17 and M43 to M45 | hold_gate, precharge | see below |
+| Cm1 | cm1 | Cm1a as two 96 x 70 um units in the lower row (y 2 to 72 um), bottom plate (met3) on out; Cm1b as two 96 x 122.5 um units in the upper row (y 75.5 to 198 um), bottom plate on cm1b; top plates on v1; over Mf, XMH, M3 and the switch, under a met5 sheet split between out and cm1b |
+| XMS, XMP, XMN, XMK1 to XMK12 | cm1_switch | XMS (six 5/0.15 fingers), XMP and XMN in one row, each in its own tap ring; the keeper above them in two strips of six 0.42/8 gates in one p-tap ring, joined at their right ends |
+| Cm2, C41 | cm2, c41 | one 78 x 128 um unit (top plate v2, bottom plate d4) over R41 and M42; one 44 x 44 um unit beside it |
+| R41 and M42 | dfc_load | R41 as forty straight 0.35 x 53.75 um bars joined in li1, M42 as two 6/2 fingers below it |
 
 Layout choices that differ from the plan:
 - With 50 um fingers a continuous pair row breaks Magic's rule that p-diffusion lies within 15 um of an n-tap (LU.3), so each row is four diffusions with n-tap columns between them.
@@ -88,15 +90,24 @@ The electromigration figures used here are the kit's own, from the technology LE
 
 The worst densities are therefore 0.44 mA/um in met1, 0.48 mA/um in met2 and 0.38 mA/um in met3. The out pin's own stack carries only the load current.
 
-A met5 sheet on out covers Cm1 (x 187.5 to 384.5 um, y 1.5 to 198.5 um), so that met5 which the chip runs over the core couples into out, which is driven, and not into v1, Cm1's top plate. It is tied to out through via3 and via4 on seven met4 islands in the 4 um gaps between the units, clear of v1's straps. Neither DRC deck limits the width of met5. The kit's density deck, which signoff runs only on finished tiles, asks a chip to keep at least 24% of its area free of met5 (m5.pd.1d), and the sheet covers 49% of the core. The extraction gives 2.58 pF more from v1 to out (5.90 pF of wiring capacitance against 3.32 pF), which is met5 over about 36,600 um² of met4 at 68 aF/um² and its fringe, and 29 fF more from out to vss and less than 3 fF to any other net. Cm1 therefore acts about 3% larger. At 1 nF and 0.6 V input the unity-gain frequency falls from 1.114 to 1.082 MHz at ss_cold and from 1.619 to 1.570 MHz at tt (`signoff sim signoff/core.toml stability --corner ss_cold,tt --at cload=1n --at vcm=0.2,0.6`), and core_pm rises from 62.9 to 63.5 degrees.
+A met5 sheet covers Cm1 (x 187.5 to 384.5 um, y 1.5 to 198.5 um), so that met5 which the chip runs over the core couples into a plate net and not into v1, Cm1's top plate. The sheet is split over the gap between the rows, with the met5 spacing of 1.6 um between its parts. The part over Cm1a is on out and the part over Cm1b on cm1b, and each is tied to its own bottom plate through via3 and via4 on two met4 islands in the column gap, clear of v1's bridges. In the light range Cm1b's plate floats, so a sheet on out over Cm1b would add its coupling to Cm1a, which sets the light range's bandwidth. The extraction gives the following wiring capacitance, against a scratch copy with the whole sheet on out, and the unity-gain frequency at 0.3 nF, 0.6 V input and light_load high (`signoff sim signoff/core.toml stability --corner tt,ss_cold --at cload=0.3n --at light_load=1 --at vcm=0.6`):
+
+| Sheet | v1 to out | v1 to cm1b | Unity-gain frequency at ss_cold | at tt |
+|---|---|---|---|---|
+| split (as drawn) | 2.24 pF | 3.65 pF | 2.86 MHz | 4.08 MHz |
+| all on out | 3.88 pF | 2.01 pF | 2.74 MHz | 3.89 MHz |
+
+With the split, Cm1a acts as about 29.1 pF (26.9 pF drawn) and Cm1b as about 50.7 pF (47.0 pF drawn). cm1b also has 0.33 pF to vss and 95 fF to out. Neither DRC deck limits the width of met5. The kit's density deck, which signoff runs only on finished tiles, asks a chip to keep at least 24% of its area free of met5 (m5.pd.1d), and the sheet covers 48% of the core. When the sheet was one piece on out over four equal units, it added 2.58 pF from v1 to out and took the unity-gain frequency at 1 nF and ss_cold from 1.114 to 1.082 MHz (see Unity-gain bandwidth at ss_cold below).
 
 The pair's n-tap ring, the three n-tap columns between its units and the mirror's p-tap ring reach met1 through an mcon at most 8 um from the next (65 on the pair's ring, 51 on its columns and 43 on the mirror's ring). The contacts sit between the met1 stripes that cross each ring, and a met2 strip over each tap joins them through via1. The pair's met2 is broken where M42's return crosses it at y = 66 um, and each half reaches the vdd riser on its own met2 (y = 30 and 90 um). The mirror's met2 joins the mirror's source bus at the left side of its ring. layout/core.py prints the number of contacts, and it stops with an error when a tap has no room for a contact within 10 um.
 
 The hold gate M16 and M17 sits above the right end of the mirror (x 79 to 95 um, y 158 to 191 um), the NMOS in its own p-tap ring and the PMOS in its own n-well. Their sources meet on a met1 bus that drops onto one of the mirror's own gate drops, and the extraction puts 41 fF more on nm than before, about half of it to v1 between the gate's stripes. M43 to M45 sit in a row above M22, M23 and M41 (x 111 to 134 um, y 41 to 52 um) with M44's n-well joined to theirs, and bias_ok and bias_ok_b run from the left edge over the hold gate and down beside the mirror on met3 (x = 101.5 and 103 um). The wider return band and source bus of M24 grew the core from 389.0 x 202.5 um to 389.0 x 205.5 um (79,940 um²). The out hold XMH, the v2 diode XM27 and its switch XM26 fit in free space under C41 and Cm1, so the outline did not change. XMH's source and its tap ring return on Mf's own strip, because it carries up to 0.84 mA while held. Its gate is reached by a met2 line of bias_ok_b that runs under Cm2 from the met3 drop at x = 101.5 um.
 
+Cm1b's switch, its inverter and the keeper sit right of M3 under Cm1b (x 219 to 287 um, y 132 to 156 um). The sources of XMS lie on M3's 2.5 um drain bus, and the keeper's out end drops onto the same bus. The drains of XMS and the keeper's cm1b end reach Cm1b's plate through one via stack in the column gap at x = 286 um, where cm1b is labelled on met3, so that a bench can probe or set xdut.xcore.cm1b. The group's vdd comes from M3's riser on met2 at y = 190 um, and its vss from the top of Mf's return strip on a met1 riser at x = 189 um and a met2 line over M3 at y = 145 um. Neither carries more than leakage and the inverter's switching current. light_load runs on met1 to the top edge at x = 219.5 um, where it is labelled. out's own stack onto Cm1a's plate is in the column gap at y = 66 um. The group fits under Cm1 without moving any other group, so the outline stays 389.0 x 205.5 um (79,940 um²). core_pm on the extracted core lies between 65.04 degrees (ff_cold, 0.6 V input) and 72.00 degrees (ss_cold, 0.6 V) in `signoff run signoff/core.toml -j 2 --only pex,spec`.
+
 ### RC extraction
 
-A capacitance-only extraction cannot see a drop on the returns, so `make rc-check` (scripts/rc_check.py, outside CI) extracts the core both ways and runs the offset bench without mismatch and an operating-point deck that sums gm and I_D over the extracted fingers of M3 and Mf and reads each finger's source of M24 against the vss pin and of M13 against the vdd pin. Its last run, on the present layout (389.0 x 205.5 um) on 2026-12-24, gave:
+A capacitance-only extraction cannot see a drop on the returns, so `make rc-check` (scripts/rc_check.py, outside CI) extracts the core both ways and runs the offset bench without mismatch and an operating-point deck that sums gm and I_D over the extracted fingers of M3 and Mf and reads each finger's source of M24 against the vss pin and of M13 against the vdd pin. Its last run was on the layout before Cm1 was re-cut (the same outline) on 2026-12-24. The re-cut and the switch changed no return path, and the check has not been run since. That run gave:
 
 | Figure | C only | RC |
 |---|---|---|
@@ -394,6 +405,9 @@ The plan gives 0.3 mV or less between M24's source and the vss pin, where the bi
 3. M24's met1 source bus widened from 1.4 to 2.8 um, with a via stack of that height to the riser: 0.23 to 0.33 mV, 17.30 mS.
 
 Each step took less off the drop, because most of it does not lie in the return. The nodal solve in the RC extraction section puts 0.11 mV in the return metal and 0.14 to 0.24 mV in each finger's own contact column (25 to 43 Ohm in Magic's model at about 6 uA a finger). A wider return cannot reach that part; more contacts per finger would need a new device drawing for the core's every device, and M24's reference XM27 shares the same finger. The worst finger stays 0.026 mV above 0.3 mV in signoff/pending.
+
+### Cuts lost to rounding in the layout script
+When the core's drawing was split into cells placed by a shift, some groups came out with more contacts than the flat drawing had. The cut arrays counted their rows by a floor division of floating-point sizes, so a region sized for exactly n cuts, such as the licon column of a stripe, gave n - 1 at some coordinates and n at others. The flat drawing had lost 283 licons and 8 vias in this way, for example in M3's stripes. The count now allows for rounding, and coordinates snap halves upward, so a group draws the same wherever it is placed. With both changes made to a copy of the flat script as well, the restructured script wrote the same shapes on every layer. Against the drawing before the change, the extraction's devices were identical and every coupling capacitance agreed within 0.25 fF, and both DRC decks and the match passed.
 
 ### Operating point of the AC and noise benches
 The noise bench at ss_hot reached its operating point only through ngspice's transient fallback. That point is not a DC solution, because the fallback runs for 10 us and the DFC filter (2 MOhm, 3.9 pF) has not settled by then. d4 was left at 0.43 V against 0.71 V at DC, and the noise at 10 kHz read 15.88 nV/rtHz against 15.66 at the DC point. A single flip-flop of the controller, held in reset at ss and 125 C, fails in the same way under `.noise` on its own, while `op` on the same deck converges directly. The last step of gmin stepping, with the diagonal gmin removed, fails on nodes inside the cells that only leakage defines. Nodesets, even on every node of the controller at the converged solution, do not help. The stability, noise and PSRR decks therefore set gshunt to 1e-12 S (1 TOhm from every node to ground), which is 1 uV of error at the 2 MOhm filter node. Every AC and noise run then converges in DC at the four corners, and the point matches a 1 ms transient to within 0.1 mV on every analog node.
