@@ -140,13 +140,13 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - K-3
      - Cm1's top plate (v1) had nothing above it, so met5 that the chip runs over the core couples into the highest-impedance node.
      - serious
-     - A met5 sheet on out covers Cm1. It adds 2.58 pF from v1 to out, which acts as 3% more Cm1.
-     - lvs and core_pm in ``signoff/core.toml``; doc/design_notes.md
+     - A met5 sheet covers Cm1, on out over Cm1a and on cm1b over Cm1b, so its coupling over Cm1b stays out of Cm1a in the light range. The extraction gives 2.24 pF of wiring capacitance from v1 to out and 3.65 pF from v1 to cm1b.
+     - lvs and core_pm in ``signoff/core.toml``; doc/design_notes.md (Returns, output path and shield)
    * - K-4
      - layout/core.py is one flat cell with its routes in literals, and the tap rings of the pair and mirror reached metal through one contact each.
      - minor
-     - The rings now have a contact at least every 8 um. The script's restructuring into a cell a group is later work, with the light-load range.
-     - drawing; later work (light-load range)
+     - The rings have a contact at least every 8 um. Each device group is a cell of its own placed by a shift, and the routes follow the placed devices' buses and named tracks, so a move of Mf or Cm1 is one line.
+     - drc and lvs in ``signoff/core.toml``; doc/design_notes.md (Drawn core)
    * - M-1
      - A loop gain of the wrong sign read 248 degrees of phase margin and passed, and the phase margin was taken at the first unity crossing only.
      - serious
@@ -195,8 +195,8 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - P-4
      - A gate-drive fault of the Cm1 switch against pm would rerun 24 stability points on the extracted core.
      - minor
-     - The light range is not built. Its fault will be entered against core_pm.
-     - later work (light-load range)
+     - tests/faults/cm1_gate_inverted.patch drives the switch's gate from light_load itself in the schematic and the drawn core. It is entered against core_pm in ``signoff/core.toml`` (8 points), which it takes to 32.6 to 43.3 degrees.
+     - faults in ``signoff/core.toml``
    * - W-6
      - On a 1 us supply ramp out stepped to 90 to 157 mV and fell back to vss before rising to inp at the release, because the v2 clamp M25 could not hold v2 below about 1 V of supply and M45 then let Cm2 pull v2 down.
      - serious

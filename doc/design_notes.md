@@ -103,7 +103,7 @@ The pair's n-tap ring, the three n-tap columns between its units and the mirror'
 
 The hold gate M16 and M17 sits above the right end of the mirror (x 79 to 95 um, y 158 to 191 um), the NMOS in its own p-tap ring and the PMOS in its own n-well. Their sources meet on a met1 bus that drops onto one of the mirror's own gate drops, and the extraction puts 41 fF more on nm than before, about half of it to v1 between the gate's stripes. M43 to M45 sit in a row above M22, M23 and M41 (x 111 to 134 um, y 41 to 52 um) with M44's n-well joined to theirs, and bias_ok and bias_ok_b run from the left edge over the hold gate and down beside the mirror on met3 (x = 101.5 and 103 um). The wider return band and source bus of M24 grew the core from 389.0 x 202.5 um to 389.0 x 205.5 um (79,940 um²). The out hold XMH, the v2 diode XM27 and its switch XM26 fit in free space under C41 and Cm1, so the outline did not change. XMH's source and its tap ring return on Mf's own strip, because it carries up to 0.84 mA while held. Its gate is reached by a met2 line of bias_ok_b that runs under Cm2 from the met3 drop at x = 101.5 um.
 
-Cm1b's switch, its inverter and the keeper sit right of M3 under Cm1b (x 219 to 287 um, y 132 to 156 um). The sources of XMS lie on M3's 2.5 um drain bus, and the keeper's out end drops onto the same bus. The drains of XMS and the keeper's cm1b end reach Cm1b's plate through one via stack in the column gap at x = 286 um, where cm1b is labelled on met3, so that a bench can probe or set xdut.xcore.cm1b. The group's vdd comes from M3's riser on met2 at y = 190 um, and its vss from the top of Mf's return strip on a met1 riser at x = 189 um and a met2 line over M3 at y = 145 um. Neither carries more than leakage and the inverter's switching current. light_load runs on met1 to the top edge at x = 219.5 um, where it is labelled. out's own stack onto Cm1a's plate is in the column gap at y = 66 um. The group fits under Cm1 without moving any other group, so the outline stays 389.0 x 205.5 um (79,940 um²). core_pm on the extracted core lies between 65.04 degrees (ff_cold, 0.6 V input) and 72.00 degrees (ss_cold, 0.6 V) in `signoff run signoff/core.toml -j 2 --only pex,spec`.
+Cm1b's switch, its inverter and the keeper sit right of M3 under Cm1b (x 219 to 287 um, y 132 to 156 um). The sources of XMS lie on M3's 2.5 um drain bus, and the keeper's out end drops onto the same bus. The drains of XMS and the keeper's cm1b end reach Cm1b's plate through one via stack in the column gap at x = 286 um, where cm1b is labelled on met3, so that a bench can probe or set xdut.xcore.cm1b. The group's vdd comes from M3's riser on met2 at y = 190 um, and its vss from the top of Mf's return strip on a met1 riser at x = 189 um and a met2 line over M3 at y = 145 um. Neither carries more than leakage and the inverter's switching current. light_load runs on met1 to the top edge at x = 219.5 um, where it is labelled. out's own stack onto Cm1a's plate is in the column gap at y = 66 um. The group fits under Cm1 without moving any other group, so the outline stays 389.0 x 205.5 um (79,940 um²). core_pm on the extracted core lies between 65.04 degrees (ff_cold, 0.6 V input) and 72.00 degrees (ss_cold, 0.6 V) in `signoff run signoff/core.toml -j 2`, which ends SIGNOFF PASS. Its planted fault tests/faults/cm1_gate_inverted.patch drives XMS's gate from light_load itself, in cells/cm1_switch.spice and in the drawing, and takes core_pm to 32.6 to 43.3 degrees, because Cm1b then reaches out only through the keeper in the normal range.
 
 ### RC extraction
 
