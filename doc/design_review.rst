@@ -181,7 +181,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
      - Changing the light range to normal while out tracks lands Cm1b's charge on v1, 0.22 to 0.33 V.
      - serious
      - A keeper of twelve 0.42/8 NMOS devices in series (0.6 to 4.5 MOhm) holds Cm1b's open plate at out. benches/mode_change.sp sets the plate by .ic at 0 V and at out + 0.15 V and changes light_load at 0.4 and 0.6 V into 0.3 nF. After 1.5 ms a change moves out by 1 mV or less, and 20 us after the start by up to 0.26 V for under 0.5 us. The datasheet gives the rule (before power-up, in IDDQ mode, or 1.5 ms after the release).
-     - rows mode_change (2 mV), mode_recovery (1 us) and mode_kick (not guaranteed, 300 mV)
+     - rows mode_change (2 mV), mode_recovery (1 us) and mode_kick (not guaranteed, 400 mV)
    * - P-2
      - The macro's match has no netlist for the routed controller.
      - serious

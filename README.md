@@ -3,7 +3,9 @@
 cesloadbuffer is a low-noise unity-gain reference buffer for SKY130 at 1.8 V. It copies a reference of 0.2 to 0.6 V onto the reference node of a linear regulator, a 1 nF capacitor with 25 kOhm in parallel, at a unity-gain bandwidth of at least 1 MHz. The amplifier has three gain stages and is compensated by damping-factor control (DFCFC), after "Three-Stage Large Capacitive Load Amplifier with Damping-Factor-Control Frequency Compensation", Section III. A serial test-mode controller selects normal operation, power-down for an IDDQ screen, or the master bias current on a tester pin.
 
 ```
-            pbias/ncore/bias_ok                          +--------- Cm1 ---------+
+                                                         +------- Cm1a --------+
+                                                         +-- Cm1b -- switch ---+  (light_load)
+            pbias/ncore/bias_ok                          |                       |
   bias  ---------------+                                 |                       |
   (beta multiplier,    |        +--------------+  v1  +--+-----------+  v2  +----+---------+
    start-up, ready,    +------->| input_stage  |----->| gain_stage   |----->| output_stage |---+--> out
@@ -17,9 +19,11 @@ cesloadbuffer is a low-noise unity-gain reference buffer for SKY130 at 1.8 V. It
 
 While the supply is too low, in IDDQ mode and after reset, the bias block's hold latch (bias_ok_b) holds the core at its operating point and drives out to vss through a 600/0.35 um NMOS. v1 is joined to the mirror's gate, d4 and g42 are precharged from it, v2 waits on a diode that mirrors M3 and the sink M24 is off. The ready detector releases the latch once the supply carries the input pair at 0.6 V input, and sets it again about 0.1 V lower or as soon as the bias loses its current. out then rises to inp in one monotonic step without overshoot, on power-up, after each wake-up and after a brown-out. doc/design_notes.md (Wake-up and power-up) describes the hold.
 
+light_load high opens Cm1b (47 pF of Cm1's 74 pF) through an NMOS switch, so the bandwidth into 0.1 to 0.3 nF rises to about 3 to 5 MHz. A keeper of a few MOhm holds the open plate at out. Change light_load before power-up, in IDDQ mode, or 1.5 ms or more after the release (doc/datasheet.md, Load ranges).
+
 ## Results
 
-Every row of the specification and every design target is simulated by signoff at the four characterised corners. The core is drawn, so the whole-IP benches simulate its capacitance-only extraction by Magic together with the bias block, the test-mode block and the controller as schematics. The device budgets of signoff/budgets.toml are read on the schematic. signoff/core.toml and signoff/budgets.toml must end SIGNOFF PASS, and signoff/cesloadbuffer.toml ends SIGNOFF OPEN while signoff/pending lists open items. These are the switchable Cm1 and the four rows of the light-load range, the drawing of the bias and test-mode blocks and the whole macro, the offset without mismatch at four crossings outside the characterised corners, and the drop at M24's worst finger against its budget of 0.3 mV. Each stands there with its reason.
+Every row of the specification and every design target is simulated by signoff at the four characterised corners. The core is drawn, so the whole-IP benches simulate its capacitance-only extraction by Magic together with the bias block, the test-mode block and the controller as schematics. The device budgets of signoff/budgets.toml are read on the schematic. signoff/core.toml and signoff/budgets.toml must end SIGNOFF PASS, and signoff/cesloadbuffer.toml ends SIGNOFF OPEN while signoff/pending lists open items. These are the fall of out on a 1 us supply ramp into 0.1 nF with light_load high, the drawing of the bias and test-mode blocks and the whole macro, the offset without mismatch at four crossings outside the characterised corners, and the drop at M24's worst finger against its budget of 0.3 mV. Each stands there with its reason.
 
 "Extracted" means that the run simulated the drawn core's capacitance-only extraction, with bias, testmode and the controller as schematic. signoff's own table marks those rows "met on the schematic", because two blocks stay schematic; each run's cells.spice holds the core as extracted by Magic. "Schematic" means the netlists of every block, with junction areas.
 
@@ -89,7 +93,8 @@ The drawn core is 389.0 x 205.5 um (core.area_um2 = 79,940) and passes KLayout's
 | vdd, vss | supply | 1.62 to 1.98 V |
 | inp | input | reference, 0.2 to 0.6 V |
 | inn | input | sense, tied to out at the load |
-| out | output | buffered reference into 1 nF and 25 kOhm |
+| out | output | buffered reference into 1 nF and 25 kOhm, or 0.1 to 0.3 nF with light_load high |
+| light_load | input | load range, low for 0.7 to 1.3 nF and high for 0.1 to 0.3 nF, tied or driven (no pull-down) |
 | tm_clk, tm_din, tm_latch | input | serial test-mode frame, data on the rising edge of tm_clk |
 | rst_n | input | asynchronous reset to normal mode; must be low while vdd rises |
 | ibias_tp | output | master bias current (about 5 uA) in bias mode, open otherwise |

@@ -112,7 +112,7 @@ The pin light_load selects the compensation for one of two load ranges, and the 
 
 light_load low keeps all of Cm1 (74 pF) between the first stage and out. High opens 47 pF of it through an NMOS switch and leaves 27 pF, so the bandwidth rises about threefold for loads of 0.1 to 0.3 nF. The design target of the light range is 2.6 MHz at 0.1 nF at every corner. The pin is static and has no pull-down, so tie it to vdd or vss, or drive it from logic on the same supply.
 
-Change light_load before power-up or in IDDQ mode, or in normal mode once 1.5 ms have passed since the amplifier was released (after power-up, a reset or an IDDQ screen). The open part of Cm1 floats in the light range and is pulled to out by a keeper of 0.6 to 4.5 MOhm, and after 1.5 ms its plate lies within 1.5 mV of out. A change then moves out by 1 mV or less (row mode_change, at most 2 mV). A change to the normal range sooner after a release lands the plate's charge on the first stage and pulls out down by up to 0.26 V for less than 0.5 us (row mode_kick, not guaranteed, at most 300 mV), before out recovers to within 1% (row mode_recovery). A regulator that copies the reference sees that dip, so keep to the rule above.
+Change light_load before power-up or in IDDQ mode, or in normal mode once 1.5 ms have passed since the amplifier was released (after power-up, a reset or an IDDQ screen). The open part of Cm1 floats in the light range and is pulled to out by a keeper of 0.6 to 4.5 MOhm, and after 1.5 ms its plate lies within 1.5 mV of out. A change then moves out by 1 mV or less (row mode_change, at most 2 mV). A change to the normal range sooner after a release lands the plate's charge on the first stage and pulls out down by up to 0.3 V for less than 0.5 us (row mode_kick, not guaranteed, at most 400 mV), before out recovers to within 1% (row mode_recovery). A regulator that copies the reference sees that dip, so keep to the rule above.
 
 <!-- ranges begin -->
 The table below is written by `make datasheet` (cesloadbuffer/datasheet.py) from the sign-off values of a `signoff sim` run of the stability bench alone at c9f06b2 on the schematic netlists of every block. Each figure is the least over both input levels and the loads of its row, and the bandwidth with light_load low is read at 1 nF.
