@@ -112,14 +112,9 @@ LAST_RUN = {
 }
 
 
-def stub_tree(tmp_path, monkeypatch, script):
+def stub_tree(tmp_path, monkeypatch, ngspice_stub, script):
     """A project tree, a kit and an ngspice stub, all under tmp_path."""
-    bin_folder = tmp_path / "bin"
-    bin_folder.mkdir()
-    stub = bin_folder / "ngspice"
-    stub.write_text("#!/bin/sh\n" + script)
-    stub.chmod(0o755)
-    monkeypatch.setenv("PATH", f"{bin_folder}{os.pathsep}{os.environ['PATH']}")
+    ngspice_stub(script)
 
     models = tmp_path / "pdk/sky130A/libs.tech/combined/sky130.lib.spice"
     models.parent.mkdir(parents=True)
@@ -135,9 +130,9 @@ def stub_tree(tmp_path, monkeypatch, script):
 
 @pytest.mark.parametrize("job", ["sim", "noise"])
 @pytest.mark.parametrize("script", ["exit 0\n", f"printf '{PRINTED}'\nexit 0\n"], ids=["silent", "printing"])
-def test_ngspice_that_writes_nothing_fails_the_run(tmp_path, monkeypatch, capsys, job, script):
+def test_ngspice_that_writes_nothing_fails_the_run(tmp_path, monkeypatch, capsys, ngspice_stub, job, script):
     print(f"running {job} on an ngspice stub after a good run")
-    stub_tree(tmp_path, monkeypatch, script)
+    stub_tree(tmp_path, monkeypatch, ngspice_stub, script)
 
     # Leave a good run's files in the folder
     condition = project.resolve("tt")

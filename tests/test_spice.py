@@ -8,19 +8,9 @@ from cesloadbuffer import crossings, model, project, sim, spice, tester
 from cesloadbuffer.spice import SpiceError
 
 
-def fake_ngspice(tmp_path, monkeypatch, script):
-    """An ngspice on PATH that runs script in the run folder."""
-    folder = tmp_path / "bin"
-    folder.mkdir()
-    stub = folder / "ngspice"
-    stub.write_text("#!/bin/sh\n" + script)
-    stub.chmod(0o755)
-    monkeypatch.setenv("PATH", f"{folder}{os.pathsep}{os.environ['PATH']}")
-
-
-def test_run_writes_the_deck_and_spiceinit_and_returns_the_log(tmp_path, monkeypatch):
+def test_run_writes_the_deck_and_spiceinit_and_returns_the_log(tmp_path, monkeypatch, ngspice_stub):
     print("running a deck on an ngspice that lists its folder")
-    fake_ngspice(tmp_path, monkeypatch, "echo \"deck $2\"\necho 'x_error_pct = 1' >&2\n")
+    ngspice_stub("echo \"deck $2\"\necho 'x_error_pct = 1' >&2\n")
     folder = tmp_path / "run"
     text = spice.run("* title\n.end\n", folder, "bench")
     assert text == "deck bench.sp\nx_error_pct = 1\n"
@@ -29,9 +19,9 @@ def test_run_writes_the_deck_and_spiceinit_and_returns_the_log(tmp_path, monkeyp
     assert "set num_threads=1" in (folder / ".spiceinit").read_text().splitlines()
 
 
-def test_run_clears_the_last_run_outputs(tmp_path, monkeypatch):
+def test_run_clears_the_last_run_outputs(tmp_path, monkeypatch, ngspice_stub):
     print("running after a run that left loopgain.txt and a log")
-    fake_ngspice(tmp_path, monkeypatch, "exit 0\n")
+    ngspice_stub("exit 0\n")
     folder = tmp_path / "run"
     folder.mkdir()
     (folder / "loopgain.txt").write_text("old\n")
@@ -50,9 +40,9 @@ def test_run_clears_the_last_run_outputs(tmp_path, monkeypatch):
     ("fatal: out of memory", 0, "fatal: out of memory"),
     ("ugb_hz = 1.5e6", 1, "exit status 1"),
 ])
-def test_error_line_or_exit_status_fails_the_run(tmp_path, monkeypatch, printed, status, words):
+def test_error_line_or_exit_status_fails_the_run(tmp_path, monkeypatch, printed, status, words, ngspice_stub):
     print(f"running an ngspice that prints '{printed}' and exits with status {status}")
-    fake_ngspice(tmp_path, monkeypatch, f"echo '{printed}'\nexit {status}\n")
+    ngspice_stub(f"echo '{printed}'\nexit {status}\n")
     folder = tmp_path / "run"
     with pytest.raises(SpiceError) as error:
         spice.run("* title\n.end\n", folder, "bench")
@@ -81,9 +71,9 @@ def test_command_that_cannot_start_is_one_line(tmp_path):
         spice.command(["nokit-sim"], tmp_path, tmp_path / "run.log", {"PATH": str(tmp_path)})
 
 
-def test_every_caller_fails_the_same_way(tmp_path, monkeypatch):
+def test_every_caller_fails_the_same_way(tmp_path, monkeypatch, ngspice_stub):
     print("running the driver, the test program and the model bench on a failing ngspice")
-    fake_ngspice(tmp_path, monkeypatch, "echo 'Error: unknown subckt'\nexit 1\n")
+    ngspice_stub("echo 'Error: unknown subckt'\nexit 1\n")
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
     runs = {
         "stability": lambda folder: sim.run_bench("stability", folder, project.resolve("tt")),
