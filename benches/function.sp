@@ -42,7 +42,7 @@ xdut vdd 0 inp out out tm_clk tm_din tm_latch rst_n ibias_tp light_load cesloadb
 cl out 0 {cload}
 rl out 0 25k
 
-.tran 20n 415u
+.tran 20n 415u 0 100n
 
 .control
 run

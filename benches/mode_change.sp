@@ -58,7 +58,7 @@ foreach level 0.4 0.6
     end
     let tstop = toggle + 60u
     reset
-    tran 20n $&tstop 0 200n
+    tran 20n $&tstop 0 1u
 
     * Take out's largest move from its value before the change, and the
     * time until it stays within 1% of the level.
