@@ -6,7 +6,7 @@ XMP gate light_load vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.
 XMN gate light_load vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum width
 
 * switch, closed while light_load is low
-XMS cm1b gate out vss sky130_fd_pr__nfet_01v8 W=30 L=0.15 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32 $ R_on 120 Ohm at ss, 1.62 V and out 0.6 V, so the zero with Cm1b lies near 30 MHz; no current flows through it, so L 0.15
+XMS cm1b gate out vss sky130_fd_pr__nfet_01v8_lvt W=30 L=0.15 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32 $ low threshold, so the switch still conducts while the supply dips to 1.2 V with out at 0.6 V; R_on about 100 Ohm at ss, 1.62 V and out 0.6 V, and 4.4 kOhm against 39 kOhm for a standard device at tt with a 1.2 V supply. No current flows through it, so L is the minimum
 
 * keeper, holds the open plate at out
 * Twelve minimum-width 8 um devices in series give 0.6 to 4.5 MOhm over the

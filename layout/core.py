@@ -9,7 +9,7 @@ LAYERS = {
     "met1": (68, 20), "via": (68, 44), "met2": (69, 20), "via2": (69, 44),
     "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "via4": (71, 44),
     "met5": (72, 20), "capm": (89, 44),
-    "nsdm": (93, 44), "psdm": (94, 20), "rpm": (86, 20), "polyres": (66, 13),
+    "nsdm": (93, 44), "psdm": (94, 20), "rpm": (86, 20), "polyres": (66, 13), "lvtn": (125, 44),
 }
 TEXT = {"met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5)}
 
@@ -614,7 +614,7 @@ def cm1_array():
     return group
 
 
-# Cm1b's switch XMS and its inverter XMP and XMN in one row, the keeper above in two strips of six 0.42/8 gates
+# Cm1b's switch XMS (low threshold) and its inverter XMP and XMN in one row, the keeper above in two strips of six 0.42/8 gates
 # The strips join at their right ends, so the keeper's out end and cm1b end both sit at the left.
 def cm1_switch():
     group = Group("cm1_switch")
@@ -626,6 +626,7 @@ def cm1_switch():
         xmn = group.xmn = device(9.5, 4.58, 0.42, 0.5, 1, "n", 1, drive, "light_load", "gate")
         xms = group.xms = device(15.0, 0.0, 5.0, 0.15, 6, "n", 1, {"gate": 2.3, "cm1b": 3.4}, "gate", "cm1b",
                                  tied=False)
+        box("lvtn", xms.x - 0.4, xms.y - 0.4, xms.x2 + 0.4, xms.y + xms.w + 0.4)
         bus("met2", xmp.sd[1] - 0.13, xms.sd[-1] + 0.13, xms.bus["gate"], 0.8)
 
         # Draw the keeper's strips and join them at the right
