@@ -28,24 +28,25 @@ Every row of the specification and every design target is simulated by signoff a
 "Extracted" means that the run simulated the drawn core's capacitance-only extraction, with bias, testmode and the controller as schematic. signoff's own table marks those rows "met on the schematic", because two blocks stay schematic; each run's cells.spice holds the core as extracted by Magic. "Schematic" means the netlists of every block, with junction areas.
 
 <!-- results begin -->
-The table below is written by `make datasheet` (cesloadbuffer/datasheet.py) from the sign-off values of the .ci/run of 2026-12-25 at c715fe1 on a clean clone with an empty HOME (1280 s, exit 0).
+The table below is written by `make datasheet` (cesloadbuffer/datasheet.py) from the sign-off values of the .ci/run of 2026-12-25 at 171e629 on a clean clone with an empty HOME (1170 s, exit 0).
 
 | Row | Limit | Worst | Unit | Where | Source |
 |---|---|---|---|---|---|
 | unity-gain bandwidth, 1 nF | at least 1 | 1.08 | MHz | ss_cold cload=1n vcm=0.6 | extracted |
-| unity-gain bandwidth, light load, 0.1 and 0.3 nF | at least 1 | not built | MHz | open in signoff/pending | not simulated |
-| phase margin, 0.7 to 1.3 nF | at least 45 | 63.5 | deg | ss_hot cload=1.3n vcm=0.6 | extracted |
-| phase margin, 0.3 and 0.5 nF | at least 45 | 73.8 | deg | ss_hot cload=0.5n vcm=0.6 | extracted |
-| phase margin, light load, 0.1 and 0.3 nF | at least 45 | not built | deg | open in signoff/pending | not simulated |
-| phase margin of the drawn core alone, 1.3 nF | at least 45 | 63.5 | deg | ss_hot cload=1.3n vcm=0.6 | extracted, core.toml |
-| gain margin, 0.7 to 1.3 nF | at least 10 | 16.0 | dB | ff_cold cload=1.3n vcm=0.2 | extracted |
-| gain margin, light load, 0.1 and 0.3 nF | at least 10 | not built | dB | open in signoff/pending | not simulated |
-| settling to 1% of a 0.4 V step | at most 5 | 0.845 | us | ss_cold | extracted |
-| settling to 1% of a 0.4 V step, light load, 0.1 nF | at most 5 | not built | us | open in signoff/pending | not simulated |
-| overshoot of either step, 0.7 to 1.3 nF (design target) | at most 10 | 7.36 | % | ff_cold cload=1.3n | extracted |
+| unity-gain bandwidth, light load, 0.1 and 0.3 nF | at least 1 | 2.86 | MHz | ss_cold cload=0.3n light_load=1 vcm=0.6 | extracted |
+| unity-gain bandwidth, light load, 0.1 nF (design target) | at least 2.6 | 2.87 | MHz | ss_cold cload=0.1n light_load=1 vcm=0.6 | extracted |
+| phase margin, 0.7 to 1.3 nF | at least 45 | 65.0 | deg | ff_cold cload=1.3n vcm=0.6 | extracted |
+| phase margin, 0.3 and 0.5 nF | at least 45 | 75.0 | deg | ff_cold cload=0.5n vcm=0.6 | extracted |
+| phase margin, light load, 0.1 and 0.3 nF | at least 45 | 57.9 | deg | ss_hot cload=0.3n light_load=1 vcm=0.6 | extracted |
+| phase margin of the drawn core alone, 1.3 nF | at least 45 | 65.0 | deg | ff_cold cload=1.3n vcm=0.6 | extracted, core.toml |
+| gain margin, 0.7 to 1.3 nF | at least 10 | 16.4 | dB | ff_cold cload=1.3n vcm=0.2 | extracted |
+| gain margin, light load, 0.1 and 0.3 nF | at least 10 | 12.2 | dB | ff_cold cload=0.3n light_load=1 vcm=0.2 | extracted |
+| settling to 1% of a 0.4 V step | at most 5 | 0.852 | us | ss_cold | extracted |
+| settling to 1% of a 0.4 V step, light load, 0.1 nF | at most 5 | 0.355 | us | ss_cold cload=0.1n light_load=1 | extracted |
+| overshoot of either step, 0.7 to 1.3 nF (design target) | at most 10 | 7.17 | % | ff_cold cload=1.3n | extracted |
 | input noise at 10 kHz | at most 20 | 17.3 | nV/rtHz | ss_cold | extracted |
 | input noise, 10 Hz to 100 kHz (not guaranteed) | at most 15 | 5.23 | uVrms | ss_cold | extracted |
-| offset, 3 sigma of 30 samples | within 6 | -0.899 | mV | tt vcm=0.2, 3sigma of 30 samples | extracted |
+| offset, 3 sigma of 30 samples | within 6 | -1.05 | mV | tt vcm=0.2, 3sigma of 30 samples | extracted |
 | offset without mismatch (design target) | within 0.5 | 0.407 | mV | ss_cold vcm=0.2 | extracted |
 | supply rejection at 10 kHz (not guaranteed) | at least 60 | 71.9 | dB | ss_cold | extracted |
 | supply current, normal mode | at most 1.2 | 1.04 | mA | tt | extracted |
@@ -53,21 +54,34 @@ The table below is written by `make datasheet` (cesloadbuffer/datasheet.py) from
 | supply current, IDDQ mode, 125 C | at most 5 | 0.214 | uA | ss_hot temp=125 | extracted |
 | start-up after 90% of the supply | at most 20 | 1.96 | us | ss_cold | extracted |
 | tracking error, whole IP with controller, tt row | at most 4 | 0.136 | mV | tt | extracted |
-| tracking error, whole IP with controller | at most 4 | 0.515 | mV | ss_hot | extracted |
+| tracking error, whole IP with controller | at most 4 | 0.516 | mV | ss_hot | extracted |
+| output in IDDQ mode, whole IP with controller (design target) | at most 20 | 0.00034 | mV | ss_hot | extracted |
+| supply current in IDDQ mode, whole IP with controller (design target) | at most 5 | 0.200 | uA | ss_hot | extracted |
 | peak of out after leaving IDDQ mode (design target) | at most 40 | 1.89 | mV | ff_cold | extracted |
-| peak of out above inp over the supply ramps and a dip (design target) | at most 40 | 11.6 | mV | tt | extracted |
-| fall of out below its peak over the supply ramps and a dip (design target) | at most 10 | 7.00 | mV | ss_cold | extracted |
-| fall of out below its peak after leaving IDDQ mode (design target) | at most 10 | 3.03 | mV | ff_cold | extracted |
-| supply at which the core is released, slow ramp (design target) | at most 1.6 | 1.53 | V | ss_cold level=0.2 | extracted |
-| supply at which the core is released, 3 sigma of 30 samples (design target) | at most 1.6 | 1.55 | V | ss_cold level=0.6, 3sigma of 30 samples | extracted |
+| peak of out above inp over the supply ramps and a dip (design target) | at most 40 | 12.4 | mV | tt | extracted |
+| fall of out below its peak over the supply ramps and a dip (design target) | at most 10 | 6.75 | mV | ss_cold | extracted |
+| fall of out below its peak after leaving IDDQ mode (design target) | at most 10 | 3.04 | mV | ff_cold | extracted |
+| peak of out above inp over the supply ramps and a dip, light load, 0.1 nF (design target) | at most 40 | 32.3 | mV | ff_cold cload=0.1n light_load=1 | extracted |
+| fall of out below its peak over the supply ramps and a dip, light load, 0.1 nF (design target) | at most 10 | 48.1 | mV | ss_cold cload=0.1n light_load=1 | extracted |
+| peak of out after leaving IDDQ mode, light load, 0.1 nF (design target) | at most 40 | 1.73 | mV | ss_hot cload=0.1n light_load=1 | extracted |
+| fall of out below its peak after leaving IDDQ mode, light load, 0.1 nF (design target) | at most 10 | 1.98 | mV | ss_hot cload=0.1n light_load=1 | extracted |
+| tracking error, whole IP with controller, light load, 0.1 nF (design target) | at most 4 | 0.590 | mV | ss_cold cload=0.1n light_load=1 | extracted |
+| move of out when light_load changes 1.5 ms after the start, 0.3 nF (design target) | at most 2 | 1.40 | mV | ss_hot | extracted |
+| recovery of out to 1% after light_load changes, 0.3 nF (design target) | at most 1 | 0.651 | us | ss_cold | extracted |
+| move of out when light_load goes low 20 us after the start, 0.3 nF (not guaranteed) | at most 400 | 334 | mV | ss_hot | extracted |
+| supply at which the core is released, slow ramp (design target) | at most 1.6 | 1.53 | V | ss_cold level=0.6 | extracted |
+| supply at which the core is released, 3 sigma of 30 samples (design target) | at most 1.6 | 1.55 | V | ss_cold level=0.2, 3sigma of 30 samples | extracted |
 | supply at which the hold re-engages, slow fall (design target) | at most 1.52 | 1.43 | V | ss_cold level=0.6 | extracted |
 | move of out through a droop to 1.55 V (design target) | at most 10 | 0.240 | mV | ff_cold | extracted |
-| peak of out above inp after a dip to 1.2 V (not guaranteed) | at most 40 | 11.6 | mV | tt | extracted |
+| peak of out above inp after a dip to 1.2 V (not guaranteed) | at most 40 | 12.4 | mV | tt | extracted |
 | fall of out below its peak after a dip to 1.2 V (not guaranteed) | at most 10 | 3.04 | mV | ff_cold | extracted |
 | tester-pin current, bias mode (design target) | 3 to 8 | 3.54 | uA | ss_cold | extracted |
 | tester-pin current after bias mode (design target) | at most 0.1 | 4.4e-05 | uA | ss_hot | extracted |
-| model against transistors, unity-gain bandwidth | at most 15 | 0.769 | % | ff_cold | model and extracted |
-| gain margin of the model, 1 nF (design target) | at least 10 | 19.7 | dB | ss_hot | model |
+| model against transistors, unity-gain bandwidth | at most 15 | 0.505 | % | ss_hot | model and extracted |
+| gain margin of the model, 1 nF (design target) | at least 10 | 17.3 | dB | ff_cold | model |
+| model against transistors, phase margin, 1 nF (design target) | at most 3 | 0.806 | deg | ss_hot | model and extracted |
+| model against transistors, gain margin, 1 nF (design target) | at most 1.5 | 0.473 | dB | ss_cold | model and extracted |
+| model against transistors, unity-gain bandwidth, light load, 0.1 nF (design target) | at most 15 | 2.27 | % | ss_hot | model and extracted |
 | gm3 + gmf2 at ss_hot (design target) | at least 16.3 | 17.6 | mS | ss_hot cload=1n vcm=0.2 | schematic, budgets.toml |
 | gm2 against gm4 (design target) | at least 1 | 3.00 |  | ss_cold cload=1n vcm=0.6 | schematic, budgets.toml |
 | input pair headroom at 0.2 V (design target) | at least 0.05 | 0.0975 | V | ss_hot cload=1n vcm=0.2 | schematic, budgets.toml |
