@@ -21,9 +21,10 @@ rl out 0 25k
 * Cm1b's open plate at the operating point, at 0 V or 0.15 V above out
 .ic v(xdut.xcore.cm1b)={plate}
 
-* Change the range 20 us after the start, before the keeper has moved the
-* plate (runs 1 and 2), and 1.5 ms after it, once the keeper has brought the
-* plate to out (run 3). Run 4 goes from the normal range to the light one.
+* Change the range 20 us after the start, before the keeper has brought the
+* plate to out (runs 1 and 2), and 1.5 ms after it, once it has (run 3). Run 4
+* goes from the normal range to the light one, with the closed switch's plate
+* at out.
 .control
 set num_threads=1
 save v(out) v(xdut.xcore.cm1b) v(xdut.xcore.v1)
@@ -51,7 +52,7 @@ foreach level 0.4 0.6
       let toggle = 1.5m
     end
     if $run = 4
-      alterparam plate=0
+      alterparam plate=$level
       alterparam from_light=0
       alterparam ttoggle=20u
       let toggle = 20u

@@ -10,9 +10,9 @@ XMS cm1b gate out vss sky130_fd_pr__nfet_01v8_lvt W=30 L=0.15 nf=6 ad=4.35 as=5.
 
 * keeper, holds the open plate at out
 * Twelve minimum-width 8 um devices in series give 0.6 to 4.5 MOhm over the
-* corners and input range, so the doublet with Cm1b lies at 1 to 6 kHz. The
+* corners and input range, so the doublet with Cm1b lies at 0.8 to 6 kHz. The
 * plate then follows out, and closing the switch moves no charge onto v1.
-XMK1 cm1b vdd k1 vss sky130_fd_pr__nfet_01v8 W=0.42 L=8 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ longest bin at this width that ss accepts
+XMK1 cm1b vdd k1 vss sky130_fd_pr__nfet_01v8 W=0.42 L=8 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ L 8, because at L 20 and this width the ss model stops on a negative Pclm
 XMK2 k1 vdd k2 vss sky130_fd_pr__nfet_01v8 W=0.42 L=8 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMK3 k2 vdd k3 vss sky130_fd_pr__nfet_01v8 W=0.42 L=8 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMK4 k3 vdd k4 vss sky130_fd_pr__nfet_01v8 W=0.42 L=8 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42

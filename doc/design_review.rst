@@ -190,7 +190,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - P-3
      - The light range's phase budget counted the output pole twice, and the four 18.4 pF units cannot make a Cm1a of 30 pF.
      - minor
-     - The light range was sized from simulation. Cm1 is cut as 27 pF (two 96 x 70 um units) and 47 pF (two 96 x 122.5 um), because extraction and the shield add about 2.3 pF to Cm1a and 30 pF would leave about 2.5 MHz at ss_cold. The switch is a 30/0.15 um low-threshold NMOS, about 100 Ohm at ss_hot, 1.62 V and 0.6 V, which also keeps it conducting through a dip to 1.2 V.
+     - The light range was sized from simulation. Cm1 is cut as 27 pF (two 96 x 70 um units) and 47 pF (two 96 x 122.5 um), because extraction adds about 3.4 pF beside Cm1a (2.24 pF of wiring, the shield's part included, and about 1.2 pF of fringe) and 30 pF would leave about 2.5 MHz at ss_cold. The switch is a 30/0.15 um low-threshold NMOS, about 100 Ohm at ss_hot, 1.62 V and 0.6 V, which also keeps it conducting through a dip to 1.2 V.
      - rows ugb_light, pm_light, gain_margin_light, settling_light and ugb_light_target (2.6 MHz at 0.1 nF), all corners, extracted
    * - P-4
      - A gate-drive fault of the Cm1 switch against pm would rerun 24 stability points on the extracted core.

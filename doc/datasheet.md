@@ -124,9 +124,9 @@ The offset without mismatch is held under 0.5 mV by a design target at the chara
 
 The pin light_load selects the compensation for one of two load ranges, and the table gives the bandwidth and phase margin of each range at every characterised corner.
 
-light_load low keeps all of Cm1 (74 pF) between the first stage and out. High opens 47 pF of it through an NMOS switch and leaves 27 pF, so the bandwidth rises about threefold for loads of 0.1 to 0.3 nF. The design target of the light range is 2.6 MHz at 0.1 nF at every corner. The pin is static and has no pull-down, so tie it to vdd or vss, or drive it from logic on the same supply.
+light_load low keeps all of Cm1 (74 pF) between the first stage and out. High opens 47 pF of it through an NMOS switch and leaves 27 pF, so the bandwidth rises about 2.6 times for loads of 0.1 to 0.3 nF. The design target of the light range is 2.6 MHz at 0.1 nF at every corner. The pin is static and has no pull-down, so tie it to vdd or vss, or drive it from logic on the same supply.
 
-Change light_load before power-up or in IDDQ mode, or in normal mode once 1.5 ms have passed since the amplifier was released (after power-up, a reset or an IDDQ screen). The open part of Cm1 floats in the light range and is pulled to out by a keeper of 0.6 to 4.5 MOhm, and after 1.5 ms its plate lies within 1.5 mV of out. A change then moves out by 1.4 mV or less (row mode_change, at most 2 mV). A change to the normal range sooner after a release lands the plate's charge on the first stage and pulls out down by up to 0.34 V, and out recovers to within 1% in 0.65 us or less (rows mode_kick, not guaranteed, at most 400 mV, and mode_recovery, at most 1 us). A regulator that copies the reference sees that dip, so keep to the rule above.
+Change light_load before power-up or in IDDQ mode, or in normal mode once 1.5 ms have passed since the amplifier was released (after power-up, a reset or an IDDQ screen). The open part of Cm1 floats in the light range and is pulled to out by a keeper of 0.6 to 4.5 MOhm, and after 1.5 ms its plate lies within about 2 mV of out. A change then moves out by 1.4 mV or less (row mode_change, at most 2 mV). A change to the normal range sooner after a release lands the plate's charge on the first stage and pulls out down by up to 0.34 V, and out recovers to within 1% in 0.65 us or less (rows mode_kick, not guaranteed, at most 400 mV, and mode_recovery, at most 1 us). A regulator that copies the reference sees that dip, so keep to the rule above.
 
 <!-- ranges begin -->
 The table below is written by `make datasheet` (cesloadbuffer/datasheet.py) from the sign-off values of the .ci/run of 2026-12-25 at 171e629 on a clean clone with an empty HOME (1170 s, exit 0). Each figure is the least over both input levels and the loads of its row, and the bandwidth with light_load low is read at 1 nF.
@@ -192,7 +192,7 @@ In the same CI run as the characteristics, `make tester` ran the three modes at 
 
 ## Typical curves
 
-The loop gain, the steps and the noise density are from `make plots` at 171e629 on 2026-12-25, on the schematic netlists at tt, 27 C and 1.8 V. At tt and 0.4 V input the schematic crosses unity gain at 1.67 MHz into 1 nF and at 4.41 MHz into 0.1 nF with light_load high (from that run), and the extracted core at 1.56 MHz into 1 nF (from the model bench in the CI run above), so these curves read about 7% fast. The loop gain with light_load high shows the keeper's doublet near 5 kHz.
+The loop gain, the steps and the noise density are from `make plots` at 171e629 on 2026-12-25, on the schematic netlists at tt, 27 C and 1.8 V. At tt and 0.4 V input the schematic crosses unity gain at 1.67 MHz into 1 nF and at 4.41 MHz into 0.1 nF with light_load high (from that run), and the extracted core at 1.56 MHz into 1 nF (from the model bench in the CI run above), so these curves read about 7% fast. The loop gain with light_load high shows the keeper's doublet as a rise in phase between 1 and 10 kHz.
 
 ![Loop gain at 0.7, 1 and 1.3 nF](plots/tt_loop.png)
 
@@ -221,7 +221,7 @@ The model leaves out the output stage's large-signal behaviour, so its settling 
 ## Application notes
 
 - **Load.** With light_load low every row holds for 0.7 to 1.3 nF with 25 kOhm, and with light_load high the light-load rows hold for 0.1 to 0.3 nF (Load ranges above). Loads between 0.3 and 0.7 nF are simulated with light_load low at 0.3 and 0.5 nF (row pm_mid).
-- **Power-up into a light load.** With light_load high and 0.1 nF, a supply ramp as fast as 1 us lifts out by up to 48 mV while the supply is below about 0.7 V, before the out hold can conduct, and the hold then takes it back to vss. Above that supply out rises once to inp. The row ramp_monotonic_light, which includes the 1 us ramp, is therefore open. The 1 ms ramp and the dip stay within 3.2 mV of monotonic on the schematic, and the wake-ups within 10 mV (row wake_monotonic_light).
+- **Power-up into a light load.** With light_load high and 0.1 nF, a supply ramp as fast as 1 us lifts out by up to 48 mV while the supply is below about 0.7 V, before the out hold can conduct, and the hold then takes it back to vss. Above that supply out rises once to inp. The row ramp_monotonic_light, which includes the 1 us ramp, is therefore open. The 1 ms ramp and the dip stay within 6.5 mV of monotonic on the extracted core in the CI run that the tables name, and the wake-ups within 10 mV (row wake_monotonic_light).
 - **Sense pin.** Tie inn to out at the load capacitor, not at the macro. The loop then regulates the voltage at the capacitor, and the wire's drop carries no error.
 - **Power-up.** Hold rst_n low while vdd rises. The controller's flip-flops come up in an unknown state, and rst_n low holds them in normal mode until the supply is valid. out is held at vss until the release and then rises to inp without falling back, on supply ramps of 1 us and 1 ms (rows ramp_overshoot and ramp_monotonic).
 - **Wake-up.** After reset or the IDDQ screen the bias block holds the amplifier at its operating point, with out at vss, until the master bias runs and the supply carries the input stage at 0.6 V input. out then rises to inp at the slew rate without overshoot and without falling back (rows wake_overshoot and wake_monotonic), so the regulator's reference is not kicked.
