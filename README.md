@@ -28,7 +28,7 @@ Every row of the specification and every design target is simulated by signoff a
 "Extracted" means that the run simulated the drawn core's capacitance-only extraction, with bias, testmode and the controller as schematic. signoff's own table marks those rows "met on the schematic", because two blocks stay schematic; each run's cells.spice holds the core as extracted by Magic. "Schematic" means the netlists of every block, with junction areas.
 
 <!-- results begin -->
-The table below is written by `make datasheet` (cesloadbuffer/datasheet.py) from the sign-off values of the .ci/run of 2026-12-25 at 171e629 on a clean clone with an empty HOME (1170 s, exit 0).
+The table below is written by `make datasheet` (cesloadbuffer/datasheet.py) from the sign-off values of the .ci/run of 2026-12-25 at 362c69f on a clean clone with an empty HOME (1553 s, exit 0).
 
 | Row | Limit | Worst | Unit | Where | Source |
 |---|---|---|---|---|---|

@@ -52,7 +52,7 @@ The source column says what was simulated:
 - "routed controller" means tm_ctrl after the stock OpenROAD flow, timed at the slow and fast Liberty corners.
 
 <!-- characteristics begin -->
-The table below is written by `make datasheet` (cesloadbuffer/datasheet.py) from the sign-off values of the .ci/run of 2026-12-25 at 171e629 on a clean clone with an empty HOME (1170 s, exit 0). The supply current's minimum and maximum also cover every crossing of the crossings run at commit 2adcf81 on 2026-12-24 (doc/crossings.md).
+The table below is written by `make datasheet` (cesloadbuffer/datasheet.py) from the sign-off values of the .ci/run of 2026-12-25 at 362c69f on a clean clone with an empty HOME (1553 s, exit 0). The supply current's minimum and maximum also cover every crossing of the crossings run at commit 2adcf81 on 2026-12-24 (doc/crossings.md).
 
 | Parameter | Min | Typ (tt) | Max | Unit | Limit | Source |
 |---|---|---|---|---|---|---|
@@ -88,7 +88,7 @@ The table below is written by `make datasheet` (cesloadbuffer/datasheet.py) from
 | peak of out after leaving IDDQ mode, light load, 0.1 nF (design target) | 0.801 | 0.876 to 1.11 | 1.73 | mV | at most 40 | extracted |
 | fall of out below its peak after leaving IDDQ mode, light load, 0.1 nF (design target) | 1.26 | 1.26 to 1.48 | 1.98 | mV | at most 10 | extracted |
 | tracking error, whole IP with controller, light load, 0.1 nF (design target) | 0.0152 | 0.0152 to 0.236 | 0.590 | mV | at most 4 | extracted |
-| move of out when light_load changes 1.5 ms after the start, 0.3 nF (design target) | 0.128 | 0.150 to 0.885 | 1.40 | mV | at most 2 | extracted |
+| move of out when light_load changes 1.5 ms after the start, 0.3 nF (design target) | 0.128 | 0.150 to 0.824 | 1.40 | mV | at most 2 | extracted |
 | recovery of out to 1% after light_load changes, 0.3 nF (design target) | 0 | 0 to 0.405 | 0.651 | us | at most 1 | extracted |
 | move of out when light_load goes low 20 us after the start, 0.3 nF (not guaranteed) | 56.7 | 75.2 to 294 | 334 | mV | at most 400 | extracted |
 | supply at which the core is released, slow ramp (design target) | 1.27 | 1.36 to 1.36 | 1.53 | V | at most 1.6 | extracted |
@@ -129,7 +129,7 @@ light_load low keeps all of Cm1 (74 pF) between the first stage and out. High op
 Change light_load before power-up or in IDDQ mode, or in normal mode once 1.5 ms have passed since the amplifier was released (after power-up, a reset or an IDDQ screen). The open part of Cm1 floats in the light range and is pulled to out by a keeper of 0.6 to 4.5 MOhm, and after 1.5 ms its plate lies within about 2 mV of out. A change then moves out by 1.4 mV or less (row mode_change, at most 2 mV). A change to the normal range sooner after a release lands the plate's charge on the first stage and pulls out down by up to 0.34 V, and out recovers to within 1% in 0.65 us or less (rows mode_kick, not guaranteed, at most 400 mV, and mode_recovery, at most 1 us). A regulator that copies the reference sees that dip, so keep to the rule above.
 
 <!-- ranges begin -->
-The table below is written by `make datasheet` (cesloadbuffer/datasheet.py) from the sign-off values of the .ci/run of 2026-12-25 at 171e629 on a clean clone with an empty HOME (1170 s, exit 0). Each figure is the least over both input levels and the loads of its row, and the bandwidth with light_load low is read at 1 nF.
+The table below is written by `make datasheet` (cesloadbuffer/datasheet.py) from the sign-off values of the .ci/run of 2026-12-25 at 362c69f on a clean clone with an empty HOME (1553 s, exit 0). Each figure is the least over both input levels and the loads of its row, and the bandwidth with light_load low is read at 1 nF.
 
 | light_load | Load (nF) | Corner | Unity-gain bandwidth (MHz) | Phase margin (deg) |
 |---|---|---|---|---|
@@ -150,7 +150,7 @@ The ready detector releases the amplifier once the supply carries the input stag
 A brown-out to 1.2 V (1 us edges, 10 us at 1.2 V, rst_n high, benches/startup.sp) re-engages the hold wherever 1.2 V is under the re-engage supply, and out then rises again monotonically once the supply returns. At ss_hot the re-engage supply is under 1.2 V, so the amplifier rides through the dip. A droop from the corner's supply to 1.55 V and back (10 us edges, 20 us at 1.55 V, benches/droop.sp) stays above every re-engage supply, and the loop holds out through it.
 
 <!-- supply begin -->
-The table below is written by `make datasheet` (cesloadbuffer/datasheet.py) from the sign-off values of the .ci/run of 2026-12-25 at 171e629 on a clean clone with an empty HOME (1170 s, exit 0). Each figure is the worst of 0.2 and 0.6 V input.
+The table below is written by `make datasheet` (cesloadbuffer/datasheet.py) from the sign-off values of the .ci/run of 2026-12-25 at 362c69f on a clean clone with an empty HOME (1553 s, exit 0). Each figure is the worst of 0.2 and 0.6 V input.
 
 | Corner | Release (V) | Re-engage (V) | Peak above inp after the dip (mV) | Fall below its peak after the dip (mV) | Move through the droop (mV) |
 |---|---|---|---|---|---|

@@ -126,7 +126,7 @@ The drop at M24's sources misses the 0.3 mV that the plan gives between M24's so
 
 ## Results at the four corners
 
-From the CI run at 171e629 (`.ci/run` on a clean clone with an empty HOME, 1170 s); the rows I_Q and gm3 + gmf2 are read from the run logs of benches/operating_point.sp in signoff/budgets.toml of the same run. Rows marked "extracted" simulate the drawn core's capacitance-only extraction with bias and testmode as schematic. signoff's table marks them "met on the schematic" because two blocks of the netlist are schematics; every run's cells.spice holds the core "extracted by Magic", and core_pm in signoff/core.toml, which sign-off marks as on the layout, gives the same 64.97 degrees as pm at its worst point (ff_cold, 1.3 nF, 0.6 V). Device figures come from the schematic in signoff/budgets.toml.
+From the CI run at 362c69f (`.ci/run` on a clean clone with an empty HOME, 1553 s); the rows I_Q and gm3 + gmf2 are read from the run logs of benches/operating_point.sp in signoff/budgets.toml of the same run. Rows marked "extracted" simulate the drawn core's capacitance-only extraction with bias and testmode as schematic. signoff's table marks them "met on the schematic" because two blocks of the netlist are schematics; every run's cells.spice holds the core "extracted by Magic", and core_pm in signoff/core.toml, which sign-off marks as on the layout, gives the same 64.97 degrees as pm at its worst point (ff_cold, 1.3 nF, 0.6 V). Device figures come from the schematic in signoff/budgets.toml.
 
 | Figure | Source | tt | ss_hot | ss_cold | ff_cold | Plan's budget |
 |---|---|---|---|---|---|---|
@@ -153,7 +153,7 @@ From the CI run at 171e629 (`.ci/run` on a clean clone with an empty HOME, 1170 
 | settling to 1%, light range, 0.1 nF (us) | extracted | 0.23 | 0.26 | 0.35 | 0.20 |  |
 | fall of out over the ramps and the dip, light range, 0.1 nF (mV) | extracted | 40.1 | 32.7 | 48.1 | 46.1 | own row, 10 (open) |
 | fall of out leaving IDDQ mode, light range, 0.1 nF (mV) | extracted | 1.48 | 1.98 | 1.89 | 1.36 | own row, 10 |
-| move of out on a range change 1.5 ms after the start (mV) | extracted | 0.89 | 1.40 | 0.54 | 0.97 | own row, 2 |
+| move of out on a range change 1.5 ms after the start (mV) | extracted | 0.82 | 1.40 | 0.66 | 0.94 | own row, 2 |
 | I_Q (mA), 0.2 V input | schematic | 0.73 | 0.76 | 0.54 | 0.74 | 0.65 tt, 0.72 ss_hot |
 | gm3 + gmf2 (mS), 0.2 V input | schematic | 20.8 | 17.6 | 19.7 | 25.4 | 18.5 ss_hot |
 | gm2 / gm4, worst input | schematic | 3.15 | 3.17 | 3.00 | 3.08 | at least 1 |
@@ -258,7 +258,7 @@ The release and re-engage supplies at each corner, and the figures of the dip an
 
 ## Light-load range
 
-light_load high opens Cm1b and leaves Cm1a between v1 and out, so the crossover moves to gm1/(2π·Cm1a) for loads of 0.1 to 0.3 nF. Cm1 is cut as two 96 x 70 um units for Cm1a (27 pF) and two 96 x 122.5 um units for Cm1b (47 pF), one of each per column of the 2 x 2 footprint, so the normal range keeps its 74 pF. The plan's 30 pF for Cm1a gave 2.79 MHz at ss_cold on the schematic (`signoff sim signoff/cesloadbuffer.toml stability --schematic --at light_load=1 --at cload=0.1n,0.3n` at the four corners on 2026-12-25). In the drawn core, extraction adds 2.24 pF of wiring capacitance from v1 to out beside the MIM units, the met5 shield's part over Cm1a included, and the kit notes' 0.09 fF/um² of fringe adds about 1.2 pF across the Cm1a units. Scaled by Cm1a, 30 pF would then leave about 2.5 MHz at ss_cold. With 27 pF the same runs gave 3.09 to 5.53 MHz and 58.9 to 72.9 degrees over the corners, both input levels and both loads, and a gain margin of 13.2 dB or more. On the extracted core, in the CI run at 171e629, the light range gives 2.86 MHz at least (ss_cold, 0.3 nF, 0.6 V), 2.87 MHz at 0.1 nF against the 2.6 MHz target, 57.9 degrees at least (ss_hot, 0.3 nF) and 12.2 dB of gain margin at least (ff_cold, 0.3 nF). The shield over Cm1b is joined to cm1b, so its coupling follows Cm1b out of the loop in the light range.
+light_load high opens Cm1b and leaves Cm1a between v1 and out, so the crossover moves to gm1/(2π·Cm1a) for loads of 0.1 to 0.3 nF. Cm1 is cut as two 96 x 70 um units for Cm1a (27 pF) and two 96 x 122.5 um units for Cm1b (47 pF), one of each per column of the 2 x 2 footprint, so the normal range keeps its 74 pF. The plan's 30 pF for Cm1a gave 2.79 MHz at ss_cold on the schematic (`signoff sim signoff/cesloadbuffer.toml stability --schematic --at light_load=1 --at cload=0.1n,0.3n` at the four corners on 2026-12-25). In the drawn core, extraction adds 2.24 pF of wiring capacitance from v1 to out beside the MIM units, the met5 shield's part over Cm1a included, and the kit notes' 0.09 fF/um² of fringe adds about 1.2 pF across the Cm1a units. Scaled by Cm1a, 30 pF would then leave about 2.5 MHz at ss_cold. With 27 pF the same runs gave 3.09 to 5.53 MHz and 58.9 to 72.9 degrees over the corners, both input levels and both loads, and a gain margin of 13.2 dB or more. On the extracted core, in the CI run at 362c69f, the light range gives 2.86 MHz at least (ss_cold, 0.3 nF, 0.6 V), 2.87 MHz at 0.1 nF against the 2.6 MHz target, 57.9 degrees at least (ss_hot, 0.3 nF) and 12.2 dB of gain margin at least (ff_cold, 0.3 nF). The shield over Cm1b is joined to cm1b, so its coupling follows Cm1b out of the loop in the light range.
 
 The switch XMS is a 30/0.15 low-threshold NMOS (nfet_01v8_lvt) from Cm1b's bottom plate to out, driven by an inverter from light_load. Its resistance is about 100 Ohm at ss_hot and 60 Ohm at ss_cold with out at 0.6 V, and about 25 Ohm at ff_cold (scratch single-device runs), so the zero with Cm1b lies above 30 MHz. No current flows through it, so its length is the minimum. A standard-threshold switch of the same size was drawn first (see Dip peak with a standard-threshold switch).
 
@@ -270,7 +270,7 @@ The open plate floats in the light range. At a release in that range it follows 
 | light to normal 1.5 ms after the start | 0.97 mV (ss_hot, 0.6 V) | out stays within 1% |
 | normal to light 20 us after the start | 0.91 mV (ff_cold, 0.4 V) | out stays within 1% |
 
-These figures are from `signoff sim signoff/cesloadbuffer.toml mode_change --schematic` at the four corners on 2026-12-25. On the extracted core, in the CI run at 171e629, the late change moved out by 1.40 mV at most and the early one by 334 mV (both ss_hot), and out recovered to 1% within 0.65 us (ss_cold). By 1.5 ms the keeper has brought the plate within 1.5 mV of out at every corner on the schematic, and within 2.0 mV on the extracted core (ss_hot, 0.6 V). light_load may therefore change at any time in IDDQ mode or before power-up, and in normal mode once 1.5 ms have passed since the core was released. doc/datasheet.md states that rule.
+These figures are from `signoff sim signoff/cesloadbuffer.toml mode_change --schematic` at the four corners on 2026-12-25. On the extracted core, in the CI run at 362c69f, the late change moved out by 1.40 mV at most and the early one by 334 mV (both ss_hot), and out recovered to 1% within 0.65 us (ss_cold). By 1.5 ms the keeper has brought the plate within 1.5 mV of out at every corner on the schematic, and within 2.0 mV on the extracted core (ss_hot, 0.6 V). light_load may therefore change at any time in IDDQ mode or before power-up, and in normal mode once 1.5 ms have passed since the core was released. doc/datasheet.md states that rule.
 
 ## Design failures
 
@@ -475,7 +475,7 @@ The noise source was first fitted through the transistors' input noise at 100 Hz
 The first switch was a standard nfet_01v8 of 30/0.15. With it, the peak of out above inp after the dip to 1.2 V rose from 11.6 to 17.5 mV at tt and from 9.5 to 18.3 mV at ff_cold on the extracted core (the CI runs at c715fe1 and at fc895cc). At 1.2 V the switch's gate is at the supply, and with out at 0.6 V and the body effect it is nearly off: a single-device run at tt gives 39 kOhm there, so Cm1b leaves the loop while the supply recovers. On the schematic at tt, a scratch copy with the switch's gate on an ideal 1.8 V source gave 10.6 mV against 15.5 mV as drawn, one with Cm1b wired to out gave 10.7 mV, and twice or four times the width gave 14.7 and 13.5 mV. A low-threshold switch of the same size gives 4.4 kOhm at 1.2 V and 11.0 mV on the schematic at tt, and 12.4 mV at most at tt and ff_cold on the extracted core (`signoff sim signoff/cesloadbuffer.toml startup --corner tt,ff_cold`). The switch is now nfet_01v8_lvt, with an lvtn layer over it in the drawing.
 
 ### Fall of out after a 1 us supply ramp into 0.1 nF
-With light_load high and 0.1 nF, the 1 us supply ramp of the start-up bench lifts out to 34 mV at tt (40 mV at ss_cold, 39 mV at ff_cold, and 48.1 mV at ss_cold on the extracted core in the CI run at 171e629) before the out hold can conduct, and XMH then takes it back to vss, so out falls 34 to 40 mV below its running peak against 10 mV (ramp_monotonic_light; `signoff sim signoff/cesloadbuffer.toml startup --schematic --at light_load=1 --at cload=0.1n` at the four corners on 2026-12-25). The 1 ms ramp and the dip give 3.2 mV at most, and the wake-ups of the function bench 2.2 mV. On the extracted core in the CI run at 171e629 they give 6.5 mV (ss_hot, 1 ms ramp) and 2.0 mV. Below about 0.6 V of supply no device conducts, and out follows the supply through capacitance alone. In a scratch copy of the tt run, driving inn from an ideal copy of out instead of out itself cut the peak from 34 to 12 mV, and removing Cm1a cut it to 26 mV. The input pair's gates (1500 um² a side) couple out to the pair's source and n-well, and Cm1a passes on a share of v1's rise. Together they lift out by about 6% of the supply into 0.13 nF, where 1 nF takes about 1% (the normal range's 6.75 mV at most over the ramps). Three attempts on the hold, each a scratch copy of the same tt run, 1 us ramp and 0.2 V input:
+With light_load high and 0.1 nF, the 1 us supply ramp of the start-up bench lifts out to 34 mV at tt (40 mV at ss_cold, 39 mV at ff_cold, and 48.1 mV at ss_cold on the extracted core in the CI run at 362c69f) before the out hold can conduct, and XMH then takes it back to vss, so out falls 34 to 40 mV below its running peak against 10 mV (ramp_monotonic_light; `signoff sim signoff/cesloadbuffer.toml startup --schematic --at light_load=1 --at cload=0.1n` at the four corners on 2026-12-25). The 1 ms ramp and the dip give 3.2 mV at most, and the wake-ups of the function bench 2.2 mV. On the extracted core in the CI run at 362c69f they give 6.5 mV (ss_hot, 1 ms ramp) and 2.0 mV. Below about 0.6 V of supply no device conducts, and out follows the supply through capacitance alone. In a scratch copy of the tt run, driving inn from an ideal copy of out instead of out itself cut the peak from 34 to 12 mV, and removing Cm1a cut it to 26 mV. The input pair's gates (1500 um² a side) couple out to the pair's source and n-well, and Cm1a passes on a share of v1's rise. Together they lift out by about 6% of the supply into 0.13 nF, where 1 nF takes about 1% (the normal range's 6.75 mV at most over the ramps). Three attempts on the hold, each a scratch copy of the same tt run, 1 us ramp and 0.2 V input:
 1. XMH's gate on vdd instead of bias_ok_b, which rises at about 78% of the supply at first: 28.2 mV.
 2. XMH as a low-threshold device (nfet_01v8_lvt): 28.5 mV, and 23.3 mV with its gate on vdd.
 3. XMH four times as wide, gate on vdd: 27.3 mV.
