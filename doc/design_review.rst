@@ -130,7 +130,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - K-1
      - M24's source returned over thin met2 and a rail shared with the mirror and M42, about 1.5 mV, which takes about 0.3 mS off gm3 + gmf2 at ss_hot.
      - serious
-     - M24 and M13 return to the vss and vdd pins on met4 of their own. The RC extraction at ss_hot gives 0.23 to 0.33 mV at M24's sources and 0.20 to 0.27 mV at M13's, of which 0.11 and 0.13 mV lie in the return metal and the rest in each finger's contact column. gm3 + gmf2 at ss_hot falls by 0.15 mS against 0.41 mS before. The worst finger of M24 stays 0.026 mV above 0.3 mV after three recorded attempts.
+     - M24 and M13 return to the vss and vdd pins on met4 of their own. The RC extraction at ss_hot gave 0.23 to 0.33 mV at M24's sources and 0.20 to 0.27 mV at M13's before the grouped drawing, of which 0.11 and 0.13 mV lie in the return metal and the rest in each finger's contact column. gm3 + gmf2 at ss_hot falls by 0.15 mS against 0.41 mS before. The worst finger of M24 stayed 0.026 mV above 0.3 mV after three recorded attempts. In the grouped drawing (make rc-check at 0f471a8) M24 reads 0.23 to 0.32 mV, and one of M13's source nodes reads 1.25 mV against 0.27 mV before, which is not traced yet.
      - ``make rc-check``, recorded in doc/design_notes.md; signoff/pending (m24_return)
    * - K-2
      - All of M3's current ran on one 0.8 um met2 bus, about 1.2 mA/um at 125 C and 11 Ohm in M3's drain.

@@ -107,22 +107,24 @@ Cm1b's switch, its inverter and the keeper sit right of M3 under Cm1b (x 219 to 
 
 ### RC extraction
 
-A capacitance-only extraction cannot see a drop on the returns, so `make rc-check` (scripts/rc_check.py, outside CI) extracts the core both ways and runs the offset bench without mismatch and an operating-point deck that sums gm and I_D over the extracted fingers of M3 and Mf and reads each finger's source of M24 against the vss pin and of M13 against the vdd pin. Its last run was on the layout before Cm1 was re-cut (the same outline) on 2026-12-24. The re-cut and the switch changed no return path, and the check has not been run since. That run gave:
+A capacitance-only extraction cannot see a drop on the returns, so `make rc-check` (scripts/rc_check.py, outside CI) extracts the core both ways and runs the offset bench without mismatch and an operating-point deck that sums gm and I_D over the extracted fingers of M3 and Mf and reads each finger's source of M24 against the vss pin and of M13 against the vdd pin. Its last run was on the drawn core at 0f471a8 on 2026-12-25, after Cm1 was re-cut and the switch drawn. That run gave:
 
 | Figure | C only | RC |
 |---|---|---|
-| offset at tt, 0.2 V / 0.6 V (mV) | -0.117 / -0.051 | -0.125 / -0.057 |
-| offset at ss_hot, 0.2 V / 0.6 V (mV) | -0.323 / -0.173 | -0.326 / -0.174 |
-| offset at ss_cold, 0.2 V / 0.6 V (mV) | 0.407 / 0.399 | 0.402 / 0.396 |
-| offset at ff_cold, 0.2 V / 0.6 V (mV) | 0.012 / 0.050 | 0.004 / 0.044 |
+| offset at tt, 0.2 V / 0.6 V (mV) | -0.117 / -0.051 | -0.124 / -0.056 |
+| offset at ss_hot, 0.2 V / 0.6 V (mV) | -0.323 / -0.173 | -0.325 / -0.173 |
+| offset at ss_cold, 0.2 V / 0.6 V (mV) | 0.407 / 0.399 | 0.403 / 0.396 |
+| offset at ff_cold, 0.2 V / 0.6 V (mV) | 0.012 / 0.050 | 0.005 / 0.045 |
 | I_Q at ss_hot, 0.2 V / 0.6 V (mA) | 0.754 / 0.827 | 0.748 / 0.821 |
-| gm3 + gmf2 at ss_hot, 0.2 V / 0.6 V (mS) | 17.45 / 19.47 | 17.30 / 19.37 |
-| M24's sources above the vss pin at ss_hot, over its 16 fingers (mV) | | 0.234 to 0.326 |
-| M13's sources below the vdd pin at ss_hot, over its 18 fingers (mV) | | 0.201 to 0.274 |
+| gm3 + gmf2 at ss_hot, 0.2 V / 0.6 V (mS) | 17.45 / 19.47 | 17.32 / 19.38 |
+| M24's sources above the vss pin at ss_hot, over its 16 fingers (mV) | | 0.229 to 0.316 |
+| M13's sources below the vdd pin at ss_hot, over its 18 fingers (mV) | | 0.200 to 1.249 |
+
+The run before, on the layout before the grouped drawing and the re-cut (2026-12-24), gave 0.234 to 0.326 mV for M24 and 0.201 to 0.274 mV for M13, with offsets within 0.001 mV of these, the same I_Q and 17.30 mS. In the new drawing one of M13's 18 source nodes (vdd__label0xt42 in the RC netlist) reads 1.12 mV at 0.2 V and 1.25 mV at 0.6 V, and the other 17 read 0.20 to 0.27 mV as before. Its cause has not been traced yet. The plan gives M13 no budget of its own, and the tail's current and the offset did not move, but the finger is to be looked at with the bias block's returns (K-1).
 
 Before the returns, the output path and the shield were redrawn, the same check gave an RC offset within 0.02 mV of the C-only one, I_Q 2.9% lower and gm3 + gmf2 at ss_hot and 0.2 V of 17.04 mS, 0.41 mS below the C-only figure. The returns now cost 0.15 mS, and the row's margin at 0.2 V is 6.1% (17.30 mS against 16.3 mS). The offset moves by 0.008 mV at most.
 
-The drop at M24's sources misses the 0.3 mV that the plan gives between M24's source and the pin by 0.026 mV at the worst finger. A scratch nodal solve of the vss net of the RC netlist (numpy, 95 uA injected evenly at M24's 16 source terminals, the rest of the net unloaded) puts 0.11 mV of it in the return metal, from the met1 node that Magic joins the fingers' stripes to, up to the pin, and the rest, 25 to 43 Ohm for each finger, between the device's terminal and that node: the finger's own licon, li1 and mcon column. The same solve on the vdd net gives 0.10 to 0.13 mV of metal for M13. That part is degeneration of each finger. M24's reference in the bias block, XM27, is the same 5/1 finger at the same 5 uA, so once it is drawn with the same contact column it has the same degeneration and the mirror's ratio does not move; the return metal does move it. The miss stays in signoff/pending with the three recorded attempts of the failure note below. The RC netlist has about 30,000 resistors, and the whole check took 18 minutes on 8 cores, which is why it stays out of CI.
+The drop at M24's sources misses the 0.3 mV that the plan gives between M24's source and the pin by 0.016 mV at the worst finger (0.026 mV in the run before). A scratch nodal solve of the vss net of the RC netlist (numpy, 95 uA injected evenly at M24's 16 source terminals, the rest of the net unloaded) puts 0.11 mV of it in the return metal, from the met1 node that Magic joins the fingers' stripes to, up to the pin, and the rest, 25 to 43 Ohm for each finger, between the device's terminal and that node: the finger's own licon, li1 and mcon column. The same solve on the vdd net gives 0.10 to 0.13 mV of metal for M13. That part is degeneration of each finger. M24's reference in the bias block, XM27, is the same 5/1 finger at the same 5 uA, so once it is drawn with the same contact column it has the same degeneration and the mirror's ratio does not move; the return metal does move it. The miss stays in signoff/pending with the three recorded attempts of the failure note below. The RC netlist has about 30,000 resistors, and the whole check took 18 minutes on 8 cores, which is why it stays out of CI.
 
 ## Results at the four corners
 
