@@ -1,9 +1,9 @@
-# Core layout picture
+# Layout picture
 import os
 import pya
 
-gds = os.environ.get("GDS", "build/gds/core.gds")
-png = os.environ.get("PNG", "doc/plots/core_layout.png")
+gds = os.environ["GDS"]
+png = os.environ["PNG"]
 view = pya.LayoutView()
 view.load_layout(gds, True)
 view.load_layer_props(os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/klayout/tech/sky130A.lyp"))
@@ -11,5 +11,6 @@ view.max_hier()
 view.zoom_fit()
 view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
-view.save_image(png, 1200, 640)
+box = view.cellview(0).layout().top_cell().dbbox()
+view.save_image(png, 1200, max(200, round(1200 * box.height() / box.width())))
 print(f"wrote {png}")

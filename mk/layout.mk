@@ -1,18 +1,21 @@
-# Core layout
+# Block layouts
 
 PYTHON_EXE ?= /opt/eda/bin/python3
-LAYOUT_GDS := build/gds/core.gds
-LAYOUT_PNG := doc/plots/core_layout.png
+LAYOUT_CELLS := core bias testmode
+LAYOUT_GDS := $(LAYOUT_CELLS:%=build/gds/%.gds)
+LAYOUT_PNG := $(LAYOUT_CELLS:%=doc/plots/%_layout.png)
 
 .PHONY: layout layout-plot
 
 layout: $(LAYOUT_GDS)
 
-# Draw the core
-$(LAYOUT_GDS): layout/core.py
-	$(PYTHON_EXE) layout/core.py
+# Draw a block
+build/gds/%.gds: layout/%.py layout/draw.py
+	$(PYTHON_EXE) $<
 
-# Picture of the drawn core for the documents
-layout-plot: $(LAYOUT_GDS) layout/plot.py
-	@mkdir -p $(dir $(LAYOUT_PNG))
-	GDS=$(LAYOUT_GDS) PNG=$(LAYOUT_PNG) klayout -zz -r layout/plot.py
+# Picture of each drawn block for the documents
+layout-plot: $(LAYOUT_PNG)
+
+doc/plots/%_layout.png: build/gds/%.gds layout/plot.py
+	@mkdir -p $(dir $@)
+	GDS=$< PNG=$@ klayout -zz -r layout/plot.py
