@@ -70,7 +70,7 @@ datasheet:
 
 # Offset and output transconductance with the core's RC extraction, outside CI
 rc-check: tools logic layout
-	@$(PYTHON) scripts/rc_check.py
+	@$(PYTHON) -m scripts.rc_check
 
 # Block benches at the crossings of the ranges, outside CI
 crossings: tools logic layout

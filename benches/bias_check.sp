@@ -49,9 +49,6 @@ XN19 sink nbias 0 0 sky130_fd_pr__nfet_01v8 W=5 L=1 nf=1 ad=1.45 as=1.45 pd=10.5
 XN20 sink nbias 0 0 sky130_fd_pr__nfet_01v8 W=5 L=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XND sink sink vdd vdd sky130_fd_pr__pfet_01v8 W=20 L=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
-* wire loads as in the top cell
-cwpb pbias vdd 100f
-cwnb nbias 0 100f
 
 .control
 set num_threads=1

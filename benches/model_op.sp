@@ -15,8 +15,6 @@ ell light_load 0 vdd 0 {light_load}
 xbias vdd 0 pd pd_b pbias nbias ncore bias_ok bias_ok_b bias
 xcore vdd 0 inp inn out pbias ncore bias_ok bias_ok_b light_load core
 xtest vdd 0 pd bias_en pd_b ibias_tp pbias testmode
-cwpb pbias vdd 100f
-cwnb ncore 0 100f
 vtp tp 0 0.9
 rtp tp ibias_tp 1k
 

@@ -11,7 +11,11 @@ XM2E pbias nbias degeneration vss sky130_fd_pr__nfet_01v8 W=5 L=1 nf=1 ad=1.45 a
 XM2F pbias nbias degeneration vss sky130_fd_pr__nfet_01v8 W=5 L=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ unit 6 of 8
 XM2G pbias nbias degeneration vss sky130_fd_pr__nfet_01v8 W=5 L=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ unit 7 of 8
 XM2H pbias nbias degeneration vss sky130_fd_pr__nfet_01v8 W=5 L=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ unit 8 of 8
-XR1 degeneration vss vss sky130_fd_pr__res_high_po W=0.69 L=35 $ 16.6 kOhm sets 5.0 uA at tt, 27 C
+XR1A degeneration r1a vss sky130_fd_pr__res_high_po W=0.69 L=6.11 $ five straight bars as drawn, each with its two heads, 17.0 kOhm in all sets 5.0 uA at tt, 27 C
+XR1B r1a r1b vss sky130_fd_pr__res_high_po W=0.69 L=6.11
+XR1C r1b r1c vss sky130_fd_pr__res_high_po W=0.69 L=6.11
+XR1D r1c r1d vss sky130_fd_pr__res_high_po W=0.69 L=6.11
+XR1E r1d vss vss sky130_fd_pr__res_high_po W=0.69 L=6.11
 XM3 nbias pbias vdd vdd sky130_fd_pr__pfet_01v8 W=20 L=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ pbias unit, 1:1 with M4
 XM4 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 W=20 L=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ pbias unit diode, VSD within 0.1 V of M3 at tt
 

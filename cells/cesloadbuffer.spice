@@ -10,8 +10,4 @@ xtest vdd vss pd bias_en pd_b ibias_tp pbias testmode
 
 * Each deck supplies tm_ctrl: its gate netlist, or the RTL under co-simulation.
 xctrl vdd vss tm_clk tm_din tm_latch rst_n pd bias_en tm_ctrl
-
-* wire loads until drawn
-Cwpb pbias vdd 100f
-Cwnb ncore vss 100f
 .ends cesloadbuffer

@@ -20,6 +20,7 @@ ROOT = Path(__file__).resolve().parent.parent
 PROJECT_CONFIG = "signoff/cesloadbuffer.toml"
 CONFIG = "build/crossings.toml"
 EXTRACTED_CONFIG = "build/crossings_extracted.toml"
+SCHEMATIC_CONFIG = "signoff/budgets.toml"
 RUNS_FOLDER = "build/crossings"
 REPORT = "doc/crossings.md"
 TABLE = "doc/crossings.csv"
@@ -261,12 +262,16 @@ def table_text(header, table):
     return "\n".join(lines) + "\n"
 
 
-def config_text(project, locked, corners, extracted=False):
+def config_text(project, locked, corners, extracted=False, library=None):
+    # The schematic configuration takes the given library, or the project's without its layouts
+    if not extracted:
+        library = library or {key: value for key, value in project["library"].items()
+                              if key not in ("layout", "parasitics")}
     text = [f"# Crossing corners, written by python3 -m cesloadbuffer.crossings from {PROJECT_CONFIG}\n"]
     text.append(f"kind = {toml_value(locked['kind'])}\nkit = {toml_value(locked['kit'])}\n")
     text.append(table_text("[models]", locked["models"]))
     text += [table_text("[[corner]]", corner) for corner in corners]
-    text.append(table_text("[library]", project["library"]))
+    text.append(table_text("[library]", project["library"] if extracted else library))
     if extracted:
         text += [table_text("[[cell]]", cell) for cell in project.get("cell", [])]
     if "spice" in project:
@@ -278,10 +283,11 @@ def config_text(project, locked, corners, extracted=False):
 def write_config():
     project = tomllib.loads((ROOT / PROJECT_CONFIG).read_text())
     locked = next(part for part in included(project) if "kind" in part)
+    schematic = tomllib.loads((ROOT / SCHEMATIC_CONFIG).read_text())["library"]
     for name, extracted in ((CONFIG, False), (EXTRACTED_CONFIG, True)):
         path = ROOT / name
         path.parent.mkdir(parents=True, exist_ok=True)
-        path.write_text(config_text(project, locked, CROSSINGS, extracted))
+        path.write_text(config_text(project, locked, CROSSINGS, extracted, schematic))
 
 
 # Running the benches
@@ -319,9 +325,10 @@ def report_text(verdicts, outcomes, wall_seconds, corners=CROSSINGS, run="an unn
         "",
         "The locked corners pair slow transistors with high resistors and capacitors and fast ones with low. "
         "At the crossings below, each block's shortest bench is run once on the schematic netlists with "
-        f"`signoff sim {CONFIG} BENCH --corner NAME`. The current bench is run on the drawn core's "
-        f"extraction with bias and testmode as schematic, as in sign-off, with {EXTRACTED_CONFIG}. "
-        f"Both configurations are written from {PROJECT_CONFIG} "
+        f"`signoff sim {CONFIG} BENCH --corner NAME`. The current bench is run on the drawn blocks' "
+        f"extractions, as in sign-off, with {EXTRACTED_CONFIG}. "
+        f"Both configurations are written from {PROJECT_CONFIG}, the first with the schematic library of "
+        f"{SCHEMATIC_CONFIG}, "
         "with these corners in place of the locked ones, and they hold no rows. Every figure is judged "
         "here against its row, which is the specification's (locked) or the project's own. "
         "A stretch row over its limit is marked as over and fails nothing.",

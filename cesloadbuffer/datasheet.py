@@ -10,7 +10,7 @@ from pathlib import Path
 from cesloadbuffer import crossings, project
 
 ROOT = Path(__file__).resolve().parent.parent
-CONFIGS = ("cesloadbuffer", "core", "budgets")
+CONFIGS = ("cesloadbuffer", "core", "bias", "testmode", "budgets")
 DATASHEET = ROOT / "doc" / "datasheet.md"
 README = ROOT / "README.md"
 PENDING = ROOT / "signoff" / "pending"
@@ -41,7 +41,9 @@ ROWS = {
     "supply_current": ("supply current, normal mode", "extracted"),
     "supply_current_corners": ("supply current, normal mode, every characterised corner", "extracted"),
     "iddq": ("supply current, IDDQ mode, 125 C", "extracted"),
+    "testmode_iddq": ("supply current, IDDQ mode, 125 C, drawn test-mode block alone", "extracted, testmode.toml"),
     "startup": ("start-up after 90% of the supply", "extracted"),
+    "bias_startup": ("start-up of the drawn bias block alone, 1 us and 1 ms ramps", "extracted, bias.toml"),
     "function_typical": ("tracking error, whole IP with controller, tt row", "extracted"),
     "function": ("tracking error, whole IP with controller", "extracted"),
     "iddq_out": ("output in IDDQ mode, whole IP with controller", "extracted"),

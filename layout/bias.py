@@ -224,7 +224,7 @@ def master_low():
         land(ring_tie.cx, ground, 0.3)
 
         # Draw R1 as five equal bars, its far end up to the reference line
-        r1 = resistor(outline.x2 + 2.0, -1.0, 7.0, 5, pitch=1.4, width=0.69)
+        r1 = resistor(outline.x2 + 2.0, -1.0, 6.11, 5, pitch=1.4, width=0.69)
         m1v(r1[0].cx, degeneration - 0.4, r1[0].y1 + 0.2, 0.29)
         land(r1[0].cx, degeneration, 0.29)
         stack(r1[1].cx, r1[1].cy, "met4", 0.8, 1.0)
@@ -384,6 +384,9 @@ for net in EDGE:
     label("met2", net, right - 0.4, B[net])
 for net, x in PIN.items():
     label("met1", net, x, 0.4)
+
+# Label R1's top end, so that a bench can read the master current across R1 on any extraction
+label("met1", "degeneration", master.r1[0].cx, master.r1[0].cy)
 
 # Write the GDS
 draw.write("build/gds/bias.gds")

@@ -12,5 +12,8 @@ view.zoom_fit()
 view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
 box = view.cellview(0).layout().top_cell().dbbox()
-view.save_image(png, 1200, max(200, round(1200 * box.height() / box.width())))
+if box.width() >= box.height():
+    view.save_image(png, 1200, max(200, round(1200 * box.height() / box.width())))
+else:
+    view.save_image(png, round(600 * box.width() / box.height()), 600)
 print(f"wrote {png}")

@@ -1,16 +1,16 @@
 """RC extraction check of the drawn core"""
 
+import os
 import re
 import subprocess
 import sys
 import tomllib
 from pathlib import Path
 
-from cesloadbuffer import project
+from cesloadbuffer import project, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 WORK = ROOT / "build" / "rc"
-EXTRACTED = ROOT / "build" / "extracted" / "core.spice"
 MOS = re.compile(r"^(X\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sky130_fd_pr__[np]fet_01v8)\b", re.I | re.M)
 
 
@@ -31,16 +31,18 @@ def config_text(parasitics):
               "[[cell]]", 'name = "core"', 'layout = "build/gds/core.gds"', f'parasitics = "{parasitics}"', "",
               "[spice]", 'options = "reltol=1e-4"', "",
               "[[bench]]", 'name = "offset"', 'deck = "benches/offset.sp"', "",
-              "[[bench]]", 'name = "output"', f'deck = "build/rc/output_{parasitics}.sp"', ""]
+              "[[bench]]", 'name = "output"', 'cell = ["core", "bias", "testmode"]',
+              'command = "python3 -m scripts.rc_check output"', ""]
     return "\n".join(lines)
 
 
-def output_deck(netlist):
+def output_deck(netlist, header, vcm):
     """The operating-point bench with gm3 and gmf2 summed over the extracted fingers."""
+    text = Path(netlist).read_text()
     gm3, gmf2, iq, sink, tail = [], [], [], set(), set()
     fingers = {"M24": 0, "M13": 0}
-    for name, drain, gate, source, _, model in MOS.findall(netlist):
-        probe = f"@m.xdut.xcore.{name.lower()}.m{model.lower()}"
+    for name, drain, gate, source, _, model in MOS.findall(text):
+        probe = f"@m.xcore.{name.lower()}.m{model.lower()}"
         ends = {net(drain), net(source)}
         if model.lower().endswith("pfet_01v8") and net(gate) == "v2" and ends == {"out", "vdd"}:
             gm3.append(f"{probe}[gm]")
@@ -71,16 +73,39 @@ def output_deck(netlist):
         if not nodes:
             raise SystemExit(f"rc_check: found no source of {total[:3].upper()} in the extracted netlist")
         for node in sorted(nodes):
-            inner = f"v(xdut.xcore.{node})" if "__" in node else ("0" if pin == "vss" else "v(vdd)")
+            inner = f"v(xcore.{node})" if "__" in node else ("0" if pin == "vss" else "v(vdd)")
             drop = inner if pin == "vss" else f"v(vdd) - {inner}"
             lines.append(f"let {total} = 1e3 * ({drop})")
             lines.append(f"print {total}")
 
-    bench = (ROOT / "benches/operating_point.sp").read_text()
-    head = bench[:bench.index(".control")].replace("../", "../../")
-    head = head.replace(".include idle_pins.inc", ".include ../../benches/idle_pins.inc")
-    return (head + ".control\nop\n" + "\n".join(lines)
-            + "\nlet gm_out_ms = gm3_ms + gmf2_ms\nprint iq_ma gm3_ms gmf2_ms gm_out_ms\n.endc\n.end\n")
+    # Instantiate the blocks in normal mode, as the model bench does, so the run's netlist is the only copy of them
+    return "\n".join([
+        "* cesloadbuffer output stage on the extracted core",
+        f".include {header}", f".include {netlist}", f".param vcm={vcm}",
+        "vdd vdd 0 {vdd}", "vin vin 0 {vcm}", "rin vin inp 50",
+        "vpd pd 0 0", "vbias_en bias_en 0 0", "vlight light_load 0 0",
+        "xbias vdd 0 pd pd_b pbias nbias ncore bias_ok bias_ok_b bias",
+        "xcore vdd 0 inp out out pbias ncore bias_ok bias_ok_b light_load core",
+        "xtest vdd 0 pd bias_en pd_b ibias_tp pbias testmode",
+        "vtp tp 0 0.9", "rtp tp ibias_tp 1k", "cl out 0 1n", "rl out 0 25k",
+        ".control", "op", *lines,
+        "let gm_out_ms = gm3_ms + gmf2_ms", "print iq_ma gm3_ms gmf2_ms gm_out_ms", ".endc", ".end", ""])
+
+
+def output():
+    """The output bench at one corner, written from the netlist that signoff simulates in this run."""
+    try:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        deck = output_deck(os.environ["SIGNOFF_NETLIST"], os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_VCM"])
+    except KeyError as missing:
+        raise SystemExit(f"rc_check: {missing.args[0]} is not set; the output bench runs under signoff") from None
+    try:
+        text = spice.run(deck, folder, "output")
+    except spice.SpiceError as error:
+        raise SystemExit(f"rc_check: {error}") from None
+    for match in re.finditer(r"^(\w+) = (\S+)$", text, re.M):
+        print(f"{match[1]} = {match[2]}")
+    return 0
 
 
 def run(command):
@@ -111,10 +136,6 @@ def main():
         config = WORK / f"{parasitics}.toml"
         config.write_text(config_text(parasitics))
 
-        # Extract, then write the output-stage deck for this netlist's device names
-        run(["signoff", "extract", str(config.relative_to(ROOT)), "core"])
-        (WORK / f"output_{parasitics}.sp").write_text(output_deck(EXTRACTED.read_text()))
-
         offset = run(["signoff", "sim", str(config.relative_to(ROOT)), "offset", "--samples", "0",
                       "--corner", ",".join(project.CORNERS), "--at", "vcm=0.2,0.6", "--out", f"build/rc/{parasitics}"])
         output = run(["signoff", "sim", str(config.relative_to(ROOT)), "output", "--corner", "ss_hot",
@@ -134,4 +155,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(output() if sys.argv[1:] == ["output"] else main())

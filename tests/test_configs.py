@@ -24,18 +24,27 @@ def test_budget_configuration_keeps_every_block_schematic():
     assert {"input_stage", "gain_stage", "output_stage", "feedforward", "dfc"} <= set(config["library"]["cells"])
 
 
-def test_whole_buffer_simulates_the_drawn_core():
-    config = load("cesloadbuffer.toml")
-    cores = [cell for cell in config["cell"] if cell["name"] == "core"]
-    assert len(cores) == 1 and cores[0]["layout"] == "build/gds/core.gds"
-    assert not {"input_stage", "gain_stage", "output_stage", "feedforward", "dfc"} & set(config["library"]["cells"])
+def test_whole_buffer_simulates_the_drawn_blocks():
+    library = load("cesloadbuffer.toml")["library"]
+    assert set(library["cells"]) == {"core", "bias", "testmode"}
+    assert library["layout"] == "build/gds/{cell}.gds"
+    assert "cell" not in load("cesloadbuffer.toml")
 
 
-def test_benches_on_the_drawn_core_probe_no_device_inside_it():
-    for name in ("cesloadbuffer.toml", "core.toml"):
+def test_each_drawn_block_is_signed_off_alone_on_its_layout():
+    for block in ("core", "bias", "testmode"):
+        config = load(f"{block}.toml")
+        assert config["include"] == f"signoff/{block}.limits.toml"
+        assert config["library"]["cells"] == [block]
+        assert config["library"]["layout"] == "build/gds/{cell}.gds"
+        assert (ROOT / "layout" / f"{block}.py").is_file()
+
+
+def test_benches_on_the_drawn_blocks_probe_no_device_inside_them():
+    for name in ("cesloadbuffer.toml", "core.toml", "bias.toml", "testmode.toml"):
         for bench in load(name)["bench"]:
             if "deck" not in bench:
                 continue
             deck = (ROOT / bench["deck"]).read_text()
-            probes = re.findall(r"@m\.xdut\.xcore\.\S+", deck)
+            probes = re.findall(r"@m\.xdut\.x(?:core|bias|test)\.\S+", deck)
             assert not probes, f"{bench['deck']} probes {probes[0]} in {name}"

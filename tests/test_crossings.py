@@ -223,12 +223,25 @@ def test_written_configuration_reads_back():
     assert "spec" not in config and "cell" not in config
 
 
-def test_extracted_configuration_holds_the_drawn_core():
-    print("reading back the crossings configuration with the extracted core")
+def test_schematic_configuration_drops_the_layouts():
+    print("reading back the crossings configuration on the schematic netlists")
+    project = {"library": {"cells": ["core", "bias"], "layout": "build/gds/{cell}.gds",
+                           "schematic": "cells/{cell}.spice", "parasitics": "c"}, "bench": []}
+    locked = {"kind": "models", "kit": "sky130", "models": {"no_liberty": "no Liberty view"}}
+    schematic = {"cells": ["bias", "input_stage"], "schematic": "cells/{cell}.spice"}
+    config = tomllib.loads(crossings.config_text(project, locked, crossings.CROSSINGS, library=schematic))
+    assert config["library"] == schematic
+    config = tomllib.loads(crossings.config_text(project, locked, crossings.CROSSINGS))
+    assert config["library"] == {"cells": ["core", "bias"], "schematic": "cells/{cell}.spice"}
+
+
+def test_extracted_configuration_holds_the_drawn_blocks():
+    print("reading back the crossings configuration with the extracted blocks")
     project = tomllib.loads((crossings.ROOT / crossings.PROJECT_CONFIG).read_text())
     locked = next(part for part in crossings.included(project) if "kind" in part)
     config = tomllib.loads(crossings.config_text(project, locked, crossings.CROSSINGS, extracted=True))
-    assert config["cell"] == project["cell"]
+    assert "cell" not in config
     assert config["library"] == project["library"]
+    assert config["library"]["layout"] == "build/gds/{cell}.gds"
     assert config["corner"] == crossings.CROSSINGS
     assert "spec" not in config

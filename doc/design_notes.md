@@ -107,7 +107,7 @@ Cm1b's switch, its inverter and the keeper sit right of M3 under Cm1b (x 219 to 
 
 ### RC extraction
 
-A capacitance-only extraction cannot see a drop on the returns, so `make rc-check` (scripts/rc_check.py, outside CI) extracts the core both ways and runs the offset bench without mismatch and an operating-point deck that sums gm and I_D over the extracted fingers of M3 and Mf and reads each finger's source of M24 against the vss pin and of M13 against the vdd pin. Its last run was on the drawn core at 0f471a8 on 2026-12-25, after Cm1 was re-cut and the switch drawn. That run gave:
+A capacitance-only extraction cannot see a drop on the returns, so `make rc-check` (scripts/rc_check.py, outside CI) extracts the core both ways and runs the offset bench without mismatch and an operating-point deck that sums gm and I_D over the extracted fingers of M3 and Mf and reads each finger's source of M24 against the vss pin and of M13 against the vdd pin. Its last run was on 2026-12-25, on the core as drawn after Cm1 was re-cut and the switch added. That run gave:
 
 | Figure | C only | RC |
 |---|---|---|
@@ -118,9 +118,9 @@ A capacitance-only extraction cannot see a drop on the returns, so `make rc-chec
 | I_Q at ss_hot, 0.2 V / 0.6 V (mA) | 0.754 / 0.827 | 0.748 / 0.821 |
 | gm3 + gmf2 at ss_hot, 0.2 V / 0.6 V (mS) | 17.45 / 19.47 | 17.32 / 19.38 |
 | M24's sources above the vss pin at ss_hot, over its 16 fingers (mV) | | 0.229 to 0.316 |
-| M13's sources below the vdd pin at ss_hot, over its 18 fingers (mV) | | 0.200 to 1.249 |
+| M13's sources below the vdd pin at ss_hot, over its 18 fingers (mV) | | 0.200 to 0.272 |
 
-The run before, on the layout before the grouped drawing and the re-cut (2026-12-24), gave 0.234 to 0.326 mV for M24 and 0.201 to 0.274 mV for M13, with offsets within 0.001 mV of these, the same I_Q and 17.30 mS. In the new drawing one of M13's 18 source nodes (vdd__label0xt42 in the RC netlist) reads 1.12 mV at 0.2 V and 1.25 mV at 0.6 V, and the other 17 read 0.20 to 0.27 mV as before. Its cause has not been traced yet. The plan gives M13 no budget of its own, and the tail's current and the offset did not move, but the finger is to be looked at with the bias block's returns (K-1).
+The run before, on the layout before the grouped drawing and the re-cut (2026-12-24), gave 0.234 to 0.326 mV for M24 and 0.201 to 0.274 mV for M13, with offsets within 0.001 mV of these, the same I_Q and 17.30 mS. An earlier run on the grouped drawing read one of M13's source nodes at 1.25 mV. That node was the source of an M3 finger, because the check read the node names from one extraction and simulated another (see Node names across RC extractions below).
 
 Before the returns, the output path and the shield were redrawn, the same check gave an RC offset within 0.02 mV of the C-only one, I_Q 2.9% lower and gm3 + gmf2 at ss_hot and 0.2 V of 17.04 mS, 0.41 mS below the C-only figure. The returns now cost 0.15 mS, and the row's margin at 0.2 V is 6.1% (17.30 mS against 16.3 mS). The offset moves by 0.008 mV at most.
 
@@ -454,6 +454,9 @@ The plan gives 0.3 mV or less between M24's source and the vss pin, where the bi
 3. M24's met1 source bus widened from 1.4 to 2.8 um, with a via stack of that height to the riser: 0.23 to 0.33 mV, 17.30 mS.
 
 Each step took less off the drop, because most of it does not lie in the return. The nodal solve in the RC extraction section puts 0.11 mV in the return metal and 0.14 to 0.24 mV in each finger's own contact column (25 to 43 Ohm in Magic's model at about 6 uA a finger). A wider return cannot reach that part; more contacts per finger would need a new device drawing for the core's every device, and M24's reference XM27 shares the same finger. The worst finger stays 0.026 mV above 0.3 mV in signoff/pending.
+
+### Node names across RC extractions
+One run of `make rc-check` on the grouped drawing read one of M13's 18 source nodes at 1.12 to 1.25 mV, against 0.20 to 0.27 mV for the other 17. The check wrote its operating-point deck from the names in build/extracted/core.spice and then let `signoff sim` extract the core again. Magic's RC extraction numbers the pieces of a net differently from one extraction to the next, so the node vdd__label0xt42, an M13 source in the first netlist, was the source of an M3 finger, carrying about 35 uA of M3's 0.7 mA, in the netlist that was simulated. The output deck is now a command bench of the check's own configuration, which writes its deck from $SIGNOFF_NETLIST, the netlist of that very run. All 18 of M13's sources then read 0.20 to 0.27 mV, and M24's 0.229 to 0.316 mV as before.
 
 ### Cuts lost to rounding in the layout script
 When the core's drawing was split into cells placed by a shift, some groups came out with more contacts than the flat drawing had. The cut arrays counted their rows by a floor division of floating-point sizes, so a region sized for exactly n cuts, such as the licon column of a stripe, gave n - 1 at some coordinates and n at others. The flat drawing had lost 283 licons and 8 vias in this way, for example in M3's stripes. The count now allows for rounding, and coordinates snap halves upward, so a group draws the same wherever it is placed. With both changes made to a copy of the flat script as well, the restructured script wrote the same shapes on every layer. Against the drawing before the change, the extraction's devices were identical and every coupling capacitance agreed within 0.25 fF, and both DRC decks and the match passed.
