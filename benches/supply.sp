@@ -31,7 +31,7 @@ rl out 0 25k
 .control
 set num_threads=1
 save v(vdd) v(xdut.bias_ok) v(out)
-tran 0.5u 560u 0 1u
+tran 1u 560u 0 4u
 let ok_margin = v(xdut.bias_ok) - 0.5 * v(vdd)
 meas tran t_release when ok_margin=0 rise=1 td=10u
 meas tran t_hold when ok_margin=0 fall=1 td=260u

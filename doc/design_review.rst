@@ -130,8 +130,8 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - K-1
      - M24's source returned over thin met2 and a rail shared with the mirror and M42, about 1.5 mV, which takes about 0.3 mS off gm3 + gmf2 at ss_hot.
      - serious
-     - M24 and M13 return to the vss and vdd pins on met4 of their own. The RC extraction at ss_hot gave 0.23 to 0.33 mV at M24's sources and 0.20 to 0.27 mV at M13's before the grouped drawing, of which 0.11 and 0.13 mV lie in the return metal and the rest in each finger's contact column. gm3 + gmf2 at ss_hot falls by 0.15 mS against 0.41 mS before. The worst finger of M24 stayed 0.026 mV above 0.3 mV after three recorded attempts. In the grouped drawing (make rc-check at 0f471a8) M24 reads 0.23 to 0.32 mV, and one of M13's source nodes reads 1.25 mV against 0.27 mV before, which is not traced yet.
-     - ``make rc-check``, recorded in doc/design_notes.md; signoff/pending (m24_return)
+     - M24 and M13 return to the core's vss and vdd pins on met4 of their own. The bias block returns M1, R1, XM13, XM14 and XM27 on a met4 line that meets its vss rail only under its vss pin, and M3, M4, XM26 and XM11 on a met4 line that meets its vdd rail only under its vdd pin, and the macro joins each of those pins to the core's, so each pair meets at one point. The RC extraction at ss_hot (make rc-check of 2026-12-25, whose output deck is now written from the netlist that it simulates) gives 0.229 to 0.316 mV at M24's sources and 0.200 to 0.272 mV at M13's, of which about 0.11 and 0.13 mV lie in the return metal and the rest in each finger's contact column, and gm3 + gmf2 of 17.32 mS at 0.2 V (17.45 mS C only). The 1.25 mV that an earlier run read at one M13 node was an M3 finger's source, read across two extractions. The worst finger of M24 stays 0.016 mV above 0.3 mV after three recorded attempts.
+     - ``make rc-check``, recorded in doc/design_notes.md (RC extraction, Drawn bias and test-mode blocks); signoff/pending (m24_return); the joins themselves come with the macro
    * - K-2
      - All of M3's current ran on one 0.8 um met2 bus, about 1.2 mA/um at 125 C and 11 Ohm in M3's drain.
      - serious
@@ -145,8 +145,8 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - K-4
      - layout/core.py is one flat cell with its routes in literals, and the tap rings of the pair and mirror reached metal through one contact each.
      - minor
-     - layout/core.py draws each device group as a cell of its own placed by a shift, and takes the routes between groups from the devices' pins and named tracks, so Cm1 and Mf move by a line or two. The rings have a contact at least every 8 um.
-     - lvs, both DRC decks and core_pm in ``signoff/core.toml``; the faults layout_pair_unit and cm1_gate_inverted
+     - layout/core.py draws each device group as a cell of its own placed by a shift, and takes the routes between groups from the devices' pins and named tracks, so Cm1 and Mf move by a line or two. The rings have a contact at least every 8 um. The primitives (devices with their rings, taps, vias, MIM units, resistor bars, groups and tracks) are one module, layout/draw.py, which layout/core.py, layout/bias.py and layout/testmode.py import; moving them left the core's GDS identical shape for shape.
+     - lvs, both DRC decks and the block's own row in ``signoff/core.toml``, ``signoff/bias.toml`` and ``signoff/testmode.toml``; the faults layout_pair_unit, cm1_gate_inverted, bias_r1_bar_short and bias_clamp_gate
    * - M-1
      - A loop gain of the wrong sign read 248 degrees of phase margin and passed, and the phase margin was taken at the first unity crossing only.
      - serious

@@ -1,6 +1,7 @@
 # Master bias layout
 import draw
-from draw import (Group, Mos, box, bus, device, label, land, m1v, mim, resistor, ring, stack, tie, via1, via2, via3)
+from draw import (Group, Mos, box, bus, capacitor, device, label, land, m1v, resistor, ring, stack, tie, via1, via2,
+                  via3)
 
 draw.start("bias")
 
@@ -12,13 +13,14 @@ A = {net: 15.3 + 1.1 * k for net, k in {
     "x31": 0, "bias_up": 0, "sink": 0, "kick": 0, "pbias": 0,
     "hold_b": 1, "ok_int": 1, "nbias": 1,
     "ready_b": 2,
-    "bias_ok_b": 3, "rswitch": 3,
+    "bias_ok_b": 3,
     "bias_ok": 4, "vdd": 4,
     "ok_int_b": 5, "ncore": 5,
     "pd": 6,
     "bias_up_b": 7,
     "lost": 8, "pd_b": 8,
-    "rpair": 9}.items()}
+    "rpair": 9,
+    "rswitch": 10}.items()}
 B = {net: 60.3 + 1.1 * k for net, k in {
     "x35": 0, "bias_up": 0, "pullmid": 0, "kickmid": 0, "nbias": 0,
     "x37": 1, "ok_int": 1, "vss": 1, "kick": 1, "rtail": 1,
@@ -89,7 +91,8 @@ def series(kind, specs, gap=1.2):
     return devices
 
 
-# Hold latch and its output buffer, NMOS half
+# Hold latch, its output buffer and the loss detector's XM44, NMOS half
+# XM43 and XM44 sit beside the latch, so lost stays a short net that its 0.42 uA can lift quickly.
 def latch_low():
     group = Group("latch_n")
     with group:
@@ -100,11 +103,12 @@ def latch_low():
             (1.0, 0.35, "bias_up_b", "hold_b", "vss"),
             (1.0, 0.35, "lost", "hold_b", "vss"),
             (2.0, 0.35, "hold_b", "bias_ok_b", "vss"),
-            (4.0, 0.35, "bias_ok_b", "bias_ok", "vss")])
+            (4.0, 0.35, "bias_ok_b", "bias_ok", "vss"),
+            (5.0, 1.0, "rswitch", "lost", "vss")])
     return group
 
 
-# Hold latch and its output buffer, PMOS half
+# Hold latch, its output buffer and the loss detector's XM43, PMOS half
 def latch_high():
     group = Group("latch_p")
     with group:
@@ -115,7 +119,8 @@ def latch_high():
             (2.0, 0.35, "bias_up_b", "x38", "x37"),
             (2.0, 0.35, "lost", "hold_b", "x38"),
             (10.0, 0.35, "hold_b", "bias_ok_b", "vdd", 2),
-            (8.0, 0.35, "bias_ok_b", "bias_ok", "vdd")])
+            (8.0, 0.35, "bias_ok_b", "bias_ok", "vdd"),
+            (5.0, 3.0, "pbias", "lost", "vdd")])
     return group
 
 
@@ -143,14 +148,13 @@ def inverters_high():
     return group
 
 
-# Ready detector's sink, switch copy, loss detector and the ncore clamp
+# Ready detector's sink, switch copy and the ncore clamp
 def ready_low():
     group = Group("ready_n")
     with group:
         group.devices = series("n", [
             (1.0, 0.35, "ok_int", "ready_b", "sink"),
             (5.0, 1.0, "rswitch", "sink", "vss"),
-            (5.0, 1.0, "rswitch", "lost", "vss"),
             (1.0, 0.35, "vdd", "rpair", "rswitch"),
             (1.0, 0.35, "bias_up_b", "ncore", "vss")])
     return group
@@ -239,13 +243,12 @@ def master_low():
     return group
 
 
-# pbias mirror: XM15 and XM43, M3 against M4, XM26 and XM11, every source on the reference line
+# pbias mirror: XM15, M3 against M4, XM26 and XM11, every source on the reference line
 def mirror_high():
     group = Group("mirror_p")
     with group:
         group.devices = series("p", [
             (5.0, 1.5, "pbias", "ready_b", "ref"),
-            (5.0, 3.0, "pbias", "lost", "ref"),
             (20.0, 1.0, "pbias", "nbias", "ref"),
             (20.0, 1.0, "pbias", "pbias", "ref"),
             (20.0, 1.0, "pbias", "ncore", "ref"),
@@ -262,14 +265,6 @@ def copy_column():
         m1v(ring_tie.cx, ring_tie.cy, TOP - 1.5 - LOW)
         via1(ring_tie.cx - 0.3, TOP - 1.9 - LOW, ring_tie.cx + 0.3, TOP - 1.1 - LOW)
         via2(ring_tie.cx - 0.3, TOP - 1.9 - LOW, ring_tie.cx + 0.3, TOP - 1.1 - LOW)
-    return group
-
-
-# One MIM unit in a cell of its own
-def capacitor(name, w, l):
-    group = Group(name)
-    with group:
-        group.unit = mim(0.0, 0.0, w, l)
     return group
 
 
@@ -309,9 +304,9 @@ xc2 = capacitor("xc2", 40.0, 40.0).place(0.2, 41.5)
 # Tracks of the routes between the groups
 # X holds the met3 risers that join a net's two channels, PIN the met1 drops to the bottom edge.
 X = {"bias_ok_b": 50.0, "ok_int_b": 57.0, "bias_up_b": 66.5, "lost": 72.0, "hold_b": 76.5, "bias_ok": 83.0,
-     "ready_b": 88.5, "bias_up": 92.5, "ok_int": 103.5, "vss": 113.0, "vdd": 150.0, "kick": 176.5, "pd": 183.0,
-     "pd_b": 190.5, "ncore": 212.0, "nbias": 237.1, "pbias": 243.1, "rpair": 255.6}
-PIN = {"pd": 184.5, "pd_b": 186.0, "nbias": 187.5, "pbias": 189.0}
+     "ready_b": 96.4, "bias_up": 100.4, "ok_int": 111.4, "vss": 120.9, "vdd": 157.9, "kick": 184.4, "pd": 190.9,
+     "pd_b": 198.4, "ncore": 212.0, "nbias": 237.1, "pbias": 243.1, "rpair": 255.6}
+PIN = {"pd": 191.6, "pd_b": 193.0, "nbias": 194.4, "pbias": 195.8}
 EDGE = ("bias_ok_b", "bias_ok", "pbias", "ncore")
 TAB = {"ready_b": 37.7, "bias_ok_b": 42.3}
 SUPPLY = {"riser": 45.0, "line": HIGH - 1.8}

@@ -1,7 +1,7 @@
 # Amplifier core layout
 import draw
-from draw import (Group, Mos, Tracks, box, bus, cuts, device, label, land, m1v, mim, resistor, ring, stack, stitch_ring,
-                  strap, tap, tie, via1, via2, via3, via4)
+from draw import (Group, Mos, Tracks, box, bus, capacitor, cuts, device, label, land, m1v, mim, resistor, ring, stack,
+                  stitch_ring, strap, tap, tie, via1, via2, via3, via4)
 
 draw.start("core")
 
@@ -145,14 +145,6 @@ def precharge():
         bus("met1", m45.x - 3.0, m44.x2 + 0.81, m45.sbus, 1.4)
         group.v1 = via1(m45.x - 3.0, m45.sbus - 0.4, m45.x - 2.4, m45.sbus + 0.4)
         group.ptaps = [tie(m.x - 1.205, m.y + m.w + 1.305) for m in (m45, group.m43)]
-    return group
-
-
-# One MIM unit in a cell of its own
-def capacitor(name, w, l):
-    group = Group(name)
-    with group:
-        group.unit = mim(0.0, 0.0, w, l)
     return group
 
 

@@ -385,6 +385,14 @@ def mim(x, y, w, l):
     return unit
 
 
+def capacitor(name, w, l):
+    # Draw one MIM unit in a cell of its own
+    group = Group(name)
+    with group:
+        group.unit = mim(0.0, 0.0, w, l)
+    return group
+
+
 def strap(x, y1, y2, w=0.6):
     # Join met2 buses with a vertical met1 strap
     return box("met1", x - w / 2, y1 - 0.4, x + w / 2, y2 + 0.4)

@@ -23,9 +23,9 @@ light_load high opens Cm1b (47 pF of Cm1's 74 pF) through an NMOS switch, so the
 
 ## Results
 
-Every row of the specification and every design target is simulated by signoff at the four characterised corners. The core is drawn, so the whole-IP benches simulate its capacitance-only extraction by Magic together with the bias block, the test-mode block and the controller as schematics. The device budgets of signoff/budgets.toml are read on the schematic. signoff/core.toml and signoff/budgets.toml must end SIGNOFF PASS, and signoff/cesloadbuffer.toml ends SIGNOFF OPEN while signoff/pending lists open items. These are the fall of out on a 1 us supply ramp into 0.1 nF with light_load high, the drawing of the bias and test-mode blocks and the whole macro, the offset without mismatch at four crossings outside the characterised corners, and the drop at M24's worst finger against its budget of 0.3 mV. Each stands there with its reason.
+Every row of the specification and every design target is simulated by signoff at the four characterised corners. The core, the bias block and the test-mode block are drawn, so the whole-IP benches simulate their capacitance-only extractions by Magic, with the controller as its gate netlist or its RTL under co-simulation. The device budgets of signoff/budgets.toml are read on the schematic. signoff/core.toml, signoff/bias.toml, signoff/testmode.toml and signoff/budgets.toml must end SIGNOFF PASS, and signoff/cesloadbuffer.toml ends SIGNOFF OPEN while signoff/pending lists open items. These are the fall of out on a 1 us supply ramp into 0.1 nF with light_load high, the whole macro, the offset without mismatch at four crossings outside the characterised corners, the drop at M24's worst finger against its budget of 0.3 mV, and the planted start-up fault, which the drawn bias block no longer shows. Each stands there with its reason.
 
-"Extracted" means that the run simulated the drawn core's capacitance-only extraction, with bias, testmode and the controller as schematic. signoff's own table marks those rows "met on the schematic", because two blocks stay schematic; each run's cells.spice holds the core as extracted by Magic. "Schematic" means the netlists of every block, with junction areas.
+"Extracted" means that the run simulated the capacitance-only extractions of the three drawn blocks. Where a bench simulates the controller's gate netlist, signoff's own table marks its rows "met on the schematic", because it reads the standard cells as schematics; each run's cells.spice holds the blocks as extracted by Magic. "Schematic" means the netlists of every block, with junction areas.
 
 <!-- results begin -->
 The table below is written by `make datasheet` (cesloadbuffer/datasheet.py) from the sign-off values of the .ci/run of 2026-12-25 at 362c69f on a clean clone with an empty HOME (1553 s, exit 0).
@@ -92,13 +92,14 @@ The table below is written by `make datasheet` (cesloadbuffer/datasheet.py) from
 | controller slack, fast corner, 5% derate | at least 0 | 0.117 | ns | tt | routed controller |
 <!-- results end -->
 
-The drawn core is 389.0 x 205.5 um (core.area_um2 = 79,940) and passes KLayout's DRC deck, Magic's full rules and the layout-versus-schematic match. doc/design_notes.md gives the figures at each corner against the design budgets, the sizing, the layout and an RC extraction of the core, and doc/crossings.md the crossings of the ranges.
+The drawn core is 389.0 x 205.5 um (core.area_um2 = 79,940), the bias block 267.4 x 86.5 um (bias.area_um2 = 23,131) and the test-mode block 26.3 x 27.2 um (testmode.area_um2 = 715). Each passes KLayout's DRC deck, Magic's full rules and the layout-versus-schematic match. doc/design_notes.md gives the figures at each corner against the design budgets, the sizing, the layouts and an RC extraction of the core, and doc/crossings.md the crossings of the ranges.
 
 ![Drawn core](doc/plots/core_layout.png)
+![Drawn bias block](doc/plots/bias_layout.png)
 ![Loop gain at tt](doc/plots/tt_loop.png)
 ![Input noise at tt](doc/plots/tt_noise.png)
 
-`make layout-plot` writes the layout picture. The loop-gain and noise plots are written by `make plots` (cesloadbuffer/sim.py) at tt on the schematic netlists.
+`make layout-plot` writes the layout pictures. The loop-gain and noise plots are written by `make plots` (cesloadbuffer/sim.py) at tt on the schematic netlists.
 
 ## Pins
 
@@ -144,10 +145,12 @@ CORNER can also be a process (tt, ss, ff, sf or fs), which runs at 27 C and 1.8 
 
 Each run first prints its condition with the R and C that it used on stderr (for example `cesloadbuffer.sim: sim at ss, R and C high, -40 C, 1.62 V`). The decks include the kit's parameter, corner and rescap files for that process and R and C, as the sign-off run decks do, because the kit's .lib sections load nominal R and C at every process.
 
-Draw the core into build/gds/core.gds and its picture, and check the layout against the schematic in seconds:
+Draw the core, the bias block and the test-mode block into build/gds with their pictures, and check a layout against its schematic in seconds:
 
     make layout layout-plot
     signoff extract signoff/core.toml core
+    signoff extract signoff/bias.toml bias
+    signoff extract signoff/testmode.toml testmode
 
 Run the offset and the output stage's transconductance on an RC extraction of the core (about 18 minutes on 8 cores, not part of CI):
 
@@ -169,7 +172,7 @@ Run the tests and sign-off as CI does:
 
     make test
 
-`make test` builds everything from source, the core's layout included, runs the measurement tests (pytest), the logic checks and the test program in its three modes and the light range at tt, and runs `signoff run` on each configuration in signoff/: cesloadbuffer.toml (every row of the specification and the design targets on the whole IP with the extracted core), core.toml (the drawn core alone, with DRC, the match and core_pm) and budgets.toml (device figures on the core's schematic). `.ci/run` installs what it needs, calls `make test` and prints signoff/pending.
+`make test` builds everything from source, the three layouts included, runs the measurement tests (pytest), the logic checks and the test program in its three modes and the light range at tt, and runs `signoff run` on each configuration in signoff/: bias.toml (the drawn bias block alone, with DRC, the match and bias_startup), budgets.toml (device figures on the schematic), cesloadbuffer.toml (every row of the specification and the design targets on the whole IP with the three extracted blocks), core.toml (the drawn core alone, with DRC, the match and core_pm) and testmode.toml (the drawn test-mode block alone, with DRC, the match and testmode_iddq). `.ci/run` installs what it needs, calls `make test` and prints signoff/pending.
 
 ## Test program
 
@@ -287,7 +290,7 @@ Before each ngspice run the driver removes the files that the bench writes (loop
 | cells/ | one hand-written SPICE subcircuit a block, and the levels core and cesloadbuffer |
 | rtl/, tb/, synth/ | tm_ctrl in SystemVerilog, its benches and its Yosys script |
 | flow/ | the controller's OpenROAD flow settings, constraints, driver script and final report |
-| layout/ | the klayout.db script that draws the core, and its picture script |
+| layout/ | one klayout.db script a drawn block (core, bias, testmode), their drawing primitives (draw.py) and the picture script |
 | models/ | the Verilog-A model |
 | benches/ | ngspice decks of the sign-off benches |
 | cesloadbuffer/ | measurement code (measure, post), the corners, conditions and sign-off rows (project), the ngspice runner (spice), the simulation driver (sim), the crossings driver (crossings), the test program (tester), the model bench and sweeps (model, sweeps) and the datasheet tables (datasheet) |

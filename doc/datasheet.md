@@ -2,7 +2,7 @@
 
 cesloadbuffer is a low-noise unity-gain reference buffer for SKY130 at 1.8 V. It copies a reference voltage of 0.2 to 0.6 V onto the reference node of a linear regulator, a 1 nF decoupling capacitor with 25 kOhm in parallel, with a unity-gain bandwidth of at least 1 MHz and at least 45 degrees of phase margin. The amplifier has three gain stages and is compensated by damping-factor control (DFCFC), after "Three-Stage Large Capacitive Load Amplifier with Damping-Factor-Control Frequency Compensation", Section III. A serial test-mode controller selects normal operation, power-down for an IDDQ screen, or the master bias current on a tester pin.
 
-The IP is a hard macro for the analog core (389.0 x 205.5 um, drawn in layout/core.py) plus the bias and test-mode cells as schematics and the controller tm_ctrl as synthesised logic on sky130_fd_sc_hd. There is no trim.
+The IP consists of three drawn analog blocks, the core (389.0 x 205.5 um, layout/core.py), the bias block (267.4 x 86.5 um, layout/bias.py) and the test-mode block (26.3 x 27.2 um, layout/testmode.py), and the controller tm_ctrl as synthesised logic on sky130_fd_sc_hd. The blocks are not yet assembled into one macro. There is no trim.
 
 ## Pins
 
@@ -46,7 +46,7 @@ The production test program drives each pin through 1 kOhm with 1 ns edges at on
 Every figure below is simulated in ngspice 45 on the sky130A models at the four characterised corners: tt (1.8 V, 27 C), ss_hot (1.62 V, 125 C, resistors and capacitors high), ss_cold (1.62 V, -40 C, high) and ff_cold (1.98 V, -40 C, low). The load is 1 nF with 25 kOhm and the input is at 0.2 and 0.6 V, unless the parameter names other conditions. Min and max are taken over every corner and condition, and the typical column gives the tt values.
 
 The source column says what was simulated:
-- "extracted" means the whole IP with the drawn core's capacitance-only extraction by Magic, and bias, testmode and the controller as schematic. signoff's own table marks these rows "met on the schematic", because two blocks stay schematic.
+- "extracted" means the whole IP with the capacitance-only extractions by Magic of the core, the bias block and the test-mode block, and the controller as its gate netlist or its RTL under co-simulation. signoff's own table marks a row "met on the schematic" where its bench simulates the controller's gate netlist, because it reads the standard cells as schematics.
 - "schematic" means the hand-written netlists of every block, with junction areas.
 - "model" means the Verilog-A model with the parameters that the same run characterised on the extracted core.
 - "routed controller" means tm_ctrl after the stock OpenROAD flow, timed at the slow and fast Liberty corners.
@@ -116,7 +116,7 @@ The table below is written by `make datasheet` (cesloadbuffer/datasheet.py) from
 
 A start-up time of 0 means that the master bias was up before the supply reached 90% of its value, which is the case on the 1 ms ramp.
 
-The supply current's limit of 1.2 mA holds at the typical corner alone, as the specification gives it. The current rises with temperature, because the master current is PTAT over the resistor. Its row therefore gives the minimum and maximum over the characterised corners and every crossing of doc/crossings.md, all on the extracted core, and the maximum is given with its condition. The schematic draws 1.256 mA at tt and 125 C and 1.265 mA at ss, 1.62 V and 125 C in the test program (doc/design_notes.md, "Test program").
+The supply current's limit of 1.2 mA holds at the typical corner alone, as the specification gives it. The current rises with temperature, because the master current is PTAT over the resistor. Its row therefore gives the minimum and maximum over the characterised corners and every crossing of doc/crossings.md, all on extracted netlists, and the maximum is given with its condition. The crossings were last run before the bias and test-mode blocks were drawn, with the core extracted and those two blocks as schematics. The schematic draws 1.256 mA at tt and 125 C and 1.265 mA at ss, 1.62 V and 125 C in the test program (doc/design_notes.md, "Test program").
 
 The offset without mismatch is held under 0.5 mV by a design target at the characterised corners. At four crossings of the ranges outside them it exceeds that, up to -1.58 mV (ff, 1.62 V, 125 C, R and C low, 0.2 V input), as doc/crossings.md gives. With the random part (0.87 mV at 3 sigma) it stays far under the 6 mV limit.
 
@@ -204,9 +204,13 @@ The loop gain, the steps and the noise density are from `make plots` at 171e629 
 
 ![Input noise density](plots/tt_noise.png)
 
-The drawn core, from `make layout-plot`:
+The drawn blocks, from `make layout-plot`:
 
 ![Drawn core](plots/core_layout.png)
+
+![Drawn bias block](plots/bias_layout.png)
+
+![Drawn test-mode block](plots/testmode_layout.png)
 
 ## Behavioural model
 

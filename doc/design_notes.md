@@ -31,7 +31,7 @@ The sizing follows Section III.C of "Three-Stage Large Capacitive Load Amplifier
 
 ## Drawn core
 
-layout/core.py draws input_stage, gain_stage, output_stage, feedforward, dfc, Cm1 and cm1_switch from the kit's layers in one klayout.db script (`make layout`, about 3 s). Each device group is drawn in a cell of its own about a local origin and placed in the top cell core by a shift, in the script's list of place lines. The routes between the groups are taken from the placed devices' stripes and buses and from two tables of named tracks, X and Y. To move a group, you change its place line (a shift of Mf or of Cm1 by 1 um passed both DRC decks and the match in a scratch copy). A move of Mf in y must keep M21's n22 bus level with the gain stage's, because they meet on one straight met2 line. The core is 389.0 x 205.5 um, 79,940 um² against the plan's 0.08 mm² (core.area_um2, printed by sign-off), and `make layout-plot` writes doc/plots/core_layout.png. signoff/core.toml checks it alone (KLayout's deck and Magic's full rules, the match against cells/core.spice, and the row core_pm), and signoff/cesloadbuffer.toml simulates its capacitance-only extraction in every bench, with bias and testmode as schematic.
+layout/core.py draws input_stage, gain_stage, output_stage, feedforward, dfc, Cm1 and cm1_switch from the kit's layers in one klayout.db script (`make layout`, about 3 s). Each device group is drawn in a cell of its own about a local origin and placed in the top cell core by a shift, in the script's list of place lines. The routes between the groups are taken from the placed devices' stripes and buses and from two tables of named tracks, X and Y. To move a group, you change its place line (a shift of Mf or of Cm1 by 1 um passed both DRC decks and the match in a scratch copy). A move of Mf in y must keep M21's n22 bus level with the gain stage's, because they meet on one straight met2 line. The core is 389.0 x 205.5 um, 79,940 um² against the plan's 0.08 mm² (core.area_um2, printed by sign-off), and `make layout-plot` writes doc/plots/core_layout.png. signoff/core.toml checks it alone (KLayout's deck and Magic's full rules, the match against cells/core.spice, and the row core_pm), and signoff/cesloadbuffer.toml simulates its capacitance-only extraction in every bench, together with those of the bias and test-mode blocks.
 
 ![Drawn core](plots/core_layout.png)
 
@@ -125,6 +125,28 @@ The run before, on the layout before the grouped drawing and the re-cut (2026-12
 Before the returns, the output path and the shield were redrawn, the same check gave an RC offset within 0.02 mV of the C-only one, I_Q 2.9% lower and gm3 + gmf2 at ss_hot and 0.2 V of 17.04 mS, 0.41 mS below the C-only figure. The returns now cost 0.15 mS, and the row's margin at 0.2 V is 6.1% (17.30 mS against 16.3 mS). The offset moves by 0.008 mV at most.
 
 The drop at M24's sources misses the 0.3 mV that the plan gives between M24's source and the pin by 0.016 mV at the worst finger (0.026 mV in the run before). A scratch nodal solve of the vss net of the RC netlist (numpy, 95 uA injected evenly at M24's 16 source terminals, the rest of the net unloaded) puts 0.11 mV of it in the return metal, from the met1 node that Magic joins the fingers' stripes to, up to the pin, and the rest, 25 to 43 Ohm for each finger, between the device's terminal and that node: the finger's own licon, li1 and mcon column. The same solve on the vdd net gives 0.10 to 0.13 mV of metal for M13. That part is degeneration of each finger. M24's reference in the bias block, XM27, is the same 5/1 finger at the same 5 uA, so once it is drawn with the same contact column it has the same degeneration and the mirror's ratio does not move; the return metal does move it. The miss stays in signoff/pending with the three recorded attempts of the failure note below. The RC netlist has about 30,000 resistors, and the whole check took 18 minutes on 8 cores, which is why it stays out of CI.
+
+## Drawn bias and test-mode blocks
+
+layout/bias.py and layout/testmode.py draw the other two analog blocks with the core's primitives, which live in layout/draw.py (devices with their tap rings, taps, vias, MIM units, resistor bars, and the group and track helpers). `make layout` draws all three blocks, and `make layout-plot` writes a picture of each. Each block is signed off alone (signoff/bias.toml and signoff/testmode.toml, KLayout's deck, Magic's full rules and the match), and signoff/cesloadbuffer.toml simulates the capacitance-only extractions of core, bias and testmode in every bench, with only the controller as its gate netlist or under co-simulation.
+
+![Drawn bias block](plots/bias_layout.png)
+
+The bias block is 267.4 x 86.5 um (23,131 um², bias.area_um2). Its NMOS devices stand in one row and its PMOS devices in another above it, each device in its own tap ring, with a channel of met2 tracks above each row and met3 verticals between the rows. The two MIM units (XC1, 35 x 35 um, and XC2, 40 x 40 um) are stacked at the left, beside the devices, with their bottom plates on the vdd rail. The input copy XM12 (eight 50/0.25 fingers) stands as a column at the right edge.
+
+| Group | Matching | How it is drawn |
+|---|---|---|
+| M1 and M2A to M2H | the 1:8 ratio sets the master current | one row in one p-tap ring: a dummy, four M2 units, M1, four M2 units and a dummy, each unit a 5/1 diffusion of its own at a 2.6 um pitch, so M1 sits at the centroid of the M2 units |
+| M3, M4, XM26 and XM11 | M3 against M4, and the pbias copies | one vertical 20/1 finger each (10/1 for XM11), gate bus above, side by side with XM15 in the PMOS mirror group |
+| XM43 to XM46 | none, but lost must stay small | XM43 and XM44 at the ends of the latch's PMOS and NMOS groups, beside XM45 and XM46, so that lost runs about 20 um in each channel |
+| R1 | only its total | five straight 0.69 x 6.11 um bars at a 1.4 um pitch, joined in li1 |
+| XM5 (testmode) | a 1:1 copy of M4 | one vertical 20/1 finger with its gate bus above, as M4 |
+
+The master bias's references return on met4 lines of their own. The sources of M1, the dummies and their ring, R1's grounded end, XM13, XM14 and XM27 reach a met4 line that joins the vss rail only through a via3 array under the vss pin at the lower right corner (265.9, 1.5 um, met3). The sources of M3, M4, XM26, XM11 and XM15 reach a met4 line that joins the vdd rail only under the vdd pin at the upper right corner (265.9, 85.0 um). The inverters, the hold latch and the loss detector, whose switching currents are the only ones of the block that change, and XM29 return on the rails. In the macro the core sits to the right of the bias block, where pbias, ncore, bias_ok and bias_ok_b leave on met2 at the right edge (y 69.1 to 72.4 um), and the test-mode block below it, where pd, pd_b, nbias and pbias leave on met1 at the bottom edge (x 191.6 to 195.8 um). The macro's straps take the bias block's vss pin to the core's vss pin (185.0, -2.0 um in the core) and its vdd pin to the core's vdd pin (185.0, 194.5 um), where M24's and M13's met4 returns land, so each pair of references meets at one point that carries no other current.
+
+![Drawn test-mode block](plots/testmode_layout.png)
+
+The test-mode block is 26.3 x 27.2 um (715 um², testmode.area_um2). The two inverters stand in two columns at the left, each NMOS below its PMOS, the transmission gate XM6 and XM7 in the middle, and XM5 at the right with its n-well joined to XM7's. vdd and vss run on met3 rails along the top and bottom edges. pd, pd_b and pbias leave at the top edge on met1, towards the bias block, bias_en at the left edge on met2 and ibias_tp at the bottom edge on met2.
 
 ## Results at the four corners
 
@@ -458,6 +480,21 @@ Each step took less off the drop, because most of it does not lie in the return.
 ### Node names across RC extractions
 One run of `make rc-check` on the grouped drawing read one of M13's 18 source nodes at 1.12 to 1.25 mV, against 0.20 to 0.27 mV for the other 17. The check wrote its operating-point deck from the names in build/extracted/core.spice and then let `signoff sim` extract the core again. Magic's RC extraction numbers the pieces of a net differently from one extraction to the next, so the node vdd__label0xt42, an M13 source in the first netlist, was the source of an M3 finger, carrying about 35 uA of M3's 0.7 mA, in the netlist that was simulated. The output deck is now a command bench of the check's own configuration, which writes its deck from $SIGNOFF_NETLIST, the netlist of that very run. All 18 of M13's sources then read 0.20 to 0.27 mV, and M24's 0.229 to 0.316 mV as before.
 
+### Supply current 12% low with R1 drawn in bars
+The first drawing of R1 had five 0.69 x 7 um bars for the schematic's one 0.69 x 35 um device. It matched, because the compare merges series resistors, but the supply current at tt fell from 1.038 to 0.912 mA with the bias block extracted (`signoff sim signoff/cesloadbuffer.toml current --corner tt`). The kit's res_high_po model gives each device two heads of about 262 Ohm at this width, so five bars read 19.11 kOhm against 17.01 kOhm for one (an ngspice operating point of both forms at tt). In the beta multiplier the voltage across R1 stays near n·VT·ln(8), so the master current, and I_Q with it, fell by the same 11%. The schematic now has R1 as the five bars that are drawn, each 0.69 x 6.11 um, 17.02 kOhm in all at tt and within 0.5% of the single device from -40 to 125 C, and the supply current at tt is 1.038 mA again. R41's forty bars in the core add about 2% to its 2 MOhm in the same way, which only moves the DFC filter's corner, and that extraction is what every bench has simulated.
+
+### Start-up fault no longer caught with the bias block drawn
+The planted fault tests/faults/startup_injector.patch puts the start-up injector XM7's source on vss. On the schematic the beta multiplier then started late at ss_cold (74 us against 20 us), and the start-up row caught it. With the bias block extracted it starts within 0.3 to 0.5 us at tt, ss_hot and ff_cold and within 3.3 us at ss_cold on the 1 us ramp (`signoff sim` of the start-up benches on a patched scratch copy), because the supply ramp couples through the drawn wiring into the beta multiplier. The fault stays in signoff/cesloadbuffer.toml as a listed miss in signoff/pending. The new fault tests/faults/bias_clamp_gate.patch takes XM10's gate from pd_b, so nbias is clamped in normal mode, and fails bias_startup at every corner in signoff/bias.toml. The injector is kept, because the zero-current state is still a solution at DC.
+
+### Peak after the dip into 0.1 nF with the bias block drawn
+With the bias block extracted, the peak of out above inp after the start-up bench's dip to 1.2 V (1 us edges) into 0.1 nF with light_load high rose from 14.4 to 43.1 mV at ss_cold and from 32.3 to 46.9 mV at ff_cold, against 40 mV (row ramp_overshoot_light, the first CI run with the three blocks extracted). In the normal range it rose to 26.2 mV at ss_cold and 22.6 mV at ff_cold, within the limit. The hold is set by the loss detector, which compares the ready chain's copy current (XM44) with a twelfth of a pbias unit (XM43) on the node lost, and lost then has to rise to about 0.7 V through its own capacitance on a difference of a fraction of a microampere. The schematic gives lost only its junctions and gates. The drawing first ran it along both channels across 160 um of the block, 54 fF of wiring, and the latch was set 0.3 us later at ss_cold and about 0.1 us later at ff_cold, after the supply had reached 1.2 V. Scratch runs of the dip with the run's own netlists, with out and the bias nodes written out, gave these attempts:
+1. XM43 and XM44 moved beside XM45 and XM46 at the ends of the latch's groups, so lost has 25 fF of wiring: 28.6 mV at ss_cold, 46.8 mV at ff_cold. This drawing is kept.
+2. XM43 and XM44 twice as wide, which keeps the level and doubles the current: 46.9 mV at ff_cold.
+3. XM45 two and four times as wide, so hold_b falls at a lower voltage of lost: 46.9 mV at ff_cold.
+4. XM43's length from 3 to 2.5 um and to 2 um, which raises the loss level: 46.7 and 39.4 mV. At L 2 the loss level lies above the ready detector's re-engage level, so lost, not ready_b, would set the re-engage supply, and the peak still sits on the edge described below, so this was not taken.
+
+The peak at ff_cold lies on an edge. If the latch is set before the supply reaches 1.2 V, out peaks at 33 to 37 mV, and if after, at about 46 mV. With lost's wiring removed from the extracted netlist the peak is 37.1 mV, with 15% of it 41.8 mV and with half of it 46.5 mV, so lost would need less than about 3 fF of wiring, which four devices in two tap rings cannot give. ramp_overshoot_light therefore stands in signoff/pending with 46.9 mV at ff_cold. The normal range and every other row of the ramps stay within their limits. A loss detector with a faster comparison (a larger current difference once the copy falls, at the same level) is the open design step.
+
 ### Cuts lost to rounding in the layout script
 When the core's drawing was split into cells placed by a shift, some groups came out with more contacts than the flat drawing had. The cut arrays counted their rows by a floor division of floating-point sizes, so a region sized for exactly n cuts, such as the licon column of a stripe, gave n - 1 at some coordinates and n at others. The flat drawing had lost 283 licons and 8 vias in this way, for example in M3's stripes. The count now allows for rounding, and coordinates snap halves upward, so a group draws the same wherever it is placed. With both changes made to a copy of the flat script as well, the restructured script wrote the same shapes on every layer. Against the drawing before the change, the extraction's devices were identical and every coupling capacitance agreed within 0.25 fF, and both DRC decks and the match passed.
 
@@ -494,3 +531,4 @@ A clamp of the pair's tail node to vss while held left the peak at 34.4 mV, beca
 - A `.vvp` file from /usr/bin/iverilog (version 12) is refused by ngspice's libvvp 13. The build uses the iverilog on PATH (/usr/local/bin, version 13).
 - The extracted core has 541 devices where its schematic has 28, and ngspice takes about 19 s only to read such a deck with the kit's models. The offset transient, run 98 times in CI, therefore takes a time step ceiling of 0.5 us instead of 20 ns. On one extracted run at tt, ceilings of 20 ns, 200 ns and 1 us gave the same offset to 0.1 nV in 45, 31 and 24 s.
 - The running peak of out is found by a `while` loop over the transient's points. In the function bench, whose plot holds every node of the extracted core, each vector that the loop reads is looked up among all of them, and one run took 500 to 975 s in the CI run at 20b55fe (2968 s in all, 2028 s of it for the planted faults). The loop now runs in a plot of its own (`setplot new`), and the function bench at tt takes 193 s.
+- The supply bench's slow ramps take a time step ceiling of 4 us instead of 1 us, because it runs 68 times in CI (30 mismatch samples at each input level). On the extracted blocks at ss_cold the release and hold supplies moved by 0.03 mV at most, and the run took 22 s instead of 29 s.
