@@ -155,7 +155,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - M-2
      - The model is compared with the transistors only on the unity-gain frequency, and its gain margin reads about 2.4 dB high because v2's rising admittance above 1 MHz is not in it.
      - serious
-     - The model has the pole of v2's rising conductance (M24's gate-drain coupling, near 23 MHz), and its first stage is fitted from inn with the pair's common source as a node of its own, which was the larger cause of the high gain margin. The switch's resistance is in series with Cm1. On the extracted core (CI run at 362c69f) the phase margin agrees within 0.81 degrees and the gain margin within 0.47 dB at 1 nF, and the light range's unity-gain frequency within 2.3% at 0.1 nF.
+     - The model has the pole of v2's rising conductance (M24's gate-drain coupling, near 23 MHz), and its first stage is fitted from inn with the pair's common source as a node of its own, which was the larger cause of the high gain margin. The switch's resistance is in series with Cm1. On the extracted blocks (CI run at 3b8c377) the phase margin agrees within 0.89 degrees and the gain margin within 0.18 dB at 1 nF, and the light range's unity-gain frequency within 2.2% at 0.1 nF.
      - rows model_pm_agreement (3 degrees), model_gm_agreement (1.5 dB) and model_agreement_light (15%), all corners; the noise at 100 kHz is printed (vn_100k_error_pct) and gates nothing, because the model has no noise source for the later stages
    * - U-1
      - ``make sim`` and ``make noise`` read the previous run's files when ngspice writes nothing, and printed old figures with status 0.
@@ -180,7 +180,7 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - P-1
      - Changing the light range to normal while out tracks lands Cm1b's charge on v1, 0.22 to 0.33 V.
      - serious
-     - A keeper of twelve 0.42/8 NMOS devices in series (0.6 to 4.5 MOhm) holds Cm1b's open plate at out. benches/mode_change.sp sets the plate by .ic at 0 V and at out + 0.15 V and changes light_load at 0.4 and 0.6 V into 0.3 nF. On the extracted core (CI run at 362c69f) a change 1.5 ms after the start moves out by 1.40 mV at most, and one 20 us after the start by up to 0.33 V, with out back within 1% in 0.65 us. The datasheet gives the rule (before power-up, in IDDQ mode, or 1.5 ms after the release).
+     - A keeper of twelve 0.42/8 NMOS devices in series (0.6 to 4.5 MOhm) holds Cm1b's open plate at out. benches/mode_change.sp sets the plate by .ic at 0 V and at out + 0.15 V and changes light_load at 0.4 and 0.6 V into 0.3 nF. On the extracted blocks (CI run at 3b8c377) a change 1.5 ms after the start moves out by 1.40 mV at most, and one 20 us after the start by up to 0.33 V, with out back within 1% in 0.49 us. The datasheet gives the rule (before power-up, in IDDQ mode, or 1.5 ms after the release).
      - rows mode_change (2 mV), mode_recovery (1 us) and mode_kick (not guaranteed, 400 mV)
    * - P-2
      - The macro's match has no netlist for the routed controller.

@@ -23,68 +23,70 @@ light_load high opens Cm1b (47 pF of Cm1's 74 pF) through an NMOS switch, so the
 
 ## Results
 
-Every row of the specification and every design target is simulated by signoff at the four characterised corners. The core, the bias block and the test-mode block are drawn, so the whole-IP benches simulate their capacitance-only extractions by Magic, with the controller as its gate netlist or its RTL under co-simulation. The device budgets of signoff/budgets.toml are read on the schematic. signoff/core.toml, signoff/bias.toml, signoff/testmode.toml and signoff/budgets.toml must end SIGNOFF PASS, and signoff/cesloadbuffer.toml ends SIGNOFF OPEN while signoff/pending lists open items. These are the fall of out on a 1 us supply ramp into 0.1 nF with light_load high, the whole macro, the offset without mismatch at four crossings outside the characterised corners, the drop at M24's worst finger against its budget of 0.3 mV, and the planted start-up fault, which the drawn bias block no longer shows. Each stands there with its reason.
+Every row of the specification and every design target is simulated by signoff at the four characterised corners. The core, the bias block and the test-mode block are drawn, so the whole-IP benches simulate their capacitance-only extractions by Magic, with the controller as its gate netlist or its RTL under co-simulation. The device budgets of signoff/budgets.toml are read on the schematic. signoff/core.toml, signoff/bias.toml, signoff/testmode.toml and signoff/budgets.toml must end SIGNOFF PASS, and signoff/cesloadbuffer.toml ends SIGNOFF OPEN while signoff/pending lists open items. These are the fall of out on a 1 us supply ramp into 0.1 nF with light_load high and its peak after a dip to 1.2 V at ff_cold, the whole macro, the offset without mismatch at four crossings outside the characterised corners, the drop at M24's worst finger against its budget of 0.3 mV, and the planted start-up fault, which the drawn bias block no longer shows. Each stands there with its reason.
 
 "Extracted" means that the run simulated the capacitance-only extractions of the three drawn blocks. Where a bench simulates the controller's gate netlist, signoff's own table marks its rows "met on the schematic", because it reads the standard cells as schematics; each run's cells.spice holds the blocks as extracted by Magic. "Schematic" means the netlists of every block, with junction areas.
 
 <!-- results begin -->
-The table below is written by `make datasheet` (cesloadbuffer/datasheet.py) from the sign-off values of the .ci/run of 2026-12-25 at 362c69f on a clean clone with an empty HOME (1553 s, exit 0).
+The table below is written by `make datasheet` (cesloadbuffer/datasheet.py) from the sign-off values of the .ci/run of 2026-12-25 at 3b8c377 on a clean clone with an empty HOME (1644 s, exit 0).
 
 | Row | Limit | Worst | Unit | Where | Source |
 |---|---|---|---|---|---|
 | unity-gain bandwidth, 1 nF | at least 1 | 1.08 | MHz | ss_cold cload=1n vcm=0.6 | extracted |
 | unity-gain bandwidth, light load, 0.1 and 0.3 nF | at least 1 | 2.86 | MHz | ss_cold cload=0.3n light_load=1 vcm=0.6 | extracted |
-| unity-gain bandwidth, light load, 0.1 nF (design target) | at least 2.6 | 2.87 | MHz | ss_cold cload=0.1n light_load=1 vcm=0.6 | extracted |
+| unity-gain bandwidth, light load, 0.1 nF (design target) | at least 2.6 | 2.86 | MHz | ss_cold cload=0.1n light_load=1 vcm=0.6 | extracted |
 | phase margin, 0.7 to 1.3 nF | at least 45 | 65.0 | deg | ff_cold cload=1.3n vcm=0.6 | extracted |
 | phase margin, 0.3 and 0.5 nF | at least 45 | 75.0 | deg | ff_cold cload=0.5n vcm=0.6 | extracted |
-| phase margin, light load, 0.1 and 0.3 nF | at least 45 | 57.9 | deg | ss_hot cload=0.3n light_load=1 vcm=0.6 | extracted |
+| phase margin, light load, 0.1 and 0.3 nF | at least 45 | 57.8 | deg | ss_hot cload=0.3n light_load=1 vcm=0.6 | extracted |
 | phase margin of the drawn core alone, 1.3 nF | at least 45 | 65.0 | deg | ff_cold cload=1.3n vcm=0.6 | extracted, core.toml |
 | gain margin, 0.7 to 1.3 nF | at least 10 | 16.4 | dB | ff_cold cload=1.3n vcm=0.2 | extracted |
 | gain margin, light load, 0.1 and 0.3 nF | at least 10 | 12.2 | dB | ff_cold cload=0.3n light_load=1 vcm=0.2 | extracted |
-| settling to 1% of a 0.4 V step | at most 5 | 0.852 | us | ss_cold | extracted |
-| settling to 1% of a 0.4 V step, light load, 0.1 nF | at most 5 | 0.355 | us | ss_cold cload=0.1n light_load=1 | extracted |
-| overshoot of either step, 0.7 to 1.3 nF (design target) | at most 10 | 7.17 | % | ff_cold cload=1.3n | extracted |
-| input noise at 10 kHz | at most 20 | 17.3 | nV/rtHz | ss_cold | extracted |
-| input noise, 10 Hz to 100 kHz (not guaranteed) | at most 15 | 5.23 | uVrms | ss_cold | extracted |
-| offset, 3 sigma of 30 samples | within 6 | -1.05 | mV | tt vcm=0.2, 3sigma of 30 samples | extracted |
-| offset without mismatch (design target) | within 0.5 | 0.407 | mV | ss_cold vcm=0.2 | extracted |
-| supply rejection at 10 kHz (not guaranteed) | at least 60 | 71.9 | dB | ss_cold | extracted |
+| settling to 1% of a 0.4 V step | at most 5 | 0.855 | us | ss_cold | extracted |
+| settling to 1% of a 0.4 V step, light load, 0.1 nF | at most 5 | 0.356 | us | ss_cold cload=0.1n light_load=1 | extracted |
+| overshoot of either step, 0.7 to 1.3 nF (design target) | at most 10 | 7.15 | % | ff_cold cload=1.3n | extracted |
+| input noise at 10 kHz | at most 20 | 17.5 | nV/rtHz | ss_cold | extracted |
+| input noise, 10 Hz to 100 kHz (not guaranteed) | at most 15 | 5.31 | uVrms | ss_cold | extracted |
+| offset, 3 sigma of 30 samples | within 6 | -0.958 | mV | tt vcm=0.2, 3sigma of 30 samples | extracted |
+| offset without mismatch (design target) | within 0.5 | 0.409 | mV | ss_cold vcm=0.2 | extracted |
+| supply rejection at 10 kHz (not guaranteed) | at least 60 | 70.3 | dB | ss_cold | extracted |
 | supply current, normal mode | at most 1.2 | 1.04 | mA | tt | extracted |
-| supply current, normal mode, every characterised corner (not guaranteed) | at most 1.2 | 1.08 | mA | ss_hot | extracted |
-| supply current, IDDQ mode, 125 C | at most 5 | 0.214 | uA | ss_hot temp=125 | extracted |
-| start-up after 90% of the supply | at most 20 | 1.96 | us | ss_cold | extracted |
-| tracking error, whole IP with controller, tt row | at most 4 | 0.136 | mV | tt | extracted |
-| tracking error, whole IP with controller | at most 4 | 0.516 | mV | ss_hot | extracted |
-| output in IDDQ mode, whole IP with controller (design target) | at most 20 | 0.00034 | mV | ss_hot | extracted |
+| supply current, normal mode, every characterised corner (not guaranteed) | at most 1.2 | 1.09 | mA | ss_hot | extracted |
+| supply current, IDDQ mode, 125 C | at most 5 | 0.212 | uA | ss_hot temp=125 | extracted |
+| supply current, IDDQ mode, 125 C, drawn test-mode block alone | at most 5 | 0.129 | uA | ss_hot temp=125 | extracted, testmode.toml |
+| start-up after 90% of the supply | at most 20 | 1.48 | us | ss_cold | extracted |
+| start-up of the drawn bias block alone, 1 us and 1 ms ramps | at most 20 | 1.40 | us | ss_cold | extracted, bias.toml |
+| tracking error, whole IP with controller, tt row | at most 4 | 0.134 | mV | tt | extracted |
+| tracking error, whole IP with controller | at most 4 | 0.521 | mV | ss_hot | extracted |
+| output in IDDQ mode, whole IP with controller (design target) | at most 20 | 0.00033 | mV | ss_hot | extracted |
 | supply current in IDDQ mode, whole IP with controller (design target) | at most 5 | 0.200 | uA | ss_hot | extracted |
-| peak of out after leaving IDDQ mode (design target) | at most 40 | 1.89 | mV | ff_cold | extracted |
-| peak of out above inp over the supply ramps and a dip (design target) | at most 40 | 12.4 | mV | tt | extracted |
-| fall of out below its peak over the supply ramps and a dip (design target) | at most 10 | 6.75 | mV | ss_cold | extracted |
-| fall of out below its peak after leaving IDDQ mode (design target) | at most 10 | 3.04 | mV | ff_cold | extracted |
-| peak of out above inp over the supply ramps and a dip, light load, 0.1 nF (design target) | at most 40 | 32.3 | mV | ff_cold cload=0.1n light_load=1 | extracted |
-| fall of out below its peak over the supply ramps and a dip, light load, 0.1 nF (design target) | at most 10 | 48.1 | mV | ss_cold cload=0.1n light_load=1 | extracted |
-| peak of out after leaving IDDQ mode, light load, 0.1 nF (design target) | at most 40 | 1.73 | mV | ss_hot cload=0.1n light_load=1 | extracted |
-| fall of out below its peak after leaving IDDQ mode, light load, 0.1 nF (design target) | at most 10 | 1.98 | mV | ss_hot cload=0.1n light_load=1 | extracted |
-| tracking error, whole IP with controller, light load, 0.1 nF (design target) | at most 4 | 0.590 | mV | ss_cold cload=0.1n light_load=1 | extracted |
+| peak of out after leaving IDDQ mode (design target) | at most 40 | 1.95 | mV | ff_cold | extracted |
+| peak of out above inp over the supply ramps and a dip (design target) | at most 40 | 22.3 | mV | ff_cold | extracted |
+| fall of out below its peak over the supply ramps and a dip (design target) | at most 10 | 6.42 | mV | ss_cold | extracted |
+| fall of out below its peak after leaving IDDQ mode (design target) | at most 10 | 3.14 | mV | ff_cold | extracted |
+| peak of out above inp over the supply ramps and a dip, light load, 0.1 nF (design target) | at most 40 | 46.8 | mV | ff_cold cload=0.1n light_load=1 | extracted |
+| fall of out below its peak over the supply ramps and a dip, light load, 0.1 nF (design target) | at most 10 | 46.5 | mV | ss_cold cload=0.1n light_load=1 | extracted |
+| peak of out after leaving IDDQ mode, light load, 0.1 nF (design target) | at most 40 | 1.82 | mV | ss_hot cload=0.1n light_load=1 | extracted |
+| fall of out below its peak after leaving IDDQ mode, light load, 0.1 nF (design target) | at most 10 | 2.47 | mV | tt cload=0.1n light_load=1 | extracted |
+| tracking error, whole IP with controller, light load, 0.1 nF (design target) | at most 4 | 0.603 | mV | ss_cold cload=0.1n light_load=1 | extracted |
 | move of out when light_load changes 1.5 ms after the start, 0.3 nF (design target) | at most 2 | 1.40 | mV | ss_hot | extracted |
-| recovery of out to 1% after light_load changes, 0.3 nF (design target) | at most 1 | 0.651 | us | ss_cold | extracted |
-| move of out when light_load goes low 20 us after the start, 0.3 nF (not guaranteed) | at most 400 | 334 | mV | ss_hot | extracted |
+| recovery of out to 1% after light_load changes, 0.3 nF (design target) | at most 1 | 0.489 | us | ss_hot | extracted |
+| move of out when light_load goes low 20 us after the start, 0.3 nF (not guaranteed) | at most 400 | 335 | mV | ss_hot | extracted |
 | supply at which the core is released, slow ramp (design target) | at most 1.6 | 1.53 | V | ss_cold level=0.6 | extracted |
-| supply at which the core is released, 3 sigma of 30 samples (design target) | at most 1.6 | 1.55 | V | ss_cold level=0.2, 3sigma of 30 samples | extracted |
-| supply at which the hold re-engages, slow fall (design target) | at most 1.52 | 1.43 | V | ss_cold level=0.6 | extracted |
-| move of out through a droop to 1.55 V (design target) | at most 10 | 0.240 | mV | ff_cold | extracted |
-| peak of out above inp after a dip to 1.2 V (not guaranteed) | at most 40 | 12.4 | mV | tt | extracted |
-| fall of out below its peak after a dip to 1.2 V (not guaranteed) | at most 10 | 3.04 | mV | ff_cold | extracted |
-| tester-pin current, bias mode (design target) | 3 to 8 | 3.54 | uA | ss_cold | extracted |
-| tester-pin current after bias mode (design target) | at most 0.1 | 4.4e-05 | uA | ss_hot | extracted |
-| model against transistors, unity-gain bandwidth | at most 15 | 0.505 | % | ss_hot | model and extracted |
+| supply at which the core is released, 3 sigma of 30 samples (design target) | at most 1.6 | 1.56 | V | ss_cold level=0.6, 3sigma of 30 samples | extracted |
+| supply at which the hold re-engages, slow fall (design target) | at most 1.52 | 1.43 | V | ss_cold level=0.2 | extracted |
+| move of out through a droop to 1.55 V (design target) | at most 10 | 0.262 | mV | ff_cold | extracted |
+| peak of out above inp after a dip to 1.2 V (not guaranteed) | at most 40 | 22.3 | mV | ff_cold | extracted |
+| fall of out below its peak after a dip to 1.2 V (not guaranteed) | at most 10 | 3.14 | mV | ff_cold | extracted |
+| tester-pin current, bias mode (design target) | 3 to 8 | 3.53 | uA | ss_cold | extracted |
+| tester-pin current after bias mode (design target) | at most 0.1 | 1.2e-05 | uA | ss_hot | extracted |
+| model against transistors, unity-gain bandwidth | at most 15 | 0.432 | % | ss_hot | model and extracted |
 | gain margin of the model, 1 nF (design target) | at least 10 | 17.3 | dB | ff_cold | model |
-| model against transistors, phase margin, 1 nF (design target) | at most 3 | 0.806 | deg | ss_hot | model and extracted |
-| model against transistors, gain margin, 1 nF (design target) | at most 1.5 | 0.473 | dB | ss_cold | model and extracted |
-| model against transistors, unity-gain bandwidth, light load, 0.1 nF (design target) | at most 15 | 2.27 | % | ss_hot | model and extracted |
-| gm3 + gmf2 at ss_hot (design target) | at least 16.3 | 17.6 | mS | ss_hot cload=1n vcm=0.2 | schematic, budgets.toml |
+| model against transistors, phase margin, 1 nF (design target) | at most 3 | 0.887 | deg | ss_hot | model and extracted |
+| model against transistors, gain margin, 1 nF (design target) | at most 1.5 | 0.179 | dB | ss_hot | model and extracted |
+| model against transistors, unity-gain bandwidth, light load, 0.1 nF (design target) | at most 15 | 2.20 | % | ss_hot | model and extracted |
+| gm3 + gmf2 at ss_hot (design target) | at least 16.3 | 17.7 | mS | ss_hot cload=1n vcm=0.2 | schematic, budgets.toml |
 | gm2 against gm4 (design target) | at least 1 | 3.00 |  | ss_cold cload=1n vcm=0.6 | schematic, budgets.toml |
-| input pair headroom at 0.2 V (design target) | at least 0.05 | 0.0975 | V | ss_hot cload=1n vcm=0.2 | schematic, budgets.toml |
+| input pair headroom at 0.2 V (design target) | at least 0.05 | 0.0970 | V | ss_hot cload=1n vcm=0.2 | schematic, budgets.toml |
 | controller bench mismatches | at most 0 | 0 |  | tt | RTL and gate netlist |
 | controller reset test, unknown outputs | at most 0 | 0 |  | tt | RTL and gate netlist |
 | controller routing, antenna and open violations | at most 0 | 0 |  | tt | routed controller |

@@ -52,61 +52,63 @@ The source column says what was simulated:
 - "routed controller" means tm_ctrl after the stock OpenROAD flow, timed at the slow and fast Liberty corners.
 
 <!-- characteristics begin -->
-The table below is written by `make datasheet` (cesloadbuffer/datasheet.py) from the sign-off values of the .ci/run of 2026-12-25 at 362c69f on a clean clone with an empty HOME (1553 s, exit 0). The supply current's minimum and maximum also cover every crossing of the crossings run at commit 2adcf81 on 2026-12-24 (doc/crossings.md).
+The table below is written by `make datasheet` (cesloadbuffer/datasheet.py) from the sign-off values of the .ci/run of 2026-12-25 at 3b8c377 on a clean clone with an empty HOME (1644 s, exit 0). The supply current's minimum and maximum also cover every crossing of the crossings run at commit 2adcf81 on 2026-12-24 (doc/crossings.md).
 
 | Parameter | Min | Typ (tt) | Max | Unit | Limit | Source |
 |---|---|---|---|---|---|---|
-| unity-gain bandwidth, 1 nF | 1.08 | 1.53 to 1.57 | 1.94 | MHz | at least 1 | extracted |
-| unity-gain bandwidth, light load, 0.1 and 0.3 nF | 2.86 | 3.99 to 4.08 | 5.05 | MHz | at least 1 | extracted |
-| unity-gain bandwidth, light load, 0.1 nF (design target) | 2.87 | 3.99 to 4.08 | 5.05 | MHz | at least 2.6 | extracted |
-| phase margin, 0.7 to 1.3 nF | 65.0 | 65.5 to 73.2 | 77.1 | deg | at least 45 | extracted |
+| unity-gain bandwidth, 1 nF | 1.08 | 1.53 to 1.56 | 1.93 | MHz | at least 1 | extracted |
+| unity-gain bandwidth, light load, 0.1 and 0.3 nF | 2.86 | 3.99 to 4.08 | 5.02 | MHz | at least 1 | extracted |
+| unity-gain bandwidth, light load, 0.1 nF (design target) | 2.86 | 3.99 to 4.08 | 5.02 | MHz | at least 2.6 | extracted |
+| phase margin, 0.7 to 1.3 nF | 65.0 | 65.5 to 73.2 | 77.4 | deg | at least 45 | extracted |
 | phase margin, 0.3 and 0.5 nF | 75.0 | 75.4 to 78.3 | 81.2 | deg | at least 45 | extracted |
-| phase margin, light load, 0.1 and 0.3 nF | 57.9 | 59.0 to 67.7 | 71.5 | deg | at least 45 | extracted |
+| phase margin, light load, 0.1 and 0.3 nF | 57.8 | 59.0 to 67.7 | 71.6 | deg | at least 45 | extracted |
 | phase margin of the drawn core alone, 1.3 nF | 65.0 | 65.5 to 66.3 | 71.3 | deg | at least 45 | extracted, core.toml |
-| gain margin, 0.7 to 1.3 nF | 16.4 | 16.9 to 18.9 | 21.7 | dB | at least 10 | extracted |
-| gain margin, light load, 0.1 and 0.3 nF | 12.2 | 12.7 to 16.6 | 18.2 | dB | at least 10 | extracted |
-| settling to 1% of a 0.4 V step | 0.459 | 0.535 | 0.852 | us | at most 5 | extracted |
-| settling to 1% of a 0.4 V step, light load, 0.1 nF | 0.196 | 0.229 | 0.355 | us | at most 5 | extracted |
-| overshoot of either step, 0.7 to 1.3 nF (design target) | 0.140 | 0.187 to 6.60 | 7.17 | % | at most 10 | extracted |
-| input noise at 10 kHz | 16.1 | 16.4 | 17.3 | nV/rtHz | at most 20 | extracted |
-| input noise, 10 Hz to 100 kHz (not guaranteed) | 4.63 | 4.83 | 5.23 | uVrms | at most 15 | extracted |
-| offset, 3 sigma of 30 samples | | | 1.05 | mV | within 6 | extracted |
-| offset without mismatch (design target) | -0.323 | -0.117 to -0.0511 | 0.407 | mV | within 0.5 | extracted |
-| supply rejection at 10 kHz (not guaranteed) | 71.9 | 76.1 | 77.3 | dB | at least 60 | extracted |
-| supply current, normal mode | 0.748 | 1.04 | 1.51 (ff, 1.98 V, 125 C, R and C low) | mA | at most 1.2 at typical | extracted |
-| supply current, IDDQ mode, 125 C | 0.190 | 0.190 | 0.214 | uA | at most 5 | extracted |
-| start-up after 90% of the supply | 0 | 0 to 0.557 | 1.96 | us | at most 20 | extracted |
-| tracking error, whole IP with controller | 0.0062 | 0.0344 to 0.136 | 0.516 | mV | at most 4 | extracted |
-| output in IDDQ mode, whole IP with controller (design target) | 7.1e-05 | 0.00015 | 0.00034 | mV | at most 20 | extracted |
-| supply current in IDDQ mode, whole IP with controller (design target) | 0.0786 | 0.104 | 0.200 | uA | at most 5 | extracted |
-| peak of out after leaving IDDQ mode (design target) | 0.808 | 1.05 to 1.61 | 1.89 | mV | at most 40 | extracted |
-| peak of out above inp over the supply ramps and a dip (design target) | 0.766 | 1.05 to 12.4 | 12.4 | mV | at most 40 | extracted |
-| fall of out below its peak over the supply ramps and a dip (design target) | 1.43 | 1.67 to 5.57 | 6.75 | mV | at most 10 | extracted |
-| fall of out below its peak after leaving IDDQ mode (design target) | 1.30 | 1.67 to 2.59 | 3.04 | mV | at most 10 | extracted |
-| peak of out above inp over the supply ramps and a dip, light load, 0.1 nF (design target) | 0.708 | 1.21 to 17.4 | 32.3 | mV | at most 40 | extracted |
-| fall of out below its peak over the supply ramps and a dip, light load, 0.1 nF (design target) | 0.576 | 1.38 to 40.1 | 48.1 | mV | at most 10 | extracted |
-| peak of out after leaving IDDQ mode, light load, 0.1 nF (design target) | 0.801 | 0.876 to 1.11 | 1.73 | mV | at most 40 | extracted |
-| fall of out below its peak after leaving IDDQ mode, light load, 0.1 nF (design target) | 1.26 | 1.26 to 1.48 | 1.98 | mV | at most 10 | extracted |
-| tracking error, whole IP with controller, light load, 0.1 nF (design target) | 0.0152 | 0.0152 to 0.236 | 0.590 | mV | at most 4 | extracted |
-| move of out when light_load changes 1.5 ms after the start, 0.3 nF (design target) | 0.128 | 0.150 to 0.824 | 1.40 | mV | at most 2 | extracted |
-| recovery of out to 1% after light_load changes, 0.3 nF (design target) | 0 | 0 to 0.405 | 0.651 | us | at most 1 | extracted |
-| move of out when light_load goes low 20 us after the start, 0.3 nF (not guaranteed) | 56.7 | 75.2 to 294 | 334 | mV | at most 400 | extracted |
+| gain margin, 0.7 to 1.3 nF | 16.4 | 16.9 to 18.9 | 21.9 | dB | at least 10 | extracted |
+| gain margin, light load, 0.1 and 0.3 nF | 12.2 | 12.6 to 16.6 | 18.3 | dB | at least 10 | extracted |
+| settling to 1% of a 0.4 V step | 0.462 | 0.536 | 0.855 | us | at most 5 | extracted |
+| settling to 1% of a 0.4 V step, light load, 0.1 nF | 0.197 | 0.229 | 0.356 | us | at most 5 | extracted |
+| overshoot of either step, 0.7 to 1.3 nF (design target) | 0.141 | 0.187 to 6.60 | 7.15 | % | at most 10 | extracted |
+| input noise at 10 kHz | 16.1 | 16.4 | 17.5 | nV/rtHz | at most 20 | extracted |
+| input noise, 10 Hz to 100 kHz (not guaranteed) | 4.64 | 4.83 | 5.31 | uVrms | at most 15 | extracted |
+| offset, 3 sigma of 30 samples | | | 0.958 | mV | within 6 | extracted |
+| offset without mismatch (design target) | -0.331 | -0.117 to -0.0508 | 0.409 | mV | within 0.5 | extracted |
+| supply rejection at 10 kHz (not guaranteed) | 70.3 | 76.1 | 77.3 | dB | at least 60 | extracted |
+| supply current, normal mode | 0.746 | 1.04 | 1.51 (ff, 1.98 V, 125 C, R and C low) | mA | at most 1.2 at typical | extracted |
+| supply current, IDDQ mode, 125 C | 0.190 | 0.190 | 0.212 | uA | at most 5 | extracted |
+| supply current, IDDQ mode, 125 C, drawn test-mode block alone | 0.0808 | 0.0808 | 0.129 | uA | at most 5 | extracted, testmode.toml |
+| start-up after 90% of the supply | 0 | 0 to 0.375 | 1.48 | us | at most 20 | extracted |
+| start-up of the drawn bias block alone, 1 us and 1 ms ramps | 0 | 0 to 0.344 | 1.40 | us | at most 20 | extracted, bias.toml |
+| tracking error, whole IP with controller | 0.0113 | 0.0347 to 0.134 | 0.521 | mV | at most 4 | extracted |
+| output in IDDQ mode, whole IP with controller (design target) | 7.1e-05 | 0.00015 | 0.00033 | mV | at most 20 | extracted |
+| supply current in IDDQ mode, whole IP with controller (design target) | 0.0804 | 0.104 | 0.200 | uA | at most 5 | extracted |
+| peak of out after leaving IDDQ mode (design target) | 0.757 | 1.05 to 1.66 | 1.95 | mV | at most 40 | extracted |
+| peak of out above inp over the supply ramps and a dip (design target) | 0.752 | 1.04 to 12.5 | 22.3 | mV | at most 40 | extracted |
+| fall of out below its peak over the supply ramps and a dip (design target) | 1.39 | 1.66 to 5.52 | 6.42 | mV | at most 10 | extracted |
+| fall of out below its peak after leaving IDDQ mode (design target) | 1.22 | 1.66 to 2.67 | 3.14 | mV | at most 10 | extracted |
+| peak of out above inp over the supply ramps and a dip, light load, 0.1 nF (design target) | 0.672 | 1.58 to 17.5 | 46.8 | mV | at most 40 | extracted |
+| fall of out below its peak over the supply ramps and a dip, light load, 0.1 nF (design target) | 0.541 | 1.91 to 40.0 | 46.5 | mV | at most 10 | extracted |
+| peak of out after leaving IDDQ mode, light load, 0.1 nF (design target) | 0.794 | 1.14 to 1.24 | 1.82 | mV | at most 40 | extracted |
+| fall of out below its peak after leaving IDDQ mode, light load, 0.1 nF (design target) | 1.19 | 1.69 to 2.47 | 2.47 | mV | at most 10 | extracted |
+| tracking error, whole IP with controller, light load, 0.1 nF (design target) | 0.0131 | 0.0131 to 0.234 | 0.603 | mV | at most 4 | extracted |
+| move of out when light_load changes 1.5 ms after the start, 0.3 nF (design target) | 0.128 | 0.150 to 0.825 | 1.40 | mV | at most 2 | extracted |
+| recovery of out to 1% after light_load changes, 0.3 nF (design target) | 0 | 0 to 0.398 | 0.489 | us | at most 1 | extracted |
+| move of out when light_load goes low 20 us after the start, 0.3 nF (not guaranteed) | 13.6 | 75.2 to 294 | 335 | mV | at most 400 | extracted |
 | supply at which the core is released, slow ramp (design target) | 1.27 | 1.36 to 1.36 | 1.53 | V | at most 1.6 | extracted |
-| supply at which the core is released, 3 sigma of 30 samples (design target) | 1.50 |  | 1.55 | V | at most 1.6 | extracted |
+| supply at which the core is released, 3 sigma of 30 samples (design target) | 1.50 |  | 1.56 | V | at most 1.6 | extracted |
 | supply at which the hold re-engages, slow fall (design target) | 1.12 | 1.23 to 1.23 | 1.43 | V | at most 1.52 | extracted |
-| move of out through a droop to 1.55 V (design target) | 0.0271 | 0.107 to 0.112 | 0.240 | mV | at most 10 | extracted |
-| peak of out above inp after a dip to 1.2 V (not guaranteed) | 1.11 | 2.22 to 12.4 | 12.4 | mV | at most 40 | extracted |
-| fall of out below its peak after a dip to 1.2 V (not guaranteed) | 1.67 | 1.67 to 2.59 | 3.04 | mV | at most 10 | extracted |
-| tester-pin current, bias mode (design target) | 3.54 | 4.94 | 5.13 | uA | 3 to 8 | extracted |
-| tester-pin current after bias mode (design target) | 1.8e-09 | 1.8e-09 | 4.4e-05 | uA | at most 0.1 | extracted |
-| model against transistors, unity-gain bandwidth | 0.0924 | 0.147 | 0.505 | % | at most 15 | model and extracted |
+| move of out through a droop to 1.55 V (design target) | 0.0291 | 0.112 to 0.124 | 0.262 | mV | at most 10 | extracted |
+| peak of out above inp after a dip to 1.2 V (not guaranteed) | 1.76 | 2.52 to 12.5 | 22.3 | mV | at most 40 | extracted |
+| fall of out below its peak after a dip to 1.2 V (not guaranteed) | 1.66 | 1.66 to 2.67 | 3.14 | mV | at most 10 | extracted |
+| tester-pin current, bias mode (design target) | 3.53 | 4.94 | 5.15 | uA | 3 to 8 | extracted |
+| tester-pin current after bias mode (design target) | 1.3e-09 | 1.3e-09 | 1.2e-05 | uA | at most 0.1 | extracted |
+| model against transistors, unity-gain bandwidth | 0.0462 | 0.135 | 0.432 | % | at most 15 | model and extracted |
 | gain margin of the model, 1 nF (design target) | 17.3 | 17.8 | 19.4 | dB | at least 10 | model |
-| model against transistors, phase margin, 1 nF (design target) | 0.325 | 0.696 | 0.806 | deg | at most 3 | model and extracted |
-| model against transistors, gain margin, 1 nF (design target) | 0.138 | 0.138 | 0.473 | dB | at most 1.5 | model and extracted |
-| model against transistors, unity-gain bandwidth, light load, 0.1 nF (design target) | 0.425 | 1.44 | 2.27 | % | at most 15 | model and extracted |
-| gm3 + gmf2 at ss_hot (design target) | 17.6 |  | 19.7 | mS | at least 16.3 | schematic, budgets.toml |
+| model against transistors, phase margin, 1 nF (design target) | 0.312 | 0.638 | 0.887 | deg | at most 3 | model and extracted |
+| model against transistors, gain margin, 1 nF (design target) | 0.0245 | 0.0245 | 0.179 | dB | at most 1.5 | model and extracted |
+| model against transistors, unity-gain bandwidth, light load, 0.1 nF (design target) | 0.477 | 1.40 | 2.20 | % | at most 15 | model and extracted |
+| gm3 + gmf2 at ss_hot (design target) | 17.7 |  | 19.8 | mS | at least 16.3 | schematic, budgets.toml |
 | gm2 against gm4 (design target) | 3.00 | 3.15 to 3.64 | 3.66 |  | at least 1 | schematic, budgets.toml |
-| input pair headroom at 0.2 V (design target) | 0.0975 | 0.272 to 0.275 | 0.403 | V | at least 0.05 | schematic, budgets.toml |
+| input pair headroom at 0.2 V (design target) | 0.0970 | 0.272 to 0.275 | 0.403 | V | at least 0.05 | schematic, budgets.toml |
 | controller bench mismatches | 0 | 0 | 0 |  | at most 0 | RTL and gate netlist |
 | controller reset test, unknown outputs | 0 | 0 | 0 |  | at most 0 | RTL and gate netlist |
 | controller routing, antenna and open violations | 0 | 0 | 0 |  | at most 0 | routed controller |
@@ -126,21 +128,21 @@ The pin light_load selects the compensation for one of two load ranges, and the 
 
 light_load low keeps all of Cm1 (74 pF) between the first stage and out. High opens 47 pF of it through an NMOS switch and leaves 27 pF, so the bandwidth rises about 2.6 times for loads of 0.1 to 0.3 nF. The design target of the light range is 2.6 MHz at 0.1 nF at every corner. The pin is static and has no pull-down, so tie it to vdd or vss, or drive it from logic on the same supply.
 
-Change light_load before power-up or in IDDQ mode, or in normal mode once 1.5 ms have passed since the amplifier was released (after power-up, a reset or an IDDQ screen). The open part of Cm1 floats in the light range and is pulled to out by a keeper of 0.6 to 4.5 MOhm, and after 1.5 ms its plate lies within about 2 mV of out. A change then moves out by 1.4 mV or less (row mode_change, at most 2 mV). A change to the normal range sooner after a release lands the plate's charge on the first stage and pulls out down by up to 0.34 V, and out recovers to within 1% in 0.65 us or less (rows mode_kick, not guaranteed, at most 400 mV, and mode_recovery, at most 1 us). A regulator that copies the reference sees that dip, so keep to the rule above.
+Change light_load before power-up or in IDDQ mode, or in normal mode once 1.5 ms have passed since the amplifier was released (after power-up, a reset or an IDDQ screen). The open part of Cm1 floats in the light range and is pulled to out by a keeper of 0.6 to 4.5 MOhm, and after 1.5 ms its plate lies within about 2 mV of out. A change then moves out by 1.4 mV or less (row mode_change, at most 2 mV). A change to the normal range sooner after a release lands the plate's charge on the first stage and pulls out down by up to 0.34 V, and out recovers to within 1% in 0.49 us or less (rows mode_kick, not guaranteed, at most 400 mV, and mode_recovery, at most 1 us). A regulator that copies the reference sees that dip, so keep to the rule above.
 
 <!-- ranges begin -->
-The table below is written by `make datasheet` (cesloadbuffer/datasheet.py) from the sign-off values of the .ci/run of 2026-12-25 at 362c69f on a clean clone with an empty HOME (1553 s, exit 0). Each figure is the least over both input levels and the loads of its row, and the bandwidth with light_load low is read at 1 nF.
+The table below is written by `make datasheet` (cesloadbuffer/datasheet.py) from the sign-off values of the .ci/run of 2026-12-25 at 3b8c377 on a clean clone with an empty HOME (1644 s, exit 0). Each figure is the least over both input levels and the loads of its row, and the bandwidth with light_load low is read at 1 nF.
 
 | light_load | Load (nF) | Corner | Unity-gain bandwidth (MHz) | Phase margin (deg) |
 |---|---|---|---|---|
 | low | 0.7 to 1.3 | tt | 1.53 | 65.5 |
 | low | 0.7 to 1.3 | ss_hot | 1.38 | 65.1 |
-| low | 0.7 to 1.3 | ss_cold | 1.08 | 70.6 |
-| low | 0.7 to 1.3 | ff_cold | 1.92 | 65.0 |
+| low | 0.7 to 1.3 | ss_cold | 1.08 | 70.9 |
+| low | 0.7 to 1.3 | ff_cold | 1.90 | 65.0 |
 | high | 0.1 to 0.3 | tt | 3.99 | 59.0 |
-| high | 0.1 to 0.3 | ss_hot | 3.56 | 57.9 |
-| high | 0.1 to 0.3 | ss_cold | 2.86 | 65.0 |
-| high | 0.1 to 0.3 | ff_cold | 4.99 | 58.4 |
+| high | 0.1 to 0.3 | ss_hot | 3.58 | 57.8 |
+| high | 0.1 to 0.3 | ss_cold | 2.86 | 65.1 |
+| high | 0.1 to 0.3 | ff_cold | 4.96 | 58.4 |
 <!-- ranges end -->
 
 ## Power-up, brown-out and droop
@@ -150,14 +152,14 @@ The ready detector releases the amplifier once the supply carries the input stag
 A brown-out to 1.2 V (1 us edges, 10 us at 1.2 V, rst_n high, benches/startup.sp) re-engages the hold wherever 1.2 V is under the re-engage supply, and out then rises again monotonically once the supply returns. At ss_hot the re-engage supply is under 1.2 V, so the amplifier rides through the dip. A droop from the corner's supply to 1.55 V and back (10 us edges, 20 us at 1.55 V, benches/droop.sp) stays above every re-engage supply, and the loop holds out through it.
 
 <!-- supply begin -->
-The table below is written by `make datasheet` (cesloadbuffer/datasheet.py) from the sign-off values of the .ci/run of 2026-12-25 at 362c69f on a clean clone with an empty HOME (1553 s, exit 0). Each figure is the worst of 0.2 and 0.6 V input.
+The table below is written by `make datasheet` (cesloadbuffer/datasheet.py) from the sign-off values of the .ci/run of 2026-12-25 at 3b8c377 on a clean clone with an empty HOME (1644 s, exit 0). Each figure is the worst of 0.2 and 0.6 V input.
 
 | Corner | Release (V) | Re-engage (V) | Peak above inp after the dip (mV) | Fall below its peak after the dip (mV) | Move through the droop (mV) |
 |---|---|---|---|---|---|
-| tt | 1.36 | 1.23 | 12.4 | 2.59 | 0.112 |
-| ss_hot | 1.27 | 1.12 | 1.97 | 2.48 | 0.0288 |
-| ss_cold | 1.53 | 1.43 | 5.52 | 2.93 | 0.0985 |
-| ff_cold | 1.45 | 1.36 | 11.0 | 3.04 | 0.240 |
+| tt | 1.36 | 1.23 | 12.5 | 2.67 | 0.124 |
+| ss_hot | 1.27 | 1.13 | 2.00 | 2.50 | 0.0298 |
+| ss_cold | 1.53 | 1.43 | 14.9 | 3.09 | 0.105 |
+| ff_cold | 1.45 | 1.36 | 22.3 | 3.14 | 0.262 |
 <!-- supply end -->
 
 ## Production test
@@ -182,17 +184,17 @@ In the same CI run as the characteristics, `make tester` ran the three modes at 
 
 | Mode | Figure | Value | Unit | Result |
 |---|---|---|---|---|
-| normal | tracking error at 0.4 / 0.2 / 0.6 V | 0.079 / 0.084 / 0.130 | mV | PASS |
-| normal | supply current | 1.038 | mA | PASS |
+| normal | tracking error at 0.4 / 0.2 / 0.6 V | 0.078 / 0.083 / 0.130 | mV | PASS |
+| normal | supply current | 1.037 | mA | PASS |
 | normal | tester-pin current | under 0.0001 | uA | PASS |
 | iddq | supply current (IDDQ) | 0.129 | uA | PASS |
 | iddq | output voltage 8 us after the frame | under 0.1 | mV | PASS |
-| bias | tester-pin current | 4.939 | uA | PASS |
-| bias | tracking error at 0.4 V | 0.079 | mV | PASS |
+| bias | tester-pin current | 4.937 | uA | PASS |
+| bias | tracking error at 0.4 V | 0.078 | mV | PASS |
 
 ## Typical curves
 
-The loop gain, the steps and the noise density are from `make plots` at 171e629 on 2026-12-25, on the schematic netlists at tt, 27 C and 1.8 V. At tt and 0.4 V input the schematic crosses unity gain at 1.67 MHz into 1 nF and at 4.41 MHz into 0.1 nF with light_load high (from that run), and the extracted core at 1.56 MHz into 1 nF (from the model bench in the CI run above), so these curves read about 7% fast. The loop gain with light_load high shows the keeper's doublet as a rise in phase between 1 and 10 kHz.
+The loop gain, the steps and the noise density are from `make plots` at 171e629 on 2026-12-25, on the schematic netlists at tt, 27 C and 1.8 V. At tt and 0.4 V input the schematic crosses unity gain at 1.67 MHz into 1 nF and at 4.41 MHz into 0.1 nF with light_load high (from that run), and the extracted blocks at 1.56 MHz into 1 nF (from the model bench in the CI run above), so these curves read about 7% fast. The loop gain with light_load high shows the keeper's doublet as a rise in phase between 1 and 10 kHz.
 
 ![Loop gain at 0.7, 1 and 1.3 nF](plots/tt_loop.png)
 
@@ -225,7 +227,7 @@ The model leaves out the output stage's large-signal behaviour, so its settling 
 ## Application notes
 
 - **Load.** With light_load low every row holds for 0.7 to 1.3 nF with 25 kOhm, and with light_load high the light-load rows hold for 0.1 to 0.3 nF (Load ranges above). Loads between 0.3 and 0.7 nF are simulated with light_load low at 0.3 and 0.5 nF (row pm_mid).
-- **Power-up into a light load.** With light_load high and 0.1 nF, a supply ramp as fast as 1 us lifts out by up to 48 mV while the supply is below about 0.7 V, before the out hold can conduct, and the hold then takes it back to vss. Above that supply out rises once to inp. The row ramp_monotonic_light, which includes the 1 us ramp, is therefore open. The 1 ms ramp and the dip stay within 6.5 mV of monotonic on the extracted core in the CI run that the tables name, and the wake-ups within 10 mV (row wake_monotonic_light).
+- **Power-up into a light load.** With light_load high and 0.1 nF, a supply ramp as fast as 1 us lifts out by up to 47 mV while the supply is below about 0.7 V, before the out hold can conduct, and the hold then takes it back to vss. Above that supply out rises once to inp. The row ramp_monotonic_light, which includes the 1 us ramp, is therefore open. The dip stays within 2.6 mV of monotonic and the 1 ms ramp within 4.3 mV, except at ss_hot with 0.2 V input, where out falls 10.4 mV on the 1 ms ramp, on the extracted blocks in the CI run that the tables name. The wake-ups stay within 10 mV (row wake_monotonic_light). A brown-out to 1.2 V with a 1 us fall at the fast, cold corner lets out rise by up to 47 mV before the hold is set, against 40 mV in the row ramp_overshoot_light, which is therefore open too. At the other corners, and with light_load low at every corner, the peak stays within 40 mV.
 - **Sense pin.** Tie inn to out at the load capacitor, not at the macro. The loop then regulates the voltage at the capacitor, and the wire's drop carries no error.
 - **Power-up.** Hold rst_n low while vdd rises. The controller's flip-flops come up in an unknown state, and rst_n low holds them in normal mode until the supply is valid. out is held at vss until the release and then rises to inp without falling back, on supply ramps of 1 us and 1 ms (rows ramp_overshoot and ramp_monotonic).
 - **Wake-up.** After reset or the IDDQ screen the bias block holds the amplifier at its operating point, with out at vss, until the master bias runs and the supply carries the input stage at 0.6 V input. out then rises to inp at the slew rate without overshoot and without falling back (rows wake_overshoot and wake_monotonic), so the regulator's reference is not kicked.

@@ -1,6 +1,6 @@
 # Design notes
 
-These notes record how cesloadbuffer was sized and drawn and what went wrong on the way. Figures come from ngspice 45 on the sky130A combined models. A figure from a CI run names its commit: "the CI run at 1e79132" is the `.ci/run` of 2026-12-24 at that commit on a clean clone with an empty HOME, on this machine (8 cores, 1106 s, exit 0), whose circuit figures are those of the CI run at e8cbef6 (952 s). In these runs signoff/cesloadbuffer.toml simulates the drawn core's capacitance-only extraction with bias and testmode as schematic, and signoff/budgets.toml reads the device figures from the core's schematic. Other figures come from `signoff sim CONFIG BENCH --corner CORNER` or from the command that a note names. The corners are the locked ones: tt (1.8 V, 27 C), ss_hot (1.62 V, 125 C, R and C high), ss_cold (1.62 V, -40 C, R and C high) and ff_cold (1.98 V, -40 C, R and C low).
+These notes record how cesloadbuffer was sized and drawn and what went wrong on the way. Figures come from ngspice 45 on the sky130A combined models. A figure from a CI run names its commit: "the CI run at 1e79132" is the `.ci/run` of 2026-12-24 at that commit on a clean clone with an empty HOME, on this machine (8 cores, 1106 s, exit 0), whose circuit figures are those of the CI run at e8cbef6 (952 s). In these runs signoff/cesloadbuffer.toml simulates the drawn core's capacitance-only extraction with bias and testmode as schematic, and signoff/budgets.toml reads the device figures from the core's schematic. From the CI run at 39f311a on, it simulates the extractions of all three drawn blocks. Other figures come from `signoff sim CONFIG BENCH --corner CORNER` or from the command that a note names. The corners are the locked ones: tt (1.8 V, 27 C), ss_hot (1.62 V, 125 C, R and C high), ss_cold (1.62 V, -40 C, R and C high) and ff_cold (1.98 V, -40 C, R and C low).
 
 ## Operating point
 
@@ -148,43 +148,67 @@ The master bias's references return on met4 lines of their own. The sources of M
 
 The test-mode block is 26.3 x 27.2 um (715 um², testmode.area_um2). The two inverters stand in two columns at the left, each NMOS below its PMOS, the transmission gate XM6 and XM7 in the middle, and XM5 at the right with its n-well joined to XM7's. vdd and vss run on met3 rails along the top and bottom edges. pd, pd_b and pbias leave at the top edge on met1, towards the bias block, bias_en at the left edge on met2 and ibias_tp at the bottom edge on met2.
 
+### What moved against the schematic
+
+The table compares the CI run at 75f5270, with the core extracted and the bias and test-mode blocks as schematics, with the CI run at 3b8c377, with all three extracted. R1 was then one 0.69 x 35 um device in the schematic, which the model gives the same 17.0 kOhm as the five bars within 0.1%. The start-up of the bias block alone compares `signoff sim signoff/bias.toml startup --schematic` at the four corners with bias_startup in the second run.
+
+| Figure, schematic / extracted | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| master current on the tester pin (uA) | 4.94 / 4.94 | 5.12 / 5.15 | 3.54 / 3.53 | 5.13 / 5.10 |
+| release supply, slow ramp (V) | 1.356 / 1.357 | 1.270 / 1.273 | 1.529 / 1.531 | 1.447 / 1.449 |
+| re-engage supply, slow fall (V) | 1.230 / 1.234 | 1.125 / 1.127 | 1.434 / 1.431 | 1.362 / 1.355 |
+| release at 3 sigma of 30 samples (V) | | | 1.553 / 1.557 | |
+| start-up, whole IP (us) | 0.56 / 0.38 | 0.37 / 0.25 | 1.96 / 1.48 | 0.51 / 0.42 |
+| start-up of the bias block alone (us) | 0.40 / 0.34 | 0.27 / 0.23 | 1.72 / 1.40 | 0.41 / 0.37 |
+| supply current (mA) | 1.038 / 1.038 | 1.084 / 1.091 | 0.748 / 0.746 | 1.074 / 1.067 |
+| peak over the ramps and the dip (mV) | 12.4 / 12.5 | 1.97 / 2.00 | 5.52 / 14.9 | 11.0 / 22.3 |
+| the same, light range, 0.1 nF (mV) | 17.4 / 17.5 | 2.15 / 2.24 | 14.4 / 28.6 | 32.3 / 46.8 |
+| unity-gain bandwidth, 1 nF (MHz) | 1.53 / 1.53 | 1.38 / 1.38 | 1.08 / 1.08 | 1.92 / 1.91 |
+| IDDQ at 125 C (uA) | 0.190 / 0.190 | 0.214 / 0.212 | 0.214 / 0.212 | 0.207 / 0.208 |
+
+The bias block moves the master current by less than 1% and the release and re-engage supplies by 7 mV at most. It starts sooner, because its wiring couples the supply ramp into the beta multiplier, which is also why the planted start-up fault is no longer caught. Its one loss is the peak after the dip at ss_cold and ff_cold, where the loss detector sets the hold later (see Peak after the dip into 0.1 nF with the bias block drawn). The test-mode block carries no current in normal mode, and with it extracted the tester-pin current and IDDQ stay within 1% of the schematic, with at most 15 fF of its own wiring on any signal net (copy). In the light range the fall of out below its peak on the 1 ms ramp rose from 6.5 to 10.4 mV at ss_hot with 0.2 V input and from 1.4 to 4.3 mV at tt, which adds to the open row ramp_monotonic_light; its cause was not traced. Besides the figures in the table, the fall of out on wake-up into 0.1 nF moved by up to 1.0 mV (2.47 mV at tt, limit 10 mV), the kick of a range change 20 us after the start at ss_cold fell from 310 to 150 mV and its recovery from 0.65 to 0.44 us, PSRR at ss_cold fell by 1.6 dB to 70.3 dB, the model's gain-margin agreement at ss_cold went from 0.47 to 0.14 dB, and the offset at 3 sigma read 0.96 mV against 1.05 mV. Every other figure of signoff/cesloadbuffer.toml moved by less than 1% or 0.2 mV.
+
 ## Results at the four corners
 
-From the CI run at 362c69f (`.ci/run` on a clean clone with an empty HOME, 1553 s); the rows I_Q and gm3 + gmf2 are read from the run logs of benches/operating_point.sp in signoff/budgets.toml of the same run. Rows marked "extracted" simulate the drawn core's capacitance-only extraction with bias and testmode as schematic. signoff's table marks them "met on the schematic" because two blocks of the netlist are schematics; every run's cells.spice holds the core "extracted by Magic", and core_pm in signoff/core.toml, which sign-off marks as on the layout, gives the same 64.97 degrees as pm at its worst point (ff_cold, 1.3 nF, 0.6 V). Device figures come from the schematic in signoff/budgets.toml.
+From the CI run at 3b8c377 (`.ci/run` on a clean clone with an empty HOME, 1644 s); the rows I_Q and gm3 + gmf2 are read from the run logs of benches/operating_point.sp in signoff/budgets.toml of the same run. Rows marked "extracted" simulate the capacitance-only extractions of the core, the bias block and the test-mode block, with the controller as its gate netlist or under co-simulation. signoff's table marks the rows of benches that simulate the controller's gate netlist "met on the schematic", because it reads the standard cells as schematics; every run's cells.spice holds the three blocks "extracted by Magic". core_pm in signoff/core.toml gives 65.01 degrees, as pm at its worst point (ff_cold, 1.3 nF, 0.6 V). Device figures come from the schematic in signoff/budgets.toml.
 
 | Figure | Source | tt | ss_hot | ss_cold | ff_cold | Plan's budget |
 |---|---|---|---|---|---|---|
-| ugb, 1 nF (MHz), worst input | extracted | 1.53 | 1.38 | 1.08 | 1.92 | 1.65 tt, 1.2 ss_hot, 2.2 ff_cold |
-| pm, 0.7 to 1.3 nF (deg), worst | extracted | 65.5 | 65.1 | 70.6 | 65.0 | 55 tt, 47 ff_cold at 1.3 nF |
+| ugb, 1 nF (MHz), worst input | extracted | 1.53 | 1.38 | 1.08 | 1.91 | 1.65 tt, 1.2 ss_hot, 2.2 ff_cold |
+| pm, 0.7 to 1.3 nF (deg), worst | extracted | 65.5 | 65.1 | 70.9 | 65.0 | 55 tt, 47 ff_cold at 1.3 nF |
 | gain margin (dB), worst | extracted | 16.9 | 16.9 | 18.4 | 16.4 | at least 10 |
-| settling to 1% (us) | extracted | 0.54 | 0.58 | 0.85 | 0.46 | about 1.5 at ss_cold |
+| settling to 1% (us) | extracted | 0.54 | 0.57 | 0.86 | 0.46 | about 1.5 at ss_cold |
 | overshoot, worse step, 0.7 to 1.3 nF (%) | extracted | 6.6 | 4.0 | 0.5 | 7.2 | under 10 |
-| noise at 10 kHz (nV/rtHz) | extracted | 16.4 | 16.1 | 17.3 | 16.3 | about 15 at 125 C |
-| noise, 10 Hz to 100 kHz (uVrms) | extracted | 4.8 | 4.9 | 5.2 | 4.6 | about 5 |
-| start-up, worse ramp (us) | extracted | 0.56 | 0.37 | 1.96 | 0.51 |  |
-| peak of out leaving IDDQ mode (mV), worst case | extracted | 1.61 | 1.43 | 1.72 | 1.89 | own row, 40 |
-| fall of out below its peak leaving IDDQ mode (mV) | extracted | 2.59 | 2.17 | 2.93 | 3.04 | own row, 10 |
-| peak of out over the supply ramps and the dip (mV), worst case | extracted | 12.4 | 1.97 | 5.52 | 11.0 | own row, 40 |
-| fall of out below its peak over the ramps and the dip (mV) | extracted | 5.57 | 5.08 | 6.75 | 6.12 | own row, 10 |
-| release / re-engage supply (V), worse input | extracted | 1.36 / 1.23 | 1.27 / 1.12 | 1.53 / 1.43 | 1.45 / 1.36 | own rows, 1.60 / 1.52 |
-| move of out through the droop to 1.55 V (mV) | extracted | 0.11 | 0.03 | 0.10 | 0.24 | own row, 10 |
-| tracking error, function bench (mV) | extracted | 0.14 | 0.52 | 0.45 | 0.10 |  |
+| noise at 10 kHz (nV/rtHz) | extracted | 16.4 | 16.1 | 17.5 | 16.3 | about 15 at 125 C |
+| noise, 10 Hz to 100 kHz (uVrms) | extracted | 4.8 | 4.9 | 5.3 | 4.6 | about 5 |
+| start-up, worse ramp (us) | extracted | 0.38 | 0.25 | 1.48 | 0.42 |  |
+| start-up of the bias block alone (us), bias.toml | extracted | 0.34 | 0.23 | 1.40 | 0.37 | 20 |
+| peak of out leaving IDDQ mode (mV), worst case | extracted | 1.66 | 1.44 | 1.80 | 1.95 | own row, 40 |
+| fall of out below its peak leaving IDDQ mode (mV) | extracted | 2.67 | 2.17 | 3.08 | 3.14 | own row, 10 |
+| peak of out over the supply ramps and the dip (mV), worst case | extracted | 12.5 | 2.00 | 14.9 | 22.3 | own row, 40 |
+| fall of out below its peak over the ramps and the dip (mV) | extracted | 5.52 | 5.08 | 6.42 | 5.95 | own row, 10 |
+| release / re-engage supply (V), worse input | extracted | 1.36 / 1.23 | 1.27 / 1.13 | 1.53 / 1.43 | 1.45 / 1.36 | own rows, 1.60 / 1.52 |
+| move of out through the droop to 1.55 V (mV) | extracted | 0.12 | 0.03 | 0.11 | 0.26 | own row, 10 |
+| tracking error, function bench (mV) | extracted | 0.13 | 0.52 | 0.43 | 0.10 |  |
+| master current on the tester pin (uA) | extracted | 4.94 | 5.15 | 3.53 | 5.10 | 5 at tt |
 | IDDQ at 125 C (uA) | extracted | 0.19 | 0.21 | 0.21 | 0.21 | 1.5 plus 1 to 2 |
-| PSRR at 10 kHz (dB) | extracted | 76.1 | 75.3 | 71.9 | 77.3 | stretch, 60 |
-| ugb, light range, 0.1 and 0.3 nF (MHz), worst | extracted | 3.99 | 3.56 | 2.86 | 4.99 | 2.7 ss_cold, 3.8 tt, 4.6 ff_cold; own target 2.6 |
-| pm, light range, 0.1 and 0.3 nF (deg), worst | extracted | 59.0 | 57.9 | 65.0 | 58.4 | 68 to 74 ss_cold, 62.6 ff_cold at 0.3 nF |
-| gain margin, light range (dB), worst | extracted | 12.7 | 12.6 | 13.8 | 12.2 | 17 or more |
-| settling to 1%, light range, 0.1 nF (us) | extracted | 0.23 | 0.26 | 0.35 | 0.20 |  |
-| fall of out over the ramps and the dip, light range, 0.1 nF (mV) | extracted | 40.1 | 32.7 | 48.1 | 46.1 | own row, 10 (open) |
-| fall of out leaving IDDQ mode, light range, 0.1 nF (mV) | extracted | 1.48 | 1.98 | 1.89 | 1.36 | own row, 10 |
-| move of out on a range change 1.5 ms after the start (mV) | extracted | 0.82 | 1.40 | 0.66 | 0.94 | own row, 2 |
-| I_Q (mA), 0.2 V input | schematic | 0.73 | 0.76 | 0.54 | 0.74 | 0.65 tt, 0.72 ss_hot |
-| gm3 + gmf2 (mS), 0.2 V input | schematic | 20.8 | 17.6 | 19.7 | 25.4 | 18.5 ss_hot |
-| gm2 / gm4, worst input | schematic | 3.15 | 3.17 | 3.00 | 3.08 | at least 1 |
+| IDDQ at 125 C, test-mode block alone (uA), testmode.toml | extracted | 0.08 | 0.13 | 0.13 | 0.09 | 5 |
+| PSRR at 10 kHz (dB) | extracted | 76.1 | 75.2 | 70.3 | 77.3 | stretch, 60 |
+| ugb, light range, 0.1 and 0.3 nF (MHz), worst | extracted | 3.99 | 3.58 | 2.86 | 4.96 | 2.7 ss_cold, 3.8 tt, 4.6 ff_cold; own target 2.6 |
+| pm, light range, 0.1 and 0.3 nF (deg), worst | extracted | 59.0 | 57.8 | 65.1 | 58.4 | 68 to 74 ss_cold, 62.6 ff_cold at 0.3 nF |
+| gain margin, light range (dB), worst | extracted | 12.6 | 12.6 | 13.7 | 12.2 | 17 or more |
+| settling to 1%, light range, 0.1 nF (us) | extracted | 0.23 | 0.26 | 0.36 | 0.20 |  |
+| peak of out over the ramps and the dip, light range, 0.1 nF (mV) | extracted | 17.5 | 2.24 | 28.6 | 46.8 | own row, 40 (open) |
+| fall of out over the ramps and the dip, light range, 0.1 nF (mV) | extracted | 40.0 | 32.5 | 46.5 | 45.8 | own row, 10 (open) |
+| fall of out leaving IDDQ mode, light range, 0.1 nF (mV) | extracted | 2.47 | 2.12 | 1.38 | 2.18 | own row, 10 |
+| move of out on a range change 1.5 ms after the start (mV) | extracted | 0.83 | 1.40 | 0.66 | 0.94 | own row, 2 |
+| I_Q (mA), 0.2 V input | schematic | 0.73 | 0.77 | 0.54 | 0.74 | 0.65 tt, 0.72 ss_hot |
+| gm3 + gmf2 (mS), 0.2 V input | schematic | 20.8 | 17.7 | 19.7 | 25.3 | 18.5 ss_hot |
+| gm2 / gm4, worst input | schematic | 3.15 | 3.16 | 3.00 | 3.08 | at least 1 |
 
-With mismatch (30 samples at ss_cold) the release is 1.55 V at 3 sigma at the worse input, against 1.60 V. The dip's peak builds up during the supply's 1 us fall, while the chain still carries its current, and lost sets the latch 0.16 us after the supply reaches 1.2 V (a scratch copy of the tt start-up deck of the CI run at c715fe1 with wrdata added, where the peak was 11.6 mV). At ss_hot the amplifier rides through the dip. The light range's rows are read with light_load high, and the fall over the ramps in that range is the open row of the light range (see Fall of out after a 1 us supply ramp into 0.1 nF).
+With mismatch (30 samples at ss_cold) the release is 1.56 V at 3 sigma at the worse input, against 1.60 V. The dip's peak builds up during the supply's 1 us fall, while the chain still carries its current, and lost sets the latch 0.16 us after the supply reaches 1.2 V (a scratch copy of the tt start-up deck of the CI run at c715fe1 with wrdata added, where the peak was 11.6 mV). At ss_hot the amplifier rides through the dip. The light range's rows are read with light_load high. The fall over the ramps in that range and the peak after the dip at ff_cold are its open rows (see Fall of out after a 1 us supply ramp into 0.1 nF, and Peak after the dip into 0.1 nF with the bias block drawn).
 
-The supply current is 1.04 mA at tt (budget 0.86 mA, limit 1.2 mA), higher than planned because the input pair runs at 90 uA and I_Q at 0.73 mA. The offset is 1.05 mV at 3 sigma over 30 mismatch samples at each of 0.2, 0.4 and 0.6 V on the extracted core (budget 2.5 mV, limit 6 mV). It read 0.90 mV before Cm1's switch and keeper were added, and 1.17 mV before the hold devices. The matched devices did not change, so the moves are taken to come from the samples that the fixed seeds draw for a netlist with more devices; this was not checked further. IDDQ at 125 C is 0.19 to 0.21 uA over the four process corners with the out hold, the v2 diode and the hold latch (0.15 to 0.18 uA before them and 0.13 to 0.15 uA before the first hold devices), far under the plan's 1.5 uA plus 1 to 2 uA. It was 0.02 to 0.05 uA with the core's schematic, and the extraction's larger drain and tap areas leak more. The kit's cell netlists carry no junction areas and leak several times less than the cells' Liberty states, so the logic's part of this figure is low against silicon and is rechecked once the controller is placed.
+The supply current is 1.04 mA at tt (budget 0.86 mA, limit 1.2 mA), higher than planned because the input pair runs at 90 uA and I_Q at 0.73 mA. The offset is 0.96 mV at 3 sigma over 30 mismatch samples at each of 0.2, 0.4 and 0.6 V on the extracted blocks (budget 2.5 mV, limit 6 mV). It read 1.05 mV with the bias and test-mode blocks as schematics, 0.90 mV before Cm1's switch and keeper were added, and 1.17 mV before the hold devices. The matched devices did not change, so the moves are taken to come from the samples that the fixed seeds draw for a netlist with more devices; this was not checked further. IDDQ at 125 C is 0.19 to 0.21 uA over the four process corners with the out hold, the v2 diode and the hold latch (0.15 to 0.18 uA before them and 0.13 to 0.15 uA before the first hold devices), far under the plan's 1.5 uA plus 1 to 2 uA. It was 0.02 to 0.05 uA with the core's schematic, and the extraction's larger drain and tap areas leak more. The kit's cell netlists carry no junction areas and leak several times less than the cells' Liberty states, so the logic's part of this figure is low against silicon and is rechecked once the controller is placed.
 
 ## Offset without mismatch and pair headroom
 
@@ -487,7 +511,7 @@ The first drawing of R1 had five 0.69 x 7 um bars for the schematic's one 0.69 x
 The planted fault tests/faults/startup_injector.patch puts the start-up injector XM7's source on vss. On the schematic the beta multiplier then started late at ss_cold (74 us against 20 us), and the start-up row caught it. With the bias block extracted it starts within 0.3 to 0.5 us at tt, ss_hot and ff_cold and within 3.3 us at ss_cold on the 1 us ramp (`signoff sim` of the start-up benches on a patched scratch copy), because the supply ramp couples through the drawn wiring into the beta multiplier. The fault stays in signoff/cesloadbuffer.toml as a listed miss in signoff/pending. The new fault tests/faults/bias_clamp_gate.patch takes XM10's gate from pd_b, so nbias is clamped in normal mode, and fails bias_startup at every corner in signoff/bias.toml. The injector is kept, because the zero-current state is still a solution at DC.
 
 ### Peak after the dip into 0.1 nF with the bias block drawn
-With the bias block extracted, the peak of out above inp after the start-up bench's dip to 1.2 V (1 us edges) into 0.1 nF with light_load high rose from 14.4 to 43.1 mV at ss_cold and from 32.3 to 46.9 mV at ff_cold, against 40 mV (row ramp_overshoot_light, the first CI run with the three blocks extracted). In the normal range it rose to 26.2 mV at ss_cold and 22.6 mV at ff_cold, within the limit. The hold is set by the loss detector, which compares the ready chain's copy current (XM44) with a twelfth of a pbias unit (XM43) on the node lost, and lost then has to rise to about 0.7 V through its own capacitance on a difference of a fraction of a microampere. The schematic gives lost only its junctions and gates. The drawing first ran it along both channels across 160 um of the block, 54 fF of wiring, and the latch was set 0.3 us later at ss_cold and about 0.1 us later at ff_cold, after the supply had reached 1.2 V. Scratch runs of the dip with the run's own netlists, with out and the bias nodes written out, gave these attempts:
+With the bias block extracted, the peak of out above inp after the start-up bench's dip to 1.2 V (1 us edges) into 0.1 nF with light_load high rose from 14.4 to 43.1 mV at ss_cold and from 32.3 to 46.9 mV at ff_cold, against 40 mV (row ramp_overshoot_light, the CI run at 39f311a, the first with the three blocks extracted). In the normal range it rose to 26.2 mV at ss_cold and 22.6 mV at ff_cold, within the limit. With attempt 1 below kept, the CI run at 3b8c377 gives 28.6 and 46.8 mV in the light range and 14.9 and 22.3 mV in the normal range. The hold is set by the loss detector, which compares the ready chain's copy current (XM44) with a twelfth of a pbias unit (XM43) on the node lost, and lost then has to rise to about 0.7 V through its own capacitance on a difference of a fraction of a microampere. The schematic gives lost only its junctions and gates. The drawing first ran it along both channels across 160 um of the block, 54 fF of wiring, and the latch was set 0.3 us later at ss_cold and about 0.1 us later at ff_cold, after the supply had reached 1.2 V. Scratch runs of the dip with the run's own netlists, with out and the bias nodes written out, gave these attempts:
 1. XM43 and XM44 moved beside XM45 and XM46 at the ends of the latch's groups, so lost has 25 fF of wiring: 28.6 mV at ss_cold, 46.8 mV at ff_cold. This drawing is kept.
 2. XM43 and XM44 twice as wide, which keeps the level and doubles the current: 46.9 mV at ff_cold.
 3. XM45 two and four times as wide, so hold_b falls at a lower voltage of lost: 46.9 mV at ff_cold.
