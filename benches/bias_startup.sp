@@ -42,22 +42,8 @@ foreach tramp 1u 1m
   reset
   tran $&tprint $&tstop 0 $&tmax
 
-  * start-up from the ramp, 90% of the supply to 90% of the master current
   let tsettled = tstop - 5u
-  meas tran vdd_end find v(vdd) at=$&tsettled
-  let vdd_90 = 0.9 * vdd_end
-  meas tran supply_up when v(vdd)=$&vdd_90 rise=1
-  meas tran bias_end avg v(xdut.xbias.degeneration) from=$&tsettled to=$&tstop
-  let bias_90 = 0.9 * bias_end
-  * Hold the target at 15 mV (about 1 uA) or more, so a dead bias gives no crossing.
-  if bias_90 < 15m
-    let bias_90 = 15m
-  end
-  meas tran bias_up when v(xdut.xbias.degeneration)=$&bias_90 rise=last
-  let start_us = (bias_up - supply_up) * 1e6
-  if start_us < 0
-    let start_us = 0
-  end
+  .include bias_start.inc
   let degeneration_mv = 1e3 * bias_end
   print start_us degeneration_mv
 end

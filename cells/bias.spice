@@ -75,9 +75,11 @@ XM28 ncore bias_up_b vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.35 nf=1 ad=0.29 as=
 * fast loss detector
 * On a brown-out ready_b takes about 3 us to rise through XC1, while the core
 * without supply lets out drift upward. lost has no capacitor of its own and
-* rises within about 0.2 us once the copy's current falls below a twelfth of
-* a pbias unit. That level lies below the detector's re-engage level, so
-* ready_b still decides the release and the re-engage supply on a slow fall.
+* rises once the copy's current falls below a twelfth of a pbias unit, within
+* about 0.2 us with no wiring on it. Its 25 fF of drawn wiring delays the hold
+* by about 0.1 us at ff_cold, so XM43 and XM44 are drawn beside the latch.
+* That level lies below the detector's re-engage level, so ready_b still
+* decides the release and the re-engage supply on a slow fall.
 XM43 lost pbias vdd vdd sky130_fd_pr__pfet_01v8 W=5 L=3 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ a twelfth of a pbias unit, 0.42 uA
 XM44 lost rswitch vss vss sky130_fd_pr__nfet_01v8 W=5 L=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ copy of XM14, the copy's full current
 

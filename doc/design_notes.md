@@ -505,19 +505,19 @@ Each step took less off the drop, because most of it does not lie in the return.
 One run of `make rc-check` on the grouped drawing read one of M13's 18 source nodes at 1.12 to 1.25 mV, against 0.20 to 0.27 mV for the other 17. The check wrote its operating-point deck from the names in build/extracted/core.spice and then let `signoff sim` extract the core again. Magic's RC extraction numbers the pieces of a net differently from one extraction to the next, so the node vdd__label0xt42, an M13 source in the first netlist, was the source of an M3 finger, carrying about 35 uA of M3's 0.7 mA, in the netlist that was simulated. The output deck is now a command bench of the check's own configuration, which writes its deck from $SIGNOFF_NETLIST, the netlist of that very run. All 18 of M13's sources then read 0.20 to 0.27 mV, and M24's 0.229 to 0.316 mV as before.
 
 ### Supply current 12% low with R1 drawn in bars
-The first drawing of R1 had five 0.69 x 7 um bars for the schematic's one 0.69 x 35 um device. It matched, because the compare merges series resistors, but the supply current at tt fell from 1.038 to 0.912 mA with the bias block extracted (`signoff sim signoff/cesloadbuffer.toml current --corner tt`). The kit's res_high_po model gives each device two heads of about 262 Ohm at this width, so five bars read 19.11 kOhm against 17.01 kOhm for one (an ngspice operating point of both forms at tt). In the beta multiplier the voltage across R1 stays near n·VT·ln(8), so the master current, and I_Q with it, fell by the same 11%. The schematic now has R1 as the five bars that are drawn, each 0.69 x 6.11 um, 17.02 kOhm in all at tt and within 0.5% of the single device from -40 to 125 C, and the supply current at tt is 1.038 mA again. R41's forty bars in the core add about 2% to its 2 MOhm in the same way, which only moves the DFC filter's corner, and that extraction is what every bench has simulated.
+The first drawing of R1 had five 0.69 x 7 um bars for the schematic's one 0.69 x 35 um device. It matched, because the compare merges series resistors, but the supply current at tt fell from 1.038 to 0.912 mA with the bias block extracted (`signoff sim signoff/cesloadbuffer.toml current --corner tt`). The kit's res_high_po model gives each device two heads of about 262 Ohm at this width, so five bars read 19.11 kOhm against 17.01 kOhm for one (an ngspice operating point of both forms at tt). In the beta multiplier the voltage across R1 stays near n·VT·ln(8) (it fell by only 1.7%, to 83.1 mV), so the master current fell by about 12.5%, and I_Q and the supply current with it. The schematic now has R1 as the five bars that are drawn, each 0.69 x 6.11 um, 17.02 kOhm in all at tt and within 0.5% of the single device from -40 to 125 C, and the supply current at tt is 1.038 mA again. R41's forty bars in the core read 2.178 MOhm against 2.140 MOhm for its one schematic device (the same operating point at tt), 1.8% more, which only moves the DFC filter's corner, and that extraction is what every bench has simulated.
 
 ### Start-up fault no longer caught with the bias block drawn
 The planted fault tests/faults/startup_injector.patch puts the start-up injector XM7's source on vss. On the schematic the beta multiplier then started late at ss_cold (74 us against 20 us), and the start-up row caught it. With the bias block extracted it starts within 0.3 to 0.5 us at tt, ss_hot and ff_cold and within 3.3 us at ss_cold on the 1 us ramp (`signoff sim` of the start-up benches on a patched scratch copy), because the supply ramp couples through the drawn wiring into the beta multiplier. The fault stays in signoff/cesloadbuffer.toml as a listed miss in signoff/pending. The new fault tests/faults/bias_clamp_gate.patch takes XM10's gate from pd_b, so nbias is clamped in normal mode, and fails bias_startup at every corner in signoff/bias.toml. The injector is kept, because the zero-current state is still a solution at DC.
 
 ### Peak after the dip into 0.1 nF with the bias block drawn
-With the bias block extracted, the peak of out above inp after the start-up bench's dip to 1.2 V (1 us edges) into 0.1 nF with light_load high rose from 14.4 to 43.1 mV at ss_cold and from 32.3 to 46.9 mV at ff_cold, against 40 mV (row ramp_overshoot_light, the CI run at 39f311a, the first with the three blocks extracted). In the normal range it rose to 26.2 mV at ss_cold and 22.6 mV at ff_cold, within the limit. With attempt 1 below kept, the CI run at 3b8c377 gives 28.6 and 46.8 mV in the light range and 14.9 and 22.3 mV in the normal range. The hold is set by the loss detector, which compares the ready chain's copy current (XM44) with a twelfth of a pbias unit (XM43) on the node lost, and lost then has to rise to about 0.7 V through its own capacitance on a difference of a fraction of a microampere. The schematic gives lost only its junctions and gates. The drawing first ran it along both channels across 160 um of the block, 54 fF of wiring, and the latch was set 0.3 us later at ss_cold and about 0.1 us later at ff_cold, after the supply had reached 1.2 V. Scratch runs of the dip with the run's own netlists, with out and the bias nodes written out, gave these attempts:
+With the bias block extracted, the peak of out above inp after the start-up bench's dip to 1.2 V (1 us edges) into 0.1 nF with light_load high rose from 14.4 to 43.1 mV at ss_cold and from 32.3 to 46.9 mV at ff_cold, against 40 mV (row ramp_overshoot_light, the CI run at 39f311a, the first with the three blocks extracted). In the normal range it rose to 26.2 mV at ss_cold and 22.6 mV at ff_cold, within the limit. With attempt 1 below kept, the CI run at 3b8c377 gives 28.6 and 46.8 mV in the light range and 14.9 and 22.3 mV in the normal range. The hold is set by the loss detector, which compares the ready chain's copy current (XM44) with a twelfth of a pbias unit (XM43) on the node lost, and lost then has to rise to about 0.9 V, where the latch flips in the scratch runs below, through its own capacitance on a difference of a fraction of a microampere. The schematic gives lost only its junctions and gates. The drawing first ran it along both channels across 160 um of the block, 54 fF of wiring, and the latch was set 0.3 us later at ss_cold and about 0.1 us later at ff_cold, after the supply had reached 1.2 V. Scratch runs of the dip with the run's own netlists, with out and the bias nodes written out, gave these attempts:
 1. XM43 and XM44 moved beside XM45 and XM46 at the ends of the latch's groups, so lost has 25 fF of wiring: 28.6 mV at ss_cold, 46.8 mV at ff_cold. This drawing is kept.
 2. XM43 and XM44 twice as wide, which keeps the level and doubles the current: 46.9 mV at ff_cold.
 3. XM45 two and four times as wide, so hold_b falls at a lower voltage of lost: 46.9 mV at ff_cold.
 4. XM43's length from 3 to 2.5 um and to 2 um, which raises the loss level: 46.7 and 39.4 mV. At L 2 the loss level lies above the ready detector's re-engage level, so lost, not ready_b, would set the re-engage supply, and the peak still sits on the edge described below, so this was not taken.
 
-The peak at ff_cold lies on an edge. If the latch is set before the supply reaches 1.2 V, out peaks at 33 to 37 mV, and if after, at about 46 mV. With lost's wiring removed from the extracted netlist the peak is 37.1 mV, with 15% of it 41.8 mV and with half of it 46.5 mV, so lost would need less than about 3 fF of wiring, which four devices in two tap rings cannot give. ramp_overshoot_light therefore stands in signoff/pending with 46.9 mV at ff_cold. The normal range and every other row of the ramps stay within their limits. A loss detector with a faster comparison (a larger current difference once the copy falls, at the same level) is the open design step.
+The peak at ff_cold lies on an edge. If the latch is set before the supply reaches 1.2 V, out peaks at 33 to 37 mV, and if after, at about 46 mV. With lost's wiring removed from the extracted netlist the peak is 37.1 mV, with 15% of it (3.8 fF) 41.8 mV and with half of it 46.5 mV, so lost would need well under 3.8 fF of wiring, which four devices in two tap rings cannot give. ramp_overshoot_light therefore stands in signoff/pending with 46.9 mV at ff_cold. The normal range and every other row of the ramps stay within their limits. A loss detector with a faster comparison (a larger current difference once the copy falls, at the same level) is the open design step.
 
 ### Cuts lost to rounding in the layout script
 When the core's drawing was split into cells placed by a shift, some groups came out with more contacts than the flat drawing had. The cut arrays counted their rows by a floor division of floating-point sizes, so a region sized for exactly n cuts, such as the licon column of a stripe, gave n - 1 at some coordinates and n at others. The flat drawing had lost 283 licons and 8 vias in this way, for example in M3's stripes. The count now allows for rounding, and coordinates snap halves upward, so a group draws the same wherever it is placed. With both changes made to a copy of the flat script as well, the restructured script wrote the same shapes on every layer. Against the drawing before the change, the extraction's devices were identical and every coupling capacitance agreed within 0.25 fF, and both DRC decks and the match passed.
