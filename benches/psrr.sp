@@ -2,11 +2,11 @@
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cells/cesloadbuffer.spice
 .include ../build/tm_ctrl_gates.spice
-.param vdd=1.8 light_load=0
+.param vdd=1.8 vcm=0.4 light_load=0
 
 * supply ripple and a quiet input
 vdd vdd 0 dc {vdd} ac 1
-vin vin 0 0.4
+vin vin 0 {vcm}
 rin vin inp 50
 
 .include idle_pins.inc

@@ -66,6 +66,8 @@ RUNS = [
     Run("core", "stability", {"cload": ["1n", "1.3n"], "vcm": ["0.2", "0.6"]},
         [Check("pm", {"cload": "1.3n"}), Check("gain_margin", {"cload": "1.3n"}), Check("ugb", {"cload": "1n"})]),
     Run("core", "offset", {"vcm": ["0.2", "0.6"]}, [Check("offset_systematic")], ["--samples", "0"]),
+    Run("core", "noise", {"vcm": ["0.2", "0.6"]}, [Check("noise"), Check("noise_integrated")]),
+    Run("core", "psrr", {"vcm": ["0.2", "0.6"]}, [Check("psrr")]),
     Run("testmode", "iddq", {"temp": ["125"]}, [Check("iddq")]),
     Run("testmode", "function", {}, [Check("tester_current")]),
     Run("cesloadbuffer", "current", {}, [Check("supply_current_corners")], extracted=True),
@@ -372,7 +374,9 @@ def report_text(verdicts, outcomes, wall_seconds, corners=CROSSINGS, run="an unn
         "## Runs",
         "",
         "The iddq bench is run at 125 C, as its row requires, with the process, supply and passives of the "
-        "crossing. The offset bench runs without mismatch. The current bench reads the supply current of the "
+        "crossing. The offset bench runs without mismatch. The noise and supply-rejection benches run with the "
+        "input at both ends of its range, where their rows of the specification, read at 0.4 V in sign-off, "
+        "are judged. The current bench reads the supply current of the "
         "whole IP in normal mode with the input at 0.4 V. The specification limits it at typical alone, so "
         "its row here is the project's stretch row at every corner. Each run's output is kept in the log "
         "named below.",

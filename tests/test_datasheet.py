@@ -159,12 +159,12 @@ def test_rows_are_named_for_the_user():
     characteristics = datasheet.characteristics(rows, [])
     assert characteristics[2:] == [
         "| phase margin, 0.7 to 1.3 nF | 63.5 | 64.7 | 64.7 | deg | at least 45 | extracted |",
-        "| supply rejection at 10 kHz (not guaranteed) | 71.9 | 76.1 | 76.1 | dB | at least 60 | extracted |",
+        "| supply rejection at 10 kHz, input at 0.4 V (not guaranteed) | 71.9 | 76.1 | 76.1 | dB | at least 60 | extracted |",
         "| overshoot of either step, 0.7 to 1.3 nF (design target) | 6.87 | 6.87 | 7.36 | % | at most 10 | extracted |",
     ]
     assert datasheet.worst_table(rows)[2:] == [
         "| phase margin, 0.7 to 1.3 nF | at least 45 | 63.5 | deg | ss_hot cload=1.3n vcm=0.6 | extracted |",
-        "| supply rejection at 10 kHz (not guaranteed) | at least 60 | 71.9 | dB | ss_cold | extracted |",
+        "| supply rejection at 10 kHz, input at 0.4 V (not guaranteed) | at least 60 | 71.9 | dB | ss_cold | extracted |",
         "| overshoot of either step, 0.7 to 1.3 nF (design target) | at most 10 | 7.36 | % | ff_cold cload=1.3n "
         "| extracted |",
         "| supply current, normal mode, every characterised corner (not guaranteed) | at most 1.2 | 1.08 | mA "
