@@ -21,7 +21,7 @@ def input_pair():
             for k, unit in enumerate(order):
                 left, right = k == 0, k == 3
                 gates = ["ns"] * left + [gate[unit]] * 30 + ["ns"] * right
-                row = Mos(x, y, width, 0.25, gates, "p", gside)
+                row = Mos(x, y, width, 0.28, gates, "p", gside)
                 last = len(gates)
                 for i, c in enumerate(row.sd):
                     source = (i - left) % 2 == 0 or i in (0, last)
@@ -276,25 +276,25 @@ pair = input_pair().place(5.0, 7.0)
 mirror = stage1_mirror().place(2.0, 120.6)
 tail = tail_and_sink().place(5.0, 150.0)
 hold = hold_gate().place(80.0, 161.0)
-gain = gain_stage().place(113.0, 4.0)
-load = dfc_load().place(120.0, 75.0)
-held = precharge().place(114.0, 43.4)
-cm2 = capacitor("cm2", 78.0, 128.0).place(108.0, 60.0)
-c41 = capacitor("c41", 44.0, 44.0).place(140.0, 2.0)
-ff = feedforward().place(195.41, 19.175)
+gain = gain_stage().place(117.0, 4.0)
+load = dfc_load().place(124.0, 75.0)
+held = precharge().place(118.0, 43.4)
+cm2 = capacitor("cm2", 78.0, 128.0).place(112.0, 60.0)
+c41 = capacitor("c41", 44.0, 44.0).place(144.0, 2.0)
+ff = feedforward().place(199.41, 19.175)
 mh = out_hold().place(ff.x, 62.0).mh
-m3 = output_device().place(200.0, 135.0).m3
-cm1 = cm1_array().place(188.0, 2.0)
-switch = cm1_switch().place(224.0, 134.0)
+m3 = output_device().place(204.0, 135.0).m3
+cm1 = cm1_array().place(192.0, 2.0)
+switch = cm1_switch().place(228.0, 134.0)
 m13, m24, m16, m17 = tail.m13, tail.m24, hold.m16, hold.m17
 m21, mf = ff.m21, ff.rows
 
 # Tracks of the routes between the groups
 # The left strip holds the vdd riser and the quiet rail's riser, and the port buses start at its edge.
-X = {"vdd": -3.75, "quiet": -2.0, "edge": 0.6, "inp": 1.2, "inn": 2.4, "sink": 50.7, "tail": 98.5, "bias_ok_b": 101.5,
-     "bias_ok": 103.0, "v1": 106.5, "nm": 107.7, "d4": 110.0, "m26": 142.6, "g42": 150.0, "v2": 161.0, "m21": 176.0,
-     "pad": 177.0, "feed": 183.0, "pin": 185.0, "return": 190.5, "out": cm1.gap["column"],
-     "v1_mf": cm1.gap["column"] + 4.0, "light_load": switch.x - 4.5, "switch_vss": 189.0}
+X = {"vdd": -3.75, "quiet": -2.0, "edge": 0.6, "inp": 1.2, "inn": 2.4, "sink": 50.7, "tail": 102.5, "bias_ok_b": 105.5,
+     "bias_ok": 107.0, "v1": 110.5, "nm": 111.7, "d4": 114.0, "m26": 146.6, "g42": 154.0, "v2": 165.0, "m21": 180.0,
+     "pad": 181.0, "feed": 187.0, "pin": 189.0, "return": 194.5, "out": cm1.gap["column"],
+     "v1_mf": cm1.gap["column"] + 4.0, "light_load": switch.x - 4.5, "switch_vss": 193.0}
 Y = {"m21": -3.0, "vss": -2.0, "return": -1.0, "vdd_low": -1.0, "quiet": 66.0, "vdd": 194.5, "edge": cm1.cm1b.y2, "m3_vdd": 190.0}
 
 # Run the pair's and the mirror's buses from the left edge to their straps
