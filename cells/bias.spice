@@ -40,7 +40,7 @@ XM10 nbias pd vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=
 * branches run about 0.3 V of supply earlier than that, so their currents
 * alone cannot tell.
 XM11 rtail pbias vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ half a pbias unit, 2.5 uA at the tail's density
-XM12 rpair nbias rtail vdd sky130_fd_pr__pfet_01v8 W=400 L=0.28 nf=8 ad=58 as=65.25 pd=408.64 ps=459.72 $ input copy at the pair's length and near its density (6.3 against 7.5 nA/um), bulk at vdd; its gate at nbias (0.63 to 0.70 V) stands for the highest input
+XM12 rpair nbias rtail vdd sky130_fd_pr__pfet_01v8 W=400 L=0.27 nf=8 ad=58 as=65.25 pd=408.64 ps=459.72 $ input copy at the pair's length and near its density (6.3 against 7.5 nA/um), bulk at vdd; its gate at nbias (0.63 to 0.70 V) stands for the highest input
 XM25 rpair vdd rswitch vss sky130_fd_pr__nfet_01v8 W=1 L=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of the core's v1 switch at 5.6 times its density, so the copy's current also waits for the supply that closes that switch
 XM13 rswitch rswitch vss vss sky130_fd_pr__nfet_01v8 W=5 L=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ nbias unit as the mirror's diode, so the switch copy's source sits near v1
 XM14 ready_b rswitch vss vss sky130_fd_pr__nfet_01v8 W=5 L=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 2.5 uA out of ready_b once the copy carries its current

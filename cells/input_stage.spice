@@ -3,14 +3,14 @@
 
 * PMOS pair, bulk at vdd
 * Each side is four 30-finger devices, placed as a 2 x 4 common-centroid array.
-XM11A ns inp v1 vdd sky130_fd_pr__pfet_01v8 W=1500 L=0.28 nf=30 ad=217.5 as=232 pd=1508.7 ps=1609.28 $ W*L 1680 um2 a side for flicker noise, deep weak inversion at 45 uA
-XM11B ns inp v1 vdd sky130_fd_pr__pfet_01v8 W=1500 L=0.28 nf=30 ad=217.5 as=232 pd=1508.7 ps=1609.28
-XM11C ns inp v1 vdd sky130_fd_pr__pfet_01v8 W=1500 L=0.28 nf=30 ad=217.5 as=232 pd=1508.7 ps=1609.28
-XM11D ns inp v1 vdd sky130_fd_pr__pfet_01v8 W=1500 L=0.28 nf=30 ad=217.5 as=232 pd=1508.7 ps=1609.28
-XM12A ns inn nm vdd sky130_fd_pr__pfet_01v8 W=1500 L=0.28 nf=30 ad=217.5 as=232 pd=1508.7 ps=1609.28 $ L 0.28 keeps each device 0.09 V above saturation at 0.2 V input, ff, 1.62 V, 125 C, and the tail 0.06 V at 0.6 V input, ss, 1.62 V, -40 C
-XM12B ns inn nm vdd sky130_fd_pr__pfet_01v8 W=1500 L=0.28 nf=30 ad=217.5 as=232 pd=1508.7 ps=1609.28
-XM12C ns inn nm vdd sky130_fd_pr__pfet_01v8 W=1500 L=0.28 nf=30 ad=217.5 as=232 pd=1508.7 ps=1609.28
-XM12D ns inn nm vdd sky130_fd_pr__pfet_01v8 W=1500 L=0.28 nf=30 ad=217.5 as=232 pd=1508.7 ps=1609.28
+XM11A ns inp v1 vdd sky130_fd_pr__pfet_01v8 W=1500 L=0.27 nf=30 ad=217.5 as=232 pd=1508.7 ps=1609.28 $ W*L 1620 um2 a side for flicker noise, deep weak inversion at 45 uA
+XM11B ns inp v1 vdd sky130_fd_pr__pfet_01v8 W=1500 L=0.27 nf=30 ad=217.5 as=232 pd=1508.7 ps=1609.28
+XM11C ns inp v1 vdd sky130_fd_pr__pfet_01v8 W=1500 L=0.27 nf=30 ad=217.5 as=232 pd=1508.7 ps=1609.28
+XM11D ns inp v1 vdd sky130_fd_pr__pfet_01v8 W=1500 L=0.27 nf=30 ad=217.5 as=232 pd=1508.7 ps=1609.28
+XM12A ns inn nm vdd sky130_fd_pr__pfet_01v8 W=1500 L=0.27 nf=30 ad=217.5 as=232 pd=1508.7 ps=1609.28 $ L 0.27 keeps each device 0.08 V above saturation at 0.2 V input, ff, 1.62 V, 125 C, and the tail 0.06 V at 0.6 V input, ss, 1.62 V, -40 C
+XM12B ns inn nm vdd sky130_fd_pr__pfet_01v8 W=1500 L=0.27 nf=30 ad=217.5 as=232 pd=1508.7 ps=1609.28
+XM12C ns inn nm vdd sky130_fd_pr__pfet_01v8 W=1500 L=0.27 nf=30 ad=217.5 as=232 pd=1508.7 ps=1609.28
+XM12D ns inn nm vdd sky130_fd_pr__pfet_01v8 W=1500 L=0.27 nf=30 ad=217.5 as=232 pd=1508.7 ps=1609.28
 
 * tail
 XM13 ns pbias vdd vdd sky130_fd_pr__pfet_01v8 W=360 L=1 nf=18 ad=52.2 as=58 pd=365.22 ps=405.8 $ eighteen bias units, 90 uA, three times the plan's, to lower the pair's thermal noise; L 1 holds vdd off in power-down

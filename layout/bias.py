@@ -260,7 +260,7 @@ def mirror_high():
 def copy_column():
     group = Group("copy")
     with group:
-        m12 = group.m12 = transistor("p", 1.41, 50.0, 0.28, "nbias", "rpair", "rtail", 8, base=LOW, channel=B)
+        m12 = group.m12 = transistor("p", 1.41, 50.0, 0.27, "nbias", "rpair", "rtail", 8, base=LOW, channel=B)
         ring_tie = tie(m12.x - 1.205, m12.w + 1.305)
         m1v(ring_tie.cx, ring_tie.cy, TOP - 1.5 - LOW)
         via1(ring_tie.cx - 0.3, TOP - 1.9 - LOW, ring_tie.cx + 0.3, TOP - 1.1 - LOW)

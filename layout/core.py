@@ -21,7 +21,7 @@ def input_pair():
             for k, unit in enumerate(order):
                 left, right = k == 0, k == 3
                 gates = ["ns"] * left + [gate[unit]] * 30 + ["ns"] * right
-                row = Mos(x, y, width, 0.28, gates, "p", gside)
+                row = Mos(x, y, width, 0.27, gates, "p", gside)
                 last = len(gates)
                 for i, c in enumerate(row.sd):
                     source = (i - left) % 2 == 0 or i in (0, last)
