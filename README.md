@@ -94,7 +94,7 @@ The table below is written by `make datasheet` (cesloadbuffer/datasheet.py) from
 | controller slack, fast corner, 5% derate | at least 0 | 0.117 | ns | tt | routed controller |
 <!-- results end -->
 
-The drawn core is 389.0 x 205.5 um (core.area_um2 = 79,940), the bias block 267.4 x 86.5 um (bias.area_um2 = 23,131) and the test-mode block 26.3 x 27.2 um (testmode.area_um2 = 715). Each passes KLayout's DRC deck, Magic's full rules and the layout-versus-schematic match. doc/design_notes.md gives the figures at each corner against the design budgets, the sizing, the layouts and an RC extraction of the core, and doc/crossings.md the crossings of the ranges.
+The drawn core is 393.0 x 205.5 um (core.area_um2 = 80,762), the bias block 267.6 x 86.5 um (bias.area_um2 = 23,145) and the test-mode block 26.3 x 27.2 um (testmode.area_um2 = 715). Each passes KLayout's DRC deck, Magic's full rules and the layout-versus-schematic match. doc/design_notes.md gives the figures at each corner against the design budgets, the sizing, the layouts and an RC extraction of the core, and doc/crossings.md the crossings of the ranges.
 
 ![Drawn core](doc/plots/core_layout.png)
 ![Drawn bias block](doc/plots/bias_layout.png)

@@ -17,89 +17,88 @@ The locked corners pair slow transistors with high resistors and capacitors and 
 
 | Crossing | Block | Bench | Row | Source | Limit | Worst | Unit | Where | Result |
 |---|---|---|---|---|---|---|---|---|---|
-| ss_cold_rc_low | bias | startup | startup | specification | at most 20 | 1.396 | us | - | pass |
-| ss_cold_rc_low | bias | startup | ramp_overshoot | project | at most 40 | 4.867 | mV | - | pass |
-| ss_cold_rc_low | core | stability | pm | specification | at least 45 | 63.73 | deg | cload=1.3n vcm=0.2 | pass |
-| ss_cold_rc_low | core | stability | gain_margin | specification | at least 10 | 16.86 | dB | cload=1.3n vcm=0.2 | pass |
-| ss_cold_rc_low | core | stability | ugb | specification | at least 1e+06 | 1.92e+06 | Hz | cload=1n vcm=0.6 | pass |
-| ss_cold_rc_low | core | offset | offset_systematic | project | -0.5 to 0.5 | 0.2568 | mV | vcm=0.6 | pass |
-| ss_cold_rc_low | core | noise | noise | specification | at most 20 | 15.34 | nV/rtHz | vcm=0.6 | pass |
-| ss_cold_rc_low | core | noise | noise_integrated | specification | at most 15 | 4.41 | uVrms | vcm=0.6 | pass |
-| ss_cold_rc_low | core | psrr | psrr | specification | at least 60 | 56.46 | dB | vcm=0.6 | over (stretch) |
-| ss_cold_rc_low | testmode | iddq | iddq | specification | at most 5 | 0.07565 | uA | temp=125 | pass |
+| ss_cold_rc_low | bias | startup | startup | specification | at most 20 | 1.431 | us | - | pass |
+| ss_cold_rc_low | bias | startup | ramp_overshoot | project | at most 40 | 4.968 | mV | - | pass |
+| ss_cold_rc_low | core | stability | pm | specification | at least 45 | 63.65 | deg | cload=1.3n vcm=0.2 | pass |
+| ss_cold_rc_low | core | stability | gain_margin | specification | at least 10 | 16.76 | dB | cload=1.3n vcm=0.2 | pass |
+| ss_cold_rc_low | core | stability | ugb | specification | at least 1e+06 | 1.923e+06 | Hz | cload=1n vcm=0.6 | pass |
+| ss_cold_rc_low | core | offset | offset_systematic | project | -0.5 to 0.5 | 0.2602 | mV | vcm=0.6 | pass |
+| ss_cold_rc_low | core | noise | noise | specification | at most 20 | 15.43 | nV/rtHz | vcm=0.6 | pass |
+| ss_cold_rc_low | core | noise | noise_integrated | specification | at most 15 | 4.432 | uVrms | vcm=0.6 | pass |
+| ss_cold_rc_low | core | psrr | psrr | specification | at least 60 | 60.15 | dB | vcm=0.6 | pass |
+| ss_cold_rc_low | testmode | iddq | iddq | specification | at most 5 | 0.07575 | uA | temp=125 | pass |
 | ss_cold_rc_low | testmode | function | tester_current | project | 3 to 8 | 4.908 | uA | - | pass |
 | ss_cold_rc_low | cesloadbuffer | current | supply_current_corners | project | at most 1.2 | 1.031 | mA | - | pass |
-| ff_hot_1v62 | bias | startup | startup | specification | at most 20 | 0.1363 | us | - | pass |
-| ff_hot_1v62 | bias | startup | ramp_overshoot | project | at most 40 | 4.441 | mV | - | pass |
-| ff_hot_1v62 | core | stability | pm | specification | at least 45 | 61.4 | deg | cload=1.3n vcm=0.6 | pass |
-| ff_hot_1v62 | core | stability | gain_margin | specification | at least 10 | 16.64 | dB | cload=1.3n vcm=0.2 | pass |
-| ff_hot_1v62 | core | stability | ugb | specification | at least 1e+06 | 1.803e+06 | Hz | cload=1n vcm=0.2 | pass |
-| ff_hot_1v62 | core | offset | offset_systematic | project | -0.5 to 0.5 | -0.6364 | mV | vcm=0.2 | FAIL |
-| ff_hot_1v62 | core | noise | noise | specification | at most 20 | 16.34 | nV/rtHz | vcm=0.2 | pass |
-| ff_hot_1v62 | core | noise | noise_integrated | specification | at most 15 | 4.815 | uVrms | vcm=0.2 | pass |
-| ff_hot_1v62 | core | psrr | psrr | specification | at least 60 | 74.72 | dB | vcm=0.2 | pass |
-| ff_hot_1v62 | testmode | iddq | iddq | specification | at most 5 | 0.09825 | uA | temp=125 | pass |
+| ff_hot_1v62 | bias | startup | startup | specification | at most 20 | 0.1468 | us | - | pass |
+| ff_hot_1v62 | bias | startup | ramp_overshoot | project | at most 40 | 4.315 | mV | - | pass |
+| ff_hot_1v62 | core | stability | pm | specification | at least 45 | 61.31 | deg | cload=1.3n vcm=0.6 | pass |
+| ff_hot_1v62 | core | stability | gain_margin | specification | at least 10 | 16.77 | dB | cload=1.3n vcm=0.2 | pass |
+| ff_hot_1v62 | core | stability | ugb | specification | at least 1e+06 | 1.79e+06 | Hz | cload=1n vcm=0.2 | pass |
+| ff_hot_1v62 | core | offset | offset_systematic | project | -0.5 to 0.5 | -0.7177 | mV | vcm=0.2 | FAIL |
+| ff_hot_1v62 | core | noise | noise | specification | at most 20 | 16.96 | nV/rtHz | vcm=0.2 | pass |
+| ff_hot_1v62 | core | noise | noise_integrated | specification | at most 15 | 4.973 | uVrms | vcm=0.2 | pass |
+| ff_hot_1v62 | core | psrr | psrr | specification | at least 60 | 71.71 | dB | vcm=0.2 | pass |
+| ff_hot_1v62 | testmode | iddq | iddq | specification | at most 5 | 0.09838 | uA | temp=125 | pass |
 | ff_hot_1v62 | testmode | function | tester_current | project | 3 to 8 | 5.75 | uA | - | pass |
 | ff_hot_1v62 | cesloadbuffer | current | supply_current_corners | project | at most 1.2 | 1.22 | mA | - | over (stretch) |
-| ff_hot_1v62_rc_low | bias | startup | startup | specification | at most 20 | 0.08854 | us | - | pass |
-| ff_hot_1v62_rc_low | bias | startup | ramp_overshoot | project | at most 40 | 11.47 | mV | - | pass |
-| ff_hot_1v62_rc_low | core | stability | pm | specification | at least 45 | 57.14 | deg | cload=1.3n vcm=0.6 | pass |
-| ff_hot_1v62_rc_low | core | stability | gain_margin | specification | at least 10 | 15.49 | dB | cload=1.3n vcm=0.2 | pass |
-| ff_hot_1v62_rc_low | core | stability | ugb | specification | at least 1e+06 | 2.314e+06 | Hz | cload=1n vcm=0.2 | pass |
-| ff_hot_1v62_rc_low | core | offset | offset_systematic | project | -0.5 to 0.5 | -0.9182 | mV | vcm=0.2 | FAIL |
-| ff_hot_1v62_rc_low | core | noise | noise | specification | at most 20 | 15.97 | nV/rtHz | vcm=0.2 | pass |
-| ff_hot_1v62_rc_low | core | noise | noise_integrated | specification | at most 15 | 4.604 | uVrms | vcm=0.2 | pass |
-| ff_hot_1v62_rc_low | core | psrr | psrr | specification | at least 60 | 67.42 | dB | vcm=0.2 | pass |
-| ff_hot_1v62_rc_low | testmode | iddq | iddq | specification | at most 5 | 0.08869 | uA | temp=125 | pass |
+| ff_hot_1v62_rc_low | bias | startup | startup | specification | at most 20 | 0.09645 | us | - | pass |
+| ff_hot_1v62_rc_low | bias | startup | ramp_overshoot | project | at most 40 | 9.019 | mV | - | pass |
+| ff_hot_1v62_rc_low | core | stability | pm | specification | at least 45 | 57.36 | deg | cload=1.3n vcm=0.6 | pass |
+| ff_hot_1v62_rc_low | core | stability | gain_margin | specification | at least 10 | 15.68 | dB | cload=1.3n vcm=0.2 | pass |
+| ff_hot_1v62_rc_low | core | stability | ugb | specification | at least 1e+06 | 2.292e+06 | Hz | cload=1n vcm=0.2 | pass |
+| ff_hot_1v62_rc_low | core | offset | offset_systematic | project | -0.5 to 0.5 | -1.043 | mV | vcm=0.2 | FAIL |
+| ff_hot_1v62_rc_low | core | noise | noise | specification | at most 20 | 16.75 | nV/rtHz | vcm=0.2 | pass |
+| ff_hot_1v62_rc_low | core | noise | noise_integrated | specification | at most 15 | 4.805 | uVrms | vcm=0.2 | pass |
+| ff_hot_1v62_rc_low | core | psrr | psrr | specification | at least 60 | 64.31 | dB | vcm=0.2 | pass |
+| ff_hot_1v62_rc_low | testmode | iddq | iddq | specification | at most 5 | 0.08881 | uA | temp=125 | pass |
 | ff_hot_1v62_rc_low | testmode | function | tester_current | project | 3 to 8 | 6.878 | uA | - | pass |
 | ff_hot_1v62_rc_low | cesloadbuffer | current | supply_current_corners | project | at most 1.2 | 1.454 | mA | - | over (stretch) |
-| ss_hot_rc_low | bias | startup | startup | specification | at most 20 | 0.1518 | us | - | pass |
-| ss_hot_rc_low | bias | startup | ramp_overshoot | project | at most 40 | 12.09 | mV | - | pass |
-| ss_hot_rc_low | core | stability | pm | specification | at least 45 | 56.93 | deg | cload=1.3n vcm=0.6 | pass |
-| ss_hot_rc_low | core | stability | gain_margin | specification | at least 10 | 15.43 | dB | cload=1.3n vcm=0.2 | pass |
-| ss_hot_rc_low | core | stability | ugb | specification | at least 1e+06 | 2.4e+06 | Hz | cload=1n vcm=0.2 | pass |
-| ss_hot_rc_low | core | offset | offset_systematic | project | -0.5 to 0.5 | -0.6416 | mV | vcm=0.2 | FAIL |
-| ss_hot_rc_low | core | noise | noise | specification | at most 20 | 15.21 | nV/rtHz | vcm=0.2 | pass |
-| ss_hot_rc_low | core | noise | noise_integrated | specification | at most 15 | 4.403 | uVrms | vcm=0.2 | pass |
-| ss_hot_rc_low | core | psrr | psrr | specification | at least 60 | 73.29 | dB | vcm=0.6 | pass |
-| ss_hot_rc_low | testmode | iddq | iddq | specification | at most 5 | 0.07565 | uA | temp=125 | pass |
+| ss_hot_rc_low | bias | startup | startup | specification | at most 20 | 0.1622 | us | - | pass |
+| ss_hot_rc_low | bias | startup | ramp_overshoot | project | at most 40 | 10.55 | mV | - | pass |
+| ss_hot_rc_low | core | stability | pm | specification | at least 45 | 57.12 | deg | cload=1.3n vcm=0.6 | pass |
+| ss_hot_rc_low | core | stability | gain_margin | specification | at least 10 | 15.53 | dB | cload=1.3n vcm=0.2 | pass |
+| ss_hot_rc_low | core | stability | ugb | specification | at least 1e+06 | 2.389e+06 | Hz | cload=1n vcm=0.2 | pass |
+| ss_hot_rc_low | core | offset | offset_systematic | project | -0.5 to 0.5 | -0.6938 | mV | vcm=0.2 | FAIL |
+| ss_hot_rc_low | core | noise | noise | specification | at most 20 | 15.6 | nV/rtHz | vcm=0.2 | pass |
+| ss_hot_rc_low | core | noise | noise_integrated | specification | at most 15 | 4.5 | uVrms | vcm=0.2 | pass |
+| ss_hot_rc_low | core | psrr | psrr | specification | at least 60 | 71.12 | dB | vcm=0.2 | pass |
+| ss_hot_rc_low | testmode | iddq | iddq | specification | at most 5 | 0.07575 | uA | temp=125 | pass |
 | ss_hot_rc_low | testmode | function | tester_current | project | 3 to 8 | 7.14 | uA | - | pass |
 | ss_hot_rc_low | cesloadbuffer | current | supply_current_corners | project | at most 1.2 | 1.502 | mA | - | over (stretch) |
-| ff_cold_rc_high | bias | startup | startup | specification | at most 20 | 0.5123 | us | - | pass |
-| ff_cold_rc_high | bias | startup | ramp_overshoot | project | at most 40 | 3.034 | mV | - | pass |
-| ff_cold_rc_high | core | stability | pm | specification | at least 45 | 69.7 | deg | cload=1.3n vcm=0.6 | pass |
-| ff_cold_rc_high | core | stability | gain_margin | specification | at least 10 | 18.8 | dB | cload=1.3n vcm=0.2 | pass |
-| ff_cold_rc_high | core | stability | ugb | specification | at least 1e+06 | 1.227e+06 | Hz | cload=1n vcm=0.6 | pass |
-| ff_cold_rc_high | core | offset | offset_systematic | project | -0.5 to 0.5 | 0.1893 | mV | vcm=0.2 | pass |
-| ff_cold_rc_high | core | noise | noise | specification | at most 20 | 16.73 | nV/rtHz | vcm=0.2 | pass |
-| ff_cold_rc_high | core | noise | noise_integrated | specification | at most 15 | 5.032 | uVrms | vcm=0.6 | pass |
-| ff_cold_rc_high | core | psrr | psrr | specification | at least 60 | 76.43 | dB | vcm=0.6 | pass |
+| ff_cold_rc_high | bias | startup | startup | specification | at most 20 | 0.5232 | us | - | pass |
+| ff_cold_rc_high | bias | startup | ramp_overshoot | project | at most 40 | 3.317 | mV | - | pass |
+| ff_cold_rc_high | core | stability | pm | specification | at least 45 | 69.67 | deg | cload=1.3n vcm=0.6 | pass |
+| ff_cold_rc_high | core | stability | gain_margin | specification | at least 10 | 19.18 | dB | cload=1.3n vcm=0.2 | pass |
+| ff_cold_rc_high | core | stability | ugb | specification | at least 1e+06 | 1.225e+06 | Hz | cload=1n vcm=0.6 | pass |
+| ff_cold_rc_high | core | offset | offset_systematic | project | -0.5 to 0.5 | 0.2082 | mV | vcm=0.2 | pass |
+| ff_cold_rc_high | core | noise | noise | specification | at most 20 | 17.08 | nV/rtHz | vcm=0.2 | pass |
+| ff_cold_rc_high | core | noise | noise_integrated | specification | at most 15 | 5.076 | uVrms | vcm=0.2 | pass |
+| ff_cold_rc_high | core | psrr | psrr | specification | at least 60 | 76.55 | dB | vcm=0.6 | pass |
 | ff_cold_rc_high | testmode | iddq | iddq | specification | at most 5 | 0.11 | uA | temp=125 | pass |
 | ff_cold_rc_high | testmode | function | tester_current | project | 3 to 8 | 3.676 | uA | - | pass |
 | ff_cold_rc_high | cesloadbuffer | current | supply_current_corners | project | at most 1.2 | 0.7767 | mA | - | pass |
 | ff_hot_rc_low | bias | startup | startup | specification | at most 20 | 0 | us | - | pass |
-| ff_hot_rc_low | bias | startup | ramp_overshoot | project | at most 40 | 9.542 | mV | - | pass |
-| ff_hot_rc_low | core | stability | pm | specification | at least 45 | 56.51 | deg | cload=1.3n vcm=0.6 | pass |
-| ff_hot_rc_low | core | stability | gain_margin | specification | at least 10 | 15.23 | dB | cload=1.3n vcm=0.2 | pass |
-| ff_hot_rc_low | core | stability | ugb | specification | at least 1e+06 | 2.435e+06 | Hz | cload=1n vcm=0.2 | pass |
-| ff_hot_rc_low | core | offset | offset_systematic | project | -0.5 to 0.5 | -0.845 | mV | vcm=0.2 | FAIL |
-| ff_hot_rc_low | core | noise | noise | specification | at most 20 | 15.04 | nV/rtHz | vcm=0.2 | pass |
-| ff_hot_rc_low | core | noise | noise_integrated | specification | at most 15 | 4.353 | uVrms | vcm=0.2 | pass |
-| ff_hot_rc_low | core | psrr | psrr | specification | at least 60 | 79.84 | dB | vcm=0.2 | pass |
+| ff_hot_rc_low | bias | startup | ramp_overshoot | project | at most 40 | 8.812 | mV | - | pass |
+| ff_hot_rc_low | core | stability | pm | specification | at least 45 | 56.67 | deg | cload=1.3n vcm=0.6 | pass |
+| ff_hot_rc_low | core | stability | gain_margin | specification | at least 10 | 15.35 | dB | cload=1.3n vcm=0.2 | pass |
+| ff_hot_rc_low | core | stability | ugb | specification | at least 1e+06 | 2.422e+06 | Hz | cload=1n vcm=0.2 | pass |
+| ff_hot_rc_low | core | offset | offset_systematic | project | -0.5 to 0.5 | -0.9421 | mV | vcm=0.2 | FAIL |
+| ff_hot_rc_low | core | noise | noise | specification | at most 20 | 15.59 | nV/rtHz | vcm=0.2 | pass |
+| ff_hot_rc_low | core | noise | noise_integrated | specification | at most 15 | 4.491 | uVrms | vcm=0.2 | pass |
+| ff_hot_rc_low | core | psrr | psrr | specification | at least 60 | 77.93 | dB | vcm=0.2 | pass |
 | ff_hot_rc_low | testmode | iddq | iddq | specification | at most 5 | 0.09305 | uA | temp=125 | pass |
 | ff_hot_rc_low | testmode | function | tester_current | project | 3 to 8 | 7.17 | uA | - | pass |
 | ff_hot_rc_low | cesloadbuffer | current | supply_current_corners | project | at most 1.2 | 1.511 | mA | - | over (stretch) |
 
 ## Failures
 
-- offset_systematic at ff_hot_1v62 (offset): -0.6364 mV against -0.5 to 0.5.
-- offset_systematic at ff_hot_1v62_rc_low (offset): -0.9182 mV against -0.5 to 0.5.
-- offset_systematic at ss_hot_rc_low (offset): -0.6416 mV against -0.5 to 0.5.
-- offset_systematic at ff_hot_rc_low (offset): -0.845 mV against -0.5 to 0.5.
+- offset_systematic at ff_hot_1v62 (offset): -0.7177 mV against -0.5 to 0.5.
+- offset_systematic at ff_hot_1v62_rc_low (offset): -1.043 mV against -0.5 to 0.5.
+- offset_systematic at ss_hot_rc_low (offset): -0.6938 mV against -0.5 to 0.5.
+- offset_systematic at ff_hot_rc_low (offset): -0.9421 mV against -0.5 to 0.5.
 
 These stretch rows are over their limit:
 
-- psrr at ss_cold_rc_low (psrr): 56.46 dB against at least 60.
 - supply_current_corners at ff_hot_1v62 (current): 1.22 mA against at most 1.2.
 - supply_current_corners at ff_hot_1v62_rc_low (current): 1.454 mA against at most 1.2.
 - supply_current_corners at ss_hot_rc_low (current): 1.502 mA against at most 1.2.
@@ -111,53 +110,53 @@ The iddq bench is run at 125 C, as its row requires, with the process, supply an
 
 | Crossing | Bench | Netlist | Points | Status | Time (s) | Log |
 |---|---|---|---|---|---|---|
-| ss_cold_rc_low | startup | schematic | - | 0 | 79 | build/crossings/logs/ss_cold_rc_low.startup.log |
-| ss_cold_rc_low | stability | schematic | cload 1n, 1.3n; vcm 0.2, 0.6 | 0 | 48 | build/crossings/logs/ss_cold_rc_low.stability.log |
-| ss_cold_rc_low | offset | schematic | vcm 0.2, 0.6 | 0 | 24 | build/crossings/logs/ss_cold_rc_low.offset.log |
-| ss_cold_rc_low | noise | schematic | vcm 0.2, 0.6 | 0 | 24 | build/crossings/logs/ss_cold_rc_low.noise.log |
-| ss_cold_rc_low | psrr | schematic | vcm 0.2, 0.6 | 0 | 22 | build/crossings/logs/ss_cold_rc_low.psrr.log |
-| ss_cold_rc_low | iddq | schematic | temp 125 | 0 | 38 | build/crossings/logs/ss_cold_rc_low.iddq.log |
-| ss_cold_rc_low | function | schematic | - | 0 | 20 | build/crossings/logs/ss_cold_rc_low.function.log |
-| ss_cold_rc_low | current | extracted | - | 0 | 126 | build/crossings/logs/ss_cold_rc_low.current.log |
-| ff_hot_1v62 | startup | schematic | - | 0 | 379 | build/crossings/logs/ff_hot_1v62.startup.log |
-| ff_hot_1v62 | stability | schematic | cload 1n, 1.3n; vcm 0.2, 0.6 | 0 | 25 | build/crossings/logs/ff_hot_1v62.stability.log |
-| ff_hot_1v62 | offset | schematic | vcm 0.2, 0.6 | 0 | 17 | build/crossings/logs/ff_hot_1v62.offset.log |
-| ff_hot_1v62 | noise | schematic | vcm 0.2, 0.6 | 0 | 23 | build/crossings/logs/ff_hot_1v62.noise.log |
-| ff_hot_1v62 | psrr | schematic | vcm 0.2, 0.6 | 0 | 14 | build/crossings/logs/ff_hot_1v62.psrr.log |
-| ff_hot_1v62 | iddq | schematic | temp 125 | 0 | 42 | build/crossings/logs/ff_hot_1v62.iddq.log |
-| ff_hot_1v62 | function | schematic | - | 0 | 25 | build/crossings/logs/ff_hot_1v62.function.log |
-| ff_hot_1v62 | current | extracted | - | 0 | 108 | build/crossings/logs/ff_hot_1v62.current.log |
-| ff_hot_1v62_rc_low | startup | schematic | - | 0 | 327 | build/crossings/logs/ff_hot_1v62_rc_low.startup.log |
-| ff_hot_1v62_rc_low | stability | schematic | cload 1n, 1.3n; vcm 0.2, 0.6 | 0 | 37 | build/crossings/logs/ff_hot_1v62_rc_low.stability.log |
-| ff_hot_1v62_rc_low | offset | schematic | vcm 0.2, 0.6 | 0 | 12 | build/crossings/logs/ff_hot_1v62_rc_low.offset.log |
-| ff_hot_1v62_rc_low | noise | schematic | vcm 0.2, 0.6 | 0 | 39 | build/crossings/logs/ff_hot_1v62_rc_low.noise.log |
-| ff_hot_1v62_rc_low | psrr | schematic | vcm 0.2, 0.6 | 0 | 10 | build/crossings/logs/ff_hot_1v62_rc_low.psrr.log |
-| ff_hot_1v62_rc_low | iddq | schematic | temp 125 | 0 | 43 | build/crossings/logs/ff_hot_1v62_rc_low.iddq.log |
+| ss_cold_rc_low | startup | schematic | - | 0 | 135 | build/crossings/logs/ss_cold_rc_low.startup.log |
+| ss_cold_rc_low | stability | schematic | cload 1n, 1.3n; vcm 0.2, 0.6 | 0 | 84 | build/crossings/logs/ss_cold_rc_low.stability.log |
+| ss_cold_rc_low | offset | schematic | vcm 0.2, 0.6 | 0 | 55 | build/crossings/logs/ss_cold_rc_low.offset.log |
+| ss_cold_rc_low | noise | schematic | vcm 0.2, 0.6 | 0 | 50 | build/crossings/logs/ss_cold_rc_low.noise.log |
+| ss_cold_rc_low | psrr | schematic | vcm 0.2, 0.6 | 0 | 50 | build/crossings/logs/ss_cold_rc_low.psrr.log |
+| ss_cold_rc_low | iddq | schematic | temp 125 | 0 | 72 | build/crossings/logs/ss_cold_rc_low.iddq.log |
+| ss_cold_rc_low | function | schematic | - | 0 | 33 | build/crossings/logs/ss_cold_rc_low.function.log |
+| ss_cold_rc_low | current | extracted | - | 0 | 144 | build/crossings/logs/ss_cold_rc_low.current.log |
+| ff_hot_1v62 | startup | schematic | - | 0 | 424 | build/crossings/logs/ff_hot_1v62.startup.log |
+| ff_hot_1v62 | stability | schematic | cload 1n, 1.3n; vcm 0.2, 0.6 | 0 | 52 | build/crossings/logs/ff_hot_1v62.stability.log |
+| ff_hot_1v62 | offset | schematic | vcm 0.2, 0.6 | 0 | 26 | build/crossings/logs/ff_hot_1v62.offset.log |
+| ff_hot_1v62 | noise | schematic | vcm 0.2, 0.6 | 0 | 40 | build/crossings/logs/ff_hot_1v62.noise.log |
+| ff_hot_1v62 | psrr | schematic | vcm 0.2, 0.6 | 0 | 27 | build/crossings/logs/ff_hot_1v62.psrr.log |
+| ff_hot_1v62 | iddq | schematic | temp 125 | 0 | 52 | build/crossings/logs/ff_hot_1v62.iddq.log |
+| ff_hot_1v62 | function | schematic | - | 0 | 33 | build/crossings/logs/ff_hot_1v62.function.log |
+| ff_hot_1v62 | current | extracted | - | 0 | 118 | build/crossings/logs/ff_hot_1v62.current.log |
+| ff_hot_1v62_rc_low | startup | schematic | - | 0 | 450 | build/crossings/logs/ff_hot_1v62_rc_low.startup.log |
+| ff_hot_1v62_rc_low | stability | schematic | cload 1n, 1.3n; vcm 0.2, 0.6 | 0 | 47 | build/crossings/logs/ff_hot_1v62_rc_low.stability.log |
+| ff_hot_1v62_rc_low | offset | schematic | vcm 0.2, 0.6 | 0 | 26 | build/crossings/logs/ff_hot_1v62_rc_low.offset.log |
+| ff_hot_1v62_rc_low | noise | schematic | vcm 0.2, 0.6 | 0 | 37 | build/crossings/logs/ff_hot_1v62_rc_low.noise.log |
+| ff_hot_1v62_rc_low | psrr | schematic | vcm 0.2, 0.6 | 0 | 22 | build/crossings/logs/ff_hot_1v62_rc_low.psrr.log |
+| ff_hot_1v62_rc_low | iddq | schematic | temp 125 | 0 | 56 | build/crossings/logs/ff_hot_1v62_rc_low.iddq.log |
 | ff_hot_1v62_rc_low | function | schematic | - | 0 | 28 | build/crossings/logs/ff_hot_1v62_rc_low.function.log |
-| ff_hot_1v62_rc_low | current | extracted | - | 0 | 95 | build/crossings/logs/ff_hot_1v62_rc_low.current.log |
-| ss_hot_rc_low | startup | schematic | - | 0 | 70 | build/crossings/logs/ss_hot_rc_low.startup.log |
-| ss_hot_rc_low | stability | schematic | cload 1n, 1.3n; vcm 0.2, 0.6 | 0 | 32 | build/crossings/logs/ss_hot_rc_low.stability.log |
-| ss_hot_rc_low | offset | schematic | vcm 0.2, 0.6 | 0 | 23 | build/crossings/logs/ss_hot_rc_low.offset.log |
-| ss_hot_rc_low | noise | schematic | vcm 0.2, 0.6 | 0 | 18 | build/crossings/logs/ss_hot_rc_low.noise.log |
-| ss_hot_rc_low | psrr | schematic | vcm 0.2, 0.6 | 0 | 14 | build/crossings/logs/ss_hot_rc_low.psrr.log |
-| ss_hot_rc_low | iddq | schematic | temp 125 | 0 | 38 | build/crossings/logs/ss_hot_rc_low.iddq.log |
-| ss_hot_rc_low | function | schematic | - | 0 | 21 | build/crossings/logs/ss_hot_rc_low.function.log |
-| ss_hot_rc_low | current | extracted | - | 0 | 78 | build/crossings/logs/ss_hot_rc_low.current.log |
-| ff_cold_rc_high | startup | schematic | - | 0 | 75 | build/crossings/logs/ff_cold_rc_high.startup.log |
-| ff_cold_rc_high | stability | schematic | cload 1n, 1.3n; vcm 0.2, 0.6 | 0 | 46 | build/crossings/logs/ff_cold_rc_high.stability.log |
-| ff_cold_rc_high | offset | schematic | vcm 0.2, 0.6 | 0 | 26 | build/crossings/logs/ff_cold_rc_high.offset.log |
-| ff_cold_rc_high | noise | schematic | vcm 0.2, 0.6 | 0 | 16 | build/crossings/logs/ff_cold_rc_high.noise.log |
-| ff_cold_rc_high | psrr | schematic | vcm 0.2, 0.6 | 0 | 23 | build/crossings/logs/ff_cold_rc_high.psrr.log |
-| ff_cold_rc_high | iddq | schematic | temp 125 | 0 | 29 | build/crossings/logs/ff_cold_rc_high.iddq.log |
-| ff_cold_rc_high | function | schematic | - | 0 | 19 | build/crossings/logs/ff_cold_rc_high.function.log |
-| ff_cold_rc_high | current | extracted | - | 0 | 78 | build/crossings/logs/ff_cold_rc_high.current.log |
-| ff_hot_rc_low | startup | schematic | - | 0 | 248 | build/crossings/logs/ff_hot_rc_low.startup.log |
-| ff_hot_rc_low | stability | schematic | cload 1n, 1.3n; vcm 0.2, 0.6 | 0 | 14 | build/crossings/logs/ff_hot_rc_low.stability.log |
-| ff_hot_rc_low | offset | schematic | vcm 0.2, 0.6 | 0 | 8 | build/crossings/logs/ff_hot_rc_low.offset.log |
-| ff_hot_rc_low | noise | schematic | vcm 0.2, 0.6 | 0 | 20 | build/crossings/logs/ff_hot_rc_low.noise.log |
-| ff_hot_rc_low | psrr | schematic | vcm 0.2, 0.6 | 0 | 7 | build/crossings/logs/ff_hot_rc_low.psrr.log |
-| ff_hot_rc_low | iddq | schematic | temp 125 | 0 | 27 | build/crossings/logs/ff_hot_rc_low.iddq.log |
-| ff_hot_rc_low | function | schematic | - | 0 | 16 | build/crossings/logs/ff_hot_rc_low.function.log |
-| ff_hot_rc_low | current | extracted | - | 0 | 68 | build/crossings/logs/ff_hot_rc_low.current.log |
+| ff_hot_1v62_rc_low | current | extracted | - | 0 | 107 | build/crossings/logs/ff_hot_1v62_rc_low.current.log |
+| ss_hot_rc_low | startup | schematic | - | 0 | 82 | build/crossings/logs/ss_hot_rc_low.startup.log |
+| ss_hot_rc_low | stability | schematic | cload 1n, 1.3n; vcm 0.2, 0.6 | 0 | 60 | build/crossings/logs/ss_hot_rc_low.stability.log |
+| ss_hot_rc_low | offset | schematic | vcm 0.2, 0.6 | 0 | 35 | build/crossings/logs/ss_hot_rc_low.offset.log |
+| ss_hot_rc_low | noise | schematic | vcm 0.2, 0.6 | 0 | 23 | build/crossings/logs/ss_hot_rc_low.noise.log |
+| ss_hot_rc_low | psrr | schematic | vcm 0.2, 0.6 | 0 | 16 | build/crossings/logs/ss_hot_rc_low.psrr.log |
+| ss_hot_rc_low | iddq | schematic | temp 125 | 0 | 37 | build/crossings/logs/ss_hot_rc_low.iddq.log |
+| ss_hot_rc_low | function | schematic | - | 0 | 25 | build/crossings/logs/ss_hot_rc_low.function.log |
+| ss_hot_rc_low | current | extracted | - | 0 | 100 | build/crossings/logs/ss_hot_rc_low.current.log |
+| ff_cold_rc_high | startup | schematic | - | 0 | 102 | build/crossings/logs/ff_cold_rc_high.startup.log |
+| ff_cold_rc_high | stability | schematic | cload 1n, 1.3n; vcm 0.2, 0.6 | 0 | 68 | build/crossings/logs/ff_cold_rc_high.stability.log |
+| ff_cold_rc_high | offset | schematic | vcm 0.2, 0.6 | 0 | 41 | build/crossings/logs/ff_cold_rc_high.offset.log |
+| ff_cold_rc_high | noise | schematic | vcm 0.2, 0.6 | 0 | 33 | build/crossings/logs/ff_cold_rc_high.noise.log |
+| ff_cold_rc_high | psrr | schematic | vcm 0.2, 0.6 | 0 | 37 | build/crossings/logs/ff_cold_rc_high.psrr.log |
+| ff_cold_rc_high | iddq | schematic | temp 125 | 0 | 54 | build/crossings/logs/ff_cold_rc_high.iddq.log |
+| ff_cold_rc_high | function | schematic | - | 0 | 30 | build/crossings/logs/ff_cold_rc_high.function.log |
+| ff_cold_rc_high | current | extracted | - | 0 | 114 | build/crossings/logs/ff_cold_rc_high.current.log |
+| ff_hot_rc_low | startup | schematic | - | 0 | 349 | build/crossings/logs/ff_hot_rc_low.startup.log |
+| ff_hot_rc_low | stability | schematic | cload 1n, 1.3n; vcm 0.2, 0.6 | 0 | 25 | build/crossings/logs/ff_hot_rc_low.stability.log |
+| ff_hot_rc_low | offset | schematic | vcm 0.2, 0.6 | 0 | 13 | build/crossings/logs/ff_hot_rc_low.offset.log |
+| ff_hot_rc_low | noise | schematic | vcm 0.2, 0.6 | 0 | 26 | build/crossings/logs/ff_hot_rc_low.noise.log |
+| ff_hot_rc_low | psrr | schematic | vcm 0.2, 0.6 | 0 | 13 | build/crossings/logs/ff_hot_rc_low.psrr.log |
+| ff_hot_rc_low | iddq | schematic | temp 125 | 0 | 44 | build/crossings/logs/ff_hot_rc_low.iddq.log |
+| ff_hot_rc_low | function | schematic | - | 0 | 27 | build/crossings/logs/ff_hot_rc_low.function.log |
+| ff_hot_rc_low | current | extracted | - | 0 | 108 | build/crossings/logs/ff_hot_rc_low.current.log |
 
-The figures are from the crossings run at commit 8a64db2 with local changes on 2026-12-25, which took 573 s of wall time.
+The figures are from the crossings run at commit e09b8a4 with local changes on 2026-12-26, which took 808 s of wall time.

@@ -2,7 +2,7 @@
 
 cesloadbuffer is a low-noise unity-gain reference buffer for SKY130 at 1.8 V. It copies a reference voltage of 0.2 to 0.6 V onto the reference node of a linear regulator, a 1 nF decoupling capacitor with 25 kOhm in parallel, with a unity-gain bandwidth of at least 1 MHz and at least 45 degrees of phase margin. The amplifier has three gain stages and is compensated by damping-factor control (DFCFC), after "Three-Stage Large Capacitive Load Amplifier with Damping-Factor-Control Frequency Compensation", Section III. A serial test-mode controller selects normal operation, power-down for an IDDQ screen, or the master bias current on a tester pin.
 
-The IP consists of three drawn analog blocks, the core (389.0 x 205.5 um, layout/core.py), the bias block (267.4 x 86.5 um, layout/bias.py) and the test-mode block (26.3 x 27.2 um, layout/testmode.py), and the controller tm_ctrl as synthesised logic on sky130_fd_sc_hd. The blocks are not yet assembled into one macro. There is no trim.
+The IP consists of three drawn analog blocks, the core (393.0 x 205.5 um, layout/core.py), the bias block (267.6 x 86.5 um, layout/bias.py) and the test-mode block (26.3 x 27.2 um, layout/testmode.py), and the controller tm_ctrl as synthesised logic on sky130_fd_sc_hd. The blocks are not yet assembled into one macro. There is no trim.
 
 ## Pins
 
@@ -118,9 +118,13 @@ The table below is written by `make datasheet` (cesloadbuffer/datasheet.py) from
 
 A start-up time of 0 means that the master bias was up before the supply reached 90% of its value, which is the case on the 1 ms ramp.
 
-The supply current's limit of 1.2 mA holds at the typical corner alone, as the specification gives it. The current rises with temperature, because the master current is PTAT over the resistor. Its row therefore gives the minimum and maximum over the characterised corners and every crossing of doc/crossings.md, all on extracted netlists, and the maximum is given with its condition. The crossings were last run before the bias and test-mode blocks were drawn, with the core extracted and those two blocks as schematics. The schematic draws 1.256 mA at tt and 125 C and 1.265 mA at ss, 1.62 V and 125 C in the test program (doc/design_notes.md, "Test program").
+The input noise is given with the input at 0.4 V, where the specification's row reads it, and at 0.2 and 0.6 V. The input pair has the least voltage across it at 0.2 V input, 125 C and 1.62 V, and a row at ff with R and C low reads the noise there.
 
-The offset without mismatch is held under 0.5 mV by a design target at the characterised corners. At four crossings of the ranges outside them it exceeds that, up to -1.58 mV (ff, 1.62 V, 125 C, R and C low, 0.2 V input), as doc/crossings.md gives. With the random part (0.87 mV at 3 sigma) it stays far under the 6 mV limit.
+The supply rejection is given with the input at 0.4 V. At the crossings of doc/crossings.md (schematic) it is 60.2 dB or more at 0.2 and 0.6 V input, and least at 0.6 V input and ss, 1.62 V, -40 C with R and C low, where the tail has the least voltage across it. At ff, 1.62 V, 125 C with R and C low it is 64.3 dB.
+
+The supply current's limit of 1.2 mA holds at the typical corner alone, as the specification gives it. The current rises with temperature, because the master current is PTAT over the resistor. Its row therefore gives the minimum and maximum over the characterised corners and every crossing of doc/crossings.md, all on extracted netlists, and the maximum is given with its condition. The crossings run the current bench on the extractions of the three drawn blocks. The schematic draws 1.256 mA at tt and 125 C and 1.265 mA at ss, 1.62 V and 125 C in the test program (doc/design_notes.md, "Test program").
+
+The offset without mismatch is held under 0.5 mV by a design target at the characterised corners. At four crossings of the ranges outside them it exceeds that, up to -1.04 mV (ff, 1.62 V, 125 C, R and C low, 0.2 V input), as doc/crossings.md gives. With the random part (0.87 mV at 3 sigma) it stays far under the 6 mV limit.
 
 ## Load ranges
 

@@ -31,7 +31,7 @@ The sizing follows Section III.C of "Three-Stage Large Capacitive Load Amplifier
 
 ## Drawn core
 
-layout/core.py draws input_stage, gain_stage, output_stage, feedforward, dfc, Cm1 and cm1_switch from the kit's layers in one klayout.db script (`make layout`, about 3 s). Each device group is drawn in a cell of its own about a local origin and placed in the top cell core by a shift, in the script's list of place lines. The routes between the groups are taken from the placed devices' stripes and buses and from two tables of named tracks, X and Y. To move a group, you change its place line (a shift of Mf or of Cm1 by 1 um passed both DRC decks and the match in a scratch copy). A move of Mf in y must keep M21's n22 bus level with the gain stage's, because they meet on one straight met2 line. The core is 389.0 x 205.5 um, 79,940 um² against the plan's 0.08 mm² (core.area_um2, printed by sign-off), and `make layout-plot` writes doc/plots/core_layout.png. signoff/core.toml checks it alone (KLayout's deck and Magic's full rules, the match against cells/core.spice, and the row core_pm), and signoff/cesloadbuffer.toml simulates its capacitance-only extraction in every bench, together with those of the bias and test-mode blocks.
+layout/core.py draws input_stage, gain_stage, output_stage, feedforward, dfc, Cm1 and cm1_switch from the kit's layers in one klayout.db script (`make layout`, about 3 s). Each device group is drawn in a cell of its own about a local origin and placed in the top cell core by a shift, in the script's list of place lines. The routes between the groups are taken from the placed devices' stripes and buses and from two tables of named tracks, X and Y. To move a group, you change its place line (a shift of Mf or of Cm1 by 1 um passed both DRC decks and the match in a scratch copy). A move of Mf in y must keep M21's n22 bus level with the gain stage's, because they meet on one straight met2 line. The core is 393.0 x 205.5 um, 80,762 um², 1% over the plan's 0.08 mm² (core.area_um2, printed by sign-off), and `make layout-plot` writes doc/plots/core_layout.png. signoff/core.toml checks it alone (KLayout's deck and Magic's full rules, the match against cells/core.spice, and the row core_pm), and signoff/cesloadbuffer.toml simulates its capacitance-only extraction in every bench, together with those of the bias and test-mode blocks.
 
 ![Drawn core](plots/core_layout.png)
 
@@ -40,9 +40,9 @@ layout/core.py draws input_stage, gain_stage, output_stage, feedforward, dfc, Cm
 | pair M11, M12 | input_pair | two rows of four 30-finger units, ABBA over BAAB, a dummy at each row end with its gate on ns, the source bus between the rows, one n-well with an n-tap ring |
 | mirror M14, M15 | mirror | two rows of ten 9/8 fingers, five of each side a row, the rows swapped for a common centroid, dummies with their gates on the drain at their end, a p-tap ring |
 | M21 and Mf | feedforward | one 2.625/1 unit; M21's eight fingers sit in Mf's first row on their own diffusion, tap ring and source metal |
-| M22, M23, M41, XM27 | gain_stage | each on its own diffusion in one n-well; XM27, the v2 diode (four 40/0.35 fingers), lies under C41 (x 135 to 139 um, y 4 to 44 um) |
+| M22, M23, M41, XM27 | gain_stage | each on its own diffusion in one n-well; XM27, the v2 diode (four 40/0.35 fingers), lies under C41 (x 139 to 143 um, y 4 to 44 um) |
 | XM26 | gain_stage | two 10/0.35 fingers in their own p-tap ring beside XM27, drain on the v2 bus |
-| XMH | out_hold | one row of sixty 10/0.35 fingers above the Mf rows (x 195 to 244 um, y 62 to 72 um), source and ring on Mf's return strip, drain on a 2 um met2 bus to the out riser |
+| XMH | out_hold | one row of sixty 10/0.35 fingers above the Mf rows (x 199 to 248 um, y 62 to 72 um), source and ring on Mf's return strip, drain on a 2 um met2 bus to the out riser |
 | M13 and M24 | tail_and_sink | unit rows at one orientation, beside each other |
 | M16, M17 and M43 to M45 | hold_gate, precharge | see below |
 | Cm1 | cm1 | Cm1a as two 96 x 70 um units in the lower row (y 2 to 72 um), bottom plate (met3) on out; Cm1b as two 96 x 122.5 um units in the upper row (y 75.5 to 198 um), bottom plate on cm1b; top plates on v1; over Mf, XMH, M3 and the switch, under a met5 sheet split between out and cm1b |
@@ -90,7 +90,7 @@ The electromigration figures used here are the kit's own, from the technology LE
 
 The worst densities are therefore 0.44 mA/um in met1, 0.48 mA/um in met2 and 0.38 mA/um in met3. The out pin's own stack carries only the load current.
 
-A met5 sheet covers Cm1 (x 187.5 to 384.5 um, y 1.5 to 198.5 um), so that met5 which the chip runs over the core couples into a plate net and not into v1, Cm1's top plate. The sheet is split over the gap between the rows, with the met5 spacing of 1.6 um between its parts. The part over Cm1a is on out and the part over Cm1b on cm1b, and each is tied to its own bottom plate through via3 and via4 on two met4 islands in the column gap, clear of v1's bridges. In the light range Cm1b's plate floats, so a sheet on out over Cm1b would add its coupling to Cm1a, which sets the light range's bandwidth. The extraction gives the following wiring capacitance, against a scratch copy with the whole sheet on out, and the unity-gain frequency at 0.3 nF, 0.6 V input and light_load high (`signoff sim signoff/core.toml stability --corner tt,ss_cold --at cload=0.3n --at light_load=1 --at vcm=0.6`):
+A met5 sheet covers Cm1 (x 191.5 to 388.5 um, y 1.5 to 198.5 um), so that met5 which the chip runs over the core couples into a plate net and not into v1, Cm1's top plate. The sheet is split over the gap between the rows, with the met5 spacing of 1.6 um between its parts. The part over Cm1a is on out and the part over Cm1b on cm1b, and each is tied to its own bottom plate through via3 and via4 on two met4 islands in the column gap, clear of v1's bridges. In the light range Cm1b's plate floats, so a sheet on out over Cm1b would add its coupling to Cm1a, which sets the light range's bandwidth. The extraction gives the following wiring capacitance, against a scratch copy with the whole sheet on out, and the unity-gain frequency at 0.3 nF, 0.6 V input and light_load high (`signoff sim signoff/core.toml stability --corner tt,ss_cold --at cload=0.3n --at light_load=1 --at vcm=0.6`):
 
 | Sheet | v1 to out | v1 to cm1b | Unity-gain frequency at ss_cold | at tt |
 |---|---|---|---|---|
@@ -101,9 +101,9 @@ With the split, Cm1a acts as about 29.1 pF (26.9 pF drawn) and Cm1b as about 50.
 
 The pair's n-tap ring, the three n-tap columns between its units and the mirror's p-tap ring reach met1 through an mcon at most 8 um from the next (65 on the pair's ring, 51 on its columns and 43 on the mirror's ring). The contacts sit between the met1 stripes that cross each ring, and a met2 strip over each tap joins them through via1. The pair's met2 is broken where M42's return crosses it at y = 66 um, and each half reaches the vdd riser on its own met2 (y = 30 and 90 um). The mirror's met2 joins the mirror's source bus at the left side of its ring. layout/core.py prints the number of contacts, and it stops with an error when a tap has no room for a contact within 10 um.
 
-The hold gate M16 and M17 sits above the right end of the mirror (x 79 to 95 um, y 158 to 191 um), the NMOS in its own p-tap ring and the PMOS in its own n-well. Their sources meet on a met1 bus that drops onto one of the mirror's own gate drops, and the extraction puts 41 fF more on nm than before, about half of it to v1 between the gate's stripes. M43 to M45 sit in a row above M22, M23 and M41 (x 111 to 134 um, y 41 to 52 um) with M44's n-well joined to theirs, and bias_ok and bias_ok_b run from the left edge over the hold gate and down beside the mirror on met3 (x = 101.5 and 103 um). The wider return band and source bus of M24 grew the core from 389.0 x 202.5 um to 389.0 x 205.5 um (79,940 um²). The out hold XMH, the v2 diode XM27 and its switch XM26 fit in free space under C41 and Cm1, so the outline did not change. XMH's source and its tap ring return on Mf's own strip, because it carries up to 0.84 mA while held. Its gate is reached by a met2 line of bias_ok_b that runs under Cm2 from the met3 drop at x = 101.5 um.
+The hold gate M16 and M17 sits above the right end of the mirror (x 79 to 95 um, y 158 to 191 um), the NMOS in its own p-tap ring and the PMOS in its own n-well. Their sources meet on a met1 bus that drops onto one of the mirror's own gate drops, and the extraction puts 41 fF more on nm than before, about half of it to v1 between the gate's stripes. M43 to M45 sit in a row above M22, M23 and M41 (x 115 to 138 um, y 41 to 52 um) with M44's n-well joined to theirs, and bias_ok and bias_ok_b run from the left edge over the hold gate and down beside the mirror on met3 (x = 105.5 and 107 um). The wider return band and source bus of M24 grew the core from 389.0 x 202.5 um to 389.0 x 205.5 um (79,940 um²), and the longer input pair later widened it to 393.0 x 205.5 um. The out hold XMH, the v2 diode XM27 and its switch XM26 fit in free space under C41 and Cm1, so the outline did not change. XMH's source and its tap ring return on Mf's own strip, because it carries up to 0.84 mA while held. Its gate is reached by a met2 line of bias_ok_b that runs under Cm2 from the met3 drop at x = 105.5 um.
 
-Cm1b's switch, its inverter and the keeper sit right of M3 under Cm1b (x 219 to 287 um, y 132 to 156 um). The sources of XMS lie on M3's 2.5 um drain bus, and the keeper's out end drops onto the same bus. The drains of XMS and the keeper's cm1b end reach Cm1b's plate through one via stack in the column gap at x = 286 um, where cm1b is labelled on met3, so that a bench can probe or set xdut.xcore.cm1b. The group's vdd comes from M3's riser on met2 at y = 190 um, and its vss from the top of Mf's return strip on a met1 riser at x = 189 um and a met2 line over M3 at y = 145 um. Neither carries more than leakage and the inverter's switching current. light_load runs on met1 to the top edge at x = 219.5 um, where it is labelled. out's own stack onto Cm1a's plate is in the column gap at y = 66 um. The group fits under Cm1 without moving any other group, so the outline stays 389.0 x 205.5 um (79,940 um²). core_pm on the extracted core lies between 65.04 degrees (ff_cold, 0.6 V input) and 72.00 degrees (ss_cold, 0.6 V) in `signoff run signoff/core.toml -j 2`, which ends SIGNOFF PASS. Its planted fault tests/faults/cm1_gate_inverted.patch drives XMS's gate from light_load itself, in cells/cm1_switch.spice and in the drawing, and takes core_pm to 32.6 to 43.3 degrees, because Cm1b then reaches out only through the keeper in the normal range.
+Cm1b's switch, its inverter and the keeper sit right of M3 under Cm1b (x 223 to 291 um, y 132 to 156 um). The sources of XMS lie on M3's 2.5 um drain bus, and the keeper's out end drops onto the same bus. The drains of XMS and the keeper's cm1b end reach Cm1b's plate through one via stack in the column gap at x = 290 um, where cm1b is labelled on met3, so that a bench can probe or set xdut.xcore.cm1b. The group's vdd comes from M3's riser on met2 at y = 190 um, and its vss from the top of Mf's return strip on a met1 riser at x = 193 um and a met2 line over M3 at y = 145 um. Neither carries more than leakage and the inverter's switching current. light_load runs on met1 to the top edge at x = 223.5 um, where it is labelled. out's own stack onto Cm1a's plate is in the column gap at y = 66 um. The group fits under Cm1 without moving any other group, so the outline stays 389.0 x 205.5 um (79,940 um²). core_pm on the extracted core lies between 65.04 degrees (ff_cold, 0.6 V input) and 72.00 degrees (ss_cold, 0.6 V) in `signoff run signoff/core.toml -j 2`, which ends SIGNOFF PASS. Its planted fault tests/faults/cm1_gate_inverted.patch drives XMS's gate from light_load itself, in cells/cm1_switch.spice and in the drawing, and takes core_pm to 32.6 to 43.3 degrees, because Cm1b then reaches out only through the keeper in the normal range.
 
 ### RC extraction
 
@@ -132,7 +132,7 @@ layout/bias.py and layout/testmode.py draw the other two analog blocks with the 
 
 ![Drawn bias block](plots/bias_layout.png)
 
-The bias block is 267.4 x 86.5 um (23,131 um², bias.area_um2). Its NMOS devices stand in one row and its PMOS devices in another above it, each device in its own tap ring, with a channel of met2 tracks above each row and met3 verticals between the rows. The two MIM units (XC1, 35 x 35 um, and XC2, 40 x 40 um) are stacked at the left, beside the devices, with their bottom plates on the vdd rail. The input copy XM12 (eight 50/0.25 fingers) stands as a column at the right edge.
+The bias block is 267.6 x 86.5 um (23,145 um², bias.area_um2). Its NMOS devices stand in one row and its PMOS devices in another above it, each device in its own tap ring, with a channel of met2 tracks above each row and met3 verticals between the rows. The two MIM units (XC1, 35 x 35 um, and XC2, 40 x 40 um) are stacked at the left, beside the devices, with their bottom plates on the vdd rail. The input copy XM12 (eight 50/0.25 fingers) stands as a column at the right edge.
 
 | Group | Matching | How it is drawn |
 |---|---|---|
@@ -294,7 +294,7 @@ The core is held at its operating point, with out at vss, until the supply and t
 | d4, g42 | M45, and M43 with M44, join them to v1 | Cm2 and C41 charged to their operating voltages | DFC filter free |
 | v2 | XM26 joins it to the diode XM27, a sixth of M3 | one gate-source voltage of M3 below vdd at six times M24's current, its operating point | only XM26's drain stays on v2 |
 
-The detector compares the current of a copy chain against a sixth of a pbias unit (XM15, 5/1.5) and a weak pull-up. The chain is a copy of the tail (XM11), an input device near the pair's current density whose gate is at nbias, which stands for the highest input of 0.6 V (XM12), and a copy of the v1 switch at 5.6 times its density (XM25). Its current therefore stays low until the supply carries the pair at 0.6 V input and closes the v1 switch. ready_b has 2.5 pF to vdd, so it rises with the supply and, on the 1 us ramp, falls in 1.8 us at tt and 2.9 us at ss_cold once the chain carries its current. ok_int follows bias_up by 0.39 and 0.34 us there. Once ready, XM30 adds a second copy of the chain's current (XM29) to ready_b's sink, so the detector holds until the chain's current falls to about half. That gives about 0.1 V of hysteresis between the release and the re-engage supply. bias_up leads ok_int on ready_b's fall, so M24 runs before the latch releases the core.
+The detector compares the current of a copy chain against a sixth of a pbias unit (XM15, 5/1.5) and a weak pull-up. The chain is a copy of the tail (XM11), an input device of the pair's length near its current density whose gate is at nbias, which stands for the highest input of 0.6 V (XM12), and a copy of the v1 switch at 5.6 times its density (XM25). Its current therefore stays low until the supply carries the pair at 0.6 V input and closes the v1 switch. ready_b has 2.5 pF to vdd, so it rises with the supply and, on the 1 us ramp, falls in 1.8 us at tt and 2.9 us at ss_cold once the chain carries its current. ok_int follows bias_up by 0.39 and 0.34 us there. Once ready, XM30 adds a second copy of the chain's current (XM29) to ready_b's sink, so the detector holds until the chain's current falls to about half. That gives about 0.1 V of hysteresis between the release and the re-engage supply. bias_up leads ok_int on ready_b's fall, so M24 runs before the latch releases the core.
 
 The latch is set by pd, by bias_up falling and by lost, and only ok_int clears it. XC2 (3.2 pF to vdd, against about 2.2 pF of hold gates) makes bias_ok_b rise with the supply, so the latch starts set at power-up. lost is a second comparison of the chain's current against a twelfth of a pbias unit with no capacitor of its own, so it sets the latch within about 0.2 us at tt when a brown-out takes the bias's current away. ready_b would take about 3 us there (see Brown-out before the hold re-engaged).
 
@@ -374,7 +374,37 @@ In attempt 2, the mirror became twenty 9/8 fingers on each side (180/8). At half
 
 In attempt 3, each pair device went from W = 1500, L = 0.25 to W = 3000, L = 0.5, at the same W / L. The gap does not change, but at L = 0.25 the pair's output conductance dominates the first-stage load, so longer devices were expected to cut gds11 to a third or less and the offset with it. gds11 at ff, 1.62 V, 125 C and 0.2 V fell from 56.7 to 10.3 uS, and the worst offset is -0.263 mV. The pair's gate area grows fourfold and its source rises, so the tail's margin at ss_cold with 0.6 V input falls from 0.079 to 0.016 V and the gain margin at ff_cold falls by 3.3 dB. A pair of W = 2100, L = 0.35 reached only -0.455 mV at the hot crossing with low R and C. This attempt is not taken, because the tail is then at the edge of saturation and the pair, the largest block, would need a new floorplan.
 
-Each of the three attempts meets the offset at the crossings only by giving up another budget that the drawn design holds: the match of M21 and Mf and a steady I_Q (attempt 1), the offset's margin at ss_cold (attempt 2), or the tail's saturation (attempt 3). The drawn core therefore keeps its devices, the crossings stay at -1.06 and -0.86 mV, and the case stays in signoff/pending with these records. Attempt 1 is the nearest to a product change, and it would need M21 redrawn near the mirror and the supply current's temperature rise taken up first.
+Each of the three attempts meets the offset at the crossings only by giving up another budget that the drawn design holds: the match of M21 and Mf and a steady I_Q (attempt 1), the offset's margin at ss_cold (attempt 2), or the tail's saturation (attempt 3). The drawn core therefore keeps its devices, the crossings stay at -1.06 and -0.86 mV, and the case stays in signoff/pending with these records. Attempt 1 is the nearest to a product change, and it would need M21 redrawn near the mirror and the supply current's temperature rise taken up first. The longer input pair of the next note raised the first stage's gain at these crossings, and the crossings run at e09b8a4 gives -1.04 mV at ff, 1.62 V, 125 C with R and C low, -0.94 and -0.72 mV at the two other fast, hot crossings and -0.69 mV at ss, 1.62 V, 125 C with R and C low, still outside the row.
+
+### Input noise at the fast, hot, low-supply crossing
+With the input at 0.2 V, the noise bench gave 20.7 nV/rtHz at 10 kHz at ff, 1.62 V, 125 C with R and C low, on the extracted blocks and on the schematic alike (16.0 at 0.6 V). The noise bench had run at 0.4 V input and at the locked corners only, so no row saw it. The rows noise_inputs and noise_hot_low_supply now run it at 0.2 and 0.6 V, at every corner and at that crossing.
+
+The cause was the input pair's headroom. Its source sat at 0.82 V over a mirror gate of 0.70 V, so each L = 0.25 um device had 0.12 to 0.14 V across it and was 0.05 to 0.08 V above saturation (pair_margin_v). Its output conductance rose to 71 uS a side, and the first stage's gain, gm1 / (gds11 + gds15), fell to 15 against 25 at 0.6 V. The noise of M24's bias and of the gain stage, which the first stage's gain divides, then rose from 8.8 and 4.2 to 14.9 and 6.8 nV/rtHz.
+
+Six changes were run on scratch copies of the schematic, each through `signoff sim` with a scratch configuration that holds the locked corners and the crossing (named x below), on the noise, stability, offset, operating-point, supply and start-up benches. "Copy" means that XM12, the pair's copy in the ready detector, took the pair's length.
+
+| Figure (schematic) | As drawn, L 0.25 | L 0.3 | L 0.3 and copy | L 0.35, W 2100 | Mirror 180/8, M21 18 and Mf 351 fingers | L 0.28 and copy | L 0.27 and copy (taken) |
+|---|---|---|---|---|---|---|---|
+| noise at x, 0.2 V (nV/rtHz) | 20.69 | 15.12 | 15.12 | 13.80 | 15.93 | 15.97 | 16.75 |
+| first-stage gain at x, 0.2 V | 15.3 | 29.8 | 29.8 | 37.7 | 18.6 | 25.4 | 22.6 |
+| pair margin at x, 0.2 V (V) | 0.053 | 0.104 | 0.104 | 0.122 | 0.127 | 0.087 | 0.077 |
+| tail margin at ss_cold, 0.6 V (V) | 0.079 | 0.046 | 0.046 | 0.038 | 0.080 | 0.057 | 0.063 |
+| offset without mismatch at x, 0.2 V (mV) | -1.59 | -0.77 | | -0.60 | -0.71 | -0.92 | -1.04 |
+| gain margin, light range, 0.3 nF, ff_cold (dB) | 13.20 | 12.53 | | 11.44 | 14.67 | 12.61 | 12.72 |
+| release supply at ss_cold (V) | 1.529 | 1.529 | 1.573 | | 1.529 | 1.558 | 1.550 |
+| peak after the dip, light range, ff_cold (mV) | 29.5 | 37.4 | 24.2 | | 36.9 | 25.0 | 25.7 |
+| largest fall, light range (mV) | 39.9 | 43.3 | 43.1 | | 39.0 | 41.8 | 41.1 |
+
+A longer pair raises its source more at 125 C than at -40 C (48 against 33 mV from L = 0.25 to 0.3 um in a single-device look-up at each corner's current), so it gains headroom at the low input for less than it takes from the tail at the high input. Alone it leaves the ready detector's copy at the old length, and the release then comes while the longer pair is still short of supply. The peak after the dip into 0.1 nF rose by a quarter, against a listed miss, so the copy must follow the pair. The copy at 0.3 um puts the release at 1.573 V at ss_cold, and with about 26 mV of mismatch at 3 sigma that reaches the 1.60 V row. Pulling it back with XM15 at L = 1.8 um let the 1 ms ramp at ss_hot fall 24.3 mV. The pair at 0.35 um takes the light range's gain margin at ff_cold from 13.2 to 11.4 dB on the schematic, and the extracted core reads about 1 dB lower, against the 10 dB row. The wider mirror lowers the mirror gate instead and leaves the high input alone, but v1 then sits 50 mV lower and the same dip peak rose by a quarter.
+
+The pair and its copy at 0.28 um were drawn first. The whole sign-off run on the extracted blocks met every row, with 15.98 nV/rtHz at x, but the peak after the dip into 0.1 nF at ff_cold rose from 46.8 to 51.6 mV, over a tenth above that listed miss. On the extracted blocks the longer pair loses the loop at a higher supply as the supply falls, and out starts to rise about 0.1 us earlier, while lost sets the hold only 0.08 us earlier. On the schematic the earlier hold wins, which is why the table above shows the peak lower. That drawing was left out. Shorter pairs with their copies, drawn and run through `signoff sim signoff/cesloadbuffer.toml` on scratch copies, give on the extracted blocks:
+
+| Pair and copy length (um) | 0.25 | 0.26 | 0.27 | 0.28 |
+|---|---|---|---|---|
+| noise at x, 0.2 V (nV/rtHz) | 20.72 | 18.09 | 16.78 | 15.98 |
+| peak after the dip, light range, ff_cold, 0.6 V (mV) | 46.84 | 49.16 | 50.75 | 51.56 |
+
+The pair and its copy are therefore 0.27 um long, which keeps the peak within a tenth of its listed miss. The release at ss_cold rises by 21 mV on the schematic. The pair's 30 fingers grow the pair by 2.4 um, so every group right of the pair moved 4 um to the right, and the core is 393.0 x 205.5 um (80,762 um², 1% over the plan's 0.08 mm²). The supply rejection at 0.6 V input is least at ss, 1.62 V, -40 C with R and C low, where the tail has the least voltage across it, and reads 60.2 dB there (59.6 dB with the pair at 0.25 um, schematic).
 
 ### IDDQ mode not entered at 1.8 and 1.98 V
 The iddq deck first clocked its frame with 5 ns edges. At tt and ff_cold (125 C) the shift register lost every bit that fell, and pd never rose, while the co-simulated RTL and the 1.62 V corners were correct. The same deck with a 50 ps time step limit entered IDDQ mode at ff, 1.98 V, 125 C, so the error was the integrator's. The kit's cell netlists have no parasitic capacitance, and ngspice stepped across the flip-flops' internal switching in one step. A clock buffer inserted by Yosys's clkbufmap did not help and was taken out. The fix is a tester edge of 1 ns in benches/tm_frame.inc, which passes at every corner. A change to this deck's edges or time step needs the 50 ps check again, because the margin against the artifact is not known.
