@@ -198,7 +198,7 @@ In the same CI run as the characteristics, `make tester` ran the three modes at 
 
 ## Typical curves
 
-The loop gain, the steps and the noise density are from `make plots` at 171e629 on 2026-12-25, on the schematic netlists at tt, 27 C and 1.8 V. At tt and 0.4 V input the schematic crosses unity gain at 1.67 MHz into 1 nF and at 4.41 MHz into 0.1 nF with light_load high (from that run), and the extracted blocks at 1.56 MHz into 1 nF (from the model bench in the CI run above), so these curves read about 7% fast. The loop gain with light_load high shows the keeper's doublet as a rise in phase between 1 and 10 kHz.
+The loop gain, the steps and the noise density are from `make plots` at 3d76952 on 2026-12-26, on the schematic netlists at tt, 27 C and 1.8 V. At tt and 0.4 V input the schematic crosses unity gain at 1.68 MHz into 1 nF and at 4.42 MHz into 0.1 nF with light_load high (from that run), and the extracted blocks at 1.56 MHz into 1 nF (from the model bench in the CI run above), so these curves read about 7% fast. The loop gain with light_load high shows the keeper's doublet as a rise in phase between 1 and 10 kHz.
 
 ![Loop gain at 0.7, 1 and 1.3 nF](plots/tt_loop.png)
 
