@@ -245,5 +245,5 @@ The plan was reviewed before design work by reviewers who had only the specifica
    * - N-1
      - Input noise 20.7 nV/rtHz at ff, 1.62 V, 125 C, R and C low, 0.2 V input, as the pair loses headroom.
      - minor
-     - Input pair and its detector copy at L = 0.28 um.
+     - Input pair and its detector copy at L = 0.27 um.
      - rows noise_inputs and noise_hot_low_supply

@@ -28,65 +28,67 @@ Every row of the specification and every design target is simulated by signoff a
 "Extracted" means that the run simulated the capacitance-only extractions of the three drawn blocks. Where a bench simulates the controller's gate netlist, signoff's own table marks its rows "met on the schematic", because it reads the standard cells as schematics; each run's cells.spice holds the blocks as extracted by Magic. "Schematic" means the netlists of every block, with junction areas.
 
 <!-- results begin -->
-The table below is written by `make datasheet` (cesloadbuffer/datasheet.py) from the sign-off values of the .ci/run of 2026-12-25 at 3b8c377 on a clean clone with an empty HOME (1644 s, exit 0).
+The table below is written by `make datasheet` (cesloadbuffer/datasheet.py) from the sign-off values of the .ci/run of 2026-12-26 at 956abc2 on a clean clone with an empty HOME (3487 s, exit 0).
 
 | Row | Limit | Worst | Unit | Where | Source |
 |---|---|---|---|---|---|
 | unity-gain bandwidth, 1 nF | at least 1 | 1.08 | MHz | ss_cold cload=1n vcm=0.6 | extracted |
-| unity-gain bandwidth, light load, 0.1 and 0.3 nF | at least 1 | 2.86 | MHz | ss_cold cload=0.3n light_load=1 vcm=0.6 | extracted |
-| unity-gain bandwidth, light load, 0.1 nF (design target) | at least 2.6 | 2.86 | MHz | ss_cold cload=0.1n light_load=1 vcm=0.6 | extracted |
-| phase margin, 0.7 to 1.3 nF | at least 45 | 65.0 | deg | ff_cold cload=1.3n vcm=0.6 | extracted |
-| phase margin, 0.3 and 0.5 nF | at least 45 | 75.0 | deg | ff_cold cload=0.5n vcm=0.6 | extracted |
-| phase margin, light load, 0.1 and 0.3 nF | at least 45 | 57.8 | deg | ss_hot cload=0.3n light_load=1 vcm=0.6 | extracted |
-| phase margin of the drawn core alone, 1.3 nF | at least 45 | 65.0 | deg | ff_cold cload=1.3n vcm=0.6 | extracted, core.toml |
-| gain margin, 0.7 to 1.3 nF | at least 10 | 16.4 | dB | ff_cold cload=1.3n vcm=0.2 | extracted |
-| gain margin, light load, 0.1 and 0.3 nF | at least 10 | 12.2 | dB | ff_cold cload=0.3n light_load=1 vcm=0.2 | extracted |
-| settling to 1% of a 0.4 V step | at most 5 | 0.855 | us | ss_cold | extracted |
+| unity-gain bandwidth, light load, 0.1 and 0.3 nF | at least 1 | 2.85 | MHz | ss_cold cload=0.3n light_load=1 vcm=0.6 | extracted |
+| unity-gain bandwidth, light load, 0.1 nF (design target) | at least 2.6 | 2.85 | MHz | ss_cold cload=0.1n light_load=1 vcm=0.6 | extracted |
+| phase margin, 0.7 to 1.3 nF | at least 45 | 64.6 | deg | ff_cold cload=1.3n vcm=0.2 | extracted |
+| phase margin, 0.3 and 0.5 nF | at least 45 | 74.6 | deg | ff_cold cload=0.5n vcm=0.2 | extracted |
+| phase margin, light load, 0.1 and 0.3 nF | at least 45 | 57.7 | deg | ff_cold cload=0.3n light_load=1 vcm=0.2 | extracted |
+| phase margin of the drawn core alone, 1.3 nF | at least 45 | 64.6 | deg | ff_cold cload=1.3n vcm=0.2 | extracted, core.toml |
+| gain margin, 0.7 to 1.3 nF | at least 10 | 16.1 | dB | ff_cold cload=1.3n vcm=0.2 | extracted |
+| gain margin, light load, 0.1 and 0.3 nF | at least 10 | 11.9 | dB | ff_cold cload=0.3n light_load=1 vcm=0.2 | extracted |
+| settling to 1% of a 0.4 V step | at most 5 | 0.859 | us | ss_cold | extracted |
 | settling to 1% of a 0.4 V step, light load, 0.1 nF | at most 5 | 0.356 | us | ss_cold cload=0.1n light_load=1 | extracted |
-| overshoot of either step, 0.7 to 1.3 nF (design target) | at most 10 | 7.15 | % | ff_cold cload=1.3n | extracted |
-| input noise at 10 kHz | at most 20 | 17.5 | nV/rtHz | ss_cold | extracted |
-| input noise, 10 Hz to 100 kHz (not guaranteed) | at most 15 | 5.31 | uVrms | ss_cold | extracted |
-| offset, 3 sigma of 30 samples | within 6 | -0.958 | mV | tt vcm=0.2, 3sigma of 30 samples | extracted |
-| offset without mismatch (design target) | within 0.5 | 0.409 | mV | ss_cold vcm=0.2 | extracted |
-| supply rejection at 10 kHz (not guaranteed) | at least 60 | 70.3 | dB | ss_cold | extracted |
+| overshoot of either step, 0.7 to 1.3 nF (design target) | at most 10 | 7.53 | % | ff_cold cload=1.3n | extracted |
+| input noise at 10 kHz, input at 0.4 V | at most 20 | 17.1 | nV/rtHz | ss_cold | extracted |
+| input noise at 10 kHz, input at 0.2 and 0.6 V (design target) | at most 20 | 17.3 | nV/rtHz | ss_cold vcm=0.6 | extracted |
+| input noise at 10 kHz, ff, 1.62 V, 125 C, R and C low (design target) | at most 20 | 16.8 | nV/rtHz | ff_cold temp=125 vcm=0.2 vdd=1.62 | extracted |
+| input noise, 10 Hz to 100 kHz, input at 0.4 V (not guaranteed) | at most 15 | 5.22 | uVrms | ss_cold | extracted |
+| offset, 3 sigma of 30 samples | within 6 | -0.940 | mV | tt vcm=0.2, 3sigma of 30 samples | extracted |
+| offset without mismatch (design target) | within 0.5 | 0.357 | mV | ss_cold vcm=0.6 | extracted |
+| supply rejection at 10 kHz, input at 0.4 V (not guaranteed) | at least 60 | 71.2 | dB | ss_cold | extracted |
 | supply current, normal mode | at most 1.2 | 1.04 | mA | tt | extracted |
 | supply current, normal mode, every characterised corner (not guaranteed) | at most 1.2 | 1.09 | mA | ss_hot | extracted |
-| supply current, IDDQ mode, 125 C | at most 5 | 0.212 | uA | ss_hot temp=125 | extracted |
-| supply current, IDDQ mode, 125 C, drawn test-mode block alone | at most 5 | 0.129 | uA | ss_hot temp=125 | extracted, testmode.toml |
-| start-up after 90% of the supply | at most 20 | 1.48 | us | ss_cold | extracted |
-| start-up of the drawn bias block alone, 1 us and 1 ms ramps | at most 20 | 1.40 | us | ss_cold | extracted, bias.toml |
-| tracking error, whole IP with controller, tt row | at most 4 | 0.134 | mV | tt | extracted |
-| tracking error, whole IP with controller | at most 4 | 0.521 | mV | ss_hot | extracted |
+| supply current, IDDQ mode, 125 C | at most 5 | 0.211 | uA | ss_hot temp=125 | extracted |
+| supply current, IDDQ mode, 125 C, drawn test-mode block alone | at most 5 | 0.122 | uA | ss_hot temp=125 | extracted, testmode.toml |
+| start-up after 90% of the supply | at most 20 | 1.43 | us | ss_cold | extracted |
+| start-up of the drawn bias block alone, 1 us and 1 ms ramps | at most 20 | 1.36 | us | ss_cold | extracted, bias.toml |
+| tracking error, whole IP with controller, tt row | at most 4 | 0.107 | mV | tt | extracted |
+| tracking error, whole IP with controller | at most 4 | 0.448 | mV | ss_hot | extracted |
 | output in IDDQ mode, whole IP with controller (design target) | at most 20 | 0.00033 | mV | ss_hot | extracted |
-| supply current in IDDQ mode, whole IP with controller (design target) | at most 5 | 0.200 | uA | ss_hot | extracted |
-| peak of out after leaving IDDQ mode (design target) | at most 40 | 1.95 | mV | ff_cold | extracted |
+| supply current in IDDQ mode, whole IP with controller (design target) | at most 5 | 0.199 | uA | ss_hot | extracted |
+| peak of out after leaving IDDQ mode (design target) | at most 40 | 1.90 | mV | ff_cold | extracted |
 | peak of out above inp over the supply ramps and a dip (design target) | at most 40 | 22.3 | mV | ff_cold | extracted |
-| fall of out below its peak over the supply ramps and a dip (design target) | at most 10 | 6.42 | mV | ss_cold | extracted |
-| fall of out below its peak after leaving IDDQ mode (design target) | at most 10 | 3.14 | mV | ff_cold | extracted |
-| peak of out above inp over the supply ramps and a dip, light load, 0.1 nF (design target) | at most 40 | 46.8 | mV | ff_cold cload=0.1n light_load=1 | extracted |
-| fall of out below its peak over the supply ramps and a dip, light load, 0.1 nF (design target) | at most 10 | 46.5 | mV | ss_cold cload=0.1n light_load=1 | extracted |
-| peak of out after leaving IDDQ mode, light load, 0.1 nF (design target) | at most 40 | 1.82 | mV | ss_hot cload=0.1n light_load=1 | extracted |
-| fall of out below its peak after leaving IDDQ mode, light load, 0.1 nF (design target) | at most 10 | 2.47 | mV | tt cload=0.1n light_load=1 | extracted |
-| tracking error, whole IP with controller, light load, 0.1 nF (design target) | at most 4 | 0.603 | mV | ss_cold cload=0.1n light_load=1 | extracted |
+| fall of out below its peak over the supply ramps and a dip (design target) | at most 10 | 6.45 | mV | ss_cold | extracted |
+| fall of out below its peak after leaving IDDQ mode (design target) | at most 10 | 3.14 | mV | ss_cold | extracted |
+| peak of out above inp over the supply ramps and a dip, light load, 0.1 nF (design target) | at most 40 | 50.7 | mV | ff_cold cload=0.1n light_load=1 | extracted |
+| fall of out below its peak over the supply ramps and a dip, light load, 0.1 nF (design target) | at most 10 | 47.8 | mV | ss_cold cload=0.1n light_load=1 | extracted |
+| peak of out after leaving IDDQ mode, light load, 0.1 nF (design target) | at most 40 | 1.97 | mV | ss_hot cload=0.1n light_load=1 | extracted |
+| fall of out below its peak after leaving IDDQ mode, light load, 0.1 nF (design target) | at most 10 | 2.33 | mV | tt cload=0.1n light_load=1 | extracted |
+| tracking error, whole IP with controller, light load, 0.1 nF (design target) | at most 4 | 0.542 | mV | ss_cold cload=0.1n light_load=1 | extracted |
 | move of out when light_load changes 1.5 ms after the start, 0.3 nF (design target) | at most 2 | 1.40 | mV | ss_hot | extracted |
-| recovery of out to 1% after light_load changes, 0.3 nF (design target) | at most 1 | 0.489 | us | ss_hot | extracted |
+| recovery of out to 1% after light_load changes, 0.3 nF (design target) | at most 1 | 0.485 | us | ss_hot | extracted |
 | move of out when light_load goes low 20 us after the start, 0.3 nF (not guaranteed) | at most 400 | 335 | mV | ss_hot | extracted |
-| supply at which the core is released, slow ramp (design target) | at most 1.6 | 1.53 | V | ss_cold level=0.6 | extracted |
-| supply at which the core is released, 3 sigma of 30 samples (design target) | at most 1.6 | 1.56 | V | ss_cold level=0.6, 3sigma of 30 samples | extracted |
-| supply at which the hold re-engages, slow fall (design target) | at most 1.52 | 1.43 | V | ss_cold level=0.2 | extracted |
-| move of out through a droop to 1.55 V (design target) | at most 10 | 0.262 | mV | ff_cold | extracted |
+| supply at which the core is released, slow ramp (design target) | at most 1.6 | 1.55 | V | ss_cold level=0.6 | extracted |
+| supply at which the core is released, 3 sigma of 30 samples (design target) | at most 1.6 | 1.58 | V | ss_cold level=0.6, 3sigma of 30 samples | extracted |
+| supply at which the hold re-engages, slow fall (design target) | at most 1.52 | 1.45 | V | ss_cold level=0.2 | extracted |
+| move of out through a droop to 1.55 V (design target) | at most 10 | 0.277 | mV | ff_cold | extracted |
 | peak of out above inp after a dip to 1.2 V (not guaranteed) | at most 40 | 22.3 | mV | ff_cold | extracted |
-| fall of out below its peak after a dip to 1.2 V (not guaranteed) | at most 10 | 3.14 | mV | ff_cold | extracted |
+| fall of out below its peak after a dip to 1.2 V (not guaranteed) | at most 10 | 3.15 | mV | ff_cold | extracted |
 | tester-pin current, bias mode (design target) | 3 to 8 | 3.53 | uA | ss_cold | extracted |
 | tester-pin current after bias mode (design target) | at most 0.1 | 1.2e-05 | uA | ss_hot | extracted |
-| model against transistors, unity-gain bandwidth | at most 15 | 0.432 | % | ss_hot | model and extracted |
-| gain margin of the model, 1 nF (design target) | at least 10 | 17.3 | dB | ff_cold | model |
-| model against transistors, phase margin, 1 nF (design target) | at most 3 | 0.887 | deg | ss_hot | model and extracted |
-| model against transistors, gain margin, 1 nF (design target) | at most 1.5 | 0.179 | dB | ss_hot | model and extracted |
+| model against transistors, unity-gain bandwidth | at most 15 | 0.446 | % | ss_hot | model and extracted |
+| gain margin of the model, 1 nF (design target) | at least 10 | 17.1 | dB | ff_cold | model |
+| model against transistors, phase margin, 1 nF (design target) | at most 3 | 0.883 | deg | ss_hot | model and extracted |
+| model against transistors, gain margin, 1 nF (design target) | at most 1.5 | 0.174 | dB | ss_hot | model and extracted |
 | model against transistors, unity-gain bandwidth, light load, 0.1 nF (design target) | at most 15 | 2.20 | % | ss_hot | model and extracted |
 | gm3 + gmf2 at ss_hot (design target) | at least 16.3 | 17.7 | mS | ss_hot cload=1n vcm=0.2 | schematic, budgets.toml |
 | gm2 against gm4 (design target) | at least 1 | 3.00 |  | ss_cold cload=1n vcm=0.6 | schematic, budgets.toml |
-| input pair headroom at 0.2 V (design target) | at least 0.05 | 0.0970 | V | ss_hot cload=1n vcm=0.2 | schematic, budgets.toml |
+| input pair headroom at 0.2 V (design target) | at least 0.05 | 0.115 | V | ss_hot cload=1n vcm=0.2 | schematic, budgets.toml |
 | controller bench mismatches | at most 0 | 0 |  | tt | RTL and gate netlist |
 | controller reset test, unknown outputs | at most 0 | 0 |  | tt | RTL and gate netlist |
 | controller routing, antenna and open violations | at most 0 | 0 |  | tt | routed controller |

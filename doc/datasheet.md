@@ -52,63 +52,65 @@ The source column says what was simulated:
 - "routed controller" means tm_ctrl after the stock OpenROAD flow, timed at the slow and fast Liberty corners.
 
 <!-- characteristics begin -->
-The table below is written by `make datasheet` (cesloadbuffer/datasheet.py) from the sign-off values of the .ci/run of 2026-12-25 at 3b8c377 on a clean clone with an empty HOME (1644 s, exit 0). The supply current's minimum and maximum also cover every crossing of the crossings run at commit 2adcf81 on 2026-12-24 (doc/crossings.md).
+The table below is written by `make datasheet` (cesloadbuffer/datasheet.py) from the sign-off values of the .ci/run of 2026-12-26 at 956abc2 on a clean clone with an empty HOME (3487 s, exit 0). The supply current's minimum and maximum also cover every crossing of the crossings run at commit e09b8a4 with local changes on 2026-12-26 (doc/crossings.md).
 
 | Parameter | Min | Typ (tt) | Max | Unit | Limit | Source |
 |---|---|---|---|---|---|---|
-| unity-gain bandwidth, 1 nF | 1.08 | 1.53 to 1.56 | 1.93 | MHz | at least 1 | extracted |
-| unity-gain bandwidth, light load, 0.1 and 0.3 nF | 2.86 | 3.99 to 4.08 | 5.02 | MHz | at least 1 | extracted |
-| unity-gain bandwidth, light load, 0.1 nF (design target) | 2.86 | 3.99 to 4.08 | 5.02 | MHz | at least 2.6 | extracted |
-| phase margin, 0.7 to 1.3 nF | 65.0 | 65.5 to 73.2 | 77.4 | deg | at least 45 | extracted |
-| phase margin, 0.3 and 0.5 nF | 75.0 | 75.4 to 78.3 | 81.2 | deg | at least 45 | extracted |
-| phase margin, light load, 0.1 and 0.3 nF | 57.8 | 59.0 to 67.7 | 71.6 | deg | at least 45 | extracted |
-| phase margin of the drawn core alone, 1.3 nF | 65.0 | 65.5 to 66.3 | 71.3 | deg | at least 45 | extracted, core.toml |
-| gain margin, 0.7 to 1.3 nF | 16.4 | 16.9 to 18.9 | 21.9 | dB | at least 10 | extracted |
-| gain margin, light load, 0.1 and 0.3 nF | 12.2 | 12.6 to 16.6 | 18.3 | dB | at least 10 | extracted |
-| settling to 1% of a 0.4 V step | 0.462 | 0.536 | 0.855 | us | at most 5 | extracted |
-| settling to 1% of a 0.4 V step, light load, 0.1 nF | 0.197 | 0.229 | 0.356 | us | at most 5 | extracted |
-| overshoot of either step, 0.7 to 1.3 nF (design target) | 0.141 | 0.187 to 6.60 | 7.15 | % | at most 10 | extracted |
-| input noise at 10 kHz | 16.1 | 16.4 | 17.5 | nV/rtHz | at most 20 | extracted |
-| input noise, 10 Hz to 100 kHz (not guaranteed) | 4.64 | 4.83 | 5.31 | uVrms | at most 15 | extracted |
-| offset, 3 sigma of 30 samples | | | 0.958 | mV | within 6 | extracted |
-| offset without mismatch (design target) | -0.331 | -0.117 to -0.0508 | 0.409 | mV | within 0.5 | extracted |
-| supply rejection at 10 kHz (not guaranteed) | 70.3 | 76.1 | 77.3 | dB | at least 60 | extracted |
-| supply current, normal mode | 0.746 | 1.04 | 1.51 (ff, 1.98 V, 125 C, R and C low) | mA | at most 1.2 at typical | extracted |
-| supply current, IDDQ mode, 125 C | 0.190 | 0.190 | 0.212 | uA | at most 5 | extracted |
-| supply current, IDDQ mode, 125 C, drawn test-mode block alone | 0.0808 | 0.0808 | 0.129 | uA | at most 5 | extracted, testmode.toml |
-| start-up after 90% of the supply | 0 | 0 to 0.375 | 1.48 | us | at most 20 | extracted |
-| start-up of the drawn bias block alone, 1 us and 1 ms ramps | 0 | 0 to 0.344 | 1.40 | us | at most 20 | extracted, bias.toml |
-| tracking error, whole IP with controller | 0.0113 | 0.0347 to 0.134 | 0.521 | mV | at most 4 | extracted |
+| unity-gain bandwidth, 1 nF | 1.08 | 1.55 to 1.57 | 1.96 | MHz | at least 1 | extracted |
+| unity-gain bandwidth, light load, 0.1 and 0.3 nF | 2.85 | 4.02 to 4.08 | 5.08 | MHz | at least 1 | extracted |
+| unity-gain bandwidth, light load, 0.1 nF (design target) | 2.85 | 4.02 to 4.08 | 5.08 | MHz | at least 2.6 | extracted |
+| phase margin, 0.7 to 1.3 nF | 64.6 | 65.4 to 72.9 | 77.3 | deg | at least 45 | extracted |
+| phase margin, 0.3 and 0.5 nF | 74.6 | 75.3 to 78.1 | 81.2 | deg | at least 45 | extracted |
+| phase margin, light load, 0.1 and 0.3 nF | 57.7 | 58.7 to 67.2 | 71.4 | deg | at least 45 | extracted |
+| phase margin of the drawn core alone, 1.3 nF | 64.6 | 65.4 to 65.9 | 71.2 | deg | at least 45 | extracted, core.toml |
+| gain margin, 0.7 to 1.3 nF | 16.1 | 16.7 to 18.8 | 22.2 | dB | at least 10 | extracted |
+| gain margin, light load, 0.1 and 0.3 nF | 11.9 | 12.5 to 16.5 | 18.3 | dB | at least 10 | extracted |
+| settling to 1% of a 0.4 V step | 0.462 | 0.536 | 0.859 | us | at most 5 | extracted |
+| settling to 1% of a 0.4 V step, light load, 0.1 nF | 0.197 | 0.230 | 0.356 | us | at most 5 | extracted |
+| overshoot of either step, 0.7 to 1.3 nF (design target) | 0.165 | 0.185 to 6.87 | 7.53 | % | at most 10 | extracted |
+| input noise at 10 kHz, input at 0.4 V | 15.3 | 15.8 | 17.1 | nV/rtHz | at most 20 | extracted |
+| input noise at 10 kHz, input at 0.2 and 0.6 V (design target) | 15.2 | 15.5 to 16.2 | 17.3 | nV/rtHz | at most 20 | extracted |
+| input noise at 10 kHz, ff, 1.62 V, 125 C, R and C low (design target) | 14.5 |  | 16.8 | nV/rtHz | at most 20 | extracted |
+| input noise, 10 Hz to 100 kHz, input at 0.4 V (not guaranteed) | 4.37 | 4.67 | 5.22 | uVrms | at most 15 | extracted |
+| offset, 3 sigma of 30 samples | | | 0.940 | mV | within 6 | extracted |
+| offset without mismatch (design target) | -0.270 | -0.0889 to -0.0384 | 0.357 | mV | within 0.5 | extracted |
+| supply rejection at 10 kHz, input at 0.4 V (not guaranteed) | 71.2 | 77.4 | 79.1 | dB | at least 60 | extracted |
+| supply current, normal mode | 0.745 | 1.04 | 1.51 (ff, 1.98 V, 125 C, R and C low) | mA | at most 1.2 at typical | extracted |
+| supply current, IDDQ mode, 125 C | 0.190 | 0.190 | 0.211 | uA | at most 5 | extracted |
+| supply current, IDDQ mode, 125 C, drawn test-mode block alone | 0.0823 | 0.0823 | 0.122 | uA | at most 5 | extracted, testmode.toml |
+| start-up after 90% of the supply | 0 | 0 to 0.344 | 1.43 | us | at most 20 | extracted |
+| start-up of the drawn bias block alone, 1 us and 1 ms ramps | 0 | 0 to 0.313 | 1.36 | us | at most 20 | extracted, bias.toml |
+| tracking error, whole IP with controller | 0.0096 | 0.0232 to 0.107 | 0.448 | mV | at most 4 | extracted |
 | output in IDDQ mode, whole IP with controller (design target) | 7.1e-05 | 0.00015 | 0.00033 | mV | at most 20 | extracted |
-| supply current in IDDQ mode, whole IP with controller (design target) | 0.0804 | 0.104 | 0.200 | uA | at most 5 | extracted |
-| peak of out after leaving IDDQ mode (design target) | 0.757 | 1.05 to 1.66 | 1.95 | mV | at most 40 | extracted |
-| peak of out above inp over the supply ramps and a dip (design target) | 0.752 | 1.04 to 12.5 | 22.3 | mV | at most 40 | extracted |
-| fall of out below its peak over the supply ramps and a dip (design target) | 1.39 | 1.66 to 5.52 | 6.42 | mV | at most 10 | extracted |
-| fall of out below its peak after leaving IDDQ mode (design target) | 1.22 | 1.66 to 2.67 | 3.14 | mV | at most 10 | extracted |
-| peak of out above inp over the supply ramps and a dip, light load, 0.1 nF (design target) | 0.672 | 1.58 to 17.5 | 46.8 | mV | at most 40 | extracted |
-| fall of out below its peak over the supply ramps and a dip, light load, 0.1 nF (design target) | 0.541 | 1.91 to 40.0 | 46.5 | mV | at most 10 | extracted |
-| peak of out after leaving IDDQ mode, light load, 0.1 nF (design target) | 0.794 | 1.14 to 1.24 | 1.82 | mV | at most 40 | extracted |
-| fall of out below its peak after leaving IDDQ mode, light load, 0.1 nF (design target) | 1.19 | 1.69 to 2.47 | 2.47 | mV | at most 10 | extracted |
-| tracking error, whole IP with controller, light load, 0.1 nF (design target) | 0.0131 | 0.0131 to 0.234 | 0.603 | mV | at most 4 | extracted |
-| move of out when light_load changes 1.5 ms after the start, 0.3 nF (design target) | 0.128 | 0.150 to 0.825 | 1.40 | mV | at most 2 | extracted |
-| recovery of out to 1% after light_load changes, 0.3 nF (design target) | 0 | 0 to 0.398 | 0.489 | us | at most 1 | extracted |
-| move of out when light_load goes low 20 us after the start, 0.3 nF (not guaranteed) | 13.6 | 75.2 to 294 | 335 | mV | at most 400 | extracted |
-| supply at which the core is released, slow ramp (design target) | 1.27 | 1.36 to 1.36 | 1.53 | V | at most 1.6 | extracted |
-| supply at which the core is released, 3 sigma of 30 samples (design target) | 1.50 |  | 1.56 | V | at most 1.6 | extracted |
-| supply at which the hold re-engages, slow fall (design target) | 1.12 | 1.23 to 1.23 | 1.43 | V | at most 1.52 | extracted |
-| move of out through a droop to 1.55 V (design target) | 0.0291 | 0.112 to 0.124 | 0.262 | mV | at most 10 | extracted |
-| peak of out above inp after a dip to 1.2 V (not guaranteed) | 1.76 | 2.52 to 12.5 | 22.3 | mV | at most 40 | extracted |
-| fall of out below its peak after a dip to 1.2 V (not guaranteed) | 1.66 | 1.66 to 2.67 | 3.14 | mV | at most 10 | extracted |
+| supply current in IDDQ mode, whole IP with controller (design target) | 0.0804 | 0.104 | 0.199 | uA | at most 5 | extracted |
+| peak of out after leaving IDDQ mode (design target) | 0.906 | 1.02 to 1.64 | 1.90 | mV | at most 40 | extracted |
+| peak of out above inp over the supply ramps and a dip (design target) | 0.709 | 1.02 to 16.3 | 22.3 | mV | at most 40 | extracted |
+| fall of out below its peak over the supply ramps and a dip (design target) | 1.19 | 1.64 to 5.66 | 6.45 | mV | at most 10 | extracted |
+| fall of out below its peak after leaving IDDQ mode (design target) | 1.37 | 1.63 to 2.68 | 3.14 | mV | at most 10 | extracted |
+| peak of out above inp over the supply ramps and a dip, light load, 0.1 nF (design target) | 0.587 | 1.72 to 23.2 | 50.7 | mV | at most 40 | extracted |
+| fall of out below its peak over the supply ramps and a dip, light load, 0.1 nF (design target) | 0.517 | 2.01 to 41.0 | 47.8 | mV | at most 10 | extracted |
+| peak of out after leaving IDDQ mode, light load, 0.1 nF (design target) | 0.741 | 1.23 to 1.41 | 1.97 | mV | at most 40 | extracted |
+| fall of out below its peak after leaving IDDQ mode, light load, 0.1 nF (design target) | 1.12 | 1.58 to 2.33 | 2.33 | mV | at most 10 | extracted |
+| tracking error, whole IP with controller, light load, 0.1 nF (design target) | 0.0011 | 0.0011 to 0.223 | 0.542 | mV | at most 4 | extracted |
+| move of out when light_load changes 1.5 ms after the start, 0.3 nF (design target) | 0.128 | 0.150 to 0.827 | 1.40 | mV | at most 2 | extracted |
+| recovery of out to 1% after light_load changes, 0.3 nF (design target) | 0 | 0 to 0.392 | 0.485 | us | at most 1 | extracted |
+| move of out when light_load goes low 20 us after the start, 0.3 nF (not guaranteed) | 47.4 | 75.3 to 294 | 335 | mV | at most 400 | extracted |
+| supply at which the core is released, slow ramp (design target) | 1.27 | 1.36 to 1.36 | 1.55 | V | at most 1.6 | extracted |
+| supply at which the core is released, 3 sigma of 30 samples (design target) | 1.53 |  | 1.58 | V | at most 1.6 | extracted |
+| supply at which the hold re-engages, slow fall (design target) | 1.12 | 1.23 to 1.23 | 1.45 | V | at most 1.52 | extracted |
+| move of out through a droop to 1.55 V (design target) | 0.0276 | 0.105 to 0.120 | 0.277 | mV | at most 10 | extracted |
+| peak of out above inp after a dip to 1.2 V (not guaranteed) | 1.66 | 2.58 to 16.3 | 22.3 | mV | at most 40 | extracted |
+| fall of out below its peak after a dip to 1.2 V (not guaranteed) | 1.64 | 1.64 to 2.68 | 3.15 | mV | at most 10 | extracted |
 | tester-pin current, bias mode (design target) | 3.53 | 4.94 | 5.15 | uA | 3 to 8 | extracted |
 | tester-pin current after bias mode (design target) | 1.3e-09 | 1.3e-09 | 1.2e-05 | uA | at most 0.1 | extracted |
-| model against transistors, unity-gain bandwidth | 0.0462 | 0.135 | 0.432 | % | at most 15 | model and extracted |
-| gain margin of the model, 1 nF (design target) | 17.3 | 17.8 | 19.4 | dB | at least 10 | model |
-| model against transistors, phase margin, 1 nF (design target) | 0.312 | 0.638 | 0.887 | deg | at most 3 | model and extracted |
-| model against transistors, gain margin, 1 nF (design target) | 0.0245 | 0.0245 | 0.179 | dB | at most 1.5 | model and extracted |
-| model against transistors, unity-gain bandwidth, light load, 0.1 nF (design target) | 0.477 | 1.40 | 2.20 | % | at most 15 | model and extracted |
+| model against transistors, unity-gain bandwidth | 0.0495 | 0.138 | 0.446 | % | at most 15 | model and extracted |
+| gain margin of the model, 1 nF (design target) | 17.1 | 17.7 | 19.2 | dB | at least 10 | model |
+| model against transistors, phase margin, 1 nF (design target) | 0.277 | 0.627 | 0.883 | deg | at most 3 | model and extracted |
+| model against transistors, gain margin, 1 nF (design target) | 0.0155 | 0.0155 | 0.174 | dB | at most 1.5 | model and extracted |
+| model against transistors, unity-gain bandwidth, light load, 0.1 nF (design target) | 0.371 | 1.37 | 2.20 | % | at most 15 | model and extracted |
 | gm3 + gmf2 at ss_hot (design target) | 17.7 |  | 19.8 | mS | at least 16.3 | schematic, budgets.toml |
 | gm2 against gm4 (design target) | 3.00 | 3.15 to 3.64 | 3.66 |  | at least 1 | schematic, budgets.toml |
-| input pair headroom at 0.2 V (design target) | 0.0970 | 0.272 to 0.275 | 0.403 | V | at least 0.05 | schematic, budgets.toml |
+| input pair headroom at 0.2 V (design target) | 0.115 | 0.294 to 0.297 | 0.430 | V | at least 0.05 | schematic, budgets.toml |
 | controller bench mismatches | 0 | 0 | 0 |  | at most 0 | RTL and gate netlist |
 | controller reset test, unknown outputs | 0 | 0 | 0 |  | at most 0 | RTL and gate netlist |
 | controller routing, antenna and open violations | 0 | 0 | 0 |  | at most 0 | routed controller |
@@ -124,7 +126,7 @@ The supply rejection is given with the input at 0.4 V. At the crossings of doc/c
 
 The supply current's limit of 1.2 mA holds at the typical corner alone, as the specification gives it. The current rises with temperature, because the master current is PTAT over the resistor. Its row therefore gives the minimum and maximum over the characterised corners and every crossing of doc/crossings.md, all on extracted netlists, and the maximum is given with its condition. The crossings run the current bench on the extractions of the three drawn blocks. The schematic draws 1.256 mA at tt and 125 C and 1.265 mA at ss, 1.62 V and 125 C in the test program (doc/design_notes.md, "Test program").
 
-The offset without mismatch is held under 0.5 mV by a design target at the characterised corners. At four crossings of the ranges outside them it exceeds that, up to -1.04 mV (ff, 1.62 V, 125 C, R and C low, 0.2 V input), as doc/crossings.md gives. With the random part (0.87 mV at 3 sigma) it stays far under the 6 mV limit.
+The offset without mismatch is held under 0.5 mV by a design target at the characterised corners. At four crossings of the ranges outside them it exceeds that, up to -1.04 mV (ff, 1.62 V, 125 C, R and C low, 0.2 V input), as doc/crossings.md gives. With the random part (0.78 mV at 3 sigma) it stays far under the 6 mV limit.
 
 ## Load ranges
 
@@ -135,18 +137,18 @@ light_load low keeps all of Cm1 (74 pF) between the first stage and out. High op
 Change light_load before power-up or in IDDQ mode, or in normal mode once 1.5 ms have passed since the amplifier was released (after power-up, a reset or an IDDQ screen). The open part of Cm1 floats in the light range and is pulled to out by a keeper of 0.6 to 4.5 MOhm, and after 1.5 ms its plate lies within about 2 mV of out. A change then moves out by 1.4 mV or less (row mode_change, at most 2 mV). A change to the normal range sooner after a release lands the plate's charge on the first stage and pulls out down by up to 0.34 V, and out recovers to within 1% in 0.49 us or less (rows mode_kick, not guaranteed, at most 400 mV, and mode_recovery, at most 1 us). A regulator that copies the reference sees that dip, so keep to the rule above.
 
 <!-- ranges begin -->
-The table below is written by `make datasheet` (cesloadbuffer/datasheet.py) from the sign-off values of the .ci/run of 2026-12-25 at 3b8c377 on a clean clone with an empty HOME (1644 s, exit 0). Each figure is the least over both input levels and the loads of its row, and the bandwidth with light_load low is read at 1 nF.
+The table below is written by `make datasheet` (cesloadbuffer/datasheet.py) from the sign-off values of the .ci/run of 2026-12-26 at 956abc2 on a clean clone with an empty HOME (3487 s, exit 0). Each figure is the least over both input levels and the loads of its row, and the bandwidth with light_load low is read at 1 nF.
 
 | light_load | Load (nF) | Corner | Unity-gain bandwidth (MHz) | Phase margin (deg) |
 |---|---|---|---|---|
-| low | 0.7 to 1.3 | tt | 1.53 | 65.5 |
-| low | 0.7 to 1.3 | ss_hot | 1.38 | 65.1 |
-| low | 0.7 to 1.3 | ss_cold | 1.08 | 70.9 |
-| low | 0.7 to 1.3 | ff_cold | 1.90 | 65.0 |
-| high | 0.1 to 0.3 | tt | 3.99 | 59.0 |
-| high | 0.1 to 0.3 | ss_hot | 3.58 | 57.8 |
-| high | 0.1 to 0.3 | ss_cold | 2.86 | 65.1 |
-| high | 0.1 to 0.3 | ff_cold | 4.96 | 58.4 |
+| low | 0.7 to 1.3 | tt | 1.55 | 65.4 |
+| low | 0.7 to 1.3 | ss_hot | 1.40 | 64.9 |
+| low | 0.7 to 1.3 | ss_cold | 1.08 | 70.7 |
+| low | 0.7 to 1.3 | ff_cold | 1.92 | 64.6 |
+| high | 0.1 to 0.3 | tt | 4.02 | 58.7 |
+| high | 0.1 to 0.3 | ss_hot | 3.61 | 57.8 |
+| high | 0.1 to 0.3 | ss_cold | 2.85 | 64.7 |
+| high | 0.1 to 0.3 | ff_cold | 4.98 | 57.7 |
 <!-- ranges end -->
 
 ## Power-up, brown-out and droop
@@ -156,14 +158,14 @@ The ready detector releases the amplifier once the supply carries the input stag
 A brown-out to 1.2 V (1 us edges, 10 us at 1.2 V, rst_n high, benches/startup.sp) re-engages the hold wherever 1.2 V is under the re-engage supply, and out then rises again monotonically once the supply returns. At ss_hot the re-engage supply is under 1.2 V, so the amplifier rides through the dip. A droop from the corner's supply to 1.55 V and back (10 us edges, 20 us at 1.55 V, benches/droop.sp) stays above every re-engage supply, and the loop holds out through it.
 
 <!-- supply begin -->
-The table below is written by `make datasheet` (cesloadbuffer/datasheet.py) from the sign-off values of the .ci/run of 2026-12-25 at 3b8c377 on a clean clone with an empty HOME (1644 s, exit 0). Each figure is the worst of 0.2 and 0.6 V input.
+The table below is written by `make datasheet` (cesloadbuffer/datasheet.py) from the sign-off values of the .ci/run of 2026-12-26 at 956abc2 on a clean clone with an empty HOME (3487 s, exit 0). Each figure is the worst of 0.2 and 0.6 V input.
 
 | Corner | Release (V) | Re-engage (V) | Peak above inp after the dip (mV) | Fall below its peak after the dip (mV) | Move through the droop (mV) |
 |---|---|---|---|---|---|
-| tt | 1.36 | 1.23 | 12.5 | 2.67 | 0.124 |
-| ss_hot | 1.27 | 1.13 | 2.00 | 2.50 | 0.0298 |
-| ss_cold | 1.53 | 1.43 | 14.9 | 3.09 | 0.105 |
-| ff_cold | 1.45 | 1.36 | 22.3 | 3.14 | 0.262 |
+| tt | 1.36 | 1.23 | 16.3 | 2.68 | 0.120 |
+| ss_hot | 1.27 | 1.13 | 1.97 | 2.48 | 0.0303 |
+| ss_cold | 1.55 | 1.45 | 12.4 | 3.15 | 0.141 |
+| ff_cold | 1.48 | 1.39 | 22.3 | 3.15 | 0.277 |
 <!-- supply end -->
 
 ## Production test

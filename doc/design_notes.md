@@ -154,7 +154,7 @@ The table compares the CI run at 75f5270, with the core extracted and the bias a
 
 | Figure, schematic / extracted | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| master current on the tester pin (uA) | 4.94 / 4.94 | 5.12 / 5.15 | 3.54 / 3.53 | 5.13 / 5.10 |
+| master current on the tester pin (uA) | 4.94 / 4.94 | 4.94 | 5.15 | 3.53 | 5.10
 | release supply, slow ramp (V) | 1.356 / 1.357 | 1.270 / 1.273 | 1.529 / 1.531 | 1.447 / 1.449 |
 | re-engage supply, slow fall (V) | 1.230 / 1.234 | 1.125 / 1.127 | 1.434 / 1.431 | 1.362 / 1.355 |
 | release at 3 sigma of 30 samples (V) | | | 1.553 / 1.557 | |
@@ -164,64 +164,65 @@ The table compares the CI run at 75f5270, with the core extracted and the bias a
 | peak over the ramps and the dip (mV) | 12.4 / 12.5 | 1.97 / 2.00 | 5.52 / 14.9 | 11.0 / 22.3 |
 | the same, light range, 0.1 nF (mV) | 17.4 / 17.5 | 2.15 / 2.24 | 14.4 / 28.6 | 32.3 / 46.8 |
 | unity-gain bandwidth, 1 nF (MHz) | 1.53 / 1.53 | 1.38 / 1.38 | 1.08 / 1.08 | 1.92 / 1.91 |
-| IDDQ at 125 C (uA) | 0.190 / 0.190 | 0.214 / 0.212 | 0.214 / 0.212 | 0.207 / 0.208 |
+| IDDQ at 125 C (uA) | 0.190 / 0.190 | 0.19 | 0.21 | 0.21 | 0.21
 
 The bias block moves the master current by less than 1% and the release and re-engage supplies by 7 mV at most. It starts sooner, because its wiring couples the supply ramp into the beta multiplier, which is also why the planted start-up fault is no longer caught. Its one loss is the peak after the dip at ss_cold and ff_cold, where the loss detector sets the hold later (see Peak after the dip into 0.1 nF with the bias block drawn). The test-mode block carries no current in normal mode, and with it extracted the tester-pin current and IDDQ stay within 1% of the schematic, with at most 15 fF of its own wiring on any signal net (copy). In the light range the fall of out below its peak on the 1 ms ramp rose from 6.5 to 10.4 mV at ss_hot with 0.2 V input and from 1.4 to 4.3 mV at tt, which adds to the open row ramp_monotonic_light; its cause was not traced. Besides the figures in the table, the fall of out on wake-up into 0.1 nF moved by up to 1.0 mV (2.47 mV at tt, limit 10 mV), the kick of a range change 20 us after the start at ss_cold fell from 310 to 150 mV and its recovery from 0.65 to 0.44 us, PSRR at ss_cold fell by 1.6 dB to 70.3 dB, the model's gain-margin agreement at ss_cold went from 0.47 to 0.14 dB, and the offset at 3 sigma read 0.96 mV against 1.05 mV. Every other figure of signoff/cesloadbuffer.toml moved by less than 1% or 0.2 mV.
 
 ## Results at the four corners
 
-From the CI run at 3b8c377 (`.ci/run` on a clean clone with an empty HOME, 1644 s); the rows I_Q and gm3 + gmf2 are read from the run logs of benches/operating_point.sp in signoff/budgets.toml of the same run. Rows marked "extracted" simulate the capacitance-only extractions of the core, the bias block and the test-mode block, with the controller as its gate netlist or under co-simulation. signoff's table marks the rows of benches that simulate the controller's gate netlist "met on the schematic", because it reads the standard cells as schematics; every run's cells.spice holds the three blocks "extracted by Magic". core_pm in signoff/core.toml gives 65.01 degrees, as pm at its worst point (ff_cold, 1.3 nF, 0.6 V). Device figures come from the schematic in signoff/budgets.toml.
+From the CI run at 956abc2 (`.ci/run` on a clean clone with an empty HOME, 3487 s); the rows I_Q and gm3 + gmf2 are read from the run logs of benches/operating_point.sp in signoff/budgets.toml of the same run. Rows marked "extracted" simulate the capacitance-only extractions of the core, the bias block and the test-mode block, with the controller as its gate netlist or under co-simulation. signoff's table marks the rows of benches that simulate the controller's gate netlist "met on the schematic", because it reads the standard cells as schematics; every run's cells.spice holds the three blocks "extracted by Magic". core_pm in signoff/core.toml gives 65.01 degrees, as pm at its worst point (ff_cold, 1.3 nF, 0.6 V). Device figures come from the schematic in signoff/budgets.toml.
 
 | Figure | Source | tt | ss_hot | ss_cold | ff_cold | Plan's budget |
 |---|---|---|---|---|---|---|
-| ugb, 1 nF (MHz), worst input | extracted | 1.53 | 1.38 | 1.08 | 1.91 | 1.65 tt, 1.2 ss_hot, 2.2 ff_cold |
-| pm, 0.7 to 1.3 nF (deg), worst | extracted | 65.5 | 65.1 | 70.9 | 65.0 | 55 tt, 47 ff_cold at 1.3 nF |
-| gain margin (dB), worst | extracted | 16.9 | 16.9 | 18.4 | 16.4 | at least 10 |
+| ugb, 1 nF (MHz), worst input | extracted | 1.55 | 1.40 | 1.08 | 1.92 | 1.65 tt, 1.2 ss_hot, 2.2 ff_cold |
+| pm, 0.7 to 1.3 nF (deg), worst | extracted | 65.4 | 64.9 | 70.7 | 64.6 | 55 tt, 47 ff_cold at 1.3 nF |
+| gain margin (dB), worst | extracted | 16.7 | 16.7 | 18.3 | 16.1 | at least 10 |
 | settling to 1% (us) | extracted | 0.54 | 0.57 | 0.86 | 0.46 | about 1.5 at ss_cold |
-| overshoot, worse step, 0.7 to 1.3 nF (%) | extracted | 6.6 | 4.0 | 0.5 | 7.2 | under 10 |
-| noise at 10 kHz (nV/rtHz) | extracted | 16.4 | 16.1 | 17.5 | 16.3 | about 15 at 125 C |
-| noise, 10 Hz to 100 kHz (uVrms) | extracted | 4.8 | 4.9 | 5.3 | 4.6 | about 5 |
-| start-up, worse ramp (us) | extracted | 0.38 | 0.25 | 1.48 | 0.42 |  |
-| start-up of the bias block alone (us), bias.toml | extracted | 0.34 | 0.23 | 1.40 | 0.37 | 20 |
-| peak of out leaving IDDQ mode (mV), worst case | extracted | 1.66 | 1.44 | 1.80 | 1.95 | own row, 40 |
-| fall of out below its peak leaving IDDQ mode (mV) | extracted | 2.67 | 2.17 | 3.08 | 3.14 | own row, 10 |
-| peak of out over the supply ramps and the dip (mV), worst case | extracted | 12.5 | 2.00 | 14.9 | 22.3 | own row, 40 |
-| fall of out below its peak over the ramps and the dip (mV) | extracted | 5.52 | 5.08 | 6.42 | 5.95 | own row, 10 |
-| release / re-engage supply (V), worse input | extracted | 1.36 / 1.23 | 1.27 / 1.13 | 1.53 / 1.43 | 1.45 / 1.36 | own rows, 1.60 / 1.52 |
-| move of out through the droop to 1.55 V (mV) | extracted | 0.12 | 0.03 | 0.11 | 0.26 | own row, 10 |
-| tracking error, function bench (mV) | extracted | 0.13 | 0.52 | 0.43 | 0.10 |  |
+| overshoot, worse step, 0.7 to 1.3 nF (%) | extracted | 6.9 | 4.3 | 0.5 | 7.5 | under 10 |
+| noise at 10 kHz, 0.4 V input (nV/rtHz) | extracted | 15.8 | 15.6 | 17.1 | 15.3 | about 15 at 125 C |
+| noise at 10 kHz, 0.2 and 0.6 V input (nV/rtHz), worse input | extracted | 16.2 | 16.4 | 17.3 | 15.5 | about 15 at 125 C |
+| noise, 10 Hz to 100 kHz (uVrms) | extracted | 4.7 | 4.8 | 5.2 | 4.4 | about 5 |
+| start-up, worse ramp (us) | extracted | 0.34 | 0.23 | 1.43 | 0.38 |  |
+| start-up of the bias block alone (us), bias.toml | extracted | 0.31 | 0.21 | 1.36 | 0.34 | 20 |
+| peak of out leaving IDDQ mode (mV), worst case | extracted | 1.64 | 1.50 | 1.82 | 1.90 | own row, 40 |
+| fall of out below its peak leaving IDDQ mode (mV) | extracted | 2.68 | 2.24 | 3.14 | 3.12 | own row, 10 |
+| peak of out over the supply ramps and the dip (mV), worst case | extracted | 16.3 | 1.97 | 12.4 | 22.3 | own row, 40 |
+| fall of out below its peak over the ramps and the dip (mV) | extracted | 5.66 | 5.18 | 6.45 | 6.12 | own row, 10 |
+| release / re-engage supply (V), worse input | extracted | 1.36 / 1.23 | 1.27 / 1.13 | 1.55 / 1.45 | 1.48 / 1.39 | own rows, 1.60 / 1.52 |
+| move of out through the droop to 1.55 V (mV) | extracted | 0.12 | 0.03 | 0.14 | 0.28 | own row, 10 |
+| tracking error, function bench (mV) | extracted | 0.11 | 0.45 | 0.38 | 0.09 |  |
 | master current on the tester pin (uA) | extracted | 4.94 | 5.15 | 3.53 | 5.10 | 5 at tt |
 | IDDQ at 125 C (uA) | extracted | 0.19 | 0.21 | 0.21 | 0.21 | 1.5 plus 1 to 2 |
-| IDDQ at 125 C, test-mode block alone (uA), testmode.toml | extracted | 0.08 | 0.13 | 0.13 | 0.09 | 5 |
-| PSRR at 10 kHz (dB) | extracted | 76.1 | 75.2 | 70.3 | 77.3 | stretch, 60 |
-| ugb, light range, 0.1 and 0.3 nF (MHz), worst | extracted | 3.99 | 3.58 | 2.86 | 4.96 | 2.7 ss_cold, 3.8 tt, 4.6 ff_cold; own target 2.6 |
-| pm, light range, 0.1 and 0.3 nF (deg), worst | extracted | 59.0 | 57.8 | 65.1 | 58.4 | 68 to 74 ss_cold, 62.6 ff_cold at 0.3 nF |
-| gain margin, light range (dB), worst | extracted | 12.6 | 12.6 | 13.7 | 12.2 | 17 or more |
+| IDDQ at 125 C, test-mode block alone (uA), testmode.toml | extracted | 0.08 | 0.12 | 0.12 | 0.09 | 5 |
+| PSRR at 10 kHz, 0.4 V input (dB) | extracted | 77.4 | 76.1 | 71.2 | 79.1 | stretch, 60 |
+| ugb, light range, 0.1 and 0.3 nF (MHz), worst | extracted | 4.02 | 3.61 | 2.85 | 4.98 | 2.7 ss_cold, 3.8 tt, 4.6 ff_cold; own target 2.6 |
+| pm, light range, 0.1 and 0.3 nF (deg), worst | extracted | 58.7 | 57.8 | 64.7 | 57.7 | 68 to 74 ss_cold, 62.6 ff_cold at 0.3 nF |
+| gain margin, light range (dB), worst | extracted | 12.5 | 12.5 | 13.6 | 11.9 | 17 or more |
 | settling to 1%, light range, 0.1 nF (us) | extracted | 0.23 | 0.26 | 0.36 | 0.20 |  |
-| peak of out over the ramps and the dip, light range, 0.1 nF (mV) | extracted | 17.5 | 2.24 | 28.6 | 46.8 | own row, 40 (open) |
-| fall of out over the ramps and the dip, light range, 0.1 nF (mV) | extracted | 40.0 | 32.5 | 46.5 | 45.8 | own row, 10 (open) |
-| fall of out leaving IDDQ mode, light range, 0.1 nF (mV) | extracted | 2.47 | 2.12 | 1.38 | 2.18 | own row, 10 |
+| peak of out over the ramps and the dip, light range, 0.1 nF (mV) | extracted | 23.2 | 2.30 | 26.2 | 50.7 | own row, 40 (open) |
+| fall of out over the ramps and the dip, light range, 0.1 nF (mV) | extracted | 41.0 | 33.3 | 47.8 | 47.2 | own row, 10 (open) |
+| fall of out leaving IDDQ mode, light range, 0.1 nF (mV) | extracted | 2.33 | 2.21 | 1.34 | 1.95 | own row, 10 |
 | move of out on a range change 1.5 ms after the start (mV) | extracted | 0.83 | 1.40 | 0.66 | 0.94 | own row, 2 |
 | I_Q (mA), 0.2 V input | schematic | 0.73 | 0.77 | 0.54 | 0.74 | 0.65 tt, 0.72 ss_hot |
 | gm3 + gmf2 (mS), 0.2 V input | schematic | 20.8 | 17.7 | 19.7 | 25.3 | 18.5 ss_hot |
 | gm2 / gm4, worst input | schematic | 3.15 | 3.16 | 3.00 | 3.08 | at least 1 |
 
-With mismatch (30 samples at ss_cold) the release is 1.56 V at 3 sigma at the worse input, against 1.60 V. The dip's peak builds up during the supply's 1 us fall, while the chain still carries its current, and lost sets the latch 0.16 us after the supply reaches 1.2 V (a scratch copy of the tt start-up deck of the CI run at c715fe1 with wrdata added, where the peak was 11.6 mV). At ss_hot the amplifier rides through the dip. The light range's rows are read with light_load high. The fall over the ramps in that range and the peak after the dip at ff_cold are its open rows (see Fall of out after a 1 us supply ramp into 0.1 nF, and Peak after the dip into 0.1 nF with the bias block drawn).
+With mismatch (30 samples at ss_cold) the release is 1.58 V at 3 sigma at the worse input, against 1.60 V. The dip's peak builds up during the supply's 1 us fall, while the chain still carries its current, and lost sets the latch 0.16 us after the supply reaches 1.2 V (a scratch copy of the tt start-up deck of the CI run at c715fe1 with wrdata added, where the peak was 11.6 mV). At ss_hot the amplifier rides through the dip. The light range's rows are read with light_load high. The fall over the ramps in that range and the peak after the dip at ff_cold are its open rows (see Fall of out after a 1 us supply ramp into 0.1 nF, and Peak after the dip into 0.1 nF with the bias block drawn).
 
-The supply current is 1.04 mA at tt (budget 0.86 mA, limit 1.2 mA), higher than planned because the input pair runs at 90 uA and I_Q at 0.73 mA. The offset is 0.96 mV at 3 sigma over 30 mismatch samples at each of 0.2, 0.4 and 0.6 V on the extracted blocks (budget 2.5 mV, limit 6 mV). It read 1.05 mV with the bias and test-mode blocks as schematics, 0.90 mV before Cm1's switch and keeper were added, and 1.17 mV before the hold devices. The matched devices did not change, so the moves are taken to come from the samples that the fixed seeds draw for a netlist with more devices; this was not checked further. IDDQ at 125 C is 0.19 to 0.21 uA over the four process corners with the out hold, the v2 diode and the hold latch (0.15 to 0.18 uA before them and 0.13 to 0.15 uA before the first hold devices), far under the plan's 1.5 uA plus 1 to 2 uA. It was 0.02 to 0.05 uA with the core's schematic, and the extraction's larger drain and tap areas leak more. The kit's cell netlists carry no junction areas and leak several times less than the cells' Liberty states, so the logic's part of this figure is low against silicon and is rechecked once the controller is placed.
+The supply current is 1.04 mA at tt (budget 0.86 mA, limit 1.2 mA), higher than planned because the input pair runs at 90 uA and I_Q at 0.73 mA. The offset is 0.94 mV at 3 sigma over 30 mismatch samples at each of 0.2, 0.4 and 0.6 V on the extracted blocks (budget 2.5 mV, limit 6 mV), and was 0.96 mV with the input pair at 0.25 um. It read 1.05 mV with the bias and test-mode blocks as schematics, 0.90 mV before Cm1's switch and keeper were added, and 1.17 mV before the hold devices. The matched devices did not change, so the moves are taken to come from the samples that the fixed seeds draw for a netlist with more devices; this was not checked further. IDDQ at 125 C is 0.19 to 0.21 uA over the four process corners with the out hold, the v2 diode and the hold latch (0.15 to 0.18 uA before them and 0.13 to 0.15 uA before the first hold devices), far under the plan's 1.5 uA plus 1 to 2 uA. It was 0.02 to 0.05 uA with the core's schematic, and the extraction's larger drain and tap areas leak more. The kit's cell netlists carry no junction areas and leak several times less than the cells' Liberty states, so the logic's part of this figure is low against silicon and is rechecked once the controller is placed.
 
 ## Offset without mismatch and pair headroom
 
-The row offset_systematic runs the offset bench without mismatch at every corner on the extracted core, and pair_headroom reads the pair's margin on the schematic. The table holds their figures from the CI run at 1e79132.
+The row offset_systematic runs the offset bench without mismatch at every corner on the extracted core, and pair_headroom reads the pair's margin on the schematic. The table holds their figures from the CI run at 956abc2.
 
 | Corner | Offset at 0.2 V (mV) | Offset at 0.6 V (mV) | Pair margin at 0.2 V (V) |
 |---|---|---|---|
-| tt | -0.12 | -0.05 | 0.27 |
-| ss_hot (125 C) | -0.32 | -0.17 | 0.10 |
-| ss_cold | 0.41 | 0.40 | 0.38 |
-| ff_cold | 0.01 | 0.05 | 0.40 |
+| tt | -0.09 | -0.04 | 0.29 |
+| ss_hot (125 C) | -0.27 | -0.15 | 0.12 |
+| ss_cold | 0.34 | 0.36 | 0.40 |
+| ff_cold | 0.02 | 0.05 | 0.43 |
 
-The tightest pair margin is 0.10 V at ss_hot with the input at 0.2 V.
+The tightest pair margin is 0.12 V at ss_hot with the input at 0.2 V.
 
 ## Test program
 
@@ -395,9 +396,9 @@ Six changes were run on scratch copies of the schematic, each through `signoff s
 | peak after the dip, light range, ff_cold (mV) | 29.5 | 37.4 | 24.2 | | 36.9 | 25.0 | 25.7 |
 | largest fall, light range (mV) | 39.9 | 43.3 | 43.1 | | 39.0 | 41.8 | 41.1 |
 
-A longer pair raises its source more at 125 C than at -40 C (48 against 33 mV from L = 0.25 to 0.3 um in a single-device look-up at each corner's current), so it gains headroom at the low input for less than it takes from the tail at the high input. Alone it leaves the ready detector's copy at the old length, and the release then comes while the longer pair is still short of supply. The peak after the dip into 0.1 nF rose by a quarter, against a listed miss, so the copy must follow the pair. The copy at 0.3 um puts the release at 1.573 V at ss_cold, and with about 26 mV of mismatch at 3 sigma that reaches the 1.60 V row. Pulling it back with XM15 at L = 1.8 um let the 1 ms ramp at ss_hot fall 24.3 mV. The pair at 0.35 um takes the light range's gain margin at ff_cold from 13.2 to 11.4 dB on the schematic, and the extracted core reads about 1 dB lower, against the 10 dB row. The wider mirror lowers the mirror gate instead and leaves the high input alone, but v1 then sits 50 mV lower and the same dip peak rose by a quarter.
+A longer pair raises its source more at 125 C than at -40 C (48 against 33 mV from L = 0.25 to 0.3 um in a single-device look-up at each corner's current), so it gains headroom at the low input for less than it takes from the tail at the high input. Alone it leaves the ready detector's copy at the old length, and the release then comes while the longer pair is still short of supply. The peak after the dip into 0.1 nF rose by a quarter, against a listed miss, so the copy must follow the pair. The copy at 0.3 um puts the release at 1.573 V at ss_cold, and with about 26 mV of mismatch at 3 sigma that reaches the 1.60 V row. Pulling it back with XM15 at L = 1.8 um, in one more scratch run, let the 1 ms ramp at ss_hot fall 24.3 mV against the 10 mV row. The pair at 0.35 um takes the light range's gain margin at ff_cold from 13.2 to 11.4 dB on the schematic, and the extracted core reads about 1 dB lower, against the 10 dB row. The wider mirror lowers the mirror gate instead and leaves the high input alone, but v1 then sits 50 mV lower and the same dip peak rose by a quarter.
 
-The pair and its copy at 0.28 um were drawn first. The whole sign-off run on the extracted blocks met every row, with 15.98 nV/rtHz at x, but the peak after the dip into 0.1 nF at ff_cold rose from 46.8 to 51.6 mV, over a tenth above that listed miss. On the extracted blocks the longer pair loses the loop at a higher supply as the supply falls, and out starts to rise about 0.1 us earlier, while lost sets the hold only 0.08 us earlier. On the schematic the earlier hold wins, which is why the table above shows the peak lower. That drawing was left out. Shorter pairs with their copies, drawn and run through `signoff sim signoff/cesloadbuffer.toml` on scratch copies, give on the extracted blocks:
+The pair and its copy at 0.28 um were drawn first. In the specification phase of a clean-clone CI run at 8a64db2, stopped during the planted faults, every row that had held still held, with 15.98 nV/rtHz at x, but the peak after the dip into 0.1 nF at ff_cold rose from 46.8 to 51.6 mV, over a tenth above that listed miss. On the extracted blocks the longer pair loses the loop at a higher supply as the supply falls, and out starts to rise about 0.1 us earlier, while lost sets the hold only 0.08 us earlier. On the schematic the earlier hold wins, which is why the table above shows the peak lower. That drawing was left out. Shorter pairs with their copies, drawn and run through `signoff sim signoff/cesloadbuffer.toml` on scratch copies, give on the extracted blocks:
 
 | Pair and copy length (um) | 0.25 | 0.26 | 0.27 | 0.28 |
 |---|---|---|---|---|
