@@ -156,13 +156,13 @@ Draw the core, the bias block and the test-mode block into build/gds with their 
     signoff extract signoff/bias.toml bias
     signoff extract signoff/testmode.toml testmode
 
-Run the offset and the output stage's transconductance on an RC extraction of the core (about 18 minutes on 8 cores, not part of CI):
+Run the offset and the output stage's transconductance on an RC extraction of the core (about 30 minutes on 8 cores, not part of CI):
 
     make rc-check
 
-Run each block's shortest bench at the crossings of the specification's ranges (slow and cold, fast and hot, passives against transistors), and the supply current at each crossing on the extracted core. The target writes doc/crossings.md and doc/crossings.csv, from which the datasheet takes the supply current's maximum, and exits with an error when a row is missed there. A row that is not guaranteed is shown as over when it misses its limit, and fails nothing. It takes about three minutes on three cores and is not part of CI:
+Run each block's shortest bench at the crossings of the specification's ranges (slow and cold, fast and hot, passives against transistors), the noise and supply rejection at 0.2 and 0.6 V input, and the supply current at each crossing on the extracted blocks. The target writes doc/crossings.md and doc/crossings.csv, from which the datasheet takes the supply current's maximum, and exits with an error when a row is missed there. A row that is not guaranteed is shown as over when it misses its limit, and fails nothing. It is not part of CI, and takes about 14 minutes with six jobs:
 
-    make crossings
+    make crossings CROSSINGS_JOBS=6
 
 While you work on one case, you can run some crossings alone with --only, once for each. The report then holds those crossings alone, so rerun the whole set before the report is committed:
 

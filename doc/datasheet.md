@@ -233,7 +233,7 @@ The model leaves out the output stage's large-signal behaviour, so its settling 
 ## Application notes
 
 - **Load.** With light_load low every row holds for 0.7 to 1.3 nF with 25 kOhm, and with light_load high the light-load rows hold for 0.1 to 0.3 nF (Load ranges above). Loads between 0.3 and 0.7 nF are simulated with light_load low at 0.3 and 0.5 nF (row pm_mid).
-- **Power-up into a light load.** With light_load high and 0.1 nF, a supply ramp as fast as 1 us lifts out by up to 47 mV while the supply is below about 0.7 V, before the out hold can conduct, and the hold then takes it back to vss. Above that supply out rises once to inp. The row ramp_monotonic_light, which includes the 1 us ramp, is therefore open. The dip stays within 2.6 mV of monotonic and the 1 ms ramp within 4.3 mV, except at ss_hot with 0.2 V input, where out falls 10.4 mV on the 1 ms ramp, on the extracted blocks in the CI run that the tables name. The wake-ups stay within 10 mV (row wake_monotonic_light). A brown-out to 1.2 V with a 1 us fall at the fast, cold corner lets out rise by up to 47 mV before the hold is set, against 40 mV in the row ramp_overshoot_light, which is therefore open too. At the other corners, and with light_load low at every corner, the peak stays within 40 mV.
+- **Power-up into a light load.** With light_load high and 0.1 nF, a supply ramp as fast as 1 us lifts out by up to 48 mV while the supply is below about 0.7 V, before the out hold can conduct, and the hold then takes it back to vss. Above that supply out rises once to inp. The row ramp_monotonic_light, which includes the 1 us ramp, is therefore open. The dip stays within 2.4 mV of monotonic and the 1 ms ramp within 4.1 mV, except at ss_hot with 0.2 V input, where out falls 10.5 mV on the 1 ms ramp, on the extracted blocks in the CI run that the tables name. The wake-ups stay within 10 mV (row wake_monotonic_light). A brown-out to 1.2 V with a 1 us fall at the fast, cold corner lets out rise by up to 51 mV before the hold is set, against 40 mV in the row ramp_overshoot_light, which is therefore open too. At the other corners, and with light_load low at every corner, the peak stays within 40 mV.
 - **Sense pin.** Tie inn to out at the load capacitor, not at the macro. The loop then regulates the voltage at the capacitor, and the wire's drop carries no error.
 - **Power-up.** Hold rst_n low while vdd rises. The controller's flip-flops come up in an unknown state, and rst_n low holds them in normal mode until the supply is valid. out is held at vss until the release and then rises to inp without falling back, on supply ramps of 1 us and 1 ms (rows ramp_overshoot and ramp_monotonic).
 - **Wake-up.** After reset or the IDDQ screen the bias block holds the amplifier at its operating point, with out at vss, until the master bias runs and the supply carries the input stage at 0.6 V input. out then rises to inp at the slew rate without overshoot and without falling back (rows wake_overshoot and wake_monotonic), so the regulator's reference is not kicked.

@@ -107,24 +107,24 @@ Cm1b's switch, its inverter and the keeper sit right of M3 under Cm1b (x 223 to 
 
 ### RC extraction
 
-A capacitance-only extraction cannot see a drop on the returns, so `make rc-check` (scripts/rc_check.py, outside CI) extracts the core both ways and runs the offset bench without mismatch and an operating-point deck that sums gm and I_D over the extracted fingers of M3 and Mf and reads each finger's source of M24 against the vss pin and of M13 against the vdd pin. Its last run was on 2026-12-25, on the core as drawn after Cm1 was re-cut and the switch added. That run gave:
+A capacitance-only extraction cannot see a drop on the returns, so `make rc-check` (scripts/rc_check.py, outside CI) extracts the core both ways and runs the offset bench without mismatch and an operating-point deck that sums gm and I_D over the extracted fingers of M3 and Mf and reads each finger's source of M24 against the vss pin and of M13 against the vdd pin. Its last run was on 2026-12-26 at 43e6e8d, on the core as drawn with the input pair at 0.27 um. That run gave:
 
 | Figure | C only | RC |
 |---|---|---|
-| offset at tt, 0.2 V / 0.6 V (mV) | -0.117 / -0.051 | -0.124 / -0.056 |
-| offset at ss_hot, 0.2 V / 0.6 V (mV) | -0.323 / -0.173 | -0.325 / -0.173 |
-| offset at ss_cold, 0.2 V / 0.6 V (mV) | 0.407 / 0.399 | 0.403 / 0.396 |
-| offset at ff_cold, 0.2 V / 0.6 V (mV) | 0.012 / 0.050 | 0.005 / 0.045 |
-| I_Q at ss_hot, 0.2 V / 0.6 V (mA) | 0.754 / 0.827 | 0.748 / 0.821 |
-| gm3 + gmf2 at ss_hot, 0.2 V / 0.6 V (mS) | 17.45 / 19.47 | 17.32 / 19.38 |
-| M24's sources above the vss pin at ss_hot, over its 16 fingers (mV) | | 0.229 to 0.316 |
-| M13's sources below the vdd pin at ss_hot, over its 18 fingers (mV) | | 0.200 to 0.272 |
+| offset at tt, 0.2 V / 0.6 V (mV) | -0.089 / -0.038 | -0.095 / -0.043 |
+| offset at ss_hot, 0.2 V / 0.6 V (mV) | -0.270 / -0.149 | -0.273 / -0.150 |
+| offset at ss_cold, 0.2 V / 0.6 V (mV) | 0.345 / 0.356 | 0.341 / 0.353 |
+| offset at ff_cold, 0.2 V / 0.6 V (mV) | 0.016 / 0.045 | 0.010 / 0.040 |
+| I_Q at ss_hot, 0.2 V / 0.6 V (mA) | 0.759 / 0.832 | 0.753 / 0.827 |
+| gm3 + gmf2 at ss_hot, 0.2 V / 0.6 V (mS) | 17.53 / 19.57 | 17.40 / 19.47 |
+| M24's sources above the vss pin at ss_hot, over its 16 fingers (mV) | | 0.233 to 0.320 |
+| M13's sources below the vdd pin at ss_hot, over its 18 fingers (mV) | | 0.202 to 0.275 |
 
-The run before, on the layout before the grouped drawing and the re-cut (2026-12-24), gave 0.234 to 0.326 mV for M24 and 0.201 to 0.274 mV for M13, with offsets within 0.001 mV of these, the same I_Q and 17.30 mS. An earlier run on the grouped drawing read one of M13's source nodes at 1.25 mV. That node was the source of an M3 finger, because the check read the node names from one extraction and simulated another (see Node names across RC extractions below).
+The run before, with the pair at 0.25 um and the pins 4 um further left (2026-12-25), gave 0.229 to 0.316 mV for M24 and 0.200 to 0.272 mV for M13, and 17.32 mS. The run before that, on the layout before the grouped drawing and the re-cut (2026-12-24), gave 0.234 to 0.326 mV for M24 and 0.201 to 0.274 mV for M13, and 17.30 mS. An earlier run on the grouped drawing read one of M13's source nodes at 1.25 mV. That node was the source of an M3 finger, because the check read the node names from one extraction and simulated another (see Node names across RC extractions below).
 
-Before the returns, the output path and the shield were redrawn, the same check gave an RC offset within 0.02 mV of the C-only one, I_Q 2.9% lower and gm3 + gmf2 at ss_hot and 0.2 V of 17.04 mS, 0.41 mS below the C-only figure. The returns now cost 0.15 mS, and the row's margin at 0.2 V is 6.1% (17.30 mS against 16.3 mS). The offset moves by 0.008 mV at most.
+Before the returns, the output path and the shield were redrawn, the same check gave an RC offset within 0.02 mV of the C-only one, I_Q 2.9% lower and gm3 + gmf2 at ss_hot and 0.2 V of 17.04 mS, 0.41 mS below the C-only figure. The returns now cost 0.13 mS, and the row's margin at 0.2 V is 6.8% (17.40 mS against 16.3 mS). The offset moves by 0.008 mV at most.
 
-The drop at M24's sources misses the 0.3 mV that the plan gives between M24's source and the pin by 0.016 mV at the worst finger (0.026 mV in the run before). A scratch nodal solve of the vss net of the RC netlist (numpy, 95 uA injected evenly at M24's 16 source terminals, the rest of the net unloaded) puts 0.11 mV of it in the return metal, from the met1 node that Magic joins the fingers' stripes to, up to the pin, and the rest, 25 to 43 Ohm for each finger, between the device's terminal and that node: the finger's own licon, li1 and mcon column. The same solve on the vdd net gives 0.10 to 0.13 mV of metal for M13. That part is degeneration of each finger. M24's reference in the bias block, XM27, is the same 5/1 finger at the same 5 uA, so once it is drawn with the same contact column it has the same degeneration and the mirror's ratio does not move; the return metal does move it. The miss stays in signoff/pending with the three recorded attempts of the failure note below. The RC netlist has about 30,000 resistors, and the whole check took 18 minutes on 8 cores, which is why it stays out of CI.
+The drop at M24's sources misses the 0.3 mV that the plan gives between M24's source and the pin by 0.020 mV at the worst finger (0.016 and 0.026 mV in the runs before). A scratch nodal solve of the vss net of the RC netlist (numpy, 95 uA injected evenly at M24's 16 source terminals, the rest of the net unloaded) puts 0.11 mV of it in the return metal, from the met1 node that Magic joins the fingers' stripes to, up to the pin, and the rest, 25 to 43 Ohm for each finger, between the device's terminal and that node: the finger's own licon, li1 and mcon column. The same solve on the vdd net gives 0.10 to 0.13 mV of metal for M13. That part is degeneration of each finger. M24's reference in the bias block, XM27, is the same 5/1 finger at the same 5 uA, so once it is drawn with the same contact column it has the same degeneration and the mirror's ratio does not move; the return metal does move it. The miss stays in signoff/pending with the three recorded attempts of the failure note below. The RC netlist has about 30,000 resistors, and the whole check took 29 minutes on 8 cores in its last run, which is why it stays out of CI.
 
 ## Drawn bias and test-mode blocks
 
@@ -548,7 +548,7 @@ With the bias block extracted, the peak of out above inp after the start-up benc
 3. XM45 two and four times as wide, so hold_b falls at a lower voltage of lost: 46.9 mV at ff_cold.
 4. XM43's length from 3 to 2.5 um and to 2 um, which raises the loss level: 46.7 and 39.4 mV. At L 2 the loss level lies above the ready detector's re-engage level, so lost, not ready_b, would set the re-engage supply, and the peak still sits on the edge described below, so this was not taken.
 
-The peak at ff_cold lies on an edge. If the latch is set before the supply reaches 1.2 V, out peaks at 33 to 37 mV, and if after, at about 46 mV. With lost's wiring removed from the extracted netlist the peak is 37.1 mV, with 15% of it (3.8 fF) 41.8 mV and with half of it 46.5 mV, so lost would need well under 3.8 fF of wiring, which four devices in two tap rings cannot give. ramp_overshoot_light therefore stands in signoff/pending with 46.9 mV at ff_cold. The normal range and every other row of the ramps stay within their limits. A loss detector with a faster comparison (a larger current difference once the copy falls, at the same level) is the open design step.
+The peak at ff_cold lies on an edge. If the latch is set before the supply reaches 1.2 V, out peaks at 33 to 37 mV, and if after, at about 46 mV. With lost's wiring removed from the extracted netlist the peak is 37.1 mV, with 15% of it (3.8 fF) 41.8 mV and with half of it 46.5 mV, so lost would need well under 3.8 fF of wiring, which four devices in two tap rings cannot give. ramp_overshoot_light therefore stands in signoff/pending with 46.9 mV at ff_cold. The normal range and every other row of the ramps stay within their limits. A loss detector with a faster comparison (a larger current difference once the copy falls, at the same level) is the open design step. With the input pair at 0.27 um, which loses the loop at a higher supply during the fall, the CI run at 956abc2 gives 26.2 mV at ss_cold and 50.7 mV at ff_cold in the light range.
 
 ### Cuts lost to rounding in the layout script
 When the core's drawing was split into cells placed by a shift, some groups came out with more contacts than the flat drawing had. The cut arrays counted their rows by a floor division of floating-point sizes, so a region sized for exactly n cuts, such as the licon column of a stripe, gave n - 1 at some coordinates and n at others. The flat drawing had lost 283 licons and 8 vias in this way, for example in M3's stripes. The count now allows for rounding, and coordinates snap halves upward, so a group draws the same wherever it is placed. With both changes made to a copy of the flat script as well, the restructured script wrote the same shapes on every layer. Against the drawing before the change, the extraction's devices were identical and every coupling capacitance agreed within 0.25 fF, and both DRC decks and the match passed.
@@ -572,12 +572,12 @@ The noise source was first fitted through the transistors' input noise at 100 Hz
 The first switch was a standard nfet_01v8 of 30/0.15. With it, the peak of out above inp after the dip to 1.2 V rose from 11.6 to 17.5 mV at tt and from 9.5 to 18.3 mV at ff_cold on the extracted core (the CI runs at c715fe1 and at fc895cc). At 1.2 V the switch's gate is at the supply, and with out at 0.6 V and the body effect it is nearly off: a single-device run at tt gives 39 kOhm there, so Cm1b leaves the loop while the supply recovers. On the schematic at tt, a scratch copy with the switch's gate on an ideal 1.8 V source gave 10.6 mV against 15.5 mV as drawn, one with Cm1b wired to out gave 10.7 mV, and twice or four times the width gave 14.7 and 13.5 mV. A low-threshold switch of the same size gives 4.4 kOhm at 1.2 V and 11.0 mV on the schematic at tt, and 12.4 mV at most at tt and ff_cold on the extracted core (`signoff sim signoff/cesloadbuffer.toml startup --corner tt,ff_cold`). The switch is now nfet_01v8_lvt, with an lvtn layer over it in the drawing.
 
 ### Fall of out after a 1 us supply ramp into 0.1 nF
-With light_load high and 0.1 nF, the 1 us supply ramp of the start-up bench lifts out to 34 mV at tt (40 mV at ss_cold, 39 mV at ff_cold, and 48.1 mV at ss_cold on the extracted core in the CI run at 362c69f) before the out hold can conduct, and XMH then takes it back to vss, so out falls 34 to 40 mV below its running peak against 10 mV (ramp_monotonic_light; `signoff sim signoff/cesloadbuffer.toml startup --schematic --at light_load=1 --at cload=0.1n` at the four corners on 2026-12-25). The 1 ms ramp and the dip give 3.2 mV at most, and the wake-ups of the function bench 2.2 mV. On the extracted core in the CI run at 362c69f they give 6.5 mV (ss_hot, 1 ms ramp) and 2.0 mV. Below about 0.6 V of supply no device conducts, and out follows the supply through capacitance alone. In a scratch copy of the tt run, driving inn from an ideal copy of out instead of out itself cut the peak from 34 to 12 mV, and removing Cm1a cut it to 26 mV. The input pair's gates (1500 um² a side) couple out to the pair's source and n-well, and Cm1a passes on a share of v1's rise. Together they lift out by about 6% of the supply into 0.13 nF, where 1 nF takes about 1% (the normal range's 6.75 mV at most over the ramps). Three attempts on the hold, each a scratch copy of the same tt run, 1 us ramp and 0.2 V input:
+With light_load high and 0.1 nF, the 1 us supply ramp of the start-up bench lifts out to 34 mV at tt (40 mV at ss_cold, 39 mV at ff_cold, and 48.1 mV at ss_cold on the extracted core in the CI run at 362c69f) before the out hold can conduct, and XMH then takes it back to vss, so out falls 34 to 40 mV below its running peak against 10 mV (ramp_monotonic_light; `signoff sim signoff/cesloadbuffer.toml startup --schematic --at light_load=1 --at cload=0.1n` at the four corners on 2026-12-25). The 1 ms ramp and the dip give 3.2 mV at most, and the wake-ups of the function bench 2.2 mV. On the extracted core in the CI run at 362c69f they give 6.5 mV (ss_hot, 1 ms ramp) and 2.0 mV. Below about 0.6 V of supply no device conducts, and out follows the supply through capacitance alone. In a scratch copy of the tt run, driving inn from an ideal copy of out instead of out itself cut the peak from 34 to 12 mV, and removing Cm1a cut it to 26 mV. The input pair's gates (1500 um² a side then, 1620 um² at L = 0.27 um) couple out to the pair's source and n-well, and Cm1a passes on a share of v1's rise. Together they lift out by about 6% of the supply into 0.13 nF, where 1 nF takes about 1% (the normal range's 6.75 mV at most over the ramps). Three attempts on the hold, each a scratch copy of the same tt run, 1 us ramp and 0.2 V input:
 1. XMH's gate on vdd instead of bias_ok_b, which rises at about 78% of the supply at first: 28.2 mV.
 2. XMH as a low-threshold device (nfet_01v8_lvt): 28.5 mV, and 23.3 mV with its gate on vdd.
 3. XMH four times as wide, gate on vdd: 27.3 mV.
 
-A clamp of the pair's tail node to vss while held left the peak at 34.4 mV, because the tail node also follows the supply through capacitance. To stay under 10 mV the hold would have to conduct about 13 uA at a supply of 0.15 V. The row stays in signoff/pending with its best figure from the design as built, and the datasheet states the lift in the light range.
+A clamp of the pair's tail node to vss while held left the peak at 34.4 mV, because the tail node also follows the supply through capacitance. To stay under 10 mV the hold would have to conduct about 13 uA at a supply of 0.15 V. The row stays in signoff/pending with its best figure from the design as built, and the datasheet states the lift in the light range. With the input pair at 0.27 um (see Input noise at the fast, hot, low-supply crossing) the CI run at 956abc2 gives 47.8 mV at ss_cold on the extracted blocks, and 10.5 mV on the 1 ms ramp at ss_hot with 0.2 V input.
 
 ### Bench mechanics
 - ngspice read `let x = (a < b)` in a control block as an output redirect. Comparisons now use `lt` and `gt` inside `if`.
