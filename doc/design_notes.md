@@ -382,7 +382,7 @@ With the input at 0.2 V, the noise bench gave 20.7 nV/rtHz at 10 kHz at ff, 1.62
 
 The cause was the input pair's headroom. Its source sat at 0.82 V over a mirror gate of 0.70 V, so each L = 0.25 um device had 0.12 to 0.14 V across it and was 0.05 to 0.08 V above saturation (pair_margin_v). Its output conductance rose to 71 uS a side, and the first stage's gain, gm1 / (gds11 + gds15), fell to 15 against 25 at 0.6 V. The noise of M24's bias and of the gain stage, which the first stage's gain divides, then rose from 8.8 and 4.2 to 14.9 and 6.8 nV/rtHz.
 
-Six changes were run on scratch copies of the schematic, each through `signoff sim` with a scratch configuration that holds the locked corners and the crossing (named x below), on the noise, stability, offset, operating-point, supply and start-up benches. "Copy" means that XM12, the pair's copy in the ready detector, took the pair's length.
+Six changes were run on scratch copies of the schematic on 2026-12-25 and 2026-12-26, each through `signoff sim` with a scratch configuration that holds the locked corners and the crossing (named x below), on the noise, stability, offset, operating-point, supply and start-up benches. "Copy" means that XM12, the pair's copy in the ready detector, took the pair's length.
 
 | Figure (schematic) | As drawn, L 0.25 | L 0.3 | L 0.3 and copy | L 0.35, W 2100 | Mirror 180/8, M21 18 and Mf 351 fingers | L 0.28 and copy | L 0.27 and copy (taken) |
 |---|---|---|---|---|---|---|---|
@@ -396,16 +396,16 @@ Six changes were run on scratch copies of the schematic, each through `signoff s
 | peak after the dip, light range, ff_cold (mV) | 29.5 | 37.4 | 24.2 | | 36.9 | 25.0 | 25.7 |
 | largest fall, light range (mV) | 39.9 | 43.3 | 43.1 | | 39.0 | 41.8 | 41.1 |
 
-A longer pair raises its source more at 125 C than at -40 C (48 against 33 mV from L = 0.25 to 0.3 um in a single-device look-up at each corner's current), so it gains headroom at the low input for less than it takes from the tail at the high input. Alone it leaves the ready detector's copy at the old length, and the release then comes while the longer pair is still short of supply. The peak after the dip into 0.1 nF rose by a quarter, against a listed miss, so the copy must follow the pair. The copy at 0.3 um puts the release at 1.573 V at ss_cold, and with about 26 mV of mismatch at 3 sigma that reaches the 1.60 V row. Pulling it back with XM15 at L = 1.8 um, in one more scratch run, let the 1 ms ramp at ss_hot fall 24.3 mV against the 10 mV row. The pair at 0.35 um takes the light range's gain margin at ff_cold from 13.2 to 11.4 dB on the schematic, and the extracted core reads about 1 dB lower, against the 10 dB row. The wider mirror lowers the mirror gate instead and leaves the high input alone, but v1 then sits 50 mV lower and the same dip peak rose by a quarter.
+A longer pair raises its source more at 125 C than at -40 C (48 against 33 mV from L = 0.25 to 0.3 um in an ngspice operating point of one pair device at each corner's current, 2026-12-25), so it gains headroom at the low input for less than it takes from the tail at the high input. Alone it leaves the ready detector's copy at the old length, and the release then comes while the longer pair is still short of supply. The peak after the dip into 0.1 nF rose by a quarter, against a listed miss, so the copy must follow the pair. The copy at 0.3 um puts the release at 1.573 V at ss_cold, and with the 26 mV at 3 sigma that 30 mismatch samples gave at ss_cold for the pair and copy at 0.28 um (sigma 8.6 mV, schematic) that reaches the 1.60 V row. Pulling it back with XM15 at L = 1.8 um, in one more scratch run, let the 1 ms ramp at ss_hot fall 24.3 mV against the 10 mV row. The pair at 0.35 um takes the light range's gain margin at ff_cold from 13.2 to 11.4 dB on the schematic, and the extracted core reads about 1 dB lower, against the 10 dB row. The wider mirror lowers the mirror gate instead and leaves the high input alone, but v1 then sits 50 mV lower and the same dip peak rose by a quarter.
 
-The pair and its copy at 0.28 um were drawn first. In the specification phase of a clean-clone CI run at 8a64db2, stopped during the planted faults, every row that had held still held, with 15.98 nV/rtHz at x, but the peak after the dip into 0.1 nF at ff_cold rose from 46.8 to 51.6 mV, over a tenth above that listed miss. On the extracted blocks the longer pair loses the loop at a higher supply as the supply falls, and out starts to rise about 0.1 us earlier, while lost sets the hold only 0.08 us earlier. On the schematic the earlier hold wins, which is why the table above shows the peak lower. That drawing was left out. Shorter pairs with their copies, drawn and run through `signoff sim signoff/cesloadbuffer.toml` on scratch copies, give on the extracted blocks:
+The pair and its copy at 0.28 um were drawn first. In the specification phase of a clean-clone CI run at 8a64db2, stopped during the planted faults, every row that had held still held, with 15.98 nV/rtHz at x, but the peak after the dip into 0.1 nF at ff_cold rose from 46.8 to 51.6 mV, over a tenth above that listed miss. On the extracted blocks the longer pair loses the loop at a higher supply as the supply falls, and out starts to rise about 0.1 us earlier, while lost sets the hold only 0.08 us earlier (a scratch deck of the start-up bench's dip at 0.6 V input, with out, vdd, bias_ok_b, v1 and v2 written out, at ff_cold). On the schematic the earlier hold wins, which is why the table above shows the peak lower. That drawing was left out. Shorter pairs with their copies, drawn and run through `signoff sim signoff/cesloadbuffer.toml` on scratch copies on 2026-12-26 (noise bench, and the dip deck above), give on the extracted blocks:
 
 | Pair and copy length (um) | 0.25 | 0.26 | 0.27 | 0.28 |
 |---|---|---|---|---|
 | noise at x, 0.2 V (nV/rtHz) | 20.72 | 18.09 | 16.78 | 15.98 |
 | peak after the dip, light range, ff_cold, 0.6 V (mV) | 46.84 | 49.16 | 50.75 | 51.56 |
 
-The pair and its copy are therefore 0.27 um long, which keeps the peak within a tenth of its listed miss. The release at ss_cold rises by 21 mV on the schematic. The pair's 30 fingers grow the pair by 2.4 um, so every group right of the pair moved 4 um to the right, and the core is 393.0 x 205.5 um (80,762 um², 1% over the plan's 0.08 mm²). The supply rejection at 0.6 V input is least at ss, 1.62 V, -40 C with R and C low, where the tail has the least voltage across it, and reads 60.2 dB there (59.6 dB with the pair at 0.25 um, schematic).
+The pair and its copy are therefore 0.27 um long, which keeps the peak within a tenth of its listed miss. The release at ss_cold rises by 21 mV on the schematic. The pair's 30 fingers grow the pair by 2.4 um (3.7 um at 0.28 um). With the groups in place, the first extraction at 0.28 um found vdd shorted to bias_ok_b, because bias_ok_b's drop at x = 101.5 um then lay inside the pair's n-tap ring, so every group right of the pair and the tracks of the channel beside it moved 4 um to the right, and the core is 393.0 x 205.5 um (80,762 um², 1% over the plan's 0.08 mm²). The supply rejection at 0.6 V input is least at ss, 1.62 V, -40 C with R and C low, where the tail has the least voltage across it, and reads 60.2 dB there (59.6 dB with the pair at 0.25 um, schematic).
 
 ### IDDQ mode not entered at 1.8 and 1.98 V
 The iddq deck first clocked its frame with 5 ns edges. At tt and ff_cold (125 C) the shift register lost every bit that fell, and pd never rose, while the co-simulated RTL and the 1.62 V corners were correct. The same deck with a 50 ps time step limit entered IDDQ mode at ff, 1.98 V, 125 C, so the error was the integrator's. The kit's cell netlists have no parasitic capacitance, and ngspice stepped across the flip-flops' internal switching in one step. A clock buffer inserted by Yosys's clkbufmap did not help and was taken out. The fix is a tester edge of 1 ns in benches/tm_frame.inc, which passes at every corner. A change to this deck's edges or time step needs the 50 ps check again, because the margin against the artifact is not known.
